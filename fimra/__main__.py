@@ -1,0 +1,3 @@
+from fimra.cli import main
+
+main()

@@ -1,0 +1,337 @@
+import math
+import os
+import shlex
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from fimra.netlist import GROUND, NetlistError, read_netlist
+
+
+class ExtractionError(Exception):
+    pass
+
+
+def default_magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ExtractionError("PDK_ROOT is not set, so the kit's magicrc cannot be found")
+    return Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+# target sheet resistance, SG13G2 Process Specification, section 2.13 (RSMET2)
+SHEET_RESISTANCE = {"Metal2": 0.088}
+
+CAPACITANCE_LIMIT = 0.01
+RESISTANCE_LIMIT = 0.10
+DISTRIBUTED_LIMIT = 0.01
+
+# distributed open-ended line, far end: first moment and 50% step delay over R_w C
+FIRST_MOMENT_FACTOR = 0.5
+DELAY_FACTOR = 0.377
+
+SECTIONS = 20
+
+NEAR, FAR, NEIGHBOUR, SUBSTRATE = "A", "A_far", "B", "sub"
+
+
+@dataclass(frozen=True)
+class RCFigures:
+    capacitance: float
+    capacitance_reference: float
+    resistance: float
+    resistance_target: float
+    first_moment: float
+    delay: float
+
+    @property
+    def capacitance_ratio(self):
+        return self.capacitance / self.capacitance_reference
+
+    @property
+    def resistance_ratio(self):
+        return self.resistance / self.resistance_target
+
+    @property
+    def first_moment_ratio(self):
+        return self.first_moment / (FIRST_MOMENT_FACTOR * self.resistance * self.capacitance)
+
+    @property
+    def delay_ratio(self):
+        return self.delay / (DELAY_FACTOR * self.resistance * self.capacitance)
+
+    def failures(self):
+        found = []
+        if abs(self.capacitance_ratio - 1) > CAPACITANCE_LIMIT:
+            found.append(
+                f"net {NEAR} capacitance {self.capacitance * 1e15:.4f} fF is "
+                f"{self.capacitance_ratio:.4f} of the C-only {self.capacitance_reference * 1e15:.4f} fF "
+                f"(limit 1 +/- {CAPACITANCE_LIMIT})")
+        if abs(self.resistance_ratio - 1) > RESISTANCE_LIMIT:
+            found.append(
+                f"end-to-end resistance {self.resistance:.4f} ohm is {self.resistance_ratio:.4f} "
+                f"of the target {self.resistance_target:.4f} ohm (limit 1 +/- {RESISTANCE_LIMIT})")
+        if abs(self.first_moment_ratio - 1) > DISTRIBUTED_LIMIT:
+            found.append(
+                f"far-end first moment {self.first_moment * 1e12:.6f} ps is {self.first_moment_ratio:.4f} "
+                f"of R_w C / 2 (limit 1 +/- {DISTRIBUTED_LIMIT})")
+        if abs(self.delay_ratio - 1) > DISTRIBUTED_LIMIT:
+            found.append(
+                f"far-end 50% delay {self.delay * 1e12:.6f} ps is {self.delay_ratio:.4f} "
+                f"of {DELAY_FACTOR} R_w C (limit 1 +/- {DISTRIBUTED_LIMIT})")
+        return found
+
+
+@dataclass(frozen=True)
+class Extraction:
+    name: str
+    rc_netlist: Path
+    c_netlist: Path
+    capacitance_substrate: float
+    capacitance_coupling: float
+    capacitance_neighbour_substrate: float
+    resistance: float
+    resistance_neighbour: float
+    sections: int
+    figures: RCFigures
+
+
+def measure_rc(rc_path, c_path, length, width, layer="Metal2"):
+    try:
+        rc = read_netlist(rc_path)
+        reference = read_netlist(c_path)
+        capacitance = rc.net_capacitance(NEAR)
+        capacitance_reference = reference.net_capacitance(NEAR)
+        resistance = rc.resistance(NEAR, FAR)
+        first_moment = rc.elmore_delay(NEAR, FAR)
+        delay = rc.step_delay(NEAR, FAR, 0.5)
+    except NetlistError as error:
+        raise ExtractionError(str(error)) from error
+    if capacitance_reference <= 0:
+        raise ExtractionError(f"{c_path}: net {NEAR} has no capacitance")
+    return RCFigures(
+        capacitance=capacitance,
+        capacitance_reference=capacitance_reference,
+        resistance=resistance,
+        resistance_target=SHEET_RESISTANCE[layer] * length / width,
+        first_moment=first_moment,
+        delay=delay,
+    )
+
+
+def check_rc(rc_path, c_path, length, width, layer="Metal2"):
+    figures = measure_rc(rc_path, c_path, length, width, layer)
+    failures = figures.failures()
+    if failures:
+        raise ExtractionError(f"{rc_path}: refused\n  " + "\n  ".join(failures))
+    return figures
+
+
+def write_ladder(path, name, resistance, capacitance_substrate, capacitance_coupling,
+                 resistance_neighbour, capacitance_neighbour_substrate, sections=SECTIONS):
+    if sections < 1:
+        raise ExtractionError(f"{name}: {sections} sections")
+    for label, value in (("R of A", resistance), ("R of B", resistance_neighbour),
+                         ("C of A to sub", capacitance_substrate), ("C of A to B", capacitance_coupling),
+                         ("C of B to sub", capacitance_neighbour_substrate)):
+        if not (math.isfinite(value) and value > 0):
+            raise ExtractionError(f"{name}: {label} is {value!r}")
+
+    def node(line, k):
+        if k == 0:
+            return line
+        return f"{line}_far" if k == sections else f"{line}_{k}"
+
+    def end_weight(k):
+        return 0.5 if k in (0, sections) else 1.0
+
+    lines = [
+        f"* {name}: lines A and B, {sections} symmetric pi sections each",
+        f".subckt {name} {NEAR} {FAR} {NEIGHBOUR} {SUBSTRATE}",
+    ]
+    for line, total in (("A", resistance), ("B", resistance_neighbour)):
+        for k in range(1, sections + 1):
+            lines.append(f"R{line}{k} {node(line, k - 1)} {node(line, k)} {total / sections:.9e}")
+    for line, total in (("A", capacitance_substrate), ("B", capacitance_neighbour_substrate)):
+        for k in range(sections + 1):
+            lines.append(f"C{line}{k} {node(line, k)} {SUBSTRATE} {end_weight(k) * total / sections:.9e}")
+    for k in range(sections + 1):
+        lines.append(f"CAB{k} {node('A', k)} {node('B', k)} {end_weight(k) * capacitance_coupling / sections:.9e}")
+    lines.append(".ends")
+
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+MAGIC_SCRIPT = """\
+gds read {gds}
+if {{[lsearch -exact [cellname list allcells] {name}] < 0}} {{
+    puts "fimra: no cell {name} in {gds}"
+    quit -noprompt
+}}
+load {name}
+select top cell
+extract path .
+extract do resistance
+extract all
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice extresist off
+ext2spice cthresh 0
+ext2spice -o {name}.c.spice
+puts "fimra: magic done"
+quit -noprompt
+"""
+
+DONE_MARKER = "fimra: magic done"
+
+
+def run_magic(gds_path, run_folder, magicrc=None, magic="magic"):
+    gds_path = Path(gds_path).resolve()
+    run_folder = Path(run_folder)
+    magicrc = Path(magicrc) if magicrc is not None else default_magicrc()
+    if not gds_path.is_file():
+        raise ExtractionError(f"{gds_path}: GDS not found")
+    if not magicrc.is_file():
+        raise ExtractionError(f"{magicrc}: magicrc not found")
+
+    name = gds_path.stem
+    run_folder.mkdir(parents=True, exist_ok=True)
+    for stale in (f"{name}.ext", f"{name}.res.ext", f"{name}.c.spice", f"{name}.rc.spice", "magic.log"):
+        (run_folder / stale).unlink(missing_ok=True)
+    script = run_folder / "extract.tcl"
+    script.write_text(MAGIC_SCRIPT.format(gds=_tcl_word(gds_path), name=_tcl_word(name)))
+
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name]
+    log_path = run_folder / "magic.log"
+    try:
+        with log_path.open("w") as log:
+            result = subprocess.run(command, cwd=run_folder, stdin=subprocess.DEVNULL,
+                                    stdout=log, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise ExtractionError(f"cannot run {shlex.join(command)}: {error}") from error
+
+    log = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ExtractionError(
+            f"magic exited with {result.returncode} on {gds_path} "
+            f"(negative is a signal; see {log_path})\n{_tail(log)}")
+    if DONE_MARKER not in log:
+        raise ExtractionError(f"magic stopped before the end of {script} (see {log_path})\n{_tail(log)}")
+    for output in (f"{name}.ext", f"{name}.c.spice"):
+        if not (run_folder / output).is_file():
+            raise ExtractionError(f"magic wrote no {output} in {run_folder} (see {log_path})")
+    return run_folder / f"{name}.ext", run_folder / f"{name}.c.spice"
+
+
+def read_ext_resistance(ext_path):
+    """Lumped resistance of every named node of a Magic .ext file, in ohms.
+
+    Magic prints each node's resistance rounded to its resistance unit, so it
+    is recomputed here from the node's area and perimeter with Magic's own
+    rectangle formula, then held to the printed value.
+    """
+    ext_path = Path(ext_path)
+    resistance_scale, classes, nodes = None, None, {}
+    for number, text in enumerate(ext_path.read_text().splitlines(), start=1):
+        fields = _ext_fields(text)
+        if not fields:
+            continue
+        try:
+            if fields[0] == "scale":
+                resistance_scale = float(fields[1])
+            elif fields[0] == "resistclasses":
+                classes = [float(value) for value in fields[1:]]
+            elif fields[0] == "node":
+                if resistance_scale is None or classes is None:
+                    raise ValueError("node before scale and resistclasses")
+                pairs = [float(value) for value in fields[7:]]
+                if len(pairs) != 2 * len(classes):
+                    raise ValueError(f"{len(pairs)} area and perimeter fields for {len(classes)} classes")
+                printed = float(fields[2]) * resistance_scale / 1000.0
+                computed = 0.0
+                for sheet, area, perimeter in zip(classes, pairs[0::2], pairs[1::2]):
+                    if area > 0 and perimeter > 0:
+                        root = math.sqrt(max(perimeter * perimeter - 16.0 * area, 0.0))
+                        computed += (perimeter + root) / (perimeter - root) * sheet / 1000.0
+                if abs(computed - printed) > resistance_scale / 1000.0:
+                    raise ValueError(f"node {fields[1]}: {computed:.4f} ohm from its geometry, "
+                                     f"{printed:g} ohm printed")
+                nodes[fields[1]] = computed
+        except (ValueError, IndexError) as error:
+            raise ExtractionError(f"{ext_path}:{number}: {error}") from error
+    return nodes
+
+
+def extract(gds_path, run_folder, length, width, layer="Metal2", magicrc=None,
+            sections=SECTIONS, magic="magic"):
+    run_folder = Path(run_folder)
+    ext_path, c_path = run_magic(gds_path, run_folder, magicrc, magic)
+    name = Path(gds_path).stem
+
+    try:
+        reference = read_netlist(c_path)
+        capacitance_substrate = reference.capacitance_between(NEAR, GROUND)
+        capacitance_coupling = reference.capacitance_between(NEAR, NEIGHBOUR)
+        capacitance_neighbour_substrate = reference.capacitance_between(NEIGHBOUR, GROUND)
+        total = reference.net_capacitance(NEAR)
+    except NetlistError as error:
+        raise ExtractionError(str(error)) from error
+    if abs(capacitance_substrate + capacitance_coupling - total) > 1e-6 * total:
+        raise ExtractionError(
+            f"{c_path}: net {NEAR} has {total * 1e15:.4f} fF, of which only "
+            f"{(capacitance_substrate + capacitance_coupling) * 1e15:.4f} fF is to {NEIGHBOUR} or the substrate")
+
+    resistances = read_ext_resistance(ext_path)
+    for net in (NEAR, NEIGHBOUR):
+        if net not in resistances:
+            raise ExtractionError(f"{ext_path}: no node {net}")
+
+    rc_path = write_ladder(
+        run_folder / f"{name}.rc.spice", name,
+        resistances[NEAR], capacitance_substrate, capacitance_coupling,
+        resistances[NEIGHBOUR], capacitance_neighbour_substrate, sections)
+    figures = check_rc(rc_path, c_path, length, width, layer)
+
+    return Extraction(
+        name=name,
+        rc_netlist=rc_path,
+        c_netlist=c_path,
+        capacitance_substrate=capacitance_substrate,
+        capacitance_coupling=capacitance_coupling,
+        capacitance_neighbour_substrate=capacitance_neighbour_substrate,
+        resistance=resistances[NEAR],
+        resistance_neighbour=resistances[NEIGHBOUR],
+        sections=sections,
+        figures=figures,
+    )
+
+
+def extract_structure(structure, gds_folder, extract_folder="build/extract", magicrc=None):
+    return extract(
+        Path(gds_folder) / f"{structure.name}.gds",
+        Path(extract_folder) / structure.name,
+        length=structure.length,
+        width=structure.width,
+        layer=structure.layer,
+        magicrc=magicrc,
+    )
+
+
+def _ext_fields(text):
+    try:
+        return shlex.split(text)
+    except ValueError:
+        return text.split()
+
+
+def _tcl_word(value):
+    text = str(value)
+    if any(character in text for character in ' {}[]$"\\;'):
+        raise ExtractionError(f"'{text}' cannot be passed to magic's Tcl unquoted")
+    return text
+
+
+def _tail(text, count=20):
+    return "\n".join(text.splitlines()[-count:])

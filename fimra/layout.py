@@ -1,0 +1,140 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+
+class LayoutError(Exception):
+    pass
+
+
+# gds layer of the drawing and of the port labels; magic's cifin for the kit reads
+# text on the pin purpose (MET2PIN, 10/2) as port labels on m2
+LAYERS = {
+    "Metal2": {"short": "m2", "drawing": (10, 0), "pin": (10, 2)},
+}
+
+KIND_PREFIX = {"parallel_lines": "pl"}
+
+DATABASE_UNIT = 0.001
+
+
+@dataclass(frozen=True)
+class Structure:
+    name: str
+    kind: str
+    layer: str
+    width: float
+    space: float
+    length: float
+
+    @property
+    def squares(self):
+        return self.length / self.width
+
+
+def structure_name(kind, layer, width, space, length):
+    return "{}_{}_w{}_s{}_l{}".format(
+        KIND_PREFIX[kind],
+        LAYERS[layer]["short"],
+        _nanometres(width),
+        _nanometres(space),
+        _format_length(length),
+    )
+
+
+def read_structures(toml_path):
+    path = Path(toml_path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: structure list not found")
+    with path.open("rb") as handle:
+        try:
+            table = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise LayoutError(f"{path}: {error}") from error
+
+    entries = table.get("structure")
+    if not entries:
+        raise LayoutError(f"{path}: no [[structure]] entries")
+
+    structures = []
+    for index, entry in enumerate(entries, start=1):
+        where = f"{path}: structure {index}"
+        for key in ("kind", "layer", "width", "space", "lengths"):
+            if key not in entry:
+                raise LayoutError(f"{where}: missing key '{key}'")
+        kind, layer = entry["kind"], entry["layer"]
+        if kind not in KIND_PREFIX:
+            raise LayoutError(f"{where}: unknown kind '{kind}'")
+        if layer not in LAYERS:
+            raise LayoutError(f"{where}: unknown layer '{layer}'")
+        width, space, lengths = entry["width"], entry["space"], entry["lengths"]
+        if not isinstance(lengths, list) or not lengths:
+            raise LayoutError(f"{where}: 'lengths' must be a non-empty list")
+        for value in (width, space, *lengths):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise LayoutError(f"{where}: dimension {value!r} is not a positive number")
+            _database_units(value, where)
+        width, space = float(width), float(space)
+        for length in lengths:
+            structures.append(Structure(
+                name=structure_name(kind, layer, width, space, length),
+                kind=kind,
+                layer=layer,
+                width=width,
+                space=space,
+                length=float(length),
+            ))
+
+    names = [structure.name for structure in structures]
+    duplicates = sorted({name for name in names if names.count(name) > 1})
+    if duplicates:
+        raise LayoutError(f"{path}: repeated structures {', '.join(duplicates)}")
+    return structures
+
+
+def draw_structure(structure, folder):
+    if structure.kind != "parallel_lines":
+        raise LayoutError(f"{structure.name}: no drawing for kind '{structure.kind}'")
+
+    layout = db.Layout()
+    layout.dbu = DATABASE_UNIT
+    top = layout.create_cell(structure.name)
+    numbers = LAYERS[structure.layer]
+    drawing = layout.layer(*numbers["drawing"])
+    pin = layout.layer(*numbers["pin"])
+
+    width = _database_units(structure.width, structure.name)
+    space = _database_units(structure.space, structure.name)
+    length = _database_units(structure.length, structure.name)
+
+    # line A at the bottom, neighbour B above it; x = 0 is the near end
+    lines = {"A": 0, "B": width + space}
+    for port, bottom in lines.items():
+        top.shapes(drawing).insert(db.Box(0, bottom, length, bottom + width))
+        top.shapes(pin).insert(db.Box(0, bottom, width, bottom + width))
+        top.shapes(pin).insert(db.Text(port, db.Trans(width // 2, bottom + width // 2)))
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    gds_path = folder / f"{structure.name}.gds"
+    layout.write(str(gds_path))
+    return gds_path
+
+
+def _database_units(value, where):
+    units = round(value / DATABASE_UNIT)
+    if abs(units * DATABASE_UNIT - value) > 1e-9 or units <= 0:
+        raise LayoutError(f"{where}: {value} um is off the {DATABASE_UNIT} um grid")
+    return units
+
+
+def _nanometres(value):
+    return str(round(value * 1000))
+
+
+def _format_length(length):
+    return str(int(length)) if float(length).is_integer() else f"{length:g}".replace(".", "p")

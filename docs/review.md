@@ -1,0 +1,26 @@
+# Design review coverage
+
+Each finding of the design review of the Fimra architecture is listed with the test or run that covers it in the project, or with the stage that will cover it. A stage that is not built yet stands in signoff/pending.
+
+| Id | Finding | Covered by |
+| --- | --- | --- |
+| D1 | schematic cells read 9 to 12% fast against the kit's Liberty | sta and ring stages, not built (signoff/pending: sta_chain, ring_oscillator) |
+| D2 | the 5τ fault crashed instead of failing on value | window stage, not built (signoff/pending: validity_window, fault_short_half_period) |
+| D3 | leak-free intercept is noise of either sign | fit stage, not built (signoff/pending: frequency_sweep, validity_window) |
+| D4 | sg13g2_inv_1 had two training lengths for two unknowns | wire-model stage, not built (signoff/pending: stage_delay_model) |
+| D5 | one-sided ladders are 5% slow, and fallback checks held by construction | tests/test_extract.py refuses tests/cases/ladder_one_sided_20.spice and passes the symmetric one; every RC netlist is checked for m1 and 50% delay on the result (fimra/extract.py); on the fallback path the capacitance is judged against charge integration by the cbcm bench (row cbcm_accuracy) |
+| D6 | ring stage delay is quadratic in length | ring stage, not built (signoff/pending: ring_oscillator, ring_prediction) |
+| D7 | alterparam needs reset, and the 5× session claim cannot hold | tests/test_spice.py holds a session to one circuit load over altered runs and raises on a failed measure after an alter; the side-by-side sweep comes with the frequency sweep (signoff/pending: frequency_sweep) |
+| D8 | CI passes 60 minutes once corners, faults and temperatures multiply | the transient step is set by points per edge and per on time (fimra/cbcm.py), and the shortest structure of each kind is run again with a 0.05 ns cap as the second simulation; the CI time table comes with the sweeps (signoff/pending: frequency_sweep) |
+| D9 | the window rows tied the sweeps to three benches at every corner | window stage, not built (signoff/pending: validity_window) |
+| D10 | libngspice keeps every plot | decks save only the vectors that are read, plots are destroyed once read, and the pool is sized as min(nproc, memory / 2 GB) (tests/test_spice.py) |
+
+## Second review
+
+The cases below came from a second reading of the plan and the specification. Each was checked with the shortest simulation that could show it.
+
+| Case | Finding | Run | Status |
+| --- | --- | --- | --- |
+| 1 | The driving-point pi (5C/6, 0.48 R_w, C/6) cannot stand in for the wire at the far end. | `ngspice -b tests/cases/review_pi_far_end.sp` (ngspice 45, 2026-12-20): R_w = 880 Ω, C = 536 fF behind 1.12 kΩ. The distributed line reached 50% at 602.9 ps, the driving-point pi's far node at 452.6 ps (−25%), and a pi of C/2, R_w, C/2 at 615.3 ps (+2.1%). | holds, worse than stated; not built yet. Pi playback must use the transfer-moment pi, and the driving-point pi is judged only at the driver output (signoff/pending: pi_model, pi_playback). |
+| 2 | Scaling the typical extraction by the area capacitance does not move the coupling part, which follows the drawn width. | Magic 8.3.629 extractions of the 100 µm lines drawn by fimra/layout.py and extracted by fimra/extract.py (2026-12-20): width and space 0.20/0.21 µm gave 4.026 fF to substrate and 22.767 fF to line B; 0.22/0.19 µm gave 4.048 fF and 25.613 fF (+12.5% coupling, +0.5% substrate, R from 44.0 to 40.0 Ω); 0.18/0.23 µm gave 4.004 fF and 20.491 fF. | holds; not built yet. Each wire corner is redrawn with the width delta at fixed pitch and extracted again, only the substrate part is scaled by the area limits, and the pairing of R and C extremes is stated (signoff/pending: res_cap_corners). |
+| 3 | No row judges the ring prediction curve, and sg13g2_inv_1 has only three lengths for three coefficients. | none needed: a quadratic through three points has no residual and leaves no unseen length. | holds; not built yet. A row for the curve's worst error at unseen lengths for each driver, and a 300 µm line for inv_1 (signoff/pending: ring_prediction). |
