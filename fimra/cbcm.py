@@ -96,10 +96,8 @@ class Clock:
 
     def steps(self, max_step=None):
         """Print step from points per edge, largest step from points per on time."""
-        step = self.edge / POINTS_PER_EDGE
-        if max_step is None:
-            max_step = self.on_time / POINTS_PER_WINDOW
-        return step, max_step
+        step, largest = spice.tran_steps(self.edge, POINTS_PER_EDGE, self.on_time, POINTS_PER_WINDOW)
+        return step, largest if max_step is None else max_step
 
     def window(self):
         start = START_PERIODS * self.period
@@ -198,13 +196,20 @@ def reduce_cbcm(vectors, clock, vdd):
     return CbcmPoint(clock.frequency, current_meas, current_rep, c, c_replica, overlap)
 
 
-def cbcm_deck(netlist, cell, condition, clock, pair=SwitchPair()):
-    template = (DECKS / "cbcm.sp").read_text()
-    return template.format(
+def fill(deck, netlist, cell, condition, **fields):
+    """A bench deck for one RC netlist at one condition."""
+    return (DECKS / deck).read_text().format(
         header=f".include {condition.header}",
         netlist=Path(netlist).resolve(),
         cell=cell,
         vdd=f"{condition.vdd:g}",
+        **fields,
+    )
+
+
+def cbcm_deck(netlist, cell, condition, clock, pair=SwitchPair()):
+    return fill(
+        "cbcm.sp", netlist, cell, condition,
         phi1=pulse(clock.phi1(condition.vdd)),
         phi2=pulse(clock.phi2(condition.vdd)),
         **pair.fields(),
@@ -212,12 +217,8 @@ def cbcm_deck(netlist, cell, condition, clock, pair=SwitchPair()):
 
 
 def charge_deck(netlist, cell, condition):
-    template = (DECKS / "charge.sp").read_text()
-    return template.format(
-        header=f".include {condition.header}",
-        netlist=Path(netlist).resolve(),
-        cell=cell,
-        vdd=f"{condition.vdd:g}",
+    return fill(
+        "charge.sp", netlist, cell, condition,
         ramp=f"{RAMP_TIME:g}",
         settled=f"{SETTLED_FRACTION * condition.vdd:.6g}",
     )

@@ -198,17 +198,21 @@ class Session:
             if pattern.search(line):
                 raise self._error(f"{what}: {_text(line)}")
 
-    def command(self, text):
-        """Issue one ngspice command and return its output lines."""
-        self._check_alive()
-        if text.split()[:1] == ["reset"]:
-            self.load_count += 1
+    def _issue(self, text):
         self._capture = []
         status = self._library.ngSpice_Command(text.encode())
         output = self._capture
         self._check_alive()
         if status != 0:
             raise self._error(f"'{text}' returned {status}")
+        return output
+
+    def command(self, text):
+        """Issue one ngspice command and return its output lines."""
+        self._check_alive()
+        if text.split()[:1] == ["reset"]:
+            self.load_count += 1
+        output = self._issue(text)
         self._raise_on(output, COMMAND_ERRORS, f"'{text}'")
         return output
 
@@ -270,12 +274,7 @@ class Session:
         self.destroy()
         self.measures = {}
 
-        self._capture = []
-        status = self._library.ngSpice_Command(text.encode())
-        output = self._capture
-        self._check_alive()
-        if status != 0:
-            raise self._error(f"'{text}' returned {status}")
+        output = self._issue(text)
         self._raise_on(output, POINT_LIMIT_REACHED, f"'{text}' reached the limit of {self.point_limit} points")
         self._raise_on(output, NONCONVERGENCE, f"'{text}' did not complete")
         self._raise_on(output, RUN_ERRORS, f"'{text}' printed an error")

@@ -190,3 +190,19 @@ def test_step_ratio_floor():
 
 def test_step_ratio_without_capped_run():
     assert result(100.0, 100.0, None).step_ratio is None
+
+
+# integrator readings between samples
+
+def test_charge_between_unequal_samples():
+    time = [0.0, 1.0, 3.0, 7.0]
+    charge = [0.0, 2.0, 3.0, 11.0]
+    assert cbcm.charge_at(time, charge, 2.0) == pytest.approx(2.5)
+    assert cbcm.charge_at(time, charge, 6.0) == pytest.approx(9.0)
+    assert cbcm.charge_at(time, charge, 7.0) == pytest.approx(11.0)
+
+
+@pytest.mark.parametrize("when", [-0.1, 7.1])
+def test_charge_outside_the_run_raises(when):
+    with pytest.raises(ValueError):
+        cbcm.charge_at([0.0, 1.0, 3.0, 7.0], [0.0, 2.0, 3.0, 11.0], when)
