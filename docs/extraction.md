@@ -72,11 +72,11 @@ RSMET2 is the Metal2 target sheet resistance of the SG13G2 Process Specification
 
 On the built ladder the capacitance check holds by construction, since the capacitances are copied from the C-only netlist. The resistance check is not independent of the kit either, because Magic's extraction style uses the same 88 mΩ/sq as the specification's target. It catches a wrong length, width or square count and a faulty ladder, not a wrong sheet resistance. The capacitance is therefore judged against the hand calculation of the fits and against charge integration in the CBCM testbench.
 
-Note that the delay check grounds every node of line B. A testbench that grounds only port B leaves B's own resistance in place, and line B then follows line A at the far end. In an ngspice 45 transient of build/extract/pl_m2_w200_s210_l2000/pl_m2_w200_s210_l2000.rc.spice with a 1 fs step at A and ports B and sub at ground, the far-end 50% delay was 89.7 ps (0.190 R_w C) and the integral of (1 − v) 234.9 ps. With every node of B at ground the same transient gave 178.51 ps and 235.66 ps, against 178.51 ps and 235.66 ps from fimra/netlist.py.
+Note that the delay check grounds every node of line B. A testbench that grounds only port B leaves B's own resistance in place, and line B then follows line A at the far end. In an ngspice 45 transient (2026-12-20) of build/extract/pl_m2_w200_s210_l2000/pl_m2_w200_s210_l2000.rc.spice with a 1 fs step at A and ports B and sub at ground, the far-end 50% delay was 89.7 ps (0.190 R_w C) and the integral of (1 − v) 234.9 ps. With every node of B at ground the same transient gave 178.51 ps and 235.66 ps, against 178.51 ps and 235.66 ps from fimra/netlist.py.
 
 ## Magic recipes tried
 
-Each recipe below was run with Magic 8.3.629 on the 100 µm structure (C-only net A 26.79 fF). `extresist` was run after `extract do resistance` and `extract all`, and the netlist written with `ext2spice extresist on`, `cthresh 0`.
+Each recipe below was run on 2026-12-20 with Magic 8.3.629 on the 100 µm structure (C-only net A 26.79 fF). `extresist` was run after `extract do resistance` and `extract all`, and the netlist written with `ext2spice extresist on`, `cthresh 0`.
 
 | Recipe | Result |
 | --- | --- |
@@ -92,7 +92,7 @@ In these runs only device terminals split line A, a straight line came out as at
 
 ## Extracted figures
 
-Extraction run of structures/metal2.toml into build/extract with Magic 8.3.629 and the kit's magicrc, 20 sections.
+Extraction of structures/metal2.toml by `fimra run` on 2026-12-20 at commit bb5b5a5be0 (run 20261220-172244_bb5b5a5be0_run), Magic 8.3.629 with the kit's magicrc, 20 sections.
 
 | Length (µm) | C A–sub (fF) | C A–B (fF) | C total (fF/µm) | R_w (Ω) | C ratio | R ratio | m1 (ps) | m1 ratio | t50 (ps) | t50 ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
