@@ -260,14 +260,19 @@ class CbcmResult:
         return abs(self.point.c - self.c_capped) / allowed
 
 
-def cbcm_run(session, netlist, cell, condition, frequency, max_step=None):
+def cbcm_run(session, netlist, cell, condition, frequency, capped=False):
+    """One CBCM point, and with capped the same point again under the tight step cap."""
     clock = Clock(frequency)
-    step, largest = clock.steps(max_step)
     _, stop = clock.window()
     session.load(cbcm_deck(netlist, cell, condition, clock))
-    session.run_tran(step, stop, max_step=largest)
-    vectors = session.vectors(["time", "q_meas", "q_rep", "phi1", "phi2"])
-    return reduce_cbcm(vectors, clock, condition.vdd)
+
+    points = []
+    for max_step in [None, CAPPED_STEP] if capped else [None]:
+        step, largest = clock.steps(max_step)
+        session.run_tran(step, stop, max_step=largest)
+        vectors = session.vectors(["time", "q_meas", "q_rep", "phi1", "phi2"])
+        points.append(reduce_cbcm(vectors, clock, condition.vdd))
+    return points
 
 
 def charge_run(session, netlist, cell, condition, time_constant):
@@ -297,30 +302,22 @@ def shortest_of_each_kind(structures):
 
 def measure(structures, extractions, condition, run_root, workers=None):
     """CBCM and charge-integration capacitance of line A for every structure."""
+    # the shortest structure of each kind is run again with a tight step cap
+    capped = set(shortest_of_each_kind(structures).values())
     cbcm_jobs = [
-        ("cbcm", (Path(e.rc_netlist).resolve(), s.name, condition, FREQUENCY))
-        for s, e in zip(structures, extractions)
+        ("cbcm", (Path(e.rc_netlist).resolve(), s.name, condition, FREQUENCY, index in capped))
+        for index, (s, e) in enumerate(zip(structures, extractions))
     ]
     charge_jobs = [
         ("charge", (Path(e.rc_netlist).resolve(), s.name, condition,
                     e.resistance * (e.capacitance_substrate + e.capacitance_coupling)))
         for s, e in zip(structures, extractions)
     ]
-
-    # the shortest structure of each kind is run again with a tight step cap
-    shortest = shortest_of_each_kind(structures)
-    capped_jobs = [("cbcm", cbcm_jobs[index][1] + (CAPPED_STEP,)) for index in shortest.values()]
-
-    outcomes = spice.run_pool(run_job, cbcm_jobs + charge_jobs + capped_jobs, workers, run_root)
-
-    count = len(structures)
-    points = outcomes[:count]
-    references = outcomes[count:2 * count]
-    capped = dict(zip(shortest.values(), outcomes[2 * count:]))
+    outcomes = spice.run_pool(run_job, cbcm_jobs + charge_jobs, workers, run_root)
 
     hand = replica_hand_ff(SwitchPair())
     results = []
-    for index, structure in enumerate(structures):
-        c_capped = capped[index].c if index in capped else None
-        results.append(CbcmResult(structure.name, structure.length, points[index], references[index], hand, c_capped))
+    for structure, points, c_ref in zip(structures, outcomes, outcomes[len(structures):]):
+        c_capped = points[1].c if len(points) > 1 else None
+        results.append(CbcmResult(structure.name, structure.length, points[0], c_ref, hand, c_capped))
     return results

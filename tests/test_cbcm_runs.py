@@ -20,8 +20,8 @@ def runs(tmp_path_factory):
         ("cbcm", ((CASES / "lumped_20f.spice").resolve(), "lumped_20f", condition, cbcm.FREQUENCY)),
         ("charge", (ladder.resolve(), "lines", condition, time_constant)),
     ]
-    point, c_ref = spice.run_pool(cbcm.run_job, jobs, workers=2, runs=folder / "runs")
-    return point, c_ref, total * 1e15
+    points, c_ref = spice.run_pool(cbcm.run_job, jobs, workers=2, runs=folder / "runs")
+    return points[0], c_ref, total * 1e15
 
 
 def test_cbcm_against_lumped_capacitor(runs):

@@ -53,7 +53,7 @@ with CJUNCTIONN = 0.95 fF/µm², CJUNCTIONP = 0.85 fF/µm², CMILLERN = 0.36 fF/
 
 ## Transient step
 
-The step is set by counts, not by a time cap. The print step is the clock edge over 10 points, and the largest step is the on time of a phase over 40 points (1 ns at 10 MHz). The simulator chooses its own step between them and takes the clock corners as breakpoints. As the second simulation, the shortest structure of each kind is run again with the largest step capped at 0.05 ns, and `step_ratio` must be at most 1 (row cbcm_step).
+The step is set by counts, not by a time cap. The print step is the clock edge over 10 points, and the largest step is the on time of a phase over 40 points (1 ns at 10 MHz). The simulator chooses its own step between them and takes the clock corners as breakpoints. As the second simulation, the shortest structure of each kind is run again in the same session with the largest step capped at 0.05 ns, and `step_ratio` must be at most 1 (row cbcm_step).
 
 ## Figures
 
