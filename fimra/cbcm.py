@@ -108,14 +108,18 @@ def pulse(vector):
     return " ".join(f"{value:.6g}" for value in vector)
 
 
+def error_bound(c_ref):
+    """The larger of 2% of the reference and 0.05 fF."""
+    return max(ERROR_FRACTION * c_ref, ERROR_FLOOR)
+
+
 def bound_ratio(c, c_ref):
-    """Error against the reference over the larger of 2% of it and 0.05 fF."""
     for value in (c, c_ref):
         if not math.isfinite(value):
             raise ValueError(f"non-finite capacitance {value}")
     if c_ref <= 0:
         raise ValueError(f"reference capacitance {c_ref} fF is not positive")
-    return abs(c - c_ref) / max(ERROR_FRACTION * c_ref, ERROR_FLOOR)
+    return abs(c - c_ref) / error_bound(c_ref)
 
 
 def on_intervals(time, wave, level, above):
@@ -256,8 +260,7 @@ class CbcmResult:
         """Free step against the capped run, over a tenth of the error bound; None without a capped run."""
         if self.c_capped is None:
             return None
-        allowed = STEP_AGREEMENT * max(ERROR_FRACTION * self.c_ref, ERROR_FLOOR)
-        return abs(self.point.c - self.c_capped) / allowed
+        return abs(self.point.c - self.c_capped) / (STEP_AGREEMENT * error_bound(self.c_ref))
 
 
 def cbcm_run(session, netlist, cell, condition, frequency, capped=False):
@@ -309,8 +312,7 @@ def measure(structures, extractions, condition, run_root, workers=None):
         for index, (s, e) in enumerate(zip(structures, extractions))
     ]
     charge_jobs = [
-        ("charge", (Path(e.rc_netlist).resolve(), s.name, condition,
-                    e.resistance * (e.capacitance_substrate + e.capacitance_coupling)))
+        ("charge", (Path(e.rc_netlist).resolve(), s.name, condition, e.figures.resistance * e.figures.capacitance))
         for s, e in zip(structures, extractions)
     ]
     outcomes = spice.run_pool(run_job, cbcm_jobs + charge_jobs, workers, run_root)

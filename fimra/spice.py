@@ -238,12 +238,6 @@ class Session:
         # ngspice keeps the breakpoint with the circuit, so it is set after the load
         self.command(f"stop after {self.point_limit + 1}")
 
-    def use(self, deck):
-        """Load the deck unless this session already holds it."""
-        if self.load_count and deck == self.deck:
-            return
-        self.load(deck)
-
     def alter(self, instance, value):
         """Set the value of an instance (alter r1 = 1000.0)."""
         self.command(f"alter {instance} = {_number(value)}")

@@ -213,7 +213,7 @@ def test_kit_spiceinit_and_psp_model(tmp_path):
 
 def pool_job(session, job):
     text, resistance, barrier = job
-    session.use(text)
+    session.load(text)
     barrier.wait()
     session.alter("r1", resistance)
     measures = rc_transient(session, resistance)
@@ -247,7 +247,7 @@ def test_pool_gives_each_job_a_session(tmp_path):
 
 
 def failing_pool_job(session, text):
-    session.use(text)
+    session.load(text)
     rc_transient(session, 1e3)
 
 
