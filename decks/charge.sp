@@ -1,5 +1,4 @@
-* charge integration reference: ideal ramp on line A, B and substrate grounded
-{header}
+* charge integration reference: ideal ramp on line A, every node of line B and the substrate at ground
 .include {netlist}
 
 vramp a 0 pwl(0 0 {ramp} {vdd})
@@ -9,5 +8,6 @@ cq q 0 1p
 xline a a_far 0 0 {cell}
 
 .save v(q) v(a_far)
-.meas tran charge find v(q) when v(a_far)={settled} rise=1
+.meas tran charge find v(q) at={stop}
+.meas tran far find v(a_far) at={stop}
 .end

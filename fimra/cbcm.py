@@ -1,10 +1,12 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from fimra import spice
+from fimra.extract import NEIGHBOUR
+from fimra.netlist import read_netlist
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -22,19 +24,36 @@ MEASURED_PERIODS = 5
 POINTS_PER_EDGE = 10
 POINTS_PER_WINDOW = 40
 CAPPED_STEP = 0.05e-9
-SETTLED_FRACTION = 0.999
 RAMP_TIME = 0.1e-9
 TIME_CONSTANTS = 40
+
+# charge reference against the netlist's own total
+REFERENCE_LIMIT = 1e-4
+
+# ideal switches of the second simulation
+IDEAL_ON_RESISTANCE = 1e3
+IDEAL_OFF_RESISTANCE = 1e15
 
 # a device counts as conducting once its gate is this share of the supply past its off
 # level, well below either threshold voltage, so subthreshold conduction is counted too
 ON_FRACTION = 0.1
 
+FREQUENCY = 10e6
+
+# until the window planner sets each length's frequencies, the bench is run between these
+FREQUENCY_SPAN = (1e6, 10e6)
+
+# the free step must land within this share of the error bound of the capped run
+STEP_AGREEMENT = 0.1
+
 
 @dataclass(frozen=True)
 class SwitchPair:
-    nmos_width: float = 0.5
-    pmos_width: float = 1.0
+    # The kit's least lv width (wmin in its model cards). The charge a switch leaves on the
+    # midpoint at turn-off grows with its channel, and at this size the 2000 um line still
+    # charges fully at 10 MHz.
+    nmos_width: float = 0.15
+    pmos_width: float = 0.3
     length: float = 0.13
     # drain length of a single-finger device, the kit's own default (z1)
     drain_extension: float = 0.34
@@ -94,14 +113,31 @@ class Clock:
     def phi2(self, vdd):
         return [0, vdd, self.half + self.dead, self.edge, self.edge, self.on_time, self.period]
 
-    def steps(self, max_step=None):
-        """Print step from points per edge, largest step from points per on time."""
-        step, largest = spice.tran_steps(self.edge, POINTS_PER_EDGE, self.on_time, POINTS_PER_WINDOW)
-        return step, largest if max_step is None else max_step
-
     def window(self):
         start = START_PERIODS * self.period
         return start, start + MEASURED_PERIODS * self.period
+
+    @property
+    def stop(self):
+        # the window end, computed as start plus five periods, can fall one rounding step
+        # past the last sample of a run that stops there, so the run goes on for a dead time
+        return self.window()[1] + self.dead
+
+    def steps(self, max_step=None):
+        """Print step from points per edge; largest step from points per edge and per on time."""
+        step, largest = spice.tran_steps(self.edge, POINTS_PER_EDGE, self.on_time, POINTS_PER_WINDOW)
+        largest = min(step, largest)
+        return step, largest if max_step is None else min(largest, max_step)
+
+
+@dataclass(frozen=True)
+class Bench:
+    pair: SwitchPair = field(default_factory=SwitchPair)
+    edge: float = 4e-9
+    dead: float = 1e-9
+
+    def clock(self, frequency):
+        return Clock(frequency, self.edge, self.dead)
 
 
 def pulse(vector):
@@ -120,6 +156,19 @@ def bound_ratio(c, c_ref):
     if c_ref <= 0:
         raise ValueError(f"reference capacitance {c_ref} fF is not positive")
     return abs(c - c_ref) / error_bound(c_ref)
+
+
+def check_reference(c_ref, c_netlist, where=""):
+    """Charge integration must return the netlist's own total capacitance."""
+    for value in (c_ref, c_netlist):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{where}: capacitance {value!r} fF is not a positive number")
+    deviation = c_ref / c_netlist - 1
+    if abs(deviation) > REFERENCE_LIMIT:
+        raise ValueError(
+            f"{where}: charge reference {c_ref:.6f} fF is {deviation:+.4%} off the netlist's "
+            f"{c_netlist:.6f} fF (limit {REFERENCE_LIMIT:.2%})")
+    return deviation
 
 
 def on_intervals(time, wave, level, above):
@@ -172,6 +221,13 @@ def charge_at(time, charge, when):
     return float(np.interp(when, time, charge))
 
 
+def average_current(time, charge, clock):
+    """Average supply current over the measured periods from an integrator reading 1 V per pC."""
+    start, stop = clock.window()
+    rise = charge_at(time, charge, stop) - charge_at(time, charge, start)
+    return rise * 1e-12 / (MEASURED_PERIODS * clock.period)
+
+
 @dataclass(frozen=True)
 class CbcmPoint:
     frequency: float
@@ -186,18 +242,18 @@ def reduce_cbcm(vectors, clock, vdd):
     """CBCM figures from the integrator and clock vectors of one run."""
     time = vectors["time"]
     start, stop = clock.window()
-    periods = MEASURED_PERIODS
-
-    # integrators read 1 V per pC
-    q_meas = (charge_at(time, vectors["q_meas"], stop) - charge_at(time, vectors["q_meas"], start)) * 1e-12
-    q_rep = (charge_at(time, vectors["q_rep"], stop) - charge_at(time, vectors["q_rep"], start)) * 1e-12
-    current_meas = q_meas / (periods * clock.period)
-    current_rep = q_rep / (periods * clock.period)
+    current_meas = average_current(time, vectors["q_meas"], clock)
+    current_rep = average_current(time, vectors["q_rep"], clock)
 
     c = (current_meas - current_rep) / (vdd * clock.frequency) * 1e15
     c_replica = current_rep / (vdd * clock.frequency) * 1e15
-    overlap = overlap_time(time, vectors["phi1"], vectors["phi2"], vdd, start, stop) / periods * 1e12
+    overlap = overlap_time(time, vectors["phi1"], vectors["phi2"], vdd, start, stop) / MEASURED_PERIODS * 1e12
     return CbcmPoint(clock.frequency, current_meas, current_rep, c, c_replica, overlap)
+
+
+def reduce_ideal(vectors, clock, vdd):
+    """Capacitance in fF that the ideal switches charge a period."""
+    return average_current(vectors["time"], vectors["q_meas"], clock) / (vdd * clock.frequency) * 1e15
 
 
 def fill(deck, netlist, cell, condition, **fields):
@@ -211,7 +267,7 @@ def fill(deck, netlist, cell, condition, **fields):
     )
 
 
-def cbcm_deck(netlist, cell, condition, clock, pair=SwitchPair()):
+def cbcm_deck(netlist, cell, condition, clock, pair):
     return fill(
         "cbcm.sp", netlist, cell, condition,
         phi1=pulse(clock.phi1(condition.vdd)),
@@ -220,18 +276,74 @@ def cbcm_deck(netlist, cell, condition, clock, pair=SwitchPair()):
     )
 
 
-def charge_deck(netlist, cell, condition):
+def ideal_deck(netlist, cell, condition, clock):
     return fill(
-        "charge.sp", netlist, cell, condition,
-        ramp=f"{RAMP_TIME:g}",
-        settled=f"{SETTLED_FRACTION * condition.vdd:.6g}",
+        "cbcm_ideal.sp", netlist, cell, condition,
+        phi1=pulse(clock.phi1(condition.vdd)),
+        phi2=pulse(clock.phi2(condition.vdd)),
+        up_threshold=f"{-condition.vdd / 2:g}",
+        down_threshold=f"{condition.vdd / 2:g}",
+        ron=f"{IDEAL_ON_RESISTANCE:g}",
+        roff=f"{IDEAL_OFF_RESISTANCE:g}",
     )
 
 
-FREQUENCY = 10e6
+def charge_deck(netlist, cell, condition, stop):
+    return fill("charge.sp", netlist, cell, condition, ramp=f"{RAMP_TIME:g}", stop=f"{stop:.9g}")
 
-# the free step must land within this share of the error bound of the capped run
-STEP_AGREEMENT = 0.1
+
+def cbcm_run(session, netlist, cell, condition, bench, frequency, capped=False):
+    """One CBCM point, and with capped the same point again under the tight step cap."""
+    clock = bench.clock(frequency)
+    session.load(cbcm_deck(netlist, cell, condition, clock, bench.pair))
+
+    points = []
+    for max_step in [None, CAPPED_STEP] if capped else [None]:
+        step, largest = clock.steps(max_step)
+        session.run_tran(step, clock.stop, max_step=largest)
+        vectors = session.vectors(["time", "q_meas", "q_rep", "phi1", "phi2"])
+        points.append(reduce_cbcm(vectors, clock, condition.vdd))
+    return points
+
+
+def ideal_run(session, netlist, cell, condition, bench, frequency):
+    """The CBCM point again with ideal switches on the same clocks, in fF."""
+    clock = bench.clock(frequency)
+    session.load(ideal_deck(netlist, cell, condition, clock))
+    step, largest = clock.steps()
+    session.run_tran(step, clock.stop, max_step=largest)
+    return reduce_ideal(session.vectors(["time", "q_meas"]), clock, condition.vdd)
+
+
+def charge_run(session, netlist, cell, condition, time_constant):
+    """C_ref in fF: the charge drawn 40 R_w C after the ramp, over the far end's voltage then."""
+    grounded = read_netlist(netlist).write_grounded(session.folder / f"{cell}.grounded.spice", NEIGHBOUR)
+    stop = RAMP_TIME + TIME_CONSTANTS * time_constant
+    session.load(charge_deck(grounded, cell, condition, stop))
+    measures = session.run_tran(RAMP_TIME / POINTS_PER_EDGE, stop, max_step=time_constant / POINTS_PER_WINDOW)
+    if not measures["far"] > 0:
+        raise spice.SimulationError(f"far end of {cell} at {measures['far']!r} V at the end of the run", session.deck)
+    return measures["charge"] / measures["far"] * 1e3
+
+
+RUNS = {"cbcm": cbcm_run, "ideal": ideal_run, "charge": charge_run}
+
+
+def run_job(session, job):
+    kind, arguments = job
+    return RUNS[kind](session, *arguments)
+
+
+def ends_of_each_kind(structures):
+    """Indices of the shortest and the longest structure of each kind, in list order."""
+    shortest, longest = {}, {}
+    for index, structure in enumerate(structures):
+        kind = structure.kind
+        if kind not in shortest or structure.length < structures[shortest[kind]].length:
+            shortest[kind] = index
+        if kind not in longest or structure.length > structures[longest[kind]].length:
+            longest[kind] = index
+    return sorted(set(shortest.values()) | set(longest.values()))
 
 
 @dataclass(frozen=True)
@@ -239,9 +351,10 @@ class CbcmResult:
     structure: str
     length: float
     point: CbcmPoint
+    c_ideal: float
     c_ref: float
+    c_netlist: float
     replica_hand: float
-    c_capped: float | None
 
     @property
     def error_pct(self):
@@ -256,70 +369,67 @@ class CbcmResult:
         return self.point.c_replica / self.replica_hand
 
     @property
+    def switch_charge(self):
+        """What the MOS switches add to line A over ideal switches, in fF."""
+        return self.point.c - self.c_ideal
+
+    @property
+    def reference_deviation(self):
+        return self.c_ref / self.c_netlist - 1
+
+
+@dataclass(frozen=True)
+class StepResult:
+    structure: str
+    length: float
+    frequency: float
+    c: float
+    c_capped: float
+    c_replica: float
+
+    @property
     def step_ratio(self):
-        """Free step against the capped run, over a tenth of the error bound; None without a capped run."""
-        if self.c_capped is None:
-            return None
-        return abs(self.point.c - self.c_capped) / (STEP_AGREEMENT * error_bound(self.c_ref))
+        """Free step against the capped run, over a tenth of the capped run's error bound."""
+        return abs(self.c - self.c_capped) / (STEP_AGREEMENT * error_bound(self.c_capped))
 
 
-def cbcm_run(session, netlist, cell, condition, frequency, capped=False):
-    """One CBCM point, and with capped the same point again under the tight step cap."""
-    clock = Clock(frequency)
-    _, stop = clock.window()
-    session.load(cbcm_deck(netlist, cell, condition, clock))
-
-    points = []
-    for max_step in [None, CAPPED_STEP] if capped else [None]:
-        step, largest = clock.steps(max_step)
-        session.run_tran(step, stop, max_step=largest)
-        vectors = session.vectors(["time", "q_meas", "q_rep", "phi1", "phi2"])
-        points.append(reduce_cbcm(vectors, clock, condition.vdd))
-    return points
 
 
-def charge_run(session, netlist, cell, condition, time_constant):
-    """C_ref in fF from the charge drawn until the far end has settled."""
-    stop = RAMP_TIME + TIME_CONSTANTS * time_constant
-    session.load(charge_deck(netlist, cell, condition))
-    measures = session.run_tran(RAMP_TIME / POINTS_PER_EDGE, stop, max_step=time_constant / POINTS_PER_WINDOW)
-    return measures["charge"] * 1e-12 / condition.vdd * 1e15
+def measure(structures, extractions, condition, run_root, workers=None, bench=None):
+    """CBCM, ideal-switch and charge-integration capacitance of line A for every structure."""
+    bench = bench or Bench()
+    pairs = list(zip(structures, extractions))
+    jobs = [(kind, (_netlist(extraction), structure.name, condition, bench, FREQUENCY))
+            for kind in ("cbcm", "ideal") for structure, extraction in pairs]
+    jobs += [("charge", (_netlist(extraction), structure.name, condition,
+                         extraction.figures.resistance * extraction.figures.capacitance))
+             for structure, extraction in pairs]
+    outcomes = spice.run_pool(run_job, jobs, workers, run_root)
 
-
-RUNS = {"cbcm": cbcm_run, "charge": charge_run}
-
-
-def run_job(session, job):
-    kind, arguments = job
-    return RUNS[kind](session, *arguments)
-
-
-def shortest_of_each_kind(structures):
-    """Index of the shortest structure of each kind."""
-    shortest = {}
-    for index, structure in enumerate(structures):
-        if structure.kind not in shortest or structure.length < structures[shortest[structure.kind]].length:
-            shortest[structure.kind] = index
-    return shortest
-
-
-def measure(structures, extractions, condition, run_root, workers=None):
-    """CBCM and charge-integration capacitance of line A for every structure."""
-    # the shortest structure of each kind is run again with a tight step cap
-    capped = set(shortest_of_each_kind(structures).values())
-    cbcm_jobs = [
-        ("cbcm", (Path(e.rc_netlist).resolve(), s.name, condition, FREQUENCY, index in capped))
-        for index, (s, e) in enumerate(zip(structures, extractions))
-    ]
-    charge_jobs = [
-        ("charge", (Path(e.rc_netlist).resolve(), s.name, condition, e.figures.resistance * e.figures.capacitance))
-        for s, e in zip(structures, extractions)
-    ]
-    outcomes = spice.run_pool(run_job, cbcm_jobs + charge_jobs, workers, run_root)
-
-    hand = replica_hand_ff(SwitchPair())
+    count = len(structures)
+    hand = replica_hand_ff(bench.pair)
     results = []
-    for structure, points, c_ref in zip(structures, outcomes, outcomes[len(structures):]):
-        c_capped = points[1].c if len(points) > 1 else None
-        results.append(CbcmResult(structure.name, structure.length, points[0], c_ref, hand, c_capped))
+    for index, (structure, extraction) in enumerate(zip(structures, extractions)):
+        points, c_ideal, c_ref = outcomes[index], outcomes[count + index], outcomes[2 * count + index]
+        c_netlist = extraction.figures.capacitance * 1e15
+        check_reference(c_ref, c_netlist, structure.name)
+        results.append(CbcmResult(structure.name, structure.length, points[0], c_ideal, c_ref, c_netlist, hand))
     return results
+
+
+def check_steps(structures, extractions, condition, run_root, workers=None, bench=None):
+    """Free step against the capped one at both ends of the frequency span, on both ends of each kind."""
+    bench = bench or Bench()
+    chosen = [(structures[index], extractions[index]) for index in ends_of_each_kind(structures)]
+    cases = [(structure, extraction, frequency) for structure, extraction in chosen for frequency in FREQUENCY_SPAN]
+    jobs = [("cbcm", (_netlist(extraction), structure.name, condition, bench, frequency, True))
+            for structure, extraction, frequency in cases]
+    outcomes = spice.run_pool(run_job, jobs, workers, run_root)
+    return [
+        StepResult(structure.name, structure.length, frequency, free.c, capped.c, free.c_replica)
+        for (structure, _, frequency), (free, capped) in zip(cases, outcomes)
+    ]
+
+
+def _netlist(extraction):
+    return Path(extraction.rc_netlist).resolve()

@@ -65,35 +65,51 @@ def read_structures(toml_path):
         for key in ("kind", "layer", "width", "space", "lengths"):
             if key not in entry:
                 raise LayoutError(f"{where}: missing key '{key}'")
-        kind, layer = entry["kind"], entry["layer"]
-        if kind not in KIND_PREFIX:
-            raise LayoutError(f"{where}: unknown kind '{kind}'")
-        if layer not in LAYERS:
-            raise LayoutError(f"{where}: unknown layer '{layer}'")
-        width, space, lengths = entry["width"], entry["space"], entry["lengths"]
+        lengths = entry["lengths"]
         if not isinstance(lengths, list) or not lengths:
             raise LayoutError(f"{where}: 'lengths' must be a non-empty list")
-        for value in (width, space, *lengths):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value) or value <= 0:
-                raise LayoutError(f"{where}: dimension {value!r} is not a positive number")
-            _database_units(value, where)
-        width, space = float(width), float(space)
         for length in lengths:
-            structures.append(Structure(
-                name=structure_name(kind, layer, width, space, length),
-                kind=kind,
-                layer=layer,
-                width=width,
-                space=space,
-                length=float(length),
-            ))
+            structures.append(make_structure(entry["kind"], entry["layer"], entry["width"], entry["space"], length,
+                                             where))
 
-    names = [structure.name for structure in structures]
-    duplicates = sorted({name for name in names if names.count(name) > 1})
-    if duplicates:
-        raise LayoutError(f"{path}: repeated structures {', '.join(duplicates)}")
+    _refuse_repeats(structures, path)
     return structures
+
+
+def make_structure(kind, layer, width, space, length, where="structure"):
+    """One structure from its kind, layer, width, space and length in um, named by the project's rule."""
+    if kind not in KIND_PREFIX:
+        raise LayoutError(f"{where}: unknown kind '{kind}'")
+    if layer not in LAYERS:
+        raise LayoutError(f"{where}: unknown layer '{layer}'")
+    for value in (width, space, length):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise LayoutError(f"{where}: dimension {value!r} is not a positive number")
+        _database_units(value, where)
+    return Structure(
+        name=structure_name(kind, layer, width, space, length),
+        kind=kind,
+        layer=layer,
+        width=float(width),
+        space=float(space),
+        length=float(length),
+    )
+
+
+def at_lengths(structures, lengths):
+    """Each kind, layer, width and space of the list once at every given length."""
+    shapes = list(dict.fromkeys((s.kind, s.layer, s.width, s.space) for s in structures))
+    chosen = [make_structure(*shape, length) for shape in shapes for length in lengths]
+    _refuse_repeats(chosen, "lengths")
+    return chosen
+
+
+def _refuse_repeats(structures, where):
+    names = [structure.name for structure in structures]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise LayoutError(f"{where}: repeated structures {', '.join(repeated)}")
 
 
 def draw_structure(structure, folder):

@@ -211,6 +211,37 @@ class Network:
                 total += capacitor.value
         return total
 
+    def write_grounded(self, path, neighbour):
+        """Write the network as a subcircuit with every node of the neighbour's net joined to its port.
+
+        A bench that grounds that port then holds the neighbour at ground along its whole length,
+        where grounding the port alone would leave the neighbour's own resistance in place.
+        """
+        if self.name is None:
+            raise NetlistError(f"{self.path}: no .subckt to write")
+        port = node_name(neighbour)
+        if port not in {node_name(name) for name in self.ports}:
+            raise NetlistError(f"{self.path}: '{neighbour}' is not a port of {self.name}")
+        joined = self.net(neighbour)
+        ground = next((name for name in self.ports if node_name(name) == GROUND), GROUND)
+
+        def rename(node):
+            if node in joined:
+                return port
+            return ground if node == GROUND else node
+
+        lines = [f"* {self.name}: {self.path.name} with net {neighbour} joined to its port",
+                 f".subckt {self.name} {' '.join(self.ports)}"]
+        for element in self.resistors + self.capacitors:
+            first, second = rename(element.first), rename(element.second)
+            if first != second:
+                lines.append(f"{element.name} {first} {second} {element.value:.9e}")
+        lines.append(".ends")
+
+        path = Path(path)
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
     def resistance(self, first, second):
         """End-to-end resistance between two nodes of one net."""
         first, second = self._node(first), self._node(second)

@@ -1,7 +1,10 @@
 import csv
 import datetime
+import re
 import subprocess
 from pathlib import Path
+
+from fimra import fit
 
 
 def commit():
@@ -17,71 +20,150 @@ def commit():
 
 def run_folder(root, command):
     stamp = datetime.datetime.now().strftime("%Y%m%d-%H%M%S")
-    name = "_".join([stamp, commit(), command.replace("fimra ", "").replace(" ", "").replace("--", "-")])
+    words = re.sub(r"[^\w.,-]", "", command.replace("fimra ", "").replace("--", "-").replace("/", "-"))
+    name = "_".join([stamp, commit(), words])
     folder = Path(root) / name
     folder.mkdir(parents=True, exist_ok=False)
     return folder
 
 
+# each column: name, format, value of one item
+EXTRACTION_COLUMNS = [
+    ("structure", "{}", lambda s, e: s.name),
+    ("length_um", "{:g}", lambda s, e: s.length),
+    ("c_sub_ff", "{:.4f}", lambda s, e: e.capacitance_substrate * 1e15),
+    ("c_ab_ff", "{:.4f}", lambda s, e: e.capacitance_coupling * 1e15),
+    ("c_b_sub_ff", "{:.4f}", lambda s, e: e.capacitance_neighbour_substrate * 1e15),
+    ("c_total_ff", "{:.4f}", lambda s, e: e.figures.capacitance * 1e15),
+    ("c_per_um_ff", "{:.4f}", lambda s, e: e.figures.capacitance * 1e15 / s.length),
+    ("r_w_ohm", "{:.3f}", lambda s, e: e.figures.resistance),
+    ("r_target_ohm", "{:.3f}", lambda s, e: e.figures.resistance_target),
+    ("c_ratio", "{:.4f}", lambda s, e: e.figures.capacitance_ratio),
+    ("r_ratio", "{:.4f}", lambda s, e: e.figures.resistance_ratio),
+    ("m1_ps", "{:.5g}", lambda s, e: e.figures.first_moment * 1e12),
+    ("m1_ratio", "{:.4f}", lambda s, e: e.figures.first_moment_ratio),
+    ("t50_ps", "{:.5g}", lambda s, e: e.figures.delay * 1e12),
+    ("t50_ratio", "{:.4f}", lambda s, e: e.figures.delay_ratio),
+]
+
 CBCM_COLUMNS = [
-    ("structure", "{}"),
-    ("length_um", "{:g}"),
-    ("frequency_hz", "{:.6g}"),
-    ("c_ff", "{:.4f}"),
-    ("c_ref_ff", "{:.4f}"),
-    ("error_pct", "{:+.3f}"),
-    ("bound_ratio", "{:.3f}"),
-    ("c_replica_ff", "{:.4f}"),
-    ("replica_hand_ff", "{:.4f}"),
-    ("replica_ratio", "{:.3f}"),
-    ("overlap_ps", "{:.3g}"),
-    ("c_capped_ff", "{}"),
-    ("step_ratio", "{}"),
+    ("structure", "{}", lambda r: r.structure),
+    ("length_um", "{:g}", lambda r: r.length),
+    ("frequency_hz", "{:.6g}", lambda r: r.point.frequency),
+    ("c_ff", "{:.4f}", lambda r: r.point.c),
+    ("c_ideal_ff", "{:.4f}", lambda r: r.c_ideal),
+    ("switch_charge_ff", "{:.4f}", lambda r: r.switch_charge),
+    ("c_ref_ff", "{:.4f}", lambda r: r.c_ref),
+    ("c_netlist_ff", "{:.4f}", lambda r: r.c_netlist),
+    ("ref_deviation_pct", "{:+.5f}", lambda r: r.reference_deviation * 100),
+    ("error_pct", "{:+.3f}", lambda r: r.error_pct),
+    ("bound_ratio", "{:.3f}", lambda r: r.bound_ratio),
+    ("c_replica_ff", "{:.4f}", lambda r: r.point.c_replica),
+    ("replica_hand_ff", "{:.4f}", lambda r: r.replica_hand),
+    ("replica_ratio", "{:.3f}", lambda r: r.replica_ratio),
+    ("overlap_ps", "{:.3g}", lambda r: r.point.overlap_ps),
+]
+
+STEP_COLUMNS = [
+    ("structure", "{}", lambda r: r.structure),
+    ("length_um", "{:g}", lambda r: r.length),
+    ("frequency_hz", "{:.6g}", lambda r: r.frequency),
+    ("c_ff", "{:.4f}", lambda r: r.c),
+    ("c_capped_ff", "{:.4f}", lambda r: r.c_capped),
+    ("step_ratio", "{:.4f}", lambda r: r.step_ratio),
+    ("c_replica_ff", "{:.4f}", lambda r: r.c_replica),
+]
+
+LENGTH_FIT_COLUMNS = [
+    ("kind", "{}", lambda row: row[0]),
+    ("capacitance", "{}", lambda row: row[1]),
+    ("c_per_um_ff", "{:.5f}", lambda row: row[2].slope),
+    ("c_per_um_error_ff", "{:.2e}", lambda row: row[2].slope_error),
+    ("c0_ff", "{:.4f}", lambda row: row[2].intercept),
+    ("c0_error_ff", "{:.4f}", lambda row: row[2].intercept_error),
+]
+
+# capacitance of line A that the length fit is made on
+LENGTH_FIT_SOURCES = [
+    ("cbcm", lambda r: r.point.c),
+    ("ideal switches", lambda r: r.c_ideal),
+    ("charge reference", lambda r: r.c_ref),
 ]
 
 
-def cbcm_rows(results):
-    for result in results:
-        yield {
-            "structure": result.structure,
-            "length_um": result.length,
-            "frequency_hz": result.point.frequency,
-            "c_ff": result.point.c,
-            "c_ref_ff": result.c_ref,
-            "error_pct": result.error_pct,
-            "bound_ratio": result.bound_ratio,
-            "c_replica_ff": result.point.c_replica,
-            "replica_hand_ff": result.replica_hand,
-            "replica_ratio": result.replica_ratio,
-            "overlap_ps": result.point.overlap_ps,
-            "c_capped_ff": "" if result.c_capped is None else f"{result.c_capped:.4f}",
-            "step_ratio": "" if result.step_ratio is None else f"{result.step_ratio:.3f}",
-        }
-
-
-def cbcm_table(results):
+def table(columns, items):
     lines = [
-        "| " + " | ".join(name for name, _ in CBCM_COLUMNS) + " |",
-        "|" + " --- |" * len(CBCM_COLUMNS),
+        "| " + " | ".join(name for name, _, _ in columns) + " |",
+        "|" + " --- |" * len(columns),
     ]
-    for row in cbcm_rows(results):
-        lines.append("| " + " | ".join(form.format(row[name]) for name, form in CBCM_COLUMNS) + " |")
+    for item in items:
+        lines.append("| " + " | ".join(form.format(value(*item)) for _, form, value in columns) + " |")
     return "\n".join(lines)
 
 
-def write_cbcm(folder, results, condition, command):
-    with open(Path(folder) / "cbcm.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=[name for name, _ in CBCM_COLUMNS])
-        writer.writeheader()
-        for row in cbcm_rows(results):
-            writer.writerow(row)
+def write_csv(path, columns, items):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow([name for name, _, _ in columns])
+        for item in items:
+            writer.writerow([form.format(value(*item)) for _, form, value in columns])
 
+
+def length_fits(structures, results):
+    """C against length for each kind with three lengths or more, and the kinds left out with their count."""
+    kinds = {}
+    for structure, result in zip(structures, results):
+        kinds.setdefault(structure.kind, []).append(result)
+    fits, left = [], []
+    for kind, members in kinds.items():
+        if len(members) < fit.LEAST_POINTS:
+            left.append((kind, len(members)))
+            continue
+        lengths = [result.length for result in members]
+        for label, capacitance in LENGTH_FIT_SOURCES:
+            fits.append((kind, label, fit.fit_line(lengths, [capacitance(result) for result in members])))
+    return fits, left
+
+
+def write_run(folder, structures, extractions, results, steps, condition, command, bench):
+    """Every figure of one run into its folder: CSV tables and a Markdown summary."""
+    folder = Path(folder)
+    extraction_items = list(zip(structures, extractions))
+    fits, left = length_fits(structures, results)
+    cbcm_items = [(result,) for result in results]
+    step_items = [(step,) for step in steps]
+    fit_items = [(row,) for row in fits]
+
+    write_csv(folder / "extraction.csv", EXTRACTION_COLUMNS, extraction_items)
+    write_csv(folder / "cbcm.csv", CBCM_COLUMNS, cbcm_items)
+    write_csv(folder / "cbcm_step.csv", STEP_COLUMNS, step_items)
+    write_csv(folder / "length_fit.csv", LENGTH_FIT_COLUMNS, fit_items)
+
+    pair = bench.pair
     summary = [
-        f"# CBCM at {condition.corner}",
+        f"# Run {folder.name}",
         "",
-        f"Run {Path(folder).name}: `{command}`, {condition.vdd:g} V, {condition.temp:g} C.",
+        f"`{command}` at {condition.corner}, {condition.vdd:g} V, {condition.temp:g} C. "
+        f"Switch pair NMOS {pair.nmos_width:g} um and PMOS {pair.pmos_width:g} um wide, {pair.length:g} um long, "
+        f"clock edges {bench.edge * 1e9:g} ns, dead time {bench.dead * 1e9:g} ns.",
         "",
-        cbcm_table(results),
+        "## Extraction",
+        "",
+        table(EXTRACTION_COLUMNS, extraction_items),
+        "",
+        "## CBCM",
+        "",
+        table(CBCM_COLUMNS, cbcm_items),
+        "",
+        "## Step check",
+        "",
+        table(STEP_COLUMNS, step_items),
+        "",
+        "## Length fit",
+        "",
+        table(LENGTH_FIT_COLUMNS, fit_items),
         "",
     ]
-    (Path(folder) / "cbcm.md").write_text("\n".join(summary))
+    for kind, count in left:
+        summary += [f"No length fit for {kind}: {count} lengths, and a fit needs {fit.LEAST_POINTS}.", ""]
+    (folder / "summary.md").write_text("\n".join(summary))

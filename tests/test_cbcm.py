@@ -36,8 +36,8 @@ def test_bound_refuses_garbage(c, c_ref):
 # replica hand calculation
 
 def test_replica_hand_default_pair():
-    # 0.95 * 0.5 * 0.34 + 0.85 * 1.0 * 0.34 + 2 * (0.36 * 0.5 + 0.35 * 1.0)
-    assert cbcm.replica_hand_ff(cbcm.SwitchPair()) == pytest.approx(1.5105, abs=1e-9)
+    # 0.95 * 0.15 * 0.34 + 0.85 * 0.3 * 0.34 + 2 * (0.36 * 0.15 + 0.35 * 0.3)
+    assert cbcm.replica_hand_ff(cbcm.SwitchPair()) == pytest.approx(0.45315, abs=1e-9)
 
 
 def test_replica_hand_other_size():
@@ -89,12 +89,26 @@ def test_clock_without_on_time_raises():
         cbcm.Clock(100e6, edge=4e-9, dead=1e-9).on_time
 
 
-def test_steps_follow_counts():
-    clock = cbcm.Clock(10e6)
-    step, largest = clock.steps()
-    assert step == pytest.approx(clock.edge / cbcm.POINTS_PER_EDGE)
-    assert largest == pytest.approx(clock.on_time / cbcm.POINTS_PER_WINDOW)
-    assert clock.steps(cbcm.CAPPED_STEP)[1] == cbcm.CAPPED_STEP
+@pytest.mark.parametrize("frequency", [1e6, 1.5e6, 10e6])
+def test_steps_follow_the_edge_at_low_frequency(frequency):
+    # the on time over 40 is 1 ns or more here, so the edge count of 0.4 ns holds the step
+    clock = cbcm.Clock(frequency)
+    assert clock.steps() == pytest.approx((0.4e-9, 0.4e-9))
+    assert clock.steps(cbcm.CAPPED_STEP) == pytest.approx((0.4e-9, cbcm.CAPPED_STEP))
+
+
+def test_steps_follow_the_on_time_at_high_frequency():
+    # 25 MHz leaves 20 - 2 - 8 = 10 ns of on time, and 10 ns over 40 is below the edge count
+    clock = cbcm.Clock(25e6)
+    assert clock.on_time == pytest.approx(10e-9)
+    assert clock.steps() == pytest.approx((0.4e-9, 0.25e-9))
+    assert clock.steps(1e-9) == pytest.approx((0.4e-9, 0.25e-9))
+
+
+def test_run_stops_a_dead_time_past_the_window():
+    clock = cbcm.Clock(1e6)
+    assert clock.stop == pytest.approx(7e-6 + 1e-9)
+    assert clock.stop > clock.window()[1]
 
 
 # overlap between on intervals
@@ -135,21 +149,23 @@ def test_on_intervals_refuse_garbage(time, wave):
 
 def test_reduce_against_hand_calculation():
     clock = cbcm.Clock(10e6)
-    start, stop = clock.window()
-    time = np.linspace(0, stop + clock.period, 2001)
-    vdd = 1.2
-    line, replica = 27e-15, 1.5e-15
-
-    # integrators read 1 V per pC and climb by C V a period
-    q_rep = replica * vdd * time / clock.period * 1e12
-    q_meas = (line + replica) * vdd * time / clock.period * 1e12
-    low = np.full_like(time, vdd)
-    vectors = {"time": time, "q_meas": q_meas, "q_rep": q_rep, "phi1": low, "phi2": np.zeros_like(time)}
-    point = cbcm.reduce_cbcm(vectors, clock, vdd)
+    time = np.linspace(0, clock.stop, 2001)
+    point = cbcm.reduce_cbcm(integrator_vectors(clock, time, 27e-15), clock, 1.2)
     assert point.c == pytest.approx(27.0, rel=1e-9)
     assert point.c_replica == pytest.approx(1.5, rel=1e-9)
-    assert point.current_meas == pytest.approx(28.5e-15 * vdd * 10e6, rel=1e-9)
+    assert point.current_meas == pytest.approx(28.5e-15 * 1.2 * 10e6, rel=1e-9)
     assert point.overlap_ps == 0.0
+
+
+def integrator_vectors(clock, time, line, replica=1.5e-15, vdd=1.2):
+    """Integrators that climb by C V a period, reading 1 V per pC."""
+    return {
+        "time": time,
+        "q_meas": (line + replica) * vdd * time / clock.period * 1e12,
+        "q_rep": replica * vdd * time / clock.period * 1e12,
+        "phi1": np.full_like(time, vdd),
+        "phi2": np.zeros_like(time),
+    }
 
 
 def test_reduce_refuses_short_run():
@@ -162,6 +178,27 @@ def test_reduce_refuses_short_run():
         cbcm.reduce_cbcm(vectors, clock, 1.2)
 
 
+def test_reduce_at_1_mhz_on_a_run_that_ends_one_rounding_step_short():
+    # at 1 MHz the window ends at 6.999999999999999e-06 s, and a run stopped there ended one
+    # rounding step earlier; a run to the clock's stop holds the window whatever its last step
+    clock = cbcm.Clock(1e6)
+    _, window_end = clock.window()
+    short = np.nextafter(window_end, 0.0)
+    with pytest.raises(ValueError, match="no sample spans"):
+        cbcm.reduce_cbcm(integrator_vectors(clock, np.linspace(0.0, short, 1401), 27e-15), clock, 1.2)
+
+    time = np.linspace(0.0, np.nextafter(clock.stop, 0.0), 1401)
+    point = cbcm.reduce_cbcm(integrator_vectors(clock, time, 27e-15), clock, 1.2)
+    assert point.c == pytest.approx(27.0, rel=1e-9)
+
+
+def test_reduce_ideal_against_hand_calculation():
+    clock = cbcm.Clock(10e6)
+    time = np.linspace(0.0, clock.stop, 2001)
+    vectors = integrator_vectors(clock, time, 26e-15, replica=0.0)
+    assert cbcm.reduce_ideal(vectors, clock, 1.2) == pytest.approx(26.0, rel=1e-9)
+
+
 def test_reduce_refuses_missing_vector():
     clock = cbcm.Clock(10e6)
     with pytest.raises(KeyError):
@@ -170,26 +207,46 @@ def test_reduce_refuses_missing_vector():
 
 # free step against the capped run
 
-def result(c, c_ref, c_capped):
-    point = cbcm.CbcmPoint(10e6, 0.0, 0.0, c, 1.4, 0.0)
-    return cbcm.CbcmResult("case", 100, point, c_ref, 1.5, c_capped)
+def step(c, c_capped):
+    return cbcm.StepResult("case", 100, 1e6, c, c_capped, 0.45)
 
 
 @pytest.mark.parametrize("sense", [1, -1])
 def test_step_ratio_limit(sense):
-    # a tenth of 2% of 100 fF is 0.2 fF
-    assert result(100.0 + sense * 0.201, 100.0, 100.0).step_ratio > 1
-    assert result(100.0, 100.0, 100.0 + sense * 0.199).step_ratio < 1
+    # a tenth of 2% of 100 fF is 0.2 fF, with either run the higher
+    assert step(100.0 + sense * 0.201, 100.0).step_ratio > 1
+    assert step(100.0 + sense * 0.199, 100.0).step_ratio < 1
+    assert step(100.0, 100.0 + sense * 0.201).step_ratio > 1
+    assert step(100.0, 100.0 + sense * 0.199).step_ratio < 1
 
 
 def test_step_ratio_floor():
     # a tenth of the 0.05 fF floor is 0.005 fF
-    assert result(1.0, 1.0, 1.0051).step_ratio > 1
-    assert result(1.0, 1.0, 1.0049).step_ratio < 1
+    assert step(1.0051, 1.0).step_ratio > 1
+    assert step(1.0049, 1.0).step_ratio < 1
 
 
-def test_step_ratio_without_capped_run():
-    assert result(100.0, 100.0, None).step_ratio is None
+# charge reference against the netlist's own total
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_reference_limit(sense):
+    assert cbcm.check_reference(100.0 * (1 + sense * 0.99e-4), 100.0) == pytest.approx(sense * 0.99e-4)
+    with pytest.raises(ValueError, match="off the netlist"):
+        cbcm.check_reference(100.0 * (1 + sense * 1.01e-4), 100.0)
+
+
+@pytest.mark.parametrize("c_ref, c_netlist", [(math.nan, 10.0), (10.0, 0.0), (-1.0, 10.0), (10.0, math.inf)])
+def test_reference_refuses_garbage(c_ref, c_netlist):
+    with pytest.raises(ValueError, match="not a positive number"):
+        cbcm.check_reference(c_ref, c_netlist)
+
+
+def test_switch_charge_is_the_excess_over_ideal_switches():
+    point = cbcm.CbcmPoint(10e6, 0.0, 0.0, 27.1, 0.45, 0.0)
+    result = cbcm.CbcmResult("case", 100, point, 26.9, 26.95, 26.9, 0.45)
+    assert result.switch_charge == pytest.approx(0.2)
+    assert result.reference_deviation == pytest.approx(0.05 / 26.9)
+    assert result.error_pct == pytest.approx(0.15 / 26.95 * 100)
 
 
 # integrator readings between samples

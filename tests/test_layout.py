@@ -1,7 +1,8 @@
 import klayout.db as db
 import pytest
 
-from fimra.layout import LayoutError, draw_structure, read_structures, structure_name
+from fimra.layout import (LayoutError, at_lengths, draw_structure, make_structure, read_structures,
+                          structure_name)
 
 
 def test_metal2_structure_list():
@@ -67,3 +68,27 @@ def test_drawn_lines_and_labels(tmp_path):
     labels = {shape.text.string: (shape.text.x, shape.text.y)
               for shape in cell.shapes(pin).each() if shape.is_text()}
     assert labels == {"A": (100, 100), "B": (100, 510)}
+
+
+def test_structure_in_one_call():
+    structure = make_structure("parallel_lines", "Metal2", 0.2, 0.21, 300)
+    assert structure.name == "pl_m2_w200_s210_l300"
+    assert (structure.width, structure.space, structure.length) == (0.2, 0.21, 300.0)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("spiral", "Metal2", 0.2, 0.21, 300), "unknown kind"),
+    (("parallel_lines", "nokit", 0.2, 0.21, 300), "unknown layer"),
+    (("parallel_lines", "Metal2", 0.2, 0.21, -300), "not a positive number"),
+    (("parallel_lines", "Metal2", 0.2, 0.2105, 300), "off the"),
+])
+def test_structure_in_one_call_refuses(arguments, message):
+    with pytest.raises(LayoutError, match=message):
+        make_structure(*arguments)
+
+
+def test_list_at_other_lengths():
+    structures = at_lengths(read_structures("structures/metal2.toml"), [300, 1500])
+    assert [s.name for s in structures] == ["pl_m2_w200_s210_l300", "pl_m2_w200_s210_l1500"]
+    with pytest.raises(LayoutError, match="repeated"):
+        at_lengths(structures, [300, 300])

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -183,3 +184,33 @@ def test_driving_an_unconnected_node_fails(tmp_path):
         network.step_delay("in", "other")
     with pytest.raises(NetlistError, match="no node"):
         network.elmore_delay("in", "missing")
+
+
+# neighbour joined to its port
+
+def test_grounded_copy_keeps_line_a(tmp_path):
+    original = read_netlist(Path(__file__).parent / "cases" / "ladder_symmetric_20.spice")
+    copy = read_netlist(original.write_grounded(tmp_path / "grounded.spice", "B"))
+    assert copy.name == original.name and copy.ports == original.ports
+    assert copy.net_capacitance("A") == pytest.approx(original.net_capacitance("A"), rel=1e-9)
+    assert copy.resistance("A", "A_far") == pytest.approx(original.resistance("A", "A_far"), rel=1e-9)
+    assert copy.elmore_delay("A", "A_far") == pytest.approx(original.elmore_delay("A", "A_far"), rel=1e-9)
+    assert copy.net("B") == frozenset({"b"})
+    assert not [r for r in copy.resistors if "b" in (r.first, r.second)]
+
+
+def test_grounded_copy_sends_ground_to_the_ground_port(tmp_path):
+    path = write(tmp_path, ".subckt pair A B sub\nR1 A A2 10\nC1 A2 sub 1f\nC2 A2 B2 2f\nR2 B B2 10\nC3 B2 0 3f\n.ends\n")
+    copy = read_netlist(read_netlist(path).write_grounded(tmp_path / "grounded.spice", "B"))
+    text = (tmp_path / "grounded.spice").read_text().lower()
+    assert "c1 a2 sub" in text and "c2 a2 b" in text and "c3 b sub" in text
+    assert copy.capacitance_between("A", "B") == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("text, neighbour, message", [
+    ("R1 A B 10\nC1 B 0 1f\n", "B", "no .subckt"),
+    (".subckt pair A B\nR1 A A2 10\nC1 A2 C 1f\nR2 C D 5\n.ends\n", "C", "not a port"),
+])
+def test_grounded_copy_refuses(tmp_path, text, neighbour, message):
+    with pytest.raises(NetlistError, match=message):
+        read_netlist(write(tmp_path, text)).write_grounded(tmp_path / "grounded.spice", neighbour)
