@@ -8,10 +8,10 @@ from fimra.layout import (LayoutError, at_lengths, draw_structure, make_structur
 def test_metal2_structure_list():
     structures = read_structures("structures/metal2.toml")
     assert [s.name for s in structures] == [
-        "pl_m2_w200_s210_l100", "pl_m2_w200_s210_l500", "pl_m2_w200_s210_l2000"]
+        "pl_m2_w200_s210_l50", "pl_m2_w200_s210_l100", "pl_m2_w200_s210_l500", "pl_m2_w200_s210_l2000"]
     assert {(s.kind, s.layer, s.width, s.space) for s in structures} == {
         ("parallel_lines", "Metal2", 0.20, 0.21)}
-    assert structures[0].squares == pytest.approx(500)
+    assert structures[1].squares == pytest.approx(500)
 
 
 def test_name_format():
@@ -49,7 +49,7 @@ def test_missing_structure_list_fails(tmp_path):
 
 
 def test_drawn_lines_and_labels(tmp_path):
-    structure = read_structures("structures/metal2.toml")[0]
+    structure = make_structure("parallel_lines", "Metal2", 0.2, 0.21, 100)
     gds = draw_structure(structure, tmp_path)
     assert gds.name == "pl_m2_w200_s210_l100.gds"
 
