@@ -49,9 +49,8 @@ STEP_AGREEMENT = 0.1
 
 @dataclass(frozen=True)
 class SwitchPair:
-    # The kit's least lv width (wmin in its model cards). The charge a switch leaves on the
-    # midpoint at turn-off grows with its channel, and at this size the 2000 um line still
-    # charges fully at 10 MHz.
+    # The kit's least lv width (wmin in its model cards), because the charge a switch leaves
+    # on the midpoint at turn-off grows with its channel.
     nmos_width: float = 0.15
     pmos_width: float = 0.3
     length: float = 0.13

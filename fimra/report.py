@@ -76,11 +76,13 @@ STEP_COLUMNS = [
 
 LENGTH_FIT_COLUMNS = [
     ("kind", "{}", lambda row: row[0]),
-    ("capacitance", "{}", lambda row: row[1]),
-    ("c_per_um_ff", "{:.5f}", lambda row: row[2].slope),
-    ("c_per_um_error_ff", "{:.2e}", lambda row: row[2].slope_error),
-    ("c0_ff", "{:.4f}", lambda row: row[2].intercept),
-    ("c0_error_ff", "{:.4f}", lambda row: row[2].intercept_error),
+    ("width_um", "{:g}", lambda row: row[1]),
+    ("space_um", "{:g}", lambda row: row[2]),
+    ("capacitance", "{}", lambda row: row[3]),
+    ("c_per_um_ff", "{:.5f}", lambda row: row[4].slope),
+    ("c_per_um_error_ff", "{:.2e}", lambda row: row[4].slope_error),
+    ("c0_ff", "{:.4f}", lambda row: row[4].intercept),
+    ("c0_error_ff", "{:.4f}", lambda row: row[4].intercept_error),
 ]
 
 # capacitance of line A that the length fit is made on
@@ -110,18 +112,18 @@ def write_csv(path, columns, items):
 
 
 def length_fits(structures, results):
-    """C against length for each kind with three lengths or more, and the kinds left out with their count."""
-    kinds = {}
+    """C against length for each drawn cross-section with three lengths or more, and the others with their count."""
+    shapes = {}
     for structure, result in zip(structures, results):
-        kinds.setdefault(structure.kind, []).append(result)
+        shapes.setdefault((structure.kind, structure.width, structure.space), []).append(result)
     fits, left = [], []
-    for kind, members in kinds.items():
+    for shape, members in shapes.items():
         if len(members) < fit.LEAST_POINTS:
-            left.append((kind, len(members)))
+            left.append((shape, len(members)))
             continue
         lengths = [result.length for result in members]
         for label, capacitance in LENGTH_FIT_SOURCES:
-            fits.append((kind, label, fit.fit_line(lengths, [capacitance(result) for result in members])))
+            fits.append((*shape, label, fit.fit_line(lengths, [capacitance(result) for result in members])))
     return fits, left
 
 
@@ -164,6 +166,7 @@ def write_run(folder, structures, extractions, results, steps, condition, comman
         table(LENGTH_FIT_COLUMNS, fit_items),
         "",
     ]
-    for kind, count in left:
-        summary += [f"No length fit for {kind}: {count} lengths, and a fit needs {fit.LEAST_POINTS}.", ""]
+    for (kind, width, space), count in left:
+        summary += [f"No length fit for {kind} {width:g} / {space:g} um: {count} length(s), "
+                    f"and a fit needs {fit.LEAST_POINTS}.", ""]
     (folder / "summary.md").write_text("\n".join(summary))

@@ -4,16 +4,16 @@ The charge-based capacitance measurement (CBCM) maps the capacitance of line A o
 
 C = (I_meas − I_replica) / (V f)
 
-The bench is decks/cbcm.sp, filled in by fimra/cbcm.py. Line B and the substrate node of the RC netlist are grounded. The model lines come from the corner header (signoff's `$SIGNOFF_HEADER` under `signoff run`, else the project's own header for the corner).
+The bench is decks/cbcm.sp, filled in by fimra/cbcm.py. Line B and the substrate node of the RC netlist are grounded. The model lines come from the corner header (signoff's `$SIGNOFF_HEADER` under `signoff run`, else the project's own header for the corner). Two more simulations of the same RC netlist stand beside it: the same bench with ideal switches (decks/cbcm_ideal.sp) and the charge-integration reference (decks/charge.sp).
 
 ## Switch pairs
 
 | Device | Model | W (µm) | L (µm) | Drain area (µm²) | Drain perimeter (µm) | Gate |
 | --- | --- | --- | --- | --- | --- | --- |
-| PMOS | sg13_lv_pmos | 1.0 | 0.13 | 0.34 | 2.68 | phi1 |
-| NMOS | sg13_lv_nmos | 0.5 | 0.13 | 0.17 | 1.68 | phi2 |
+| PMOS | sg13_lv_pmos | 0.30 | 0.13 | 0.102 | 1.28 | phi1 |
+| NMOS | sg13_lv_nmos | 0.15 | 0.13 | 0.051 | 0.98 | phi2 |
 
-The drain area and perimeter are those of a single-finger device with the kit's default drain length of 0.34 µm, and they are written into the deck so that the hand calculation and the simulation use the same figures. The PMOS source and bulk are on the pair's supply (`vdd_meas` or `vdd_rep`), and the NMOS source and bulk are on ground.
+Both devices are as narrow as the kit's lv models allow (`wmin` = 0.15 µm). The drain area and perimeter are those of a single-finger device with the kit's default drain length of 0.34 µm, and they are written into the deck so that the hand calculation and the simulation use the same figures. The PMOS source and bulk are on the pair's supply (`vdd_meas` or `vdd_rep`), and the NMOS source and bulk are on ground.
 
 ## Clocks
 
@@ -22,26 +22,44 @@ The drain area and perimeter are those of a single-finger device with the kit's 
 | phi1 | both PMOS gates | low | 4 | 1 |
 | phi2 | both NMOS gates | high | 4 | 1 |
 
-Each phase owns one half period. Its gate starts to move one dead time after the half period begins and is back at its off level one dead time before it ends, so 2 ns separate the end of one conduction window from the start of the other. The edges are slow on purpose. At the turn-off edge a share of each device's channel charge is left on the midpoint, and that share depends on the midpoint's capacitance, so it differs between the two pairs and does not cancel. In planning runs of this deck (ngspice 45, 2026-12-20, a 10-section ladder of the 100 µm line with 26.80 fF in all, 10 MHz), 100 ps edges read 2.0% high and 4 ns edges 0.7% high.
+Each phase owns one half period. Its gate starts to move one dead time after the half period begins and is back at its off level one dead time before it ends, so 2 ns separate the end of one conduction window from the start of the other.
 
-The bench runs at 10 MHz, for two start-up periods and five measured periods. The measured periods start and end in a dead time, when no current flows.
+The bench runs at 10 MHz, for two start-up periods and five measured periods. The measured periods start and end in a dead time, when no current flows. The transient runs one dead time past the end of the last measured period, so that both window edges lie inside the simulated span. With the stop at the window end, the end computed as start plus five periods fell one rounding step past the last sample at 1, 1.5, 16.5 and 17.5 MHz, and the bench raised. The tests run the bench at those four frequencies.
+
+## Switch charge
+
+At each turn-off edge a switch leaves part of its channel charge on the midpoint, and the share depends on the midpoint's load. The replica pair has a different load, so it cannot cancel that charge, and the CBCM reads line A high by a switch charge that grows with length. This is a bias of the method, not noise. It is measured as a second simulation of the same netlist: decks/cbcm_ideal.sp drives line A through voltage-controlled switches (1 kΩ on, 10¹⁵ Ω off) that close while phi1 is below half the supply and while phi2 is above it, and `switch_charge` is the MOS bench's C less the ideal bench's. The ideal bench reads the netlist's own total within 0.01% (tests/test_cbcm_runs.py), and in run {RUN} it read it within {IDEAL_DEVIATION}%.
+
+The switch charge grows with the switch's width and falls with slower edges. Each row below is one `fimra run` on structures/metal2.toml at typ.
+
+| Switch NMOS / PMOS (µm) | Edge (ns) | 50 µm (fF) | 100 µm (fF) | 500 µm (fF) | 2000 µm (fF) | C0 from CBCM (fF) | Run |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+{SWITCH_TABLE}
+
+The charge reference and the ideal switches give C0 = {C0_IDEAL} fF in every run. The bench uses the narrowest switches with 4 ns edges, which cut the switch charge to {SHARE_LOW}% to {SHARE_HIGH}% of the former 0.5 / 1.0 µm pair's. Slower edges lower it further, but they take twice the edge time from each conduction window. With 8 ns edges the 2000 µm line already read {EDGE8_DROP} fF less at 10 MHz than at 1 MHz in run {RUN_EDGE8}, against {EDGE4_DROP} fF with 4 ns edges in run {RUN}, which is the first sign of a line that no longer charges fully. The window planner of the sweeps will judge that bound by measurement. C0 is never quoted without the split: `fimra run` fits C against length for the CBCM capacitance, for the ideal switches and for the charge reference, and writes all three (length_fit.csv).
 
 ## Measurement
 
-Each supply current is integrated by a current-controlled current source into a 1 pF capacitor (`q_meas`, `q_rep`, 1 V a pC). The simulator integrates that capacitor with the same method and steps as the rest of the circuit, so the integral holds the supply's charge exactly. Integrating the sampled current after the run instead was not charge-conserving at the clock breakpoints, where ngspice changes its integration order, and in the same planning runs the replica's charge moved by up to 16% as the step cap changed from 2.5 ns to 0.05 ns.
+Each supply current is integrated by a current-controlled current source into a 1 pF capacitor (`q_meas`, `q_rep`, 1 V a pC). The simulator integrates that capacitor with the same method and steps as the rest of the circuit, so the integral holds the supply's charge exactly. Integrating the sampled current after the run instead was not charge-conserving at the clock breakpoints, where ngspice changes its integration order.
 
 | Figure | Definition |
 | --- | --- |
 | `c` | (I_meas − I_replica) / (V f), with each I the integrator's rise over the five measured periods divided by their length |
-| `c_ref` | charge drawn by an ideal 0.1 ns ramp on line A's near end until the far end reaches 99.9% of V, divided by V (decks/charge.sp) |
+| `c_ideal` | I / (V f) of the same netlist driven by ideal switches on the same clocks |
+| `switch_charge` | c − c_ideal |
+| `c_ref` | charge drawn by an ideal ramp on line A's near end, 40 R_w C after the ramp, over the far end's voltage then (decks/charge.sp) |
 | `bound_ratio` | \|c − c_ref\| / max(0.02 c_ref, 0.05 fF) |
 | `overlap_ps` | time a period during which both devices of a pair conduct, from the applied phi1 and phi2 |
 | `replica_ratio` | I_replica / (V f) over the hand calculation below |
-| `step_ratio` | \|c − c_capped\| over a tenth of the `bound_ratio` denominator, on the shortest structure of each kind |
+| `step_ratio` | \|c − c_capped\| over a tenth of max(0.02 c_capped, 0.05 fF), from the `cbcm_step` bench |
 
 A device is counted as conducting once its gate is 10% of the supply past its off level. That is well below either threshold voltage, so subthreshold conduction near the edges is counted as overlap too.
 
-The reference stops at 99.9% of V, so it lacks up to 0.1% of the charge. On the 20-section netlists it reads 0.12% below the netlist's own total (reports/cbcm-typ.md).
+## Charge reference
+
+decks/charge.sp drives line A's near end with an ideal 0.1 ns ramp from 0 to V and integrates the source current in the same way. Every node of line B is held at ground, because the deck simulates a copy of the RC netlist in which every node of B is joined to port B, which the deck grounds. Grounding port B alone leaves B's own resistance in place, so B still holds charge when line A's far end has settled. The run ends 40 R_w C after the end of the ramp, and C_ref is the charge at the end over line A's far-end voltage at the end. A stop counted from the start of the ramp would end inside the ramp on short lines, where Q / V_far reads high.
+
+C_ref must equal the RC netlist's own total within 0.01%. `fimra run` and the cbcm bench raise when it does not, and tests/test_cbcm_runs.py checks it on the 100 µm ladder case. In run {RUN} it lay within {REF_DEVIATION}% of the total at every length.
 
 ## Replica hand calculation
 
@@ -49,11 +67,15 @@ The replica's capacitance at the midpoint is taken from the SG13G2 Process Speci
 
 C_replica = CJUNCTIONN · AD_n + CJUNCTIONP · AD_p + 2 (CMILLERN · W_n + CMILLERP · W_p)
 
-with CJUNCTIONN = 0.95 fF/µm², CJUNCTIONP = 0.85 fF/µm², CMILLERN = 0.36 fF/µm and CMILLERP = 0.35 fF/µm. Each gate-drain overlap counts twice, because the gate and the drain swing in opposite senses between the two conduction windows. Perimeter junction capacitance is not given in the specification and is left out. For the pair above the hand calculation gives 1.5105 fF.
+with CJUNCTIONN = 0.95 fF/µm², CJUNCTIONP = 0.85 fF/µm², CMILLERN = 0.36 fF/µm and CMILLERP = 0.35 fF/µm. Each gate-drain overlap counts twice, because the gate and the drain swing in opposite senses between the two conduction windows. Perimeter junction capacitance is not given in the specification and is left out. For the pair above the hand calculation gives 0.4532 fF.
+
+The replica reads more at low frequency ({REPLICA_LOW} fF at 1 MHz against {REPLICA_HIGH} fF at 10 MHz in run {RUN}). The excess grows as 1/f, which makes it a constant current: the off-state leakage of the pair, through the PMOS while the NMOS conducts and the other way round. Taken over both frequencies it is ΔC V / (1/f₁ − 1/f₂) = {LEAKAGE} pA. The measurement pair leaks the same current, so it cancels in `c`, which reads the same at 1 and 10 MHz to within 0.01 fF (cbcm_step.csv). In a frequency sweep it is part of the intercept, not of the slope. Up to commit 2b52343 the largest step was the on time over 40, so at low frequency the 4 ns edges were crossed in two or three steps and the replica's charge was not resolved. That, and not the leakage, was most of the drift of `replica_ratio` with frequency seen then.
 
 ## Transient step
 
-The step is set by counts, not by a time cap. The print step is the clock edge over 10 points, and the largest step is the on time of a phase over 40 points (1 ns at 10 MHz). The simulator chooses its own step between them and takes the clock corners as breakpoints. As the second simulation, the shortest structure of each kind is run again in the same session with the largest step capped at 0.05 ns, and `step_ratio` must be at most 1 (row cbcm_step).
+The step is set by counts, not by a time cap. The print step and the largest step are the clock edge over 10 points, and the largest step is also held to the on time of a phase over 40 points, which governs only above about 19 MHz. The simulator chooses its own step below that and takes the clock corners as breakpoints. A count per line time constant is not used. At two points per R_w C the 100 µm line (R_w C = 1.2 ps) would need 1.2 million points at 10 MHz, while the edge count alone holds the capped result on the 2000 µm line, where R_w C is largest (0.47 ns).
+
+The `cbcm_step` bench is the second simulation of the step. It runs the shortest and the longest structure of each kind at the lowest and the highest frequency of the bench (1 and 10 MHz until the window planner sets them for each length), each once with the free step and once with the largest step capped at 0.05 ns in the same session, and prints `step_ratio`, which must be at most 1 (row cbcm_step). It is a bench of its own, so that the reruns of the planted CBCM faults do not repeat its capped runs.
 
 ## Figures
 
@@ -62,9 +84,9 @@ The step is set by counts, not by a time cap. The print step is the clock edge o
 | cbcm_accuracy | cbcm.bound_ratio | at most 1, every length |
 | cbcm_overlap | cbcm.overlap_ps | at most 0 |
 | cbcm_replica | cbcm.replica_ratio | 0.5 to 2 |
-| cbcm_step | cbcm.step_ratio | at most 1 |
+| cbcm_step | cbcm_step.step_ratio | at most 1 |
 
-`fimra bench cbcm` prints these figures once a length (`step_ratio` once a kind) for `signoff run`, and the table of all figures on standard error. It exits non-zero when a simulation fails. `fimra run` writes the same table to build/report/RUN/cbcm.csv and cbcm.md and exits non-zero when the free step misses the capped run.
+`fimra bench cbcm` prints `bound_ratio`, `overlap_ps`, `replica_ratio` and `switch_charge` once a length for `signoff run`, and `fimra bench cbcm_step` prints `step_ratio` once a structure and frequency. Both print the table of all figures on standard error and exit non-zero when a simulation fails. `switch_charge` is printed for the record, and no row judges it.
 
 ## Planted faults
 
@@ -72,3 +94,5 @@ The step is set by counts, not by a time cap. The print step is the clock edge o
 | --- | --- | --- |
 | tests/faults/no_replica_subtraction.patch | the replica current is not subtracted | spec:cbcm_accuracy |
 | tests/faults/overlapped_phases.patch | the on time keeps the edges inside the half period, so each gate stays on two edge times longer | spec:cbcm_overlap, spec:cbcm_accuracy |
+
+The replica of the narrow pair is 1.7% of the 100 µm line, inside the 2% bound, so the missing subtraction is caught on the 50 µm line, where it is 3.4%.

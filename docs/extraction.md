@@ -16,13 +16,15 @@ The structure list is a TOML file with one `[[structure]]` table a kind and laye
 | layer | kit layer name | Metal2 |
 | width | line width (µm) | 0.20 |
 | space | line space (µm) | 0.21 |
-| lengths | line lengths (µm) | 100, 500, 2000 |
+| lengths | line lengths (µm) | 50, 100, 500, 2000 |
 
 ## Interface
 
 | Call | Result |
 | --- | --- |
 | `read_structures(toml_path)` | list of `Structure` (name, kind, layer, width, space, length) |
+| `make_structure(kind, layer, width, space, length)` | one `Structure`, named by the rule above |
+| `at_lengths(structures, lengths)` | each kind, layer, width and space of the list at the given lengths |
 | `draw_structure(structure, folder)` | path of `folder/NAME.gds` |
 | `extract(gds_path, run_folder, length, width, layer="Metal2", magicrc=None, sections=20)` | `Extraction` |
 | `extract_structure(structure, gds_folder, extract_folder="build/extract")` | `Extraction`, run folder `extract_folder/NAME` |
@@ -70,25 +72,25 @@ Every RC netlist must pass three checks on line A. R_w is the end-to-end resista
 
 RSMET2 is the Metal2 target sheet resistance of the SG13G2 Process Specification, section 2.13 (88 mΩ/sq, minimum 73, maximum 103). The exact 50% delay of an open-ended distributed line is 0.3788 R C, so a correct line reads 1.0046 against 0.377. A ladder whose capacitors sit at one end of each resistor is refused, because at 20 sections its first moment is 0.525 R C and its 50% delay 0.3976 R C (tests/cases/ladder_one_sided_20.spice).
 
-On the built ladder the capacitance check holds by construction, since the capacitances are copied from the C-only netlist. The resistance check is not independent of the kit either, because Magic's extraction style uses the same 88 mΩ/sq as the specification's target. It catches a wrong length, width or square count and a faulty ladder, not a wrong sheet resistance. The capacitance is therefore judged against the hand calculation of the fits and against charge integration in the CBCM testbench.
+On the built ladder the capacitance check holds by construction, since the capacitances are copied from the C-only netlist. The resistance check is not independent of the kit either, because Magic's extraction style uses the same 88 mΩ/sq as the specification's target. It catches a wrong length, width or square count and a faulty ladder, not a wrong sheet resistance. The capacitance is therefore judged against charge integration in the CBCM testbench, which proves the method on the same netlist but not the wire. The judgement against physics is the field reference, which is not built yet (signoff/pending: field_reference, extraction_field).
 
-Note that the delay check grounds every node of line B. A testbench that grounds only port B leaves B's own resistance in place, and line B then follows line A at the far end. In an ngspice 45 transient (2026-12-20) of build/extract/pl_m2_w200_s210_l2000/pl_m2_w200_s210_l2000.rc.spice with a 1 fs step at A and ports B and sub at ground, the far-end 50% delay was 89.7 ps (0.190 R_w C) and the integral of (1 − v) 234.9 ps. With every node of B at ground the same transient gave 178.51 ps and 235.66 ps, against 178.51 ps and 235.66 ps from fimra/netlist.py.
+Note that the delay check grounds every node of line B. A testbench that grounds only port B leaves B's own resistance in place, and line B then follows line A at the far end, so the far end crosses 50% early. A bench that needs B at ground along its length simulates a copy of the RC netlist in which every node of B is joined to port B (`Network.write_grounded` in fimra/netlist.py), as the CBCM charge reference does.
 
 ## Magic recipes tried
 
-Each recipe below was run on 2026-12-20 with Magic 8.3.629 on the 100 µm structure (C-only net A 26.79 fF). `extresist` was run after `extract do resistance` and `extract all`, and the netlist written with `ext2spice extresist on`, `cthresh 0`.
+The recipes below were tried with Magic 8.3.629 on the 100 µm structure, with Magic scripts that are not part of the project, so the table says what happened and gives no figures. `extresist` was run after `extract do resistance` and `extract all`, and the netlist written with `ext2spice extresist on`, `cthresh 0`.
 
 | Recipe | Result |
 | --- | --- |
-| one port a net, `extresist all` (`tolerance 1`; also `threshold 0`, `simplify off`) | one node a net, no resistor; A to ground 26.79 fF and A to B 22.77 fF, so net A totals 49.56 fF (1.85 of the C-only value) |
+| one port a net, `extresist all` (`tolerance 1`; also `threshold 0`, `simplify off`) | one node a net and no resistor, with the coupling to line B counted twice in net A's total |
 | a second port of the same name (A) at the far end of A | same as above |
-| a second port of another name (A_far) at the far end of A | Magic warned that the ports are shorted, then crashed with a segmentation fault (exit 139) |
+| a second port of another name (A_far) at the far end of A | Magic warned that the ports are shorted, then crashed with a segmentation fault |
 | a text label A_far on the Metal2 text layer at the far end | same as the first recipe |
 | a Via1 and Metal1 pad at the far end of A, or ten along it | same as the first recipe |
-| driven copy: an sg13_lv_nmos painted in Magic driving the near end | line A kept as one node with one 26.6 Ω resistor to the device terminal |
-| driven copy with a gate load at the far end as well | three resistors in a star (0.04, 26.55 and 68.46 Ω), A to load 68.5 Ω (1.56 of the target), net A 49.97 fF (about 1.86 of the C-only value), first moment 0.30 of R_w C / 2 |
+| driven copy: an sg13_lv_nmos painted in Magic driving the near end | line A kept as one node with one resistor to the device terminal |
+| driven copy with a gate load at the far end as well | three resistors in a star, the coupling again counted twice, and a far-end first moment far below R_w C / 2 |
 
-In these runs only device terminals split line A, a straight line came out as at most a few lumped nodes and never as a distributed line, and the coupling capacitance was counted twice in every netlist that `extresist` wrote. Magic's lumped resistance in the `.ext` file was right (44 Ω for 500 squares), so the RC netlist is built from it. The `.ext` file prints that value in whole ohms, so the reader recomputes it from the node's area and perimeter with Magic's rectangle formula and holds it to the printed value within 1 Ω.
+In these runs only device terminals split line A, a straight line came out as at most a few lumped nodes and never as a distributed line, and the coupling capacitance was counted twice in every netlist that `extresist` wrote. Magic's lumped resistance in the `.ext` file equals the sheet resistance times the squares (see the figures below), so the RC netlist is built from it. The `.ext` file prints that value in whole ohms, so the reader recomputes it from the node's area and perimeter with Magic's rectangle formula and holds it to the printed value within 1 Ω.
 
 ## Extracted figures
 

@@ -10,10 +10,19 @@ Each finding of the design review of the Fimra architecture is listed with the t
 | D4 | sg13g2_inv_1 had two training lengths for two unknowns | wire-model stage, not built (signoff/pending: stage_delay_model) |
 | D5 | one-sided ladders are 5% slow, and fallback checks held by construction | tests/test_extract.py refuses tests/cases/ladder_one_sided_20.spice and passes the symmetric one; every RC netlist is checked for m1 and 50% delay on the result (fimra/extract.py); on the fallback path the capacitance is judged against charge integration by the cbcm bench (row cbcm_accuracy) |
 | D6 | ring stage delay is quadratic in length | ring stage, not built (signoff/pending: ring_oscillator, ring_prediction) |
-| D7 | alterparam needs reset, and the 5× session claim cannot hold | tests/test_spice.py holds a session to one circuit load over altered runs and raises on a failed measure after an alter; the side-by-side sweep comes with the frequency sweep (signoff/pending: frequency_sweep) |
-| D8 | CI passes 60 minutes once corners, faults and temperatures multiply | the transient step is set by points per edge and per on time (fimra/cbcm.py), and the shortest structure of each kind is run again with a 0.05 ns cap as the second simulation; the CI time table comes with the sweeps (signoff/pending: frequency_sweep) |
+| D7 | alterparam needs reset, and the 5× session claim cannot hold | tests/test_spice.py holds a session to one circuit load over altered runs and raises on a failed measure after an alter; the side-by-side sweep is not built (signoff/pending: session_benchmark) |
+| D8 | CI passes 60 minutes once corners, faults and temperatures multiply | the transient step is set by points per edge and per on time (fimra/cbcm.py, tests/test_cbcm.py); the `cbcm_step` bench runs the shortest and the longest structure of each kind again with a 0.05 ns cap at 1 and 10 MHz (row cbcm_step); the CI time table is not written (signoff/pending: ci_time_table) |
 | D9 | the window rows tied the sweeps to three benches at every corner | window stage, not built (signoff/pending: validity_window) |
 | D10 | libngspice keeps every plot | decks save only the vectors that are read, plots are destroyed once read, and the pool is sized as min(nproc, memory / 2 GB) (tests/test_spice.py) |
+
+## Field reference change
+
+| Id | Finding | Covered by |
+| --- | --- | --- |
+| D11 | no a / (s + b) rule meets 5% over every width and space up to 5 µm | field stage, not built (signoff/pending: field_reference, extraction_field) |
+| D12 | the field reference used the drawn width, 16 nm wider than the typical printed Metal2 line | field and extraction stages, not built (signoff/pending: printed_width) |
+| D13 | the step check and the corner-free benches added CI time to every fault rerun | the step check is the `cbcm_step` bench (signoff/fimra.toml), which no planted fault reruns; the field and extraction benches with `no_corners` and the CI time table are not built (signoff/pending: field_reference, ci_time_table) |
+| D14 | the charge reference's stop ignored the ramp, so Q / V_far read up to 0.85% high | decks/charge.sp stops 40 R_w C after the end of the ramp and divides the charge then by the far end's voltage then; tests/test_cbcm_runs.py holds C_ref to the netlist's own total within 0.01% on the 100 µm ladder case, and `fimra run` and the cbcm bench refuse a reference outside that limit (tests/test_cbcm.py) |
 
 ## Second review
 
