@@ -28,15 +28,19 @@ The bench runs at 10 MHz, for two start-up periods and five measured periods. Th
 
 ## Switch charge
 
-At each turn-off edge a switch leaves part of its channel charge on the midpoint, and the share depends on the midpoint's load. The replica pair has a different load, so it cannot cancel that charge, and the CBCM reads line A high by a switch charge that grows with length. This is a bias of the method, not noise. It is measured as a second simulation of the same netlist: decks/cbcm_ideal.sp drives line A through voltage-controlled switches (1 kΩ on, 10¹⁵ Ω off) that close while phi1 is below half the supply and while phi2 is above it, and `switch_charge` is the MOS bench's C less the ideal bench's. The ideal bench reads the netlist's own total within 0.01% (tests/test_cbcm_runs.py), and in run {RUN} it read it within {IDEAL_DEVIATION}%.
+At each turn-off edge a switch leaves part of its channel charge on the midpoint, and the share depends on the midpoint's load. The replica pair has a different load, so it cannot cancel that charge, and the CBCM reads line A high by a switch charge that grows with length. This is a bias of the method, not noise. It is measured as a second simulation of the same netlist: decks/cbcm_ideal.sp drives line A through voltage-controlled switches (1 kΩ on, 10¹⁵ Ω off) that close while phi1 is below half the supply and while phi2 is above it, and `switch_charge` is the MOS bench's C less the ideal bench's. The ideal bench reads the netlist's own total within 0.01% (tests/test_cbcm_runs.py), and in run 20261220-190523_e1cd331155_run it read the same as the netlist's total to the four decimals of cbcm.csv at every length.
 
 The switch charge grows with the switch's width and falls with slower edges. Each row below is one `fimra run` on structures/metal2.toml at typ.
 
 | Switch NMOS / PMOS (µm) | Edge (ns) | 50 µm (fF) | 100 µm (fF) | 500 µm (fF) | 2000 µm (fF) | C0 from CBCM (fF) | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-{SWITCH_TABLE}
+| 0.15 / 0.30 | 4 | 0.0602 | 0.0810 | 0.1553 | 0.2018 | 0.0972 | 20261220-190523_e1cd331155_run |
+| 0.30 / 0.60 | 4 | 0.0963 | 0.1310 | 0.2612 | 0.3856 | 0.1440 | 20261220-190730_e1cd331155_run-switch0.3,0.6 |
+| 0.50 / 1.00 | 4 | 0.1268 | 0.1745 | 0.3518 | 0.5638 | 0.1820 | 20261220-190556_e1cd331155_run-switch0.5,1 |
+| 0.15 / 0.30 | 8 | 0.0549 | 0.0663 | 0.1246 | 0.1494 | 0.0836 | 20261220-190626_e1cd331155_run-edge8 |
+| 0.15 / 0.30 | 1 | 0.0954 | 0.1302 | 0.2014 | 0.2180 | 0.1432 | 20261220-190655_e1cd331155_run-edge1 |
 
-The charge reference and the ideal switches give C0 = {C0_IDEAL} fF in every run. The bench uses the narrowest switches with 4 ns edges, which cut the switch charge to {SHARE_LOW}% to {SHARE_HIGH}% of the former 0.5 / 1.0 µm pair's. Slower edges lower it further, but they take twice the edge time from each conduction window. With 8 ns edges the 2000 µm line already read {EDGE8_DROP} fF less at 10 MHz than at 1 MHz in run {RUN_EDGE8}, against {EDGE4_DROP} fF with 4 ns edges in run {RUN}, which is the first sign of a line that no longer charges fully. The window planner of the sweeps will judge that bound by measurement. C0 is never quoted without the split: `fimra run` fits C against length for the CBCM capacitance, for the ideal switches and for the charge reference, and writes all three (length_fit.csv).
+The charge reference and the ideal switches give C0 = 0.0155 fF in every run. The bench uses the narrowest switches with 4 ns edges, which cut the switch charge to 36% to 47% of the former 0.5 / 1.0 µm pair's. Slower edges lower it further, but they take twice the edge time from each conduction window. With 8 ns edges the 2000 µm line already read 0.042 fF less at 10 MHz than at 1 MHz in run 20261220-190626_e1cd331155_run-edge8, against 0.008 fF with 4 ns edges in run 20261220-190523_e1cd331155_run, which is the first sign of a line that no longer charges fully. The window planner of the sweeps will judge that bound by measurement. C0 is never quoted without the split: `fimra run` fits C against length for the CBCM capacitance, for the ideal switches and for the charge reference, and writes all three (length_fit.csv).
 
 ## Measurement
 
@@ -59,7 +63,7 @@ A device is counted as conducting once its gate is 10% of the supply past its of
 
 decks/charge.sp drives line A's near end with an ideal 0.1 ns ramp from 0 to V and integrates the source current in the same way. Every node of line B is held at ground, because the deck simulates a copy of the RC netlist in which every node of B is joined to port B, which the deck grounds. Grounding port B alone leaves B's own resistance in place, so B still holds charge when line A's far end has settled. The run ends 40 R_w C after the end of the ramp, and C_ref is the charge at the end over line A's far-end voltage at the end. A stop counted from the start of the ramp would end inside the ramp on short lines, where Q / V_far reads high.
 
-C_ref must equal the RC netlist's own total within 0.01%. `fimra run` and the cbcm bench raise when it does not, and tests/test_cbcm_runs.py checks it on the 100 µm ladder case. In run {RUN} it lay within {REF_DEVIATION}% of the total at every length.
+C_ref must equal the RC netlist's own total within 0.01%. `fimra run` and the cbcm bench raise when it does not, and tests/test_cbcm_runs.py checks it on the 100 µm ladder case. In run 20261220-190523_e1cd331155_run it lay within 0.00002% of the total at every length.
 
 ## Replica hand calculation
 
@@ -69,7 +73,7 @@ C_replica = CJUNCTIONN · AD_n + CJUNCTIONP · AD_p + 2 (CMILLERN · W_n + CMILL
 
 with CJUNCTIONN = 0.95 fF/µm², CJUNCTIONP = 0.85 fF/µm², CMILLERN = 0.36 fF/µm and CMILLERP = 0.35 fF/µm. Each gate-drain overlap counts twice, because the gate and the drain swing in opposite senses between the two conduction windows. Perimeter junction capacitance is not given in the specification and is left out. For the pair above the hand calculation gives 0.4532 fF.
 
-The replica reads more at low frequency ({REPLICA_LOW} fF at 1 MHz against {REPLICA_HIGH} fF at 10 MHz in run {RUN}). The excess grows as 1/f, which makes it a constant current: the off-state leakage of the pair, through the PMOS while the NMOS conducts and the other way round. Taken over both frequencies it is ΔC V / (1/f₁ − 1/f₂) = {LEAKAGE} pA. The measurement pair leaks the same current, so it cancels in `c`, which reads the same at 1 and 10 MHz to within 0.01 fF (cbcm_step.csv). In a frequency sweep it is part of the intercept, not of the slope. Up to commit 2b52343 the largest step was the on time over 40, so at low frequency the 4 ns edges were crossed in two or three steps and the replica's charge was not resolved. That, and not the leakage, was most of the drift of `replica_ratio` with frequency seen then.
+The replica reads more at low frequency (0.4679 fF at 1 MHz against 0.4606 fF at 10 MHz in run 20261220-190523_e1cd331155_run). The excess grows as 1/f, which makes it a constant current: the off-state leakage of the pair, through the PMOS while the NMOS conducts and the other way round. Taken over both frequencies it is ΔC V / (1/f₁ − 1/f₂) = 9.7 pA. The measurement pair leaks the same current, so it cancels in `c`, which reads the same at 1 and 10 MHz to within 0.01 fF (cbcm_step.csv). In a frequency sweep it is part of the intercept, not of the slope. Up to commit 2b52343 the largest step was the on time over 40, so at low frequency the 4 ns edges were crossed in two or three steps and the replica's charge was not resolved. That, and not the leakage, was most of the drift of `replica_ratio` with frequency seen then.
 
 ## Transient step
 

@@ -94,11 +94,12 @@ In these runs only device terminals split line A, a straight line came out as at
 
 ## Extracted figures
 
-Extraction of structures/metal2.toml by `fimra run` on 2026-12-20 at commit bb5b5a5be0 (run 20261220-172244_bb5b5a5be0_run), Magic 8.3.629 with the kit's magicrc, 20 sections.
+Extraction of structures/metal2.toml by `fimra run` at commit e1cd331155, run 20261220-190523_e1cd331155_run (extraction.csv), Magic 8.3.629 with the kit's magicrc, 20 sections.
 
 | Length (µm) | C A–sub (fF) | C A–B (fF) | C total (fF/µm) | R_w (Ω) | C ratio | R ratio | m1 (ps) | m1 ratio | t50 (ps) | t50 ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 100 | 4.0261 | 22.7672 | 0.2679 | 44.000 | 1.0000 | 1.0000 | 0.5895 | 1.0000 | 0.4465 | 1.0046 |
+| 50 | 2.0200 | 11.3836 | 0.2681 | 22.000 | 1.0000 | 1.0000 | 0.14744 | 1.0000 | 0.11168 | 1.0046 |
+| 100 | 4.0261 | 22.7672 | 0.2679 | 44.000 | 1.0000 | 1.0000 | 0.58945 | 1.0000 | 0.44649 | 1.0046 |
 | 500 | 20.0750 | 113.8400 | 0.2678 | 220.000 | 1.0000 | 1.0000 | 14.731 | 1.0000 | 11.158 | 1.0046 |
 | 2000 | 80.2583 | 455.3400 | 0.2678 | 880.000 | 1.0000 | 1.0000 | 235.66 | 1.0000 | 178.51 | 1.0046 |
 
