@@ -40,7 +40,7 @@ The switch charge grows with the switch's width and falls with slower edges. Eac
 | 0.15 / 0.30 | 8 | 0.0549 | 0.0663 | 0.1246 | 0.1494 | 0.0836 | 20261220-190626_e1cd331155_run-edge8 |
 | 0.15 / 0.30 | 1 | 0.0954 | 0.1302 | 0.2014 | 0.2180 | 0.1432 | 20261220-190655_e1cd331155_run-edge1 |
 
-The charge reference and the ideal switches give C0 = 0.0155 fF in every run. The bench uses the narrowest switches with 4 ns edges, which cut the switch charge to 36% to 47% of the former 0.5 / 1.0 µm pair's. Slower edges lower it further, but they take twice the edge time from each conduction window. With 8 ns edges the 2000 µm line already read 0.042 fF less at 10 MHz than at 1 MHz in run 20261220-190626_e1cd331155_run-edge8, against 0.008 fF with 4 ns edges in run 20261220-190523_e1cd331155_run, which is the first sign of a line that no longer charges fully. The window planner of the sweeps will judge that bound by measurement. C0 is never quoted without the split: `fimra run` fits C against length for the CBCM capacitance, for the ideal switches and for the charge reference, and writes all three (length_fit.csv).
+The charge reference and the ideal switches give C0 = 0.0155 fF in every run. The bench uses the narrowest switches with 4 ns edges, which cut the switch charge to 36% to 47% of the former 0.5 / 1.0 µm pair's. Slower edges lower it further, but they take twice the edge time from each conduction window. With 8 ns edges the 2000 µm line already read 0.042 fF less at 10 MHz than at 1 MHz in run 20261220-190626_e1cd331155_run-edge8, against 0.008 fF with 4 ns edges in run 20261220-190523_e1cd331155_run, a sign that the line no longer charges fully at 10 MHz. The window planner of the sweeps will judge that bound by measurement. C0 is never quoted without the split: `fimra run` fits C against length for the CBCM capacitance, for the ideal switches and for the charge reference, and writes all three (length_fit.csv).
 
 ## Measurement
 
