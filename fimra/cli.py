@@ -25,7 +25,7 @@ def bench_setup(arguments):
     if arguments.switch:
         nmos, pmos = arguments.switch
         pair = cbcm.SwitchPair(nmos_width=nmos, pmos_width=pmos)
-    edge = arguments.edge * 1e-9 if arguments.edge else cbcm.Bench().edge
+    edge = arguments.edge * 1e-9 if arguments.edge is not None else cbcm.Bench().edge
     return cbcm.Bench(pair=pair, edge=edge)
 
 
@@ -81,13 +81,23 @@ def widths(text):
     return values
 
 
+def positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"'{text}' is not positive")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fimra")
     commands = parser.add_subparsers(dest="command", required=True)
 
     run_parser = commands.add_parser("run", help="every built stage on a structure list")
     run_parser.add_argument("--corner", default="typ", choices=sorted(corners.CORNERS))
-    run_parser.add_argument("--edge", type=float, help="clock edge in ns (default 4)")
+    run_parser.add_argument("--edge", type=positive, help="clock edge in ns (default 4)")
     run_parser.add_argument("--switch", type=widths, help="switch widths NMOS,PMOS in um (default 0.15,0.3)")
     run_parser.set_defaults(function=run)
 
