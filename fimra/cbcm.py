@@ -408,7 +408,7 @@ def measure(structures, extractions, condition, run_root, workers=None, bench=No
     count = len(structures)
     hand = replica_hand_ff(bench.pair)
     results = []
-    for index, (structure, extraction) in enumerate(zip(structures, extractions)):
+    for index, (structure, extraction) in enumerate(pairs):
         points, c_ideal, c_ref = outcomes[index], outcomes[count + index], outcomes[2 * count + index]
         c_netlist = extraction.figures.capacitance * 1e15
         check_reference(c_ref, c_netlist, structure.name)

@@ -130,16 +130,13 @@ def length_fits(structures, results):
 def write_run(folder, structures, extractions, results, steps, condition, command, bench):
     """Every figure of one run into its folder: CSV tables and a Markdown summary."""
     folder = Path(folder)
-    extraction_items = list(zip(structures, extractions))
     fits, left = length_fits(structures, results)
-    cbcm_items = [(result,) for result in results]
-    step_items = [(step,) for step in steps]
-    fit_items = [(row,) for row in fits]
-
-    write_csv(folder / "extraction.csv", EXTRACTION_COLUMNS, extraction_items)
-    write_csv(folder / "cbcm.csv", CBCM_COLUMNS, cbcm_items)
-    write_csv(folder / "cbcm_step.csv", STEP_COLUMNS, step_items)
-    write_csv(folder / "length_fit.csv", LENGTH_FIT_COLUMNS, fit_items)
+    sections = [
+        ("Extraction", "extraction.csv", EXTRACTION_COLUMNS, list(zip(structures, extractions))),
+        ("CBCM", "cbcm.csv", CBCM_COLUMNS, [(result,) for result in results]),
+        ("Step check", "cbcm_step.csv", STEP_COLUMNS, [(step,) for step in steps]),
+        ("Length fit", "length_fit.csv", LENGTH_FIT_COLUMNS, [(row,) for row in fits]),
+    ]
 
     pair = bench.pair
     summary = [
@@ -149,23 +146,10 @@ def write_run(folder, structures, extractions, results, steps, condition, comman
         f"Switch pair NMOS {pair.nmos_width:g} um and PMOS {pair.pmos_width:g} um wide, {pair.length:g} um long, "
         f"clock edges {bench.edge * 1e9:g} ns, dead time {bench.dead * 1e9:g} ns.",
         "",
-        "## Extraction",
-        "",
-        table(EXTRACTION_COLUMNS, extraction_items),
-        "",
-        "## CBCM",
-        "",
-        table(CBCM_COLUMNS, cbcm_items),
-        "",
-        "## Step check",
-        "",
-        table(STEP_COLUMNS, step_items),
-        "",
-        "## Length fit",
-        "",
-        table(LENGTH_FIT_COLUMNS, fit_items),
-        "",
     ]
+    for title, name, columns, items in sections:
+        write_csv(folder / name, columns, items)
+        summary += [f"## {title}", "", table(columns, items), ""]
     for (kind, width, space), count in left:
         summary += [f"No length fit for {kind} {width:g} / {space:g} um: {count} length(s), "
                     f"and a fit needs {fit.LEAST_POINTS}.", ""]
