@@ -2,22 +2,53 @@ import argparse
 import os
 import shlex
 import sys
+import time
 from pathlib import Path
 
-from fimra import cbcm, corners, extract, layout, report
+from fimra import calibrate, cbcm, corners, extract, field, layout, report
 
 DEFAULT_STRUCTURES = "structures/metal2.toml"
+DEFAULT_PLAN = "structures/field.toml"
+
+
+def calibrations(plan_path, layers, folder):
+    """The checked sidewall calibration of each layer, keyed by layer."""
+    plans = {plan.layer: plan for plan in calibrate.read_plan(plan_path)}
+    stack = field.read_itf(field.default_itf())
+    found = {}
+    for layer in sorted(layers):
+        if layer not in plans:
+            raise SystemExit(f"{plan_path}: no calibration for {layer}")
+        found[layer] = calibrate.calibrate(plans[layer], stack, Path(folder) / "field").check()
+    return stack, found
 
 
 def build_structures(arguments, folder):
+    """Draw every structure and extract it with its layer's calibrated tech."""
     structures = layout.read_structures(arguments.structures)
     if arguments.lengths:
         structures = layout.at_lengths(structures, arguments.lengths)
+    stack, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, folder)
     extractions = []
     for structure in structures:
         layout.draw_structure(structure, Path(folder) / "structures")
-        extractions.append(extract.extract_structure(structure, Path(folder) / "structures", Path(folder) / "extract"))
-    return structures, extractions
+        extractions.append(extract.extract_structure(structure, Path(folder) / "structures", Path(folder) / "extract",
+                                                     magicrc=calibrated[structure.layer].magicrc))
+    return structures, extractions, stack, calibrated
+
+
+def beside(structures, stack, calibrated, folder):
+    """Kit-rule extraction and field solution of each structure, for the report only."""
+    kit = calibrate.measure(structures, Path(folder) / "field", extract.default_magicrc(), "kit")
+    points = []
+    for structure in structures:
+        plan = calibrated[structure.layer].plan
+        key = (structure.layer, structure.width, structure.space)
+        if key not in calibrated[structure.layer].points:
+            calibrated[structure.layer].points.update(
+                calibrate.solve_points(stack, plan, [(structure.width, structure.space)]))
+        points.append(calibrated[structure.layer].points[key])
+    return kit, points
 
 
 def bench_setup(arguments):
@@ -36,11 +67,13 @@ def run(arguments):
     condition = corners.condition(build / "headers", arguments.corner)
     bench = bench_setup(arguments)
 
-    structures, extractions = build_structures(arguments, build)
+    structures, extractions, stack, calibrated = build_structures(arguments, build)
+    kit, points = beside(structures, stack, calibrated, build)
     results = cbcm.measure(structures, extractions, condition, build / "runs", arguments.workers, bench)
     steps = cbcm.check_steps(structures, extractions, condition, build / "runs", arguments.workers, bench)
 
-    report.write_run(folder, structures, extractions, results, steps, condition, command, bench)
+    report.write_run(folder, structures, extractions, results, steps, condition, command, bench,
+                     kit, points, list(calibrated.values()))
     print((folder / "summary.md").read_text())
     print(f"report: {folder}")
 
@@ -53,8 +86,11 @@ def run(arguments):
 def bench(arguments):
     """Bench for signoff: one line a figure and structure, exit non-zero on any failure."""
     work = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+    if arguments.name == "field":
+        field_bench(arguments, work)
+        return
     condition = corners.condition(work / "headers", "typ")
-    structures, extractions = build_structures(arguments, work)
+    structures, extractions, _, _ = build_structures(arguments, work)
 
     if arguments.name == "cbcm":
         results = cbcm.measure(structures, extractions, condition, work / "runs", arguments.workers)
@@ -69,6 +105,62 @@ def bench(arguments):
         for step in steps:
             print(f"step_ratio = {step.step_ratio:.6g}")
         print(report.table(report.STEP_COLUMNS, [(step,) for step in steps]), file=sys.stderr)
+
+
+def field_bench(arguments, work):
+    """Solver plate and grid checks, then the calibrated rule at unseen spaces against the field solution."""
+    stack = field.read_itf(field.default_itf())
+    print(f"plate_ratio = {calibrate.plate_ratio():.6g}")
+    rows, over = [], []
+    for plan in calibrate.read_plan(arguments.plan):
+        changes = calibrate.solver_changes(stack, plan)
+        print(f"grid_change_pct = {changes['grid']:.4g}")
+        print(f"boundary_change_pct = {changes['boundary']:.4g}")
+        over += solver_misses(plan, changes)
+        calibration = calibrate.calibrate(plan, stack, work / "field", drawn=False)
+        deviation, _ = calibration.confirmation
+        print(f"rule_confirm_pct = {100 * deviation:.4g}")
+        rows += calibrate.unseen(calibration, stack, work / "field", drawn=False)
+    error, structure, figure = calibrate.field_error(rows)
+    print(f"field_error_pct = {error:.4g}")
+    print(f"worst: {structure} ({figure})", file=sys.stderr)
+    print(report.table(report.FIELD_COLUMNS, [(row,) for row in rows]), file=sys.stderr)
+    if over:
+        raise SystemExit("\n".join(over))
+
+
+def solver_misses(plan, changes):
+    limits = {"grid": calibrate.GRID_LIMIT_PCT, "boundary": calibrate.BOUNDARY_LIMIT_PCT}
+    return [f"{plan.layer}: {name} change {change:.3f}% is over {limits[name]}%"
+            for name, change in changes.items() if change > limits[name]]
+
+
+def field_run(arguments):
+    """Field reference, calibration and every comparison into a run folder."""
+    build = Path("build")
+    folder = report.run_folder(build / "report", arguments.command_line)
+    stack = field.read_itf(field.default_itf())
+    plate = calibrate.plate_ratio()
+    areas = [(name, layer, below, spec, calibrate.area_capacitance(stack, layer, below))
+             for name, layer, below, spec in calibrate.AREA_CAPACITANCE]
+    sections = []
+    for plan in calibrate.read_plan(arguments.plan):
+        # magic runs in child processes, so this counts the solves and fits of the layer
+        start = time.process_time()
+        changes = calibrate.solver_changes(stack, plan)
+        calibration = calibrate.calibrate(plan, stack, build / "field").check()
+        rows = calibration.fitted + calibrate.unseen(calibration, stack, build / "field") \
+            + calibrate.reported(calibration, stack, build / "field")
+        seconds = time.process_time() - start
+        rows = calibrate.with_kit(rows, build / "field", extract.default_magicrc())
+        sections.append((calibration, changes, rows, seconds))
+
+    report.write_field(folder, arguments.command_line, plate, areas, sections)
+    print((folder / "summary.md").read_text())
+    print(f"report: {folder}")
+    over = [miss for calibration, changes, _, _ in sections for miss in solver_misses(calibration.plan, changes)]
+    if over:
+        raise SystemExit("\n".join(over))
 
 
 def widths(text):
@@ -102,10 +194,15 @@ def main(argv=None):
     run_parser.set_defaults(function=run)
 
     bench_parser = commands.add_parser("bench", help="a sign-off bench, printing its figures")
-    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step"])
+    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step", "field"])
     bench_parser.set_defaults(function=bench)
 
+    field_parser = commands.add_parser("field", help="field reference and sidewall calibration with every comparison")
+    field_parser.add_argument("--plan", default=DEFAULT_PLAN, help="calibration plan in TOML")
+    field_parser.set_defaults(function=field_run)
+
     for sub in (run_parser, bench_parser):
+        sub.add_argument("--plan", default=DEFAULT_PLAN, help="calibration plan in TOML")
         sub.add_argument("--structures", default=DEFAULT_STRUCTURES)
         sub.add_argument("--lengths", type=float, nargs="+", help="run each kind of the list at these lengths in um")
         sub.add_argument("--workers", type=int, help="worker processes (default: every core, at most memory / 2 GB)")

@@ -19,8 +19,10 @@ def default_magicrc():
     return Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
 
-# target sheet resistance, SG13G2 Process Specification, section 2.13 (RSMET2)
+# target sheet resistance and line width delta, SG13G2 Process Specification, section 2.13
+# (RSMET2, DWMET2)
 SHEET_RESISTANCE = {"Metal2": 0.088}
+WIDTH_DELTA = {"Metal2": -0.016}
 
 CAPACITANCE_LIMIT = 0.01
 RESISTANCE_LIMIT = 0.10
@@ -83,6 +85,14 @@ class RCFigures:
 
 
 @dataclass(frozen=True)
+class Capacitances:
+    substrate: float
+    coupling: float
+    neighbour_substrate: float
+    total: float
+
+
+@dataclass(frozen=True)
 class Extraction:
     name: str
     rc_netlist: Path
@@ -92,8 +102,18 @@ class Extraction:
     capacitance_neighbour_substrate: float
     resistance: float
     resistance_neighbour: float
+    resistance_drawn: float
     sections: int
     figures: RCFigures
+
+
+def printed_width(width, layer="Metal2"):
+    if layer not in WIDTH_DELTA:
+        raise ExtractionError(f"no width delta is known for layer '{layer}'")
+    printed = width + WIDTH_DELTA[layer]
+    if printed <= 0:
+        raise ExtractionError(f"{layer} drawn {width:g} um wide prints at {printed:g} um")
+    return printed
 
 
 def measure_rc(rc_path, c_path, length, width, layer="Metal2"):
@@ -113,7 +133,7 @@ def measure_rc(rc_path, c_path, length, width, layer="Metal2"):
         capacitance=capacitance,
         capacitance_reference=capacitance_reference,
         resistance=resistance,
-        resistance_target=SHEET_RESISTANCE[layer] * length / width,
+        resistance_target=SHEET_RESISTANCE[layer] * length / printed_width(width, layer),
         first_moment=first_moment,
         delay=delay,
     )
@@ -190,7 +210,7 @@ DONE_MARKER = "fimra: magic done"
 def run_magic(gds_path, run_folder, magicrc=None, magic="magic"):
     gds_path = Path(gds_path).resolve()
     run_folder = Path(run_folder)
-    magicrc = Path(magicrc) if magicrc is not None else default_magicrc()
+    magicrc = (Path(magicrc) if magicrc is not None else default_magicrc()).resolve()
     if not gds_path.is_file():
         raise ExtractionError(f"{gds_path}: GDS not found")
     if not magicrc.is_file():
@@ -264,45 +284,55 @@ def read_ext_resistance(ext_path):
     return nodes
 
 
+def read_capacitances(c_path):
+    """Line A to substrate, A to B, B to substrate and A's total from a C-only netlist, in F."""
+    try:
+        reference = read_netlist(c_path)
+        found = Capacitances(
+            substrate=reference.capacitance_between(NEAR, GROUND),
+            coupling=reference.capacitance_between(NEAR, NEIGHBOUR),
+            neighbour_substrate=reference.capacitance_between(NEIGHBOUR, GROUND),
+            total=reference.net_capacitance(NEAR),
+        )
+    except NetlistError as error:
+        raise ExtractionError(str(error)) from error
+    if abs(found.substrate + found.coupling - found.total) > 1e-6 * found.total:
+        raise ExtractionError(
+            f"{c_path}: net {NEAR} has {found.total * 1e15:.4f} fF, of which only "
+            f"{(found.substrate + found.coupling) * 1e15:.4f} fF is to {NEIGHBOUR} or the substrate")
+    return found
+
+
 def extract(gds_path, run_folder, length, width, layer="Metal2", magicrc=None,
             sections=SECTIONS, magic="magic"):
     run_folder = Path(run_folder)
     ext_path, c_path = run_magic(gds_path, run_folder, magicrc, magic)
     name = Path(gds_path).stem
-
-    try:
-        reference = read_netlist(c_path)
-        capacitance_substrate = reference.capacitance_between(NEAR, GROUND)
-        capacitance_coupling = reference.capacitance_between(NEAR, NEIGHBOUR)
-        capacitance_neighbour_substrate = reference.capacitance_between(NEIGHBOUR, GROUND)
-        total = reference.net_capacitance(NEAR)
-    except NetlistError as error:
-        raise ExtractionError(str(error)) from error
-    if abs(capacitance_substrate + capacitance_coupling - total) > 1e-6 * total:
-        raise ExtractionError(
-            f"{c_path}: net {NEAR} has {total * 1e15:.4f} fF, of which only "
-            f"{(capacitance_substrate + capacitance_coupling) * 1e15:.4f} fF is to {NEIGHBOUR} or the substrate")
+    found = read_capacitances(c_path)
 
     resistances = read_ext_resistance(ext_path)
     for net in (NEAR, NEIGHBOUR):
         if net not in resistances:
             raise ExtractionError(f"{ext_path}: no node {net}")
 
+    # magic counts squares on the drawn width; the line prints narrower
+    scale = width / printed_width(width, layer)
     rc_path = write_ladder(
         run_folder / f"{name}.rc.spice", name,
-        resistances[NEAR], capacitance_substrate, capacitance_coupling,
-        resistances[NEIGHBOUR], capacitance_neighbour_substrate, sections)
+        resistances[NEAR] * scale, found.substrate, found.coupling,
+        resistances[NEIGHBOUR] * scale, found.neighbour_substrate, sections)
     figures = check_rc(rc_path, c_path, length, width, layer)
 
     return Extraction(
         name=name,
         rc_netlist=rc_path,
         c_netlist=c_path,
-        capacitance_substrate=capacitance_substrate,
-        capacitance_coupling=capacitance_coupling,
-        capacitance_neighbour_substrate=capacitance_neighbour_substrate,
-        resistance=resistances[NEAR],
-        resistance_neighbour=resistances[NEIGHBOUR],
+        capacitance_substrate=found.substrate,
+        capacitance_coupling=found.coupling,
+        capacitance_neighbour_substrate=found.neighbour_substrate,
+        resistance=resistances[NEAR] * scale,
+        resistance_neighbour=resistances[NEIGHBOUR] * scale,
+        resistance_drawn=resistances[NEAR],
         sections=sections,
         figures=figures,
     )

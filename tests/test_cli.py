@@ -27,3 +27,8 @@ def test_bench_setup_from_options():
     assert bench.pair == cbcm.SwitchPair(nmos_width=0.5, pmos_width=1.0)
     assert bench.edge == pytest.approx(8e-9)
     assert cli.bench_setup(argparse.Namespace(switch=None, edge=None)) == cbcm.Bench()
+
+
+def test_layer_without_a_calibration_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no calibration for Metal9"):
+        cli.calibrations("structures/field.toml", {"Metal9"}, tmp_path)

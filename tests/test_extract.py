@@ -3,14 +3,15 @@ import stat
 import pytest
 
 from fimra.extract import (
-    ExtractionError, RCFigures, check_rc, extract, extract_structure, measure_rc, write_ladder,
+    ExtractionError, RCFigures, check_rc, extract, extract_structure, measure_rc, printed_width, write_ladder,
 )
 from fimra.layout import draw_structure, read_structures
 
 CASES = "tests/cases"
 C_ONLY = f"{CASES}/lines_c_only.spice"
 LENGTH, WIDTH = 100.0, 0.20
-RESISTANCE = 44.0
+# RSMET2 over the printed width, 0.20 um drawn less 16 nm
+RESISTANCE = 0.088 * 100.0 / 0.184
 SUBSTRATE, COUPLING = 4.02614e-15, 22.7672e-15
 
 def ladder(tmp_path, resistance_scale=1.0, capacitance_scale=1.0, sections=20):
@@ -135,11 +136,20 @@ def test_magic_extraction_of_100um(tmp_path, structure_100, gds_100):
     total = result.capacitance_substrate + result.capacitance_coupling
     assert 0.25e-15 <= total / structure_100.length <= 0.30e-15
     assert result.capacitance_coupling > result.capacitance_substrate
-    assert result.resistance == pytest.approx(0.088 * 500, rel=1e-6)
+    assert result.resistance_drawn == pytest.approx(0.088 * 500, rel=1e-6)
+    assert result.resistance == pytest.approx(0.088 * 100 / 0.184, rel=1e-6)
+    assert result.resistance / result.resistance_drawn == pytest.approx(1.087, abs=1e-3)
 
     figures = result.figures
     assert figures.capacitance == pytest.approx(total, rel=1e-9)
     assert figures.failures() == []
+
+
+def test_printed_width_of_an_unknown_layer_or_a_line_too_narrow_fails():
+    with pytest.raises(ExtractionError, match="no width delta"):
+        printed_width(0.2, "Metal9")
+    with pytest.raises(ExtractionError, match="prints at"):
+        printed_width(0.016)
 
 
 def test_magic_extraction_with_wrong_length_is_refused(tmp_path, gds_100):

@@ -34,3 +34,27 @@ def test_table_formats_each_column():
     assert header.startswith("| structure | length_um |")
     assert rule.count("---") == len(report.CBCM_COLUMNS)
     assert "| 26.9000 | 26.8000 | 0.1000 |" in row
+
+
+def test_extraction_columns_scale_the_field_solution_to_the_length():
+    from types import SimpleNamespace
+
+    from fimra.calibrate import FieldPoint
+    from fimra.extract import Capacitances
+
+    line = make_structure("parallel_lines", "Metal2", 0.2, 0.21, 100)
+    figures = SimpleNamespace(capacitance=16.0e-15, resistance=47.8, resistance_target=47.8, capacitance_ratio=1,
+                              resistance_ratio=1, first_moment=1e-12, first_moment_ratio=1, delay=1e-12,
+                              delay_ratio=1)
+    extraction = SimpleNamespace(capacitance_substrate=4e-15, capacitance_coupling=12e-15,
+                                 capacitance_neighbour_substrate=4e-15, resistance_drawn=44.0, figures=figures)
+    kit = Capacitances(4e-15, 22.8e-15, 4e-15, 26.8e-15)
+    # 125 aF/um of coupling and 40 of ground over 100 um are 12.5 and 4 fF, 16.5 fF in all
+    point = FieldPoint("Metal2", 0.2, 0.21, 125.0, 40.0, 165.0, float("nan"), float("nan"))
+    text = report.table(report.EXTRACTION_COLUMNS, [(line, extraction, kit, point)])
+    values = dict(zip([name for name, _, _ in report.EXTRACTION_COLUMNS], text.splitlines()[2].strip("| ").split(" | ")))
+    assert values["c_ab_field_ff"] == "12.5000"
+    assert values["c_sub_field_ff"] == "4.0000"
+    assert values["total_field_ratio"] == f"{16.0 / 16.5:.4f}"
+    assert values["c_ab_kit_ff"] == "22.8000"
+    assert values["r_drawn_ohm"] == "44.000"

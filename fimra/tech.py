@@ -1,0 +1,111 @@
+import math
+import os
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class TechError(Exception):
+    pass
+
+
+# magic types and plane of each layer's sidewall rule in the kit's extract section
+SIDEWALL_TYPES = {"Metal2": ("allm2", "metal2")}
+
+EXTRACT_FILE = "ihp-sg13g2-extract.tech"
+MAGICRC = "ihp-sg13g2.magicrc"
+
+# the kit's extract style lists its typical capacitances under the empty variant
+TYPICAL_VARIANT = "()"
+
+# magic holds a sidewall offset on a 10 nm grid, toward zero, and reads a negative offset that
+# lies exactly on the grid one step toward zero, so offsets are written half a step out
+MAGIC_GRID = 0.01
+
+
+@dataclass(frozen=True)
+class SidewallRule:
+    layer: str
+    a: float
+    b: float
+
+    def coupling(self, space):
+        """Magic's sidewall coupling per um of facing length at drawn space, in aF/um."""
+        return self.a / (space + self.b)
+
+
+def kit_magic_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TechError("PDK_ROOT is not set, so the kit's Magic files cannot be found")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "magic"
+    if not (folder / MAGICRC).is_file() or not (folder / EXTRACT_FILE).is_file():
+        raise TechError(f"{folder}: no {MAGICRC} or {EXTRACT_FILE}")
+    return folder
+
+
+def kit_sidewall(layer, kit_folder=None):
+    text = (Path(kit_folder or kit_magic_folder()) / EXTRACT_FILE).read_text()
+    _, found = _replace_sidewall(text, layer, None)
+    return found
+
+
+def write_tech(folder, rules, kit_folder=None):
+    """Copy the kit's Magic files into folder with the typical sidewall rule of each layer replaced.
+
+    Returns the magicrc of the copy, which loads the copied tech file.
+    """
+    kit_folder = Path(kit_folder or kit_magic_folder())
+    folder = Path(folder)
+    text = (kit_folder / EXTRACT_FILE).read_text()
+    for rule in rules:
+        text, _ = _replace_sidewall(text, rule.layer, rule)
+
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(kit_folder, folder)
+    (folder / EXTRACT_FILE).write_text(text)
+    return folder / MAGICRC
+
+
+def written_offset(b):
+    """Offset to write so that magic holds b, which must lie on its grid."""
+    steps = b / MAGIC_GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise TechError(f"sidewall offset {b} um is off magic's {MAGIC_GRID} um grid")
+    if round(steps) == 0:
+        return 0.0
+    return b + math.copysign(MAGIC_GRID / 2, b)
+
+
+def _replace_sidewall(text, layer, rule):
+    if layer not in SIDEWALL_TYPES:
+        raise TechError(f"no sidewall rule is known for layer '{layer}'")
+    types, plane = SIDEWALL_TYPES[layer]
+    pattern = re.compile(rf"^(\s*defaultsidewall\s+{types}\s+{plane}\s+)(\S+)(\s+)(\S+)\s*$")
+
+    lines = text.splitlines(keepends=True)
+    variants, found = None, []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == "variants":
+            variants = [name.strip() for name in "".join(words[1:]).split(",")]
+            continue
+        match = pattern.match(line)
+        if not match or variants is None or TYPICAL_VARIANT not in variants:
+            continue
+        try:
+            a, b = float(match.group(2)), float(match.group(4))
+        except ValueError:
+            raise TechError(f"{EXTRACT_FILE}:{index + 1}: unreadable sidewall rule: {line.strip()}") from None
+        found.append(SidewallRule(layer, a, b))
+        if rule is not None:
+            for value in (rule.a, rule.b):
+                if not math.isfinite(value):
+                    raise TechError(f"{layer}: sidewall rule {rule} is not finite")
+            lines[index] = f"{match.group(1)}{rule.a:.3f}{match.group(3)}{written_offset(rule.b):.3f}\n"
+
+    if len(found) != 1:
+        raise TechError(f"{EXTRACT_FILE}: {len(found)} typical sidewall rules for {types} {plane}, expected one")
+    return "".join(lines), found[0]
