@@ -366,10 +366,11 @@ def area_capacitance(stack, layer, below=None, mesh=field.Mesh()):
 
 def solver_changes(stack, plan, mesh=field.Mesh()):
     """Largest change in percent of coupling, ground and total of the narrowest and widest fitted spaces
-    when the edge cell is halved, and when the far boundary is grounded or moved out by a factor of two."""
+    when the edge cell or every cell is halved, and when the far boundary is grounded or moved out
+    by a factor of two."""
     spaces = (min(plan.fit_spaces), max(plan.fit_spaces))
     variants = {
-        "grid": [replace(mesh, edge_cell=mesh.edge_cell / 2)],
+        "grid": [replace(mesh, edge_cell=mesh.edge_cell / 2), field.refined(mesh)],
         "boundary": [replace(mesh, boundary="grounded"),
                      replace(mesh, margin=2 * mesh.margin, height=2 * max(mesh.height, stack.height))],
     }

@@ -153,17 +153,25 @@ class Conductor:
 
 @dataclass(frozen=True)
 class Mesh:
-    """Graded grid and domain: cells start at edge_cell on every edge and grow by growth up to largest.
+    """Graded grid and domain: cells start at edge_cell on conductor edges and at interface_cell on
+    dielectric interfaces, and grow by growth up to largest.
 
     The domain reaches margin past the outer conductors on each side, and up to height or the
     top of the stack, whichever is higher, with the top dielectric carried up to it.
     """
     edge_cell: float = 0.005
-    growth: float = 1.3
+    interface_cell: float = 0.05
+    growth: float = 1.2
     largest: float = 2.0
     margin: float = 50.0
     height: float = 50.0
     boundary: str = "neumann"
+
+
+def refined(mesh):
+    """The same domain with every cell about half as large."""
+    return replace(mesh, edge_cell=mesh.edge_cell / 2, interface_cell=mesh.interface_cell / 2,
+                   growth=1 + (mesh.growth - 1) / 2, largest=mesh.largest / 2)
 
 
 @dataclass(frozen=True)
@@ -210,9 +218,9 @@ def solve(stack, conductors, mesh=Mesh()):
             raise FieldError(f"conductor {conductor.name} ({conductor.bottom:g} to {conductor.top:g} um) "
                              f"is outside the domain (0 to {height:g} um)")
 
-    x = _grid_lines([left, right] + [v for c in conductors for v in (c.left, c.right)], mesh)
-    z = _grid_lines([0.0, height] + [d.top for d in stack.dielectrics if d.top < height]
-                    + [v for c in conductors for v in (c.bottom, c.top)], mesh)
+    x = _grid_lines([v for c in conductors for v in (c.left, c.right)], [left, right], mesh)
+    z = _grid_lines([v for c in conductors for v in (c.bottom, c.top)],
+                    [0.0, height] + [d.top for d in stack.dielectrics if d.top < height], mesh)
     nx, nz = len(x), len(z)
     dx, dz = np.diff(x), np.diff(z)
     middles = (z[:-1] + z[1:]) / 2
@@ -284,24 +292,41 @@ def solve(stack, conductors, mesh=Mesh()):
     return Solution(tuple(names), matrix, count)
 
 
-def _grid_lines(keys, mesh):
-    keys = np.unique(np.round(np.array(keys, dtype=float), 9))
+def _grid_lines(fine, coarse, mesh):
+    """Grid lines through every key, graded from edge_cell at the fine keys (conductor edges)
+    and from interface_cell at the coarse ones (dielectric interfaces and the domain's ends)."""
+    starts = {}
+    for value in coarse:
+        starts[round(float(value), 9)] = mesh.interface_cell
+    for value in fine:
+        starts[round(float(value), 9)] = mesh.edge_cell
+    keys = sorted(starts)
     lines = [keys[0]]
     for start, end in zip(keys[:-1], keys[1:]):
-        lines.extend(start + offset for offset in _interval(end - start, mesh))
+        lines.extend(start + offset for offset in _interval(end - start, starts[start], starts[end], mesh))
     return np.array(lines)
 
 
-def _interval(length, mesh):
-    """Offsets of the grid lines inside one interval, the last one at length."""
-    sizes, size, total = [], mesh.edge_cell, 0.0
-    while total + size <= length / 2:
-        sizes.append(size)
+def _interval(length, left, right, mesh):
+    """Offsets of the grid lines inside one interval, the last one at length.
+
+    Cells grow from each end by mesh.growth, up to mesh.largest, and the gap where the two
+    sides meet is split into cells no larger than the last ones.
+    """
+    sides = {"left": [left], "right": [right]}
+    total = 0.0
+    while True:
+        side = min(sides, key=lambda name: sides[name][-1])
+        size = sides[side][-1]
+        if total + size > length - max(sides["left"][-1], sides["right"][-1]) / 2:
+            break
         total += size
-        size = min(size * mesh.growth, mesh.largest)
-    middle = length - 2 * total
-    count = max(1, math.ceil(middle / size - 1e-9)) if middle > 1e-12 else 0
-    steps = sizes + [middle / count] * count + sizes[::-1]
+        sides[side].append(min(size * mesh.growth, mesh.largest))
+    placed = {name: sizes[:-1] for name, sizes in sides.items()}
+    middle = length - total
+    largest = max(sides["left"][-1], sides["right"][-1])
+    count = max(1, math.ceil(middle / largest - 1e-9))
+    steps = placed["left"] + [middle / count] * count + placed["right"][::-1]
     offsets = np.cumsum(steps)
     offsets[-1] = length
     return offsets

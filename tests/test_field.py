@@ -107,3 +107,25 @@ def test_printed_lines_keep_the_pitch():
 def test_unknown_boundary_raises():
     with pytest.raises(FieldError, match="neumann or grounded"):
         field.solve(field.uniform_stack(4.0, 10.0), [Conductor("A", 0, 1, 1, 2)], Mesh(boundary="open"))
+
+
+@pytest.mark.parametrize("length", [0.004, 0.3, 7.0, 60.0])
+def test_grid_passes_every_key_and_grades_from_each_end(length):
+    mesh = Mesh(edge_cell=0.005, interface_cell=0.05, growth=1.2, largest=2.0)
+    lines = field._grid_lines([0.0], [length], mesh)
+    steps = [b - a for a, b in zip(lines[:-1], lines[1:])]
+    assert lines[0] == 0.0 and lines[-1] == pytest.approx(length)
+    assert all(step > 0 for step in steps)
+    assert max(steps) <= mesh.largest * 1.0001
+    assert steps[0] <= 0.005 * 1.0001
+    if length > 1:
+        assert steps[0] == pytest.approx(0.005) and steps[-1] == pytest.approx(0.05)
+        # no cell more than the growth factor larger than its neighbour, but where the sides meet
+        ratios = sorted(max(a, b) / min(a, b) for a, b in zip(steps[:-1], steps[1:]))
+        assert ratios[-3] <= 1.2 + 1e-9
+
+
+def test_refined_mesh_halves_every_cell():
+    mesh = field.refined(Mesh())
+    assert (mesh.edge_cell, mesh.interface_cell, mesh.growth, mesh.largest) == \
+        pytest.approx((0.0025, 0.025, 1.1, 1.0))

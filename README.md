@@ -12,16 +12,19 @@ Set up and run the tests:
 
     python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/python -m pytest -q
 
-`fimra run` draws and extracts every structure of the list, runs the CBCM bench, the same bench with ideal switches and the charge-integration reference at 10 MHz, and then the step check. It prints the summary and the name of its run folder. It exits non-zero when a simulation or an extraction check fails, or when the free step misses the capped run.
+`fimra run` first fits Magic's Metal2 sidewall rule to the project's field solution (docs/field.md) and writes the calibrated tech file under build/field/tech/. It then draws every structure of the list, extracts it with the calibrated tech and once more with the kit's own tech for the report, runs the CBCM bench, the same bench with ideal switches and the charge-integration reference at 10 MHz, and then the step check. It prints the summary and the name of its run folder. It exits non-zero when a simulation or an extraction check fails, or when the free step misses the capped run.
 
 | Option | Meaning |
 | --- | --- |
 | `--corner typ` | corner of docs/corners (typ, slow, fast) |
 | `--structures FILE` | structure list in TOML |
+| `--plan FILE` | calibration plan in TOML (structures/field.toml by default) |
 | `--lengths L ...` | every kind of the list at these lengths in µm, in place of the list's own |
 | `--edge NS` | clock edge in ns (4 by default) |
 | `--switch WN,WP` | NMOS and PMOS switch widths in µm (0.15,0.3 by default) |
 | `--workers N` | simulator processes; by default one a core, at most one for every 2 GB of memory |
+
+`fimra field` solves the field reference, fits and checks the sidewall rule, and compares every structure of the calibration plan, extracted with the calibrated and with the kit's tech, against the field solution. It writes summary.md, area.csv and field_metal2.csv into its run folder.
 
 Scripts can make a structure in one call, for example `fimra.layout.make_structure("parallel_lines", "Metal2", 0.2, 0.21, 300)`.
 
@@ -41,9 +44,13 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 
 | Column of extraction.csv | Meaning |
 | --- | --- |
-| c_sub_ff, c_ab_ff, c_b_sub_ff | line A to substrate, line A to line B, line B to substrate, from Magic's C-only netlist |
+| c_sub_ff, c_ab_ff, c_b_sub_ff | line A to substrate, line A to line B, line B to substrate, from Magic's C-only netlist with the calibrated tech |
 | c_total_ff, c_per_um_ff | all capacitance of line A in the RC netlist, and that over the length |
-| r_w_ohm, r_target_ohm | end-to-end resistance of line A, and RSMET2 times its squares |
+| c_sub_kit_ff, c_ab_kit_ff | line A to substrate and to line B with the kit's own tech, never simulated |
+| c_sub_field_ff, c_ab_field_ff | the same from the field solution of the printed cross-section times the length |
+| total_field_ratio | c_total_ff over the field solution's total of line A |
+| r_w_ohm, r_drawn_ohm | end-to-end resistance of line A over the printed width (used in the RC netlist), and Magic's figure for the drawn width |
+| r_target_ohm | RSMET2 times the squares of the printed width |
 | c_ratio, r_ratio | the two above over their references (limits 1 ± 0.01 and 1 ± 0.10) |
 | m1_ps, m1_ratio | far-end first moment, and that over R_w C / 2 (limit 1 ± 0.01) |
 | t50_ps, t50_ratio | far-end 50% step delay, and that over 0.377 R_w C (limit 1 ± 0.01) |
@@ -74,7 +81,7 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 
 ## Sign-off
 
-`signoff run signoff/fimra.toml` runs the benches (`fimra bench cbcm`, `fimra bench cbcm_step`) and the planted faults, and judges the figures against the specification. It is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off. Items that are not met yet stand in signoff/pending with their reasons. `.ci/run` installs the package, runs the tests and the whole sign-off, and prints that list.
+`signoff run signoff/fimra.toml` runs the benches (`fimra bench cbcm`, `fimra bench cbcm_step`, `fimra bench field`) and the planted faults, and judges the figures against the specification. It is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off. Items that are not met yet stand in signoff/pending with their reasons. `.ci/run` installs the package, runs the tests and the whole sign-off, and prints that list.
 
 ## Tools
 
@@ -82,9 +89,10 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 | --- | --- |
 | Python 3.11 | the package and its tests |
 | KLayout 0.30 (Python module `klayout`) | drawing the structures |
-| Magic 8.3 | extraction with the kit's magicrc |
+| Magic 8.3 | extraction with a copy of the kit's Magic files whose Metal2 sidewall rule is calibrated |
+| NumPy and SciPy | the field solver (sparse LU) and the fits |
 | ngspice 45 and libngspice | every simulation |
-| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models and extraction rules |
+| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, Magic's extraction rules and the typical ITF stack |
 | `signoff` | the project's sign-off |
 
 The method and its figures are described in docs/.
