@@ -287,6 +287,15 @@ def ideal_deck(netlist, cell, condition, clock):
     )
 
 
+def charge_stop(time_constant):
+    """End of the reference run, rounded as the deck prints it.
+
+    The measures read at the printed time, and a time rounded up past the end of the
+    run would lie outside it, so the run ends at the printed time as well.
+    """
+    return float(f"{RAMP_TIME + TIME_CONSTANTS * time_constant:.9g}")
+
+
 def charge_deck(netlist, cell, condition, stop):
     return fill("charge.sp", netlist, cell, condition, ramp=f"{RAMP_TIME:g}", stop=f"{stop:.9g}")
 
@@ -317,7 +326,7 @@ def ideal_run(session, netlist, cell, condition, bench, frequency):
 def charge_run(session, netlist, cell, condition, time_constant):
     """C_ref in fF: the charge drawn 40 R_w C after the ramp, over the far end's voltage then."""
     grounded = read_netlist(netlist).write_grounded(session.folder / f"{cell}.grounded.spice", NEIGHBOUR)
-    stop = RAMP_TIME + TIME_CONSTANTS * time_constant
+    stop = charge_stop(time_constant)
     session.load(charge_deck(grounded, cell, condition, stop))
     measures = session.run_tran(RAMP_TIME / POINTS_PER_EDGE, stop, max_step=time_constant / POINTS_PER_WINDOW)
     if not measures["far"] > 0:

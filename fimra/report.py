@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from fimra import fit
+from fimra import calibrate, fit
 
 
 def commit():
@@ -208,7 +208,8 @@ def write_field(folder, command, plate, areas, sections):
     summary = [
         f"# Run {folder.name}",
         "",
-        f"`{command}` on the typical ITF stack. The plate in a uniform dielectric reads {plate:.6f} of epsilon / h.",
+        f"Written by `{command}` (fimra/report.py) on the typical ITF stack. "
+        f"The plate in a uniform dielectric reads {plate:.6f} of epsilon / h.",
         "",
         "## Area capacitance",
         "",
@@ -228,5 +229,9 @@ def write_field(folder, command, plate, areas, sections):
             table(FIELD_COLUMNS, [(row,) for row in rows]),
             "",
         ]
+        judged = [row for row in rows if row.role == "unseen"]
+        if judged:
+            error, structure, figure = calibrate.field_error(judged)
+            summary += [f"The worst error at the unseen spaces is {error:.2f}% ({figure} of {structure}).", ""]
         write_csv(folder / f"field_{layer.lower()}.csv", FIELD_COLUMNS, [(row,) for row in rows])
     (folder / "summary.md").write_text("\n".join(summary))

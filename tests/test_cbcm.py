@@ -263,3 +263,12 @@ def test_charge_between_unequal_samples():
 def test_charge_outside_the_run_raises(when):
     with pytest.raises(ValueError):
         cbcm.charge_at([0.0, 1.0, 3.0, 7.0], [0.0, 2.0, 3.0, 11.0], when)
+
+
+def test_charge_reference_measures_at_the_end_of_its_run():
+    # with this time constant the stop printed at 9 digits lay 0.4 as past the end of the run
+    time_constant = (1.3090070261094297e-10 - cbcm.RAMP_TIME) / cbcm.TIME_CONSTANTS
+    stop = cbcm.charge_stop(time_constant)
+    assert f"{stop:.9g}" == "1.30900703e-10"
+    assert float(f"{stop:.9g}") == stop
+    assert stop == pytest.approx(cbcm.RAMP_TIME + cbcm.TIME_CONSTANTS * time_constant, rel=1e-8)
