@@ -79,6 +79,16 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 | c_per_um_ff, c_per_um_error_ff | slope C' and its standard error |
 | c0_ff, c0_error_ff | intercept C0 and its standard error |
 
+| Column of field_metal2.csv (`fimra field`) | Meaning |
+| --- | --- |
+| role | `fit` (a fitted space), `unseen` (judged by row extraction_field) or `report` (wider lines and spaces past the fit) |
+| c_sub_kit_ff, c_ab_kit_ff | line A to substrate and to line B with the kit's tech |
+| c_sub_ff, c_ab_ff | the same with the calibrated tech |
+| c_sub_field_ff, c_ab_field_ff | ground part and coupling of the field solution of the printed cross-section, times the length |
+| kit_sub_ratio, kit_ab_ratio, sub_ratio | kit and calibrated figures over the field solution |
+| ab_error_pct, total_error_pct | calibrated coupling and total of line A against the field solution |
+| total_drawn_field_ff | the field solution's total of line A at the drawn width (minimum-width rows only) |
+
 ## Sign-off
 
 `signoff run signoff/fimra.toml` runs the benches (`fimra bench cbcm`, `fimra bench cbcm_step`, `fimra bench field`) and the planted faults, and judges the figures against the specification. It is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off. Items that are not met yet stand in signoff/pending with their reasons. `.ci/run` installs the package, runs the tests and the whole sign-off, and prints that list.

@@ -1,6 +1,6 @@
 # Extraction
 
-Each structure's GDS is extracted by Magic 8.3 in batch mode with the kit's `ihp-sg13g2.magicrc`. One Magic run writes the `.ext` file, with `extract do resistance` enabled, and the C-only netlist (`ext2spice`, `cthresh 0`, `extresist off`). The RC netlist that the testbenches simulate is then built from Magic's own figures: the capacitances of nets A and B from the C-only netlist and the lumped resistance of each net from the `.ext` file. Both lines are written as ladders of uniform symmetric pi sections. The RC netlist is checked before it is returned, and a netlist that fails a check is refused with an error.
+Each structure's GDS is extracted by Magic 8.3 in batch mode with the calibrated copy of the kit's Magic files, whose Metal2 sidewall rule is fitted to the project's field solution (docs/field.md), through its `ihp-sg13g2.magicrc`. One Magic run writes the `.ext` file, with `extract do resistance` enabled, and the C-only netlist (`ext2spice`, `cthresh 0`, `extresist off`). The RC netlist that the testbenches simulate is then built from Magic's own figures: the capacitances of nets A and B from the C-only netlist, and the lumped resistance of each net from the `.ext` file scaled from the drawn to the printed width. Both lines are written as ladders of uniform symmetric pi sections. The RC netlist is checked before it is returned, and a netlist that fails a check is refused with an error.
 
 The RC netlist is built because no `extresist` recipe on this kit gave a distributed network (see Magic recipes tried below).
 
@@ -27,12 +27,14 @@ The structure list is a TOML file with one `[[structure]]` table a kind and laye
 | `at_lengths(structures, lengths)` | each kind, layer, width and space of the list at the given lengths |
 | `draw_structure(structure, folder)` | path of `folder/NAME.gds` |
 | `extract(gds_path, run_folder, length, width, layer="Metal2", magicrc=None, sections=20)` | `Extraction` |
-| `extract_structure(structure, gds_folder, extract_folder="build/extract")` | `Extraction`, run folder `extract_folder/NAME` |
+| `extract_structure(structure, gds_folder, extract_folder="build/extract", magicrc=None)` | `Extraction`, run folder `extract_folder/NAME` |
+| `read_capacitances(c_path)` | `Capacitances` (substrate, coupling, neighbour_substrate, total) of a C-only netlist |
+| `printed_width(width, layer="Metal2")` | drawn width plus the layer's DWMET2 target |
 | `check_rc(rc_path, c_path, length, width, layer="Metal2")` | `RCFigures`, or `ExtractionError` on any failed check |
 | `measure_rc(rc_path, c_path, length, width, layer="Metal2")` | `RCFigures` without judging them |
 | `write_ladder(path, name, R_A, C_A_sub, C_AB, R_B, C_B_sub, sections=20)` | path of the written RC netlist |
 
-`magicrc` defaults to `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`. `Extraction` holds the two netlist paths, `capacitance_substrate` (A to sub), `capacitance_coupling` (A to B), `capacitance_neighbour_substrate` (B to sub), `resistance` (line A), `resistance_neighbour` (line B), `sections` and `figures`. `RCFigures` holds the figures of the three checks and their ratios (`capacitance_ratio`, `resistance_ratio`, `first_moment_ratio`, `delay_ratio`). Capacitances are in farads, resistances in ohms and times in seconds.
+`magicrc` defaults to the kit's own `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`. `fimra run` and the benches pass the calibrated one. `Extraction` holds the two netlist paths, `capacitance_substrate` (A to sub), `capacitance_coupling` (A to B), `capacitance_neighbour_substrate` (B to sub), `resistance` and `resistance_neighbour` (lines A and B over the printed width), `resistance_drawn` (Magic's figure for line A), `sections` and `figures`. `RCFigures` holds the figures of the three checks and their ratios (`capacitance_ratio`, `resistance_ratio`, `first_moment_ratio`, `delay_ratio`). Capacitances are in farads, resistances in ohms and times in seconds.
 
 The run folder (build/extract/NAME) contains:
 
@@ -66,13 +68,13 @@ Every RC netlist must pass three checks on line A. R_w is the end-to-end resista
 | Check | Figure | Limit |
 | --- | --- | --- |
 | capacitance | C over the C-only capacitance of net A | 1 ± 0.01 |
-| resistance | R_w over RSMET2 × length / width | 1 ± 0.10 |
+| resistance | R_w over RSMET2 × length / printed width | 1 ± 0.10 |
 | first moment | far-end first moment over R_w C / 2 | 1 ± 0.01 |
 | 50% delay | far-end 50% step delay over 0.377 R_w C | 1 ± 0.01 |
 
-RSMET2 is the Metal2 target sheet resistance of the SG13G2 Process Specification, section 2.13 (88 mΩ/sq, minimum 73, maximum 103). The exact 50% delay of an open-ended distributed line is 0.3788 R C, so a correct line reads 1.0046 against 0.377. A ladder whose capacitors sit at one end of each resistor is refused, because at 20 sections its first moment is 0.525 R C and its 50% delay 0.3976 R C (tests/cases/ladder_one_sided_20.spice).
+RSMET2 is the Metal2 target sheet resistance of the SG13G2 Process Specification, section 2.13 (88 mΩ/sq, minimum 73, maximum 103), and the printed width is the drawn width plus the DWMET2 target of the same section (−16 nm). Magic counts squares on the drawn width, so its resistance is multiplied by the drawn over the printed width, 1.087 for a 0.20 µm line. The exact 50% delay of an open-ended distributed line is 0.3788 R C, so a correct line reads 1.0046 against 0.377. A ladder whose capacitors sit at one end of each resistor is refused, because at 20 sections its first moment is 0.525 R C and its 50% delay 0.3976 R C (tests/cases/ladder_one_sided_20.spice).
 
-On the built ladder the capacitance check holds by construction, since the capacitances are copied from the C-only netlist. The resistance check is not independent of the kit either, because Magic's extraction style uses the same 88 mΩ/sq as the specification's target. It catches a wrong length, width or square count and a faulty ladder, not a wrong sheet resistance. The capacitance is therefore judged against charge integration in the CBCM testbench, which proves the method on the same netlist but not the wire. The judgement against physics is the field reference, which is not built yet (signoff/pending: field_reference, extraction_field).
+On the built ladder the capacitance check holds by construction, since the capacitances are copied from the C-only netlist. The resistance check is not independent of the kit either, because Magic's extraction style uses the same 88 mΩ/sq as the specification's target. It catches a wrong length, width or square count and a faulty ladder, not a wrong sheet resistance. The capacitance is judged against charge integration in the CBCM testbench, which proves the method on the same netlist but not the wire, and against the field solution of the printed cross-section (docs/field.md, row extraction_field), which judges the wire.
 
 Note that the delay check grounds every node of line B. A testbench that grounds only port B leaves B's own resistance in place, and line B then follows line A at the far end, so the far end crosses 50% early. A bench that needs B at ground along its length simulates a copy of the RC netlist in which every node of B is joined to port B (`Network.write_grounded` in fimra/netlist.py), as the CBCM charge reference does.
 

@@ -19,9 +19,9 @@ Each finding of the design review of the Fimra architecture is listed with the t
 
 | Id | Finding | Covered by |
 | --- | --- | --- |
-| D11 | no a / (s + b) rule meets 5% over every width and space up to 5 µm | field stage, not built (signoff/pending: field_reference, extraction_field) |
-| D12 | the field reference used the drawn width, 16 nm wider than the typical printed Metal2 line | field and extraction stages, not built (signoff/pending: printed_width) |
-| D13 | the step check and the corner-free benches added CI time to every fault rerun | the step check is the `cbcm_step` bench (signoff/fimra.toml), which no planted fault reruns; the field and extraction benches with `no_corners` and the CI time table are not built (signoff/pending: field_reference, ci_time_table) |
+| D11 | no a / (s + b) rule meets 5% over every width and space up to 5 µm | the fit and row extraction_field cover 0.20 µm lines at drawn spaces from 0.21 to 2.5 µm (structures/field.toml), and the `field` bench judges five unseen spaces between the fitted ones; 0.4 and 0.8 µm lines and spaces of 3.5 and 5 µm are reported against the field solution by `fimra field` (reports/extraction-typ.md), and no model is written for them; tests/test_calibrate.py fits unequal points in both orders and refuses fewer than three spaces |
+| D12 | the field reference used the drawn width, 16 nm wider than the typical printed Metal2 line | the field solution is made at the printed width and space at fixed pitch (fimra/calibrate.py, `field_point`), the RC netlist's resistance and the resistance check use RSMET2 over the printed width (fimra/extract.py, tests/test_extract.py), and the drawn-width total and resistance are reported beside (reports/extraction-typ.md, extraction.csv of `fimra run`) |
+| D13 | the step check and the corner-free benches added CI time to every fault rerun | the step check is the `cbcm_step` bench (signoff/fimra.toml), which no planted fault reruns; the `field` bench, which extracts the calibration's structures, runs once with `no_corners` and its reason (signoff/fimra.toml); extraction for the CBCM benches is part of those benches; docs/ci-time.md gives the field solves' CPU time and the sign-off's measured times, and the full table of conditions, benches and faults is not written (signoff/pending: ci_time_table) |
 | D14 | the charge reference's stop ignored the ramp, so Q / V_far read up to 0.85% high | decks/charge.sp stops 40 R_w C after the end of the ramp and divides the charge then by the far end's voltage then; tests/test_cbcm_runs.py holds C_ref to the netlist's own total within 0.01% on the 100 µm ladder case, and `fimra run` and the cbcm bench refuse a reference outside that limit (tests/test_cbcm.py) |
 
 ## Second review
