@@ -305,6 +305,20 @@ def unseen(calibration, stack, folder, mesh=field.Mesh(), drawn=True):
     return _judged(calibration, stack, folder, pairs, "unseen", mesh, drawn)
 
 
+def judge(plan, stack, folder, full=False, mesh=field.Mesh()):
+    """Solver checks, the calibration and the unseen structures of one layer.
+
+    With full, the fitted and the report's structures are added to the rows, and every
+    minimum-width cross-section is also solved as drawn.
+    """
+    changes = solver_changes(stack, plan, mesh)
+    calibration = calibrate(plan, stack, folder, mesh, drawn=full)
+    rows = unseen(calibration, stack, folder, mesh, drawn=full)
+    if full:
+        rows = calibration.fitted + rows + reported(calibration, stack, folder, mesh)
+    return changes, calibration, rows
+
+
 def report_pairs(plan):
     """Cross-sections the rule cannot represent: wider lines, and minimum-width lines past the fitted spaces."""
     pairs = [(width, space) for width in plan.report_widths for space in plan.report_spaces]

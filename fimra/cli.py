@@ -113,14 +113,13 @@ def field_bench(arguments, work):
     print(f"plate_ratio = {calibrate.plate_ratio():.6g}")
     rows, over = [], []
     for plan in calibrate.read_plan(arguments.plan):
-        changes = calibrate.solver_changes(stack, plan)
+        changes, calibration, unseen = calibrate.judge(plan, stack, work / "field")
         print(f"grid_change_pct = {changes['grid']:.4g}")
         print(f"boundary_change_pct = {changes['boundary']:.4g}")
         over += solver_misses(plan, changes)
-        calibration = calibrate.calibrate(plan, stack, work / "field", drawn=False)
         deviation, _ = calibration.confirmation
         print(f"rule_confirm_pct = {100 * deviation:.4g}")
-        rows += calibrate.unseen(calibration, stack, work / "field", drawn=False)
+        rows += unseen
     error, structure, figure = calibrate.field_error(rows)
     print(f"field_error_pct = {error:.4g}")
     print(f"worst: {structure} ({figure})", file=sys.stderr)
@@ -147,10 +146,8 @@ def field_run(arguments):
     for plan in calibrate.read_plan(arguments.plan):
         # magic runs in child processes, so this counts the solves and fits of the layer
         start = time.process_time()
-        changes = calibrate.solver_changes(stack, plan)
-        calibration = calibrate.calibrate(plan, stack, build / "field").check()
-        rows = calibration.fitted + calibrate.unseen(calibration, stack, build / "field") \
-            + calibrate.reported(calibration, stack, build / "field")
+        changes, calibration, rows = calibrate.judge(plan, stack, build / "field", full=True)
+        calibration.check()
         seconds = time.process_time() - start
         rows = calibrate.with_kit(rows, build / "field", extract.default_magicrc())
         sections.append((calibration, changes, rows, seconds))

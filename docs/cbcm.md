@@ -28,19 +28,19 @@ The bench runs at 10 MHz, for two start-up periods and five measured periods. Th
 
 ## Switch charge
 
-At each turn-off edge a switch leaves part of its channel charge on the midpoint, and the share depends on the midpoint's load. The replica pair has a different load, so it cannot cancel that charge, and the CBCM reads line A high by a switch charge that grows with length. This is a bias of the method, not noise. It is measured as a second simulation of the same netlist: decks/cbcm_ideal.sp drives line A through voltage-controlled switches (1 kΩ on, 10¹⁵ Ω off) that close while phi1 is below half the supply and while phi2 is above it, and `switch_charge` is the MOS bench's C less the ideal bench's. The ideal bench reads the netlist's own total within 0.01% (tests/test_cbcm_runs.py), and in run 20261220-190523_e1cd331155_run it read the same as the netlist's total to the four decimals of cbcm.csv at every length.
+At each turn-off edge a switch leaves part of its channel charge on the midpoint, and the share depends on the midpoint's load. The replica pair has a different load, so it cannot cancel that charge, and the CBCM reads line A high by a switch charge that grows with length. This is a bias of the method, not noise. It is measured as a second simulation of the same netlist: decks/cbcm_ideal.sp drives line A through voltage-controlled switches (1 kΩ on, 10¹⁵ Ω off) that close while phi1 is below half the supply and while phi2 is above it, and `switch_charge` is the MOS bench's C less the ideal bench's. The ideal bench reads the netlist's own total within 0.01% (tests/test_cbcm_runs.py), and in run 20261220-195553_5444af4b1a_run it read the same as the netlist's total to the four decimals of cbcm.csv at every length.
 
-The switch charge grows with the switch's width and falls with slower edges. Each row below is one `fimra run` on structures/metal2.toml at typ.
+The switch charge grows with the switch's width and falls with slower edges. Each row below is one `fimra run` on structures/metal2.toml at typ, on the netlists of the calibrated sidewall rule (docs/field.md).
 
 | Switch NMOS / PMOS (µm) | Edge (ns) | 50 µm (fF) | 100 µm (fF) | 500 µm (fF) | 2000 µm (fF) | C0 from CBCM (fF) | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0.15 / 0.30 | 4 | 0.0602 | 0.0810 | 0.1553 | 0.2018 | 0.0972 | 20261220-190523_e1cd331155_run |
-| 0.30 / 0.60 | 4 | 0.0963 | 0.1310 | 0.2612 | 0.3856 | 0.1440 | 20261220-190730_e1cd331155_run-switch0.3,0.6 |
-| 0.50 / 1.00 | 4 | 0.1268 | 0.1745 | 0.3518 | 0.5638 | 0.1820 | 20261220-190556_e1cd331155_run-switch0.5,1 |
-| 0.15 / 0.30 | 8 | 0.0549 | 0.0663 | 0.1246 | 0.1494 | 0.0836 | 20261220-190626_e1cd331155_run-edge8 |
-| 0.15 / 0.30 | 1 | 0.0954 | 0.1302 | 0.2014 | 0.2180 | 0.1432 | 20261220-190655_e1cd331155_run-edge1 |
+| 0.15 / 0.30 | 4 | 0.0482 | 0.0652 | 0.1286 | 0.1930 | 0.0774 | 20261220-195553_5444af4b1a_run |
+| 0.30 / 0.60 | 4 | 0.0761 | 0.1047 | 0.2110 | 0.3450 | 0.1131 | 20261220-195727_5444af4b1a_run-switch0.3,0.6 |
+| 0.50 / 1.00 | 4 | 0.0992 | 0.1384 | 0.2825 | 0.4867 | 0.1423 | 20261220-195808_5444af4b1a_run-switch0.5,1 |
+| 0.15 / 0.30 | 8 | 0.0469 | 0.0569 | 0.1027 | 0.1679 | 0.0646 | 20261220-195857_5444af4b1a_run-edge8 |
+| 0.15 / 0.30 | 1 | 0.0746 | 0.1042 | 0.1836 | 0.2139 | 0.1178 | 20261220-195946_5444af4b1a_run-edge1 |
 
-The charge reference and the ideal switches give C0 = 0.0155 fF in every run. The bench uses the narrowest switches with 4 ns edges, which cut the switch charge to 36% to 47% of the former 0.5 / 1.0 µm pair's. Slower edges lower it further, but they take twice the edge time from each conduction window. With 8 ns edges the 2000 µm line already read 0.042 fF less at 10 MHz than at 1 MHz in run 20261220-190626_e1cd331155_run-edge8, against 0.008 fF with 4 ns edges in run 20261220-190523_e1cd331155_run, a sign that the line no longer charges fully at 10 MHz. The window planner of the sweeps will judge that bound by measurement. C0 is never quoted without the split: `fimra run` fits C against length for the CBCM capacitance, for the ideal switches and for the charge reference, and writes all three (length_fit.csv).
+The charge reference gives C0 = 0.0139 fF in every run, and the ideal switches give the same in every run but the one with 8 ns edges (0.0099 ± 0.0015 fF). The bench uses the narrowest switches with 4 ns edges, which cut the switch charge to 40% to 49% of the former 0.5 / 1.0 µm pair's. Slower edges lower it further, but they take twice the edge time from each conduction window. On the netlists of the kit's sidewall rule, with 8 ns edges the 2000 µm line (535.6 fF) read 0.042 fF less at 10 MHz than at 1 MHz in run 20261220-190626_e1cd331155_run-edge8, a sign that the line no longer charged fully at 10 MHz. On the calibrated netlists (322.8 fF) it reads the same at both frequencies to 0.0001 fF in run 20261220-195857_5444af4b1a_run-edge8 (cbcm_step.csv). The window planner of the sweeps will judge that bound by measurement, and until then the edges stay at 4 ns. C0 is never quoted without the split: `fimra run` fits C against length for the CBCM capacitance, for the ideal switches and for the charge reference, and writes all three (length_fit.csv).
 
 ## Measurement
 
@@ -63,7 +63,7 @@ A device is counted as conducting once its gate is 10% of the supply past its of
 
 decks/charge.sp drives line A's near end with an ideal 0.1 ns ramp from 0 to V and integrates the source current in the same way. Every node of line B is held at ground, because the deck simulates a copy of the RC netlist in which every node of B is joined to port B, which the deck grounds. Grounding port B alone leaves B's own resistance in place, so B still holds charge when line A's far end has settled. The run ends 40 R_w C after the end of the ramp, and C_ref is the charge at the end over line A's far-end voltage at the end. A stop counted from the start of the ramp would end inside the ramp on short lines, where Q / V_far reads high.
 
-C_ref must equal the RC netlist's own total within 0.01%. `fimra run` and the cbcm bench raise when it does not, and tests/test_cbcm_runs.py checks it on the 100 µm ladder case. In run 20261220-190523_e1cd331155_run it lay within 0.00002% of the total at every length.
+C_ref must equal the RC netlist's own total within 0.01%. `fimra run` and the cbcm bench raise when it does not, and tests/test_cbcm_runs.py checks it on the 100 µm ladder case. In run 20261220-195553_5444af4b1a_run it lay within 0.00001% of the total at every length.
 
 ## Replica hand calculation
 
@@ -73,11 +73,11 @@ C_replica = CJUNCTIONN · AD_n + CJUNCTIONP · AD_p + 2 (CMILLERN · W_n + CMILL
 
 with CJUNCTIONN = 0.95 fF/µm², CJUNCTIONP = 0.85 fF/µm², CMILLERN = 0.36 fF/µm and CMILLERP = 0.35 fF/µm. Each gate-drain overlap counts twice, because the gate and the drain swing in opposite senses between the two conduction windows. Perimeter junction capacitance is not given in the specification and is left out. For the pair above the hand calculation gives 0.4532 fF.
 
-The replica reads more at low frequency (0.4679 fF at 1 MHz against 0.4606 fF at 10 MHz in run 20261220-190523_e1cd331155_run). The excess grows as 1/f, which makes it a constant current: the off-state leakage of the pair, through the PMOS while the NMOS conducts and the other way round. Taken over both frequencies it is ΔC V / (1/f₁ − 1/f₂) = 9.7 pA. The measurement pair leaks the same current, so it cancels in `c`, which reads the same at 1 and 10 MHz to within 0.01 fF (cbcm_step.csv). In a frequency sweep it is part of the intercept, not of the slope. Up to commit 2b52343 the largest step was the on time over 40, so at low frequency the 4 ns edges were crossed in two or three steps and the replica's charge was not resolved. That, and not the leakage, was most of the drift of `replica_ratio` with frequency seen then.
+The replica reads more at low frequency (0.4679 fF at 1 MHz against 0.4606 fF at 10 MHz in run 20261220-195553_5444af4b1a_run). The excess grows as 1/f, which makes it a constant current: the off-state leakage of the pair, through the PMOS while the NMOS conducts and the other way round. Taken over both frequencies it is ΔC V / (1/f₁ − 1/f₂) = 9.7 pA. The measurement pair leaks the same current, so it cancels in `c`, which reads the same at 1 and 10 MHz to within 0.01 fF (cbcm_step.csv). In a frequency sweep it is part of the intercept, not of the slope. Up to commit 2b52343 the largest step was the on time over 40, so at low frequency the 4 ns edges were crossed in two or three steps and the replica's charge was not resolved. That, and not the leakage, was most of the drift of `replica_ratio` with frequency seen then.
 
 ## Transient step
 
-The step is set by counts, not by a time cap. The print step and the largest step are the clock edge over 10 points, and the largest step is also held to the on time of a phase over 40 points, which governs only above about 19 MHz. The simulator chooses its own step below that and takes the clock corners as breakpoints. A count per line time constant is not used. At two points per R_w C the 100 µm line (R_w C = 1.2 ps) would need 1.2 million points at 10 MHz, while the edge count alone holds the capped result on the 2000 µm line, where R_w C is largest (0.47 ns).
+The step is set by counts, not by a time cap. The print step and the largest step are the clock edge over 10 points, and the largest step is also held to the on time of a phase over 40 points, which governs only above about 19 MHz. The simulator chooses its own step below that and takes the clock corners as breakpoints. A count per line time constant is not used. At two points per R_w C the 100 µm line (R_w C = 0.77 ps in run 20261220-195553_5444af4b1a_run) would need 1.8 million points at 10 MHz, while the edge count alone holds the capped result on the 2000 µm line, where R_w C is largest (0.31 ns).
 
 The `cbcm_step` bench is the second simulation of the step. It runs the shortest and the longest structure of each kind at the lowest and the highest frequency of the bench (1 and 10 MHz until the window planner sets them for each length), each once with the free step and once with the largest step capped at 0.05 ns in the same session, and prints `step_ratio`, which must be at most 1 (row cbcm_step). It is a bench of its own, so that the reruns of the planted CBCM faults do not repeat its capped runs.
 

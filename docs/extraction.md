@@ -96,14 +96,16 @@ In these runs only device terminals split line A, a straight line came out as at
 
 ## Extracted figures
 
-Extraction of structures/metal2.toml by `fimra run` at commit e1cd331155, run 20261220-190523_e1cd331155_run (extraction.csv), Magic 8.3.629 with the kit's magicrc, 20 sections.
+Extraction of structures/metal2.toml by `fimra run`, run 20261220-195553_5444af4b1a_run (extraction.csv), Magic 8.3.629 with the calibrated tech (a = 44.868 aF/µm, b = 0.160 µm), 20 sections. The kit's rule and the field solution of the printed cross-section are given beside for A to B.
 
-| Length (µm) | C A–sub (fF) | C A–B (fF) | C total (fF/µm) | R_w (Ω) | C ratio | R ratio | m1 (ps) | m1 ratio | t50 (ps) | t50 ratio |
+| Length (µm) | C A–sub (fF) | C A–B (fF) | C A–B, kit (fF) | C A–B, field (fF) | C total (fF/µm) | Total over field | R_w (Ω) | R drawn (Ω) | m1 ratio | t50 ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 50 | 2.0200 | 11.3836 | 0.2681 | 22.000 | 1.0000 | 1.0000 | 0.14744 | 1.0000 | 0.11168 | 1.0046 |
-| 100 | 4.0261 | 22.7672 | 0.2679 | 44.000 | 1.0000 | 1.0000 | 0.58945 | 1.0000 | 0.44649 | 1.0046 |
-| 500 | 20.0750 | 113.8400 | 0.2678 | 220.000 | 1.0000 | 1.0000 | 14.731 | 1.0000 | 11.158 | 1.0046 |
-| 2000 | 80.2583 | 455.3400 | 0.2678 | 880.000 | 1.0000 | 1.0000 | 235.66 | 1.0000 | 178.51 | 1.0046 |
+| 50 | 2.0200 | 6.0632 | 11.3836 | 6.2390 | 0.1617 | 0.9715 | 23.913 | 22.000 | 1.0000 | 1.0046 |
+| 100 | 4.0261 | 12.1265 | 22.7672 | 12.4779 | 0.1615 | 0.9707 | 47.826 | 44.000 | 1.0000 | 1.0046 |
+| 500 | 20.0750 | 60.6324 | 113.8400 | 62.3895 | 0.1614 | 0.9700 | 239.130 | 220.000 | 1.0000 | 1.0046 |
+| 2000 | 80.2583 | 242.5300 | 455.3400 | 249.5581 | 0.1614 | 0.9699 | 956.522 | 880.000 | 1.0000 | 1.0046 |
+
+The C ratio and R ratio read 1.0000 at every length. Magic's drawn-width resistance is exactly RSMET2 times the drawn squares, and the RC netlist carries 1.087 times that. The kit's own extraction goes to build/field/extract/kit/NAME and is reported only.
 
 ## Errors
 

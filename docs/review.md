@@ -31,5 +31,5 @@ The cases below came from a second reading of the plan and the specification. Ea
 | Case | Finding | Run | Status |
 | --- | --- | --- | --- |
 | 1 | The driving-point pi (5C/6, 0.48 R_w, C/6) cannot stand in for the wire at the far end. | `ngspice -b tests/cases/review_pi_far_end.sp` (ngspice 45, 2026-12-20): R_w = 880 Ω, C = 536 fF behind 1.12 kΩ. The distributed line reached 50% at 602.9 ps, the driving-point pi's far node at 452.6 ps (−25%), and a pi of C/2, R_w, C/2 at 615.3 ps (+2.1%). | holds, worse than stated; not built yet. Pi playback must use the transfer-moment pi, and the driving-point pi is judged only at the driver output (signoff/pending: pi_model, pi_playback). |
-| 2 | Scaling the typical extraction by the area capacitance does not move the coupling part, which follows the drawn width. | `fimra run --structures structures/metal2_width_delta.toml`, run 20261220-190801_e1cd331155_run-structuresstructures-metal2_width_delta.toml (extraction.csv, Magic 8.3.629): width and space 0.20/0.21 µm gave 4.026 fF to substrate and 22.767 fF to line B; 0.22/0.19 µm gave 4.048 fF and 25.613 fF (+12.5% coupling, +0.5% substrate, R from 44.0 to 40.0 Ω); 0.18/0.23 µm gave 4.004 fF and 20.491 fF. | holds; not built yet. Each wire corner is redrawn with the width delta at fixed pitch and extracted again, only the substrate part is scaled by the area limits, and the pairing of R and C extremes is stated (signoff/pending: res_cap_corners). |
+| 2 | Scaling the typical extraction by the area capacitance does not move the coupling part, which follows the drawn width. | `fimra run --structures structures/metal2_width_delta.toml`, run 20261220-195641_5444af4b1a_run-structuresstructures-metal2_width_delta.toml (extraction.csv, Magic 8.3.629): width and space 0.20/0.21 µm gave 4.026 fF to substrate and 12.127 fF to line B with the calibrated rule (22.767 fF with the kit's); 0.22/0.19 µm gave 4.048 fF and 12.819 fF (+5.7% coupling, 25.613 fF and +12.5% with the kit's rule, +0.5% substrate, R over the printed width from 47.8 to 43.1 Ω); 0.18/0.23 µm gave 4.004 fF and 11.505 fF. | holds; not built yet. Each wire corner is redrawn with the width delta at fixed pitch and extracted again, only the substrate part is scaled by the area limits, and the pairing of R and C extremes is stated (signoff/pending: res_cap_corners). |
 | 3 | No row judges the ring prediction curve, and sg13g2_inv_1 has only three lengths for three coefficients. | none needed: a quadratic through three points has no residual and leaves no unseen length. | holds; not built yet. A row for the curve's worst error at unseen lengths for each driver, and a 300 µm line for inv_1 (signoff/pending: ring_prediction). |
