@@ -1,5 +1,4 @@
 import math
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -54,16 +53,10 @@ class Plan:
 
 def read_plan(path):
     path = Path(path)
-    if not path.is_file():
-        raise CalibrationError(f"{path}: calibration plan not found")
-    with path.open("rb") as handle:
-        try:
-            table = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise CalibrationError(f"{path}: {error}") from error
-    entries = table.get("calibration")
-    if not entries:
-        raise CalibrationError(f"{path}: no [[calibration]] entries")
+    try:
+        entries = layout.read_entries(path, "calibration", "calibration plan")
+    except layout.LayoutError as error:
+        raise CalibrationError(str(error)) from None
 
     plans = []
     for index, entry in enumerate(entries, start=1):

@@ -45,19 +45,25 @@ def structure_name(kind, layer, width, space, length):
     )
 
 
-def read_structures(toml_path):
+def read_entries(toml_path, name, what):
+    """The [[name]] tables of a TOML file, of which there must be one or more."""
     path = Path(toml_path)
     if not path.is_file():
-        raise LayoutError(f"{path}: structure list not found")
+        raise LayoutError(f"{path}: {what} not found")
     with path.open("rb") as handle:
         try:
             table = tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
             raise LayoutError(f"{path}: {error}") from error
-
-    entries = table.get("structure")
+    entries = table.get(name)
     if not entries:
-        raise LayoutError(f"{path}: no [[structure]] entries")
+        raise LayoutError(f"{path}: no [[{name}]] entries")
+    return entries
+
+
+def read_structures(toml_path):
+    path = Path(toml_path)
+    entries = read_entries(path, "structure", "structure list")
 
     structures = []
     for index, entry in enumerate(entries, start=1):
