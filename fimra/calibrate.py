@@ -152,10 +152,6 @@ def fit_sidewall(layer, spaces, couplings, grid=tech.MAGIC_GRID, offsets=OFFSETS
     return tech.SidewallRule(layer, round(float(a), 3), round(b, 3))
 
 
-def relative_errors(rule, spaces, couplings):
-    return [rule.coupling(space) / coupling - 1 for space, coupling in zip(spaces, couplings)]
-
-
 @dataclass(frozen=True)
 class Comparison:
     """One structure's extraction against the field solution of its printed cross-section."""
@@ -194,10 +190,6 @@ class Comparison:
     @property
     def kit_coupling_ratio(self):
         return self.kit.coupling / self.field_coupling if self.kit else math.nan
-
-    @property
-    def kit_total_ratio(self):
-        return self.kit.total / self.field_total if self.kit else math.nan
 
 
 def comparisons(structures, capacitances, points, role, kit=None):
@@ -381,11 +373,11 @@ def solver_changes(stack, plan, mesh=field.Mesh()):
         "boundary": [replace(mesh, boundary="grounded"),
                      replace(mesh, margin=2 * mesh.margin, height=2 * max(mesh.height, stack.height))],
     }
+    bases = {space: field_point(stack, plan.layer, plan.width, space, mesh, drawn=False) for space in spaces}
     changes = {}
     for name, meshes in variants.items():
         worst = 0.0
-        for space in spaces:
-            base = field_point(stack, plan.layer, plan.width, space, mesh, drawn=False)
+        for space, base in bases.items():
             for other in meshes:
                 moved = field_point(stack, plan.layer, plan.width, space, other, drawn=False)
                 for attribute in ("coupling", "ground", "total"):

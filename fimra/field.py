@@ -1,7 +1,7 @@
 import math
 import os
 import re
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -178,7 +178,6 @@ def refined(mesh):
 class Solution:
     names: tuple
     matrix: np.ndarray
-    nodes: int = field(default=0, compare=False)
 
     def index(self, name):
         if name not in self.names:
@@ -289,7 +288,7 @@ def solve(stack, conductors, mesh=Mesh()):
         charge = laplacian @ potential
         for m in range(len(conductors)):
             matrix[m, k] = EPSILON0 * charge[owner == m].sum()
-    return Solution(tuple(names), matrix, count)
+    return Solution(tuple(names), matrix)
 
 
 def _grid_lines(fine, coarse, mesh):
