@@ -21,6 +21,7 @@ vphi2 phi2 0 pulse({phi2})
 xpm mid phi1 vdd_meas vdd_meas sg13_lv_pmos w={wp}u l={l}u ad={adp}p as={adp}p pd={pdp}u ps={pdp}u
 xnm mid phi2 0 0 sg13_lv_nmos w={wn}u l={l}u ad={adn}p as={adn}p pd={pdn}u ps={pdn}u
 xline mid a_far 0 0 {cell}
+{leak}
 
 * replica pair
 xpr mid_rep phi1 vdd_rep vdd_rep sg13_lv_pmos w={wp}u l={l}u ad={adp}p as={adp}p pd={pdp}u ps={pdp}u

@@ -16,5 +16,5 @@ sdown mid 0 phi2 0 pulldown
 .model pulldown sw vt={down_threshold} ron={ron} roff={roff}
 xline mid a_far 0 0 {cell}
 
-.save v(q_meas)
+.save v(q_meas) v(a_far)
 .end

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fimra import spice
+from fimra import fit, spice, window
 from fimra.extract import NEIGHBOUR
 from fimra.netlist import read_netlist
 
@@ -40,8 +40,11 @@ ON_FRACTION = 0.1
 
 FREQUENCY = 10e6
 
-# until the window planner sets each length's frequencies, the bench is run between these
-FREQUENCY_SPAN = (1e6, 10e6)
+# leaky variant: leakage as a share of the signal at the window's centre
+LEAK_FRACTION = 0.02
+
+# the leaky intercept against V / (2 R_leak) (hand calculation)
+INTERCEPT_LIMIT = 0.1
 
 # the free step must land within this share of the error bound of the capped run
 STEP_AGREEMENT = 0.1
@@ -230,29 +233,61 @@ def average_current(time, charge, clock):
 @dataclass(frozen=True)
 class CbcmPoint:
     frequency: float
+    vdd: float
     current_meas: float  # A
     current_rep: float  # A
+    current: float  # A, line A's share
     c: float  # fF, line A
     c_replica: float  # fF
     overlap_ps: float  # per period
+    residual: float  # V, far end from the rail at the end of the worst conduction window
+
+    @property
+    def charge_margin(self):
+        return window.charge_margin(self.residual, self.vdd)
+
+
+def window_ends(clock, vdd):
+    """End of each PMOS and NMOS conduction window in the measured periods, with the rail it charges to."""
+    ends = []
+    for period in range(START_PERIODS, START_PERIODS + MEASURED_PERIODS):
+        start = period * clock.period
+        ends.append((start + clock.dead + clock.edge + clock.on_time, vdd))
+        ends.append((start + clock.half + clock.dead + clock.edge + clock.on_time, 0.0))
+    return ends
+
+
+def far_residual(time, far, clock, vdd):
+    """Largest distance of line A's far end from its rail at the end of a conduction window."""
+    time = np.asarray(time, dtype=float)
+    far = np.asarray(far, dtype=float)
+    worst = -math.inf
+    for when, rail in window_ends(clock, vdd):
+        if when < time[0] or when > time[-1]:
+            raise ValueError(f"no sample spans the window end at t = {when:g} s")
+        worst = max(worst, abs(rail - float(np.interp(when, time, far))))
+    return worst
 
 
 def reduce_cbcm(vectors, clock, vdd):
-    """CBCM figures from the integrator and clock vectors of one run."""
+    """CBCM figures from the integrator, clock and far-end vectors of one run."""
     time = vectors["time"]
     start, stop = clock.window()
     current_meas = average_current(time, vectors["q_meas"], clock)
     current_rep = average_current(time, vectors["q_rep"], clock)
 
-    c = (current_meas - current_rep) / (vdd * clock.frequency) * 1e15
+    current = current_meas - current_rep
+    c = current / (vdd * clock.frequency) * 1e15
     c_replica = current_rep / (vdd * clock.frequency) * 1e15
     overlap = overlap_time(time, vectors["phi1"], vectors["phi2"], vdd, start, stop) / MEASURED_PERIODS * 1e12
-    return CbcmPoint(clock.frequency, current_meas, current_rep, c, c_replica, overlap)
+    residual = far_residual(time, vectors["a_far"], clock, vdd)
+    return CbcmPoint(clock.frequency, vdd, current_meas, current_rep, current, c, c_replica, overlap, residual)
 
 
 def reduce_ideal(vectors, clock, vdd):
-    """Capacitance in fF that the ideal switches charge a period."""
-    return average_current(vectors["time"], vectors["q_meas"], clock) / (vdd * clock.frequency) * 1e15
+    """Capacitance in fF that the ideal switches charge a period, and the far end's worst residual in V."""
+    c = average_current(vectors["time"], vectors["q_meas"], clock) / (vdd * clock.frequency) * 1e15
+    return c, far_residual(vectors["time"], vectors["a_far"], clock, vdd)
 
 
 def fill(deck, netlist, cell, condition, **fields):
@@ -266,33 +301,37 @@ def fill(deck, netlist, cell, condition, **fields):
     )
 
 
-def cbcm_deck(netlist, cell, condition, clock, pair):
+def cbcm_deck(netlist, cell, condition, clock, pair, leak=None):
+    """The bench deck; leak is the leaky variant's resistor from line A's far end to ground, in ohm."""
+    if leak is None:
+        leak_line = "* leak-free: no resistor on line A's far end"
+    elif math.isfinite(leak) and leak > 0:
+        leak_line = f"rleak a_far 0 {leak:.9g}"
+    else:
+        raise ValueError(f"leak resistance {leak!r} ohm is not a positive number")
     return fill(
         "cbcm.sp", netlist, cell, condition,
         phi1=pulse(clock.phi1(condition.vdd)),
         phi2=pulse(clock.phi2(condition.vdd)),
+        leak=leak_line,
         **pair.fields(),
     )
 
 
-def ideal_deck(netlist, cell, condition, clock):
+def ideal_deck(netlist, cell, condition, clock, on_resistance=IDEAL_ON_RESISTANCE):
     return fill(
         "cbcm_ideal.sp", netlist, cell, condition,
         phi1=pulse(clock.phi1(condition.vdd)),
         phi2=pulse(clock.phi2(condition.vdd)),
         up_threshold=f"{-condition.vdd / 2:g}",
         down_threshold=f"{condition.vdd / 2:g}",
-        ron=f"{IDEAL_ON_RESISTANCE:g}",
+        ron=f"{on_resistance:g}",
         roff=f"{IDEAL_OFF_RESISTANCE:g}",
     )
 
 
 def charge_stop(time_constant):
-    """End of the reference run, rounded as the deck prints it.
-
-    The measures read at the printed time, and a time rounded up past the end of the
-    run would lie outside it, so the run ends at the printed time as well.
-    """
+    """Time of the reference's measures, rounded as the deck prints it."""
     return float(f"{RAMP_TIME + TIME_CONSTANTS * time_constant:.9g}")
 
 
@@ -300,27 +339,63 @@ def charge_deck(netlist, cell, condition, stop):
     return fill("charge.sp", netlist, cell, condition, ramp=f"{RAMP_TIME:g}", stop=f"{stop:.9g}")
 
 
+CBCM_VECTORS = ["time", "q_meas", "q_rep", "phi1", "phi2", "a_far"]
+
+
+def cbcm_point(session, clock, vdd, max_step=None):
+    step, largest = clock.steps(max_step)
+    session.run_tran(step, clock.stop, max_step=largest)
+    return reduce_cbcm(session.vectors(CBCM_VECTORS), clock, vdd)
+
+
 def cbcm_run(session, netlist, cell, condition, bench, frequency, capped=False):
     """One CBCM point, and with capped the same point again under the tight step cap."""
     clock = bench.clock(frequency)
     session.load(cbcm_deck(netlist, cell, condition, clock, bench.pair))
+    caps = [None, CAPPED_STEP] if capped else [None]
+    return [cbcm_point(session, clock, condition.vdd, max_step) for max_step in caps]
+
+
+def sweep_run(session, netlist, cell, condition, bench, frequencies, leak=None):
+    """CBCM points at each frequency from one circuit load, the clocks set with alter."""
+    frequencies = list(frequencies)
+    if not frequencies:
+        raise ValueError(f"{cell}: a sweep needs a frequency")
+    session.load(cbcm_deck(netlist, cell, condition, bench.clock(frequencies[0]), bench.pair, leak))
 
     points = []
-    for max_step in [None, CAPPED_STEP] if capped else [None]:
-        step, largest = clock.steps(max_step)
-        session.run_tran(step, clock.stop, max_step=largest)
-        vectors = session.vectors(["time", "q_meas", "q_rep", "phi1", "phi2"])
-        points.append(reduce_cbcm(vectors, clock, condition.vdd))
+    for index, frequency in enumerate(frequencies):
+        clock = bench.clock(frequency)
+        if index:
+            session.alter_pulse("vphi1", clock.phi1(condition.vdd))
+            session.alter_pulse("vphi2", clock.phi2(condition.vdd))
+        points.append(cbcm_point(session, clock, condition.vdd))
     return points
 
 
-def ideal_run(session, netlist, cell, condition, bench, frequency):
-    """The CBCM point again with ideal switches on the same clocks, in fF."""
+def switch_run(session, condition, pair):
+    """On-resistance of the NMOS and the PMOS of a pair, in ohm, at full gate drive and half the supply."""
+    half = condition.vdd / 2
+    session.load((DECKS / "switch_op.sp").read_text().format(
+        header=f".include {condition.header}", vdd=f"{condition.vdd:g}", half=f"{half:g}", **pair.fields()))
+    session.run_op()
+    currents = session.vectors(["i(vdrain_n)", "i(vdrain_p)"])
+    resistances = []
+    for name in ("i(vdrain_n)", "i(vdrain_p)"):
+        current = abs(float(currents[name][0]))
+        if not (math.isfinite(current) and current > 0):
+            raise spice.SimulationError(f"{name} is {current!r} A at the operating point", session.deck)
+        resistances.append(half / current)
+    return tuple(resistances)
+
+
+def ideal_run(session, netlist, cell, condition, bench, frequency, on_resistance=IDEAL_ON_RESISTANCE):
+    """The CBCM point again with ideal switches on the same clocks: C in fF and the far end's residual in V."""
     clock = bench.clock(frequency)
-    session.load(ideal_deck(netlist, cell, condition, clock))
+    session.load(ideal_deck(netlist, cell, condition, clock, on_resistance))
     step, largest = clock.steps()
     session.run_tran(step, clock.stop, max_step=largest)
-    return reduce_ideal(session.vectors(["time", "q_meas"]), clock, condition.vdd)
+    return reduce_ideal(session.vectors(["time", "q_meas", "a_far"]), clock, condition.vdd)
 
 
 def charge_run(session, netlist, cell, condition, time_constant):
@@ -328,13 +403,17 @@ def charge_run(session, netlist, cell, condition, time_constant):
     grounded = read_netlist(netlist).write_grounded(session.folder / f"{cell}.grounded.spice", NEIGHBOUR)
     stop = charge_stop(time_constant)
     session.load(charge_deck(grounded, cell, condition, stop))
-    measures = session.run_tran(RAMP_TIME / POINTS_PER_EDGE, stop, max_step=time_constant / POINTS_PER_WINDOW)
+
+    # the run's last point can fall a rounding step short of its stop, which leaves a measure
+    # there out of the run, so the run goes one print step past the measures
+    step = RAMP_TIME / POINTS_PER_EDGE
+    measures = session.run_tran(step, stop + step, max_step=time_constant / POINTS_PER_WINDOW)
     if not measures["far"] > 0:
         raise spice.SimulationError(f"far end of {cell} at {measures['far']!r} V at the end of the run", session.deck)
     return measures["charge"] / measures["far"] * 1e3
 
 
-RUNS = {"cbcm": cbcm_run, "ideal": ideal_run, "charge": charge_run}
+RUNS = {"cbcm": cbcm_run, "sweep": sweep_run, "ideal": ideal_run, "charge": charge_run, "switch": switch_run}
 
 
 def run_job(session, job):
@@ -355,22 +434,43 @@ def ends_of_each_kind(structures):
 
 
 @dataclass(frozen=True)
-class CbcmResult:
+class SweepResult:
     structure: str
+    kind: str
     length: float
-    point: CbcmPoint
-    c_ideal: float
-    c_ref: float
-    c_netlist: float
-    replica_hand: float
+    plan: window.Plan
+    points: tuple
+    fit: fit.FrequencyFit
+    c_netlist: float  # fF
+    replica_hand: float  # fF
+    c_ref: float = math.nan  # fF
+    c_ideal: float = math.nan  # fF, at the middle point
+    leak: float = None  # ohm, the leaky variant's resistor
+
+    @property
+    def point(self):
+        """The middle point of the sweep, at which the ideal switches are run."""
+        return self.points[len(self.points) // 2]
+
+    @property
+    def c(self):
+        return self.fit.c
 
     @property
     def error_pct(self):
-        return (self.point.c - self.c_ref) / self.c_ref * 100
+        return (self.fit.c - self.c_ref) / self.c_ref * 100
 
     @property
     def bound_ratio(self):
-        return bound_ratio(self.point.c, self.c_ref)
+        return bound_ratio(self.fit.c, self.c_ref)
+
+    @property
+    def point_bound_ratios(self):
+        return [bound_ratio(point.c, self.c_ref) for point in self.points]
+
+    @property
+    def dividing_error_pct(self):
+        return [(point.c - self.c_ref) / self.c_ref * 100 for point in self.points]
 
     @property
     def replica_ratio(self):
@@ -384,6 +484,22 @@ class CbcmResult:
     @property
     def reference_deviation(self):
         return self.c_ref / self.c_netlist - 1
+
+    @property
+    def charge_margin(self):
+        return min(point.charge_margin for point in self.points)
+
+    def signal_margin(self):
+        return window.signal_margin(self.fit.c, self.fit.vdd, self.plan.lowest, self.fit.leakage_bound())
+
+    @property
+    def intercept_hand(self):
+        """The leaky variant's intercept by hand, V / (2 R_leak), in A."""
+        return self.fit.vdd / (2 * self.leak)
+
+    @property
+    def intercept_ratio(self):
+        return self.fit.leakage / self.intercept_hand
 
 
 @dataclass(frozen=True)
@@ -403,33 +519,83 @@ class StepResult:
 
 
 
-def measure(structures, extractions, condition, run_root, workers=None, bench=None):
-    """CBCM, ideal-switch and charge-integration capacitance of line A for every structure."""
+def switch_resistance(condition, run_root, bench=None):
+    """R_sw of the window: the larger on-resistance of the pair at the corner being run."""
     bench = bench or Bench()
-    pairs = list(zip(structures, extractions))
-    jobs = [(kind, (_netlist(extraction), structure.name, condition, bench, FREQUENCY))
-            for kind in ("cbcm", "ideal") for structure, extraction in pairs]
-    jobs += [("charge", (_netlist(extraction), structure.name, condition,
-                         extraction.figures.resistance * extraction.figures.capacitance))
-             for structure, extraction in pairs]
-    outcomes = spice.run_pool(run_job, jobs, workers, run_root)
+    nmos, pmos = spice.run_pool(run_job, [("switch", (condition, bench.pair))], 1, run_root)[0]
+    return max(nmos, pmos)
 
-    count = len(structures)
+
+def plan_sweeps(structures, extractions, r_switch, bench=None):
+    bench = bench or Bench()
+    return [window.plan(structure.name, r_switch, extraction.figures.resistance, extraction.figures.capacitance,
+                        bench.edge, bench.dead)
+            for structure, extraction in zip(structures, extractions)]
+
+
+def leak_conduction_time(clock):
+    """Time a period during which the PMOS holds line A at the supply, from the middle of one gate edge to the
+    middle of the next."""
+    return clock.half - 2 * clock.dead - clock.edge
+
+
+def leak_resistance(plan, bench=None):
+    """The leaky variant's resistor: its current is LEAK_FRACTION of C V f at the plan's centre."""
+    bench = bench or Bench()
+    return leak_conduction_time(bench.clock(plan.centre)) / (LEAK_FRACTION * plan.c)
+
+
+def leak_slope_bias(leak, bench=None):
+    """Capacitance in fF that the leak adds to the slope, because its conduction time falls as the period does.
+
+    The leak current averaged over a period is (V / R) (1/2 - (2 t_dead + t_edge) f), so its intercept is V / (2 R)
+    and its slope over V is -(2 t_dead + t_edge) / R.
+    """
+    bench = bench or Bench()
+    return -(2 * bench.dead + bench.edge) / leak * 1e15
+
+
+def measure(structures, extractions, condition, run_root, plans, workers=None, bench=None,
+            leaky=False, ideal=True, reference=True):
+    """A CBCM sweep of line A on every structure at its planned frequencies, leak-free or leaky, with the
+    ideal-switch run at the middle point and the charge-integration reference where asked."""
+    bench = bench or Bench()
+    cases = list(zip(structures, extractions, plans))
+    leaks = [leak_resistance(plan, bench) if leaky else None for plan in plans]
+    jobs = [("sweep", (_netlist(extraction), structure.name, condition, bench, plan.frequencies, leak))
+            for (structure, extraction, plan), leak in zip(cases, leaks)]
+    if ideal:
+        jobs += [("ideal", (_netlist(extraction), structure.name, condition, bench,
+                            plan.frequencies[len(plan.frequencies) // 2]))
+                 for structure, extraction, plan in cases]
+    if reference:
+        jobs += [("charge", (_netlist(extraction), structure.name, condition,
+                             extraction.figures.resistance * extraction.figures.capacitance))
+                 for structure, extraction, _ in cases]
+    outcomes = iter(spice.run_pool(run_job, jobs, workers, run_root))
+    sweeps = [next(outcomes) for _ in cases]
+    ideals = [next(outcomes)[0] if ideal else math.nan for _ in cases]
+    references = [next(outcomes) if reference else math.nan for _ in cases]
+
     hand = replica_hand_ff(bench.pair)
     results = []
-    for index, (structure, extraction) in enumerate(pairs):
-        points, c_ideal, c_ref = outcomes[index], outcomes[count + index], outcomes[2 * count + index]
+    for (structure, extraction, plan), points, leak, c_ideal, c_ref in zip(cases, sweeps, leaks, ideals, references):
         c_netlist = extraction.figures.capacitance * 1e15
-        check_reference(c_ref, c_netlist, structure.name)
-        results.append(CbcmResult(structure.name, structure.length, points[0], c_ideal, c_ref, c_netlist, hand))
+        if reference:
+            check_reference(c_ref, c_netlist, structure.name)
+        fitted = fit.fit_frequency([point.frequency for point in points], [point.current for point in points],
+                                   condition.vdd)
+        results.append(SweepResult(structure.name, structure.kind, structure.length, plan, tuple(points), fitted,
+                                   c_netlist, hand, c_ref, c_ideal, leak))
     return results
 
 
-def check_steps(structures, extractions, condition, run_root, workers=None, bench=None):
-    """Free step against the capped one at both ends of the frequency span, on both ends of each kind."""
+def check_steps(structures, extractions, condition, run_root, plans, workers=None, bench=None):
+    """Free step against the capped one at the lowest and highest planned frequency, on both ends of each kind."""
     bench = bench or Bench()
-    chosen = [(structures[index], extractions[index]) for index in ends_of_each_kind(structures)]
-    cases = [(structure, extraction, frequency) for structure, extraction in chosen for frequency in FREQUENCY_SPAN]
+    chosen = [(structures[index], extractions[index], plans[index]) for index in ends_of_each_kind(structures)]
+    cases = [(structure, extraction, frequency) for structure, extraction, plan in chosen
+             for frequency in (plan.lowest, plan.highest)]
     jobs = [("cbcm", (_netlist(extraction), structure.name, condition, bench, frequency, True))
             for structure, extraction, frequency in cases]
     outcomes = spice.run_pool(run_job, jobs, workers, run_root)

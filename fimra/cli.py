@@ -1,11 +1,12 @@
 import argparse
+import dataclasses
 import os
 import shlex
 import sys
 import time
 from pathlib import Path
 
-from fimra import calibrate, cbcm, corners, extract, field, layout, report
+from fimra import calibrate, cbcm, corners, extract, field, fit, handcalc, layout, report, speed, window
 
 DEFAULT_STRUCTURES = "structures/metal2.toml"
 DEFAULT_PLAN = "structures/field.toml"
@@ -38,10 +39,17 @@ def build_structures(arguments, folder):
 
 
 def beside(structures, stack, calibrated, folder):
-    """Kit-rule extraction and field solution of each structure, for the report only."""
+    """Kit-rule extraction of each structure and the field solution of each line pair, for the report only.
+
+    A comb has no field solution of its own, because the line pair's cross-section leaves out its spines,
+    finger ends and the fingers on both sides.
+    """
     kit = calibrate.measure(structures, Path(folder) / "field", extract.default_magicrc(), "kit")
     points = []
     for structure in structures:
+        if structure.kind != "parallel_lines":
+            points.append(None)
+            continue
         plan = calibrated[structure.layer].plan
         key = (structure.layer, structure.width, structure.space)
         if key not in calibrated[structure.layer].points:
@@ -60,6 +68,11 @@ def bench_setup(arguments):
     return cbcm.Bench(pair=pair, edge=edge)
 
 
+def sweep_plans(structures, extractions, condition, runs, bench):
+    r_switch = cbcm.switch_resistance(condition, runs, bench)
+    return r_switch, cbcm.plan_sweeps(structures, extractions, r_switch, bench)
+
+
 def run(arguments):
     build = Path("build")
     command = arguments.command_line
@@ -69,18 +82,52 @@ def run(arguments):
 
     structures, extractions, stack, calibrated = build_structures(arguments, build)
     kit, points = beside(structures, stack, calibrated, build)
-    results = cbcm.measure(structures, extractions, condition, build / "runs", arguments.workers, bench)
-    steps = cbcm.check_steps(structures, extractions, condition, build / "runs", arguments.workers, bench)
+    r_switch, plans = sweep_plans(structures, extractions, condition, build / "runs", bench)
+    results = cbcm.measure(structures, extractions, condition, build / "runs", plans, arguments.workers, bench)
+    leaky = cbcm.measure(structures, extractions, condition, build / "runs", plans, arguments.workers, bench,
+                         leaky=True, ideal=False, reference=False)
+    leaky = [dataclasses.replace(sweep, c_ref=result.c_ref) for sweep, result in zip(leaky, results)]
+    steps = cbcm.check_steps(structures, extractions, condition, build / "runs", plans, arguments.workers, bench)
+    hand = hand_estimates(structures, stack)
 
-    report.write_run(folder, structures, extractions, results, steps, condition, command, bench,
-                     kit, points, list(calibrated.values()))
+    report.write_run(folder, structures, extractions, results, leaky, steps, condition, command, bench,
+                     kit, points, list(calibrated.values()), r_switch, hand)
     print((folder / "summary.md").read_text())
     print(f"report: {folder}")
 
-    misses = [step for step in steps if step.step_ratio > 1]
+    misses = run_misses(results, leaky, steps, bench, condition, report.length_fits(structures, results)[0], hand)
     if misses:
-        names = ", ".join(f"{step.structure} at {step.frequency:g} Hz ({step.step_ratio:.2f})" for step in misses)
-        raise SystemExit(f"free step misses the capped run: {names}")
+        raise SystemExit("\n".join(misses))
+
+
+def hand_estimates(structures, stack):
+    """The hand estimate of C' for each parallel-lines cross-section of the list."""
+    shapes = {(s.layer, s.width, s.space) for s in structures if s.kind == "parallel_lines"}
+    return {shape: handcalc.line_capacitance(stack, *shape) for shape in sorted(shapes)}
+
+
+def run_misses(results, leaky, steps, bench, condition, fits, hand):
+    """What fimra run refuses once its report is written."""
+    misses = [f"free step misses the capped run: {step.structure} at {step.frequency:g} Hz ({step.step_ratio:.2f})"
+              for step in steps if step.step_ratio > 1]
+    for sweep in results + leaky:
+        try:
+            leakage = sweep.fit.leakage_bound()
+        except fit.SignFault as fault:
+            misses.append(f"{sweep.structure}: {fault}")
+            continue
+        misses += window.outside(sweep.plan, bench.edge, bench.dead, leakage, condition.vdd)
+    for sweep in leaky:
+        if abs(sweep.intercept_ratio - 1) > cbcm.INTERCEPT_LIMIT:
+            misses.append(f"{sweep.structure}: leaky intercept {sweep.fit.leakage * 1e9:.4g} nA is "
+                          f"{sweep.intercept_ratio:.3f} of V / (2 R_leak) (limit 1 +/- {cbcm.INTERCEPT_LIMIT})")
+    for kind, layer, width, space, label, line in fits:
+        if kind == "parallel_lines" and label == "cbcm":
+            ratio = line.slope / hand[(layer, width, space)].total
+            if abs(ratio - 1) > handcalc.LIMIT:
+                misses.append(f"C' {line.slope:.5f} fF/um of {layer} {width:g}/{space:g} um is {ratio:.3f} of the "
+                              f"hand estimate (limit 1 +/- {handcalc.LIMIT})")
+    return misses
 
 
 def bench(arguments):
@@ -91,17 +138,36 @@ def bench(arguments):
         return
     condition = corners.condition(work / "headers", "typ")
     structures, extractions, _, _ = build_structures(arguments, work)
+    bench_setting = cbcm.Bench()
+    _, plans = sweep_plans(structures, extractions, condition, work / "runs", bench_setting)
+    runs = work / "runs"
 
     if arguments.name == "cbcm":
-        results = cbcm.measure(structures, extractions, condition, work / "runs", arguments.workers)
+        results = cbcm.measure(structures, extractions, condition, runs, plans, arguments.workers)
         for result in results:
             print(f"bound_ratio = {result.bound_ratio:.6g}")
-            print(f"overlap_ps = {result.point.overlap_ps:.6g}")
-            print(f"replica_ratio = {result.replica_ratio:.6g}")
+            for point, ratio in zip(result.points, result.point_bound_ratios):
+                print(f"bound_ratio = {ratio:.6g}")
+                print(f"overlap_ps = {point.overlap_ps:.6g}")
+                print(f"replica_ratio = {point.c_replica / result.replica_hand:.6g}")
+                print(f"charge_margin = {point.charge_margin:.6g}")
             print(f"switch_charge = {result.switch_charge:.6g}")
         print(report.table(report.CBCM_COLUMNS, [(result,) for result in results]), file=sys.stderr)
+        print(report.table(report.SWEEP_COLUMNS, report.sweep_rows(results)), file=sys.stderr)
+    elif arguments.name == "fit":
+        results = cbcm.measure(structures, extractions, condition, runs, plans, arguments.workers,
+                               ideal=False, reference=False)
+        for result in results:
+            print(f"signal_margin = {result.signal_margin():.6g}")
+        print(report.table(report.FIT_COLUMNS, [(result,) for result in results]), file=sys.stderr)
+    elif arguments.name == "cbcm_leaky":
+        results = cbcm.measure(structures, extractions, condition, runs, plans, arguments.workers,
+                               leaky=True, ideal=False)
+        for result in results:
+            print(f"bound_ratio = {result.bound_ratio:.6g}")
+        print(report.table(report.LEAKY_COLUMNS, [(result,) for result in results]), file=sys.stderr)
     else:
-        steps = cbcm.check_steps(structures, extractions, condition, work / "runs", arguments.workers)
+        steps = cbcm.check_steps(structures, extractions, condition, runs, plans, arguments.workers)
         for step in steps:
             print(f"step_ratio = {step.step_ratio:.6g}")
         print(report.table(report.STEP_COLUMNS, [(step,) for step in steps]), file=sys.stderr)
@@ -191,12 +257,16 @@ def main(argv=None):
     run_parser.set_defaults(function=run)
 
     bench_parser = commands.add_parser("bench", help="a sign-off bench, printing its figures")
-    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step", "field"])
+    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step", "cbcm_leaky", "fit", "field"])
     bench_parser.set_defaults(function=bench)
 
     field_parser = commands.add_parser("field", help="field reference and sidewall calibration with every comparison")
     field_parser.add_argument("--plan", default=DEFAULT_PLAN, help="calibration plan in TOML")
     field_parser.set_defaults(function=field_run)
+
+    speed_parser = commands.add_parser("speed", help="session load time against one ngspice process a point")
+    speed.add_arguments(speed_parser)
+    speed_parser.set_defaults(function=speed.run)
 
     for sub in (run_parser, bench_parser):
         sub.add_argument("--plan", default=DEFAULT_PLAN, help="calibration plan in TOML")

@@ -5,6 +5,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from fimra.layout import COMB_FINGERS
 from fimra.netlist import GROUND, NetlistError, read_netlist
 
 
@@ -33,6 +34,9 @@ FIRST_MOMENT_FACTOR = 0.5
 DELAY_FACTOR = 0.377
 
 SECTIONS = 20
+
+# sections of each comb finger; symmetric sections give the exact first moment at any count
+COMB_SECTIONS = 10
 
 NEAR, FAR, NEIGHBOUR, SUBSTRATE = "A", "A_far", "B", "sub"
 
@@ -63,6 +67,18 @@ class RCFigures:
         return self.delay / (DELAY_FACTOR * self.resistance * self.capacitance)
 
     def failures(self):
+        found = self._lumped_failures()
+        if abs(self.first_moment_ratio - 1) > DISTRIBUTED_LIMIT:
+            found.append(
+                f"far-end first moment {self.first_moment * 1e12:.6f} ps is {self.first_moment_ratio:.4f} "
+                f"of R_w C / 2 (limit 1 +/- {DISTRIBUTED_LIMIT})")
+        if abs(self.delay_ratio - 1) > DISTRIBUTED_LIMIT:
+            found.append(
+                f"far-end 50% delay {self.delay * 1e12:.6f} ps is {self.delay_ratio:.4f} "
+                f"of {DELAY_FACTOR} R_w C (limit 1 +/- {DISTRIBUTED_LIMIT})")
+        return found
+
+    def _lumped_failures(self):
         found = []
         if abs(self.capacitance_ratio - 1) > CAPACITANCE_LIMIT:
             found.append(
@@ -73,14 +89,39 @@ class RCFigures:
             found.append(
                 f"end-to-end resistance {self.resistance:.4f} ohm is {self.resistance_ratio:.4f} "
                 f"of the target {self.resistance_target:.4f} ohm (limit 1 +/- {RESISTANCE_LIMIT})")
+        return found
+
+
+@dataclass(frozen=True)
+class CombFigures(RCFigures):
+    coupling: float
+    coupling_reference: float
+    first_moment_estimate: float
+
+    @property
+    def coupling_ratio(self):
+        return self.coupling / self.coupling_reference
+
+    @property
+    def first_moment_ratio(self):
+        return self.first_moment / self.first_moment_estimate
+
+    @property
+    def delay_ratio(self):
+        # a tree has no closed-form 50% delay, so the comb's is reported and not judged
+        return math.nan
+
+    def failures(self):
+        found = self._lumped_failures()
+        if abs(self.coupling_ratio - 1) > CAPACITANCE_LIMIT:
+            found.append(
+                f"{NEAR} to {NEIGHBOUR} coupling {self.coupling * 1e15:.4f} fF is {self.coupling_ratio:.4f} "
+                f"of the C-only {self.coupling_reference * 1e15:.4f} fF (limit 1 +/- {CAPACITANCE_LIMIT})")
         if abs(self.first_moment_ratio - 1) > DISTRIBUTED_LIMIT:
             found.append(
                 f"far-end first moment {self.first_moment * 1e12:.6f} ps is {self.first_moment_ratio:.4f} "
-                f"of R_w C / 2 (limit 1 +/- {DISTRIBUTED_LIMIT})")
-        if abs(self.delay_ratio - 1) > DISTRIBUTED_LIMIT:
-            found.append(
-                f"far-end 50% delay {self.delay * 1e12:.6f} ps is {self.delay_ratio:.4f} "
-                f"of {DELAY_FACTOR} R_w C (limit 1 +/- {DISTRIBUTED_LIMIT})")
+                f"of the tree's hand Elmore estimate {self.first_moment_estimate * 1e12:.6f} ps "
+                f"(limit 1 +/- {DISTRIBUTED_LIMIT})")
         return found
 
 
@@ -140,22 +181,80 @@ def measure_rc(rc_path, c_path, length, width, layer="Metal2"):
 
 
 def check_rc(rc_path, c_path, length, width, layer="Metal2"):
-    figures = measure_rc(rc_path, c_path, length, width, layer)
+    return _refuse_failed(rc_path, measure_rc(rc_path, c_path, length, width, layer))
+
+
+def _refuse_failed(rc_path, figures):
     failures = figures.failures()
     if failures:
         raise ExtractionError(f"{rc_path}: refused\n  " + "\n  ".join(failures))
     return figures
 
 
+def comb_path_length(width, space, length):
+    """Centre line from port A up spine A to its last finger and out to that finger's tip, in um."""
+    return (COMB_FINGERS - 2) * (width + space) + length + width / 2
+
+
+def comb_first_moment(resistance, substrate, coupling, width, space, length):
+    """Hand Elmore delay at A_far of comb A, from R_w and net A's capacitance to the substrate and to B.
+
+    Resistance and substrate capacitance are spread evenly along the centre lines, and the
+    coupling evenly over the finger sides that face a finger of B (one on the bottom finger,
+    two on the others).
+    """
+    count = COMB_FINGERS // 2
+    spine, finger = 2 * (width + space), length + width / 2
+    per_um = resistance / ((count - 1) * spine + finger)
+    ground = substrate / ((count - 1) * spine + count * finger)
+    side = coupling / (2 * count - 1)
+    loads = [ground * finger + side * (1 if index == 0 else 2) for index in range(count)]
+
+    moment = per_um * finger * loads[-1] / 2
+    for index in range(1, count):
+        beyond = sum(loads[index:]) + (count - 1 - index) * ground * spine
+        moment += per_um * spine * (ground * spine / 2 + beyond)
+    return moment
+
+
+def measure_comb(rc_path, c_path, length, width, space, layer="Metal2"):
+    try:
+        rc = read_netlist(rc_path)
+        reference = read_netlist(c_path)
+        capacitance = rc.net_capacitance(NEAR)
+        coupling = rc.capacitance_between(NEAR, NEIGHBOUR)
+        substrate = rc.capacitance_between(NEAR, GROUND)
+        capacitance_reference = reference.net_capacitance(NEAR)
+        coupling_reference = reference.capacitance_between(NEAR, NEIGHBOUR)
+        resistance = rc.resistance(NEAR, FAR)
+        first_moment = rc.elmore_delay(NEAR, FAR)
+        delay = rc.step_delay(NEAR, FAR, 0.5)
+    except NetlistError as error:
+        raise ExtractionError(str(error)) from error
+    if capacitance_reference <= 0 or coupling_reference <= 0:
+        raise ExtractionError(f"{c_path}: net {NEAR} has no capacitance, or none to {NEIGHBOUR}")
+    return CombFigures(
+        capacitance=capacitance,
+        capacitance_reference=capacitance_reference,
+        resistance=resistance,
+        resistance_target=SHEET_RESISTANCE[layer] * comb_path_length(width, space, length)
+        / printed_width(width, layer),
+        first_moment=first_moment,
+        delay=delay,
+        coupling=coupling,
+        coupling_reference=coupling_reference,
+        first_moment_estimate=comb_first_moment(resistance, substrate, coupling, width, space, length),
+    )
+
+
+def check_comb(rc_path, c_path, length, width, space, layer="Metal2"):
+    return _refuse_failed(rc_path, measure_comb(rc_path, c_path, length, width, space, layer))
+
+
 def write_ladder(path, name, resistance, capacitance_substrate, capacitance_coupling,
                  resistance_neighbour, capacitance_neighbour_substrate, sections=SECTIONS):
-    if sections < 1:
-        raise ExtractionError(f"{name}: {sections} sections")
-    for label, value in (("R of A", resistance), ("R of B", resistance_neighbour),
-                         ("C of A to sub", capacitance_substrate), ("C of A to B", capacitance_coupling),
-                         ("C of B to sub", capacitance_neighbour_substrate)):
-        if not (math.isfinite(value) and value > 0):
-            raise ExtractionError(f"{name}: {label} is {value!r}")
+    _refuse_missing(name, sections, resistance, resistance_neighbour, capacitance_substrate, capacitance_coupling,
+                    capacitance_neighbour_substrate)
 
     def node(line, k):
         if k == 0:
@@ -177,6 +276,84 @@ def write_ladder(path, name, resistance, capacitance_substrate, capacitance_coup
             lines.append(f"C{line}{k} {node(line, k)} {SUBSTRATE} {end_weight(k) * total / sections:.9e}")
     for k in range(sections + 1):
         lines.append(f"CAB{k} {node('A', k)} {node('B', k)} {end_weight(k) * capacitance_coupling / sections:.9e}")
+    lines.append(".ends")
+
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _refuse_missing(name, sections, *values):
+    if sections < 1:
+        raise ExtractionError(f"{name}: {sections} sections")
+    labels = ("R of A", "R of B", "C of A to sub", "C of A to B", "C of B to sub")
+    for label, value in zip(labels, values, strict=True):
+        if not (math.isfinite(value) and value > 0):
+            raise ExtractionError(f"{name}: {label} is {value!r}")
+
+
+def write_comb(path, name, width, space, length, resistance, resistance_neighbour, capacitances,
+               sections=COMB_SECTIONS):
+    """RC netlist of a comb pair: each comb a spine of single pi sections between its finger
+    junctions and a ladder of symmetric pi sections a finger.
+
+    The resistance of each comb is its whole net's (all fingers and the spine end to end), shared
+    over the tree by centre-line length. The substrate capacitance is spread the same way and the
+    coupling evenly over the facing finger sides.
+    """
+    _refuse_missing(name, sections, resistance, resistance_neighbour, capacitances.substrate, capacitances.coupling,
+                    capacitances.neighbour_substrate)
+
+    count = COMB_FINGERS // 2
+    spine, finger = 2 * (width + space), length + width / 2
+    tree = (count - 1) * spine + count * finger
+
+    def node(comb, index, k):
+        # k = 0 is the finger's junction on the spine and k = sections its tip
+        if k == 0:
+            return comb if index == 0 else f"{comb}_s{index}"
+        if k == sections and index == count - 1:
+            return f"{comb}_far"
+        return f"{comb}_f{index}_{k}"
+
+    def end_weight(k):
+        return 0.5 if k in (0, sections) else 1.0
+
+    resistors, grounded, coupled = [], {}, {}
+    for comb, total, substrate in ((NEAR, resistance, capacitances.substrate),
+                                   (NEIGHBOUR, resistance_neighbour, capacitances.neighbour_substrate)):
+        for index in range(1, count):
+            first, second = node(comb, index - 1, 0), node(comb, index, 0)
+            resistors.append((f"R{comb}S{index}", first, second, total * spine / tree))
+            for end in (first, second):
+                grounded[end] = grounded.get(end, 0.0) + substrate * spine / tree / 2
+        for index in range(count):
+            for k in range(1, sections + 1):
+                resistors.append((f"R{comb}F{index}_{k}", node(comb, index, k - 1), node(comb, index, k),
+                                  total * finger / tree / sections))
+            for k in range(sections + 1):
+                end = node(comb, index, k)
+                grounded[end] = grounded.get(end, 0.0) + end_weight(k) * substrate * finger / tree / sections
+
+    # A's finger i lies between B's fingers i - 1 and i; a node of A faces the node of B that
+    # sits as far from B's spine as the A node sits from A's tip
+    side = capacitances.coupling / (2 * count - 1)
+    for index in range(count):
+        for facing in (index - 1, index):
+            if facing < 0:
+                continue
+            for k in range(sections + 1):
+                pair = (node(NEAR, index, k), node(NEIGHBOUR, facing, sections - k))
+                coupled[pair] = coupled.get(pair, 0.0) + end_weight(k) * side / sections
+
+    lines = [
+        f"* {name}: combs A and B, {COMB_FINGERS // 2} fingers each of {sections} symmetric pi sections",
+        f".subckt {name} {NEAR} {FAR} {NEIGHBOUR} {SUBSTRATE}",
+    ]
+    lines += [f"{label} {first} {second} {value:.9e}" for label, first, second, value in resistors]
+    lines += [f"CG{number} {end} {SUBSTRATE} {value:.9e}" for number, (end, value) in enumerate(grounded.items())]
+    lines += [f"CC{number} {first} {second} {value:.9e}"
+              for number, ((first, second), value) in enumerate(coupled.items())]
     lines.append(".ends")
 
     path = Path(path)
@@ -303,17 +480,22 @@ def read_capacitances(c_path):
     return found
 
 
-def extract(gds_path, run_folder, length, width, layer="Metal2", magicrc=None,
-            sections=SECTIONS, magic="magic"):
-    run_folder = Path(run_folder)
+def magic_figures(gds_path, run_folder, magicrc=None, magic="magic"):
+    """C-only netlist, its capacitances and the lumped resistance of nets A and B from one Magic run."""
     ext_path, c_path = run_magic(gds_path, run_folder, magicrc, magic)
-    name = Path(gds_path).stem
     found = read_capacitances(c_path)
-
     resistances = read_ext_resistance(ext_path)
     for net in (NEAR, NEIGHBOUR):
         if net not in resistances:
             raise ExtractionError(f"{ext_path}: no node {net}")
+    return c_path, found, resistances
+
+
+def extract(gds_path, run_folder, length, width, layer="Metal2", magicrc=None,
+            sections=SECTIONS, magic="magic"):
+    run_folder = Path(run_folder)
+    c_path, found, resistances = magic_figures(gds_path, run_folder, magicrc, magic)
+    name = Path(gds_path).stem
 
     # magic counts squares on the drawn width; the line prints narrower
     scale = width / printed_width(width, layer)
@@ -338,15 +520,47 @@ def extract(gds_path, run_folder, length, width, layer="Metal2", magicrc=None,
     )
 
 
-def extract_structure(structure, gds_folder, extract_folder="build/extract", magicrc=None):
-    return extract(
-        Path(gds_folder) / f"{structure.name}.gds",
-        Path(extract_folder) / structure.name,
-        length=structure.length,
-        width=structure.width,
-        layer=structure.layer,
-        magicrc=magicrc,
+def extract_comb(gds_path, run_folder, length, width, space, layer="Metal2", magicrc=None,
+                 sections=COMB_SECTIONS, magic="magic"):
+    run_folder = Path(run_folder)
+    c_path, found, resistances = magic_figures(gds_path, run_folder, magicrc, magic)
+    name = Path(gds_path).stem
+
+    # magic's lumped resistance of a comb net is its area over the width squared, so every
+    # finger and the spine in series; the tree shares it out by length
+    scale = width / printed_width(width, layer)
+    rc_path = write_comb(run_folder / f"{name}.rc.spice", name, width, space, length,
+                         resistances[NEAR] * scale, resistances[NEIGHBOUR] * scale, found, sections)
+    figures = check_comb(rc_path, c_path, length, width, space, layer)
+    try:
+        resistance_neighbour = read_netlist(rc_path).resistance(NEIGHBOUR, f"{NEIGHBOUR}_far")
+    except NetlistError as error:
+        raise ExtractionError(str(error)) from error
+
+    return Extraction(
+        name=name,
+        rc_netlist=rc_path,
+        c_netlist=c_path,
+        capacitance_substrate=found.substrate,
+        capacitance_coupling=found.coupling,
+        capacitance_neighbour_substrate=found.neighbour_substrate,
+        resistance=figures.resistance,
+        resistance_neighbour=resistance_neighbour,
+        resistance_drawn=figures.resistance / scale,
+        sections=sections,
+        figures=figures,
     )
+
+
+def extract_structure(structure, gds_folder, extract_folder="build/extract", magicrc=None):
+    gds_path = Path(gds_folder) / f"{structure.name}.gds"
+    run_folder = Path(extract_folder) / structure.name
+    if structure.kind == "parallel_lines":
+        return extract(gds_path, run_folder, structure.length, structure.width, structure.layer, magicrc)
+    if structure.kind == "comb":
+        return extract_comb(gds_path, run_folder, structure.length, structure.width, structure.space,
+                            structure.layer, magicrc)
+    raise ExtractionError(f"{structure.name}: no extraction for kind '{structure.kind}'")
 
 
 def _ext_fields(text):

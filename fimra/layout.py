@@ -16,7 +16,10 @@ LAYERS = {
     "Metal2": {"short": "m2", "drawing": (10, 0), "pin": (10, 2)},
 }
 
-KIND_PREFIX = {"parallel_lines": "pl"}
+KIND_PREFIX = {"parallel_lines": "pl", "comb": "cb"}
+
+# fingers of a comb structure, alternating A and B from the bottom
+COMB_FINGERS = 10
 
 DATABASE_UNIT = 0.001
 
@@ -119,32 +122,58 @@ def _refuse_repeats(structures, where):
 
 
 def draw_structure(structure, folder):
-    if structure.kind != "parallel_lines":
+    if structure.kind not in DRAWINGS:
         raise LayoutError(f"{structure.name}: no drawing for kind '{structure.kind}'")
 
     layout = db.Layout()
     layout.dbu = DATABASE_UNIT
     top = layout.create_cell(structure.name)
     numbers = LAYERS[structure.layer]
-    drawing = layout.layer(*numbers["drawing"])
-    pin = layout.layer(*numbers["pin"])
+    drawing = top.shapes(layout.layer(*numbers["drawing"]))
+    pin = top.shapes(layout.layer(*numbers["pin"]))
 
     width = _database_units(structure.width, structure.name)
     space = _database_units(structure.space, structure.name)
     length = _database_units(structure.length, structure.name)
+    boxes, ports = DRAWINGS[structure.kind](width, space, length)
 
-    # line A at the bottom, neighbour B above it; x = 0 is the near end
-    lines = {"A": 0, "B": width + space}
-    for port, bottom in lines.items():
-        top.shapes(drawing).insert(db.Box(0, bottom, length, bottom + width))
-        top.shapes(pin).insert(db.Box(0, bottom, width, bottom + width))
-        top.shapes(pin).insert(db.Text(port, db.Trans(width // 2, bottom + width // 2)))
+    for box in boxes:
+        drawing.insert(box)
+    for port, (x, y) in ports.items():
+        pin.insert(db.Box(x, y, x + width, y + width))
+        pin.insert(db.Text(port, db.Trans(x + width // 2, y + width // 2)))
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     gds_path = folder / f"{structure.name}.gds"
     layout.write(str(gds_path))
     return gds_path
+
+
+def _parallel_lines(width, space, length):
+    # line A at the bottom, neighbour B above it; x = 0 is the near end
+    bottoms = {"A": 0, "B": width + space}
+    boxes = [db.Box(0, bottom, length, bottom + width) for bottom in bottoms.values()]
+    return boxes, {port: (0, bottom) for port, bottom in bottoms.items()}
+
+
+def _comb(width, space, length):
+    # spine A at x = 0 and spine B on the right, each as wide as a finger; A takes the even
+    # fingers from the bottom, and every finger stops one space short of the other spine
+    pitch = width + space
+    top_finger = (COMB_FINGERS - 1) * pitch
+    left, right = width, width + space + length
+    boxes = [
+        db.Box(0, 0, left, top_finger - pitch + width),
+        db.Box(right, pitch, right + width, top_finger + width),
+    ]
+    for k in range(COMB_FINGERS):
+        start = left if k % 2 == 0 else left + space
+        boxes.append(db.Box(start, k * pitch, start + length, k * pitch + width))
+    return boxes, {"A": (0, 0), "B": (right, pitch)}
+
+
+DRAWINGS = {"parallel_lines": _parallel_lines, "comb": _comb}
 
 
 def _database_units(value, where):

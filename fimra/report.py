@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from fimra import calibrate, fit
+from fimra import calibrate, cbcm, fit, plots, window
 
 
 def commit():
@@ -27,6 +27,8 @@ def run_folder(root, command):
     return folder
 
 
+NAN = float("nan")
+
 # each column: name, format, value of one item
 EXTRACTION_COLUMNS = [
     ("structure", "{}", lambda s, e, k, p: s.name),
@@ -38,9 +40,10 @@ EXTRACTION_COLUMNS = [
     ("c_per_um_ff", "{:.4f}", lambda s, e, k, p: e.figures.capacitance * 1e15 / s.length),
     ("c_sub_kit_ff", "{:.4f}", lambda s, e, k, p: k.substrate * 1e15),
     ("c_ab_kit_ff", "{:.4f}", lambda s, e, k, p: k.coupling * 1e15),
-    ("c_sub_field_ff", "{:.4f}", lambda s, e, k, p: p.ground * s.length * 1e-3),
-    ("c_ab_field_ff", "{:.4f}", lambda s, e, k, p: p.coupling * s.length * 1e-3),
-    ("total_field_ratio", "{:.4f}", lambda s, e, k, p: e.figures.capacitance / (p.total * s.length * 1e-18)),
+    ("c_sub_field_ff", "{:.4f}", lambda s, e, k, p: p.ground * s.length * 1e-3 if p else NAN),
+    ("c_ab_field_ff", "{:.4f}", lambda s, e, k, p: p.coupling * s.length * 1e-3 if p else NAN),
+    ("total_field_ratio", "{:.4f}", lambda s, e, k, p: e.figures.capacitance / (p.total * s.length * 1e-18)
+     if p else NAN),
     ("r_w_ohm", "{:.3f}", lambda s, e, k, p: e.figures.resistance),
     ("r_drawn_ohm", "{:.3f}", lambda s, e, k, p: e.resistance_drawn),
     ("r_target_ohm", "{:.3f}", lambda s, e, k, p: e.figures.resistance_target),
@@ -75,19 +78,85 @@ FIELD_COLUMNS = [
 CBCM_COLUMNS = [
     ("structure", "{}", lambda r: r.structure),
     ("length_um", "{:g}", lambda r: r.length),
-    ("frequency_hz", "{:.6g}", lambda r: r.point.frequency),
-    ("c_ff", "{:.4f}", lambda r: r.point.c),
-    ("c_ideal_ff", "{:.4f}", lambda r: r.c_ideal),
-    ("switch_charge_ff", "{:.4f}", lambda r: r.switch_charge),
+    ("c_ff", "{:.4f}", lambda r: r.c),
+    ("c_error_ff", "{:.2e}", lambda r: r.fit.c_error),
     ("c_ref_ff", "{:.4f}", lambda r: r.c_ref),
     ("c_netlist_ff", "{:.4f}", lambda r: r.c_netlist),
     ("ref_deviation_pct", "{:+.5f}", lambda r: r.reference_deviation * 100),
     ("error_pct", "{:+.3f}", lambda r: r.error_pct),
     ("bound_ratio", "{:.3f}", lambda r: r.bound_ratio),
-    ("c_replica_ff", "{:.4f}", lambda r: r.point.c_replica),
-    ("replica_hand_ff", "{:.4f}", lambda r: r.replica_hand),
+    ("worst_point_ratio", "{:.3f}", lambda r: max(r.point_bound_ratios)),
+    ("middle_hz", "{:.4g}", lambda r: r.point.frequency),
+    ("c_middle_ff", "{:.4f}", lambda r: r.point.c),
+    ("c_ideal_ff", "{:.4f}", lambda r: r.c_ideal),
+    ("switch_charge_ff", "{:.4f}", lambda r: r.switch_charge),
     ("replica_ratio", "{:.3f}", lambda r: r.replica_ratio),
-    ("overlap_ps", "{:.3g}", lambda r: r.point.overlap_ps),
+    ("overlap_ps", "{:.3g}", lambda r: max(point.overlap_ps for point in r.points)),
+    ("charge_margin", "{:.3f}", lambda r: r.charge_margin),
+]
+
+# one row a sweep point
+SWEEP_COLUMNS = [
+    ("structure", "{}", lambda r, p, e: r.structure),
+    ("variant", "{}", lambda r, p, e: "leaky" if r.leak else "leak-free"),
+    ("length_um", "{:g}", lambda r, p, e: r.length),
+    ("frequency_hz", "{:.4g}", lambda r, p, e: p.frequency),
+    ("current_na", "{:.5g}", lambda r, p, e: p.current * 1e9),
+    ("residual_na", "{:+.3g}", lambda r, p, e: e * 1e9),
+    ("c_dividing_ff", "{:.4f}", lambda r, p, e: p.c),
+    ("dividing_error_pct", "{:+.3f}", lambda r, p, e: (p.c - r.c_ref) / r.c_ref * 100),
+    ("c_replica_ff", "{:.4f}", lambda r, p, e: p.c_replica),
+    ("overlap_ps", "{:.3g}", lambda r, p, e: p.overlap_ps),
+    ("far_residual_mv", "{:.3g}", lambda r, p, e: p.residual * 1e3),
+    ("charge_margin", "{:.3f}", lambda r, p, e: p.charge_margin),
+]
+
+
+def sweep_rows(results):
+    return [(result, point, residual) for result in results
+            for point, residual in zip(result.points, result.fit.line.residuals)]
+
+
+# one row a sweep, leak-free or leaky
+FIT_COLUMNS = [
+    ("structure", "{}", lambda r: r.structure),
+    ("variant", "{}", lambda r: "leaky" if r.leak else "leak-free"),
+    ("length_um", "{:g}", lambda r: r.length),
+    ("lowest_hz", "{:.4g}", lambda r: r.plan.lowest),
+    ("highest_hz", "{:.4g}", lambda r: r.plan.highest),
+    ("c_ff", "{:.4f}", lambda r: r.c),
+    ("c_error_ff", "{:.2e}", lambda r: r.fit.c_error),
+    ("leakage_na", "{:+.4g}", lambda r: r.fit.leakage * 1e9),
+    ("leakage_error_na", "{:.2g}", lambda r: r.fit.leakage_error * 1e9),
+    ("leakage_bound_na", "{:.4g}", lambda r: r.fit.leakage_bound() * 1e9),
+    ("signal_margin", "{:.4g}", lambda r: r.signal_margin()),
+]
+
+LEAKY_COLUMNS = [
+    ("structure", "{}", lambda r: r.structure),
+    ("length_um", "{:g}", lambda r: r.length),
+    ("r_leak_mohm", "{:.4g}", lambda r: r.leak * 1e-6),
+    ("c_ff", "{:.4f}", lambda r: r.c),
+    ("c_error_ff", "{:.2e}", lambda r: r.fit.c_error),
+    ("c_ref_ff", "{:.4f}", lambda r: r.c_ref),
+    ("error_pct", "{:+.3f}", lambda r: r.error_pct),
+    ("bound_ratio", "{:.3f}", lambda r: r.bound_ratio),
+    ("intercept_na", "{:.4g}", lambda r: r.fit.leakage * 1e9),
+    ("intercept_hand_na", "{:.4g}", lambda r: r.intercept_hand * 1e9),
+    ("intercept_ratio", "{:.4f}", lambda r: r.intercept_ratio),
+    ("dividing_low_pct", "{:+.2f}", lambda r: r.dividing_error_pct[0]),
+    ("dividing_high_pct", "{:+.2f}", lambda r: r.dividing_error_pct[-1]),
+]
+
+PLAN_COLUMNS = [
+    ("structure", "{}", lambda p, b: p.structure),
+    ("r_switch_ohm", "{:.5g}", lambda p, b: p.r_switch),
+    ("r_w_ohm", "{:.4g}", lambda p, b: p.r_wire),
+    ("c_ff", "{:.4f}", lambda p, b: p.c * 1e15),
+    ("tau_ns", "{:.4g}", lambda p, b: p.tau * 1e9),
+    ("frequencies_mhz", "{}", lambda p, b: " ".join(f"{f * 1e-6:.4g}" for f in p.frequencies)),
+    ("top_over_5tau", "{:.4f}", lambda p, b: window.conduction_time(p.highest, b.edge, b.dead)
+     / (window.CHARGE_TIME_CONSTANTS * p.tau)),
 ]
 
 STEP_COLUMNS = [
@@ -101,19 +170,22 @@ STEP_COLUMNS = [
 ]
 
 LENGTH_FIT_COLUMNS = [
-    ("kind", "{}", lambda row: row[0]),
-    ("width_um", "{:g}", lambda row: row[1]),
-    ("space_um", "{:g}", lambda row: row[2]),
-    ("capacitance", "{}", lambda row: row[3]),
-    ("c_per_um_ff", "{:.5f}", lambda row: row[4].slope),
-    ("c_per_um_error_ff", "{:.2e}", lambda row: row[4].slope_error),
-    ("c0_ff", "{:.4f}", lambda row: row[4].intercept),
-    ("c0_error_ff", "{:.4f}", lambda row: row[4].intercept_error),
+    ("kind", "{}", lambda row, hand: row[0]),
+    ("layer", "{}", lambda row, hand: row[1]),
+    ("width_um", "{:g}", lambda row, hand: row[2]),
+    ("space_um", "{:g}", lambda row, hand: row[3]),
+    ("capacitance", "{}", lambda row, hand: row[4]),
+    ("c_per_um_ff", "{:.5f}", lambda row, hand: row[5].slope),
+    ("c_per_um_error_ff", "{:.2e}", lambda row, hand: row[5].slope_error),
+    ("c0_ff", "{:.4f}", lambda row, hand: row[5].intercept),
+    ("c0_error_ff", "{:.4f}", lambda row, hand: row[5].intercept_error),
+    ("hand_ratio", "{:.3f}", lambda row, hand: row[5].slope / hand.total if hand else float("nan")),
 ]
 
 # capacitance of line A that the length fit is made on
 LENGTH_FIT_SOURCES = [
-    ("cbcm", lambda r: r.point.c),
+    ("cbcm", lambda r: r.c),
+    ("cbcm dividing, middle point", lambda r: r.point.c),
     ("ideal switches", lambda r: r.c_ideal),
     ("charge reference", lambda r: r.c_ref),
 ]
@@ -137,32 +209,39 @@ def write_csv(path, columns, items):
             writer.writerow([form.format(value(*item)) for _, form, value in columns])
 
 
-def length_fits(structures, results):
+def length_fits(structures, results, sources=LENGTH_FIT_SOURCES):
     """C against length for each drawn cross-section with three lengths or more, and the others with their count."""
     shapes = {}
     for structure, result in zip(structures, results):
-        shapes.setdefault((structure.kind, structure.width, structure.space), []).append(result)
+        shapes.setdefault((structure.kind, structure.layer, structure.width, structure.space), []).append(result)
     fits, left = [], []
     for shape, members in shapes.items():
         if len(members) < fit.LEAST_POINTS:
             left.append((shape, len(members)))
             continue
         lengths = [result.length for result in members]
-        for label, capacitance in LENGTH_FIT_SOURCES:
+        for label, capacitance in sources:
             fits.append((*shape, label, fit.fit_line(lengths, [capacitance(result) for result in members])))
     return fits, left
 
 
-def write_run(folder, structures, extractions, results, steps, condition, command, bench, kit, points,
-              calibrations):
-    """Every figure of one run into its folder: CSV tables and a Markdown summary."""
+def write_run(folder, structures, extractions, results, leaky, steps, condition, command, bench, kit, points,
+              calibrations, r_switch, hand):
+    """Every figure of one run into its folder: CSV tables, plots and a Markdown summary."""
     folder = Path(folder)
     fits, left = length_fits(structures, results)
+    leaky_fits, _ = length_fits(structures, leaky, LENGTH_FIT_SOURCES[:1])
+    fits += [(*row[:4], f"{row[4]}, leaky", row[5]) for row in leaky_fits]
+    fit_rows = [(row, hand.get(row[1:4]) if row[0] == "parallel_lines" else None) for row in fits]
     sections = [
         ("Extraction", "extraction.csv", EXTRACTION_COLUMNS, list(zip(structures, extractions, kit, points))),
+        ("Window plan", "plan.csv", PLAN_COLUMNS, [(result.plan, bench) for result in results]),
         ("CBCM", "cbcm.csv", CBCM_COLUMNS, [(result,) for result in results]),
+        ("Frequency fits", "fit.csv", FIT_COLUMNS, [(result,) for result in results + leaky]),
+        ("Leaky variant", "leaky.csv", LEAKY_COLUMNS, [(result,) for result in leaky]),
+        ("Sweep points", "sweep.csv", SWEEP_COLUMNS, sweep_rows(results + leaky)),
         ("Step check", "cbcm_step.csv", STEP_COLUMNS, [(step,) for step in steps]),
-        ("Length fit", "length_fit.csv", LENGTH_FIT_COLUMNS, [(row,) for row in fits]),
+        ("Length fit", "length_fit.csv", LENGTH_FIT_COLUMNS, fit_rows),
     ]
 
     pair = bench.pair
@@ -171,7 +250,8 @@ def write_run(folder, structures, extractions, results, steps, condition, comman
         "",
         f"`{command}` at {condition.corner}, {condition.vdd:g} V, {condition.temp:g} C. "
         f"Switch pair NMOS {pair.nmos_width:g} um and PMOS {pair.pmos_width:g} um wide, {pair.length:g} um long, "
-        f"clock edges {bench.edge * 1e9:g} ns, dead time {bench.dead * 1e9:g} ns.",
+        f"clock edges {bench.edge * 1e9:g} ns, dead time {bench.dead * 1e9:g} ns. "
+        f"The switch resistance of the window is {r_switch:.5g} ohm.",
         "",
     ]
     for calibration in calibrations:
@@ -179,10 +259,69 @@ def write_run(folder, structures, extractions, results, steps, condition, comman
     for title, name, columns, items in sections:
         write_csv(folder / name, columns, items)
         summary += [f"## {title}", "", table(columns, items), ""]
-    for (kind, width, space), count in left:
-        summary += [f"No length fit for {kind} {width:g} / {space:g} um: {count} length(s), "
+    for (kind, layer, width, space), count in left:
+        summary += [f"No length fit for {kind} {layer} {width:g} / {space:g} um: {count} length(s), "
                     f"and a fit needs {fit.LEAST_POINTS}.", ""]
+    for shape, estimate in hand.items():
+        summary += [f"Hand estimate for {shape[0]} {shape[1]:g} / {shape[2]:g} um: plate {estimate.plate:.5f}, "
+                    f"fringe {estimate.fringe:.5f} and coupling {estimate.coupling:.5f}, "
+                    f"in all {estimate.total:.5f} fF/um.", ""]
+    write_sweeps(folder, command, condition, results, leaky, fit_rows, hand)
+    figures = plots.write_plots(folder, results, leaky, fits)
+    summary += ["## Plots", "", *[f"- {path.name}" for path in figures], ""]
     (folder / "summary.md").write_text("\n".join(summary))
+
+
+# one row a structure, leak-free and leaky side by side, for the short sweeps summary
+SWEEPS_COLUMNS = [
+    ("structure", "{}", lambda r, k: r.structure),
+    ("length_um", "{:g}", lambda r, k: r.length),
+    ("f_mhz", "{}", lambda r, k: f"{r.plan.lowest * 1e-6:.3g} to {r.plan.highest * 1e-6:.3g}"),
+    ("c_ff", "{:.4f}", lambda r, k: r.c),
+    ("c_error_ff", "{:.1e}", lambda r, k: r.fit.c_error),
+    ("c_ref_ff", "{:.4f}", lambda r, k: r.c_ref),
+    ("error_pct", "{:+.3f}", lambda r, k: r.error_pct),
+    ("dividing_pct", "{}", lambda r, k: f"{min(r.dividing_error_pct):+.3f} to {max(r.dividing_error_pct):+.3f}"),
+    ("leakage_na", "{}", lambda r, k: f"{r.fit.leakage * 1e9:+.3f} ± {r.fit.leakage_error * 1e9:.3f}"),
+    ("signal_margin", "{:.4g}", lambda r, k: r.signal_margin()),
+    ("charge_margin", "{:.3f}", lambda r, k: r.charge_margin),
+    ("leaky_c_ff", "{:.4f}", lambda r, k: k.c),
+    ("leaky_error_pct", "{:+.3f}", lambda r, k: k.error_pct),
+    ("leaky_intercept_ratio", "{:.4f}", lambda r, k: k.intercept_ratio),
+    ("leaky_dividing_pct", "{}", lambda r, k: f"{min(k.dividing_error_pct):+.2f} to {max(k.dividing_error_pct):+.2f}"),
+]
+
+
+def write_sweeps(folder, command, condition, results, leaky, fit_rows, hand):
+    """The short summary of the sweeps: C, leakage and errors a structure, C' and C0 a cross-section."""
+    folder = Path(folder)
+    worst = max(results + leaky, key=lambda result: result.bound_ratio)
+    summary = [
+        f"# Sweeps of run {folder.name}",
+        "",
+        f"Written by `{command}` (fimra/report.py) at {condition.corner}, {condition.vdd:g} V, {condition.temp:g} C. "
+        f"Each structure was swept over the {len(results[0].points)} frequencies of its window plan, leak-free and "
+        f"with a resistor from line A's far end to ground that carries {100 * cbcm.LEAK_FRACTION:g}% of the signal "
+        f"at the plan's centre. C is the slope of the current against frequency over V, and every error is against "
+        f"the charge-integration reference of the same RC netlist. The dividing method's errors are those of its "
+        f"lowest and highest point.",
+        "",
+        table(SWEEPS_COLUMNS, list(zip(results, leaky))),
+        "",
+        f"The largest bound ratio is {worst.bound_ratio:.3f} ({worst.structure}, "
+        f"{'leaky' if worst.leak else 'leak-free'}).",
+        "",
+        "## C against length",
+        "",
+        table(LENGTH_FIT_COLUMNS, fit_rows),
+        "",
+    ]
+    for shape, estimate in hand.items():
+        summary += [f"The hand estimate for {shape[0]} {shape[1]:g} / {shape[2]:g} um is "
+                    f"{estimate.total:.5f} fF/um (plate {estimate.plate:.5f}, fringe {estimate.fringe:.5f}, "
+                    f"coupling {estimate.coupling:.5f}), from the printed cross-section and the typical ITF stack "
+                    f"(fimra/handcalc.py).", ""]
+    (folder / "sweeps.md").write_text("\n".join(summary))
 
 
 def sidewall_sentence(calibration):

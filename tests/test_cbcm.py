@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from fimra import cbcm
+from fimra import cbcm, fit, window
 
 
 # error bound
@@ -154,7 +154,15 @@ def test_reduce_against_hand_calculation():
     assert point.c == pytest.approx(27.0, rel=1e-9)
     assert point.c_replica == pytest.approx(1.5, rel=1e-9)
     assert point.current_meas == pytest.approx(28.5e-15 * 1.2 * 10e6, rel=1e-9)
+    assert point.current == pytest.approx(27e-15 * 1.2 * 10e6, rel=1e-9)
     assert point.overlap_ps == 0.0
+    assert point.residual == pytest.approx(2e-3)
+    assert point.charge_margin == pytest.approx(-math.log(2e-3 / 1.2) / 5)
+
+
+def far_end(clock, time, high=1.2 - 1e-3, low=2e-3):
+    """Far end at high through each PMOS half period and at low through each NMOS half."""
+    return np.where(np.mod(time, clock.period) < clock.half, high, low)
 
 
 def integrator_vectors(clock, time, line, replica=1.5e-15, vdd=1.2):
@@ -165,14 +173,45 @@ def integrator_vectors(clock, time, line, replica=1.5e-15, vdd=1.2):
         "q_rep": replica * vdd * time / clock.period * 1e12,
         "phi1": np.full_like(time, vdd),
         "phi2": np.zeros_like(time),
+        "a_far": far_end(clock, time),
     }
+
+
+@pytest.mark.parametrize("pmos, nmos", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_far_residual_takes_the_worse_window(pmos, nmos):
+    clock = cbcm.Clock(10e6)
+    time = np.linspace(0.0, clock.stop, 2001)
+    residual = cbcm.far_residual(time, far_end(clock, time, 1.2 - pmos, nmos), clock, 1.2)
+    assert residual == pytest.approx(3e-3)
+
+
+def test_far_residual_of_an_overshoot_is_its_distance():
+    clock = cbcm.Clock(10e6)
+    time = np.linspace(0.0, clock.stop, 2001)
+    assert cbcm.far_residual(time, far_end(clock, time, 1.2 + 4e-3, -1e-3), clock, 1.2) == pytest.approx(4e-3)
+
+
+def test_window_ends_at_the_end_of_each_on_time():
+    # 10 MHz: dead 1 ns, edge 4 ns, on time 40 ns; PMOS windows end 45 ns into a period, NMOS 95 ns
+    ends = cbcm.window_ends(cbcm.Clock(10e6), 1.2)
+    assert len(ends) == 2 * cbcm.MEASURED_PERIODS
+    assert ends[0] == (pytest.approx(245e-9), 1.2)
+    assert ends[1] == (pytest.approx(295e-9), 0.0)
+    assert ends[-1] == (pytest.approx(695e-9), 0.0)
+
+
+def test_far_residual_refuses_a_short_run():
+    clock = cbcm.Clock(10e6)
+    time = np.linspace(0.0, 600e-9, 501)
+    with pytest.raises(ValueError, match="no sample spans"):
+        cbcm.far_residual(time, far_end(clock, time), clock, 1.2)
 
 
 def test_reduce_refuses_short_run():
     clock = cbcm.Clock(10e6)
     _, stop = clock.window()
     time = np.linspace(0, stop * 0.9, 11)
-    vectors = {name: np.zeros_like(time) for name in ("q_meas", "q_rep", "phi1", "phi2")}
+    vectors = {name: np.zeros_like(time) for name in ("q_meas", "q_rep", "phi1", "phi2", "a_far")}
     vectors["time"] = time
     with pytest.raises(ValueError):
         cbcm.reduce_cbcm(vectors, clock, 1.2)
@@ -196,7 +235,9 @@ def test_reduce_ideal_against_hand_calculation():
     clock = cbcm.Clock(10e6)
     time = np.linspace(0.0, clock.stop, 2001)
     vectors = integrator_vectors(clock, time, 26e-15, replica=0.0)
-    assert cbcm.reduce_ideal(vectors, clock, 1.2) == pytest.approx(26.0, rel=1e-9)
+    c, residual = cbcm.reduce_ideal(vectors, clock, 1.2)
+    assert c == pytest.approx(26.0, rel=1e-9)
+    assert residual == pytest.approx(2e-3)
 
 
 def test_reduce_refuses_missing_vector():
@@ -241,12 +282,38 @@ def test_reference_refuses_garbage(c_ref, c_netlist):
         cbcm.check_reference(c_ref, c_netlist)
 
 
-def test_switch_charge_is_the_excess_over_ideal_switches():
-    point = cbcm.CbcmPoint(10e6, 0.0, 0.0, 27.1, 0.45, 0.0)
-    result = cbcm.CbcmResult("case", 100, point, 26.9, 26.95, 26.9, 0.45)
-    assert result.switch_charge == pytest.approx(0.2)
+def sweep(currents, c_ref=26.95, c_ideal=26.9, frequencies=(1e6, 2e6, 4e6), leak=None, vdd=1.2):
+    points = tuple(cbcm.CbcmPoint(f, vdd, i, 0.0, i, i / (vdd * f) * 1e15, 0.45, 0.0, 1e-3)
+                   for f, i in zip(frequencies, currents))
+    plan = window.Plan("case", tuple(frequencies), 1e-9, 1e4, 50.0, 27e-15)
+    fitted = fit.fit_frequency(frequencies, currents, vdd)
+    return cbcm.SweepResult("case", "parallel_lines", 100, plan, points, fitted, 26.9, 0.45, c_ref, c_ideal, leak)
+
+
+def test_sweep_figures_against_hand_calculation():
+    # 27.1 fF at 1.2 V: 32.52 nA a MHz, with 0.1 nA of leakage
+    result = sweep([0.1e-9 + 32.52e-9 * m for m in (1, 2, 4)])
+    assert result.c == pytest.approx(27.1, rel=1e-9)
+    assert result.fit.leakage == pytest.approx(0.1e-9, rel=1e-6)
+    assert result.point.frequency == 2e6
+    assert result.switch_charge == pytest.approx(result.point.c - 26.9)
     assert result.reference_deviation == pytest.approx(0.05 / 26.9)
     assert result.error_pct == pytest.approx(0.15 / 26.95 * 100)
+    assert result.bound_ratio == pytest.approx(0.15 / (0.02 * 26.95))
+    assert result.point_bound_ratios[0] == pytest.approx(abs(27.1 + 0.1e-9 / 1.2e-9 - 26.95) / (0.02 * 26.95))
+
+
+def test_leaky_intercept_against_v_over_2r():
+    result = sweep([6e-9 + 32.52e-9 * m for m in (1, 2, 4)], leak=100e6)
+    assert result.intercept_hand == pytest.approx(6e-9)
+    assert result.intercept_ratio == pytest.approx(1.0, rel=1e-6)
+
+
+def test_leak_resistance_against_hand_calculation():
+    # 10 MHz centre: half 50 ns less 2 ns dead and one 4 ns edge conducts 44 ns; 2% of 27 fF
+    plan = window.Plan("case", (1e6, 10e6, 100e6), 1e-9, 1e4, 50.0, 27e-15)
+    assert cbcm.leak_resistance(plan) == pytest.approx(44e-9 / (0.02 * 27e-15))
+    assert cbcm.leak_slope_bias(81.48e6) == pytest.approx(-6e-9 / 81.48e6 * 1e15)
 
 
 # integrator readings between samples

@@ -1,15 +1,29 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from fimra import cbcm, corners, netlist, spice
+from fimra import cbcm, corners, fit, netlist, spice, window
 from fimra.layout import Structure
 
 CASES = Path(__file__).parent / "cases"
 LADDER = CASES / "ladder_symmetric_20.spice"
 
+# the 1000 um pair, whose charge reference run ended a rounding step before its measures
+ROUNDING_LADDER = CASES / "ladder_1000um_stop_rounding.spice"
+
 # frequencies at which the bench raised when its run stopped at the window end
 ROUNDING_FREQUENCIES = [1e6, 1.5e6, 16.5e6, 17.5e6]
+
+# sweep of the ladder case, the last point also run from a fresh load
+SWEEP = (3e6, 7e6, 20e6)
+
+# leaky sweep of the ladder case through 100 Mohm
+LEAK = 100e6
+
+# ideal switches of 100 kohm on the lumped 20 fF case at 40 MHz, for the charge margin by hand
+SLOW_SWITCH = 100e3
+SLOW_FREQUENCY = 40e6
 
 
 @pytest.fixture(scope="module")
@@ -21,16 +35,30 @@ def runs(tmp_path_factory):
     ladder = netlist.read_netlist(LADDER)
     total = ladder.net_capacitance("A")
     time_constant = ladder.resistance("A", "A_far") * total
+    rounding = netlist.read_netlist(ROUNDING_LADDER)
+    rounding_time_constant = rounding.resistance("A", "A_far") * rounding.net_capacitance("A")
     jobs = [
         ("cbcm", ((CASES / "lumped_20f.spice").resolve(), "lumped_20f", condition, bench, cbcm.FREQUENCY)),
         ("charge", (LADDER.resolve(), "lines", condition, time_constant)),
         ("ideal", (LADDER.resolve(), "lines", condition, bench, cbcm.FREQUENCY)),
     ]
     jobs += [("cbcm", (LADDER.resolve(), "lines", condition, bench, frequency)) for frequency in ROUNDING_FREQUENCIES]
+    jobs += [
+        ("sweep", (LADDER.resolve(), "lines", condition, bench, SWEEP)),
+        ("cbcm", (LADDER.resolve(), "lines", condition, bench, SWEEP[-1])),
+        ("sweep", (LADDER.resolve(), "lines", condition, bench, SWEEP, LEAK)),
+        ("ideal", ((CASES / "lumped_20f.spice").resolve(), "lumped_20f", condition, bench, SLOW_FREQUENCY,
+                   SLOW_SWITCH)),
+        ("charge", (ROUNDING_LADDER.resolve(), "pl_m2_w200_s210_l1000", condition, rounding_time_constant)),
+    ]
     outcomes = spice.run_pool(cbcm.run_job, jobs, workers=2, runs=folder / "runs")
-    lumped, c_ref, c_ideal = outcomes[0][0], outcomes[1], outcomes[2]
-    ladder_points = [points[0] for points in outcomes[3:]]
-    return {"lumped": lumped, "c_ref": c_ref, "c_ideal": c_ideal, "ladder": ladder_points, "total": total * 1e15}
+    lumped, c_ref, (c_ideal, _) = outcomes[0][0], outcomes[1], outcomes[2]
+    count = len(ROUNDING_FREQUENCIES)
+    ladder_points = [points[0] for points in outcomes[3:3 + count]]
+    sweep, fresh, leaky, (_, slow_residual), rounding_ref = outcomes[3 + count:]
+    return {"lumped": lumped, "c_ref": c_ref, "c_ideal": c_ideal, "ladder": ladder_points, "total": total * 1e15,
+            "sweep": sweep, "fresh": fresh[0], "leaky": leaky, "slow_residual": slow_residual, "vdd": condition.vdd,
+            "rounding": (rounding_ref, rounding.net_capacitance("A") * 1e15)}
 
 
 def test_cbcm_against_lumped_capacitor(runs):
@@ -48,6 +76,11 @@ def test_phases_do_not_overlap_in_the_run(runs):
 
 def test_charge_reference_equals_netlist_total(runs):
     assert runs["c_ref"] == pytest.approx(runs["total"], rel=cbcm.REFERENCE_LIMIT)
+
+
+def test_charge_reference_where_the_run_ended_short_of_its_measures(runs):
+    c_ref, total = runs["rounding"]
+    assert c_ref == pytest.approx(total, rel=cbcm.REFERENCE_LIMIT)
 
 
 def test_ideal_switches_read_netlist_total(runs):
@@ -71,3 +104,40 @@ def test_ends_of_each_kind_in_either_order(order):
                   structure("middle", 500)][::order]
     chosen = {structures[index].name for index in cbcm.ends_of_each_kind(structures)}
     assert chosen == {"long", "short", "comb"}
+
+
+def test_sweep_point_after_alter_equals_a_fresh_load(runs):
+    altered, fresh = runs["sweep"][-1], runs["fresh"]
+    assert altered.frequency == fresh.frequency == SWEEP[-1]
+    assert altered.c == pytest.approx(fresh.c, rel=1e-5)
+    assert altered.c_replica == pytest.approx(fresh.c_replica, rel=1e-4)
+    assert altered.residual == pytest.approx(fresh.residual, rel=0.01, abs=1e-7)
+
+
+def test_sweep_reads_the_ladder_at_every_frequency(runs):
+    assert [point.frequency for point in runs["sweep"]] == list(SWEEP)
+    for point in runs["sweep"]:
+        assert cbcm.bound_ratio(point.c, runs["total"]) <= 1
+
+
+def test_leaky_intercept_against_hand_calculation(runs):
+    # the leak conducts while the PMOS holds line A up, so its current is V / (2 R) as f goes to 0
+    points = runs["leaky"]
+    sweep = fit.fit_frequency([p.frequency for p in points], [p.current for p in points], runs["vdd"])
+    assert sweep.leakage == pytest.approx(runs["vdd"] / (2 * LEAK), rel=0.01)
+    # the slope keeps C, less the small bias of a conduction time that falls with the period
+    expected = runs["total"] + cbcm.leak_slope_bias(LEAK)
+    assert sweep.c == pytest.approx(expected, abs=cbcm.error_bound(runs["total"]))
+    assert sweep.dividing[0] > sweep.c * 1.01
+
+
+def test_charge_margin_of_ideal_switches_against_hand_calculation(runs):
+    # 100 kohm into 20 fF is 2 ns. At 40 MHz the on time is 2.5 ns, each switch conducts from the
+    # middle of one edge to the middle of the next (6.5 ns), and the window end comes 4.5 ns after
+    # its switch closed. The line starts from the other rail's residual r = V e^-3.25 / (1 + e^-3.25).
+    tau = (SLOW_SWITCH + 1.0) * 20e-15
+    full, partial = math.exp(-6.5e-9 / tau), math.exp(-4.5e-9 / tau)
+    start = full / (1 + full)
+    expected = (1 - start) * partial * runs["vdd"]
+    assert runs["slow_residual"] == pytest.approx(expected, rel=0.02)
+    assert window.charge_margin(runs["slow_residual"], runs["vdd"]) == pytest.approx(0.4576, rel=0.01)

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from fimra.fit import fit_line
+from fimra import fit
+from fimra.fit import LineFit, fit_line
 
 # unequal spacing, off the line 2 + 3 x by +0.1, -0.2 and +0.1
 X = [1.0, 2.0, 5.0]
@@ -49,3 +50,77 @@ def test_points_on_a_line_leave_no_error():
 def test_bad_fit_raises(x, y, message):
     with pytest.raises(ValueError, match=message):
         fit_line(x, y)
+
+
+# frequency sweeps
+
+# 27 fF at 1.2 V is 32.4 nA a MHz; unequal frequencies, residuals +0.01, -0.02, +0.015, -0.005 nA
+FREQUENCIES = [1e6, 2.5e6, 4e6, 10e6]
+NOISE = [0.01e-9, -0.02e-9, 0.015e-9, -0.005e-9]
+
+
+def currents(leakage=0.0, noise=NOISE):
+    return [leakage + 32.4e-9 * f / 1e6 + n for f, n in zip(FREQUENCIES, noise)]
+
+
+def test_frequency_fit_either_order():
+    forward = fit.fit_frequency(FREQUENCIES, currents(1e-9), 1.2)
+    backward = fit.fit_frequency(FREQUENCIES[::-1], currents(1e-9)[::-1], 1.2)
+    for name in ("c", "c_error", "leakage", "leakage_error"):
+        assert getattr(forward, name) == pytest.approx(getattr(backward, name), rel=1e-9)
+    assert forward.c == pytest.approx(27.0, rel=1e-3)
+    assert forward.leakage == pytest.approx(1e-9, rel=0.05)
+    assert forward.dividing == pytest.approx(backward.dividing[::-1], rel=1e-12)
+
+
+def test_dividing_method_against_hand_calculation():
+    # 33.4 nA at 1 MHz and 1.2 V is 27.8333 fF; leakage biases it high at the low end
+    sweep = fit.fit_frequency(FREQUENCIES, currents(1e-9, [0.0] * 4), 1.2)
+    assert sweep.dividing[0] == pytest.approx(27.833333, rel=1e-6)
+    # 325 nA at 10 MHz: 27.0833 fF
+    assert sweep.dividing[-1] == pytest.approx(27.083333, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequencies, values, message", [
+    ([1e6, 2e6], [1e-9, 2e-9], "at least 3"),
+    ([1e6, 1e6, 2e6], [1e-9, 1.1e-9, 2e-9], "repeated"),
+    ([1e6, 2e6, math.nan], [1e-9, 2e-9, 3e-9], "positive numbers"),
+    ([1e6, 2e6, 3e6], [1e-9, math.nan, 3e-9], "non-finite"),
+    ([-1e6, 2e6, 3e6], [1e-9, 2e-9, 3e-9], "positive numbers"),
+])
+def test_bad_sweep_raises(frequencies, values, message):
+    with pytest.raises(ValueError, match=message):
+        fit.fit_frequency(frequencies, values, 1.2)
+
+
+def test_bad_supply_raises():
+    with pytest.raises(ValueError, match="supply"):
+        fit.fit_frequency(FREQUENCIES, currents(), 0.0)
+
+
+def line_with_intercept(intercept, error):
+    return LineFit(slope=32.4e-15, intercept=intercept, slope_error=0.0, intercept_error=error, residuals=())
+
+
+def test_leak_free_intercept_of_zero_gives_two_errors():
+    assert fit.leakage_bound(line_with_intercept(0.0, 0.03e-9)) == pytest.approx(0.06e-9)
+
+
+def test_intercept_just_below_zero_within_its_error_passes():
+    assert fit.leakage_bound(line_with_intercept(-0.02e-9, 0.03e-9)) == pytest.approx(0.06e-9)
+
+
+def test_positive_intercept_adds_its_errors():
+    assert fit.leakage_bound(line_with_intercept(0.5e-9, 0.03e-9)) == pytest.approx(0.56e-9)
+
+
+def test_intercept_past_three_errors_below_zero_raises():
+    fit.leakage_bound(line_with_intercept(-0.0899e-9, 0.03e-9))
+    with pytest.raises(fit.SignFault, match="standard errors below zero"):
+        fit.leakage_bound(line_with_intercept(-0.0901e-9, 0.03e-9))
+
+
+def test_sweep_with_a_negative_intercept_raises_as_a_sign_fault():
+    sweep = fit.fit_frequency(FREQUENCIES, currents(-5e-9), 1.2)
+    with pytest.raises(fit.SignFault):
+        sweep.leakage_bound()

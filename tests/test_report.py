@@ -1,12 +1,23 @@
+import dataclasses
+
 import pytest
 
-from fimra import cbcm, report
+from fimra import cbcm, fit, report, window
 from fimra.layout import make_structure
 
 
-def result(structure, c, c_ideal, c_ref):
-    point = cbcm.CbcmPoint(10e6, 0.0, 0.0, c, 0.45, 0.0)
-    return cbcm.CbcmResult(structure.name, structure.length, point, c_ideal, c_ref, c_ref, 0.45)
+def result(structure, c, c_ideal, c_ref, c_middle=None):
+    """A three-point sweep whose slope reads c, with the middle point reading c_middle."""
+    frequencies = (1e6, 2e6, 4e6)
+    currents = [c * 1.2 * f * 1e-15 for f in frequencies]
+    if c_middle is not None:
+        currents[1] = c_middle * 1.2 * 2e6 * 1e-15
+    points = tuple(cbcm.CbcmPoint(f, 1.2, i, 0.0, i, i / (1.2 * f) * 1e15, 0.45, 0.0, 1e-3)
+                   for f, i in zip(frequencies, currents))
+    plan = window.Plan(structure.name, frequencies, 1e-9, 1e4, 50.0, c * 1e-15)
+    fitted = fit.fit_frequency(frequencies, currents, 1.2)
+    return cbcm.SweepResult(structure.name, structure.kind, structure.length, plan, points, fitted, c_ref, 0.45,
+                            c_ref, c_ideal)
 
 
 def test_length_fit_for_each_cross_section():
@@ -18,22 +29,37 @@ def test_length_fit_for_each_cross_section():
     results.append(result(lone, 30.0, 29.9, 29.9))
     fits, left = report.length_fits(lines + [lone], results)
 
-    by_source = {row[3]: row[4] for row in fits}
-    assert {row[:3] for row in fits} == {("parallel_lines", 0.2, 0.21)}
+    by_source = {row[4]: row[5] for row in fits}
+    assert {row[:4] for row in fits} == {("parallel_lines", "Metal2", 0.2, 0.21)}
     assert by_source["cbcm"].slope == pytest.approx(0.2681)
     assert by_source["cbcm"].intercept == pytest.approx(0.065)
+    assert by_source["cbcm dividing, middle point"].slope == pytest.approx(0.2681)
     assert by_source["ideal switches"].intercept == pytest.approx(0.015)
     assert by_source["charge reference"].slope == pytest.approx(0.268)
-    assert left == [(("parallel_lines", 0.22, 0.19), 1)]
+    assert left == [(("parallel_lines", "Metal2", 0.22, 0.19), 1)]
 
 
 def test_table_formats_each_column():
     line = make_structure("parallel_lines", "Metal2", 0.2, 0.21, 100)
-    text = report.table(report.CBCM_COLUMNS, [(result(line, 26.9, 26.8, 26.8),)])
+    text = report.table(report.CBCM_COLUMNS, [(result(line, 26.9, 26.8, 26.8, c_middle=27.0),)])
     header, rule, row = text.splitlines()
-    assert header.startswith("| structure | length_um |")
+    assert header.startswith("| structure | length_um | c_ff |")
     assert rule.count("---") == len(report.CBCM_COLUMNS)
-    assert "| 26.9000 | 26.8000 | 0.1000 |" in row
+    values = dict(zip([name for name, _, _ in report.CBCM_COLUMNS], row.strip("| ").split(" | ")))
+    assert values["c_middle_ff"] == "27.0000"
+    assert values["c_ideal_ff"] == "26.8000"
+    assert values["switch_charge_ff"] == "0.2000"
+    assert values["middle_hz"] == "2e+06"
+
+
+def test_sweep_rows_pair_each_point_with_its_fit_residual():
+    line = make_structure("parallel_lines", "Metal2", 0.2, 0.21, 100)
+    sweep = result(line, 26.9, 26.8, 26.8, c_middle=27.0)
+    rows = report.sweep_rows([sweep])
+    assert [point.frequency for _, point, _ in rows] == [1e6, 2e6, 4e6]
+    assert [residual for _, _, residual in rows] == list(sweep.fit.line.residuals)
+    # 0.1 fF high at 2 MHz and 1.2 V is 0.24 nA over the line through the other two
+    assert rows[1][2] > 0
 
 
 def test_extraction_columns_scale_the_field_solution_to_the_length():
@@ -58,3 +84,18 @@ def test_extraction_columns_scale_the_field_solution_to_the_length():
     assert values["total_field_ratio"] == f"{16.0 / 16.5:.4f}"
     assert values["c_ab_kit_ff"] == "22.8000"
     assert values["r_drawn_ohm"] == "44.000"
+
+
+def test_sweeps_summary_names_the_worst_bound_ratio(tmp_path):
+    from types import SimpleNamespace
+
+    lines = [make_structure("parallel_lines", "Metal2", 0.2, 0.21, length) for length in (50, 100, 2000)]
+    results = [result(s, 0.1614 * s.length + 0.08, 0.0, 0.1614 * s.length) for s in lines]
+    leaky = [dataclasses.replace(result(s, 0.1614 * s.length, 0.0, 0.1614 * s.length), leak=1e8) for s in lines]
+    fits, _ = report.length_fits(lines, results)
+    condition = SimpleNamespace(corner="typ", vdd=1.2, temp=25)
+    report.write_sweeps(tmp_path, "fimra run", condition, results, leaky, [(row, None) for row in fits], {})
+    text = (tmp_path / "sweeps.md").read_text()
+    # 0.08 fF over the 0.05 fF floor of the 50 um line's 8.07 fF is the worst
+    assert "The largest bound ratio is 0.496 (pl_m2_w200_s210_l50, leak-free)." in text
+    assert text.count("| pl_m2_w200_s210_l") == 3

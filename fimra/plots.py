@@ -1,0 +1,88 @@
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+VARIANTS = (("leak-free", "tab:blue"), ("leaky", "tab:orange"))
+
+
+def _save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path
+
+
+def error_histograms(folder, results, leaky):
+    """Error of C against the charge reference, one PNG a structure and method (slope, dividing)."""
+    paths = []
+    for free, leaking in zip(results, leaky):
+        for method in ("slope", "dividing"):
+            figure, axes = plt.subplots(figsize=(5, 3.2))
+            values = []
+            for (label, colour), result in zip(VARIANTS, (free, leaking)):
+                errors = [result.error_pct] if method == "slope" else result.dividing_error_pct
+                values.append((label, colour, errors))
+            everything = [error for _, _, errors in values for error in errors]
+            edges = np.histogram_bin_edges(everything, bins=12)
+            for label, colour, errors in values:
+                axes.hist(errors, bins=edges, color=colour, alpha=0.6, label=f"{label} ({len(errors)})")
+            axes.set_xlabel("error against the charge reference (%)")
+            axes.set_ylabel("count")
+            axes.set_title(f"{free.structure}, {method}")
+            axes.legend(fontsize=8)
+            paths.append(_save(figure, Path(folder) / f"error_{free.structure}_{method}.png"))
+    return paths
+
+
+def current_against_frequency(folder, results, leaky):
+    paths = []
+    for kind in dict.fromkeys(result.kind for result in results):
+        figure, axes = plt.subplots(figsize=(6, 4.5))
+        for free, leaking in zip(results, leaky):
+            if free.kind != kind:
+                continue
+            for (label, colour), result, style in zip(VARIANTS, (free, leaking), ("o", "s")):
+                frequencies = np.array(result.fit.frequencies)
+                axes.plot(frequencies * 1e-6, np.array(result.fit.currents) * 1e9, style, color=colour,
+                          markersize=4)
+                span = np.geomspace(frequencies.min(), frequencies.max(), 50)
+                axes.plot(span * 1e-6, result.fit.line(span) * 1e9, "-", color=colour, linewidth=0.8)
+            axes.annotate(f"{free.length:g} um", (free.fit.frequencies[-1] * 1e-6, free.fit.currents[-1] * 1e9),
+                          fontsize=7)
+        axes.set_xscale("log")
+        axes.set_yscale("log")
+        axes.set_xlabel("clock frequency (MHz)")
+        axes.set_ylabel("I_meas - I_replica (nA)")
+        axes.set_title(f"{kind}: leak-free (blue) and leaky (orange), with the fitted lines")
+        paths.append(_save(figure, Path(folder) / f"current_frequency_{kind}.png"))
+    return paths
+
+
+def capacitance_against_length(folder, results, fits):
+    paths = []
+    for kind in dict.fromkeys(result.kind for result in results):
+        members = [result for result in results if result.kind == kind]
+        figure, axes = plt.subplots(figsize=(6, 4.5))
+        lengths = np.array([result.length for result in members])
+        axes.plot(lengths, [result.c for result in members], "o", label="CBCM slope")
+        axes.plot(lengths, [result.c_ref for result in members], "x", label="charge reference")
+        for row in fits:
+            if row[0] == kind and row[4] == "cbcm":
+                span = np.linspace(0, lengths.max(), 50)
+                axes.plot(span, row[5](span), "-", linewidth=0.8,
+                          label=f"C' = {row[5].slope:.5f} fF/um, C0 = {row[5].intercept:.4f} fF")
+        axes.set_xlabel("length (um)")
+        axes.set_ylabel("C of line A (fF)")
+        axes.set_title(kind)
+        axes.legend(fontsize=8)
+        paths.append(_save(figure, Path(folder) / f"capacitance_length_{kind}.png"))
+    return paths
+
+
+def write_plots(folder, results, leaky, fits):
+    return (error_histograms(folder, results, leaky) + current_against_frequency(folder, results, leaky)
+            + capacitance_against_length(folder, results, fits))
