@@ -119,11 +119,20 @@ class Clock:
         start = START_PERIODS * self.period
         return start, start + MEASURED_PERIODS * self.period
 
+    def on_ends(self):
+        """End of each PMOS (phi1) and NMOS (phi2) on time in the measured periods, in time order."""
+        ends = []
+        for period in range(START_PERIODS, START_PERIODS + MEASURED_PERIODS):
+            start = period * self.period + self.dead + self.edge + self.on_time
+            ends += [("phi1", start), ("phi2", start + self.half)]
+        return ends
+
     @property
     def stop(self):
-        # the window end, computed as start plus five periods, can fall one rounding step
-        # past the last sample of a run that stops there, so the run goes on for a dead time
-        return self.window()[1] + self.dead
+        # the run spans every time that is read and goes on for a dead time past the last, because
+        # the window end, computed as start plus five periods, can fall one rounding step past the
+        # last sample of a run that stops there
+        return max(self.window()[1], self.on_ends()[-1][1]) + self.dead
 
     def steps(self, max_step=None):
         """Print step from points per edge; largest step from points per edge and per on time."""
@@ -249,12 +258,8 @@ class CbcmPoint:
 
 def window_ends(clock, vdd):
     """End of each PMOS and NMOS conduction window in the measured periods, with the rail it charges to."""
-    ends = []
-    for period in range(START_PERIODS, START_PERIODS + MEASURED_PERIODS):
-        start = period * clock.period
-        ends.append((start + clock.dead + clock.edge + clock.on_time, vdd))
-        ends.append((start + clock.half + clock.dead + clock.edge + clock.on_time, 0.0))
-    return ends
+    rails = {"phi1": vdd, "phi2": 0.0}
+    return [(when, rails[phase]) for phase, when in clock.on_ends()]
 
 
 def far_residual(time, far, clock, vdd):

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -57,7 +58,9 @@ def current_against_frequency(folder, results, leaky):
         axes.set_yscale("log")
         axes.set_xlabel("clock frequency (MHz)")
         axes.set_ylabel("I_meas - I_replica (nA)")
-        axes.set_title(f"{kind}: leak-free (blue) and leaky (orange), with the fitted lines")
+        axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+        axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axes.set_title(f"{kind}: leak-free (blue), leaky (orange)")
         paths.append(_save(figure, Path(folder) / f"current_frequency_{kind}.png"))
     return paths
 

@@ -339,3 +339,20 @@ def test_charge_reference_measures_at_the_end_of_its_run():
     assert f"{stop:.9g}" == "1.30900703e-10"
     assert float(f"{stop:.9g}") == stop
     assert stop == pytest.approx(cbcm.RAMP_TIME + cbcm.TIME_CONSTANTS * time_constant, rel=1e-8)
+
+
+def test_run_spans_every_on_time_it_reads():
+    # the last NMOS on time ends an edge and a dead time before the window end, so the run stops a dead time past
+    # the window end; an on time two edges longer would end past it, and the run then goes on past that
+    clock = cbcm.Clock(10e6)
+    assert clock.on_ends()[-1] == ("phi2", pytest.approx(695e-9))
+    assert clock.stop == pytest.approx(701e-9)
+
+    class Longer(cbcm.Clock):
+        @property
+        def on_time(self):
+            return self.half - 2 * self.dead
+
+    longer = Longer(10e6)
+    assert longer.on_ends()[-1][1] == pytest.approx(703e-9)
+    assert longer.stop == pytest.approx(704e-9)

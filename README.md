@@ -12,7 +12,9 @@ Set up and run the tests:
 
     python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/python -m pytest -q
 
-`fimra run` first fits Magic's Metal2 sidewall rule to the project's field solution (docs/field.md) and writes the calibrated tech file under build/field/tech/. It then draws every structure of the list, extracts it with the calibrated tech and once more with the kit's own tech for the report, runs the CBCM bench, the same bench with ideal switches and the charge-integration reference at 10 MHz, and then the step check. It prints the summary and the name of its run folder. It exits non-zero when a simulation or an extraction check fails, or when the free step misses the capped run.
+`fimra run` first fits Magic's Metal2 sidewall rule to the project's field solution (docs/field.md) and writes the calibrated tech file under build/field/tech/. It then draws every structure of the list (parallel lines and the comb), extracts it with the calibrated tech and once more with the kit's own tech for the report, and plans five clock frequencies for each structure inside its validity window (docs/sweeps.md). It runs the CBCM bench at those frequencies leak-free and with the leaky variant, the same bench with ideal switches at the middle frequency, the charge-integration reference, and the step check at the lowest and highest planned frequency. It prints the summary and the name of its run folder.
+
+It exits non-zero, with the report written, when a simulation or an extraction check fails, when the free step misses the capped run, when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), or when the lines' C' lies outside 1 ± 0.35 of the hand estimate.
 
 | Option | Meaning |
 | --- | --- |
@@ -28,17 +30,26 @@ Set up and run the tests:
 
 Scripts can make a structure in one call, for example `fimra.layout.make_structure("parallel_lines", "Metal2", 0.2, 0.21, 300)`.
 
+`fimra speed` measures the load time that the simulator session saves a point against one `ngspice -b` process a point, on one CBCM sweep of the committed 100 µm ladder case by default (docs/session.md). It writes speed.csv and summary.md into its run folder.
+
 ## Run folder
 
 Each run writes build/report/RUN/, where RUN is the date and time, the commit (with `-dirty` for uncommitted changes) and the command. Simulator work folders are build/runs/wN, and extractions build/extract/NAME.
 
 | File | Contents |
 | --- | --- |
-| summary.md | the four tables below, with the corner, the switch pair and the clock |
+| summary.md | every table below, with the corner, the switch pair and the clock |
+| sweeps.md | the short summary of the sweeps: C, leakage and errors a structure, C' and C0 a cross-section (copied to reports/sweeps-typ.md) |
 | extraction.csv | one row a structure |
-| cbcm.csv | one row a structure, at 10 MHz |
+| plan.csv | one row a structure: the window plan |
+| cbcm.csv | one row a structure: the leak-free sweep |
+| fit.csv | one row a structure and variant (leak-free, leaky): the frequency fit |
+| leaky.csv | one row a structure: the leaky variant |
+| sweep.csv | one row a sweep point of either variant |
 | cbcm_step.csv | one row a checked structure and frequency |
-| length_fit.csv | one row a drawn cross-section (kind, width, space) and capacitance, for cross-sections with three lengths or more |
+| length_fit.csv | one row a drawn cross-section (kind, layer, width, space) and capacitance, for cross-sections with three lengths or more |
+| error_NAME_slope.png, error_NAME_dividing.png | histograms of the error against the charge reference a structure and method, leak-free and leaky |
+| current_frequency_KIND.png, capacitance_length_KIND.png | current against frequency with the fitted lines, and C against length with the fit |
 
 Capacitances are in fF, resistances in Ω and times in ps unless the column says otherwise.
 
@@ -47,24 +58,54 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 | c_sub_ff, c_ab_ff, c_b_sub_ff | line A to substrate, line A to line B, line B to substrate, from Magic's C-only netlist with the calibrated tech |
 | c_total_ff, c_per_um_ff | all capacitance of line A in the RC netlist, and that over the length |
 | c_sub_kit_ff, c_ab_kit_ff | line A to substrate and to line B with the kit's own tech, never simulated |
-| c_sub_field_ff, c_ab_field_ff | the same from the field solution of the printed cross-section times the length |
+| c_sub_field_ff, c_ab_field_ff | the same from the field solution of the printed cross-section times the length (parallel lines only; a comb reads nan) |
 | total_field_ratio | c_total_ff over the field solution's total of line A |
 | r_w_ohm, r_drawn_ohm | end-to-end resistance of line A over the printed width (used in the RC netlist), and Magic's figure for the drawn width |
-| r_target_ohm | RSMET2 times the squares of the printed width |
+| r_target_ohm | RSMET2 times the squares of the printed width, along line A or, for a comb, along the spine to the last finger and out to its tip |
 | c_ratio, r_ratio | the two above over their references (limits 1 ± 0.01 and 1 ± 0.10) |
-| m1_ps, m1_ratio | far-end first moment, and that over R_w C / 2 (limit 1 ± 0.01) |
-| t50_ps, t50_ratio | far-end 50% step delay, and that over 0.377 R_w C (limit 1 ± 0.01) |
+| m1_ps, m1_ratio | far-end first moment, and that over R_w C / 2 (for a comb, over the hand Elmore estimate of its tree), limit 1 ± 0.01 |
+| t50_ps, t50_ratio | far-end 50% step delay, and that over 0.377 R_w C (limit 1 ± 0.01; a comb reads nan, because a tree has no closed form) |
+
+| Column of plan.csv | Meaning |
+| --- | --- |
+| r_switch_ohm, r_w_ohm, c_ff, tau_ns | R_sw at the corner, R_w and C of the RC netlist, and τ = R_sw C + R_w C / 2 |
+| frequencies_mhz | the five planned frequencies |
+| top_over_5tau | the conduction time at the top frequency over 5τ (at least 1) |
 
 | Column of cbcm.csv | Meaning |
 | --- | --- |
-| c_ff | CBCM capacitance of line A, measurement less replica current over V f |
-| c_ideal_ff | the same with ideal switches on the same clocks |
-| switch_charge_ff | c_ff less c_ideal_ff, the charge the MOS switches leave on line A |
+| c_ff, c_error_ff | CBCM capacitance of line A from the slope of the current against frequency, and its standard error |
 | c_ref_ff | charge-integration reference |
 | c_netlist_ff, ref_deviation_pct | the RC netlist's own total, and how far c_ref_ff lies from it (limit 0.01%) |
 | error_pct, bound_ratio | c_ff against c_ref_ff, in percent and over max(2%, 0.05 fF) |
-| c_replica_ff, replica_hand_ff, replica_ratio | replica pair from its own current, from the process specification, and their ratio |
-| overlap_ps | time a period in which both devices of a pair conduct |
+| worst_point_ratio | the largest bound ratio of the dividing method over the sweep |
+| middle_hz, c_middle_ff | the middle frequency, and the dividing method's C there |
+| c_ideal_ff | the same bench with ideal switches at the middle frequency |
+| switch_charge_ff | c_middle_ff less c_ideal_ff, the charge the MOS switches leave on line A |
+| replica_ratio | replica pair from its own current at the middle frequency over the hand calculation from the process specification |
+| overlap_ps | the largest time a period in which both devices of a pair conduct |
+| charge_margin | the smallest −ln(residual / V) / 5 of the far end over the sweep |
+
+| Column of fit.csv | Meaning |
+| --- | --- |
+| lowest_hz, highest_hz | ends of the plan |
+| c_ff, c_error_ff | slope over V and its standard error |
+| leakage_na, leakage_error_na | intercept and its standard error |
+| leakage_bound_na | max(intercept, 0) plus two standard errors |
+| signal_margin | C V f at the lowest frequency over ten times the leakage bound |
+
+| Column of leaky.csv | Meaning |
+| --- | --- |
+| r_leak_mohm | the resistor from line A's far end to ground |
+| c_ff, error_pct, bound_ratio | slope C and its error against c_ref_ff |
+| intercept_na, intercept_hand_na, intercept_ratio | fitted intercept, V / (2 R_leak), and their ratio |
+| dividing_low_pct, dividing_high_pct | the dividing method's error at the lowest and highest frequency |
+
+| Column of sweep.csv | Meaning |
+| --- | --- |
+| current_na, residual_na | I_meas − I_replica, and its residual from the fitted line |
+| c_dividing_ff, dividing_error_pct | I / (V f) and its error against the charge reference |
+| far_residual_mv, charge_margin | the far end's worst distance from its rail at the end of an on time, and the margin from it |
 
 | Column of cbcm_step.csv | Meaning |
 | --- | --- |
@@ -74,10 +115,11 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 
 | Column of length_fit.csv | Meaning |
 | --- | --- |
-| kind, width_um, space_um | the drawn cross-section |
-| capacitance | what is fitted: `cbcm` (c_ff), `ideal switches` (c_ideal_ff) or `charge reference` (c_ref_ff) |
+| kind, layer, width_um, space_um | the drawn cross-section |
+| capacitance | what is fitted: `cbcm` (c_ff), `cbcm dividing, middle point` (c_middle_ff), `ideal switches` (c_ideal_ff), `charge reference` (c_ref_ff) or `cbcm, leaky` (the leaky slope) |
 | c_per_um_ff, c_per_um_error_ff | slope C' and its standard error |
 | c0_ff, c0_error_ff | intercept C0 and its standard error |
+| hand_ratio | c_per_um_ff over the hand estimate from the layer stack (parallel lines only) |
 
 | Column of field_metal2.csv (`fimra field`) | Meaning |
 | --- | --- |
@@ -91,7 +133,7 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 
 ## Sign-off
 
-`signoff run signoff/fimra.toml` runs the benches (`fimra bench cbcm`, `fimra bench cbcm_step`, `fimra bench field`) and the planted faults, and judges the figures against the specification. It is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off. Items that are not met yet stand in signoff/pending with their reasons. `.ci/run` installs the package, runs the tests and the whole sign-off, and prints that list.
+`signoff run signoff/fimra.toml` runs the benches (`fimra bench cbcm`, `cbcm_step`, `fit`, `cbcm_leaky` and `field`) and the planted faults, and judges the figures against the specification. It is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off. Items that are not met yet stand in signoff/pending with their reasons. `.ci/run` installs the package, runs the tests and the whole sign-off, and prints that list.
 
 ## Tools
 

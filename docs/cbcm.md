@@ -24,7 +24,7 @@ Both devices are as narrow as the kit's lv models allow (`wmin` = 0.15 µm). The
 
 Each phase owns one half period. Its gate starts to move one dead time after the half period begins and is back at its off level one dead time before it ends, so 2 ns separate the end of one conduction window from the start of the other.
 
-The bench runs at 10 MHz, for two start-up periods and five measured periods. The measured periods start and end in a dead time, when no current flows. The transient runs one dead time past the end of the last measured period, so that both window edges lie inside the simulated span. With the stop at the window end, the end computed as start plus five periods fell one rounding step past the last sample at 1, 1.5, 16.5 and 17.5 MHz, and the bench raised. The tests run the bench at those four frequencies.
+The bench runs at each of the five frequencies that the window planner sets for the structure (docs/sweeps.md), for two start-up periods and five measured periods at each. The five points share one circuit load, and the clocks are changed with `alter` between them. The measured periods start and end in a dead time, when no current flows. The transient runs one dead time past the end of the last measured period, so that both window edges lie inside the simulated span. With the stop at the window end, the end computed as start plus five periods fell one rounding step past the last sample at 1, 1.5, 16.5 and 17.5 MHz, and the bench raised. The tests run the bench at those four frequencies.
 
 ## Switch charge
 
@@ -40,7 +40,7 @@ The switch charge grows with the switch's width and falls with slower edges. Eac
 | 0.15 / 0.30 | 8 | 0.0469 | 0.0569 | 0.1027 | 0.1679 | 0.0646 | 20261220-195857_5444af4b1a_run-edge8 |
 | 0.15 / 0.30 | 1 | 0.0746 | 0.1042 | 0.1836 | 0.2139 | 0.1178 | 20261220-195946_5444af4b1a_run-edge1 |
 
-The charge reference gives C0 = 0.0139 fF in every run, and the ideal switches give the same in every run but the one with 8 ns edges (0.0099 ± 0.0015 fF). The bench uses the narrowest switches with 4 ns edges, which cut the switch charge to 40% to 49% of the former 0.5 / 1.0 µm pair's. Slower edges lower it further, but they take twice the edge time from each conduction window. On the netlists of the kit's sidewall rule, with 8 ns edges the 2000 µm line (535.6 fF) read 0.042 fF less at 10 MHz than at 1 MHz in run 20261220-190626_e1cd331155_run-edge8, a sign that the line no longer charged fully at 10 MHz. On the calibrated netlists (322.8 fF) it reads the same at both frequencies to 0.0001 fF in run 20261220-195857_5444af4b1a_run-edge8 (cbcm_step.csv). The window planner of the sweeps will judge that bound by measurement, and until then the edges stay at 4 ns. C0 is never quoted without the split: `fimra run` fits C against length for the CBCM capacitance, for the ideal switches and for the charge reference, and writes all three (length_fit.csv).
+The charge reference gives C0 = 0.0139 fF in every run, and the ideal switches give the same in every run but the one with 8 ns edges (0.0099 ± 0.0015 fF). The bench uses the narrowest switches with 4 ns edges, which cut the switch charge to 40% to 49% of the former 0.5 / 1.0 µm pair's. Slower edges lower it further, but they take twice the edge time from each conduction window. On the netlists of the kit's sidewall rule, with 8 ns edges the 2000 µm line (535.6 fF) read 0.042 fF less at 10 MHz than at 1 MHz in run 20261220-190626_e1cd331155_run-edge8, a sign that the line no longer charged fully at 10 MHz. On the calibrated netlists (322.8 fF) it reads the same at both frequencies to 0.0001 fF in run 20261220-195857_5444af4b1a_run-edge8 (cbcm_step.csv). The bench now judges that bound by measurement at every planned frequency (`charge_margin`, docs/sweeps.md), and the edges stay at 4 ns. C0 is never quoted without the split: `fimra run` fits C against length for the CBCM capacitance, for the ideal switches and for the charge reference, and writes all three (length_fit.csv).
 
 ## Measurement
 
@@ -61,7 +61,7 @@ A device is counted as conducting once its gate is 10% of the supply past its of
 
 ## Charge reference
 
-decks/charge.sp drives line A's near end with an ideal 0.1 ns ramp from 0 to V and integrates the source current in the same way. Every node of line B is held at ground, because the deck simulates a copy of the RC netlist in which every node of B is joined to port B, which the deck grounds. Grounding port B alone leaves B's own resistance in place, so B still holds charge when line A's far end has settled. The run ends 40 R_w C after the end of the ramp, and C_ref is the charge at the end over line A's far-end voltage at the end. A stop counted from the start of the ramp would end inside the ramp on short lines, where Q / V_far reads high.
+decks/charge.sp drives line A's near end with an ideal 0.1 ns ramp from 0 to V and integrates the source current in the same way. Every node of line B is held at ground, because the deck simulates a copy of the RC netlist in which every node of B is joined to port B, which the deck grounds. Grounding port B alone leaves B's own resistance in place, so B still holds charge when line A's far end has settled. C_ref is the charge 40 R_w C after the end of the ramp over line A's far-end voltage at that time. A time counted from the start of the ramp would fall inside the ramp on short lines, where Q / V_far reads high. The measures read at that time as the deck prints it (nine digits), and the run goes one print step (10 ps) further, because on the 1000 µm line the run's last point fell a rounding step short of a stop at the measures' time and both measures failed (tests/cases/ladder_1000um_stop_rounding.spice).
 
 C_ref must equal the RC netlist's own total within 0.01%. `fimra run` and the cbcm bench raise when it does not, and tests/test_cbcm_runs.py checks it on the 100 µm ladder case. In run 20261220-195553_5444af4b1a_run it lay within 0.00001% of the total at every length.
 
@@ -79,7 +79,7 @@ The replica reads more at low frequency (0.4679 fF at 1 MHz against 0.4606 fF at
 
 The step is set by counts, not by a time cap. The print step and the largest step are the clock edge over 10 points, and the largest step is also held to the on time of a phase over 40 points, which governs only above about 19 MHz. The simulator chooses its own step below that and takes the clock corners as breakpoints. A count per line time constant is not used. At two points per R_w C the 100 µm line (R_w C = 0.77 ps in run 20261220-195553_5444af4b1a_run) would need 1.8 million points at 10 MHz, while the edge count alone holds the capped result on the 2000 µm line, where R_w C is largest (0.31 ns).
 
-The `cbcm_step` bench is the second simulation of the step. It runs the shortest and the longest structure of each kind at the lowest and the highest frequency of the bench (1 and 10 MHz until the window planner sets them for each length), each once with the free step and once with the largest step capped at 0.05 ns in the same session, and prints `step_ratio`, which must be at most 1 (row cbcm_step). It is a bench of its own, so that the reruns of the planted CBCM faults do not repeat its capped runs.
+The `cbcm_step` bench is the second simulation of the step. It runs the shortest and the longest structure of each kind at the lowest and the highest frequency of its window plan, each once with the free step and once with the largest step capped at 0.05 ns in the same session, and prints `step_ratio`, which must be at most 1 (row cbcm_step). It is a bench of its own, so that the reruns of the planted CBCM faults do not repeat its capped runs.
 
 ## Figures
 
@@ -89,8 +89,9 @@ The `cbcm_step` bench is the second simulation of the step. It runs the shortest
 | cbcm_overlap | cbcm.overlap_ps | at most 0 |
 | cbcm_replica | cbcm.replica_ratio | 0.5 to 2 |
 | cbcm_step | cbcm_step.step_ratio | at most 1 |
+| window_charge | cbcm.charge_margin | at least 1, every planned frequency |
 
-`fimra bench cbcm` prints `bound_ratio`, `overlap_ps`, `replica_ratio` and `switch_charge` once a length for `signoff run`, and `fimra bench cbcm_step` prints `step_ratio` once a structure and frequency. Both print the table of all figures on standard error and exit non-zero when a simulation fails. `switch_charge` is printed for the record, and no row judges it.
+`fimra bench cbcm` prints, for each structure, `bound_ratio` of the fitted slope, then `bound_ratio` of the dividing method, `overlap_ps`, `replica_ratio` and `charge_margin` at each planned frequency, and `switch_charge` at the middle one. `fimra bench cbcm_step` prints `step_ratio` once a structure and frequency. Both print the table of all figures on standard error and exit non-zero when a simulation fails. `switch_charge` is printed for the record, and no row judges it.
 
 ## Planted faults
 
@@ -98,5 +99,6 @@ The `cbcm_step` bench is the second simulation of the step. It runs the shortest
 | --- | --- | --- |
 | tests/faults/no_replica_subtraction.patch | the replica current is not subtracted | spec:cbcm_accuracy |
 | tests/faults/overlapped_phases.patch | the on time keeps the edges inside the half period, so each gate stays on two edge times longer | spec:cbcm_overlap, spec:cbcm_accuracy |
+| tests/faults/short_half_period.patch | the window planner's τ leaves out R_sw (docs/sweeps.md) | spec:window_charge |
 
 The replica of the narrow pair is 1.7% of the 100 µm line, inside the 2% bound, so the missing subtraction is caught on the 50 µm line, where it is 3.4%.

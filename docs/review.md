@@ -5,14 +5,14 @@ Each finding of the design review of the Fimra architecture is listed with the t
 | Id | Finding | Covered by |
 | --- | --- | --- |
 | D1 | schematic cells read 9 to 12% fast against the kit's Liberty | sta and ring stages, not built (signoff/pending: sta_chain, ring_oscillator) |
-| D2 | the 5τ fault crashed instead of failing on value | window stage, not built (signoff/pending: validity_window, fault_short_half_period) |
-| D3 | leak-free intercept is noise of either sign | fit stage, not built (signoff/pending: frequency_sweep, validity_window) |
+| D2 | the 5τ fault crashed instead of failing on value | the cbcm bench prints `charge_margin` from the far end's residual at the end of every on time, at every planned frequency, and exits normally (row window_charge); the on time excludes the dead times and edges; tests/faults/short_half_period.patch drops R_sw from the planner's τ and the bench read 0.087 at the 2000 µm line's top point (docs/sweeps.md); `fimra run` refuses a plan with a point outside the window, and tests/test_window.py refuses a point just past 5τ and passes one just inside |
+| D3 | leak-free intercept is noise of either sign | the leakage bound is max(intercept, 0) plus two standard errors and an intercept below −3 standard errors raises (fimra/fit.py); tests/test_fit.py covers a zero intercept, one just below zero within its error and one past −3 standard errors; the fit bench prints `signal_margin` (row window_signal), and tests/test_window.py fails a leakage just over a tenth of the signal |
 | D4 | sg13g2_inv_1 had two training lengths for two unknowns | wire-model stage, not built (signoff/pending: stage_delay_model) |
 | D5 | one-sided ladders are 5% slow, and fallback checks held by construction | tests/test_extract.py refuses tests/cases/ladder_one_sided_20.spice and passes the symmetric one; every RC netlist is checked for m1 and 50% delay on the result (fimra/extract.py); on the fallback path the capacitance is judged against charge integration by the cbcm bench (row cbcm_accuracy) |
 | D6 | ring stage delay is quadratic in length | ring stage, not built (signoff/pending: ring_oscillator, ring_prediction) |
-| D7 | alterparam needs reset, and the 5× session claim cannot hold | tests/test_spice.py holds a session to one circuit load over altered runs and raises on a failed measure after an alter; the side-by-side sweep is not built (signoff/pending: session_benchmark) |
-| D8 | CI passes 60 minutes once corners, faults and temperatures multiply | the transient step is set by points per edge and per on time (fimra/cbcm.py, tests/test_cbcm.py); the `cbcm_step` bench runs the shortest and the longest structure of each kind again with a 0.05 ns cap at 1 and 10 MHz (row cbcm_step); the CI time table is not written (signoff/pending: ci_time_table) |
-| D9 | the window rows tied the sweeps to three benches at every corner | window stage, not built (signoff/pending: validity_window) |
+| D7 | alterparam needs reset, and the 5× session claim cannot hold | tests/test_spice.py holds a session to one circuit load over altered runs and raises on a failed measure after an alter; every sweep changes its clocks with `alter` in one session, and tests/test_cbcm_runs.py holds an altered point to a fresh load; `fimra speed` measures the load time saved a point side by side with one `ngspice -b` process a point on one sweep (docs/session.md) |
+| D8 | CI passes 60 minutes once corners, faults and temperatures multiply | the transient step is set by points per edge and per on time (fimra/cbcm.py, tests/test_cbcm.py); the `cbcm_step` bench runs the shortest and the longest structure of each kind again with a 0.05 ns cap at the lowest and highest planned frequency (row cbcm_step); docs/ci-time.md tabulates conditions times benches plus faults times conditions as run counts and measured seconds on 2 cores |
+| D9 | the window rows tied the sweeps to three benches at every corner | `charge_margin` is printed by the cbcm bench and `signal_margin` by the fit bench, each at the corner being run, and the short_half_period fault reruns only the cbcm bench (signoff/fimra.toml); the fit bench runs the leak-free sweeps again, because a bench cannot read another's figures under signoff, and docs/ci-time.md counts those runs |
 | D10 | libngspice keeps every plot | decks save only the vectors that are read, plots are destroyed once read, and the pool is sized as min(nproc, memory / 2 GB) (tests/test_spice.py) |
 
 ## Field reference change
@@ -21,8 +21,8 @@ Each finding of the design review of the Fimra architecture is listed with the t
 | --- | --- | --- |
 | D11 | no a / (s + b) rule meets 5% over every width and space up to 5 µm | the fit and row extraction_field cover 0.20 µm lines at drawn spaces from 0.21 to 2.5 µm (structures/field.toml), and the `field` bench judges five unseen spaces between the fitted ones; 0.4 and 0.8 µm lines and spaces of 3.5 and 5 µm are reported against the field solution by `fimra field` (reports/extraction-typ.md), and no model is written for them; tests/test_calibrate.py fits unequal points in both orders and refuses fewer than three spaces |
 | D12 | the field reference used the drawn width, 16 nm wider than the typical printed Metal2 line | the field solution is made at the printed width and space at fixed pitch (fimra/calibrate.py, `field_point`), the RC netlist's resistance and the resistance check use RSMET2 over the printed width (fimra/extract.py, tests/test_extract.py), and the drawn-width total and resistance are reported beside (reports/extraction-typ.md, extraction.csv of `fimra run`) |
-| D13 | the step check and the corner-free benches added CI time to every fault rerun | the step check is the `cbcm_step` bench (signoff/fimra.toml), which no planted fault reruns; the `field` bench, which extracts the calibration's structures, runs once with `no_corners` and its reason (signoff/fimra.toml); extraction for the CBCM benches is part of those benches; docs/ci-time.md gives the field solves' CPU time and the sign-off's measured times, and the full table of conditions, benches and faults is not written (signoff/pending: ci_time_table) |
-| D14 | the charge reference's stop ignored the ramp, so Q / V_far read up to 0.85% high | decks/charge.sp stops 40 R_w C after the end of the ramp and divides the charge then by the far end's voltage then; tests/test_cbcm_runs.py holds C_ref to the netlist's own total within 0.01% on the 100 µm ladder case, and `fimra run` and the cbcm bench refuse a reference outside that limit (tests/test_cbcm.py) |
+| D13 | the step check and the corner-free benches added CI time to every fault rerun | the step check is the `cbcm_step` bench (signoff/fimra.toml), which no planted fault reruns; the `field` bench, which extracts the calibration's structures, runs once with `no_corners` and its reason (signoff/fimra.toml); extraction for the CBCM benches is part of those benches; docs/ci-time.md gives the field solves' CPU time and the sign-off's measured times, and the table of conditions, benches and faults |
+| D14 | the charge reference's stop ignored the ramp, so Q / V_far read up to 0.85% high | decks/charge.sp stops 40 R_w C after the end of the ramp and divides the charge then by the far end's voltage then; tests/test_cbcm_runs.py holds C_ref to the netlist's own total within 0.01% on the 100 µm ladder case and on the 1000 µm case whose run ended a rounding step short of its measures until the run was made to go one print step past them, and `fimra run` and the cbcm bench refuse a reference outside that limit (tests/test_cbcm.py) |
 
 ## Second review
 

@@ -1,0 +1,89 @@
+# Sweeps, fits and the validity window
+
+Each structure is measured by the CBCM bench (docs/cbcm.md) at five clock frequencies that the window planner chooses for it. The five points run in one simulator session from one circuit load, and the clocks are changed between points with `alter` on the PULSE vectors of vphi1 and vphi2 (`cbcm.sweep_run`). The average current difference I = I_meas − I_replica is then fitted against frequency, and the capacitance of line A is taken from the slope. The dividing method is printed beside the fit at every point.
+
+## Frequency fit
+
+The fit is an ordinary least-squares line through (f, I) (fimra/fit.py, `fit_frequency`).
+
+| Figure | Definition |
+| --- | --- |
+| C | slope / V, in fF, with its standard error |
+| leakage | intercept, in A, with its standard error |
+| residuals | I less the fitted line at each point, in the run's sweep.csv |
+| dividing method | C = I / (V f) at each point, without the fit |
+| leakage bound | max(intercept, 0) plus two standard errors of the intercept |
+
+A fit needs three points or more, and raises on fewer points, on a repeated frequency, on a non-finite value and on a frequency or supply that is not positive. In the leak-free variant the true intercept is zero and the fitted one is noise of either sign, so the leakage that the window uses is the bound above. An intercept more than three standard errors below zero is a current of the wrong sign, and `leakage_bound` raises `SignFault`.
+
+The replica pair leaks about 10 pA through its off devices (docs/cbcm.md, Replica hand calculation). The measurement pair leaks the same, so it cancels in I, and what remains in the leak-free intercept is of the order of its standard error.
+
+## Length fit
+
+C is fitted against length for each drawn cross-section of a kind with three lengths or more (fimra/report.py, `length_fits`). The slope is C' in fF/µm and the intercept C0 in fF. Both are fitted for the CBCM slope, the dividing method at the middle point, the ideal switches, the charge reference and the leaky variant's slope, so that C0 is never quoted without the switch charge split out. For the comb, the length is the finger length.
+
+C' of the parallel lines is compared once with a hand estimate from the kit's typical ITF stack (fimra/handcalc.py), by the formulas of Sakurai and Tamaru, "Simple formulas for two- and three-dimensional capacitances". The printed width and space are used as in the field reference. The plate and fringe parts take the series permittivity of the dielectrics under the line, and the coupling the mean permittivity beside it. `fimra run` refuses a C' outside 1 ± 0.35 of the estimate. That is loose enough for formulas fitted to other geometries and tight enough to catch a factor of two. The fringe formula of "3. Parasitic capacitance basics", section 3.3, gave 0.0063 fF/µm to the substrate against 0.0416 fF/µm in the field solution, because it has no term for the field from the top and sides of a line 2.4 µm above the substrate, so it is not used.
+
+## Validity window
+
+For each structure the window of usable frequencies is set from its RC netlist and the switch at the corner being run (fimra/window.py).
+
+| Bound | Condition | Terms |
+| --- | --- | --- |
+| upper | conduction time ≥ 5τ, τ = R_sw C + ½ R_w C | R_w and C from the RC netlist, R_sw from decks/switch_op.sp |
+| lower | C V f ≥ 10 × leakage bound | leakage bound from the fit |
+
+The conduction time is the time a gate rests at its on level in each half period, which is the half period less two dead times and two edges. A switch also conducts during part of each edge, and that time is left out, so the upper bound is on the safe side. R_sw is the larger on-resistance of the pair's NMOS and PMOS at full gate drive with half the supply across the channel, from an operating point at the corner (`cbcm.switch_resistance`). At typ that is 8.34 kΩ for the NMOS and 11.08 kΩ for the PMOS, so R_sw = 11.08 kΩ.
+
+The planner puts the top point at the frequency where the conduction time is exactly 5τ, rounded down to three digits, and four more points evenly on a log scale down to a tenth of it. The lower bound cannot be known before the sweep has been fitted, so `fimra run` checks every planned point against both bounds after the sweeps, with the leakage bound of each sweep, and exits non-zero with the report written when a point lies outside. It also refuses an intercept that is a sign fault.
+
+The window is judged by measurement in the benches, at the corner being run.
+
+| Figure | Bench | Definition | Row |
+| --- | --- | --- | --- |
+| `charge_margin` | cbcm | −ln(residual / V) / 5, with the residual the largest distance of line A's far end from its rail at the end of each PMOS and each NMOS on time of the five measured periods, at every planned frequency | window_charge, at least 1 |
+| `signal_margin` | fit | C V f at the lowest planned frequency over ten times the leakage bound, every structure | window_signal, at least 1 |
+
+A residual under 1 µV (ngspice's default vntol) is taken as 1 µV, so a charge margin of 2.800 at 1.2 V means that the far end reached its rail to within 1 µV. Both benches print their margins and exit normally, because a refusal inside a bench would be a crash, which signoff does not count as a caught fault. The charge margin is compared with a hand calculation on ideal 100 kΩ switches into the 20 fF case at 40 MHz, where the far end starts each window from the other rail's residual (tests/test_cbcm_runs.py).
+
+## Leaky variant
+
+The leaky variant adds a resistor from line A's far end to ground (`rleak` in decks/cbcm.sp). Its value is chosen so that the leakage current is 2% of the signal C V f at the geometric centre f_c of the plan:
+
+R_leak = t_c / (0.02 C), with t_c = T/2 − 2 t_dead − t_edge at f_c
+
+where t_c is the time in a period during which the PMOS holds line A at the supply, counted from the middle of one gate edge to the middle of the next. The leaky sweep uses the leak-free plan. Its C is the slope, which must meet row cbcm_leaky_accuracy (`cbcm_leaky.bound_ratio` at most 1, every structure).
+
+The leak draws V / R_leak from the supply while the PMOS conducts, so its average is (V / R_leak)(1/2 − (2 t_dead + t_edge) f). The intercept of that line is V / (2 R_leak), whatever the edges do, and `fimra run` refuses an intercept outside 1 ± 0.1 of it. Its slope over V is a bias of −(2 t_dead + t_edge) / R_leak in C, which the estimate gives as −0.036 fF on the 50 µm line and −0.456 fF on the 2000 µm line. The dividing method carries the whole leakage and reads high at the low end. Its error is reported and not judged.
+
+## Figures
+
+The figures below are from run 20261220-204748_73d9bcfa99_run (`fimra run` at typ, 11 structures, reports/sweeps-typ.md).
+
+| Figure | Worst | Where |
+| --- | --- | --- |
+| leak-free slope, bound ratio | 0.298 | 50 µm lines (+0.595%), the switch charge of 0.048 fF |
+| leak-free dividing method, bound ratio | 0.300 | 50 µm lines |
+| leaky slope, bound ratio | 0.143 | 100 µm comb (−0.286%) |
+| leaky dividing method, error | +7.86% | 50 µm lines at 4.78 MHz |
+| leaky intercept over V / (2 R_leak) | 1.0046 | 2000 µm lines |
+| charge margin | 1.657 | 2000 µm lines at 17.4 MHz (far end 0.30 mV from the rail) |
+| signal margin, leak-free | 119.6 | 2000 µm lines |
+| signal margin, leaky (not a row) | 1.294 | 50 µm lines |
+
+Against the leak-free slope of the same structure, the leaky slope reads 0.038 fF lower on the 50 µm line and 1.019 fF lower on the 2000 µm line. The estimate above gives −0.036 fF and −0.456 fF, so it accounts for the short lines and for about half of the shift on the longest, and the rest was not traced. Against the charge reference the leaky slope lies between −0.29% and +0.12%. At the top point of the 2000 µm line the leak-free C reads 0.043 fF under its other points, where the far end is still 0.30 mV from its rail, and that point lifts the leak-free intercept to +0.235 ± 0.165 nA.
+
+| Kind | C' (fF/µm), CBCM slope | C0 (fF), CBCM slope | C0 (fF), ideal switches | C0 (fF), charge reference |
+| --- | --- | --- | --- | --- |
+| parallel lines, 0.20 / 0.21 µm | 0.16144 ± 0.00002 | 0.089 ± 0.018 | 0.014 ± 0.001 | 0.014 ± 0.001 |
+| comb, 10 fingers, a µm of finger | 1.16010 ± 0.00012 | 0.262 ± 0.013 | 0.193 ± 0.001 | 0.193 ± 0.001 |
+
+The hand estimate of C' for the lines is 0.18746 fF/µm (plate 0.00351, fringe 0.07844, coupling 0.10551), and the CBCM slope is 0.861 of it. The comb has no hand estimate.
+
+## Comb
+
+The comb (docs/extraction.md) is swept and fitted as the lines are. Its RC netlist is a tree, and its R_w is the resistance from port A to the tip of A's last finger (6.4 to 97 Ω), so the plan of the comb with 200 µm fingers (232 fF) tops out at 21.8 MHz, against 17.4 MHz for the 2000 µm lines (323 fF, 957 Ω).
+
+## Planted fault
+
+tests/faults/short_half_period.patch drops R_sw from the planner's τ. The top point of the 2000 µm line then moves to 46.4 MHz, where the gate rests on for 0.78 ns against a real τ of 3.7 ns, and the cbcm bench prints a charge margin of 0.087 there (0.174 on the 500 µm line at 49.7 MHz), which fails row window_charge. The planner and the `fimra run` check use the same wrong τ, so only the measurement can catch it.
