@@ -248,7 +248,7 @@ def write_run(folder, structures, extractions, results, leaky, steps, condition,
     summary = [
         f"# Run {folder.name}",
         "",
-        f"`{command}` at {condition.corner}, {condition.vdd:g} V, {condition.temp:g} C. "
+        f"Written by `{command}` (fimra/report.py) at {condition.corner}, {condition.vdd:g} V, {condition.temp:g} C. "
         f"Switch pair NMOS {pair.nmos_width:g} um and PMOS {pair.pmos_width:g} um wide, {pair.length:g} um long, "
         f"clock edges {bench.edge * 1e9:g} ns, dead time {bench.dead * 1e9:g} ns. "
         f"The switch resistance of the window is {r_switch:.5g} ohm.",

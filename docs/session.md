@@ -55,24 +55,33 @@ The run folder holds speed.csv, with one row a point and side (wall and analysis
 
 ### Measured
 
-The figures below are from run 20261220-203143_48ebee95bc-dirty_speed, made by calling `speed.run` with its default arguments from a script, because the command was not yet wired into the command line. The working tree was commit 48ebee9 with uncommitted changes, among them `cbcm.sweep_run` and `window.plan`, which the run used. The machine has 8 cores and was shared. Another `fimra bench cbcm` with 4 workers was running at the start and at the end of the run, and the load average over one minute was 2.17 at the start and 2.13 at the end.
+Each run below is `fimra speed` on its defaults, the 100 µm Metal2 pair as a 20-section ladder at typ (C 26.793 fF, R_w 44.0 Ω, R_sw 11077 Ω), planned at 4.35, 7.73, 13.7, 24.4 and 43.5 MHz, pinned to two of the machine's eight cores with `taskset`. Both sides read C = 26.874 fF at every point in every run, with the same digits to 0.00001 fF.
 
-The case was the 100 µm Metal2 pair as a 20-section ladder at typ (C 26.793 fF, R_w 44.0 Ω, R_sw 11077 Ω), planned at 4.35, 7.73, 13.7, 24.4 and 43.5 MHz. Both sides read C = 26.874 fF at every point, with the same digits to 0.00001 fF.
+| Figure | 20261220-204950_73d9bcfa99_speed | 20261220-210345_650fa7bd15_speed | 20261220-210426_650fa7bd15_speed |
+| --- | --- | --- | --- |
+| machine load over one minute, start and end | 5.07, 4.61 (`.ci/run` on two other cores) | 3.08, 2.77 | 1.88, 1.75 |
+| session load | 0.307 s | 0.294 s | 0.269 s |
+| session run a point, mean | 0.330 s | 0.387 s | 0.339 s |
+| process wall time a point, mean | 0.483 s | 0.581 s | 0.561 s |
+| session analysis time a point, mean | 0.328 s | 0.384 s | 0.337 s |
+| process analysis time a point, mean | 0.301 s | 0.362 s | 0.349 s |
+| load time saved a point | 0.153 s | 0.195 s | 0.223 s |
+| session sweep wall over analysis | 1.257 | 1.205 | 1.219 |
+| process sweep wall over analysis | 1.605 | 1.606 | 1.609 |
 
-| Figure | Value |
-| --- | --- |
-| session load | 0.305 s |
-| session run a point, mean | 0.335 s |
-| process wall time a point, mean | 0.629 s |
-| session analysis time a point, mean | 0.333 s |
-| process analysis time a point, mean | 0.386 s |
-| load time saved a point | 0.295 s |
-| session sweep wall time | 2.063 s |
-| session sweep wall over analysis | 1.240 |
-| process sweep wall over analysis | 1.632 |
+The session saves 0.15 to 0.22 s a point, about half of a point's own run time. The session sweep's wall over analysis met its budget of 1.25 on the quieter machine and missed it at 1.257 while `.ci/run` held two other cores, so it stands in signoff/pending (sweep_wall_over_analysis). Of the 0.35 to 0.40 s by which a sweep's wall time exceeds its analysis time, the one load is 0.27 to 0.31 s, so the ratio is set by five points sharing one load. The process's analysis time of a point lay between 24% under and 55% over the session's for the same point (speed.csv), which is the spread of a single timing on a shared machine.
 
-The session sweep is within its budget. Of the 0.40 s by which its wall time exceeds its analysis time, 0.305 s is the one load. A point runs in 0.12 to 0.58 s with the free step, so the 0.295 s saved a point is close to the session's own run time a point. A process's wall time exceeded its analysis time by 0.21 to 0.30 s (speed.csv).
+Not measured are the session's start-up (`ngSpice_Init`, which reads `.spiceinit` and loads the kit's OSDI models) and the start of the worker process. Each process pays the start-up inside its wall time, while the session pays it once a worker outside its figures.
 
-The analysis time of the same point differed between the two sides by −21% to +51%, and the process's was the larger at four of the five points. The run was made once, so this spread is the only measure of its repeatability on the shared machine.
+### Predicted for each bench
 
-Not measured are the session's start-up (`ngSpice_Init`, which reads `.spiceinit` and loads the kit's OSDI models), the start of the worker process, and the other benches. Each process pays the start-up inside its wall time, while the session pays it once a worker outside its figures. The prediction for each bench that the Budgets section of the Fimra architecture asks for is not made here.
+A bench saves one load for every point that shares a session with another. With the 0.15 to 0.22 s measured above, a condition of the sign-off saves the following against one process a point.
+
+| Bench | Sessions a structure | Points a structure | Loads saved (11 structures) | Predicted saving |
+| --- | --- | --- | --- | --- |
+| cbcm | 3 (sweep, ideal switches, charge reference) | 7 | 44 | 7 to 10 s |
+| fit | 1 (sweep) | 5 | 44 | 7 to 10 s |
+| cbcm_leaky | 2 (sweep, charge reference) | 6 | 44 | 7 to 10 s |
+| cbcm_step | 1 a checked frequency, 8 in all | 2 (free and capped) | 8 | 1 to 2 s |
+
+Each bench also runs one operating point of the switch pair, and `fimra run` runs the cbcm, leaky and step sessions once each. The prediction was not measured bench by bench.
