@@ -142,35 +142,44 @@ def bench(arguments):
     _, plans = sweep_plans(structures, extractions, condition, work / "runs", bench_setting)
     runs = work / "runs"
 
-    if arguments.name == "cbcm":
-        results = cbcm.measure(structures, extractions, condition, runs, plans, arguments.workers)
-        for result in results:
-            print(f"bound_ratio = {result.bound_ratio:.6g}")
-            for point, ratio in zip(result.points, result.point_bound_ratios):
-                print(f"bound_ratio = {ratio:.6g}")
-                print(f"overlap_ps = {point.overlap_ps:.6g}")
-                print(f"replica_ratio = {point.c_replica / result.replica_hand:.6g}")
-                print(f"charge_margin = {point.charge_margin:.6g}")
-            print(f"switch_charge = {result.switch_charge:.6g}")
-        print(report.table(report.CBCM_COLUMNS, [(result,) for result in results]), file=sys.stderr)
-        print(report.table(report.SWEEP_COLUMNS, report.sweep_rows(results)), file=sys.stderr)
-    elif arguments.name == "fit":
-        results = cbcm.measure(structures, extractions, condition, runs, plans, arguments.workers,
-                               ideal=False, reference=False)
-        for result in results:
-            print(f"signal_margin = {result.signal_margin():.6g}")
-        print(report.table(report.FIT_COLUMNS, [(result,) for result in results]), file=sys.stderr)
-    elif arguments.name == "cbcm_leaky":
-        results = cbcm.measure(structures, extractions, condition, runs, plans, arguments.workers,
-                               leaky=True, ideal=False)
-        for result in results:
-            print(f"bound_ratio = {result.bound_ratio:.6g}")
-        print(report.table(report.LEAKY_COLUMNS, [(result,) for result in results]), file=sys.stderr)
-    else:
+    if arguments.name == "cbcm_step":
         steps = cbcm.check_steps(structures, extractions, condition, runs, plans, arguments.workers)
         for step in steps:
             print(f"step_ratio = {step.step_ratio:.6g}")
         print(report.table(report.STEP_COLUMNS, [(step,) for step in steps]), file=sys.stderr)
+        return
+
+    options, figures, tables = SWEEP_BENCHES[arguments.name]
+    results = cbcm.measure(structures, extractions, condition, runs, plans, arguments.workers, **options)
+    for result in results:
+        for name, value in figures(result):
+            print(f"{name} = {value:.6g}")
+    for columns, rows in tables:
+        print(report.table(columns, rows(results)), file=sys.stderr)
+
+
+def cbcm_figures(result):
+    yield "bound_ratio", result.bound_ratio
+    for point, ratio in zip(result.points, result.point_bound_ratios):
+        yield "bound_ratio", ratio
+        yield "overlap_ps", point.overlap_ps
+        yield "replica_ratio", point.c_replica / result.replica_hand
+        yield "charge_margin", point.charge_margin
+    yield "switch_charge", result.switch_charge
+
+
+def each(results):
+    return [(result,) for result in results]
+
+
+# the sweep benches: what cbcm.measure runs, the figures printed a structure, and the tables on standard error
+SWEEP_BENCHES = {
+    "cbcm": ({}, cbcm_figures, [(report.CBCM_COLUMNS, each), (report.SWEEP_COLUMNS, report.sweep_rows)]),
+    "fit": ({"ideal": False, "reference": False}, lambda result: [("signal_margin", result.signal_margin())],
+            [(report.FIT_COLUMNS, each)]),
+    "cbcm_leaky": ({"leaky": True, "ideal": False}, lambda result: [("bound_ratio", result.bound_ratio)],
+                   [(report.LEAKY_COLUMNS, each)]),
+}
 
 
 def field_bench(arguments, work):

@@ -58,27 +58,26 @@ class RCFigures:
     def resistance_ratio(self):
         return self.resistance / self.resistance_target
 
+    # what the first moment is judged against, and whether the 50% delay is judged
+    first_moment_basis = "R_w C / 2"
+    delay_judged = True
+
+    @property
+    def first_moment_reference(self):
+        return FIRST_MOMENT_FACTOR * self.resistance * self.capacitance
+
     @property
     def first_moment_ratio(self):
-        return self.first_moment / (FIRST_MOMENT_FACTOR * self.resistance * self.capacitance)
+        return self.first_moment / self.first_moment_reference
 
     @property
     def delay_ratio(self):
         return self.delay / (DELAY_FACTOR * self.resistance * self.capacitance)
 
-    def failures(self):
-        found = self._lumped_failures()
-        if abs(self.first_moment_ratio - 1) > DISTRIBUTED_LIMIT:
-            found.append(
-                f"far-end first moment {self.first_moment * 1e12:.6f} ps is {self.first_moment_ratio:.4f} "
-                f"of R_w C / 2 (limit 1 +/- {DISTRIBUTED_LIMIT})")
-        if abs(self.delay_ratio - 1) > DISTRIBUTED_LIMIT:
-            found.append(
-                f"far-end 50% delay {self.delay * 1e12:.6f} ps is {self.delay_ratio:.4f} "
-                f"of {DELAY_FACTOR} R_w C (limit 1 +/- {DISTRIBUTED_LIMIT})")
-        return found
+    def own_failures(self):
+        return []
 
-    def _lumped_failures(self):
+    def failures(self):
         found = []
         if abs(self.capacitance_ratio - 1) > CAPACITANCE_LIMIT:
             found.append(
@@ -89,6 +88,16 @@ class RCFigures:
             found.append(
                 f"end-to-end resistance {self.resistance:.4f} ohm is {self.resistance_ratio:.4f} "
                 f"of the target {self.resistance_target:.4f} ohm (limit 1 +/- {RESISTANCE_LIMIT})")
+        found += self.own_failures()
+        if abs(self.first_moment_ratio - 1) > DISTRIBUTED_LIMIT:
+            found.append(
+                f"far-end first moment {self.first_moment * 1e12:.6f} ps is {self.first_moment_ratio:.4f} "
+                f"of {self.first_moment_basis} {self.first_moment_reference * 1e12:.6f} ps "
+                f"(limit 1 +/- {DISTRIBUTED_LIMIT})")
+        if self.delay_judged and abs(self.delay_ratio - 1) > DISTRIBUTED_LIMIT:
+            found.append(
+                f"far-end 50% delay {self.delay * 1e12:.6f} ps is {self.delay_ratio:.4f} "
+                f"of {DELAY_FACTOR} R_w C (limit 1 +/- {DISTRIBUTED_LIMIT})")
         return found
 
 
@@ -98,31 +107,28 @@ class CombFigures(RCFigures):
     coupling_reference: float
     first_moment_estimate: float
 
+    first_moment_basis = "the tree's hand Elmore estimate"
+
+    # a tree has no closed-form 50% delay, so the comb's is reported and not judged
+    delay_judged = False
+
     @property
     def coupling_ratio(self):
         return self.coupling / self.coupling_reference
 
     @property
-    def first_moment_ratio(self):
-        return self.first_moment / self.first_moment_estimate
+    def first_moment_reference(self):
+        return self.first_moment_estimate
 
     @property
     def delay_ratio(self):
-        # a tree has no closed-form 50% delay, so the comb's is reported and not judged
         return math.nan
 
-    def failures(self):
-        found = self._lumped_failures()
+    def own_failures(self):
         if abs(self.coupling_ratio - 1) > CAPACITANCE_LIMIT:
-            found.append(
-                f"{NEAR} to {NEIGHBOUR} coupling {self.coupling * 1e15:.4f} fF is {self.coupling_ratio:.4f} "
-                f"of the C-only {self.coupling_reference * 1e15:.4f} fF (limit 1 +/- {CAPACITANCE_LIMIT})")
-        if abs(self.first_moment_ratio - 1) > DISTRIBUTED_LIMIT:
-            found.append(
-                f"far-end first moment {self.first_moment * 1e12:.6f} ps is {self.first_moment_ratio:.4f} "
-                f"of the tree's hand Elmore estimate {self.first_moment_estimate * 1e12:.6f} ps "
-                f"(limit 1 +/- {DISTRIBUTED_LIMIT})")
-        return found
+            return [f"{NEAR} to {NEIGHBOUR} coupling {self.coupling * 1e15:.4f} fF is {self.coupling_ratio:.4f} "
+                    f"of the C-only {self.coupling_reference * 1e15:.4f} fF (limit 1 +/- {CAPACITANCE_LIMIT})"]
+        return []
 
 
 @dataclass(frozen=True)
@@ -504,7 +510,11 @@ def extract(gds_path, run_folder, length, width, layer="Metal2", magicrc=None,
         resistances[NEAR] * scale, found.substrate, found.coupling,
         resistances[NEIGHBOUR] * scale, found.neighbour_substrate, sections)
     figures = check_rc(rc_path, c_path, length, width, layer)
+    return _extraction(name, rc_path, c_path, found, resistances[NEAR] * scale, resistances[NEIGHBOUR] * scale,
+                       resistances[NEAR], sections, figures)
 
+
+def _extraction(name, rc_path, c_path, found, resistance, resistance_neighbour, resistance_drawn, sections, figures):
     return Extraction(
         name=name,
         rc_netlist=rc_path,
@@ -512,9 +522,9 @@ def extract(gds_path, run_folder, length, width, layer="Metal2", magicrc=None,
         capacitance_substrate=found.substrate,
         capacitance_coupling=found.coupling,
         capacitance_neighbour_substrate=found.neighbour_substrate,
-        resistance=resistances[NEAR] * scale,
-        resistance_neighbour=resistances[NEIGHBOUR] * scale,
-        resistance_drawn=resistances[NEAR],
+        resistance=resistance,
+        resistance_neighbour=resistance_neighbour,
+        resistance_drawn=resistance_drawn,
         sections=sections,
         figures=figures,
     )
@@ -536,20 +546,8 @@ def extract_comb(gds_path, run_folder, length, width, space, layer="Metal2", mag
         resistance_neighbour = read_netlist(rc_path).resistance(NEIGHBOUR, f"{NEIGHBOUR}_far")
     except NetlistError as error:
         raise ExtractionError(str(error)) from error
-
-    return Extraction(
-        name=name,
-        rc_netlist=rc_path,
-        c_netlist=c_path,
-        capacitance_substrate=found.substrate,
-        capacitance_coupling=found.coupling,
-        capacitance_neighbour_substrate=found.neighbour_substrate,
-        resistance=figures.resistance,
-        resistance_neighbour=resistance_neighbour,
-        resistance_drawn=figures.resistance / scale,
-        sections=sections,
-        figures=figures,
-    )
+    return _extraction(name, rc_path, c_path, found, figures.resistance, resistance_neighbour,
+                       figures.resistance / scale, sections, figures)
 
 
 def extract_structure(structure, gds_folder, extract_folder="build/extract", magicrc=None):

@@ -33,7 +33,7 @@ For each structure the window of usable frequencies is set from its RC netlist a
 | upper | conduction time ≥ 5τ, τ = R_sw C + ½ R_w C | R_w and C from the RC netlist, R_sw from decks/switch_op.sp |
 | lower | C V f ≥ 10 × leakage bound | leakage bound from the fit |
 
-The conduction time is the time a gate rests at its on level in each half period, which is the half period less two dead times and two edges. A switch also conducts during part of each edge, and that time is left out, so the upper bound is on the safe side. R_sw is the larger on-resistance of the pair's NMOS and PMOS at full gate drive with half the supply across the channel, from an operating point at the corner (`cbcm.switch_resistance`). At typ that is 8.34 kΩ for the NMOS and 11.08 kΩ for the PMOS, so R_sw = 11.08 kΩ.
+The conduction time is the time a gate rests at its on level in each half period, which is the half period less two dead times and two edges. A switch also conducts during part of each edge, and that time is left out, so the upper bound is on the safe side. R_sw is the larger on-resistance of the pair's NMOS and PMOS at full gate drive with half the supply across the channel, from an operating point at the corner (`cbcm.switch_resistance`). At typ R_sw is 11.08 kΩ (plan.csv of the run below).
 
 The planner puts the top point at the frequency where the conduction time is exactly 5τ, rounded down to three digits, and four more points evenly on a log scale down to a tenth of it. The lower bound cannot be known before the sweep has been fitted, so `fimra run` checks every planned point against both bounds after the sweeps, with the leakage bound of each sweep, and exits non-zero with the report written when a point lies outside. It also refuses an intercept that is a sign fault.
 
@@ -58,7 +58,7 @@ The leak draws V / R_leak from the supply while the PMOS conducts, so its averag
 
 ## Figures
 
-The figures below are from run 20261220-204748_73d9bcfa99_run (`fimra run` at typ, 11 structures, reports/sweeps-typ.md).
+The figures below are from run 20261220-210516_eeae3dbc0c_run (`fimra run` at typ, 11 structures, reports/sweeps-typ.md).
 
 | Figure | Worst | Where |
 | --- | --- | --- |
