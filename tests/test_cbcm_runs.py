@@ -50,15 +50,16 @@ def runs(tmp_path_factory):
         ("ideal", ((CASES / "lumped_20f.spice").resolve(), "lumped_20f", condition, bench, SLOW_FREQUENCY,
                    SLOW_SWITCH)),
         ("charge", (ROUNDING_LADDER.resolve(), "pl_m2_w200_s210_l1000", condition, rounding_time_constant)),
+        ("switch", (condition, bench.pair)),
     ]
     outcomes = spice.run_pool(cbcm.run_job, jobs, workers=2, runs=folder / "runs")
     lumped, c_ref, (c_ideal, _) = outcomes[0][0], outcomes[1], outcomes[2]
     count = len(ROUNDING_FREQUENCIES)
     ladder_points = [points[0] for points in outcomes[3:3 + count]]
-    sweep, fresh, leaky, (_, slow_residual), rounding_ref = outcomes[3 + count:]
+    sweep, fresh, leaky, (_, slow_residual), rounding_ref, switch = outcomes[3 + count:]
     return {"lumped": lumped, "c_ref": c_ref, "c_ideal": c_ideal, "ladder": ladder_points, "total": total * 1e15,
             "sweep": sweep, "fresh": fresh[0], "leaky": leaky, "slow_residual": slow_residual, "vdd": condition.vdd,
-            "rounding": (rounding_ref, rounding.net_capacitance("A") * 1e15)}
+            "rounding": (rounding_ref, rounding.net_capacitance("A") * 1e15), "switch": switch}
 
 
 def test_cbcm_against_lumped_capacitor(runs):
@@ -141,3 +142,16 @@ def test_charge_margin_of_ideal_switches_against_hand_calculation(runs):
     expected = (1 - start) * partial * runs["vdd"]
     assert runs["slow_residual"] == pytest.approx(expected, rel=0.02)
     assert window.charge_margin(runs["slow_residual"], runs["vdd"]) == pytest.approx(0.4576, rel=0.01)
+
+
+# SG13G2 Process Specification, sections 2.1 and 2.2, saturation currents at target (IDSN013, IDSP013)
+SATURATION_CURRENT = {"nmos": 480e-6, "pmos": 215e-6}  # A/um
+
+
+def test_switch_resistance_against_saturation_current(runs):
+    # half the supply over the saturation current of the device's width: 0.6 V / 72 uA and 0.6 V / 64.5 uA
+    pair = cbcm.SwitchPair()
+    nmos, pmos = runs["switch"]
+    half = runs["vdd"] / 2
+    assert nmos == pytest.approx(half / (SATURATION_CURRENT["nmos"] * pair.nmos_width), rel=0.3)
+    assert pmos == pytest.approx(half / (SATURATION_CURRENT["pmos"] * pair.pmos_width), rel=0.3)

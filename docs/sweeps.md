@@ -33,7 +33,7 @@ For each structure the window of usable frequencies is set from its RC netlist a
 | upper | conduction time ≥ 5τ, τ = R_sw C + ½ R_w C | R_w and C from the RC netlist, R_sw from decks/switch_op.sp |
 | lower | C V f ≥ 10 × leakage bound | leakage bound from the fit |
 
-The conduction time is the time a gate rests at its on level in each half period, which is the half period less two dead times and two edges. A switch also conducts during part of each edge, and that time is left out, so the upper bound is on the safe side. R_sw is the larger on-resistance of the pair's NMOS and PMOS at full gate drive with half the supply across the channel, from an operating point at the corner (`cbcm.switch_resistance`). At typ R_sw is 11.08 kΩ (plan.csv of the run below).
+The conduction time is the time a gate rests at its on level in each half period, which is the half period less two dead times and two edges. A switch also conducts during part of each edge, and that time is left out, so the upper bound is on the safe side. R_sw is the larger on-resistance of the pair's NMOS and PMOS at full gate drive with half the supply across the channel, from an operating point at the corner (`cbcm.switch_resistance`). At typ R_sw is 11.08 kΩ (plan.csv of the run below). tests/test_cbcm_runs.py holds each device's on-resistance within 30% of half the supply over its saturation current from the SG13G2 Process Specification, sections 2.1 and 2.2 (IDSN013 = 480 µA/µm and IDSP013 = 215 µA/µm at target, times the width), which gives 8.33 kΩ and 9.30 kΩ by hand.
 
 The planner puts the top point at the frequency where the conduction time is exactly 5τ, rounded down to three digits, and four more points evenly on a log scale down to a tenth of it. The lower bound cannot be known before the sweep has been fitted, so `fimra run` checks every planned point against both bounds after the sweeps, with the leakage bound of each sweep, and exits non-zero with the report written when a point lies outside. It also refuses an intercept that is a sign fault.
 
@@ -86,4 +86,4 @@ The comb (docs/extraction.md) is swept and fitted as the lines are. Its RC netli
 
 ## Planted fault
 
-tests/faults/short_half_period.patch drops R_sw from the planner's τ. The top point of the 2000 µm line then moves to 46.4 MHz, where the gate rests on for 0.78 ns against a real τ of 3.7 ns, and the cbcm bench prints a charge margin of 0.087 there (0.174 on the 500 µm line at 49.7 MHz), which fails row window_charge. The planner and the `fimra run` check use the same wrong τ, so only the measurement can catch it.
+tests/faults/short_half_period.patch drops R_sw from the planner's τ. Every structure's top point then moves to between 46 and 50 MHz, where the gate rests on for under 1 ns. In the fault run of `.ci/run` on a clean clone at eeae3db, the cbcm bench under the patch printed a charge margin of 0.066 at the top point of the comb with 200 µm fingers (49.7 MHz, real τ 2.6 ns) and 0.087 at that of the 2000 µm line (46.4 MHz, real τ 3.7 ns), and 9 of the bench's 55 margins were under 1, which failed row window_charge. The planner and the `fimra run` check use the same wrong τ, so only the measurement can catch it.
