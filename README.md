@@ -143,6 +143,7 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 | KLayout 0.30 (Python module `klayout`) | drawing the structures |
 | Magic 8.3 | extraction with a copy of the kit's Magic files whose Metal2 sidewall rule is calibrated |
 | NumPy and SciPy | the field solver (sparse LU) and the fits |
+| Matplotlib | the histograms and plots of a run |
 | ngspice 45 and libngspice | every simulation |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, Magic's extraction rules and the typical ITF stack |
 | `signoff` | the project's sign-off |

@@ -1,27 +1,35 @@
 # CI time
 
-`.ci/run` must end within 60 minutes on 2 cores, and the sign-off within 45 of them. The sign-off runs each bench once for each condition and again for each planted fault at each condition. The limits file has one condition (typ), and the field bench runs once with `no_corners`.
+`.ci/run` must end within 60 minutes on 2 cores, and the sign-off within 45 of them. The sign-off runs each bench once for each condition and again for each planted fault at each condition. The limits file has one condition (typ), and the field bench runs once with `no_corners`, so the table is 1 condition × 4 benches, plus the field bench once, plus 4 faults × 1 condition on the cbcm bench and 2 faults on the field bench.
 
-Every figure below was measured on 2 cores (`taskset -c 0,1`) at commit 1389d6c. The bench rows are single runs of `fimra bench NAME`, the whole run is `.ci/run` on a clean clone, and the sign-off's parts are the times it prints.
+The bench rows are single runs of `fimra bench NAME` on 2 cores (`taskset -c 0,1`) at commit 6f61b09 with nothing else running. The whole run and the sign-off's parts are the times that `.ci/run` on a clean clone of eeae3db printed, on 2 cores with nothing else running. The code of the benches is the same at both commits.
 
-| Part | Runs | Seconds a run | Seconds |
-| --- | --- | --- | --- |
-| pytest | 1 | 23 | 23 |
-| bench cbcm | 1 condition | 26 | 26 |
-| bench cbcm_step | 1 condition | 35 | 35 |
-| bench field | 1 (`no_corners`) | 27 | 27 |
-| faults on cbcm (no_replica_subtraction, overlapped_phases, overlapped_phases_accuracy) | 3 × 1 condition | 26 | 79 |
-| faults on field (kit_sidewall, kit_sidewall_confirm) | 2 | 27 | 53 |
-| sign-off spec, as printed | | | 69 |
-| sign-off faults, as printed | | | 111 |
-| `.ci/run`, whole, with the install | | | 258 |
+| Part | Simulations a condition | Runs | Seconds a run | Seconds |
+| --- | --- | --- | --- | --- |
+| pytest | | 1 | 43 | 43 |
+| bench cbcm | 11 sweeps of 5 points, 11 ideal-switch and 11 charge-reference runs, 1 operating point | 1 condition | 90 | 90 |
+| bench cbcm_step | 8 sessions of a free and a capped run, 1 operating point | 1 condition | 75 | 75 |
+| bench fit | 11 sweeps of 5 points, 1 operating point | 1 condition | 63 | 63 |
+| bench cbcm_leaky | 11 leaky sweeps of 5 points, 11 charge-reference runs, 1 operating point | 1 condition | 69 | 69 |
+| bench field | 15 Magic extractions and the field solves | 1 (`no_corners`) | 35 | 35 |
+| faults on cbcm (no_replica_subtraction, overlapped_phases, overlapped_phases_accuracy, short_half_period) | the cbcm bench on a patched copy | 4 × 1 condition | 90 | 360 |
+| faults on field (kit_sidewall, kit_sidewall_confirm) | the field bench on a patched copy | 2 | 35 | 70 |
+| sign-off spec, as printed | | | | 260 |
+| sign-off faults, as printed | | | | 654 |
+| `.ci/run`, whole, with the install | | | | 1022 |
 
-The fault rows are the bench's own time times the count, not measured one by one.
+The fault rows are the bench's own time times the count, not measured one by one. The sign-off printed 654 s for its faults against the 430 s that the bench times predict, and the difference was not traced. Every sweep bench calibrates the sidewall rule again and draws and extracts the 11 structures of structures/metal2.toml, which took 26 s on its own on 2 cores (`cli.build_structures` timed from a script at 6f61b09), so a third to two fifths of each sweep bench.
+
+The fit bench runs the leak-free sweeps that the cbcm bench also runs, because signoff gives a bench none of another's figures, and the window's lower bound must be judged at the corner being run (design review, D9). This costs 63 s a condition. The cbcm and leaky benches both run the charge reference of every structure for the same reason. Each planted CBCM fault reruns only the cbcm bench, and none reruns the step check.
+
+## Main job
+
+`fimra run` at one corner must end within 10 minutes on 2 cores. On the default list (11 structures) it took 197 s on 2 cores with nothing else running, in run 20261220-213043_6f61b09a7c-dirty_run, whose uncommitted changes were documents only.
+
+## Session
+
+The simulator session saves one circuit load for every point that shares a session with another. docs/session.md measures 0.15 to 0.22 s a point on one sweep and predicts 7 to 10 s a condition for each of the cbcm, fit and leaky benches.
 
 ## Field solves
 
-The solves of one layer must stay within 60 s of CPU. The field bench took 24 s of user CPU on 2 cores above, Magic's 15 extractions included. `fimra field`, which also solves every minimum-width cross-section as drawn and the report's wider lines and spaces, counts the CPU of its own process for each layer, which holds every solve and leaves out Magic's child processes: 47.9 s for Metal2 in run 20261220-194954_feb1a6de06_field, on the 8-core machine with nothing else running.
-
-## Not in the table
-
-The frequency and length sweeps, the window, the leaky variant and the comb add benches that are not built, and the table of conditions times benches plus faults times conditions with run counts for them stays open (signoff/pending: ci_time_table).
+The solves of one layer must stay within 60 s of CPU. `fimra field`, which also solves every minimum-width cross-section as drawn and the report's wider lines and spaces, counts the CPU of its own process for each layer, which holds every solve and leaves out Magic's child processes: 47.9 s for Metal2 in run 20261220-194954_feb1a6de06_field, on the 8-core machine with nothing else running.
