@@ -38,8 +38,6 @@ IDEAL_OFF_RESISTANCE = 1e15
 # level, well below either threshold voltage, so subthreshold conduction is counted too
 ON_FRACTION = 0.1
 
-FREQUENCY = 10e6
-
 # leaky variant: leakage as a share of the signal at the window's centre
 LEAK_FRACTION = 0.02
 

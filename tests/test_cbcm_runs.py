@@ -12,6 +12,9 @@ LADDER = CASES / "ladder_symmetric_20.spice"
 # the 1000 um pair, whose charge reference run ended a rounding step before its measures
 ROUNDING_LADDER = CASES / "ladder_1000um_stop_rounding.spice"
 
+# single runs on the lumped and ladder cases
+FREQUENCY = 10e6
+
 # frequencies at which the bench raised when its run stopped at the window end
 ROUNDING_FREQUENCIES = [1e6, 1.5e6, 16.5e6, 17.5e6]
 
@@ -38,9 +41,9 @@ def runs(tmp_path_factory):
     rounding = netlist.read_netlist(ROUNDING_LADDER)
     rounding_time_constant = rounding.resistance("A", "A_far") * rounding.net_capacitance("A")
     jobs = [
-        ("cbcm", ((CASES / "lumped_20f.spice").resolve(), "lumped_20f", condition, bench, cbcm.FREQUENCY)),
+        ("cbcm", ((CASES / "lumped_20f.spice").resolve(), "lumped_20f", condition, bench, FREQUENCY)),
         ("charge", (LADDER.resolve(), "lines", condition, time_constant)),
-        ("ideal", (LADDER.resolve(), "lines", condition, bench, cbcm.FREQUENCY)),
+        ("ideal", (LADDER.resolve(), "lines", condition, bench, FREQUENCY)),
     ]
     jobs += [("cbcm", (LADDER.resolve(), "lines", condition, bench, frequency)) for frequency in ROUNDING_FREQUENCIES]
     jobs += [

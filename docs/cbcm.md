@@ -30,7 +30,7 @@ The bench runs at each of the five frequencies that the window planner sets for 
 
 At each turn-off edge a switch leaves part of its channel charge on the midpoint, and the share depends on the midpoint's load. The replica pair has a different load, so it cannot cancel that charge, and the CBCM reads line A high by a switch charge that grows with length. This is a bias of the method, not noise. It is measured as a second simulation of the same netlist: decks/cbcm_ideal.sp drives line A through voltage-controlled switches (1 kΩ on, 10¹⁵ Ω off) that close while phi1 is below half the supply and while phi2 is above it, and `switch_charge` is the MOS bench's C less the ideal bench's. The ideal bench reads the netlist's own total within 0.01% (tests/test_cbcm_runs.py), and in run 20261220-195553_5444af4b1a_run it read the same as the netlist's total to the four decimals of cbcm.csv at every length.
 
-The switch charge grows with the switch's width and falls with slower edges. Each row below is one `fimra run` on structures/metal2.toml at typ, on the netlists of the calibrated sidewall rule (docs/field.md).
+The switch charge grows with the switch's width and falls with slower edges. Each row below is one `fimra run` on structures/metal2.toml at typ, on the netlists of the calibrated sidewall rule (docs/field.md), made while the bench still ran every structure at 10 MHz alone.
 
 | Switch NMOS / PMOS (µm) | Edge (ns) | 50 µm (fF) | 100 µm (fF) | 500 µm (fF) | 2000 µm (fF) | C0 from CBCM (fF) | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
