@@ -111,12 +111,14 @@ def run_misses(results, leaky, steps, bench, condition, fits, hand):
     misses = [f"free step misses the capped run: {step.structure} at {step.frequency:g} Hz ({step.step_ratio:.2f})"
               for step in steps if step.step_ratio > 1]
     for sweep in results + leaky:
+        where = f"{sweep.structure}, {'leaky' if sweep.leak else 'leak-free'}"
         try:
             leakage = sweep.fit.leakage_bound()
         except fit.SignFault as fault:
-            misses.append(f"{sweep.structure}: {fault}")
+            misses.append(f"{where}: {fault}")
             continue
-        misses += window.outside(sweep.plan, bench.edge, bench.dead, leakage, condition.vdd)
+        misses += [f"{where}: {miss}" for miss in window.outside(sweep.plan, bench.edge, bench.dead, leakage,
+                                                                 condition.vdd)]
     for sweep in leaky:
         if abs(sweep.intercept_ratio - 1) > cbcm.INTERCEPT_LIMIT:
             misses.append(f"{sweep.structure}: leaky intercept {sweep.fit.leakage * 1e9:.4g} nA is "

@@ -63,7 +63,7 @@ def test_leakage_past_a_tenth_of_the_lowest_signal_is_refused():
     # 27 fF at 1.2 V and 2 MHz carry 64.8 nA, so a leakage bound past 6.48 nA puts 2 MHz outside
     assert misses([sweep(currents(6.3e-9))]) == []
     found = misses([sweep(currents(6.6e-9))])
-    assert len(found) == 1 and found[0].startswith("2e+06 Hz carries")
+    assert found == [found[0]] and found[0].startswith("case, leak-free: 2e+06 Hz carries")
 
 
 def test_point_past_five_tau_is_refused():
