@@ -497,7 +497,7 @@ class SweepResult:
 
     @property
     def intercept_hand(self):
-        """The leaky variant's intercept by hand, V / (2 R_leak), in A."""
+        """The leaky variant's intercept from its hand calculation, V / (2 R_leak), in A."""
         return self.fit.vdd / (2 * self.leak)
 
     @property

@@ -24,7 +24,7 @@ SWEEP = (3e6, 7e6, 20e6)
 # leaky sweep of the ladder case through 100 Mohm
 LEAK = 100e6
 
-# ideal switches of 100 kohm on the lumped 20 fF case at 40 MHz, for the charge margin by hand
+# ideal switches of 100 kohm on the lumped 20 fF case at 40 MHz, for the charge margin's hand calculation
 SLOW_SWITCH = 100e3
 SLOW_FREQUENCY = 40e6
 

@@ -80,7 +80,7 @@ def test_sign_fault_is_refused():
 
 @pytest.mark.parametrize("ratio, refused", [(1.09, False), (1.11, True), (0.91, False), (0.89, True)])
 def test_leaky_intercept_against_its_hand_figure(ratio, refused):
-    # 50 Mohm at 1.2 V gives 12 nA by hand
+    # 50 Mohm at 1.2 V: V / (2 R) = 12 nA
     leaking = sweep(currents(12e-9 * ratio), leak=50e6)
     found = [miss for miss in misses(leaky=[leaking]) if "leaky intercept" in miss]
     assert bool(found) is refused

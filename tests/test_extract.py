@@ -166,7 +166,7 @@ COMB_C_ONLY = f"{CASES}/comb_c_only.spice"
 FINGER, SPACE = 10.0, 0.21
 COMB_SUBSTRATE, COMB_COUPLING = 0.90988e-15, 10.8787e-15
 COMB_NET_RESISTANCE = 0.088 * (3.48 + 5 * 10.0) / 0.2 * 0.2 / 0.184
-# centre lines by hand: port A up 8 pitches of spine to the top finger, then 10.1 um out to its tip;
+# centre lines from the drawing: port A up 8 pitches of spine to the top finger, then 10.1 um out to its tip;
 # the tree is 4 spine steps of 2 pitches and 5 fingers of 10.1 um
 PATH, TREE = 8 * 0.41 + 10.1, 4 * 0.82 + 5 * 10.1
 COMB_TARGET = 0.088 * PATH / 0.184

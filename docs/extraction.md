@@ -106,7 +106,7 @@ A comb's RC netlist must pass these checks before it is returned. R_w is the res
 
 The hand path runs along the centre lines from port A up spine A to its top finger, eight pitches, and out along that finger to its tip, the length plus half the width (13.38 µm for 10 µm fingers). The hand Elmore estimate (`comb_first_moment`) takes R_w, net A's capacitance to the substrate and to B as read from the netlist, spreads them over the tree as the writer does, and sums R times the capacitance beyond it along the path: the four spine sections, then half the top finger's own capacitance over the finger's resistance. The 50% delay at A_far is computed and reported, not judged.
 
-The resistance check is not met by construction. The netlist's R_w is Magic's figure for all of net A, which Magic's rectangle formula makes the net's area over its width squared (every finger and the spine end to end, 267.4 squares for 10 µm fingers), times the share of the tree's centre line that lies on the path. The target is counted by hand from the structure's width, space and length. The check therefore fails if the drawing or the call has the wrong finger length, count or width, if the tech file's Metal2 sheet resistance departs from RSMET2, or, for short fingers, if the far node hangs on the wrong finger. A correct comb reads slightly under 1 (0.9944 at 10 µm, 0.9997 at 200 µm), because the tree's centre lines count half a square more at each of the five junctions and the area counts half a square more at each end of the spine. Note that the check does not measure the path itself. Nothing here solves the current flow through the bends and the junctions (a corner is about 0.56 squares where the centre line counts 1), and both sides assume RSMET2 and the printed width alike.
+The resistance check is not met by construction. The netlist's R_w is Magic's figure for all of net A, which Magic's rectangle formula makes the net's area over its width squared (every finger and the spine end to end, 267.4 squares for 10 µm fingers), times the share of the tree's centre line that lies on the path. The target is computed from the structure's width, space and length (`comb_path_length`). The check therefore fails if the drawing or the call has the wrong finger length, count or width, if the tech file's Metal2 sheet resistance departs from RSMET2, or, for short fingers, if the far node hangs on the wrong finger. A correct comb reads slightly under 1 (0.9944 at 10 µm, 0.9997 at 200 µm), because the tree's centre lines count half a square more at each of the five junctions and the area counts half a square more at each end of the spine. Note that the check does not measure the path itself. Nothing here solves the current flow through the bends and the junctions (a corner is about 0.56 squares where the centre line counts 1), and both sides assume RSMET2 and the printed width alike.
 
 The first-moment check is computed on the result, as for the lines. A tree of symmetric sections reads 1.000000, so the limit is the lines' 1%, which refuses a tree whose sections put each capacitance at the far end of their resistor (1.0387 at 10 sections, tests/cases/comb_one_sided_10.spice). Note that the estimate shares the writer's assumptions on where the capacitance sits (evenly along the centre lines and over the facing sides), so the check proves that the netlist is built as described, not that Magic's capacitance sits where the tree puts it. The capacitance and coupling checks hold by construction, as on the lines, and the coupling check proves only that the coupling reached comb B's nodes. The comb's capacitance is judged instead by charge integration in the CBCM testbench.
 

@@ -22,7 +22,7 @@ The replica pair leaks about 10 pA through its off devices (docs/cbcm.md, Replic
 
 C is fitted against length for each drawn cross-section of a kind with three lengths or more (fimra/report.py, `length_fits`). The slope is C' in fF/µm and the intercept C0 in fF. Both are fitted for the CBCM slope, the dividing method at the middle point, the ideal switches, the charge reference and the leaky variant's slope, so that C0 is never quoted without the switch charge split out. For the comb, the length is the finger length.
 
-C' of the parallel lines is compared once with a hand estimate from the kit's typical ITF stack (fimra/handcalc.py), by the formulas of Sakurai and Tamaru, "Simple formulas for two- and three-dimensional capacitances". The printed width and space are used as in the field reference. The plate and fringe parts take the series permittivity of the dielectrics under the line, and the coupling the mean permittivity beside it. `fimra run` refuses a C' outside 1 ± 0.35 of the estimate. That is loose enough for formulas fitted to other geometries and tight enough to catch a factor of two. The fringe formula of "3. Parasitic capacitance basics", section 3.3, gave 0.0063 fF/µm to the substrate against 0.0416 fF/µm in the field solution, because it has no term for the field from the top and sides of a line 2.4 µm above the substrate, so it is not used.
+C' of the parallel lines is compared once with a hand estimate from the kit's typical ITF stack (fimra/handcalc.py), by the formulas of Sakurai and Tamaru, "Simple formulas for two- and three-dimensional capacitances". The printed width and space are used as in the field reference. The plate and fringe parts take the series permittivity of the dielectrics under the line, and the coupling the mean permittivity beside it. `fimra run` refuses a C' outside 1 ± 0.35 of the estimate. That is loose enough for formulas fitted to other geometries and tight enough to catch a factor of two. The plate and fringe formulas of "3. Parasitic capacitance basics", sections 3.2 and 3.3, give 0.0063 fF/µm to the substrate for this cross-section, against 0.0416 fF/µm in the field solution (run 20261220-194954_feb1a6de06_field), because they have no term for the field from the top and sides of a line 2.4 µm above the substrate, so they are not used.
 
 ## Validity window
 
@@ -33,7 +33,7 @@ For each structure the window of usable frequencies is set from its RC netlist a
 | upper | conduction time ≥ 5τ, τ = R_sw C + ½ R_w C | R_w and C from the RC netlist, R_sw from decks/switch_op.sp |
 | lower | C V f ≥ 10 × leakage bound | leakage bound from the fit |
 
-The conduction time is the time a gate rests at its on level in each half period, which is the half period less two dead times and two edges. A switch also conducts during part of each edge, and that time is left out, so the upper bound is on the safe side. R_sw is the larger on-resistance of the pair's NMOS and PMOS at full gate drive with half the supply across the channel, from an operating point at the corner (`cbcm.switch_resistance`). At typ R_sw is 11.08 kΩ (plan.csv of the run below). tests/test_cbcm_runs.py holds each device's on-resistance within 30% of half the supply over its saturation current from the SG13G2 Process Specification, sections 2.1 and 2.2 (IDSN013 = 480 µA/µm and IDSP013 = 215 µA/µm at target, times the width), which gives 8.33 kΩ and 9.30 kΩ by hand.
+The conduction time is the time a gate rests at its on level in each half period, which is the half period less two dead times and two edges. A switch also conducts during part of each edge, and that time is left out, so the upper bound is on the safe side. R_sw is the larger on-resistance of the pair's NMOS and PMOS at full gate drive with half the supply across the channel, from an operating point at the corner (`cbcm.switch_resistance`). At typ R_sw is 11.08 kΩ (plan.csv of the run below). tests/test_cbcm_runs.py holds each device's on-resistance within 30% of half the supply over its saturation current from the SG13G2 Process Specification, sections 2.1 and 2.2 (IDSN013 = 480 µA/µm and IDSP013 = 215 µA/µm at target, times the width), a hand calculation that gives 8.33 kΩ and 9.30 kΩ.
 
 The planner puts the top point at the frequency where the conduction time is exactly 5τ, rounded down to three digits, and four more points evenly on a log scale down to a tenth of it. The lower bound cannot be known before the sweep has been fitted, so `fimra run` checks every planned point against both bounds after the sweeps, with the leakage bound of each sweep, and exits non-zero with the report written when a point lies outside. It also refuses an intercept that is a sign fault.
 
@@ -71,7 +71,7 @@ The figures below are from run 20261220-210516_eeae3dbc0c_run (`fimra run` at ty
 | signal margin, leak-free | 119.6 | 2000 µm lines |
 | signal margin, leaky (not a row) | 1.294 | 50 µm lines |
 
-Against the leak-free slope of the same structure, the leaky slope reads 0.038 fF lower on the 50 µm line and 1.019 fF lower on the 2000 µm line. The estimate above gives −0.036 fF and −0.456 fF, so it accounts for the short lines and for about half of the shift on the longest, and the rest was not traced. Against the charge reference the leaky slope lies between −0.29% and +0.12%. At the top point of the 2000 µm line the leak-free C reads 0.043 fF under its other points, where the far end is still 0.30 mV from its rail, and that point lifts the leak-free intercept to +0.235 ± 0.165 nA.
+Against the leak-free slope of the same structure, the leaky slope reads 0.038 fF lower on the 50 µm line and 1.019 fF lower on the 2000 µm line. The estimate above gives −0.036 fF and −0.456 fF, so it accounts for 95% of the shift on the 50 µm line and 45% on the 2000 µm line, and the rest was not traced. Against the charge reference the leaky slope lies between −0.29% and +0.12%. At the top point of the 2000 µm line the leak-free C reads 0.043 fF under its other points, where the far end is still 0.30 mV from its rail. That sweep's intercept is +0.235 ± 0.165 nA, 1.4 standard errors above zero.
 
 | Kind | C' (fF/µm), CBCM slope | C0 (fF), CBCM slope | C0 (fF), ideal switches | C0 (fF), charge reference |
 | --- | --- | --- | --- | --- |
