@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fimra import cbcm, fit, window
+from fimra import cbcm, corners, fit, window
 
 
 # error bound
@@ -356,3 +357,21 @@ def test_run_spans_every_on_time_it_reads():
     longer = Longer(10e6)
     assert longer.on_ends()[-1][1] == pytest.approx(703e-9)
     assert longer.stop == pytest.approx(704e-9)
+
+
+# the leaky variant's deck
+
+CONDITION = corners.Condition("typ", 1.2, 25, Path("header.spice"))
+
+
+def test_leak_resistor_on_the_far_end():
+    deck = cbcm.cbcm_deck("lines.spice", "lines", CONDITION, cbcm.Clock(10e6), cbcm.SwitchPair(), leak=13.15e6)
+    assert "rleak a_far 0 13150000\n" in deck
+    free = cbcm.cbcm_deck("lines.spice", "lines", CONDITION, cbcm.Clock(10e6), cbcm.SwitchPair())
+    assert "rleak" not in free
+
+
+@pytest.mark.parametrize("leak", [0.0, -1e6, math.nan, math.inf])
+def test_bad_leak_resistor_raises(leak):
+    with pytest.raises(ValueError, match="leak resistance"):
+        cbcm.cbcm_deck("lines.spice", "lines", CONDITION, cbcm.Clock(10e6), cbcm.SwitchPair(), leak=leak)

@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from fimra import cbcm, fit, report, window
+from fimra import cbcm, fit, plots, report, window
 from fimra.layout import make_structure
 
 
@@ -99,3 +99,18 @@ def test_sweeps_summary_names_the_worst_bound_ratio(tmp_path):
     # 0.08 fF over the 0.05 fF floor of the 50 um line's 8.07 fF is the worst
     assert "The largest bound ratio is 0.496 (pl_m2_w200_s210_l50, leak-free)." in text
     assert text.count("| pl_m2_w200_s210_l") == 3
+
+
+def test_plots_a_structure_and_method_and_a_kind(tmp_path):
+    lines = [make_structure("parallel_lines", "Metal2", 0.2, 0.21, length) for length in (50, 100, 2000)]
+    results = [result(s, 0.1614 * s.length + 0.08, 0.0, 0.1614 * s.length) for s in lines]
+    leaky = [dataclasses.replace(result(s, 0.1614 * s.length, 0.0, 0.1614 * s.length), leak=1e8) for s in lines]
+    fits, _ = report.length_fits(lines, results)
+    paths = plots.write_plots(tmp_path, results, leaky, fits)
+    names = sorted(path.name for path in paths)
+    assert len(names) == 2 * len(lines) + 2
+    assert "error_pl_m2_w200_s210_l50_dividing.png" in names
+    assert "current_frequency_parallel_lines.png" in names
+    assert "capacitance_length_parallel_lines.png" in names
+    for path in paths:
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
