@@ -14,9 +14,9 @@ The fit is an ordinary least-squares line through (f, I) (fimra/fit.py, `fit_fre
 | dividing method | C = I / (V f) at each point, without the fit |
 | leakage bound | max(intercept, 0) plus two standard errors of the intercept |
 
-A fit needs three points or more, and raises on fewer points, on a repeated frequency, on a non-finite value and on a frequency or supply that is not positive. In the leak-free variant the true intercept is zero and the fitted one is noise of either sign, so the leakage that the window uses is the bound above. An intercept more than three standard errors below zero is a current of the wrong sign, and `leakage_bound` raises `SignFault`.
+A fit needs three points or more, and raises on fewer points, on a repeated frequency, on a non-finite value and on a frequency or supply that is not positive. In the leak-free variant the intercept is small and its sign cannot be relied on, so the leakage that the window uses is the bound above. An intercept more than three standard errors below zero is a current of the wrong sign, and `leakage_bound` raises `SignFault`.
 
-The replica pair leaks about 10 pA through its off devices (docs/cbcm.md, Replica hand calculation). The measurement pair leaks the same, so it cancels in I, and what remains in the leak-free intercept is of the order of its standard error.
+The replica pair leaks about 10 pA through its off devices (docs/cbcm.md, Replica hand calculation). The measurement pair leaks about the same, so most of it cancels in I. In run 20261220-210516_eeae3dbc0c_run every leak-free intercept was positive, from 1.2 pA on the 50 µm lines to 0.23 nA on the 2000 µm lines, and 1.3 to 4.0 standard errors above zero (4.0 on the comb with 10 µm fingers, 2.6 pA). Where that remainder comes from was not traced. It enters the leakage bound, and every leak-free signal margin stays above 119.
 
 ## Length fit
 
