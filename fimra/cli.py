@@ -90,12 +90,12 @@ def run(arguments):
     steps = cbcm.check_steps(structures, extractions, condition, build / "runs", plans, arguments.workers, bench)
     hand = hand_estimates(structures, stack)
 
-    report.write_run(folder, structures, extractions, results, leaky, steps, condition, command, bench,
-                     kit, points, list(calibrated.values()), r_switch, hand)
+    fits = report.write_run(folder, structures, extractions, results, leaky, steps, condition, command, bench,
+                            kit, points, list(calibrated.values()), r_switch, hand)
     print((folder / "summary.md").read_text())
     print(f"report: {folder}")
 
-    misses = run_misses(results, leaky, steps, bench, condition, report.length_fits(structures, results)[0], hand)
+    misses = run_misses(results, leaky, steps, bench, condition, fits, hand)
     if misses:
         raise SystemExit("\n".join(misses))
 

@@ -61,13 +61,13 @@ FIELD_COLUMNS = [
     ("role", "{}", lambda r: r.role),
     ("width_um", "{:g}", lambda r: r.width),
     ("space_um", "{:g}", lambda r: r.space),
-    ("c_sub_kit_ff", "{:.4f}", lambda r: r.kit.substrate * 1e15 if r.kit else float("nan")),
-    ("c_ab_kit_ff", "{:.4f}", lambda r: r.kit.coupling * 1e15 if r.kit else float("nan")),
+    ("c_sub_kit_ff", "{:.4f}", lambda r: r.kit.substrate * 1e15 if r.kit else NAN),
+    ("c_ab_kit_ff", "{:.4f}", lambda r: r.kit.coupling * 1e15 if r.kit else NAN),
     ("c_sub_ff", "{:.4f}", lambda r: r.calibrated.substrate * 1e15),
     ("c_ab_ff", "{:.4f}", lambda r: r.calibrated.coupling * 1e15),
     ("c_sub_field_ff", "{:.4f}", lambda r: r.field_ground * 1e15),
     ("c_ab_field_ff", "{:.4f}", lambda r: r.field_coupling * 1e15),
-    ("kit_sub_ratio", "{:.3f}", lambda r: r.kit.substrate / r.field_ground if r.kit else float("nan")),
+    ("kit_sub_ratio", "{:.3f}", lambda r: r.kit.substrate / r.field_ground if r.kit else NAN),
     ("kit_ab_ratio", "{:.3f}", lambda r: r.kit_coupling_ratio),
     ("sub_ratio", "{:.3f}", lambda r: r.calibrated.substrate / r.field_ground),
     ("ab_error_pct", "{:+.2f}", lambda r: r.coupling_error_pct),
@@ -179,7 +179,7 @@ LENGTH_FIT_COLUMNS = [
     ("c_per_um_error_ff", "{:.2e}", lambda row, hand: row[5].slope_error),
     ("c0_ff", "{:.4f}", lambda row, hand: row[5].intercept),
     ("c0_error_ff", "{:.4f}", lambda row, hand: row[5].intercept_error),
-    ("hand_ratio", "{:.3f}", lambda row, hand: row[5].slope / hand.total if hand else float("nan")),
+    ("hand_ratio", "{:.3f}", lambda row, hand: row[5].slope / hand.total if hand else NAN),
 ]
 
 # capacitance of line A that the length fit is made on
@@ -227,7 +227,7 @@ def length_fits(structures, results, sources=LENGTH_FIT_SOURCES):
 
 def write_run(folder, structures, extractions, results, leaky, steps, condition, command, bench, kit, points,
               calibrations, r_switch, hand):
-    """Every figure of one run into its folder: CSV tables, plots and a Markdown summary."""
+    """Every figure of one run into its folder: CSV tables, plots and a Markdown summary; returns the length fits."""
     folder = Path(folder)
     fits, left = length_fits(structures, results)
     leaky_fits, _ = length_fits(structures, leaky, LENGTH_FIT_SOURCES[:1])
@@ -270,6 +270,7 @@ def write_run(folder, structures, extractions, results, leaky, steps, condition,
     figures = plots.write_plots(folder, results, leaky, fits)
     summary += ["## Plots", "", *[f"- {path.name}" for path in figures], ""]
     (folder / "summary.md").write_text("\n".join(summary))
+    return fits
 
 
 # one row a structure, leak-free and leaky side by side, for the short sweeps summary
