@@ -1,1 +1,2 @@
-
+class FimraError(Exception):
+    """An error of the project's own, which the command line reports in one line."""

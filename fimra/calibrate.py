@@ -4,10 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from fimra import extract, field, layout, tech
+from fimra import FimraError, extract, field, layout, tech
 
 
-class CalibrationError(Exception):
+class CalibrationError(FimraError):
     pass
 
 
@@ -49,6 +49,12 @@ class Plan:
 
     def structure(self, width, space):
         return layout.make_structure("parallel_lines", self.layer, width, space, self.length)
+
+    def covers(self, structure):
+        """Whether the fitted rule and its gate cover a structure's drawn width and space."""
+        slack = layout.DATABASE_UNIT / 2
+        return (structure.layer == self.layer and abs(structure.width - self.width) < slack
+                and min(self.fit_spaces) - slack < structure.space < max(self.fit_spaces) + slack)
 
 
 def read_plan(path):

@@ -48,10 +48,14 @@ INTERCEPT_LIMIT = 0.1
 STEP_AGREEMENT = 0.1
 
 
+# models of the NMOS and the PMOS of a switch pair, as the decks name them
+SWITCH_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
 @dataclass(frozen=True)
 class SwitchPair:
-    # The kit's least lv width (wmin in its model cards), because the charge a switch leaves
-    # on the midpoint at turn-off grows with its channel.
+    # The NMOS at the kit's least lv width (wmin of its subcircuit) and the PMOS at twice that, because
+    # the charge a switch leaves on the midpoint at turn-off grows with its channel.
     nmos_width: float = 0.15
     pmos_width: float = 0.3
     length: float = 0.13

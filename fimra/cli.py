@@ -1,15 +1,20 @@
 import argparse
 import dataclasses
+import math
 import os
 import shlex
 import sys
 import time
 from pathlib import Path
 
-from fimra import calibrate, cbcm, corners, extract, field, fit, handcalc, layout, report, speed, window
+from fimra import FimraError, calibrate, cbcm, corners, extract, field, fit, handcalc, kit, layout, report, speed, spice, window
 
-DEFAULT_STRUCTURES = "structures/metal2.toml"
-DEFAULT_PLAN = "structures/field.toml"
+# the lists shipped beside the package, so a run from any folder finds them
+DEFAULT_STRUCTURES = str(report.PACKAGE_ROOT / "structures" / "metal2.toml")
+DEFAULT_PLAN = str(report.PACKAGE_ROOT / "structures" / "field.toml")
+
+# clock edge of the CBCM bench in ns
+EDGE_LIMITS = (0.5, 20.0)
 
 
 def calibrations(plan_path, layers, folder):
@@ -19,23 +24,36 @@ def calibrations(plan_path, layers, folder):
     found = {}
     for layer in sorted(layers):
         if layer not in plans:
-            raise SystemExit(f"{plan_path}: no calibration for {layer}")
+            raise calibrate.CalibrationError(f"{plan_path}: no calibration for {layer}")
         found[layer] = calibrate.calibrate(plans[layer], stack, Path(folder) / "field").check()
     return stack, found
 
 
-def build_structures(arguments, folder):
-    """Draw every structure and extract it with its layer's calibrated tech."""
+def read_list(arguments):
+    """The structures of the list, at the lengths asked for, and a warning for each one under the kit's minimum."""
     structures = layout.read_structures(arguments.structures)
     if arguments.lengths:
         structures = layout.at_lengths(structures, arguments.lengths)
-    stack, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, folder)
+    warnings = layout.below_minimum(structures)
+    for warning in warnings:
+        print(f"warning: {warning}", file=sys.stderr)
+    return structures, warnings
+
+
+def extract_all(structures, calibrated, folder):
+    """Draw every structure and extract it with its layer's calibrated tech."""
     extractions = []
     for structure in structures:
         layout.draw_structure(structure, Path(folder) / "structures")
         extractions.append(extract.extract_structure(structure, Path(folder) / "structures", Path(folder) / "extract",
                                                      magicrc=calibrated[structure.layer].magicrc))
-    return structures, extractions, stack, calibrated
+    return extractions
+
+
+def build_structures(arguments, folder):
+    structures, _ = read_list(arguments)
+    stack, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, folder)
+    return structures, extract_all(structures, calibrated, folder), stack, calibrated
 
 
 def beside(structures, stack, calibrated, folder):
@@ -74,30 +92,57 @@ def sweep_plans(structures, extractions, condition, runs, bench):
 
 
 def run(arguments):
-    build = Path("build")
     command = arguments.command_line
-    folder = report.run_folder(build / "report", command)
-    condition = corners.condition(build / "headers", arguments.corner)
     bench = bench_setup(arguments)
+    with report.Run(Path("build"), command) as this:
+        work = this.work
+        with this.stage("corner header"):
+            condition = corners.condition(work / "headers", arguments.corner)
+        with this.stage("structure list"):
+            structures, warnings = read_list(arguments)
+        with this.stage("sidewall calibration"):
+            stack, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, work)
+        with this.stage("drawing and extraction"):
+            extractions = extract_all(structures, calibrated, work)
+        with this.stage("kit-rule extraction and field solutions"):
+            kit, points = beside(structures, stack, calibrated, work)
+        with this.stage("switch resistance and window plans"):
+            r_switch, plans = sweep_plans(structures, extractions, condition, work / "runs", bench)
+        with this.stage("leak-free sweeps, ideal switches and charge reference"):
+            results = cbcm.measure(structures, extractions, condition, work / "runs", plans, arguments.workers, bench)
+        with this.stage("leaky sweeps"):
+            leaky = cbcm.measure(structures, extractions, condition, work / "runs", plans, arguments.workers, bench,
+                                 leaky=True, ideal=False, reference=False)
+            leaky = [dataclasses.replace(sweep, c_ref=result.c_ref) for sweep, result in zip(leaky, results)]
+        with this.stage("step check"):
+            steps = cbcm.check_steps(structures, extractions, condition, work / "runs", plans, arguments.workers,
+                                     bench)
+        hand = hand_estimates(structures, stack)
+        notes = warnings + outside_calibration(structures, calibrated)
+        with this.stage("report"):
+            fits, left = report.write_run(this, structures, extractions, results, leaky, steps, condition, bench,
+                                          kit, points, list(calibrated.values()), r_switch, hand, notes)
+    print((this.folder / "summary.md").read_text())
+    print(f"report: {this.folder}")
 
-    structures, extractions, stack, calibrated = build_structures(arguments, build)
-    kit, points = beside(structures, stack, calibrated, build)
-    r_switch, plans = sweep_plans(structures, extractions, condition, build / "runs", bench)
-    results = cbcm.measure(structures, extractions, condition, build / "runs", plans, arguments.workers, bench)
-    leaky = cbcm.measure(structures, extractions, condition, build / "runs", plans, arguments.workers, bench,
-                         leaky=True, ideal=False, reference=False)
-    leaky = [dataclasses.replace(sweep, c_ref=result.c_ref) for sweep, result in zip(leaky, results)]
-    steps = cbcm.check_steps(structures, extractions, condition, build / "runs", plans, arguments.workers, bench)
-    hand = hand_estimates(structures, stack)
-
-    fits = report.write_run(folder, structures, extractions, results, leaky, steps, condition, command, bench,
-                            kit, points, list(calibrated.values()), r_switch, hand)
-    print((folder / "summary.md").read_text())
-    print(f"report: {folder}")
-
-    misses = run_misses(results, leaky, steps, bench, condition, fits, hand)
+    misses = run_misses(results, leaky, steps, bench, condition, fits, hand, left)
     if misses:
         raise SystemExit("\n".join(misses))
+
+
+def outside_calibration(structures, calibrated):
+    """A note naming the structures whose width or space the sidewall fit does not cover."""
+    notes = []
+    for layer, calibration in calibrated.items():
+        plan = calibration.plan
+        outside = [structure.name for structure in structures
+                   if structure.layer == layer and not plan.covers(structure)]
+        if outside:
+            notes.append(f"The {layer} sidewall rule was fitted on {plan.width:g} um lines at drawn spaces from "
+                         f"{min(plan.fit_spaces):g} to {max(plan.fit_spaces):g} um, and row extraction_field judges "
+                         f"it there only. These structures lie outside that range, so their extracted capacitance "
+                         f"and total_field_ratio are not covered by it: {', '.join(outside)}.")
+    return notes
 
 
 def hand_estimates(structures, stack):
@@ -106,7 +151,7 @@ def hand_estimates(structures, stack):
     return {shape: handcalc.line_capacitance(stack, *shape) for shape in sorted(shapes)}
 
 
-def run_misses(results, leaky, steps, bench, condition, fits, hand):
+def run_misses(results, leaky, steps, bench, condition, fits, hand, left=()):
     """What fimra run refuses once its report is written."""
     misses = [f"free step misses the capped run: {step.structure} at {step.frequency:g} Hz ({step.step_ratio:.2f})"
               for step in steps if step.step_ratio > 1]
@@ -129,12 +174,26 @@ def run_misses(results, leaky, steps, bench, condition, fits, hand):
             if abs(ratio - 1) > handcalc.LIMIT:
                 misses.append(f"C' {line.slope:.5f} fF/um of {layer} {width:g}/{space:g} um is {ratio:.3f} of the "
                               f"hand estimate (limit 1 +/- {handcalc.LIMIT})")
+    misses += report.unmade_hand_checks(left)
     return misses
 
 
 def bench(arguments):
-    """Bench for signoff: one line a figure and structure, exit non-zero on any failure."""
+    """Bench for signoff: one line a figure and structure, exit non-zero on any failure.
+
+    A failure's whole text (a simulation's deck and log) goes to error.txt in the bench's folder.
+    """
     work = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+    try:
+        run_bench(arguments, work)
+    except FimraError as error:
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "error.txt").write_text(f"{error}\n")
+        raise report.RunError(f"bench {arguments.name} failed: {report.first_line(error)} "
+                              f"(details: {work / 'error.txt'})") from error
+
+
+def run_bench(arguments, work):
     if arguments.name == "field":
         field_bench(arguments, work)
         return
@@ -213,57 +272,101 @@ def solver_misses(plan, changes):
 
 def field_run(arguments):
     """Field reference, calibration and every comparison into a run folder."""
-    build = Path("build")
-    folder = report.run_folder(build / "report", arguments.command_line)
-    stack = field.read_itf(field.default_itf())
-    plate = calibrate.plate_ratio()
-    areas = [(name, layer, below, spec, calibrate.area_capacitance(stack, layer, below))
-             for name, layer, below, spec in calibrate.AREA_CAPACITANCE]
-    sections = []
-    for plan in calibrate.read_plan(arguments.plan):
-        # magic runs in child processes, so this counts the solves and fits of the layer
-        start = time.process_time()
-        changes, calibration, rows = calibrate.judge(plan, stack, build / "field", full=True)
-        calibration.check()
-        seconds = time.process_time() - start
-        rows = calibrate.with_kit(rows, build / "field", extract.default_magicrc())
-        sections.append((calibration, changes, rows, seconds))
-
-    report.write_field(folder, arguments.command_line, plate, areas, sections)
-    print((folder / "summary.md").read_text())
-    print(f"report: {folder}")
+    with report.Run(Path("build"), arguments.command_line) as this:
+        with this.stage("ITF and plate check"):
+            stack = field.read_itf(field.default_itf())
+            plate = calibrate.plate_ratio()
+        with this.stage("area capacitance"):
+            areas = [(name, layer, below, spec, calibrate.area_capacitance(stack, layer, below))
+                     for name, layer, below, spec in calibrate.AREA_CAPACITANCE]
+        sections = []
+        for plan in calibrate.read_plan(arguments.plan):
+            with this.stage(f"{plan.layer} field solutions, calibration and comparisons"):
+                # magic runs in child processes, so this counts the solves and fits of the layer
+                start = time.process_time()
+                changes, calibration, rows = calibrate.judge(plan, stack, this.work / "field", full=True)
+                calibration.check()
+                seconds = time.process_time() - start
+                rows = calibrate.with_kit(rows, this.work / "field", extract.default_magicrc())
+                sections.append((calibration, changes, rows, seconds))
+        with this.stage("report"):
+            report.write_field(this, plate, areas, sections)
+    print((this.folder / "summary.md").read_text())
+    print(f"report: {this.folder}")
     over = [miss for calibration, changes, _, _ in sections for miss in solver_misses(calibration.plan, changes)]
     if over:
         raise SystemExit("\n".join(over))
 
 
-def widths(text):
-    try:
-        values = [float(word) for word in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not NMOS,PMOS widths in um") from None
-    if len(values) != 2 or not all(value > 0 for value in values):
-        raise argparse.ArgumentTypeError(f"'{text}' is not two positive widths NMOS,PMOS in um")
-    return values
-
-
-def positive(text):
+def number(text):
     try:
         value = float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
-    if not value > 0:
-        raise argparse.ArgumentTypeError(f"'{text}' is not positive")
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
     return value
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="fimra")
-    commands = parser.add_subparsers(dest="command", required=True)
+def widths(text):
+    """NMOS and PMOS switch widths in um, each at least the kit's least width of its model."""
+    words = text.split(",")
+    if len(words) != 2:
+        raise argparse.ArgumentTypeError(f"'{text}' is not two widths NMOS,PMOS in um")
+    values = [number(word) for word in words]
+    for value, model in zip(values, cbcm.SWITCH_MODELS):
+        least = kit.mos_minimum_width(model)
+        if value < least:
+            raise argparse.ArgumentTypeError(f"{value:g} um is below the kit's least {model} width of {least:g} um")
+    return values
+
+
+def edge(text):
+    """Clock edge in ns, inside the range the bench was run on."""
+    value = number(text)
+    low, high = EDGE_LIMITS
+    if not low <= value <= high:
+        raise argparse.ArgumentTypeError(f"{value:g} ns is outside {low:g} to {high:g} ns")
+    return value
+
+
+def lengths(text):
+    """One length in um, positive and on the drawing grid."""
+    value = number(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{value:g} um is not a positive length")
+    if abs(round(value / layout.DATABASE_UNIT) * layout.DATABASE_UNIT - value) > 1e-9:
+        raise argparse.ArgumentTypeError(f"{value:g} um is off the {layout.DATABASE_UNIT:g} um drawing grid")
+    return value
+
+
+def workers(text):
+    """A count of simulator processes, from one to the pool the machine allows."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    most = spice.pool_size()
+    if not 1 <= value <= most:
+        raise argparse.ArgumentTypeError(f"{value} is outside 1 to {most}, the processes this machine allows "
+                                         f"(one a core, at most one for every 2 GB)")
+    return value
+
+
+def existing(text):
+    path = Path(text)
+    if not path.is_file():
+        raise argparse.ArgumentTypeError(f"'{text}' is not a file")
+    return text
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="fimra")
+    commands = top.add_subparsers(dest="command", required=True)
 
     run_parser = commands.add_parser("run", help="every built stage on a structure list")
     run_parser.add_argument("--corner", default="typ", choices=sorted(corners.CORNERS))
-    run_parser.add_argument("--edge", type=positive, help="clock edge in ns (default 4)")
+    run_parser.add_argument("--edge", type=edge, help="clock edge in ns (default 4)")
     run_parser.add_argument("--switch", type=widths, help="switch widths NMOS,PMOS in um (default 0.15,0.3)")
     run_parser.set_defaults(function=run)
 
@@ -272,7 +375,7 @@ def main(argv=None):
     bench_parser.set_defaults(function=bench)
 
     field_parser = commands.add_parser("field", help="field reference and sidewall calibration with every comparison")
-    field_parser.add_argument("--plan", default=DEFAULT_PLAN, help="calibration plan in TOML")
+    field_parser.add_argument("--plan", type=existing, default=DEFAULT_PLAN, help="calibration plan in TOML")
     field_parser.set_defaults(function=field_run)
 
     speed_parser = commands.add_parser("speed", help="session load time against one ngspice process a point")
@@ -280,12 +383,27 @@ def main(argv=None):
     speed_parser.set_defaults(function=speed.run)
 
     for sub in (run_parser, bench_parser):
-        sub.add_argument("--plan", default=DEFAULT_PLAN, help="calibration plan in TOML")
-        sub.add_argument("--structures", default=DEFAULT_STRUCTURES)
-        sub.add_argument("--lengths", type=float, nargs="+", help="run each kind of the list at these lengths in um")
-        sub.add_argument("--workers", type=int, help="worker processes (default: every core, at most memory / 2 GB)")
+        sub.add_argument("--plan", type=existing, default=DEFAULT_PLAN, help="calibration plan in TOML")
+        sub.add_argument("--structures", type=existing, default=DEFAULT_STRUCTURES)
+        sub.add_argument("--lengths", type=lengths, nargs="+", help="run each kind of the list at these lengths in um")
+        sub.add_argument("--workers", type=workers,
+                         help="worker processes (default: one a core, at most one for every 2 GB)")
+    return top
 
+
+def main(argv=None):
     words = sys.argv[1:] if argv is None else list(argv)
-    arguments = parser.parse_args(words)
-    arguments.command_line = shlex.join(["fimra", *words])
-    arguments.function(arguments)
+    try:
+        options = parser()
+        arguments = options.parse_args(words)
+        repeated = sorted({length for length in arguments.lengths or [] if arguments.lengths.count(length) > 1})
+        if repeated:
+            options.error(f"argument --lengths: {', '.join(f'{length:g}' for length in repeated)} um given twice")
+        arguments.command_line = shlex.join(["fimra", *words])
+        arguments.function(arguments)
+    except FimraError as error:
+        raise SystemExit(f"fimra: {report.first_line(error)}") from None
+    except OSError as error:
+        if error.filename is None:
+            raise
+        raise SystemExit(f"fimra: {error.filename}: {error.strerror}") from None

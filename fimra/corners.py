@@ -2,6 +2,8 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from fimra import kit
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -33,12 +35,9 @@ class Condition:
 
 
 def models_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    folder = kit.path("libs.tech", "ngspice", "models")
     if not folder.is_dir():
-        raise FileNotFoundError(f"no ngspice models in {folder}")
+        raise kit.KitError(f"no ngspice models in {folder}")
     return folder
 
 

@@ -1,23 +1,20 @@
 import math
-import os
 import shlex
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from fimra import FimraError, kit
 from fimra.layout import COMB_FINGERS
 from fimra.netlist import GROUND, NetlistError, read_netlist
 
 
-class ExtractionError(Exception):
+class ExtractionError(FimraError):
     pass
 
 
 def default_magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ExtractionError("PDK_ROOT is not set, so the kit's magicrc cannot be found")
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    return kit.path("libs.tech", "magic", "ihp-sg13g2.magicrc")
 
 
 # target sheet resistance and line width delta, SG13G2 Process Specification, section 2.13

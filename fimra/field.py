@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -8,8 +7,10 @@ import numpy as np
 import scipy.sparse as sparse
 import scipy.sparse.linalg as sparse_linalg
 
+from fimra import FimraError, kit
 
-class FieldError(Exception):
+
+class FieldError(FimraError):
     pass
 
 
@@ -22,10 +23,7 @@ ITF_PARAMETER = re.compile(r"^([A-Z_]+)=(\S+)$")
 
 
 def default_itf():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FieldError("PDK_ROOT is not set, so the kit's ITF cannot be found")
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+    return kit.path("libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
 
 
 @dataclass(frozen=True)

@@ -3,6 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from fimra import FimraError
+
 LEAST_POINTS = 3
 
 
@@ -53,7 +55,7 @@ SIGN_FAULT_ERRORS = 3
 LEAKAGE_ERRORS = 2
 
 
-class SignFault(ValueError):
+class SignFault(FimraError, ValueError):
     pass
 
 

@@ -5,8 +5,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from fimra import FimraError, kit
 
-class LayoutError(Exception):
+
+class LayoutError(FimraError):
     pass
 
 
@@ -112,6 +114,18 @@ def at_lengths(structures, lengths):
     chosen = [make_structure(*shape, length) for shape in shapes for length in lengths]
     _refuse_repeats(chosen, "lengths")
     return chosen
+
+
+def below_minimum(structures):
+    """A warning for each structure drawn narrower or closer than the kit's minimum width and space of its layer."""
+    warnings = []
+    for structure in structures:
+        width, space = kit.layer_minimum(structure.layer)
+        for figure, drawn, least in (("width", structure.width, width), ("space", structure.space, space)):
+            if drawn < least - DATABASE_UNIT / 2:
+                warnings.append(f"{structure.name}: {figure} {drawn:g} um is below the kit's minimum {structure.layer} "
+                                f"{figure} of {least:g} um, and is drawn as asked")
+    return warnings
 
 
 def _refuse_repeats(structures, where):

@@ -9,8 +9,10 @@ import scipy.optimize
 import scipy.sparse
 import scipy.sparse.linalg
 
+from fimra import FimraError
 
-class NetlistError(Exception):
+
+class NetlistError(FimraError):
     pass
 
 

@@ -1,30 +1,142 @@
+import contextlib
 import csv
 import datetime
+import importlib.metadata
 import re
 import subprocess
+import time
+import traceback
+from dataclasses import dataclass
 from pathlib import Path
 
-from fimra import calibrate, cbcm, fit, plots, window
+from fimra import FimraError, calibrate, cbcm, fit, plots, window
+
+PACKAGE_ROOT = Path(__file__).resolve().parent.parent
+
+# a run folder of the same name is taken by another run started in the same second
+FOLDER_ATTEMPTS = 100
 
 
-def commit():
+class RunError(FimraError):
+    pass
+
+
+def _git(root, *words):
     try:
-        result = subprocess.run(
-            ["git", "describe", "--always", "--dirty", "--abbrev=10"],
-            capture_output=True, text=True, check=True,
-        )
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RuntimeError(f"cannot name the commit for the report: {error}") from error
-    return result.stdout.strip()
+        result = subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True)
+    except OSError:
+        return None
+    return result.stdout.strip() if result.returncode == 0 else None
+
+
+def version(root=PACKAGE_ROOT):
+    """The commit of fimra's own checkout, or the installed package's version where fimra is not a checkout."""
+    root = Path(root).resolve()
+    top = _git(root, "rev-parse", "--show-toplevel")
+    if top is not None and Path(top).resolve() == root:
+        described = _git(root, "describe", "--always", "--dirty", "--abbrev=10")
+        if described:
+            return described
+    try:
+        return "v" + importlib.metadata.version("fimra")
+    except importlib.metadata.PackageNotFoundError:
+        raise RunError(f"cannot name the run: {root} is not a git checkout of fimra and fimra is not installed") \
+            from None
 
 
 def run_folder(root, command):
     stamp = datetime.datetime.now().strftime("%Y%m%d-%H%M%S")
     words = re.sub(r"[^\w.,-]", "", command.replace("fimra ", "").replace("--", "-").replace("/", "-"))
-    name = "_".join([stamp, commit(), words])
-    folder = Path(root) / name
-    folder.mkdir(parents=True, exist_ok=False)
-    return folder
+    name = "_".join([stamp, version(), words])
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    for attempt in range(1, FOLDER_ATTEMPTS + 1):
+        folder = root / (name if attempt == 1 else f"{name}-{attempt}")
+        try:
+            folder.mkdir()
+        except FileExistsError:
+            continue
+        return folder
+    raise RunError(f"{root}: {FOLDER_ATTEMPTS} run folders named {name} exist already")
+
+
+class Run:
+    """A run folder under build/report, a work folder of its own under build/work, and the stages that finished.
+
+    A run that raises writes summary.md with the stages that finished, the one that raised and the error.
+    """
+
+    def __init__(self, build, command):
+        build = Path(build)
+        self.command = command
+        self.folder = run_folder(build / "report", command)
+        self.work = build / "work" / self.folder.name
+        self.work.mkdir(parents=True)
+        self.finished = []
+        self.current = None
+        self.started = None
+
+    @contextlib.contextmanager
+    def stage(self, name):
+        self.current, self.started = name, time.perf_counter()
+        yield
+        self.finished.append((name, time.perf_counter() - self.started))
+        self.current = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if error is None:
+            return False
+        self.write_failure(error)
+        if isinstance(error, FimraError):
+            stage = f"stage '{self.current}'" if self.current else "set-up"
+            raise RunError(f"{stage} failed: {first_line(error)} (report: {self.folder / 'summary.md'})") from error
+        return False
+
+    def stage_table(self, failed=False):
+        rows = [(name, f"{seconds:.1f}", "finished") for name, seconds in self.finished]
+        if failed and self.current is not None:
+            rows.append((self.current, f"{time.perf_counter() - self.started:.1f}", "failed"))
+        return table(STAGE_COLUMNS, [(row,) for row in rows])
+
+    def write_failure(self, error):
+        if isinstance(error, FimraError):
+            detail = str(error)
+        else:
+            detail = "".join(traceback.format_exception(error)).rstrip()
+        where = f"in stage '{self.current}'" if self.current else "before its first stage"
+        lines = [
+            f"# Run {self.folder.name}",
+            "",
+            f"Written by `{self.command}` (fimra/report.py). The run failed {where} with "
+            f"{type(error).__name__}: {first_line(error)}",
+            "",
+            "## Stages",
+            "",
+            self.stage_table(failed=True),
+            "",
+            "## Error",
+            "",
+            "```",
+            detail,
+            "```",
+            "",
+        ]
+        (self.folder / "summary.md").write_text("\n".join(lines))
+
+
+STAGE_COLUMNS = [
+    ("stage", "{}", lambda row: row[0]),
+    ("seconds", "{}", lambda row: row[1]),
+    ("state", "{}", lambda row: row[2]),
+]
+
+
+def first_line(error):
+    text = getattr(error, "message", None) or str(error) or type(error).__name__
+    return text.strip().splitlines()[0]
 
 
 NAN = float("nan")
@@ -225,10 +337,69 @@ def length_fits(structures, results, sources=LENGTH_FIT_SOURCES):
     return fits, left
 
 
-def write_run(folder, structures, extractions, results, leaky, steps, condition, command, bench, kit, points,
-              calibrations, r_switch, hand):
-    """Every figure of one run into its folder: CSV tables, plots and a Markdown summary; returns the length fits."""
-    folder = Path(folder)
+def unmade_hand_checks(left):
+    """A sentence for each line cross-section whose C' could not be fitted, so was not compared with its hand
+    estimate."""
+    return [f"C' of {kind} {layer} {width:g} / {space:g} um was not compared with its hand estimate, because the run "
+            f"has {count} length(s) of it and a length fit needs {fit.LEAST_POINTS}"
+            for (kind, layer, width, space), count in left if kind == "parallel_lines"]
+
+
+def corner_sentence(condition):
+    return (f"Only the switches follow the corner: the MOS models, the supply and the temperature are those of "
+            f"{condition.corner}, while every wire is the typical extraction, because the wire corners are not "
+            f"built yet.")
+
+
+# a leak-free intercept read again without the top point, and with the lowest point at its capped-step value
+INTERCEPT_COLUMNS = [
+    ("structure", "{}", lambda r: r.structure),
+    ("length_um", "{:g}", lambda r: r.sweep.length),
+    ("leakage_na", "{:+.4g}", lambda r: r.sweep.fit.leakage * 1e9),
+    ("leakage_errors", "{:+.2f}", lambda r: r.sweep.fit.leakage / r.sweep.fit.leakage_error),
+    ("without_top_na", "{:+.4g}", lambda r: r.without_top.leakage * 1e9),
+    ("without_top_errors", "{:+.2f}", lambda r: r.without_top.leakage / r.without_top.leakage_error),
+    ("capped_low_na", "{:+.4g}", lambda r: r.capped_low.leakage * 1e9 if r.capped_low else NAN),
+    ("capped_low_errors", "{:+.2f}", lambda r: r.capped_low.leakage / r.capped_low.leakage_error
+     if r.capped_low else NAN),
+]
+
+
+def intercept_rows(results, steps):
+    """Each leak-free sweep fitted again without its top point, and, where the step check ran at its lowest
+    frequency, with that point's current moved to the capped-step reading."""
+    capped = {(step.structure, step.frequency): step for step in steps}
+    rows = []
+    for result in results:
+        frequencies, currents, vdd = result.fit.frequencies, list(result.fit.currents), result.fit.vdd
+        top = frequencies.index(max(frequencies))
+        without_top = fit.fit_frequency(frequencies[:top] + frequencies[top + 1:], currents[:top] + currents[top + 1:],
+                                        vdd)
+        low = frequencies.index(min(frequencies))
+        step = capped.get((result.structure, frequencies[low]))
+        capped_low = None
+        if step is not None:
+            currents[low] += (step.c_capped - step.c) * 1e-15 * vdd * frequencies[low]
+            capped_low = fit.fit_frequency(frequencies, currents, vdd)
+        rows.append(InterceptRow(result.structure, result, without_top, capped_low))
+    return rows
+
+
+@dataclass(frozen=True)
+class InterceptRow:
+    structure: str
+    sweep: object
+    without_top: fit.FrequencyFit
+    capped_low: fit.FrequencyFit | None
+
+
+def write_run(run, structures, extractions, results, leaky, steps, condition, bench, kit, points, calibrations,
+              r_switch, hand, notes=()):
+    """Every figure of one run into its folder: CSV tables, plots and a Markdown summary.
+
+    Returns the length fits and the cross-sections left without one, with their length counts.
+    """
+    folder, command = run.folder, run.command
     fits, left = length_fits(structures, results)
     leaky_fits, _ = length_fits(structures, leaky, LENGTH_FIT_SOURCES[:1])
     fits += [(*row[:4], f"{row[4]}, leaky", row[5]) for row in leaky_fits]
@@ -238,6 +409,7 @@ def write_run(folder, structures, extractions, results, leaky, steps, condition,
         ("Window plan", "plan.csv", PLAN_COLUMNS, [(result.plan, bench) for result in results]),
         ("CBCM", "cbcm.csv", CBCM_COLUMNS, [(result,) for result in results]),
         ("Frequency fits", "fit.csv", FIT_COLUMNS, [(result,) for result in results + leaky]),
+        ("Leak-free intercepts", "intercept.csv", INTERCEPT_COLUMNS, [(row,) for row in intercept_rows(results, steps)]),
         ("Leaky variant", "leaky.csv", LEAKY_COLUMNS, [(result,) for result in leaky]),
         ("Sweep points", "sweep.csv", SWEEP_COLUMNS, sweep_rows(results + leaky)),
         ("Step check", "cbcm_step.csv", STEP_COLUMNS, [(step,) for step in steps]),
@@ -253,9 +425,16 @@ def write_run(folder, structures, extractions, results, leaky, steps, condition,
         f"clock edges {bench.edge * 1e9:g} ns, dead time {bench.dead * 1e9:g} ns. "
         f"The switch resistance of the window is {r_switch:.5g} ohm.",
         "",
+        corner_sentence(condition),
+        "",
     ]
     for calibration in calibrations:
         summary += [sidewall_sentence(calibration), ""]
+    unmade = unmade_hand_checks(left)
+    if not hand:
+        unmade.append("C' was compared with no hand estimate, because the list holds no parallel lines")
+    if notes or unmade:
+        summary += ["## Notes", ""] + [f"- {note}" for note in notes] + [f"- {line}." for line in unmade] + [""]
     for title, name, columns, items in sections:
         write_csv(folder / name, columns, items)
         summary += [f"## {title}", "", table(columns, items), ""]
@@ -269,8 +448,9 @@ def write_run(folder, structures, extractions, results, leaky, steps, condition,
     write_sweeps(folder, command, condition, results, leaky, fit_rows, hand)
     figures = plots.write_plots(folder, results, leaky, fits)
     summary += ["## Plots", "", *[f"- {path.name}" for path in figures], ""]
+    summary += ["## Stages", "", "Wall time of each stage before the report.", "", run.stage_table(), ""]
     (folder / "summary.md").write_text("\n".join(summary))
-    return fits
+    return fits, left
 
 
 # one row a structure, leak-free and leaky side by side, for the short sweeps summary
@@ -342,9 +522,9 @@ AREA_COLUMNS = [
 ]
 
 
-def write_field(folder, command, plate, areas, sections):
+def write_field(run, plate, areas, sections):
     """The field reference run: solver checks, fitted rules and every structure against the field."""
-    folder = Path(folder)
+    folder, command = run.folder, run.command
     summary = [
         f"# Run {folder.name}",
         "",
@@ -374,4 +554,5 @@ def write_field(folder, command, plate, areas, sections):
             error, structure, figure = calibrate.field_error(judged)
             summary += [f"The worst error at the unseen spaces is {error:.2f}% ({figure} of {structure}).", ""]
         write_csv(folder / f"field_{layer.lower()}.csv", FIELD_COLUMNS, [(row,) for row in rows])
+    summary += ["## Stages", "", "Wall time of each stage before the report.", "", run.stage_table(), ""]
     (folder / "summary.md").write_text("\n".join(summary))

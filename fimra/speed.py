@@ -9,10 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from fimra import cbcm, corners, report, spice, window
+from fimra import FimraError, cbcm, corners, kit, report, spice, window
 from fimra.netlist import read_netlist
 
-LADDER = "tests/cases/ladder_symmetric_20.spice"
+LADDER = str(report.PACKAGE_ROOT / "tests" / "cases" / "ladder_symmetric_20.spice")
 
 # the process's capacitance against the session's, as a share
 AGREEMENT = 1e-4
@@ -27,7 +27,7 @@ DECK_FILE = "cbcm.sp"
 LOG_FILE = "cbcm.log"
 
 
-class SpeedError(ValueError):
+class SpeedError(FimraError, ValueError):
     pass
 
 
@@ -292,13 +292,10 @@ def process_point(netlist, cell, condition, bench, frequency, folder):
     """One point as its own ngspice -b process in a run folder of its own."""
     program = shutil.which("ngspice")
     if program is None:
-        raise RuntimeError("ngspice is not installed")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / spice.KIT / "libs.tech" / "ngspice" / ".spiceinit"
+        raise kit.KitError("ngspice is not installed")
+    spiceinit = kit.path("libs.tech", "ngspice", ".spiceinit")
     if not spiceinit.is_file():
-        raise RuntimeError(f"the kit has no {spiceinit}")
+        raise kit.KitError(f"the kit has no {spiceinit}")
 
     # run folder
     folder = Path(folder)
@@ -307,7 +304,7 @@ def process_point(netlist, cell, condition, bench, frequency, folder):
     clock = bench.clock(frequency)
     deck = batch_deck(cbcm.cbcm_deck(netlist, cell, condition, clock, bench.pair), clock)
     (folder / DECK_FILE).write_text(deck)
-    environment = dict(os.environ, PDK_ROOT=pdk_root, PDK=spice.KIT)
+    environment = dict(os.environ, PDK=spice.KIT)
 
     # timed run
     start = time.perf_counter()
@@ -377,7 +374,7 @@ def write(folder, command, comparison, condition, netlist, cell, plan, machine):
         "",
         f"The session ran the sweep in one worker process from one load (load count "
         f"{comparison.session.load_count}). Each point then ran as its own `ngspice -b` process in "
-        f"{folder.name}/pN, one at a time, after the session had finished. The session's run time a point "
+        f"build/work/{folder.name}/pN, one at a time, after the session had finished. The session's run time a point "
         f"covers the clock alters, the transient and the vector read. A process's wall time covers its whole "
         f"life, from start-up and the circuit load to the raw file. Analysis times are ngspice's own "
         f"'{ANALYSIS_LABEL}'.",
@@ -412,22 +409,22 @@ def add_arguments(parser):
 
 
 def run(arguments):
-    build = Path("build")
     command = arguments.command_line
-    folder = report.run_folder(build / "report", command)
-    condition = corners.condition(build / "headers", arguments.corner)
     bench = cbcm.Bench()
-    start_load = os.getloadavg()[0]
-
-    # window plan from the netlist and the switch at the corner
-    lines = read_netlist(arguments.netlist)
-    r_switch = cbcm.switch_resistance(condition, build / "runs", bench)
-    plan = window.plan(arguments.cell, r_switch, lines.resistance("A", "A_far"), lines.net_capacitance("A"),
-                       bench.edge, bench.dead)
-
-    comparison = measure(arguments.netlist, arguments.cell, condition, bench, plan.frequencies, folder, build / "runs")
-    machine = machine_text(start_load, os.getloadavg()[0])
-    write(folder, command, comparison, condition, arguments.netlist, arguments.cell, plan, machine)
-    print((folder / "summary.md").read_text())
-    print(f"report: {folder}")
+    with report.Run(Path("build"), command) as this:
+        start_load = os.getloadavg()[0]
+        with this.stage("corner header and window plan"):
+            condition = corners.condition(this.work / "headers", arguments.corner)
+            lines = read_netlist(arguments.netlist)
+            r_switch = cbcm.switch_resistance(condition, this.work / "runs", bench)
+            plan = window.plan(arguments.cell, r_switch, lines.resistance("A", "A_far"),
+                               lines.net_capacitance("A"), bench.edge, bench.dead)
+        with this.stage("session sweep and one process a point"):
+            comparison = measure(arguments.netlist, arguments.cell, condition, bench, plan.frequencies, this.work,
+                                 this.work / "runs")
+        machine = machine_text(start_load, os.getloadavg()[0])
+        with this.stage("report"):
+            write(this.folder, command, comparison, condition, arguments.netlist, arguments.cell, plan, machine)
+    print((this.folder / "summary.md").read_text())
+    print(f"report: {this.folder}")
     return comparison

@@ -11,7 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-KIT = "ihp-sg13g2"
+from fimra import FimraError, kit
+
+KIT = kit.KIT
 RUNS = Path("build/runs")
 WORKER_MEMORY = 2 * 1024**3
 POINT_LIMIT = 1_000_000
@@ -41,7 +43,7 @@ _slots = None
 _runs = None
 
 
-class SimulationError(Exception):
+class SimulationError(FimraError):
     def __init__(self, message, deck="", log=""):
         super().__init__(message, deck, log)
         self.message = message
@@ -115,12 +117,9 @@ class Session:
         if isinstance(point_limit, bool) or not isinstance(point_limit, int) or point_limit < 1:
             raise ValueError(f"point limit must be a positive integer, not {point_limit!r}")
 
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise RuntimeError("PDK_ROOT is not set")
-        spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+        spiceinit = kit.path("libs.tech", "ngspice", ".spiceinit")
         if not spiceinit.is_file():
-            raise RuntimeError(f"the kit has no {spiceinit}")
+            raise kit.KitError(f"the kit has no {spiceinit}")
         library = ctypes.util.find_library("ngspice")
         if library is None:
             raise RuntimeError("libngspice is not installed")

@@ -1,12 +1,13 @@
 import math
-import os
 import re
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
+from fimra import FimraError, kit
 
-class TechError(Exception):
+
+class TechError(FimraError):
     pass
 
 
@@ -36,10 +37,7 @@ class SidewallRule:
 
 
 def kit_magic_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TechError("PDK_ROOT is not set, so the kit's Magic files cannot be found")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "magic"
+    folder = kit.path("libs.tech", "magic")
     if not (folder / MAGICRC).is_file() or not (folder / EXTRACT_FILE).is_file():
         raise TechError(f"{folder}: no {MAGICRC} or {EXTRACT_FILE}")
     return folder

@@ -3,6 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from fimra import FimraError
+
 # upper bound: the conduction time holds this many time constants
 CHARGE_TIME_CONSTANTS = 5
 
@@ -19,7 +21,7 @@ DIGITS = 3
 RESIDUAL_FLOOR = 1e-6
 
 
-class WindowError(ValueError):
+class WindowError(FimraError, ValueError):
     pass
 
 

@@ -2,23 +2,59 @@ import argparse
 
 import pytest
 
-from fimra import cbcm, cli, fit, handcalc, window
+from fimra import calibrate, cbcm, cli, fit, handcalc, window
 
 
 def test_switch_widths():
     assert cli.widths("0.5,1") == [0.5, 1.0]
 
 
-@pytest.mark.parametrize("text", ["0.5", "0.5,1,2", "0.5,-1", "0.5,wide", ""])
+@pytest.mark.parametrize("text", ["0.15,0.15", "0.15,0.3"])
+def test_switch_widths_at_the_kits_least_width(text):
+    # wmin of both lv subcircuits is 0.15 um
+    assert cli.widths(text) == [float(word) for word in text.split(",")]
+
+
+@pytest.mark.parametrize("text", ["0.5", "0.5,1,2", "0.5,-1", "0.5,wide", "", "nan,0.3", "0.15,inf", "0.149,0.3",
+                                  "0.15,0.149", "0.001,0.001"])
 def test_bad_switch_widths(text):
     with pytest.raises(argparse.ArgumentTypeError):
         cli.widths(text)
 
 
-@pytest.mark.parametrize("text", ["0", "-4", "nan", "fast"])
+def test_edge_at_its_limits():
+    low, high = cli.EDGE_LIMITS
+    assert cli.edge(f"{low:g}") == low and cli.edge(f"{high:g}") == high
+
+
+@pytest.mark.parametrize("text", ["0", "-4", "nan", "inf", "fast", "1e9", f"{cli.EDGE_LIMITS[0] * 0.99:g}",
+                                  f"{cli.EDGE_LIMITS[1] * 1.01:g}"])
 def test_bad_edge(text):
     with pytest.raises(argparse.ArgumentTypeError):
-        cli.positive(text)
+        cli.edge(text)
+
+
+@pytest.mark.parametrize("text, value", [("0.001", 0.001), ("2000", 2000.0), ("100.5", 100.5)])
+def test_lengths_on_the_drawing_grid(text, value):
+    assert cli.lengths(text) == value
+
+
+@pytest.mark.parametrize("text", ["0", "-50", "0.0005", "100.0004", "nan", "long"])
+def test_bad_lengths(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        cli.lengths(text)
+
+
+def test_workers_from_one_to_the_pool(monkeypatch):
+    monkeypatch.setattr(cli.spice, "pool_size", lambda: 3)
+    assert cli.workers("1") == 1 and cli.workers("3") == 3
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "4", "1.5", "two", ""])
+def test_bad_workers(monkeypatch, text):
+    monkeypatch.setattr(cli.spice, "pool_size", lambda: 3)
+    with pytest.raises(argparse.ArgumentTypeError):
+        cli.workers(text)
 
 
 def test_bench_setup_from_options():
@@ -30,8 +66,8 @@ def test_bench_setup_from_options():
 
 
 def test_layer_without_a_calibration_fails(tmp_path):
-    with pytest.raises(SystemExit, match="no calibration for Metal9"):
-        cli.calibrations("structures/field.toml", {"Metal9"}, tmp_path)
+    with pytest.raises(calibrate.CalibrationError, match="no calibration for nokit"):
+        cli.calibrations("structures/field.toml", {"nokit"}, tmp_path)
 
 
 # what fimra run refuses once its report is written

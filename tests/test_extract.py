@@ -7,6 +7,7 @@ from fimra.extract import (
     Capacitances, CombFigures, ExtractionError, RCFigures, check_comb, check_rc, extract, extract_comb,
     extract_structure, measure_comb, measure_rc, printed_width, write_comb, write_ladder,
 )
+from fimra import kit
 from fimra.layout import Structure, draw_structure, make_structure, read_structures
 from fimra.netlist import read_netlist
 
@@ -96,7 +97,7 @@ def test_missing_magicrc_fails(tmp_path, gds_100):
 
 def test_unset_pdk_root_fails(tmp_path, gds_100, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(ExtractionError, match="PDK_ROOT is not set"):
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
         extract(gds_100, tmp_path / "run", LENGTH, WIDTH)
 
 

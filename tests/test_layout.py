@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from fimra.layout import (LayoutError, at_lengths, draw_structure, make_structure, read_structures,
+from fimra.layout import (LayoutError, at_lengths, below_minimum, draw_structure, make_structure, read_structures,
                           structure_name)
 
 
@@ -155,3 +155,21 @@ def test_comb_at_other_lengths(tmp_path):
         _, drawing, labels, _ = read_drawing(gds)
         assert drawing.bbox() == db.Box(0, 0, right + 410, 3890)
         assert labels["B"] == db.Point(right + 310, 510)
+
+
+def test_no_warning_at_the_kits_minimum():
+    assert below_minimum([make_structure("parallel_lines", "Metal2", 0.2, 0.21, 100),
+                          make_structure("comb", "Metal2", 0.2, 0.21, 10)]) == []
+
+
+@pytest.mark.parametrize("width, space, figure", [(0.199, 0.21, "width 0.199 um"), (0.2, 0.209, "space 0.209 um")])
+def test_warning_just_under_the_kits_minimum(width, space, figure):
+    (warning,) = below_minimum([make_structure("parallel_lines", "Metal2", width, space, 100)])
+    assert figure in warning and "below the kit's minimum Metal2" in warning
+
+
+def test_width_delta_list_is_drawn_with_a_warning_for_each_figure_under_the_minimum():
+    warnings = below_minimum(read_structures("structures/metal2_width_delta.toml"))
+    assert len(warnings) == 2
+    assert warnings[0].startswith("pl_m2_w220_s190_l100: space 0.19 um")
+    assert warnings[1].startswith("pl_m2_w180_s230_l100: width 0.18 um")

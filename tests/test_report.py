@@ -114,3 +114,49 @@ def test_plots_a_structure_and_method_and_a_kind(tmp_path):
     assert "capacitance_length_parallel_lines.png" in names
     for path in paths:
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# five points a decade wide on a log scale, as the window planner sets them
+DECADE = tuple(1.74e6 * 10 ** (index / 4) for index in range(5))
+
+
+def plain_sweep(frequencies, currents):
+    line = make_structure("parallel_lines", "Metal2", 0.2, 0.21, 2000)
+    points = tuple(cbcm.CbcmPoint(f, 1.2, i, 0.0, i, i / (1.2 * f) * 1e15, 0.45, 0.0, 1e-3)
+                   for f, i in zip(frequencies, currents))
+    plan = window.Plan(line.name, tuple(frequencies), 1e-9, 1e4, 50.0, 323e-15)
+    return cbcm.SweepResult(line.name, line.kind, line.length, plan, points,
+                            fit.fit_frequency(frequencies, currents, 1.2), 323.0, 0.45, 323.0, 323.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_deficit_at_the_top_point_alone_reads_as_a_positive_intercept(order):
+    # a line through zero, with the top point 0.0425 fF low, the 2000 um line's shortfall at 17.4 MHz
+    currents = [323e-15 * 1.2 * f for f in DECADE]
+    currents[-1] -= 0.0425e-15 * 1.2 * DECADE[-1]
+    (row,) = report.intercept_rows([plain_sweep(DECADE[::order], currents[::order])], [])
+    # with no other error, the intercept over its standard error depends on the spacing of the points alone
+    assert row.sweep.fit.leakage > 0
+    assert row.sweep.fit.leakage / row.sweep.fit.leakage_error == pytest.approx(1.43, abs=0.01)
+    assert row.without_top.leakage == pytest.approx(0.0, abs=1e-15)
+    assert row.capped_low is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_point_read_high_by_the_free_step_is_taken_back_by_the_capped_run(order):
+    # the 10 um comb's lowest point, 0.0004 fF high with the free step
+    currents = [11.8e-15 * 1.2 * f for f in DECADE]
+    currents[0] += 0.0004e-15 * 1.2 * DECADE[0]
+    sweep = plain_sweep(DECADE[::order], currents[::order])
+    step = cbcm.StepResult(sweep.structure, 2000, DECADE[0], 11.8004, 11.8, 0.46)
+    other = cbcm.StepResult(sweep.structure, 2000, DECADE[-1], 11.9, 11.8, 0.46)
+    (row,) = report.intercept_rows([sweep], [other, step])
+    assert row.sweep.fit.leakage / row.sweep.fit.leakage_error > 1
+    assert row.capped_low.leakage == pytest.approx(0.0, abs=1e-15)
+    assert row.capped_low.c == pytest.approx(11.8)
+
+
+def test_intercept_without_the_top_point_needs_four_points():
+    frequencies = DECADE[:3]
+    with pytest.raises(ValueError, match="at least 3 points"):
+        report.intercept_rows([plain_sweep(frequencies, [1e-15 * f for f in frequencies])], [])
