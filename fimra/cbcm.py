@@ -363,8 +363,9 @@ def cbcm_run(session, netlist, cell, condition, bench, frequency, capped=False):
     return [cbcm_point(session, clock, condition.vdd, max_step) for max_step in caps]
 
 
-def sweep_run(session, netlist, cell, condition, bench, frequencies, leak=None):
-    """CBCM points at each frequency from one circuit load, the clocks set with alter."""
+def sweep_run(session, netlist, cell, condition, bench, frequencies, leak=None, max_step=None):
+    """CBCM points at each frequency from one circuit load, the clocks set with alter, and with max_step the
+    largest step capped."""
     frequencies = list(frequencies)
     if not frequencies:
         raise ValueError(f"{cell}: a sweep needs a frequency")
@@ -376,7 +377,7 @@ def sweep_run(session, netlist, cell, condition, bench, frequencies, leak=None):
         if index:
             session.alter_pulse("vphi1", clock.phi1(condition.vdd))
             session.alter_pulse("vphi2", clock.phi2(condition.vdd))
-        points.append(cbcm_point(session, clock, condition.vdd))
+        points.append(cbcm_point(session, clock, condition.vdd, max_step))
     return points
 
 
@@ -534,10 +535,36 @@ def switch_resistance(condition, run_root, bench=None):
 
 
 def plan_sweeps(structures, extractions, r_switch, bench=None):
+    """The window plan of each structure, refused where a transient of the sweep or of the step check would pass
+    the session's point limit."""
     bench = bench or Bench()
-    return [window.plan(structure.name, r_switch, extraction.figures.resistance, extraction.figures.capacitance,
-                        bench.edge, bench.dead)
-            for structure, extraction in zip(structures, extractions)]
+    plans = [window.plan(structure.name, r_switch, extraction.figures.resistance, extraction.figures.capacitance,
+                         bench.edge, bench.dead)
+             for structure, extraction in zip(structures, extractions)]
+    checked = set(ends_of_each_kind(structures))
+    for index, plan in enumerate(plans):
+        refuse_long_transients(plan, bench, capped=index in checked)
+    return plans
+
+
+def transient_points(clock, max_step=None):
+    """The fewest points a CBCM transient can take: its stop over its largest step."""
+    _, largest = clock.steps(max_step)
+    return clock.stop / largest
+
+
+def refuse_long_transients(plan, bench, capped=False, limit=spice.POINT_LIMIT):
+    """Refuse a plan before it is simulated where one of its transients would pass the point limit."""
+    runs = [(frequency, None) for frequency in plan.frequencies]
+    if capped:
+        runs += [(plan.lowest, CAPPED_STEP), (plan.highest, CAPPED_STEP)]
+    for frequency, max_step in runs:
+        points = transient_points(bench.clock(frequency), max_step)
+        if points > limit:
+            step = " with the step capped" if max_step else ""
+            raise window.WindowError(
+                f"{plan.structure}: the transient at {frequency:g} Hz{step} takes at least {points:.4g} points, "
+                f"over the limit of {limit}, with {bench.edge * 1e9:g} ns clock edges")
 
 
 def leak_conduction_time(clock):

@@ -7,14 +7,17 @@ import sys
 import time
 from pathlib import Path
 
-from fimra import FimraError, calibrate, cbcm, corners, extract, field, fit, handcalc, kit, layout, report, speed, spice, window
+from fimra import (FimraError, calibrate, cbcm, corners, extract, field, fit, handcalc, kit, layout, report, speed,
+                   spice, window)
 
 # the lists shipped beside the package, so a run from any folder finds them
 DEFAULT_STRUCTURES = str(report.PACKAGE_ROOT / "structures" / "metal2.toml")
 DEFAULT_PLAN = str(report.PACKAGE_ROOT / "structures" / "field.toml")
 
-# clock edge of the CBCM bench in ns
-EDGE_LIMITS = (0.5, 20.0)
+# Clock edge of the CBCM bench in ns. Under 0.1 ns the switch charge of the 50 um line takes most of
+# its error bound, and over 100 ns the capped step check of the 2000 um line nears the session's
+# point limit.
+EDGE_LIMITS = (0.1, 100.0)
 
 
 def calibrations(plan_path, layers, folder):

@@ -375,3 +375,54 @@ def test_leak_resistor_on_the_far_end():
 def test_bad_leak_resistor_raises(leak):
     with pytest.raises(ValueError, match="leak resistance"):
         cbcm.cbcm_deck("lines.spice", "lines", CONDITION, cbcm.Clock(10e6), cbcm.SwitchPair(), leak=leak)
+
+
+# 10 MHz with 4 ns edges: the run stops a dead time after the fifth measured period, at 701 ns, and
+# takes 0.4 ns steps (the edge over 10), or 0.05 ns capped
+POINTS_FREE, POINTS_CAPPED = 701e-9 / 0.4e-9, 701e-9 / 0.05e-9
+
+
+def test_fewest_points_of_a_transient():
+    clock = cbcm.Bench().clock(10e6)
+    assert cbcm.transient_points(clock) == pytest.approx(POINTS_FREE)
+    assert cbcm.transient_points(clock, cbcm.CAPPED_STEP) == pytest.approx(POINTS_CAPPED)
+
+
+def ten_megahertz(frequencies=(10e6, 5e6, 2e6)):
+    return window.Plan("line", frequencies, 1e-9, 1e4, 50.0, 20e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_transient_just_past_the_point_limit_is_refused(order):
+    # the 2 MHz point takes five times the 10 MHz point's 1752.5 steps and a little more
+    plan = ten_megahertz((10e6, 2e6)[::order])
+    longest = cbcm.transient_points(cbcm.Bench().clock(2e6))
+    cbcm.refuse_long_transients(plan, cbcm.Bench(), limit=math.ceil(longest))
+    with pytest.raises(window.WindowError, match="at 2e\\+06 Hz takes at least"):
+        cbcm.refuse_long_transients(plan, cbcm.Bench(), limit=math.floor(longest))
+
+
+def test_capped_transient_just_past_the_point_limit_is_refused():
+    plan = ten_megahertz((10e6, 20e6, 40e6))
+    capped = cbcm.transient_points(cbcm.Bench().clock(10e6), cbcm.CAPPED_STEP)
+    cbcm.refuse_long_transients(plan, cbcm.Bench(), capped=True, limit=math.ceil(capped))
+    cbcm.refuse_long_transients(plan, cbcm.Bench(), capped=False, limit=math.floor(capped))
+    with pytest.raises(window.WindowError, match="with the step capped"):
+        cbcm.refuse_long_transients(plan, cbcm.Bench(), capped=True, limit=math.floor(capped))
+
+
+def extraction(resistance, capacitance):
+    from types import SimpleNamespace
+    return SimpleNamespace(figures=SimpleNamespace(resistance=resistance, capacitance=capacitance))
+
+
+def test_plans_are_refused_before_a_transient_passes_the_point_limit():
+    from fimra.layout import Structure
+
+    lines = [Structure(name, "parallel_lines", "Metal2", 0.2, 0.21, length)
+             for name, length in (("short", 50), ("long", 2000))]
+    # the 2000 um line's figures plan within the limit; a 20 pF line's capped check at 42.8 kHz cannot
+    plans = cbcm.plan_sweeps(lines, [extraction(23.9, 8.08e-15), extraction(956.5, 322.8e-15)], 11077.0)
+    assert [plan.highest for plan in plans] == [47.8e6, 17.4e6]
+    with pytest.raises(window.WindowError, match="long: the transient at .* with the step capped"):
+        cbcm.plan_sweeps(lines, [extraction(23.9, 8.08e-15), extraction(956.5, 20e-12)], 11077.0)

@@ -74,7 +74,8 @@ def failing_run(tmp_path, error):
 
 
 def test_failed_run_writes_what_finished_and_where_it_stopped(tmp_path):
-    error = spice.SimulationError("'op' did not complete", "* switch resistance deck\n.end", "Parameter W is out of bounds!")
+    error = spice.SimulationError("'op' did not complete", "* switch resistance deck\n.end",
+                                  "Parameter W is out of bounds!")
     this, raised, text = failing_run(tmp_path, error)
     assert isinstance(raised, report.RunError) and raised.__cause__ is error
     assert str(raised).startswith("stage 'switch resistance and window plans' failed: 'op' did not complete")
@@ -241,3 +242,18 @@ def test_structures_outside_the_calibrated_range_are_named():
     (note,) = cli.outside_calibration(inside + outside, calibrated)
     assert note.endswith(": " + ", ".join(structure.name for structure in outside) + ".")
     assert "from 0.21 to 2.5 um" in note
+
+
+def test_failed_bench_keeps_its_whole_error_beside_one_line(tmp_path, monkeypatch):
+    def broken(arguments, work):
+        raise spice.SimulationError("'tran' did not complete", "* cbcm deck\n.end", "timestep too small")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    monkeypatch.setattr(cli, "run_bench", broken)
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["bench", "cbcm"])
+    message = str(raised.value.code)
+    assert message.startswith("fimra: bench cbcm failed: 'tran' did not complete (details: ")
+    assert "\n" not in message
+    text = (tmp_path / "bench" / "error.txt").read_text()
+    assert "* cbcm deck" in text and "timestep too small" in text

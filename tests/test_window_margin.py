@@ -4,7 +4,7 @@ import pytest
 
 from fimra import cbcm, corners, extract, netlist, spice, window
 
-# pl_m2_w200_s210_l2000 at typ, from extraction.csv of run 20261220-232500_127847c247_run-workers4
+# pl_m2_w200_s210_l2000 at typ, from extraction.csv of run 20261220-234225_1f59009061_run-workers2
 RESISTANCE = 956.5
 SUBSTRATE = 80.2583e-15
 COUPLING = 242.53e-15
