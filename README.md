@@ -12,19 +12,25 @@ Set up and run the tests:
 
     python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/python -m pytest -q
 
-`fimra run` first fits Magic's Metal2 sidewall rule to the project's field solution (docs/field.md) and writes the calibrated tech file under build/field/tech/. It then draws every structure of the list (parallel lines and the comb), extracts it with the calibrated tech and once more with the kit's own tech for the report, and plans five clock frequencies for each structure inside its validity window (docs/sweeps.md). It runs the CBCM bench at those frequencies leak-free and with the leaky variant, the same bench with ideal switches at the middle frequency, the charge-integration reference, and the step check at the lowest and highest planned frequency. It prints the summary and the name of its run folder.
+`fimra run` first fits Magic's Metal2 sidewall rule to the project's field solution (docs/field.md) and writes the calibrated tech file into the run's work folder. It then draws every structure of the list (parallel lines and the comb), extracts it with the calibrated tech and once more with the kit's own tech for the report, and plans five clock frequencies for each structure inside its validity window (docs/sweeps.md). It runs the CBCM bench at those frequencies leak-free and with the leaky variant, the same bench with ideal switches at the middle frequency, the charge-integration reference, and the step check at the lowest and highest planned frequency. It prints the summary and the name of its run folder.
 
-It exits non-zero, with the report written, when a simulation or an extraction check fails, when the free step misses the capped run, when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), or when the lines' C' lies outside 1 ± 0.35 of the hand estimate.
+It exits non-zero, with the report written, when a simulation or an extraction check fails, when the free step misses the capped run, when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), when the lines' C' lies outside 1 ± 0.35 of the hand estimate, or when that comparison cannot be made because a line cross-section has fewer than three lengths. A run that stops on an error writes summary.md with the stages that finished, the stage that raised and the whole error (a simulation's deck and the end of its log), and prints one line naming that stage and the report.
 
-| Option | Meaning |
-| --- | --- |
-| `--corner typ` | corner of docs/corners (typ, slow, fast) |
-| `--structures FILE` | structure list in TOML |
-| `--plan FILE` | calibration plan in TOML (structures/field.toml by default) |
-| `--lengths L ...` | every kind of the list at these lengths in µm, in place of the list's own |
-| `--edge NS` | clock edge in ns (4 by default) |
-| `--switch WN,WP` | NMOS and PMOS switch widths in µm (0.15,0.3 by default) |
-| `--workers N` | simulator processes; by default one a core, at most one for every 2 GB of memory |
+Only the switches follow the corner. `--corner slow` or `fast` sets the MOS models, the supply and the temperature of the benches, while every wire is the typical extraction, because the wire corners are not built yet (docs/corners.md). The summary says so at every corner.
+
+A structure drawn narrower or closer than the kit's minimum width or space of its layer (0.20 and 0.21 µm for Metal2, rules Mn.a and Mn.b of the kit's rule values) is drawn as asked with a warning that names it, and the warning is repeated in the summary. structures/metal2_width_delta.toml draws such lines on purpose. The summary also names every structure whose width or space lies outside the range that the sidewall rule was fitted on (0.20 µm lines at spaces from 0.21 to 2.5 µm), because row extraction_field does not cover its capacitance or its total_field_ratio.
+
+| Option | Meaning | Accepted |
+| --- | --- | --- |
+| `--corner typ` | corner of docs/corners.md | typ, slow, fast |
+| `--structures FILE` | structure list in TOML (structures/metal2.toml beside the package by default) | an existing file |
+| `--plan FILE` | calibration plan in TOML (structures/field.toml by default) | an existing file |
+| `--lengths L ...` | every kind of the list at these lengths in µm, in place of the list's own | positive, on the 0.001 µm drawing grid, none twice |
+| `--edge NS` | clock edge in ns (4 by default) | 0.1 to 100 |
+| `--switch WN,WP` | NMOS and PMOS switch widths in µm (0.15,0.3 by default) | each at least the kit's least width of its lv model (`wmin`, 0.15 µm) |
+| `--workers N` | simulator processes; by default one a core, at most one for every 2 GB of memory | 1 up to that default |
+
+Every option is checked when it is read, and a value outside its range is refused with a message that names the option. A plan whose sweep or step check would pass the simulator session's limit of 1,000,000 points a transient is refused before it is simulated, with the structure, the frequency and the clock edge. Errors of the project's own (a garbled or missing list, an unknown layer, an unset `PDK_ROOT`, a folder that cannot be written, a failed simulation) print one line and exit non-zero.
 
 `fimra field` solves the field reference, fits and checks the sidewall rule, and compares every structure of the calibration plan, extracted with the calibrated and with the kit's tech, against the field solution. It writes summary.md, area.csv and field_metal2.csv into its run folder.
 
@@ -34,16 +40,17 @@ Scripts can make a structure in one call, for example `fimra.layout.make_structu
 
 ## Run folder
 
-Each run writes build/report/RUN/, where RUN is the date and time, the commit (with `-dirty` for uncommitted changes) and the command. Simulator work folders are build/runs/wN, and extractions build/extract/NAME.
+Each run writes build/report/RUN/, where RUN is the date and time, the commit of fimra's own checkout (with `-dirty` for uncommitted changes, or the package version, such as v0.1.0, where fimra is not a git checkout) and the command. Every run works in a folder of its own, build/work/RUN/, so two runs can share a checkout. It holds the corner headers (headers/), the calibration (field/, with the calibrated tech under field/tech/ and the kit-rule extractions under field/extract/kit/), the drawn structures (structures/), the extractions (extract/NAME) and the simulator folders (runs/wN). A second run started in the same second gets the suffix -2.
 
 | File | Contents |
 | --- | --- |
-| summary.md | every table below, with the corner, the switch pair and the clock |
+| summary.md | every table below, with the corner, the switch pair and the clock, the notes (warnings, structures outside the calibrated range, checks not made) and the wall time of each stage |
 | sweeps.md | the short summary of the sweeps: C, leakage and errors a structure, C' and C0 a cross-section (copied to reports/sweeps-typ.md) |
 | extraction.csv | one row a structure |
 | plan.csv | one row a structure: the window plan |
 | cbcm.csv | one row a structure: the leak-free sweep |
 | fit.csv | one row a structure and variant (leak-free, leaky): the frequency fit |
+| intercept.csv | one row a structure: the leak-free intercept fitted again without the top point, and with the lowest point at its capped-step reading |
 | leaky.csv | one row a structure: the leaky variant |
 | sweep.csv | one row a sweep point of either variant |
 | cbcm_step.csv | one row a checked structure and frequency |
@@ -94,6 +101,12 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 | leakage_bound_na | max(intercept, 0) plus two standard errors |
 | signal_margin | C V f at the lowest frequency over ten times the leakage bound |
 
+| Column of intercept.csv | Meaning |
+| --- | --- |
+| leakage_na, leakage_errors | intercept of the leak-free fit, and that over its standard error |
+| without_top_na, without_top_errors | the same fit without the top planned point |
+| capped_low_na, capped_low_errors | the same fit with the lowest point's current moved by the step check's capped-step reading (nan where the step check did not run at that frequency) |
+
 | Column of leaky.csv | Meaning |
 | --- | --- |
 | r_leak_mohm | the resistor from line A's far end to ground |
@@ -139,8 +152,8 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 
 | Tool | Use |
 | --- | --- |
-| Python 3.11 | the package and its tests |
-| KLayout 0.30 (Python module `klayout`) | drawing the structures |
+| Python 3.11 to 3.13 | the package and its tests, which were run on 3.11.7 and 3.13.5 |
+| KLayout 0.30 (Python module `klayout`, held to the 0.30 series) | drawing the structures |
 | Magic 8.3 | extraction with a copy of the kit's Magic files whose Metal2 sidewall rule is calibrated |
 | NumPy and SciPy | the field solver (sparse LU) and the fits |
 | Matplotlib | the histograms and plots of a run |

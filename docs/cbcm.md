@@ -13,7 +13,7 @@ The bench is decks/cbcm.sp, filled in by fimra/cbcm.py. Line B and the substrate
 | PMOS | sg13_lv_pmos | 0.30 | 0.13 | 0.102 | 1.28 | phi1 |
 | NMOS | sg13_lv_nmos | 0.15 | 0.13 | 0.051 | 0.98 | phi2 |
 
-Both devices are as narrow as the kit's lv models allow (`wmin` = 0.15 µm). The drain area and perimeter are those of a single-finger device with the kit's default drain length of 0.34 µm, and they are written into the deck so that the hand calculation and the simulation use the same figures. The PMOS source and bulk are on the pair's supply (`vdd_meas` or `vdd_rep`), and the NMOS source and bulk are on ground.
+The NMOS is as narrow as the kit's lv models allow (`wmin` = 0.15 µm), and the PMOS is twice that. The drain area and perimeter are those of a single-finger device with the kit's default drain length of 0.34 µm, and they are written into the deck so that the hand calculation and the simulation use the same figures. The PMOS source and bulk are on the pair's supply (`vdd_meas` or `vdd_rep`), and the NMOS source and bulk are on ground.
 
 ## Clocks
 
@@ -73,7 +73,7 @@ C_replica = CJUNCTIONN · AD_n + CJUNCTIONP · AD_p + 2 (CMILLERN · W_n + CMILL
 
 with CJUNCTIONN = 0.95 fF/µm², CJUNCTIONP = 0.85 fF/µm², CMILLERN = 0.36 fF/µm and CMILLERP = 0.35 fF/µm. Each gate-drain overlap counts twice, because the gate and the drain swing in opposite senses between the two conduction windows. Perimeter junction capacitance is not given in the specification and is left out. For the pair above the hand calculation gives 0.4532 fF.
 
-The replica reads more at low frequency (0.4679 fF at 1 MHz against 0.4606 fF at 10 MHz in run 20261220-195553_5444af4b1a_run). The excess grows as 1/f, which makes it a constant current: the off-state leakage of the pair, through the PMOS while the NMOS conducts and the other way round. Taken over both frequencies it is ΔC V / (1/f₁ − 1/f₂) = 9.7 pA. The measurement pair leaks the same current, so it cancels in `c`, which reads the same at 1 and 10 MHz to within 0.01 fF (cbcm_step.csv). In a frequency sweep it is part of the intercept, not of the slope. Up to commit 2b52343 the largest step was the on time over 40, so at low frequency the 4 ns edges were crossed in two or three steps and the replica's charge was not resolved. That, and not the leakage, was most of the drift of `replica_ratio` with frequency seen then.
+The replica reads more at low frequency (0.4679 fF at 1 MHz against 0.4606 fF at 10 MHz in run 20261220-195553_5444af4b1a_run). The excess grows as 1/f, which makes it a constant current: the off-state leakage of the pair, through the PMOS while the NMOS conducts and the other way round. Taken over both frequencies it is ΔC V / (1/f₁ − 1/f₂) = 9.7 pA. The measurement pair leaks the same current, so it cancels in `c`, which reads the same at 1 and 10 MHz to within 0.01 fF (cbcm_step.csv). In a frequency sweep it is part of the intercept, not of the slope. What remains of the leak-free intercepts after that cancellation comes from the bench itself, a top point that has not quite settled on long lines and a lowest point read high by the free step on short structures (docs/sweeps.md, Frequency fit). The leakage bound of the window contains both. Up to commit 2b52343 the largest step was the on time over 40, so at low frequency the 4 ns edges were crossed in two or three steps and the replica's charge was not resolved. That, and not the leakage, was most of the drift of `replica_ratio` with frequency seen then.
 
 ## Transient step
 
@@ -101,4 +101,4 @@ The `cbcm_step` bench is the second simulation of the step. It runs the shortest
 | tests/faults/overlapped_phases.patch | the on time keeps the edges inside the half period, so each gate stays on two edge times longer | spec:cbcm_overlap, spec:cbcm_accuracy |
 | tests/faults/short_half_period.patch | the window planner's τ leaves out R_sw (docs/sweeps.md) | spec:window_charge |
 
-The replica of the narrow pair is 1.7% of the 100 µm line, inside the 2% bound, so the missing subtraction is caught on the 50 µm line, where it is 3.4%.
+The replica of the narrow pair reads 0.4603 fF at the middle point, 5.7% of the 50 µm line (8.0833 fF) and 2.85% of the 100 µm line (16.1526 fF) on the calibrated netlists in run 20261220-234225_1f59009061_run-workers2, so the missing subtraction fails the 2% bound on both lines and on the comb with 10 µm fingers (3.9% of 11.79 fF). On the netlists of the kit's sidewall rule the 100 µm line was 26.8 fF, and the replica was 1.7% of it.

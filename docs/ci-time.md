@@ -18,13 +18,13 @@ The bench rows are single runs of `fimra bench NAME` on 2 cores (`taskset -c 0,1
 | sign-off faults, as printed | | | | 654 |
 | `.ci/run`, whole, with the install | | | | 1022 |
 
-The fault rows are the bench's own time times the count, not measured one by one. The sign-off printed 654 s for its faults against the 430 s that the bench times predict, and the difference was not traced. Every sweep bench calibrates the sidewall rule again and draws and extracts the 11 structures of structures/metal2.toml, which took 26 s on its own on 2 cores (`cli.build_structures` timed from a script at 6f61b09), so a third to two fifths of each sweep bench.
+The fault rows are the bench's own time times the count, not measured one by one. The sign-off printed 654 s for its faults against the 430 s that the bench times predict, and the difference was not traced. Every sweep bench calibrates the sidewall rule again and draws and extracts the 11 structures of structures/metal2.toml, which took 28.2 s on 2 cores in run 20261220-234225_1f59009061_run-workers2 (20.6 s for the calibration and 7.6 s for drawing and extraction, from the stage table of its summary), so a third to two fifths of each sweep bench.
 
 The fit bench runs the leak-free sweeps that the cbcm bench also runs, because signoff gives a bench none of another's figures, and the window's lower bound must be judged at the corner being run (design review, D9). This costs 63 s a condition. The cbcm and leaky benches both run the charge reference of every structure for the same reason. Each planted CBCM fault reruns only the cbcm bench, and none reruns the step check.
 
 ## Main job
 
-`fimra run` at one corner must end within 10 minutes on 2 cores. On the default list (11 structures) it took 197 s on 2 cores with nothing else running, in run 20261220-213043_6f61b09a7c-dirty_run, whose uncommitted changes were documents only.
+`fimra run` at one corner must end within 10 minutes on 2 cores. On the default list (11 structures) it took 180 s on 2 cores (`taskset -c 0,1`) in run 20261220-234225_1f59009061_run-workers2, while three more runs of `fimra run` and a study of the bench shared the machine's other cores. Its stages before the report add up to 167 s, of which the leak-free sweeps with the ideal switches and the charge reference took 53 s, the step check 41 s and the leaky sweeps 35 s (the stage table of its summary).
 
 ## Session
 

@@ -47,7 +47,7 @@ The structure list is a TOML file with one `[[structure]]` table a kind and laye
 
 For a comb, `resistance` is R_w from A to A_far and `resistance_neighbour` the same path of comb B (port B to `B_far`), both over the printed width, `resistance_drawn` is R_w on the drawn width, and `sections` is the section count of each finger. Its `figures` is a `CombFigures`, which adds `coupling`, `coupling_reference` and `coupling_ratio` and the hand estimate `first_moment_estimate`. Its `first_moment_ratio` is taken against that estimate, not against R_w C / 2, and its `delay_ratio` is NaN, because the 50% delay of a tree has no hand figure to judge it by.
 
-The run folder (build/extract/NAME) contains:
+The run folder (`extract_folder/NAME`, build/work/RUN/extract/NAME under `fimra run`) contains:
 
 | File | Written by | Contents |
 | --- | --- | --- |
@@ -152,9 +152,9 @@ Extraction of structures/metal2.toml by `fimra run`, run 20261220-195553_5444af4
 | 500 | 20.0750 | 60.6324 | 113.8400 | 62.3895 | 0.1614 | 0.9700 | 239.130 | 220.000 | 1.0000 | 1.0046 |
 | 2000 | 80.2583 | 242.5300 | 455.3400 | 249.5581 | 0.1614 | 0.9699 | 956.522 | 880.000 | 1.0000 | 1.0046 |
 
-The C ratio and R ratio read 1.0000 at every length. Magic's drawn-width resistance is exactly RSMET2 times the drawn squares, and the RC netlist carries 1.087 times that. The kit's own extraction goes to build/field/extract/kit/NAME and is reported only.
+The C ratio and R ratio read 1.0000 at every length. Magic's drawn-width resistance is exactly RSMET2 times the drawn squares, and the RC netlist carries 1.087 times that. The kit's own extraction goes to field/extract/kit/NAME in the run's work folder (build/work/RUN/) and is reported only.
 
-Extraction of the comb structures of structures/metal2.toml with `extract_structure`, Magic 8.3.629 with the calibrated tech written by `fimra field` under build/field/tech/metal2 (a = 44.868 aF/µm, b = 0.160 µm, written as 0.165), 10 sections a finger. The kit's coupling is given beside, and the field column is the field coupling per µm of the printed line pair (0.124779 fF/µm, from the 100 µm line above) times the facing length of nine sides of length − space, for comparison only.
+Extraction of the comb structures of structures/metal2.toml with `extract_structure`, Magic 8.3.629 with the calibrated tech written by `fimra field` under field/tech/metal2 of its work folder (a = 44.868 aF/µm, b = 0.160 µm, written as 0.165), 10 sections a finger. The kit's coupling is given beside, and the field column is the field coupling per µm of the printed line pair (0.124779 fF/µm, from the 100 µm line above) times the facing length of nine sides of length − space, for comparison only.
 
 | Finger (µm) | C A–sub (fF) | C A–B (fF) | C A–B, kit (fF) | C A–B over field | C total (fF) | R_w (Ω) | R drawn (Ω) | R ratio | m1 (ps) | m1 ratio | t50 (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |

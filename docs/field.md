@@ -71,7 +71,7 @@ The plan (structures/field.toml) lists the drawn spaces of the fit, the unseen s
 
 The field coupling of the printed cross-section is solved at each fitted space, and a and b are fitted by least squares on the relative error. Magic holds the offset b on a 10 nm grid, so b is searched on that grid from −0.15 to 1 µm and a is solved in closed form for each b. Magic truncates the written offset toward zero and reads a negative offset that lies exactly on the grid one step toward zero (−0.030 µm is held as −0.020 µm), so the offset is written half a grid step further from zero (0.160 µm is written as 0.165).
 
-The calibrated tech is a copy of the kit's Magic folder under build/field/tech/metal2/ with one line changed, the Metal2 `defaultsidewall` line of the typical variant `()`. The corner variants keep the kit's lines. The kit's files are never edited. The fitted structures are then extracted with the copy, and Magic's coupling must equal the written rule within 0.1% at every fitted space (row sidewall_confirm), which proves that the line was replaced and the offset held as intended.
+The calibrated tech is a copy of the kit's Magic folder under field/tech/metal2/ in the run's work folder (build/work/RUN/) with one line changed, the Metal2 `defaultsidewall` line of the typical variant `()`. The corner variants keep the kit's lines. The kit's files are never edited. The fitted structures are then extracted with the copy, and Magic's coupling must equal the written rule within 0.1% at every fitted space (row sidewall_confirm), which proves that the line was replaced and the offset held as intended.
 
 | Rule, run 20261220-194954_feb1a6de06_field | a (aF/µm) | b (µm) | Coupling at 0.21 µm (fF/µm) |
 | --- | --- | --- | --- |

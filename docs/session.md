@@ -6,7 +6,7 @@ A session loads its circuit once and counts the loads. Further points of the sam
 
 ## Pool
 
-`run_pool` runs each job in a fresh process from a pool of min(nproc, memory / 2 GB) workers, so each job has a session of its own. The run folders are build/runs/wN (or $SIGNOFF_DIR/runs/wN under signoff), one a worker slot, and a job takes a free slot for as long as it runs. The first error of any job is raised to the caller, and the remaining jobs are cancelled.
+`run_pool` runs each job in a fresh process from a pool of min(nproc, memory / 2 GB) workers, so each job has a session of its own. The run folders are build/work/RUN/runs/wN (or $SIGNOFF_DIR/runs/wN under signoff), one a worker slot, and a job takes a free slot for as long as it runs. The first error of any job is raised to the caller, and the remaining jobs are cancelled.
 
 The workers are started with the `spawn` method, so each imports the calling script afresh. A script that calls `run_pool` must therefore keep its top-level work under `if __name__ == "__main__":`, or each worker runs the script again from the top and multiprocessing stops it with a RuntimeError about the bootstrapping phase. The job function must be importable from a module, and its arguments must pickle.
 

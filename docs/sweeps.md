@@ -16,7 +16,14 @@ The fit is an ordinary least-squares line through (f, I) (fimra/fit.py, `fit_fre
 
 A fit needs three points or more, and raises on fewer points, on a repeated frequency, on a non-finite value and on a frequency or supply that is not positive. In the leak-free variant the intercept is small and its sign cannot be relied on, so the leakage that the window uses is the bound above. An intercept more than three standard errors below zero is a current of the wrong sign, and `leakage_bound` raises `SignFault`.
 
-The replica pair leaks about 10 pA through its off devices (docs/cbcm.md, Replica hand calculation). The measurement pair leaks about the same, so most of it cancels in I. In run 20261220-210516_eeae3dbc0c_run every leak-free intercept was positive, from 1.2 pA on the 50 µm lines to 0.23 nA on the 2000 µm lines, and 1.3 to 4.0 standard errors above zero (4.0 on the comb with 10 µm fingers, 2.6 pA). Where that remainder comes from was not traced. It enters the leakage bound, and every leak-free signal margin stays above 119.
+The replica pair leaks about 10 pA through its off devices (docs/cbcm.md, Replica hand calculation). The measurement pair leaks about the same, so most of it cancels in I. In run 20261220-234225_1f59009061_run-workers2 every leak-free intercept is positive, from 1.2 pA on the 50 µm lines to 0.23 nA on the 2000 µm lines, and 1.3 to 4.0 standard errors above zero (4.0 on the comb with 10 µm fingers, 2.6 pA). Two causes were found, and neither is leakage. Each run refits its intercepts in intercept.csv.
+
+| Cause | Where | Shown by |
+| --- | --- | --- |
+| the top planned point has not quite settled, so it reads low | long lines and combs | the fit without the top point: +0.235 nA (1.43 standard errors) on the 2000 µm line falls to −0.03 pA, +57.6 pA on the 1000 µm line to −0.0002 pA, and +0.106 nA on the comb with 200 µm fingers to −0.08 pA |
+| the free step reads the lowest point high | short structures | the fit with the lowest point at the step check's capped reading: +1.17 pA on the 50 µm line falls to +0.33 pA; a sweep of the comb with 10 µm fingers with every point capped at 0.05 ns takes +2.62 pA (4.0 standard errors) to +0.11 pA (tests/test_intercepts.py) |
+
+The 100 and 200 µm lines and the combs with 20 and 50 µm fingers have no capped run, and dropping the top point leaves their intercepts between 1.4 and 1.7 standard errors above zero (1.6 to 2.6 with it), so their cause was not shown. A deficit at the top point alone gives an intercept 1.43 standard errors above zero on five points a decade wide on a log scale, whatever its size, and a surplus at the lowest point alone gives a positive intercept as well (tests/test_report.py). The leakage bound, max(intercept, 0) plus two standard errors, contains both, so they move the window's lower end up and never down, and every leak-free signal margin stays above 119.
 
 ## Length fit
 
@@ -46,6 +53,8 @@ The window is judged by measurement in the benches, at the corner being run.
 
 A residual under 1 µV (ngspice's default vntol) is taken as 1 µV, so a charge margin of 2.800 at 1.2 V means that the far end reached its rail to within 1 µV. Both benches print their margins and exit normally, because a refusal inside a bench would be a crash, which signoff does not count as a caught fault. The charge margin is compared with a hand calculation on ideal 100 kΩ switches into the 20 fF case at 40 MHz, where the far end starts each window from the other rail's residual (tests/test_cbcm_runs.py).
 
+The upper bound is conservative. At the top of the 2000 µm line's plan at typ (17.4 MHz) the conduction time is 1.0046 times 5τ, yet ideal switches of resistance R_sw read a charge margin of 1.116 on a 20-section ladder of that line, against 1.111 from a hand calculation on the line's slowest mode (tests/test_window_margin.py). Most of the difference is the half edge in which each switch conducts before its gate reaches the on level, which the conduction time leaves out. The MOS bench reads 1.657 at the same point in run 20261220-234225_1f59009061_run-workers2, because the PMOS conducts more freely near the rail than at the half supply that R_sw is taken at. The planner's bound is therefore about 11% conservative in time constants with ideal switches and about 65% with the bench's own.
+
 ## Leaky variant
 
 The leaky variant adds a resistor from line A's far end to ground (`rleak` in decks/cbcm.sp). Its value is chosen so that the leakage current is 2% of the signal C V f at the geometric centre f_c of the plan:
@@ -58,7 +67,7 @@ The leak draws V / R_leak from the supply while the PMOS conducts, so its averag
 
 ## Figures
 
-The figures below are from run 20261220-210516_eeae3dbc0c_run (`fimra run` at typ, 11 structures, reports/sweeps-typ.md).
+The figures below are from run 20261220-234225_1f59009061_run-workers2 (`fimra run` at typ, 11 structures, reports/sweeps-typ.md), whose sweeps summary is the same figure for figure as that of run 20261220-210516_eeae3dbc0c_run before it.
 
 | Figure | Worst | Where |
 | --- | --- | --- |
@@ -82,7 +91,7 @@ The hand estimate of C' for the lines is 0.18746 fF/µm (plate 0.00351, fringe 0
 
 ## Comb
 
-The comb (docs/extraction.md) is swept and fitted as the lines are. Its RC netlist is a tree, and its R_w is the resistance from port A to the tip of A's last finger (6.4 to 97 Ω), so the plan of the comb with 200 µm fingers (232 fF) tops out at 21.8 MHz, against 17.4 MHz for the 2000 µm lines (323 fF, 957 Ω).
+The comb (docs/extraction.md) is swept and fitted as the lines are. Its RC netlist is a tree, and its R_w is the resistance from port A to the tip of A's last finger (6.4 to 97 Ω), so the plan of the comb with 200 µm fingers (232 fF) tops out at 21.8 MHz, against 17.4 MHz for the 2000 µm lines (323 fF, 957 Ω), in plan.csv of run 20261220-234225_1f59009061_run-workers2.
 
 ## Planted fault
 

@@ -1,6 +1,6 @@
-# Sweeps of run 20261220-210516_eeae3dbc0c_run
+# Sweeps of run 20261220-234225_1f59009061_run-workers2
 
-Written by `fimra run` (fimra/report.py) at typ, 1.2 V, 25 C. Each structure was swept over the 5 frequencies of its window plan, leak-free and with a resistor from line A's far end to ground that carries 2% of the signal at the plan's centre. C is the slope of the current against frequency over V, and every error is against the charge-integration reference of the same RC netlist. The dividing method's errors are those of its lowest and highest point.
+Written by `fimra run --workers 2` (fimra/report.py) at typ, 1.2 V, 25 C. Each structure was swept over the 5 frequencies of its window plan, leak-free and with a resistor from line A's far end to ground that carries 2% of the signal at the plan's centre. C is the slope of the current against frequency over V, and every error is against the charge-integration reference of the same RC netlist. The dividing method's errors are those of its lowest and highest point.
 
 | structure | length_um | f_mhz | c_ff | c_error_ff | c_ref_ff | error_pct | dividing_pct | leakage_na | signal_margin | charge_margin | leaky_c_ff | leaky_error_pct | leaky_intercept_ratio | leaky_dividing_pct |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
