@@ -125,8 +125,7 @@ def run(arguments):
         with this.stage("report"):
             fits, left = report.write_run(this, structures, extractions, results, leaky, steps, condition, bench,
                                           kit, points, list(calibrated.values()), r_switch, hand, notes)
-    print((this.folder / "summary.md").read_text())
-    print(f"report: {this.folder}")
+    this.show()
 
     misses = run_misses(results, leaky, steps, bench, condition, fits, hand, left)
     if misses:
@@ -294,8 +293,7 @@ def field_run(arguments):
                 sections.append((calibration, changes, rows, seconds))
         with this.stage("report"):
             report.write_field(this, plate, areas, sections)
-    print((this.folder / "summary.md").read_text())
-    print(f"report: {this.folder}")
+    this.show()
     over = [miss for calibration, changes, _, _ in sections for miss in solver_misses(calibration.plan, changes)]
     if over:
         raise SystemExit("\n".join(over))
@@ -325,7 +323,7 @@ def widths(text):
 
 
 def edge(text):
-    """Clock edge in ns, inside the range the bench was run on."""
+    """Clock edge in ns, inside EDGE_LIMITS."""
     value = number(text)
     low, high = EDGE_LIMITS
     if not low <= value <= high:
@@ -399,7 +397,8 @@ def main(argv=None):
     try:
         options = parser()
         arguments = options.parse_args(words)
-        repeated = sorted({length for length in arguments.lengths or [] if arguments.lengths.count(length) > 1})
+        given = getattr(arguments, "lengths", None) or []
+        repeated = sorted({length for length in given if given.count(length) > 1})
         if repeated:
             options.error(f"argument --lengths: {', '.join(f'{length:g}' for length in repeated)} um given twice")
         arguments.command_line = shlex.join(["fimra", *words])

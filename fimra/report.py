@@ -91,9 +91,13 @@ class Run:
             return False
         self.write_failure(error)
         if isinstance(error, FimraError):
-            stage = f"stage '{self.current}'" if self.current else "set-up"
-            raise RunError(f"{stage} failed: {first_line(error)} (report: {self.folder / 'summary.md'})") from error
+            where = f"stage '{self.current}'" if self.current else "the run"
+            raise RunError(f"{where} failed: {first_line(error)} (report: {self.folder / 'summary.md'})") from error
         return False
+
+    def show(self):
+        print((self.folder / "summary.md").read_text())
+        print(f"report: {self.folder}")
 
     def stage_table(self, failed=False):
         rows = [(name, f"{seconds:.1f}", "finished") for name, seconds in self.finished]

@@ -425,6 +425,5 @@ def run(arguments):
         machine = machine_text(start_load, os.getloadavg()[0])
         with this.stage("report"):
             write(this.folder, command, comparison, condition, arguments.netlist, arguments.cell, plan, machine)
-    print((this.folder / "summary.md").read_text())
-    print(f"report: {this.folder}")
+    this.show()
     return comparison

@@ -257,3 +257,15 @@ def test_failed_bench_keeps_its_whole_error_beside_one_line(tmp_path, monkeypatc
     assert "\n" not in message
     text = (tmp_path / "bench" / "error.txt").read_text()
     assert "* cbcm deck" in text and "timestep too small" in text
+
+
+def test_missing_calibration_plan_of_the_field_run_names_the_option(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert "argument --plan: 'none.toml' is not a file" in one_line(capsys, ["field", "--plan", "none.toml"])
+
+
+def test_commands_without_lengths_reach_their_function(monkeypatch):
+    called = []
+    monkeypatch.setattr(cli, "field_run", lambda arguments: called.append(arguments.command_line))
+    cli.main(["field"])
+    assert called == ["fimra field"]
