@@ -5,7 +5,7 @@ Each finding of the design review of the Fimra architecture is listed with the t
 | Id | Finding | Covered by |
 | --- | --- | --- |
 | D1 | schematic cells read 9 to 12% fast against the kit's Liberty | sta and ring stages, not built (signoff/pending: sta_chain, ring_oscillator) |
-| D2 | the 5τ fault crashed instead of failing on value | the cbcm bench prints `charge_margin` from the far end's residual at the end of every on time, at every planned frequency, and exits normally (row window_charge); the on time excludes the dead times and edges; tests/faults/short_half_period.patch drops R_sw from the planner's τ and the bench read 0.087 at the 2000 µm line's top point (docs/sweeps.md); `fimra run` refuses a plan with a point outside the window, and tests/test_window.py refuses a point just past 5τ and passes one just inside; the bound is conservative, because ideal switches of R_sw read a charge margin of 1.116 at the 2000 µm line's top point against a hand figure of 1.111 (tests/test_window_margin.py), and the MOS bench reads 1.657 in run 20261220-234225_1f59009061_run-workers2 (docs/sweeps.md) |
+| D2 | the 5τ fault crashed instead of failing on value | the cbcm bench prints `charge_margin` from the far end's residual at the end of every on time, at every planned frequency, and exits normally (row window_charge); the on time excludes the dead times and edges; tests/faults/short_half_period.patch drops R_sw from the planner's τ and the bench read 0.087 at the 2000 µm line's top point (docs/sweeps.md); `fimra run` refuses a plan with a point outside the window, and tests/test_window.py refuses a point just past 5τ and passes one just inside; the bound is conservative, since at the 2000 µm line's top point, where the planner allows 1.0046 times 5τ, ideal switches of R_sw read a charge margin of 1.116 against a hand figure of 1.111 (tests/test_window_margin.py) and the MOS bench reads 1.657 in run 20261220-234225_1f59009061_run-workers2 (docs/sweeps.md) |
 | D3 | leak-free intercept is noise of either sign | the leakage bound is max(intercept, 0) plus two standard errors and an intercept below −3 standard errors raises (fimra/fit.py); tests/test_fit.py covers a zero intercept, one just below zero within its error and one past −3 standard errors; the fit bench prints `signal_margin` (row window_signal), and tests/test_window.py fails a leakage just over a tenth of the signal; the measured intercepts are all positive, from a top point that has not quite settled on long lines and a lowest point read high by the free step on short ones, both shown in intercept.csv of every run (run 20261220-234225_1f59009061_run-workers2) and by tests/test_report.py, and the leakage bound contains both (docs/sweeps.md) |
 | D4 | sg13g2_inv_1 had two training lengths for two unknowns | wire-model stage, not built (signoff/pending: stage_delay_model) |
 | D5 | one-sided ladders are 5% slow, and fallback checks held by construction | tests/test_extract.py refuses tests/cases/ladder_one_sided_20.spice and passes the symmetric one; every RC netlist is checked for m1 and 50% delay on the result (fimra/extract.py); on the fallback path the capacitance is judged against charge integration by the cbcm bench (row cbcm_accuracy) |
