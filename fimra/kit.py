@@ -26,6 +26,14 @@ def path(*parts):
     return Path(root) / KIT / Path(*parts)
 
 
+def spiceinit():
+    """The kit's ngspice start-up file, which every run folder gets a copy of."""
+    found = path("libs.tech", "ngspice", ".spiceinit")
+    if not found.is_file():
+        raise KitError(f"the kit has no {found}")
+    return found
+
+
 def layer_minimum(layer):
     """Minimum width and space of a layer in um, from the kit's own rule values."""
     if layer not in LAYER_RULES:

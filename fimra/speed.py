@@ -293,9 +293,7 @@ def process_point(netlist, cell, condition, bench, frequency, folder):
     program = shutil.which("ngspice")
     if program is None:
         raise kit.KitError("ngspice is not installed")
-    spiceinit = kit.path("libs.tech", "ngspice", ".spiceinit")
-    if not spiceinit.is_file():
-        raise kit.KitError(f"the kit has no {spiceinit}")
+    spiceinit = kit.spiceinit()
 
     # run folder
     folder = Path(folder)

@@ -117,9 +117,7 @@ class Session:
         if isinstance(point_limit, bool) or not isinstance(point_limit, int) or point_limit < 1:
             raise ValueError(f"point limit must be a positive integer, not {point_limit!r}")
 
-        spiceinit = kit.path("libs.tech", "ngspice", ".spiceinit")
-        if not spiceinit.is_file():
-            raise kit.KitError(f"the kit has no {spiceinit}")
+        spiceinit = kit.spiceinit()
         library = ctypes.util.find_library("ngspice")
         if library is None:
             raise RuntimeError("libngspice is not installed")

@@ -71,3 +71,9 @@ def test_garbled_model_file_fails(tmp_path, monkeypatch, text, message):
 def test_width_on_a_continued_line(tmp_path, monkeypatch):
     fake_kit(tmp_path, monkeypatch, MOS, SUBCIRCUIT.format(wmin="0.2e-6"))
     assert kit.mos_minimum_width("sg13_lv_nmos") == pytest.approx(0.2)
+
+
+def test_missing_spiceinit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="the kit has no .*\\.spiceinit"):
+        kit.spiceinit()
