@@ -7,12 +7,15 @@ import sys
 import time
 from pathlib import Path
 
-from fimra import (FimraError, calibrate, cbcm, corners, extract, field, fit, handcalc, kit, layout, report, speed,
-                   spice, window)
+from fimra import (FimraError, calibrate, cbcm, corners, extract, factors, field, fit, handcalc, kit, layout, report,
+                   speed, spice, window)
 
 # the lists shipped beside the package, so a run from any folder finds them
 DEFAULT_STRUCTURES = str(report.PACKAGE_ROOT / "structures" / "metal2.toml")
 DEFAULT_PLAN = str(report.PACKAGE_ROOT / "structures" / "field.toml")
+
+# the project's pending list, which names each wire model left out
+PENDING = Path("signoff") / "pending"
 
 # Clock edge of the CBCM bench in ns. Under 0.1 ns the switch charge of the 50 um line takes most of
 # its error bound, and over 100 ns the capped step check of the 2000 um line nears the session's
@@ -120,14 +123,17 @@ def run(arguments):
         with this.stage("step check"):
             steps = cbcm.check_steps(structures, extractions, condition, work / "runs", plans, arguments.workers,
                                      bench)
+        with this.stage("wire models and factor tests"):
+            wire = factors.measure(structures, extractions, work / "runs", arguments.workers)
         hand = hand_estimates(structures, stack)
         notes = warnings + outside_calibration(structures, calibrated)
         with this.stage("report"):
             fits, left = report.write_run(this, structures, extractions, results, leaky, steps, condition, bench,
-                                          kit, points, list(calibrated.values()), r_switch, hand, notes)
+                                          kit, points, list(calibrated.values()), r_switch, hand, notes, wire)
     this.show()
 
     misses = run_misses(results, leaky, steps, bench, condition, fits, hand, left)
+    misses += factor_misses(wire[1])
     if misses:
         raise SystemExit("\n".join(misses))
 
@@ -180,6 +186,13 @@ def run_misses(results, leaky, steps, bench, condition, fits, hand, left=()):
     return misses
 
 
+def factor_misses(comparisons):
+    """A line for each judged factor comparison over its bound."""
+    return [f"{c.figure} of {c.structure}: {c.quantity} {c.error_pct:+.2f}% against ngspice "
+            f"(bound ratio {c.bound_ratio:.3f})"
+            for c in comparisons if c.judged and c.figure in factors.FACTOR_FIGURES and c.bound_ratio > 1]
+
+
 def bench(arguments):
     """Bench for signoff: one line a figure and structure, exit non-zero on any failure.
 
@@ -198,6 +211,9 @@ def bench(arguments):
 def run_bench(arguments, work):
     if arguments.name == "field":
         field_bench(arguments, work)
+        return
+    if arguments.name == "factors":
+        factors_bench(arguments, work)
         return
     condition = corners.condition(work / "headers", "typ")
     structures, extractions, _, _ = build_structures(arguments, work)
@@ -264,6 +280,31 @@ def field_bench(arguments, work):
     print(report.table(report.FIELD_COLUMNS, [(row,) for row in rows]), file=sys.stderr)
     if over:
         raise SystemExit("\n".join(over))
+
+
+def factors_bench(arguments, work):
+    """RC factors and model playback against ngspice on line A of every structure.
+
+    A model that the pending list names for a structure is left out of the playback figures, and must still
+    miss there.
+    """
+    listed = factors.listed_misses(PENDING)
+    structures, extractions, _, _ = build_structures(arguments, work)
+    _, comparisons = factors.measure(structures, extractions, work / "runs", arguments.workers)
+    for comparison in comparisons:
+        if not comparison.judged:
+            continue
+        if comparison.figure in factors.FACTOR_FIGURES:
+            print(f"bound_ratio_{comparison.figure.removeprefix('factor_')} = {comparison.bound_ratio:.6g}")
+        elif (comparison.figure, comparison.structure) not in listed:
+            print(f"playback_bound_ratio = {comparison.bound_ratio:.6g}")
+    print(report.table(report.FACTOR_COLUMNS, [(comparison,) for comparison in comparisons]), file=sys.stderr)
+
+    missed = factors.misses(comparisons)
+    names = {structure.name for structure in structures}
+    passing = sorted(f"{model}/{name}" for model, name in listed if name in names and (model, name) not in missed)
+    if passing:
+        raise SystemExit(f"{PENDING} lists these as misses, and they now meet the bound: {', '.join(passing)}")
 
 
 def solver_misses(plan, changes):
@@ -372,7 +413,7 @@ def parser():
     run_parser.set_defaults(function=run)
 
     bench_parser = commands.add_parser("bench", help="a sign-off bench, printing its figures")
-    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step", "cbcm_leaky", "fit", "field"])
+    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step", "cbcm_leaky", "fit", "field", "factors"])
     bench_parser.set_defaults(function=bench)
 
     field_parser = commands.add_parser("field", help="field reference and sidewall calibration with every comparison")

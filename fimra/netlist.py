@@ -264,13 +264,25 @@ class Network:
         voltage = scipy.sparse.linalg.splu(conductance.tocsc()).solve(injection)
         return float(voltage[index[first]])
 
-    def _driven(self, source, node):
-        source, node = self._node(source), self._node(node)
+    def extended(self, resistors=(), capacitors=()):
+        """A copy with more elements, each given as (name, first node, second node, value)."""
+        names = {element.name for element in self.resistors + self.capacitors}
+        added = {"r": [], "c": []}
+        for kind, items in (("r", resistors), ("c", capacitors)):
+            for name, first, second, value in items:
+                element = Element(name.lower(), node_name(first), node_name(second), float(value), 0)
+                if element.name in names or element.name[0] != kind:
+                    raise NetlistError(f"{self.path}: cannot add '{name}'")
+                if element.first == element.second or not (math.isfinite(element.value) and element.value > 0):
+                    raise NetlistError(f"{self.path}: cannot add '{name}' of {value!r} between {first} and {second}")
+                names.add(element.name)
+                added[kind].append(element)
+        return Network(self.path, self.name, self.ports, self.resistors + added["r"],
+                       self.capacitors + added["c"])
+
+    def _system(self, source):
+        source = self._node(source)
         net = self._nets[source]
-        if node not in net:
-            raise NetlistError(f"{self.path}: '{node}' is not on the net of '{source}'")
-        if node == source:
-            raise NetlistError(f"{self.path}: '{node}' is the driven node itself")
 
         # other nets and ground stay at 0 V, so coupling capacitors to them count as grounded
         unknowns = sorted(net - {source})
@@ -289,7 +301,51 @@ class Network:
                         capacitance[i, index[far]] -= value
                     elif far == source:
                         drive_capacitance[i] += value
-        return index[node], conductance.tocsc(), capacitance.tocsc(), drive_conductance, drive_capacitance
+        return index, conductance.tocsc(), capacitance.tocsc(), drive_conductance, drive_capacitance
+
+    def _driven(self, source, node):
+        source, node = self._node(source), self._node(node)
+        if node not in self._nets[source]:
+            raise NetlistError(f"{self.path}: '{node}' is not on the net of '{source}'")
+        if node == source:
+            raise NetlistError(f"{self.path}: '{node}' is the driven node itself")
+        index, *system = self._system(source)
+        return (index[node], *system)
+
+    def node_moments(self, source, order=2):
+        """Moments m0..m_order of the transfer from source to every node of its net, by node, in the
+        signed convention of moments()."""
+        index, conductance, capacitance, drive_g, drive_c = self._system(source)
+        factor = scipy.sparse.linalg.splu(conductance) if index else None
+        columns = []
+        if index:
+            moment = factor.solve(drive_g)
+            columns.append(moment)
+            if order >= 1:
+                moment = factor.solve(drive_c - capacitance @ moment)
+                columns.append(moment)
+            for _ in range(2, order + 1):
+                moment = -factor.solve(capacitance @ moment)
+                columns.append(moment)
+        found = {name: [float(column[i]) for column in columns] for name, i in index.items()}
+        found[self._node(source)] = [1.0] + [0.0] * order
+        return found
+
+    def admittance_moments(self, source, order=3):
+        """y1..y_order of the admittance looking into source, with every other net and ground at 0 V."""
+        source = self._node(source)
+        net = self._nets[source]
+        if any(GROUND in (r.first, r.second) and (r.first in net or r.second in net) for r in self.resistors):
+            raise NetlistError(f"{self.path}: net of '{source}' has a resistor to ground")
+        moments = self.node_moments(source, order - 1)
+        values = [0.0] * order
+        for capacitor in self.capacitors:
+            inside = [end for end in (capacitor.first, capacitor.second) if end in net]
+            if len(inside) != 1:
+                continue
+            for k, moment in enumerate(moments[inside[0]]):
+                values[k] += capacitor.value * moment
+        return values
 
     def moments(self, source, node, order=3):
         """Taylor coefficients m0..m_order of the transfer from source to node.

@@ -86,6 +86,27 @@ def capacitance_against_length(folder, results, fits):
     return paths
 
 
+def wire_error_histograms(folder, comparisons):
+    """Error of each judged factor and model against ngspice, one PNG a structure."""
+    paths = []
+    for structure in dict.fromkeys(comparison.structure for comparison in comparisons):
+        members = [c for c in comparisons if c.structure == structure and c.judged]
+        figures = list(dict.fromkeys(c.figure for c in members))
+        everything = [c.error_pct for c in members if np.isfinite(c.error_pct)]
+        if not everything:
+            continue
+        edges = np.histogram_bin_edges(everything, bins=16)
+        figure, axes = plt.subplots(figsize=(6, 3.6))
+        axes.hist([[c.error_pct for c in members if c.figure == name and np.isfinite(c.error_pct)]
+                   for name in figures], bins=edges, stacked=True, label=figures)
+        axes.set_xlabel("error against ngspice (%)")
+        axes.set_ylabel("count")
+        axes.set_title(f"{structure}, {members[0].length:g} um")
+        axes.legend(fontsize=7)
+        paths.append(_save(figure, Path(folder) / f"wire_error_{structure}.png"))
+    return paths
+
+
 def write_plots(folder, results, leaky, fits):
     return (error_histograms(folder, results, leaky) + current_against_frequency(folder, results, leaky)
             + capacitance_against_length(folder, results, fits))

@@ -1,0 +1,203 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from fimra import spice, wiremodel
+from fimra.extract import FAR, NEAR, NEIGHBOUR
+from fimra.wiremodel import LOADS, LUMPED_SOURCE, SOURCE_RESISTANCES, ModelError
+
+DECK = Path(__file__).resolve().parent.parent / "decks" / "wire_step.sp"
+
+# transient of one set-up, against the exact step response of the full network: the source ramp and the
+# largest step as fractions of its fastest 50% delay, the stop as a count of its slowest time constant
+RAMP_FRACTION = 1e-3
+STEP_FRACTION = 2e-2
+SETTLING = 40
+
+NETWORKS = ("full", "transfer", "driving")
+MEASURES = ("full_far", "full_near", "full_lag", "transfer_far", "driving_near", "driving_far")
+
+
+@dataclass(frozen=True)
+class Setup:
+    source_resistance: float
+    load: float
+
+
+def setups(resistance):
+    """The set-ups of one line in two groups, one a deck: the ideal step at A, and through a source resistor."""
+    direct = [Setup(0.0, load) for load in LOADS]
+    resistive = [Setup(factor * resistance, load) for factor in SOURCE_RESISTANCES if factor for load in LOADS]
+    resistive.append(Setup(LUMPED_SOURCE * resistance, 0.0))
+    return [direct, resistive]
+
+
+def time_scales(network, setup):
+    """Fastest 50% delay and slowest time constant of the full network in one set-up, from its exact response."""
+    whole, source = wiremodel.driven(network, setup.source_resistance, setup.load)
+    far = whole.step_response(source, FAR)
+    delays = [far.crossing(0.5)]
+    if setup.source_resistance > 0:
+        delays.append(whole.step_response(source, NEAR).crossing(0.5))
+    return min(delays), far.time_unit / far.rates[0]
+
+
+def step_deck(cell, netlist, transfer, driving, setup, ramp):
+    if setup.source_resistance > 0:
+        sources = {f"source_{name}": f"rsource_{name} in a_{name} {setup.source_resistance:.9e}"
+                   for name in NETWORKS}
+    else:
+        sources = {f"source_{name}": f"vsource_{name} in a_{name} 0" for name in NETWORKS}
+    return DECK.read_text().format(cell=cell, netlist=Path(netlist).resolve(), transfer=Path(transfer).resolve(),
+                                   driving=Path(driving).resolve(), ramp=f"{ramp:.6e}", load=f"{setup.load:.9e}",
+                                   **sources)
+
+
+def step_run(session, job):
+    """Measures of every set-up of one group from one circuit load, the resistor and loads set with alter."""
+    netlist, group = job
+    check_setups(group)
+    network = wiremodel.read_line(netlist)
+    cell = network.name
+    folder = session.folder
+    grounded = network.write_grounded(folder / f"{cell}.grounded.spice", NEIGHBOUR)
+    transfer = wiremodel.transfer_pi(network).write(folder / f"{cell}_transfer.spice", f"{cell}_transfer", cell)
+    driving = wiremodel.driving_point_pi(network).write(folder / f"{cell}_driving.spice", f"{cell}_driving", cell)
+
+    scales = [time_scales(network, setup) for setup in group]
+    ramp = RAMP_FRACTION * min(delay for delay, _ in scales)
+    session.load(step_deck(cell, grounded, transfer, driving, group[0], ramp))
+
+    found = []
+    for index, (setup, (delay, settle)) in enumerate(zip(group, scales)):
+        if index:
+            for name in NETWORKS:
+                if setup.source_resistance > 0:
+                    session.alter(f"rsource_{name}", setup.source_resistance)
+                session.alter(f"cload_{name}", setup.load)
+        step = STEP_FRACTION * delay
+        measures = session.run_tran(step, ramp + SETTLING * settle, max_step=step)
+        session.destroy()
+        found.append((setup, {name: measures[name] for name in MEASURES}))
+    return found
+
+
+@dataclass(frozen=True)
+class Comparison:
+    """One figure of a factor or model against ngspice on the full RC netlist."""
+    structure: str
+    kind: str
+    length: float
+    figure: str
+    quantity: str
+    source_resistance: float
+    load: float
+    value: float
+    reference: float
+    judged: bool = True
+
+    @property
+    def error(self):
+        return self.value - self.reference
+
+    @property
+    def error_pct(self):
+        return 100 * self.error / self.reference if self.reference else math.nan
+
+    @property
+    def bound_ratio(self):
+        return wiremodel.bound_ratio(self.value, self.reference)
+
+
+FACTOR_FIGURES = ("factor_038", "factor_050", "factor_069")
+
+
+def compare(structure, line, network, outcomes):
+    """Every factor and model comparison of one line from its measured set-ups."""
+    rows = []
+    resistance, capacitance = line.resistance, line.capacitance
+
+    def add(figure, quantity, setup, value, reference, judged=True):
+        rows.append(Comparison(structure.name, structure.kind, structure.length, figure, quantity,
+                               setup.source_resistance, setup.load, value, reference, judged))
+
+    # the factors hold for a uniform line, and a comb's line A is a tree
+    line_kind = structure.kind == "parallel_lines"
+
+    for setup, measured in outcomes:
+        if setup.source_resistance == 0 and setup.load == 0:
+            add("factor_038", "far-end 50% delay", setup, wiremodel.STEP_FACTOR * resistance * capacitance,
+                measured["full_far"], line_kind)
+            add("factor_050", "far-end first moment", setup, wiremodel.MOMENT_FACTOR * resistance * capacitance,
+                measured["full_lag"], line_kind)
+        if setup.source_resistance == LUMPED_SOURCE * resistance:
+            add("factor_069", "far-end 50% delay", setup,
+                wiremodel.LUMPED_FACTOR * (setup.source_resistance + resistance / 2) * capacitance,
+                measured["full_far"], line_kind)
+            continue
+
+        moments = wiremodel.line_moments(network, setup.source_resistance, setup.load)
+        add("elmore", "far-end first moment", setup, moments.elmore, measured["full_lag"])
+        add("d2m", "far-end 50% delay", setup, moments.d2m, measured["full_far"])
+        add("transfer_pi", "far-end 50% delay", setup, measured["transfer_far"], measured["full_far"])
+        add("driving_pi", "near-end 50% delay", setup, measured["driving_near"], measured["full_near"])
+        add("driving_pi", "far-end 50% delay", setup, measured["driving_far"], measured["full_far"], judged=False)
+    return rows
+
+
+def measure(structures, extractions, run_root, workers=None):
+    """Lines and comparisons of every structure, simulated in a pool of one session a group."""
+    lines, networks, jobs = [], [], []
+    for structure, extraction in zip(structures, extractions):
+        netlist = Path(extraction.rc_netlist).resolve()
+        line = wiremodel.line_models(netlist, structure.name)
+        lines.append(line)
+        networks.append(wiremodel.read_line(netlist))
+        jobs += [(netlist, group) for group in setups(line.resistance)]
+    outcomes = iter(spice.run_pool(step_run, jobs, workers, run_root))
+
+    comparisons = []
+    for structure, line, network in zip(structures, lines, networks):
+        measured = [item for _ in setups(line.resistance) for item in next(outcomes)]
+        comparisons += compare(structure, line, network, measured)
+    return lines, comparisons
+
+
+def misses(comparisons):
+    """Each model and structure with a judged playback comparison over its bound, with the worst one."""
+    found = {}
+    for comparison in comparisons:
+        if comparison.judged and comparison.figure in wiremodel.MODELS and comparison.bound_ratio > 1:
+            key = (comparison.figure, comparison.structure)
+            if key not in found or comparison.bound_ratio > found[key].bound_ratio:
+                found[key] = comparison
+    return found
+
+
+def check_setups(group):
+    if not group:
+        raise ModelError("a deck needs one set-up at least")
+    if len({setup.source_resistance > 0 for setup in group}) != 1:
+        raise ModelError("a deck holds either the ideal step at A or a source resistor, not both")
+
+
+MISS_PREFIX = "fimra-miss:"
+
+
+def listed_misses(path):
+    """(model, structure) of every fimra-miss row of a pending list that names a wire model."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no pending list")
+    listed = set()
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or not words[0].startswith(MISS_PREFIX):
+            continue
+        model, _, structure = words[0][len(MISS_PREFIX):].partition("/")
+        if model not in wiremodel.MODELS:
+            continue
+        if not structure or "/" in structure or len(words) < 2:
+            raise ModelError(f"{path}:{number}: '{words[0]}' is not {MISS_PREFIX}MODEL/STRUCTURE with its error")
+        listed.add((model, structure))
+    return listed
