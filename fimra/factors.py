@@ -150,10 +150,9 @@ def measure(structures, extractions, run_root, workers=None):
     lines, networks, jobs = [], [], []
     for structure, extraction in zip(structures, extractions):
         netlist = Path(extraction.rc_netlist).resolve()
-        line = wiremodel.line_models(netlist, structure.name)
-        lines.append(line)
         networks.append(wiremodel.read_line(netlist))
-        jobs += [(netlist, group) for group in setups(line.resistance)]
+        lines.append(wiremodel.line_models(networks[-1], structure.name))
+        jobs += [(netlist, group) for group in setups(lines[-1].resistance)]
     outcomes = iter(spice.run_pool(step_run, jobs, workers, run_root))
 
     comparisons = []
@@ -163,15 +162,20 @@ def measure(structures, extractions, run_root, workers=None):
     return lines, comparisons
 
 
+def worst_of_each(comparisons, key):
+    """The judged comparison with the largest bound ratio for each key."""
+    groups = {}
+    for comparison in comparisons:
+        if comparison.judged:
+            groups.setdefault(key(comparison), []).append(comparison)
+    return {group: wiremodel.worst(members) for group, members in groups.items()}
+
+
 def misses(comparisons):
     """Each model and structure with a judged playback comparison over its bound, with the worst one."""
-    found = {}
-    for comparison in comparisons:
-        if comparison.judged and comparison.figure in wiremodel.MODELS and comparison.bound_ratio > 1:
-            key = (comparison.figure, comparison.structure)
-            if key not in found or comparison.bound_ratio > found[key].bound_ratio:
-                found[key] = comparison
-    return found
+    playback = [comparison for comparison in comparisons if comparison.figure in wiremodel.MODELS]
+    worst = worst_of_each(playback, lambda comparison: (comparison.figure, comparison.structure))
+    return {key: comparison for key, comparison in worst.items() if comparison.bound_ratio > 1}
 
 
 def check_setups(group):
@@ -194,9 +198,11 @@ def listed_misses(path):
         words = line.split()
         if not words or not words[0].startswith(MISS_PREFIX):
             continue
-        model, _, structure = words[0][len(MISS_PREFIX):].partition("/")
-        if model not in wiremodel.MODELS:
+        model, slash, structure = words[0][len(MISS_PREFIX):].partition("/")
+        if model not in wiremodel.MODELS and not slash:
             continue
+        if model not in wiremodel.MODELS:
+            raise ModelError(f"{path}:{number}: '{model}' is no wire model ({', '.join(wiremodel.MODELS)})")
         if not structure or "/" in structure or len(words) < 2:
             raise ModelError(f"{path}:{number}: '{words[0]}' is not {MISS_PREFIX}MODEL/STRUCTURE with its error")
         listed.add((model, structure))

@@ -612,17 +612,6 @@ WIRE_MODEL_COLUMNS = [
 WIRE_FIGURES = factors.FACTOR_FIGURES + wiremodel.MODELS
 
 
-def worst_by(comparisons, key):
-    """The comparison with the largest bound ratio for each key, among the judged ones."""
-    found = {}
-    for comparison in comparisons:
-        if comparison.judged:
-            group = key(comparison)
-            if group not in found or comparison.bound_ratio > found[group].bound_ratio:
-                found[group] = comparison
-    return found
-
-
 def write_wire_models(folder, command, lines, comparisons):
     """Models, moments, comparisons, histograms and the short summary of the wire models into a run folder.
 
@@ -646,7 +635,7 @@ def write_wire_models(folder, command, lines, comparisons):
     write_csv(folder / "factors.csv", FACTOR_COLUMNS, [(comparison,) for comparison in comparisons])
     figures = plots.wire_error_histograms(folder, comparisons)
 
-    worst = worst_by(comparisons, lambda comparison: (comparison.structure, comparison.figure))
+    worst = factors.worst_of_each(comparisons, lambda comparison: (comparison.structure, comparison.figure))
     header = ["structure", "length_um", *WIRE_FIGURES]
     table_lines = ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header)]
     for line in lines:
@@ -656,11 +645,11 @@ def write_wire_models(folder, command, lines, comparisons):
             cells.append("not judged" if comparison is None else
                          f"{comparison.error_pct:+.2f}% ({comparison.bound_ratio:.2f})")
         table_lines.append("| " + " | ".join(cells) + " |")
-    overall = worst_by(comparisons, lambda comparison: comparison.figure)
+    overall = factors.worst_of_each(comparisons, lambda comparison: comparison.figure)
     rows = [(overall[figure],) for figure in WIRE_FIGURES if figure in overall]
     misses = [f"- {model} of {structure}: {c.quantity} {c.error_pct:+.2f}% at R_s {c.source_resistance:.4g} ohm "
               f"and {c.load * 1e15:g} fF (bound ratio {c.bound_ratio:.2f}); not written"
-              for (model, structure), c in sorted(missed.items())]
+              for (model, structure), c in sorted(missed.items(), key=lambda item: (item[0][0], item[1].length))]
     text = [
         f"# Wire models of run {folder.name}",
         "",

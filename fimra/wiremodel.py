@@ -148,7 +148,10 @@ class Pi:
 
 def driving_point_pi(network):
     """C_near, R, C_far from the first three moments of the admittance at A (O'Brien and Savarino)."""
-    y1, y2, y3 = network.admittance_moments(NEAR, order=3)
+    try:
+        y1, y2, y3 = network.admittance_moments(NEAR, order=3)
+    except NetlistError as error:
+        raise ModelError(str(error)) from error
     if not (y1 > 0 and y2 < 0 and y3 > 0):
         raise ModelError(f"{network.path}: admittance moments {y1!r}, {y2!r}, {y3!r} have no RC pi")
     c_near = y2 * y2 / y3
@@ -188,13 +191,13 @@ class Line:
         raise ModelError(f"no model '{name}'")
 
 
-def line_models(path, name=None):
-    network = read_line(path)
+def line_models(network, name=None):
+    """Line A of a network that read_line has checked, and its models."""
     try:
         resistance = network.resistance(NEAR, FAR)
     except NetlistError as error:
         raise ModelError(str(error)) from error
     line = network.net(NEAR)
     nodes = {node: values for node, values in network.node_moments(NEAR, order=2).items() if node in line}
-    return Line(name or network.name, Path(path), resistance, network.net_capacitance(NEAR), line_moments(network),
+    return Line(name or network.name, network.path, resistance, network.net_capacitance(NEAR), line_moments(network),
                 driving_point_pi(network), transfer_pi(network), nodes)
