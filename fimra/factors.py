@@ -122,18 +122,18 @@ def compare(structure, line, network, outcomes):
                                setup.source_resistance, setup.load, value, reference, judged))
 
     # the factors hold for a uniform line, and a comb's line A is a tree
-    line_kind = structure.kind == "parallel_lines"
+    uniform = structure.kind == "parallel_lines"
 
     for setup, measured in outcomes:
         if setup.source_resistance == 0 and setup.load == 0:
             add("factor_038", "far-end 50% delay", setup, wiremodel.STEP_FACTOR * resistance * capacitance,
-                measured["full_far"], line_kind)
+                measured["full_far"], uniform)
             add("factor_050", "far-end first moment", setup, wiremodel.MOMENT_FACTOR * resistance * capacitance,
-                measured["full_lag"], line_kind)
+                measured["full_lag"], uniform)
         if setup.source_resistance == LUMPED_SOURCE * resistance:
             add("factor_069", "far-end 50% delay", setup,
                 wiremodel.LUMPED_FACTOR * (setup.source_resistance + resistance / 2) * capacitance,
-                measured["full_far"], line_kind)
+                measured["full_far"], uniform)
             continue
 
         moments = wiremodel.line_moments(network, setup.source_resistance, setup.load)

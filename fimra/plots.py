@@ -101,6 +101,7 @@ def wire_error_histograms(folder, comparisons):
                    for name in figures], bins=edges, stacked=True, label=figures)
         axes.set_xlabel("error against ngspice (%)")
         axes.set_ylabel("count")
+        axes.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
         axes.set_title(f"{structure}, {members[0].length:g} um")
         axes.legend(fontsize=7)
         paths.append(_save(figure, Path(folder) / f"wire_error_{structure}.png"))

@@ -101,4 +101,4 @@ The `cbcm_step` bench is the second simulation of the step. It runs the shortest
 | tests/faults/overlapped_phases.patch | the on time keeps the edges inside the half period, so each gate stays on two edge times longer | spec:cbcm_overlap, spec:cbcm_accuracy |
 | tests/faults/short_half_period.patch | the window planner's τ leaves out R_sw (docs/sweeps.md) | spec:window_charge |
 
-The replica of the narrow pair reads 0.4603 fF at the middle point, 5.7% of the 50 µm line (8.0833 fF) and 2.85% of the 100 µm line (16.1526 fF) on the calibrated netlists in run 20261220-234225_1f59009061_run-workers2, so the missing subtraction fails the 2% bound on both lines and on the comb with 10 µm fingers (3.9% of 11.79 fF). On the netlists of the kit's sidewall rule the 100 µm line was 26.8 fF, and the replica was 1.7% of it.
+The replica of the narrow pair reads 0.4603 fF at the middle point, 5.7% of the 50 µm line (8.0833 fF) and 2.85% of the 100 µm line (16.1526 fF) on the calibrated netlists in run 20261221-012553_12aa965471_run-workers2, so the missing subtraction fails the 2% bound on both lines and on the comb with 10 µm fingers (3.9% of 11.79 fF). On the netlists of the kit's sidewall rule the 100 µm line was 26.8 fF, and the replica was 1.7% of it.

@@ -5,10 +5,10 @@ Each finding of the design review of the Fimra architecture is listed with the t
 | Id | Finding | Covered by |
 | --- | --- | --- |
 | D1 | schematic cells read 9 to 12% fast against the kit's Liberty | sta and ring stages, not built (signoff/pending: sta_chain, ring_oscillator) |
-| D2 | the 5τ fault crashed instead of failing on value | the cbcm bench prints `charge_margin` from the far end's residual at the end of every on time, at every planned frequency, and exits normally (row window_charge); the on time excludes the dead times and edges; tests/faults/short_half_period.patch drops R_sw from the planner's τ and the bench read 0.087 at the 2000 µm line's top point (docs/sweeps.md); `fimra run` refuses a plan with a point outside the window, and tests/test_window.py refuses a point just past 5τ and passes one just inside; the bound is conservative, since at the 2000 µm line's top point, where the planner allows 1.0046 times 5τ, ideal switches of R_sw read a charge margin of 1.116 against a hand figure of 1.111 (tests/test_window_margin.py) and the MOS bench reads 1.657 in run 20261220-234225_1f59009061_run-workers2 (docs/sweeps.md) |
-| D3 | leak-free intercept is noise of either sign | the leakage bound is max(intercept, 0) plus two standard errors and an intercept below −3 standard errors raises (fimra/fit.py); tests/test_fit.py covers a zero intercept, one just below zero within its error and one past −3 standard errors; the fit bench prints `signal_margin` (row window_signal), and tests/test_window.py fails a leakage just over a tenth of the signal; the measured intercepts are all positive, from a top point that has not quite settled on long lines and a lowest point read high by the free step on short ones, both shown in intercept.csv of every run (run 20261220-234225_1f59009061_run-workers2) and by tests/test_report.py, and the leakage bound contains both (docs/sweeps.md) |
+| D2 | the 5τ fault crashed instead of failing on value | the cbcm bench prints `charge_margin` from the far end's residual at the end of every on time, at every planned frequency, and exits normally (row window_charge); the on time excludes the dead times and edges; tests/faults/short_half_period.patch drops R_sw from the planner's τ and the bench read 0.087 at the 2000 µm line's top point (docs/sweeps.md); `fimra run` refuses a plan with a point outside the window, and tests/test_window.py refuses a point just past 5τ and passes one just inside; the bound is conservative, since at the 2000 µm line's top point, where the planner allows 1.0046 times 5τ, ideal switches of R_sw read a charge margin of 1.116 against a hand figure of 1.111 (tests/test_window_margin.py) and the MOS bench reads 1.657 in run 20261221-012553_12aa965471_run-workers2 (docs/sweeps.md) |
+| D3 | leak-free intercept is noise of either sign | the leakage bound is max(intercept, 0) plus two standard errors and an intercept below −3 standard errors raises (fimra/fit.py); tests/test_fit.py covers a zero intercept, one just below zero within its error and one past −3 standard errors; the fit bench prints `signal_margin` (row window_signal), and tests/test_window.py fails a leakage just over a tenth of the signal; the measured intercepts are all positive, from a top point that has not quite settled on long lines and a lowest point read high by the free step on short ones, both shown in intercept.csv of every run (run 20261221-012553_12aa965471_run-workers2) and by tests/test_report.py, and the leakage bound contains both (docs/sweeps.md) |
 | D4 | sg13g2_inv_1 had two training lengths for two unknowns | wire-model stage, not built (signoff/pending: stage_delay_model) |
-| D5 | one-sided ladders are 5% slow, and fallback checks held by construction | tests/test_extract.py refuses tests/cases/ladder_one_sided_20.spice and passes the symmetric one; every RC netlist is checked for m1 and 50% delay on the result (fimra/extract.py); on the fallback path the capacitance is judged against charge integration by the cbcm bench (row cbcm_accuracy); the `factors` bench judges 0.38 R_w C_w, 0.5 R_w C_w and 0.69 (R_s + R_w / 2) C_w against ngspice on every extracted line with every node of line B at ground (rows factor_038, factor_050, factor_069), and reads at most 0.11 of the bound in run 20261221-011614_5c87143be8_run-workers2 (docs/wire-models.md); tests/test_factors.py holds the simulated far-end delay of the 2000 µm ladder to its exact response within 1e-4 and to 0.377 R_w C within 1% |
+| D5 | one-sided ladders are 5% slow, and fallback checks held by construction | tests/test_extract.py refuses tests/cases/ladder_one_sided_20.spice and passes the symmetric one; every RC netlist is checked for m1 and 50% delay on the result (fimra/extract.py); on the fallback path the capacitance is judged against charge integration by the cbcm bench (row cbcm_accuracy); the `factors` bench judges 0.38 R_w C_w, 0.5 R_w C_w and 0.69 (R_s + R_w / 2) C_w against ngspice on every extracted line with every node of line B at ground (rows factor_038, factor_050, factor_069), and reads at most 0.11 of the bound in run 20261221-012553_12aa965471_run-workers2 (docs/wire-models.md); tests/test_factors.py holds the simulated far-end delay of the 2000 µm ladder to its exact response within 1e-4 and to 0.377 R_w C within 1% |
 | D6 | ring stage delay is quadratic in length | ring stage, not built (signoff/pending: ring_oscillator, ring_prediction) |
 | D7 | alterparam needs reset, and the 5× session claim cannot hold | tests/test_spice.py holds a session to one circuit load over altered runs and raises on a failed measure after an alter; every sweep changes its clocks with `alter` in one session, and tests/test_cbcm_runs.py holds an altered point to a fresh load; `fimra speed` measures the load time saved a point side by side with one `ngspice -b` process a point on one sweep (docs/session.md) |
 | D8 | CI passes 60 minutes once corners, faults and temperatures multiply | the transient step is set by points per edge and per on time (fimra/cbcm.py, tests/test_cbcm.py); the `cbcm_step` bench runs the shortest and the longest structure of each kind again with a 0.05 ns cap at the lowest and highest planned frequency (row cbcm_step); docs/ci-time.md tabulates conditions times benches plus faults times conditions as run counts and measured seconds on 2 cores |
@@ -30,6 +30,6 @@ The cases below came from a second reading of the plan and the specification. Ea
 
 | Case | Finding | Run | Status |
 | --- | --- | --- | --- |
-| 1 | The driving-point pi (5C/6, 0.48 R_w, C/6) cannot stand in for the wire at the far end. | `ngspice -b tests/cases/review_pi_far_end.sp` (ngspice 45, 2026-12-20): R_w = 880 Ω, C = 536 fF behind 1.12 kΩ. The distributed line reached 50% at 602.9 ps, the driving-point pi's far node at 452.6 ps (−25%), and a pi of C/2, R_w, C/2 at 615.3 ps (+2.1%). | holds, worse than stated. The `factors` bench judges the driving-point pi at the near end only and the transfer-moment pi at the far end (row wire_playback). Behind ideal sources the driving-point pi's far end read 85% early with no source resistance and 29% early behind R_w on the 2000 µm line, and the pi was left out at 500 to 2000 µm because its near end read 34 to 47% late behind R_w; the transfer-moment pi was left out at 1000 and 2000 µm, 8.5% early with no source resistance (run 20261221-011614_5c87143be8_run-workers2, docs/wire-models.md, signoff/pending: fimra-miss rows). Playback behind a driver cell comes with the driver cells (signoff/pending: pi_playback). |
-| 2 | Scaling the typical extraction by the area capacitance does not move the coupling part, which follows the drawn width. | `fimra run --structures structures/metal2_width_delta.toml`, run 20261220-195641_5444af4b1a_run-structuresstructures-metal2_width_delta.toml (extraction.csv, Magic 8.3.629): width and space 0.20/0.21 µm gave 4.026 fF to substrate and 12.127 fF to line B with the calibrated rule (22.767 fF with the kit's); 0.22/0.19 µm gave 4.048 fF and 12.819 fF (+5.7% coupling, 25.613 fF and +12.5% with the kit's rule, +0.5% substrate, R over the printed width from 47.8 to 43.1 Ω); 0.18/0.23 µm gave 4.004 fF and 11.505 fF. | holds; not built yet. Each wire corner is redrawn with the width delta at fixed pitch and extracted again, only the substrate part is scaled by the area limits, and the pairing of R and C extremes is stated (signoff/pending: res_cap_corners). Until then only the switches follow the corner, and the summary of every run says so (docs/corners.md, run 20261220-234226_1f59009061_run-workers2-cornerslow-lengths50100200). The width-delta list now draws its 0.19 µm space and 0.18 µm width with a warning each, and its summary names the two structures that lie outside the calibrated range (run 20261220-234653_1f59009061_run-workers2-structuresstructures-metal2_width_delta.toml). |
+| 1 | The driving-point pi (5C/6, 0.48 R_w, C/6) cannot stand in for the wire at the far end. | `ngspice -b tests/cases/review_pi_far_end.sp` (ngspice 45, 2026-12-20): R_w = 880 Ω, C = 536 fF behind 1.12 kΩ. The distributed line reached 50% at 602.9 ps, the driving-point pi's far node at 452.6 ps (−25%), and a pi of C/2, R_w, C/2 at 615.3 ps (+2.1%). | holds, worse than stated. The `factors` bench judges the driving-point pi at the near end only and the transfer-moment pi at the far end (row wire_playback). Behind ideal sources the driving-point pi's far end read 85% early with no source resistance and 29% early behind R_w on the 2000 µm line, and the pi was left out at 500 to 2000 µm because its near end read 34 to 47% late behind R_w; the transfer-moment pi was left out at 1000 and 2000 µm, 8.5% early with no source resistance (run 20261221-012553_12aa965471_run-workers2, docs/wire-models.md, signoff/pending: fimra-miss rows). Playback behind a driver cell comes with the driver cells (signoff/pending: pi_playback). |
+| 2 | Scaling the typical extraction by the area capacitance does not move the coupling part, which follows the drawn width. | `fimra run --structures structures/metal2_width_delta.toml`, run 20261220-195641_5444af4b1a_run-structuresstructures-metal2_width_delta.toml (extraction.csv, Magic 8.3.629): width and space 0.20/0.21 µm gave 4.026 fF to substrate and 12.127 fF to line B with the calibrated rule (22.767 fF with the kit's); 0.22/0.19 µm gave 4.048 fF and 12.819 fF (+5.7% coupling, 25.613 fF and +12.5% with the kit's rule, +0.5% substrate, R over the printed width from 47.8 to 43.1 Ω); 0.18/0.23 µm gave 4.004 fF and 11.505 fF. | holds; not built yet. Each wire corner is redrawn with the width delta at fixed pitch and extracted again, only the substrate part is scaled by the area limits, and the pairing of R and C extremes is stated (signoff/pending: res_cap_corners). Until then only the switches follow the corner, and the summary of every run says so (docs/corners.md, run 20261221-013043_12aa965471_run-workers2-cornerslow-lengths50100200). The width-delta list now draws its 0.19 µm space and 0.18 µm width with a warning each, and its summary names the two structures that lie outside the calibrated range (run 20261221-013529_12aa965471_run-workers2-structuresstructures-metal2_width_delta.toml). |
 | 3 | No row judges the ring prediction curve, and sg13g2_inv_1 has only three lengths for three coefficients. | none needed: a quadratic through three points has no residual and leaves no unseen length. | holds; not built yet. A row for the curve's worst error at unseen lengths for each driver, and a 300 µm line for inv_1 (signoff/pending: ring_prediction). |

@@ -16,7 +16,7 @@ The fit is an ordinary least-squares line through (f, I) (fimra/fit.py, `fit_fre
 
 A fit needs three points or more, and raises on fewer points, on a repeated frequency, on a non-finite value and on a frequency or supply that is not positive. In the leak-free variant the intercept is small and its sign cannot be relied on, so the leakage that the window uses is the bound above. An intercept more than three standard errors below zero is a current of the wrong sign, and `leakage_bound` raises `SignFault`.
 
-The replica pair leaks about 10 pA through its off devices (docs/cbcm.md, Replica hand calculation). The measurement pair leaks about the same, so most of it cancels in I. In run 20261220-234225_1f59009061_run-workers2 every leak-free intercept is positive, from 1.2 pA on the 50 µm lines to 0.23 nA on the 2000 µm lines, and 1.3 to 4.0 standard errors above zero (4.0 on the comb with 10 µm fingers, 2.6 pA). Two causes were found, and neither is leakage. Each run refits its intercepts in intercept.csv.
+The replica pair leaks about 10 pA through its off devices (docs/cbcm.md, Replica hand calculation). The measurement pair leaks about the same, so most of it cancels in I. In run 20261221-012553_12aa965471_run-workers2 every leak-free intercept is positive, from 1.2 pA on the 50 µm lines to 0.23 nA on the 2000 µm lines, and 1.3 to 4.0 standard errors above zero (4.0 on the comb with 10 µm fingers, 2.6 pA). Two causes were found, and neither is leakage. Each run refits its intercepts in intercept.csv.
 
 | Cause | Where | Shown by |
 | --- | --- | --- |
@@ -53,7 +53,7 @@ The window is judged by measurement in the benches, at the corner being run.
 
 A residual under 1 µV (ngspice's default vntol) is taken as 1 µV, so a charge margin of 2.800 at 1.2 V means that the far end reached its rail to within 1 µV. Both benches print their margins and exit normally, because a refusal inside a bench would be a crash, which signoff does not count as a caught fault. The charge margin is compared with a hand calculation on ideal 100 kΩ switches into the 20 fF case at 40 MHz, where the far end starts each window from the other rail's residual (tests/test_cbcm_runs.py).
 
-The upper bound is conservative. At the top of the 2000 µm line's plan at typ (17.4 MHz) the conduction time is 1.0046 times 5τ, yet ideal switches of resistance R_sw read a charge margin of 1.116 on a 20-section ladder of that line, against 1.111 from a hand calculation on the line's slowest mode (tests/test_window_margin.py). Most of the difference is the half edge in which each switch conducts before its gate reaches the on level, which the conduction time leaves out. The MOS bench reads 1.657 at the same point in run 20261220-234225_1f59009061_run-workers2, because the PMOS conducts more freely near the rail than at the half supply that R_sw is taken at. The planner's bound is therefore about 11% conservative in time constants with ideal switches and about 65% with the bench's own.
+The upper bound is conservative. At the top of the 2000 µm line's plan at typ (17.4 MHz) the conduction time is 1.0046 times 5τ, yet ideal switches of resistance R_sw read a charge margin of 1.116 on a 20-section ladder of that line, against 1.111 from a hand calculation on the line's slowest mode (tests/test_window_margin.py). Most of the difference is the half edge in which each switch conducts before its gate reaches the on level, which the conduction time leaves out. The MOS bench reads 1.657 at the same point in run 20261221-012553_12aa965471_run-workers2, because the PMOS conducts more freely near the rail than at the half supply that R_sw is taken at. The planner's bound is therefore about 11% conservative in time constants with ideal switches and about 65% with the bench's own.
 
 ## Leaky variant
 
@@ -67,7 +67,7 @@ The leak draws V / R_leak from the supply while the PMOS conducts, so its averag
 
 ## Figures
 
-The figures below are from run 20261220-234225_1f59009061_run-workers2 (`fimra run` at typ, 11 structures, reports/sweeps-typ.md), whose sweeps summary is the same figure for figure as that of run 20261220-210516_eeae3dbc0c_run before it.
+The figures below are from run 20261221-012553_12aa965471_run-workers2 (`fimra run` at typ, 11 structures, reports/sweeps-typ.md), whose sweeps summary is the same figure for figure as that of run 20261220-210516_eeae3dbc0c_run before it.
 
 | Figure | Worst | Where |
 | --- | --- | --- |
@@ -91,7 +91,7 @@ The hand estimate of C' for the lines is 0.18746 fF/µm (plate 0.00351, fringe 0
 
 ## Comb
 
-The comb (docs/extraction.md) is swept and fitted as the lines are. Its RC netlist is a tree, and its R_w is the resistance from port A to the tip of A's last finger (6.4 to 97 Ω), so the plan of the comb with 200 µm fingers (232 fF) tops out at 21.8 MHz, against 17.4 MHz for the 2000 µm lines (323 fF, 957 Ω), in plan.csv of run 20261220-234225_1f59009061_run-workers2.
+The comb (docs/extraction.md) is swept and fitted as the lines are. Its RC netlist is a tree, and its R_w is the resistance from port A to the tip of A's last finger (6.4 to 97 Ω), so the plan of the comb with 200 µm fingers (232 fF) tops out at 21.8 MHz, against 17.4 MHz for the 2000 µm lines (323 fF, 957 Ω), in plan.csv of run 20261221-012553_12aa965471_run-workers2.
 
 ## Planted fault
 

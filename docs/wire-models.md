@@ -11,7 +11,7 @@ The wire models describe line A of each structure as a driver sees it and as its
 
 Moments are signed as Taylor coefficients of the transfer function, so m1 is negative and m2 positive. On a uniform line the driving-point pi is 5 C_w / 6 at A, 12 R_w / 25 and C_w / 6 at A_far, and the transfer-moment pi is C_w / 2, R_w, C_w / 2. The transfer-moment pi keeps the far end's first moment at any source resistance and load only where R equals R_w, which holds for the lines. A comb's line A is a tree whose R is 2 · Elmore / C_w (7.0 Ω against an end-to-end 25.5 Ω for 50 µm fingers), so behind a load its far end reads early (−17.5% on those fingers with 20 fF, inside the 2 ps floor).
 
-The driving-point pi is judged at A only, because it keeps what the driver sees and not the far end. Its far-end delay is printed in factors.csv and not judged. It read 85% early with the ideal step at A, 29% early behind R_w and 4.4% early behind 10 R_w on the 2000 µm line (run 20261221-011614_5c87143be8_run-workers2), which agrees with the second review's case 1 (docs/review.md).
+The driving-point pi is judged at A only, because it keeps what the driver sees and not the far end. Its far-end delay is printed in factors.csv and not judged. It read 85% early with the ideal step at A, 29% early behind R_w and 4.4% early behind 10 R_w on the 2000 µm line (run 20261221-012553_12aa965471_run-workers2), which agrees with the second review's case 1 (docs/review.md).
 
 Both pi models are written as subcircuits with the ports of the RC netlist (A, A_far, B, sub). Each capacitor goes to sub, and B is left open inside, because the bench holds B at ground and its coupling is already in the capacitors. Elmore and D2M are figures and are written into wire_models.csv.
 
@@ -37,7 +37,7 @@ A model that misses its bound at any point of a structure is not written for tha
 
 ## Results
 
-Run 20261221-011614_5c87143be8_run-workers2 (`fimra run`, typ, 11 structures) gave these worst bound ratios (reports/wire-models-typ.md has every structure).
+Run 20261221-012553_12aa965471_run-workers2 (`fimra run`, typ, 11 structures) gave these worst bound ratios (reports/wire-models-typ.md has every structure).
 
 | Row | Worst bound ratio | Set by |
 | --- | --- | --- |

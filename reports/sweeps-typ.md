@@ -1,4 +1,4 @@
-# Sweeps of run 20261220-234225_1f59009061_run-workers2
+# Sweeps of run 20261221-012553_12aa965471_run-workers2
 
 Written by `fimra run --workers 2` (fimra/report.py) at typ, 1.2 V, 25 C. Each structure was swept over the 5 frequencies of its window plan, leak-free and with a resistor from line A's far end to ground that carries 2% of the signal at the plan's centre. C is the slope of the current against frequency over V, and every error is against the charge-integration reference of the same RC netlist. The dividing method's errors are those of its lowest and highest point.
 
