@@ -4,12 +4,12 @@ The wire models describe line A of each structure as a driver sees it and as its
 
 | Model | Definition | Judged against ngspice on the full RC netlist |
 | --- | --- | --- |
-| Elmore | −m1 at A_far | the far end's first moment, the integral of (v_A − v_far) / V |
+| Elmore | −m1 at A_far | the far end's first moment, the integral of (v_source − v_far) / V |
 | D2M | ln 2 · m1² / √m2 at A_far | the far-end 50% delay |
 | driving-point pi | C_near = y2² / y3, R = −y3² / y2³, C_far = y1 − C_near, from y1, y2, y3 of the admittance at A (O'Brien and Savarino) | the near-end 50% delay |
 | transfer-moment pi | C_w / 2 at each end and R = 2 · Elmore / C_w | the far-end 50% delay |
 
-Moments are signed as Taylor coefficients of the transfer function, so m1 is negative and m2 positive. On a uniform line the driving-point pi is 5 C_w / 6 at A, 12 R_w / 25 and C_w / 6 at A_far, and the transfer-moment pi is C_w / 2, R_w, C_w / 2. The transfer-moment pi keeps the far end's first moment at any source resistance and load only where R equals R_w, which holds for the lines. A comb's line A is a tree whose R is 2 · Elmore / C_w (7.0 Ω against an end-to-end 25.5 Ω for 50 µm fingers), so behind a load its far end reads early (−17.5% on those fingers with 20 fF, inside the 2 ps floor).
+Moments are signed as Taylor coefficients of the transfer function, so m1 is negative and m2 positive. On a uniform line the driving-point pi is 5 C_w / 6 at A, 12 R_w / 25 and C_w / 6 at A_far, and the transfer-moment pi is C_w / 2, R_w, C_w / 2. The transfer-moment pi keeps the far end's first moment at any source resistance and load only where R equals R_w, which holds for the lines. A comb's line A is a tree whose R is 2 · Elmore / C_w (7.0 Ω against an end-to-end 25.5 Ω for 50 µm fingers), so behind a load its far end reads early (−17.5% on those fingers behind R_w with 20 fF, inside the 2 ps floor).
 
 The driving-point pi is judged at A only, because it keeps what the driver sees and not the far end. Its far-end delay is printed in factors.csv and not judged. It read 85% early with the ideal step at A, 29% early behind R_w and 4.4% early behind 10 R_w on the 2000 µm line (run 20261221-012553_12aa965471_run-workers2), which agrees with the second review's case 1 (docs/review.md).
 
@@ -31,7 +31,7 @@ R_w is the end-to-end resistance of line A and C_w its whole capacitance. Each b
 
 fimra/wiremodel.py holds the models and fimra/factors.py the runs and comparisons. The `factors` bench plays back every model behind source resistances of 0, R_w and 10 R_w, each with a load of 0 and of 20 fF on A_far, and compares it with the full RC netlist at the same point. Row wire_playback bounds each comparison by the larger of 5% and 2 ps. decks/wire_step.sp holds the RC netlist with B joined to its port, and both pi subcircuits, each behind its own source element and load. One deck is loaded for the ideal step at A (a zero-volt source) and one for the source resistor, and the resistor and loads are then changed with `alter` in that session.
 
-Each transient is set from the exact step response of the full network at that point. The source ramps in a thousandth of the fastest 50% delay, the largest step is a fiftieth of it, and the run stops after 40 of the slowest time constants. The first moment is the integral of a controlled source that carries v_A − v_far, so it does not depend on the ramp. On the 20-section ladder of the 2000 µm line the simulated far-end delay agreed with the exact response within 2e-5 and the integral with Elmore within 3e-6 (tests/test_factors.py).
+Each transient is set from the exact step response of the full network at that point. The source ramps in a thousandth of the fastest 50% delay, the largest step is a fiftieth of it, and the run stops after 40 of the slowest time constants. The first moment is the integral of a controlled source that carries v_source − v_far, so it does not depend on the ramp. On the 20-section ladder of the 2000 µm line the simulated far-end delay agreed with the exact response within 2e-5 and the integral with Elmore within 3e-6 (tests/test_factors.py).
 
 A model that misses its bound at any point of a structure is not written for that structure, and `fimra run` names it under "Models left out" in its summary. Such a model stands in signoff/pending as `fimra-miss:MODEL/STRUCTURE` with its error. The bench prints no playback figure for a listed model and structure, and it fails when a listed one meets its bound, so that its row is removed.
 
