@@ -61,6 +61,16 @@ def test_elmore_and_d2m_of_a_uniform_line(tmp_path):
     assert moments.d2m == pytest.approx(network.step_delay("A", "A_far"), rel=0.01)
 
 
+def test_moments_along_a_uniform_line(tmp_path):
+    # distributed open line at x of its length: m1 = RC (x^2/2 - x), m2 = (RC)^2 (x^4/24 - x^3/6 + x/3)
+    line = wiremodel.line_models(wiremodel.read_line(uniform_line(tmp_path)))
+    tau = RESISTANCE * CAPACITANCE
+    assert line.nodes["a"] == [1.0, 0.0, 0.0]
+    for node, x in (("a_50", 0.25), ("a_100", 0.5), ("a_far", 1.0)):
+        assert line.nodes[node][1] == pytest.approx(tau * (x**2 / 2 - x), rel=1e-3)
+        assert line.nodes[node][2] == pytest.approx(tau**2 * (x**4 / 24 - x**3 / 6 + x / 3), rel=1e-3)
+
+
 def test_driving_point_pi_of_a_uniform_line(tmp_path):
     pi = wiremodel.driving_point_pi(wiremodel.read_line(uniform_line(tmp_path)))
     assert pi.c_near == pytest.approx(5 * CAPACITANCE / 6, rel=0.01)
