@@ -22,13 +22,14 @@ MEASURES = ("full_far", "full_near", "full_lag", "transfer_far", "driving_near",
 class Setup:
     source_resistance: float
     load: float
+    lumped: bool = False
 
 
 def setups(resistance):
     """The set-ups of one line in two groups, one a deck: the ideal step at A, and through a source resistor."""
     direct = [Setup(0.0, load) for load in LOADS]
     resistive = [Setup(factor * resistance, load) for factor in SOURCE_RESISTANCES if factor for load in LOADS]
-    resistive.append(Setup(LUMPED_SOURCE * resistance, 0.0))
+    resistive.append(Setup(LUMPED_SOURCE * resistance, 0.0, lumped=True))
     return [direct, resistive]
 
 
@@ -130,7 +131,7 @@ def compare(structure, line, network, outcomes):
                 measured["full_far"], uniform)
             add("factor_050", "far-end first moment", setup, wiremodel.MOMENT_FACTOR * resistance * capacitance,
                 measured["full_lag"], uniform)
-        if setup.source_resistance == LUMPED_SOURCE * resistance:
+        if setup.lumped:
             add("factor_069", "far-end 50% delay", setup,
                 wiremodel.LUMPED_FACTOR * (setup.source_resistance + resistance / 2) * capacitance,
                 measured["full_far"], uniform)

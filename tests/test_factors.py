@@ -156,7 +156,7 @@ def test_setups_of_each_group():
     assert direct == [Setup(0.0, load) for load in LOADS]
     assert sorted(LOADS) == [0.0, 20e-15]
     expected = [Setup(factor * RESISTANCE, load) for factor in (1, 10) for load in LOADS]
-    expected.append(Setup(100 * RESISTANCE, 0.0))
+    expected.append(Setup(100 * RESISTANCE, 0.0, lumped=True))
     assert sorted(resistive, key=lambda setup: (setup.source_resistance, setup.load)) == expected
 
 
