@@ -55,15 +55,18 @@ def step_deck(cell, netlist, transfer, driving, setup, ramp):
 
 
 def step_run(session, job):
-    """Measures of every set-up of one group from one circuit load, the resistor and loads set with alter."""
-    netlist, group = job
+    """Measures of every set-up of one group from one circuit load, the resistor and loads set with alter.
+
+    The job holds the RC netlist, the group, and the line's models as line_models made them.
+    """
+    netlist, group, line = job
     check_setups(group)
     network = wiremodel.read_line(netlist)
     cell = network.name
     folder = session.folder
     grounded = network.write_grounded(folder / f"{cell}.grounded.spice", NEIGHBOUR)
-    transfer = wiremodel.transfer_pi(network).write(folder / f"{cell}_transfer.spice", f"{cell}_transfer", cell)
-    driving = wiremodel.driving_point_pi(network).write(folder / f"{cell}_driving.spice", f"{cell}_driving", cell)
+    transfer = line.transfer.write(folder / f"{cell}_transfer.spice", f"{cell}_transfer", cell)
+    driving = line.driving.write(folder / f"{cell}_driving.spice", f"{cell}_driving", cell)
 
     scales = [time_scales(network, setup) for setup in group]
     ramp = RAMP_FRACTION * min(delay for delay, _ in scales)
@@ -153,7 +156,7 @@ def measure(structures, extractions, run_root, workers=None):
         netlist = Path(extraction.rc_netlist).resolve()
         networks.append(wiremodel.read_line(netlist))
         lines.append(wiremodel.line_models(networks[-1], structure.name))
-        jobs += [(netlist, group) for group in setups(lines[-1].resistance)]
+        jobs += [(netlist, group, lines[-1]) for group in setups(lines[-1].resistance)]
     outcomes = iter(spice.run_pool(step_run, jobs, workers, run_root))
 
     comparisons = []

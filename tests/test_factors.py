@@ -32,7 +32,7 @@ def line(network):
 
 def test_step_run_against_exact_response(tmp_path, ladder, line, network):
     direct = factors.setups(line.resistance)[0]
-    [found] = spice.run_pool(factors.step_run, [(ladder.resolve(), direct)], workers=1, runs=tmp_path / "runs")
+    [found] = spice.run_pool(factors.step_run, [(ladder.resolve(), direct, line)], workers=1, runs=tmp_path / "runs")
 
     assert [setup for setup, _ in found] == direct
     for setup, measured in found:
@@ -165,6 +165,6 @@ def test_setups_of_each_group():
     [Setup(RESISTANCE, 20e-15), Setup(0.0, 20e-15)],
     [],
 ])
-def test_step_run_refuses_a_mixed_group(ladder, group):
+def test_step_run_refuses_a_mixed_group(ladder, line, group):
     with pytest.raises(ModelError):
-        factors.step_run(None, (ladder, group))
+        factors.step_run(None, (ladder, group, line))
