@@ -18,7 +18,7 @@ The structure list is a TOML file with one `[[structure]]` table a kind and laye
 | layer | kit layer name | Metal2 |
 | width | line or finger width (µm) | 0.20 |
 | space | line or finger space (µm) | 0.21 |
-| lengths | line or finger lengths (µm) | lines 50, 100, 200, 500, 1000, 2000; comb 10, 20, 50, 100, 200 |
+| lengths | line or finger lengths (µm) | lines 50, 100, 200, 300, 500, 1000, 2000; comb 10, 20, 50, 100, 200 |
 
 ## Interface
 
