@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from fimra import (FimraError, calibrate, cbcm, corners, extract, factors, field, fit, handcalc, kit, layout, report,
-                   speed, spice, window)
+from fimra import (FimraError, calibrate, cbcm, chain, corners, extract, factors, field, fit, handcalc, kit, layout,
+                   liberty, report, speed, spice, stage, window)
 
 # the lists shipped beside the package, so a run from any folder finds them
 DEFAULT_STRUCTURES = str(report.PACKAGE_ROOT / "structures" / "metal2.toml")
@@ -125,15 +125,21 @@ def run(arguments):
                                      bench)
         with this.stage("wire models and factor tests"):
             wire = factors.measure(structures, extractions, work / "runs", arguments.workers)
+        with this.stage("driver cells and chain"):
+            library = library_of(condition)
+            drivers = chain.measure(library, structures, extractions, condition, work / "runs", arguments.workers)
         hand = hand_estimates(structures, stack)
         notes = warnings + outside_calibration(structures, calibrated)
         with this.stage("report"):
             fits, left = report.write_run(this, structures, extractions, results, leaky, steps, condition, bench,
-                                          kit, points, list(calibrated.values()), r_switch, hand, notes, wire)
+                                          kit, points, list(calibrated.values()), r_switch, hand, notes, wire,
+                                          (library, drivers))
     this.show()
 
     misses = run_misses(results, leaky, steps, bench, condition, fits, hand, left)
     misses += factor_misses(wire[1])
+    misses += [f"{chain.miss_key(c)}: {c.figure} {c.quantity} {c.error_pct:+.2f}% ({c.edge}, stage {c.stage}, "
+               f"bound ratio {c.bound_ratio:.3f})" for c in chain.misses(drivers.comparisons).values()]
     if misses:
         raise SystemExit("\n".join(misses))
 
@@ -214,6 +220,9 @@ def run_bench(arguments, work):
         return
     if arguments.name == "factors":
         factors_bench(arguments, work)
+        return
+    if arguments.name == "chain":
+        chain_bench(arguments, work)
         return
     condition = corners.condition(work / "headers", "typ")
     structures, extractions, _, _ = build_structures(arguments, work)
@@ -303,6 +312,51 @@ def factors_bench(arguments, work):
     missed = factors.misses(comparisons)
     names = {structure.name for structure in structures}
     passing = sorted(f"{model}/{name}" for model, name in listed if name in names and (model, name) not in missed)
+    if passing:
+        raise SystemExit(f"{PENDING} lists these as misses, and they now meet the bound: {', '.join(passing)}")
+
+
+def library_of(condition):
+    """The kit's Liberty of a condition's corner, with the driver cells."""
+    if condition.corner not in corners.CORNERS:
+        raise liberty.LibertyError(f"no Liberty is known for corner {condition.corner!r}; "
+                                   f"known: {', '.join(corners.CORNERS)}")
+    return liberty.read(liberty.library_path(corners.CORNERS[condition.corner]), stage.DRIVES)
+
+
+def chain_structures(arguments, work):
+    """The parallel lines of the list at the lengths that the driver cells drive, drawn and extracted."""
+    structures, _ = read_list(arguments)
+    driven = {length for lengths in stage.DRIVES.values() for length in lengths}
+    structures = [s for s in structures if s.kind == "parallel_lines" and s.length in driven]
+    _, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, work)
+    return structures, extract_all(structures, calibrated, work)
+
+
+def chain_bench(arguments, work):
+    """Stage model and pi playback against the ngspice chain of each driver cell and length.
+
+    A cell and length that the pending list names for a figure is left out of that figure's lines, and must
+    still miss there.
+    """
+    listed = chain.listed_misses(PENDING)
+    condition = corners.condition(work / "headers", "typ")
+    library = library_of(condition)
+    structures, extractions = chain_structures(arguments, work)
+    result = chain.measure(library, structures, extractions, condition, work / "runs", arguments.workers)
+    print(report.table(report.CELL_CHECK_COLUMNS, [(check,) for check in result.checks]), file=sys.stderr)
+
+    worst = chain.worst_of_each(result.comparisons, lambda c: (c.figure, c.cell, c.length, c.edge))
+    for (figure, cell, length, _), comparison in worst.items():
+        if (figure, cell, length) in listed:
+            continue
+        name = "stage_bound_ratio" if figure in chain.MODEL_FIGURES else "pi_bound_ratio"
+        print(f"{name} = {comparison.bound_ratio:.6g}")
+    print(report.table(report.CHAIN_COLUMNS, [(c,) for c in result.comparisons]), file=sys.stderr)
+
+    missed = chain.misses(result.comparisons)
+    passing = sorted(f"{figure}/{cell}/{length:g}" for figure, cell, length in listed
+                     if (figure, cell, length) not in missed)
     if passing:
         raise SystemExit(f"{PENDING} lists these as misses, and they now meet the bound: {', '.join(passing)}")
 
@@ -413,7 +467,7 @@ def parser():
     run_parser.set_defaults(function=run)
 
     bench_parser = commands.add_parser("bench", help="a sign-off bench, printing its figures")
-    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step", "cbcm_leaky", "fit", "field", "factors"])
+    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step", "cbcm_leaky", "fit", "field", "factors", "chain"])
     bench_parser.set_defaults(function=bench)
 
     field_parser = commands.add_parser("field", help="field reference and sidewall calibration with every comparison")

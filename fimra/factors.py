@@ -191,6 +191,9 @@ def check_setups(group):
 
 MISS_PREFIX = "fimra-miss:"
 
+# pending rows of the driver cells' chain, which fimra/chain.py reads
+CHAIN_NAMESPACES = ("stage", "playback")
+
 
 def listed_misses(path):
     """(model, structure) of every fimra-miss row of a pending list that names a wire model."""
@@ -203,7 +206,7 @@ def listed_misses(path):
         if not words or not words[0].startswith(MISS_PREFIX):
             continue
         model, slash, structure = words[0][len(MISS_PREFIX):].partition("/")
-        if model not in wiremodel.MODELS and not slash:
+        if model in CHAIN_NAMESPACES or model not in wiremodel.MODELS and not slash:
             continue
         if model not in wiremodel.MODELS:
             raise ModelError(f"{path}:{number}: '{model}' is no wire model ({', '.join(wiremodel.MODELS)})")

@@ -111,3 +111,32 @@ def wire_error_histograms(folder, comparisons):
 def write_plots(folder, results, leaky, fits):
     return (error_histograms(folder, results, leaky) + current_against_frequency(folder, results, leaky)
             + capacitance_against_length(folder, results, fits))
+
+
+# the judged figures of the chain, each with the quantity drawn
+STAGE_PANELS = (("stage_model", "stage delay"), ("transfer_pi", "stage delay"), ("driving_pi", "near-end delay"),
+                ("driving_pi", "near-end slew"))
+
+
+def stage_error_histograms(folder, comparisons):
+    """Error of each judged figure of the chain against ngspice, one PNG a length and figure, cells stacked."""
+    paths = []
+    for length in sorted({c.length for c in comparisons}):
+        for figure, quantity in STAGE_PANELS:
+            members = [c for c in comparisons
+                       if c.length == length and c.figure == figure and c.quantity == quantity and c.judged]
+            if not members:
+                continue
+            cells = list(dict.fromkeys(c.cell for c in members))
+            plot, axes = plt.subplots(figsize=(5, 3.2))
+            edges = np.histogram_bin_edges([c.error_pct for c in members], bins=12)
+            axes.hist([[c.error_pct for c in members if c.cell == cell] for cell in cells], bins=edges, stacked=True,
+                      label=cells)
+            axes.set_xlabel("error against the ngspice chain (%)")
+            axes.set_ylabel("count")
+            axes.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
+            axes.set_title(f"{figure}, {quantity}, {length:g} um")
+            axes.legend(fontsize=7)
+            name = f"stage_error_{length:g}um_{figure}_{quantity.replace(' ', '_').replace('-', '_')}.png"
+            paths.append(_save(plot, Path(folder) / name))
+    return paths

@@ -9,7 +9,7 @@ import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
-from fimra import FimraError, calibrate, cbcm, factors, fit, plots, window, wiremodel
+from fimra import FimraError, calibrate, cbcm, chain, factors, fit, plots, stage, window, wiremodel
 
 PACKAGE_ROOT = Path(__file__).resolve().parent.parent
 
@@ -398,7 +398,7 @@ class InterceptRow:
 
 
 def write_run(run, structures, extractions, results, leaky, steps, condition, bench, kit, points, calibrations,
-              r_switch, hand, notes=(), wire=None):
+              r_switch, hand, notes=(), wire=None, drivers=None):
     """Every figure of one run into its folder: CSV tables, plots and a Markdown summary.
 
     Returns the length fits and the cross-sections left without one, with their length counts.
@@ -456,6 +456,10 @@ def write_run(run, structures, extractions, results, leaky, steps, condition, be
         wire_summary, wire_figures = write_wire_models(folder, command, *wire)
         summary += wire_summary
         figures += wire_figures
+    if drivers is not None:
+        stage_summary, stage_figures = write_stage(folder, command, *drivers)
+        summary += stage_summary
+        figures += stage_figures
     summary += ["## Plots", "", *[f"- {path.name}" for path in figures], ""]
     summary += ["## Stages", "", "Wall time of each stage before the report.", "", run.stage_table(), ""]
     (folder / "summary.md").write_text("\n".join(summary))
@@ -689,3 +693,235 @@ def write_wire_models(folder, command, lines, comparisons):
                table(FACTOR_COLUMNS, rows), "", "Models left out:", "", *(misses or ["None."]), ""]
     return summary, figures
 
+
+
+DRIVER_COLUMNS = [
+    ("cell", "{}", lambda run, edge, point: run.cell),
+    ("edge", "{}", lambda run, edge, point: edge),
+    ("load_ff", "{:.5g}", lambda run, edge, point: point.load * 1e15),
+    ("delay_ps", "{:.6g}", lambda run, edge, point: point.delay * 1e12),
+    ("slew_ps", "{:.6g}", lambda run, edge, point: point.slew * 1e12),
+    ("input_slew_ps", "{:.6g}", lambda run, edge, point: point.input_slew * 1e12),
+]
+
+BRACKET_COLUMNS = [
+    ("cell", "{}", lambda cell, edge, pair: cell),
+    ("edge", "{}", lambda cell, edge, pair: edge),
+    ("low_ff", "{:.5g}", lambda cell, edge, pair: pair.low.load * 1e15),
+    ("high_ff", "{:.5g}", lambda cell, edge, pair: pair.high.load * 1e15),
+    ("r_dr_ohm", "{:.5g}", lambda cell, edge, pair: pair.resistance),
+    ("c_int_ff", "{:.4f}", lambda cell, edge, pair: pair.c_int * 1e15),
+]
+
+
+def liberty_capacitance(pin, edge):
+    value = pin.rise_capacitance if edge == "rise" else pin.fall_capacitance
+    return pin.capacitance if value is None else value
+
+
+def capacitance_range(pin, edge):
+    found = pin.rise_capacitance_range if edge == "rise" else pin.fall_capacitance_range
+    return "none" if found is None else f"{found[0] * 1e15:.4g} to {found[1] * 1e15:.4g}"
+
+
+PIN_COLUMNS = [
+    ("cell", "{}", lambda run, pin, edge: run.cell),
+    ("input_edge", "{}", lambda run, pin, edge: edge),
+    ("c_out_ff", "{:.4f}", lambda run, pin, edge: run.pin_capacitance[edge] * 1e15),
+    ("c_half_ff", "{:.4f}", lambda run, pin, edge: run.pin_half[edge] * 1e15),
+    ("liberty_ff", "{:.4f}", lambda run, pin, edge: liberty_capacitance(pin, edge) * 1e15),
+    ("liberty_range_ff", "{}", lambda run, pin, edge: capacitance_range(pin, edge)),
+    ("c_out_over_liberty", "{:.3f}", lambda run, pin, edge: run.pin_capacitance[edge] / liberty_capacitance(pin, edge)),
+]
+
+CELL_CHECK_COLUMNS = [
+    ("cell", "{}", lambda check: check.cell),
+    ("edge", "{}", lambda check: check.edge),
+    ("load_ff", "{:.5g}", lambda check: check.load * 1e15),
+    ("input_slew_ps", "{:.5g}", lambda check: check.input_slew * 1e12),
+    ("ngspice_ps", "{:.5g}", lambda check: check.delay * 1e12),
+    ("table_ps", "{:.5g}", lambda check: check.table * 1e12),
+    ("error_pct", "{:+.2f}", lambda check: check.error_pct),
+]
+
+CHAIN_COLUMNS = [
+    ("cell", "{}", lambda c: c.cell),
+    ("edge", "{}", lambda c: c.edge),
+    ("length_um", "{:g}", lambda c: c.length),
+    ("stage", "{}", lambda c: c.stage),
+    ("figure", "{}", lambda c: c.figure),
+    ("quantity", "{}", lambda c: c.quantity),
+    ("model_ps", "{:.6g}", lambda c: c.value * 1e12),
+    ("ngspice_ps", "{:.6g}", lambda c: c.reference * 1e12),
+    ("error_pct", "{:+.3f}", lambda c: c.error_pct),
+    ("bound_ratio", "{:.3f}", lambda c: c.bound_ratio),
+    ("judged", "{}", lambda c: "yes" if c.judged else "no"),
+]
+
+SLEW_COLUMNS = [
+    ("cell", "{}", lambda key, timing: key[0]),
+    ("length_um", "{:g}", lambda key, timing: key[1]),
+    ("variant", "{}", lambda key, timing: key[2]),
+    ("stage", "{}", lambda key, timing: key[3]),
+    ("edge", "{}", lambda key, timing: key[4]),
+    ("delay_ps", "{:.6g}", lambda key, timing: timing.delay * 1e12),
+    ("input_slew_ps", "{:.6g}", lambda key, timing: timing.input_slew * 1e12),
+    ("load_slew_ps", "{:.6g}", lambda key, timing: timing.load_slew * 1e12),
+    ("near_delay_ps", "{:.6g}", lambda key, timing: timing.near_delay * 1e12),
+    ("near_slew_ps", "{:.6g}", lambda key, timing: timing.near_slew * 1e12),
+]
+
+STAGE_MODEL_COLUMNS = [
+    ("cell", "{}", lambda m: m.cell),
+    ("edge", "{}", lambda m: m.edge),
+    ("length_um", "{:g}", lambda m: m.length),
+    ("structure", "{}", lambda m: m.structure),
+    ("r_w_ohm", "{:.4f}", lambda m: m.resistance),
+    ("c_w_ff", "{:.4f}", lambda m: m.capacitance * 1e15),
+    ("c_out_ff", "{:.4f}", lambda m: m.c_out * 1e15),
+    ("low_ff", "{:.5g}", lambda m: m.bracket.low.load * 1e15),
+    ("high_ff", "{:.5g}", lambda m: m.bracket.high.load * 1e15),
+    ("r_dr_ohm", "{:.5g}", lambda m: m.bracket.resistance),
+    ("c_int_ff", "{:.4f}", lambda m: m.bracket.c_int * 1e15),
+    ("delay_ps", "{:.6g}", lambda m: m.delay * 1e12),
+    ("d2m_ps", "{:.6g}", lambda m: m.d2m * 1e12),
+]
+
+# the figures of the summary's error table, each with the quantity it is judged or printed on
+STAGE_FIGURES = [
+    ("stage_model", "stage delay"),
+    ("transfer_pi", "stage delay"),
+    ("driving_pi", "near-end delay"),
+    ("driving_pi", "near-end slew"),
+    ("d2m", "stage delay"),
+    ("stage_model_half", "stage delay"),
+]
+
+
+def header_facts(library):
+    header = library.header
+    rows = [("time unit", f"{header.time_unit:g} s"), ("capacitive load unit", f"{header.capacitance_unit:g} F")]
+    for name, values in (("input_threshold_pct", header.input_threshold),
+                         ("output_threshold_pct", header.output_threshold),
+                         ("slew_lower_threshold_pct", header.slew_lower),
+                         ("slew_upper_threshold_pct", header.slew_upper)):
+        rows += [(f"{name}_{edge}", f"{100 * values[edge]:g}") for edge in stage.EDGES]
+    rows.append(("slew_derate_from_library", f"{header.slew_derate:g}"))
+    return ["| attribute | value |", "| --- | --- |", *[f"| {name} | {value} |" for name, value in rows]]
+
+
+def stage_error_table(comparisons):
+    """The worst comparison a cell, length and figure over both edges and every compared stage."""
+    groups = {}
+    for c in comparisons:
+        groups.setdefault((c.cell, c.length, c.figure, c.quantity), []).append(c)
+    header = ["cell", "length_um", *[f"{figure} {quantity}" for figure, quantity in STAGE_FIGURES]]
+    lines = ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header)]
+    for cell, length in dict.fromkeys((c.cell, c.length) for c in comparisons):
+        cells = [cell, f"{length:g}"]
+        for figure, quantity in STAGE_FIGURES:
+            members = groups.get((cell, length, figure, quantity))
+            if not members:
+                cells.append("none")
+                continue
+            worst = wiremodel.worst(members)
+            cells.append(f"{worst.error_pct:+.2f}% ({worst.bound_ratio:.2f}, {worst.edge})")
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def write_stage(folder, command, library, result):
+    """Driver runs, cell check, stage model, chain comparisons, histograms and the stage summary into a run folder.
+
+    A cell and length whose stage model misses its bound on either edge is left out of stage_models.csv.
+    Returns the lines for the run's summary and the plots drawn.
+    """
+    folder = Path(folder)
+    missed = chain.misses(result.comparisons)
+    cells = {run.cell: library.cells[run.cell] for run in result.drivers}
+    pins = {name: chain.pins(cell)[0] for name, cell in cells.items()}
+    driver_rows = [(run, edge, point) for run in result.drivers for edge in stage.EDGES for point in run.points[edge]]
+    brackets = [(run.cell, edge, stage.Bracket(low, high)) for run in result.drivers for edge in stage.EDGES
+                for low, high in zip(run.points[edge], run.points[edge][1:])]
+    pin_rows = [(run, pins[run.cell], edge) for run in result.drivers for edge in stage.EDGES]
+    written = [model for model in result.models if ("stage_model", model.cell, model.length) not in missed]
+    slews = [((cell, length, *key), timing) for (cell, length), found in result.timings.items()
+             for key, timing in found.items()]
+
+    write_csv(folder / "drivers.csv", DRIVER_COLUMNS, driver_rows)
+    write_csv(folder / "brackets.csv", BRACKET_COLUMNS, brackets)
+    write_csv(folder / "pins.csv", PIN_COLUMNS, pin_rows)
+    write_csv(folder / "cell_check.csv", CELL_CHECK_COLUMNS, [(check,) for check in result.checks])
+    write_csv(folder / "chain.csv", CHAIN_COLUMNS, [(c,) for c in result.comparisons])
+    write_csv(folder / "slews.csv", SLEW_COLUMNS, slews)
+    write_csv(folder / "stage_models.csv", STAGE_MODEL_COLUMNS, [(model,) for model in written])
+    figures = plots.stage_error_histograms(folder, result.comparisons)
+
+    overall = chain.worst_of_each(result.comparisons, lambda c: c.figure)
+    worst_rows = [(overall[figure],) for figure in chain.MODEL_FIGURES + chain.PI_FIGURES if figure in overall]
+    misses = [f"- `{chain.miss_key(c)}`: {c.figure} {c.quantity} {c.error_pct:+.2f}% ({c.edge}, stage {c.stage}, "
+              f"bound ratio {c.bound_ratio:.2f})" for _, c in sorted(missed.items())]
+    full_slews = [(key, timing) for key, timing in slews if key[2] == "full"]
+    text = [
+        f"# Driver cells and stage delay of run {folder.name}",
+        "",
+        f"Written by `{command}` (fimra/report.py). The cells are the kit's SPICE netlists, and every delay and "
+        f"slew is measured at the thresholds of {library.path.name}, read from its header:",
+        "",
+        *header_facts(library),
+        "",
+        "## Cell check",
+        "",
+        f"Each cell drives the table's load of index {stage.CHECK_INDEX} from an identical cell on the same load, "
+        f"and the kit's table is read at the input slew that ngspice shows, by linear interpolation in slew.",
+        "",
+        table(CELL_CHECK_COLUMNS, [(check,) for check in result.checks]),
+        "",
+        "## Driver resistance and internal capacitance",
+        "",
+        f"Each pair of neighbouring lumped loads of the driver runs ({stage.LOAD_COUNT} loads from "
+        f"{stage.LEAST_LOAD * 1e15:g} fF to the cell's max_capacitance) gives R_dr and C_int. An edge names the "
+        f"driving cell's output.",
+        "",
+        table(BRACKET_COLUMNS, brackets),
+        "",
+        "## Load capacitance",
+        "",
+        "C_out is the input charge of a lone cell over a full swing of its A pin over the supply, and is what the "
+        "stage model uses. C_half is the charge up to the pin's midpoint over half the supply, printed beside.",
+        "",
+        table(PIN_COLUMNS, pin_rows),
+        "",
+        "## Stage errors",
+        "",
+        f"Each entry is the worst of both edges and the {chain.COMPARED} compared stages of the ngspice chain "
+        f"(full RC netlists), as the signed error, the bound ratio (over the larger of "
+        f"{100 * wiremodel.ERROR_FRACTION:g}% and {wiremodel.ERROR_FLOOR * 1e12:g} ps) and the edge. The stage "
+        f"model, the transfer pi to the load and the driving-point pi at the driver output are judged. D2M of R_dr "
+        f"through the full RC netlist into C_out, and the stage model with C_half in place of C_out, are printed "
+        f"and not judged.",
+        "",
+        *stage_error_table(result.comparisons),
+        "",
+        "## Worst of each judged figure",
+        "",
+        table(CHAIN_COLUMNS, worst_rows),
+        "",
+        "## Models left out",
+        "",
+        *(misses or ["None."]),
+        "",
+        "## Slews",
+        "",
+        "Input slew of each compared stage of the chain of full RC netlists (slews.csv has every variant).",
+        "",
+        table(SLEW_COLUMNS, full_slews),
+        "",
+    ]
+    (folder / "stage.md").write_text("\n".join(text))
+
+    summary = ["## Driver cells and stage delay", "", "Cell check against the kit's table (stage.md).", "",
+               table(CELL_CHECK_COLUMNS, [(check,) for check in result.checks]), "",
+               "Worst of each judged figure against the ngspice chain (stage.md, chain.csv).", "",
+               table(CHAIN_COLUMNS, worst_rows), "", "Models left out:", "", *(misses or ["None."]), ""]
+    return summary, figures

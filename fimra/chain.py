@@ -1,0 +1,366 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from fimra import spice, stage, wiremodel
+from fimra.extract import NEIGHBOUR
+from fimra.stage import EDGES, StageError, opposite
+
+DECK = Path(__file__).resolve().parent.parent / "decks" / "chain.sp"
+
+VARIANTS = ("full", "transfer", "driving")
+SHAPING = 1
+COMPARED = 5
+TAILS = 2
+STAGES = SHAPING + COMPARED + TAILS
+COMPARED_STAGES = tuple(range(SHAPING, SHAPING + COMPARED))
+
+# The half period is a count of the model's stage delay over the whole chain, and the largest step a fraction
+# of its least stage delay. Every run is checked for settling and for points on each edge.
+HALF_PERIOD_DELAYS = 4
+STEPS_PER_DELAY = 40
+
+
+def first_edge(index):
+    """Edge at the output of stage index after the input pulse rises: the source cell's output falls, so the
+    shaping stage's output rises."""
+    return "rise" if index % 2 == 0 else "fall"
+
+
+def stage_lines(cell, wires):
+    lines = []
+    for variant, wire in wires.items():
+        lines += [f"* {variant}", f"x{variant}_source {variant}_in0 in vdd 0 {cell}",
+                  f"c{variant}_source {variant}_in0 0 {{source_load}}"]
+        for index in range(STAGES):
+            driven = f"{variant}_in{index}"
+            lines.append(f"x{variant}_cell{index} {variant}_out{index} {driven} vdd 0 {cell}")
+            lines.append(f"x{variant}_wire{index} {variant}_out{index} {variant}_in{index + 1} 0 0 {wire}")
+    return "\n".join(lines)
+
+
+def measured_nodes():
+    nodes = []
+    for variant in VARIANTS:
+        nodes += [f"v({variant}_in{index})" for index in range(SHAPING, STAGES)]
+        nodes += [f"v({variant}_out{index})" for index in COMPARED_STAGES]
+    return nodes
+
+
+@dataclass(frozen=True)
+class ChainJob:
+    cell: str
+    length: float
+    netlist: Path
+    line: wiremodel.Line
+    header: Path
+    vdd: float
+    thresholds: stage.Thresholds
+    delays: dict
+    source_load: float
+
+
+@dataclass(frozen=True)
+class Timing:
+    """One compared stage and edge: input to next input, and input to the driver's output, with their slews."""
+    delay: float
+    input_slew: float
+    load_slew: float
+    near_delay: float
+    near_slew: float
+
+
+def chain_deck(job, folder, half):
+    network = wiremodel.read_line(job.netlist)
+    name = network.name
+    grounded = network.write_grounded(Path(folder) / f"{name}.grounded.spice", NEIGHBOUR)
+    transfer = job.line.transfer.write(Path(folder) / f"{name}_transfer.spice", f"{name}_transfer", name)
+    driving = job.line.driving.write(Path(folder) / f"{name}_driving.spice", f"{name}_driving", name)
+    wires = {"full": name, "transfer": f"{name}_transfer", "driving": f"{name}_driving"}
+    return DECK.read_text().format(
+        cell=job.cell, structure=name, header=f".include {job.header}", cells=stage.cells_netlist(),
+        netlist=grounded.resolve(), transfer=transfer.resolve(), driving=driving.resolve(), vdd=f"{job.vdd:g}",
+        pulse=" ".join(f"{value:.6e}" for value in stage.pulse(stage.RAMP, half, job.vdd)),
+        stages=stage_lines(job.cell, wires).format(source_load=f"{job.source_load:.9e}"),
+        saves=spice.save_lines(["v(in)", *measured_nodes()]))
+
+
+def chain_run(session, job):
+    """Timing of every compared stage, edge and variant of one chain from one transient."""
+    half = HALF_PERIOD_DELAYS * (STAGES + 1) * max(job.delays.values())
+    step = min(job.delays.values()) / STEPS_PER_DELAY
+    session.load(chain_deck(job, session.folder, half))
+    stop = stage.RAMP + 2 * half
+    session.run_tran(step, stop, max_step=step)
+    nodes = measured_nodes()
+    vectors = session.vectors(["time", *nodes])
+    time, voltages = vectors["time"], {name: vectors[name] for name in nodes}
+
+    def start(index, edge):
+        return 0.0 if edge == first_edge(index) else stage.RAMP + half
+
+    edges = []
+    for variant in VARIANTS:
+        for index in COMPARED_STAGES:
+            for edge in EDGES:
+                edges += [(f"v({variant}_in{index})", opposite(edge), start(index, edge)),
+                          (f"v({variant}_in{index + 1})", edge, start(index, edge)),
+                          (f"v({variant}_out{index})", edge, start(index, edge))]
+    stage.check_waveform(time, voltages, job.vdd, (stage.RAMP + half, stop), edges, job.thresholds,
+                         f"{job.cell} chain on {job.line.name}")
+
+    found = {}
+    thresholds = job.thresholds
+    for variant in VARIANTS:
+        for index in COMPARED_STAGES:
+            driven, near = voltages[f"v({variant}_in{index})"], voltages[f"v({variant}_out{index})"]
+            far = voltages[f"v({variant}_in{index + 1})"]
+            for edge in EDGES:
+                begin = start(index, edge)
+                found[variant, index, edge] = Timing(
+                    thresholds.delay(time, driven, far, edge, job.vdd, begin),
+                    thresholds.slew(time, driven, opposite(edge), job.vdd, begin),
+                    thresholds.slew(time, far, edge, job.vdd, begin),
+                    thresholds.delay(time, driven, near, edge, job.vdd, begin),
+                    thresholds.slew(time, near, edge, job.vdd, begin))
+    return found
+
+
+@dataclass(frozen=True)
+class StageModel:
+    """The stage model of one cell, edge and wire length, with D2M of R_dr through the full RC netlist."""
+    cell: str
+    edge: str
+    length: float
+    structure: str
+    resistance: float
+    capacitance: float
+    c_out: float
+    bracket: stage.Bracket
+    delay: float
+    d2m: float
+    c_half: float
+    half_delay: float
+
+
+@dataclass(frozen=True)
+class StageComparison:
+    """One figure of one compared stage against the chain of full RC netlists."""
+    cell: str
+    edge: str
+    length: float
+    stage: int
+    figure: str
+    quantity: str
+    value: float
+    reference: float
+    judged: bool = True
+
+    @property
+    def error(self):
+        return self.value - self.reference
+
+    @property
+    def error_pct(self):
+        return 100 * self.error / self.reference if self.reference else math.nan
+
+    @property
+    def bound_ratio(self):
+        return wiremodel.bound_ratio(self.value, self.reference)
+
+
+# the judged figures, with the rows that print them
+MODEL_FIGURES = ("stage_model",)
+PI_FIGURES = ("transfer_pi", "driving_pi")
+
+
+def compare(model, timings):
+    """Every figure of one cell, edge and length against its compared stages."""
+    rows = []
+
+    def add(index, figure, quantity, value, reference, judged=True):
+        rows.append(StageComparison(model.cell, model.edge, model.length, index, figure, quantity, value,
+                                    reference, judged))
+
+    for index in COMPARED_STAGES:
+        full = timings["full", index, model.edge]
+        add(index, "stage_model", "stage delay", model.delay, full.delay)
+        add(index, "d2m", "stage delay", model.d2m, full.delay, judged=False)
+        add(index, "stage_model_half", "stage delay", model.half_delay, full.delay, judged=False)
+        add(index, "transfer_pi", "stage delay", timings["transfer", index, model.edge].delay, full.delay)
+        driving = timings["driving", index, model.edge]
+        add(index, "driving_pi", "near-end delay", driving.near_delay, full.near_delay)
+        add(index, "driving_pi", "near-end slew", driving.near_slew, full.near_slew)
+        add(index, "driving_pi", "stage delay", driving.delay, full.delay, judged=False)
+    return rows
+
+
+def stage_model(cell, edge, length, line, network, points, c_out, c_half):
+    pair = stage.bracket(points, line.capacitance + c_out)
+    delay = stage.stage_delay(pair, line.resistance, line.capacitance, c_out)
+    d2m = wiremodel.line_moments(network, pair.resistance, c_out).d2m
+    half_pair = stage.bracket(points, line.capacitance + c_half)
+    half_delay = stage.stage_delay(half_pair, line.resistance, line.capacitance, c_half)
+    return StageModel(cell, edge, length, line.name, line.resistance, line.capacitance, c_out, pair, delay, d2m,
+                      c_half, half_delay)
+
+
+@dataclass(frozen=True)
+class CellCheck:
+    """The driving cell on one grid load of the kit's table, against the table at the input slew it saw."""
+    cell: str
+    edge: str
+    load: float
+    input_slew: float
+    delay: float
+    table: float
+
+    @property
+    def error_pct(self):
+        return 100 * (self.delay - self.table) / self.table
+
+
+@dataclass(frozen=True)
+class Result:
+    drivers: list
+    models: list
+    comparisons: list
+    checks: list
+    timings: dict
+
+
+def pins(cell):
+    """The one input and one output pin of an inverter in the Liberty."""
+    inputs, outputs = cell.input_pins(), cell.output_pins()
+    if len(inputs) != 1 or len(outputs) != 1:
+        raise StageError(f"{cell.name} has {len(inputs)} inputs and {len(outputs)} outputs, not one of each")
+    return inputs[0], outputs[0]
+
+
+def check_load(cell):
+    pin, out = pins(cell)
+    return cell.arc(out.name, pin.name).cell_rise.index_2[stage.CHECK_INDEX]
+
+
+def cell_checks(cell, run):
+    pin, out = pins(cell)
+    arc = cell.arc(out.name, pin.name)
+    tables = {"rise": arc.cell_rise, "fall": arc.cell_fall}
+    checks = []
+    for edge in EDGES:
+        point = run.check[edge]
+        checks.append(CellCheck(cell.name, edge, point.load, point.input_slew, point.delay,
+                                tables[edge].at(point.input_slew, point.load)))
+    return checks
+
+
+def lines_by_length(structures, extractions):
+    """Line A of each parallel-lines structure, keyed by length, with its network."""
+    found = {}
+    for structure, extraction in zip(structures, extractions):
+        if structure.kind != "parallel_lines":
+            continue
+        network = wiremodel.read_line(Path(extraction.rc_netlist).resolve())
+        found[structure.length] = (Path(extraction.rc_netlist).resolve(),
+                                   wiremodel.line_models(network, structure.name), network)
+    return found
+
+
+def measure(library, structures, extractions, condition, runs, workers=None):
+    """Driver runs of every cell, then one chain a cell and length that it drives."""
+    thresholds = stage.Thresholds.of(library.header)
+    cells = [library.cells[name] for name in stage.DRIVES]
+    lines = lines_by_length(structures, extractions)
+    for cell in cells:
+        missing = [length for length in stage.DRIVES[cell.name] if length not in lines]
+        if missing:
+            raise StageError(f"{cell.name} drives {', '.join(f'{length:g}' for length in missing)} um, "
+                             f"and the structure list has no parallel lines of that length")
+
+    jobs = [stage.DriverJob(cell.name, stage.lumped_loads(pins(cell)[1].max_capacitance), check_load(cell),
+                            condition.header, condition.vdd, thresholds) for cell in cells]
+    drivers = spice.run_pool(stage.driver_run, jobs, workers, runs)
+
+    models, chain_jobs = [], []
+    for cell, run in zip(cells, drivers):
+        for length in stage.DRIVES[cell.name]:
+            netlist, line, network = lines[length]
+            found = {edge: stage_model(cell.name, edge, length, line, network, run.points[edge],
+                                       run.pin_capacitance[edge], run.pin_half[edge]) for edge in EDGES}
+            models += found.values()
+            chain_jobs.append(ChainJob(cell.name, length, netlist, line, condition.header, condition.vdd,
+                                       thresholds, {edge: model.delay for edge, model in found.items()},
+                                       line.capacitance + max(run.pin_capacitance.values())))
+    chains = spice.run_pool(chain_run, chain_jobs, workers, runs)
+
+    timings = {(job.cell, job.length): found for job, found in zip(chain_jobs, chains)}
+    comparisons = []
+    for model in models:
+        comparisons += compare(model, timings[model.cell, model.length])
+    checks = [check for cell, run in zip(cells, drivers) for check in cell_checks(cell, run)]
+    return Result(drivers, models, comparisons, checks, timings)
+
+
+def worst_of_each(comparisons, key):
+    groups = {}
+    for comparison in comparisons:
+        if comparison.judged:
+            groups.setdefault(key(comparison), []).append(comparison)
+    return {group: wiremodel.worst(members) for group, members in groups.items()}
+
+
+def misses(comparisons):
+    """Each judged figure, cell and length over its bound, with its worst comparison."""
+    worst = worst_of_each(comparisons, lambda comparison: (comparison.figure, comparison.cell, comparison.length))
+    return {key: comparison for key, comparison in worst.items() if comparison.bound_ratio > 1}
+
+
+MISS_PREFIX = "fimra-miss:"
+
+# pending rows of the stage model and the pi playback: stage/CELL/LENGTH and playback/MODEL/CELL/LENGTH
+MISS_NAMESPACES = ("stage", "playback")
+
+
+def miss_key(comparison):
+    if comparison.figure in MODEL_FIGURES:
+        return f"{MISS_PREFIX}stage/{comparison.cell}/{comparison.length:g}"
+    return f"{MISS_PREFIX}playback/{comparison.figure}/{comparison.cell}/{comparison.length:g}"
+
+
+def listed_misses(path):
+    """(figure, cell, length) of every stage and playback row of a pending list."""
+    path = Path(path)
+    if not path.is_file():
+        raise StageError(f"{path}: no pending list")
+    listed = set()
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or not words[0].startswith(MISS_PREFIX):
+            continue
+        parts = words[0][len(MISS_PREFIX):].split("/")
+        if parts[0] not in MISS_NAMESPACES:
+            continue
+        where = f"{path}:{number}: '{words[0]}'"
+        if parts[0] == "stage":
+            if len(parts) != 3:
+                raise StageError(f"{where} is not {MISS_PREFIX}stage/CELL/LENGTH")
+            figure, cell, length = "stage_model", parts[1], parts[2]
+        else:
+            if len(parts) != 4 or parts[1] not in PI_FIGURES:
+                raise StageError(f"{where} is not {MISS_PREFIX}playback/MODEL/CELL/LENGTH with MODEL one of "
+                                 f"{', '.join(PI_FIGURES)}")
+            figure, cell, length = parts[1:]
+        if cell not in stage.DRIVES:
+            raise StageError(f"{where} names no driver cell ({', '.join(stage.DRIVES)})")
+        try:
+            length = float(length)
+        except ValueError:
+            raise StageError(f"{where} has no length in um") from None
+        if length not in stage.DRIVES[cell]:
+            raise StageError(f"{where}: {cell} does not drive {length:g} um")
+        if len(words) < 2:
+            raise StageError(f"{where} gives no measured error")
+        listed.add((figure, cell, length))
+    return listed
