@@ -2,8 +2,6 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from fimra import spice, stage, wiremodel
 from fimra.extract import NEIGHBOUR
 from fimra.stage import EDGES, StageError, opposite
@@ -240,8 +238,12 @@ def pins(cell):
 
 
 def check_load(cell):
+    """The load of the cell check, on the grid of both delay tables."""
     pin, out = pins(cell)
-    return cell.arc(out.name, pin.name).cell_rise.index_2[stage.CHECK_INDEX]
+    arc = cell.arc(out.name, pin.name)
+    if list(arc.cell_rise.index_2) != list(arc.cell_fall.index_2):
+        raise StageError(f"{cell.name}: cell_rise and cell_fall have different loads, so no load is on both grids")
+    return float(arc.cell_rise.index_2[stage.CHECK_INDEX])
 
 
 def cell_checks(cell, run):

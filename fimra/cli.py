@@ -138,8 +138,6 @@ def run(arguments):
 
     misses = run_misses(results, leaky, steps, bench, condition, fits, hand, left)
     misses += factor_misses(wire[1])
-    misses += [f"{chain.miss_key(c)}: {c.figure} {c.quantity} {c.error_pct:+.2f}% ({c.edge}, stage {c.stage}, "
-               f"bound ratio {c.bound_ratio:.3f})" for c in chain.misses(drivers.comparisons).values()]
     if misses:
         raise SystemExit("\n".join(misses))
 

@@ -771,6 +771,18 @@ SLEW_COLUMNS = [
     ("near_slew_ps", "{:.6g}", lambda key, timing: timing.near_slew * 1e12),
 ]
 
+
+def slew_lines(timings):
+    """Input slew of every compared stage of the chain of full RC netlists, one row a cell, length and edge."""
+    header = ["cell", "length_um", "edge", *[f"stage {index} (ps)" for index in chain.COMPARED_STAGES]]
+    lines = ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header)]
+    for (cell, length), found in timings.items():
+        for edge in stage.EDGES:
+            slews = [f"{found['full', index, edge].input_slew * 1e12:.2f}" for index in chain.COMPARED_STAGES]
+            lines.append("| " + " | ".join([cell, f"{length:g}", edge, *slews]) + " |")
+    return lines
+
+
 STAGE_MODEL_COLUMNS = [
     ("cell", "{}", lambda m: m.cell),
     ("edge", "{}", lambda m: m.edge),
@@ -861,7 +873,6 @@ def write_stage(folder, command, library, result):
     worst_rows = [(overall[figure],) for figure in chain.MODEL_FIGURES + chain.PI_FIGURES if figure in overall]
     misses = [f"- `{chain.miss_key(c)}`: {c.figure} {c.quantity} {c.error_pct:+.2f}% ({c.edge}, stage {c.stage}, "
               f"bound ratio {c.bound_ratio:.2f})" for _, c in sorted(missed.items())]
-    full_slews = [(key, timing) for key, timing in slews if key[2] == "full"]
     text = [
         f"# Driver cells and stage delay of run {folder.name}",
         "",
@@ -913,9 +924,10 @@ def write_stage(folder, command, library, result):
         "",
         "## Slews",
         "",
-        "Input slew of each compared stage of the chain of full RC netlists (slews.csv has every variant).",
+        "Input slew of each compared stage of the chain of full RC netlists, an edge naming the stage's output "
+        "(slews.csv has every variant and the delays).",
         "",
-        table(SLEW_COLUMNS, full_slews),
+        *slew_lines(result.timings),
         "",
     ]
     (folder / "stage.md").write_text("\n".join(text))

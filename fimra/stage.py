@@ -51,7 +51,7 @@ def opposite(edge):
 
 
 def crossing(time, voltage, level, edge, start=0.0):
-    """Time of the first crossing of level in the direction of edge after start, by linear interpolation."""
+    """Time of the first crossing of level in the direction of edge at or after start, by linear interpolation."""
     time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
     if edge not in EDGES:
         raise StageError(f"'{edge}' is not an edge ({', '.join(EDGES)})")
@@ -61,12 +61,12 @@ def crossing(time, voltage, level, edge, start=0.0):
         raise StageError("waveform time does not increase")
     sign = 1 if edge == "rise" else -1
     above = sign * (voltage - level) >= 0
-    found = np.nonzero(~above[:-1] & above[1:] & (time[1:] > start))[0]
-    if not len(found):
-        raise StageError(f"no {edge} through {level:.4g} V after {start:.4g} s")
-    index = found[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], voltage[index], voltage[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    for index in np.nonzero(~above[:-1] & above[1:] & (time[1:] >= start))[0]:
+        t0, t1, v0, v1 = time[index], time[index + 1], voltage[index], voltage[index + 1]
+        found = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if found >= start:
+            return found
+    raise StageError(f"no {edge} through {level:.4g} V at or after {start:.4g} s")
 
 
 @dataclass(frozen=True)
@@ -112,6 +112,9 @@ def edge_points(time, first, second):
 def check_waveform(time, voltages, vdd, ends, edges, thresholds, where):
     """Raise if a node has not settled to a rail at each end time, or an edge holds too few points."""
     for end in ends:
+        # the simulator's last point can fall a rounding short of the stop time
+        if not time[0] <= end <= time[-1] * (1 + 1e-9):
+            raise StageError(f"{where}: end time {end:.4g} s is outside the run, {time[0]:.4g} to {time[-1]:.4g} s")
         index = np.searchsorted(time, end, side="right") - 1
         for name, voltage in voltages.items():
             level = voltage[index] / vdd
@@ -126,6 +129,8 @@ def check_waveform(time, voltages, vdd, ends, edges, thresholds, where):
 
 
 def lumped_loads(max_capacitance, count=LOAD_COUNT, least=LEAST_LOAD):
+    if max_capacitance is None:
+        raise StageError("the output pin has no max_capacitance")
     if not max_capacitance > least:
         raise StageError(f"max_capacitance {max_capacitance!r} F is not above the least load {least!r} F")
     return tuple(float(load) for load in np.geomspace(least, max_capacitance, count))
@@ -232,9 +237,9 @@ def pin_charges(time, current, pin, middle, vdd, cell):
     at_middle = np.interp(middle, time, charge)
     full = {"rise": -at_middle / vdd, "fall": (charge[-1] - at_middle) / vdd}
     half = {}
-    for edge, start, before in (("rise", 0.0, 0.0), ("fall", middle, at_middle)):
+    for edge, start, before, sign in (("rise", 0.0, 0.0, -1), ("fall", middle, at_middle, 1)):
         crossed = crossing(time, pin, vdd / 2, edge, start)
-        half[edge] = abs(np.interp(crossed, time, charge) - before) / (vdd / 2)
+        half[edge] = sign * (np.interp(crossed, time, charge) - before) / (vdd / 2)
     if not all(value > 0 for value in [*full.values(), *half.values()]):
         raise StageError(f"{cell}: input charge gives {full} over the swings and {half} to the midpoints, "
                          f"not positive capacitances")

@@ -1,0 +1,297 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fimra import chain, corners, liberty, spice, stage
+from fimra.stage import EDGE_POINTS, Bracket, LoadPoint, StageError, Thresholds
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+FF = 1e-15
+VDD = 1.2
+
+
+def near(expected, rel=1e-9):
+    # pytest.approx keeps its 1e-12 absolute tolerance beside rel, which passes any two values in F
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+# delays that bend upward, so each neighbouring pair has its own R_dr and C_int
+LOADS = (10, 17, 29, 50, 85, 145, 300)
+DELAYS = (21, 30, 44, 68, 110, 185, 390)
+
+
+def points(loads=LOADS, delays=DELAYS):
+    return [LoadPoint(load * FF, delay * PS, 0.0, 0.0) for load, delay in zip(loads, delays)]
+
+
+def pair_loads(pair):
+    return round(pair.low.load / FF), round(pair.high.load / FF)
+
+
+# bracket
+
+def test_pairs_have_their_own_line():
+    pairs = [Bracket(low, high) for low, high in zip(points(), points()[1:])]
+    assert len({round(pair.resistance, 6) for pair in pairs}) == len(pairs)
+    assert len({round(pair.c_int / FF, 6) for pair in pairs}) == len(pairs)
+
+
+@pytest.mark.parametrize("total, expected", [
+    (LOADS[0] * FF * (1 + 1e-9), (10, 17)),
+    (LOADS[-1] * FF * (1 - 1e-9), (145, 300)),
+    (LOADS[-1] * FF, (145, 300)),
+])
+def test_bracket_at_the_ends(total, expected):
+    assert pair_loads(stage.bracket(points(), total)) == expected
+
+
+@pytest.mark.parametrize("index", range(1, len(LOADS) - 1))
+def test_bracket_on_an_inner_load(index):
+    pair = stage.bracket(points(), LOADS[index] * FF)
+    assert pair_loads(pair) == (LOADS[index], LOADS[index + 1])
+    assert stage.stage_delay(pair, 0.0, LOADS[index] * FF, 0.0) == near(DELAYS[index] * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("total", [LOADS[0] * FF * (1 - 1e-9), LOADS[-1] * FF * (1 + 1e-9)])
+def test_bracket_outside_the_loads(total):
+    with pytest.raises(StageError, match="outside the lumped loads"):
+        stage.bracket(points(), total)
+
+
+@pytest.mark.parametrize("loads", [(10, 17, 17, 50), (10,), ()])
+def test_bracket_needs_distinct_loads(loads):
+    with pytest.raises(StageError):
+        stage.bracket(points(loads, DELAYS[:len(loads)]), 12 * FF)
+
+
+@pytest.mark.parametrize("total", [10.5, 29, 60, 299])
+def test_bracket_sorts_its_points(total):
+    shuffled = [points()[index] for index in (4, 0, 6, 2, 5, 1, 3)]
+    assert stage.bracket(shuffled, total * FF) == stage.bracket(points(), total * FF)
+
+
+def test_bracket_resistance_and_c_int():
+    pair = Bracket(*points((10, 30), (20, 50)))
+    # slope (50 - 20) ps / (30 - 10) fF = 1500 ohm, R_dr = 1500 / 0.69 = 2173.913 ohm
+    assert pair.resistance == near(2173.913, rel=1e-6)
+    # C_int = 20 ps / 1500 ohm - 10 fF = 13.333 - 10 fF
+    assert pair.c_int == near(3.3333333 * FF, rel=1e-6)
+
+
+# stage delay
+
+def test_stage_delay_by_hand():
+    # R_dr 2000 ohm and C_int 5 fF: 0.69 * 2000 * (5 + 10) fF = 20.7 ps, 0.69 * 2000 * (5 + 40) fF = 62.1 ps
+    pair = Bracket(*points((10, 40), (20.7, 62.1)))
+    r_w, c_w, c_out = 500.0, 80 * FF, 3 * FF
+
+    # 0.69 * 2000 * 88 fF = 121.44 ps, R_w C_w = 40 ps and R_w C_out = 1.5 ps
+    expected = (121.44 + 0.38 * 40 + 0.69 * 1.5) * PS
+    assert stage.stage_delay(pair, r_w, c_w, c_out) == near(expected)
+
+    # 0.69 and 0.38 swapped on the wire's own terms
+    swapped = (121.44 + 0.69 * 40 + 0.38 * 1.5) * PS
+    assert abs(swapped - expected) / expected > 0.05
+
+
+# crossings
+
+TIME = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+WAVE = [0.0, 0.8, 1.0, 0.2, 0.0, 0.6]
+
+
+@pytest.mark.parametrize("edge, start, expected", [
+    ("rise", 0.0, 0.5),
+    ("fall", 0.0, 2.75),
+    ("rise", 1.0, 4 + 0.4 / 0.6),
+])
+def test_crossing(edge, start, expected):
+    assert stage.crossing(TIME, WAVE, 0.4, edge, start) == near(expected, rel=1e-12)
+
+
+def test_crossing_is_never_before_start():
+    assert stage.crossing([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.5, "rise", start=0.0) == 0.5
+    with pytest.raises(StageError, match="at or after"):
+        stage.crossing([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.5, "rise", start=0.6)
+
+
+@pytest.mark.parametrize("time, voltage, level, edge, start", [
+    (TIME, WAVE, 1.1, "rise", 0.0),
+    (TIME, WAVE, 0.4, "fall", 3.0),
+    (TIME[:-1], WAVE, 0.4, "rise", 0.0),
+    ([0.0, 1.0, 1.0, 3.0, 4.0, 5.0], WAVE, 0.4, "rise", 0.0),
+    ([0.0, 2.0, 1.0, 3.0, 4.0, 5.0], WAVE, 0.4, "rise", 0.0),
+    (TIME, WAVE, 0.4, "up", 0.0),
+])
+def test_crossing_fails(time, voltage, level, edge, start):
+    with pytest.raises(StageError):
+        stage.crossing(time, voltage, level, edge, start)
+
+
+# thresholds
+
+UNEQUAL = Thresholds({"rise": 0.4, "fall": 0.6}, {"rise": 0.45, "fall": 0.55}, {"rise": 0.1, "fall": 0.3},
+                     {"rise": 0.9, "fall": 0.7}, 0.6)
+MIDPOINT = Thresholds({"rise": 0.5, "fall": 0.5}, {"rise": 0.5, "fall": 0.5}, {"rise": 0.2, "fall": 0.2},
+                      {"rise": 0.8, "fall": 0.8}, 1.0)
+GRID = np.linspace(0.0, 100 * PS, 1001)
+
+
+def ramp(start, stop, rising):
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    return np.interp(GRID, [0.0, start * PS, stop * PS, 100 * PS], [low, low, high, high])
+
+
+# output rise: input falls over 10-30 ps, through 60% at 18 ps; output rises over 20-60 ps, through 45% at 38 ps
+# output fall: input rises over 10-40 ps, through 40% at 22 ps; output falls over 25-75 ps, through 55% at 47.5 ps
+WAVES = {"rise": (ramp(10, 30, False), ramp(20, 60, True)), "fall": (ramp(10, 40, True), ramp(25, 75, False))}
+
+
+@pytest.mark.parametrize("edge, expected", [("rise", 38 - 18), ("fall", 47.5 - 22)])
+def test_delay_uses_the_thresholds_of_each_edge(edge, expected):
+    driven, driving = WAVES[edge]
+    assert UNEQUAL.delay(GRID, driven, driving, edge, VDD) == near(expected * PS)
+
+
+@pytest.mark.parametrize("edge, expected", [
+    # 10% to 90% of 40 ps = 32 ps, over the derate 0.6
+    ("rise", 32 / 0.6),
+    # 70% to 30% of 50 ps = 20 ps, over the derate 0.6
+    ("fall", 20 / 0.6),
+])
+def test_slew_uses_the_thresholds_of_each_edge(edge, expected):
+    assert UNEQUAL.slew(GRID, WAVES[edge][1], edge, VDD) == near(expected * PS)
+
+
+@pytest.mark.parametrize("edge, slew, full_swing", [("rise", 32 / 0.6, 40), ("fall", 20 / 0.6, 50)])
+def test_ramp_of_a_table_slew(edge, slew, full_swing):
+    assert UNEQUAL.ramp(slew * PS, edge) == near(full_swing * PS)
+
+
+def test_input_slew_of_each_edge():
+    # input fall of 20 ps between 70% and 30%, input rise of 30 ps between 10% and 90%
+    assert UNEQUAL.slew(GRID, WAVES["rise"][0], "fall", VDD) == near(0.4 * 20 / 0.6 * PS)
+    assert UNEQUAL.slew(GRID, WAVES["fall"][0], "rise", VDD) == near(0.8 * 30 / 0.6 * PS)
+
+
+# an RC step in ngspice
+
+def rc_step(session, deck):
+    session.load(deck)
+    session.run_tran(0.5 * PS, 600 * PS, max_step=0.5 * PS)
+    return session.vectors(["time", "v(in)", "v(out)"])
+
+
+def test_rc_step_against_lumped_factor(tmp_path):
+    deck = (CASES / "stage_rc_step.sp").read_text()
+    [vectors] = spice.run_pool(rc_step, [deck], workers=1, runs=tmp_path / "runs")
+    time, source, out = vectors["time"], vectors["v(in)"], vectors["v(out)"]
+    rc = 1e3 * 100 * FF
+
+    # Thresholds.delay expects an inverting cell, so the source is given inverted. At 50% both ways that moves
+    # no crossing, and the delay and its edge handling are the ones the driver runs use.
+    delay = MIDPOINT.delay(time, VDD - source, out, "rise", VDD)
+    assert delay == near(0.69 * rc, rel=0.01)
+    assert MIDPOINT.slew(time, out, "rise", VDD) == near(math.log(4) * rc, rel=0.01)
+
+
+# waveform checks
+
+@pytest.mark.parametrize("level, settled", [(0.0099, True), (0.0101, False), (0.9901, True), (0.9899, False),
+                                            (-0.0101, False), (1.0101, False)])
+def test_check_waveform_settling(level, settled):
+    time = np.linspace(0.0, 1.0, 11)
+    voltages = {"v(out)": np.full(len(time), level * VDD)}
+    if settled:
+        stage.check_waveform(time, voltages, VDD, (0.5, 1.0), [], MIDPOINT, "case")
+    else:
+        with pytest.raises(StageError, match="not settled"):
+            stage.check_waveform(time, voltages, VDD, (0.5, 1.0), [], MIDPOINT, "case")
+
+
+def test_check_waveform_refuses_an_end_outside_the_run():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(StageError, match="outside the run"):
+        stage.check_waveform(time, {"v(a)": np.zeros(11)}, VDD, (1.5,), [], MIDPOINT, "case")
+
+
+def sparse_edge(count):
+    # count points between the 20% and 80% crossings at 0.2 and 0.8
+    time = np.concatenate([[-1.0, 0.0], np.linspace(0.25, 0.75, count), [1.0, 2.0]])
+    return time, {"v(out)": np.clip(time, 0.0, 1.0) * VDD}
+
+
+def test_check_waveform_edge_points():
+    stage.check_waveform(*sparse_edge(EDGE_POINTS), VDD, (-1.0, 2.0), [("v(out)", "rise", -1.0)], MIDPOINT, "case")
+    with pytest.raises(StageError, match=f"holds {EDGE_POINTS - 1} points"):
+        stage.check_waveform(*sparse_edge(EDGE_POINTS - 1), VDD, (-1.0, 2.0), [("v(out)", "rise", -1.0)], MIDPOINT,
+                             "case")
+
+
+# input charge
+
+PIN = np.interp(GRID, np.array([0, 10, 20, 60, 70, 100]) * PS, [0, 0, VDD, VDD, 0, 0])
+# -1 mA over 12-16 ps with 1 ps ramps (3 fC, 2.5 fC by the rising midpoint at 15 ps),
+# then +2 mA over 60-64 ps (6 fC, all of it by the falling midpoint at 65 ps)
+CURRENT = np.interp(GRID, np.array([0, 12, 13, 15, 16, 60, 61, 63, 64, 100]) * PS,
+                    [0, 0, -1e-3, -1e-3, 0, 0, 2e-3, 2e-3, 0, 0])
+
+
+def test_pin_charges():
+    full, half = stage.pin_charges(GRID, CURRENT, PIN, 40 * PS, VDD, "case")
+    assert full["rise"] == near(3 * FF / VDD)
+    assert full["fall"] == near(6 * FF / VDD)
+    assert half["rise"] == near(2.5 * FF / (VDD / 2))
+    assert half["fall"] == near(6 * FF / (VDD / 2))
+
+
+def test_pin_charges_of_the_wrong_sign():
+    with pytest.raises(StageError, match="not positive"):
+        stage.pin_charges(GRID, -CURRENT, PIN, 40 * PS, VDD, "case")
+
+
+# lumped loads
+
+def test_lumped_loads():
+    loads = stage.lumped_loads(300 * FF)
+    assert len(loads) == 7
+    assert loads[0] == near(10e-15, rel=1e-12)
+    assert loads[-1] == near(300 * FF, rel=1e-12)
+    ratios = np.array(loads[1:]) / np.array(loads[:-1])
+    assert ratios == near(np.full(6, 30 ** (1 / 6)), rel=1e-12)
+
+
+def test_lumped_loads_just_above_the_least():
+    assert stage.lumped_loads(10e-15 * (1 + 1e-9))[-1] > 10e-15
+
+
+@pytest.mark.parametrize("max_capacitance", [10e-15, 9e-15, math.nan])
+def test_lumped_loads_need_room(max_capacitance):
+    with pytest.raises(StageError, match="not above the least load"):
+        stage.lumped_loads(max_capacitance)
+
+
+def test_lumped_loads_without_max_capacitance():
+    with pytest.raises(StageError, match="max_capacitance"):
+        stage.lumped_loads(None)
+
+
+# a driver run of the kit's sg13g2_inv_1
+
+def test_driver_run_against_the_kit(tmp_path):
+    library = liberty.read(liberty.library_path(corners.CORNERS["typ"]), ["sg13g2_inv_1"])
+    cell = library.cells["sg13g2_inv_1"]
+    condition = corners.condition(tmp_path, "typ")
+    job = stage.DriverJob(cell.name, (10 * FF, 30 * FF), chain.check_load(cell), condition.header, condition.vdd,
+                          Thresholds.of(library.header))
+    [run] = spice.run_pool(stage.driver_run, [job], workers=1, runs=tmp_path / "runs")
+
+    pin = cell.pin("A")
+    for edge, listed in (("rise", pin.rise_capacitance), ("fall", pin.fall_capacitance)):
+        assert 1 / 1.35 < run.pin_capacitance[edge] / listed < 1.35
+        light, heavy = run.points[edge]
+        assert (light.load, heavy.load) == (10 * FF, 30 * FF)
+        assert heavy.delay > light.delay

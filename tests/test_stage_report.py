@@ -1,0 +1,77 @@
+import csv
+
+import pytest
+
+from fimra import chain, corners, liberty, report
+from fimra.chain import COMPARED_STAGES, VARIANTS, CellCheck, Result, StageModel, Timing
+from fimra.stage import EDGES, Bracket, DriverRun, LoadPoint
+
+CELL = "sg13g2_inv_1"
+
+
+@pytest.fixture(scope="module")
+def library():
+    return liberty.read(liberty.library_path(corners.CORNERS["typ"]), [CELL])
+
+
+def result(stage_errors):
+    """A made-up result at 100 and 1000 um whose stage model reads stage_errors[length] over the chain."""
+    points = {edge: tuple(LoadPoint(load, 1e-10 + 4e3 * load, 8e-11, 7e-11) for load in (1e-14, 3e-14, 3e-13))
+              for edge in EDGES}
+    check = {edge: LoadPoint(2.34e-14, 1.2e-10, 1e-10, 1e-10) for edge in EDGES}
+    run = DriverRun(CELL, points, check, {"rise": 3.7e-15, "fall": 3.8e-15}, {"rise": 2.3e-15, "fall": 2.4e-15})
+    models, comparisons, timings = [], [], {}
+    for length, error in stage_errors.items():
+        found = {}
+        for edge in EDGES:
+            pair = Bracket(*points[edge][:2])
+            model = StageModel(CELL, edge, length, f"pl_{length}", 47.8, 1.6e-14, 3.7e-15, pair, 1e-10 * (1 + error),
+                               9e-11, 2.3e-15, 1e-10)
+            models.append(model)
+            for variant in VARIANTS:
+                for index in COMPARED_STAGES:
+                    found[variant, index, edge] = Timing(1e-10, 8e-11, 8e-11, 9e-11, 7e-11)
+        timings[CELL, length] = found
+        comparisons += [c for model in models if model.length == length for c in chain.compare(model, found)]
+    checks = [CellCheck(CELL, edge, 2.34e-14, 1e-10, 1.2e-10, 1.25e-10) for edge in EDGES]
+    return Result([run], models, comparisons, checks, timings)
+
+
+def test_write_stage(tmp_path, library):
+    summary, figures = report.write_stage(tmp_path, "fimra run", library, result({100.0: 0.08, 1000.0: 0.01}))
+
+    text = (tmp_path / "stage.md").read_text()
+    for heading in ("## Cell check", "## Driver resistance and internal capacitance", "## Load capacitance",
+                    "## Stage errors", "## Models left out", "## Slews"):
+        assert heading in text
+    assert text.index("## Cell check") < text.index("## Stage errors")
+    assert "`fimra-miss:stage/sg13g2_inv_1/100`" in text
+    # the cell check: 120 ps against the table's 125 ps
+    assert "| 120 | 125 | -4.00 |" in text
+
+    with open(tmp_path / "stage_models.csv") as handle:
+        written = list(csv.DictReader(handle))
+    assert {row["length_um"] for row in written} == {"1000"}
+    assert len(written) == 2
+    assert figures and all(path.is_file() for path in figures)
+    assert any("Models left out" in line for line in summary)
+
+
+def test_bracket_table_against_hand_calculation(tmp_path, library):
+    report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
+    with open(tmp_path / "brackets.csv") as handle:
+        first = next(csv.DictReader(handle))
+    # delays 1e-10 + 4e3 C: slope 4e3 s/F, so R_dr = 4e3 / 0.69 and C_int = 1e-10 / 4e3 = 25 fF
+    assert float(first["r_dr_ohm"]) == pytest.approx(4e3 / 0.69, rel=1e-4, abs=0)
+    assert float(first["c_int_ff"]) == pytest.approx(25.0, rel=1e-4, abs=0)
+    assert first["low_ff"] == "10" and first["high_ff"] == "30"
+
+
+def test_pins_against_the_liberty(tmp_path, library):
+    report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
+    with open(tmp_path / "pins.csv") as handle:
+        rows = {row["input_edge"]: row for row in csv.DictReader(handle)}
+    assert float(rows["rise"]["liberty_ff"]) == pytest.approx(2.9192, rel=1e-4, abs=0)
+    assert float(rows["fall"]["liberty_ff"]) == pytest.approx(2.81571, rel=1e-4, abs=0)
+    assert float(rows["rise"]["c_out_over_liberty"]) == pytest.approx(3.7 / 2.9192, rel=1e-3, abs=0)
+
