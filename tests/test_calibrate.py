@@ -58,7 +58,7 @@ def test_row_errors_against_a_hand_calculation():
     judged = row("a", 2.0, -3.0)
     assert judged.coupling_error_pct == pytest.approx(2.0)
     assert judged.total_error_pct == pytest.approx(-3.0)
-    assert judged.field_coupling == pytest.approx(100.0 * 100 * 1e-18)
+    assert judged.field_coupling == pytest.approx(100.0 * 100 * 1e-18, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first, second, worst", [
@@ -99,7 +99,7 @@ def calibration_with(deviation):
 @pytest.mark.parametrize("deviation, passes", [(0.00099, True), (-0.00099, True), (0.00101, False), (-0.00101, False)])
 def test_confirmation_limit(deviation, passes):
     calibration = calibration_with(deviation)
-    assert calibration.confirmation[0] == pytest.approx(abs(deviation), rel=1e-6)
+    assert calibration.confirmation[0] == pytest.approx(abs(deviation), rel=1e-6, abs=0)
     if passes:
         calibration.check()
     else:
@@ -163,7 +163,7 @@ def test_metal1_plate_against_the_stack_by_hand():
     stack = field.read_itf(field.default_itf())
     hand = field.EPSILON0 / (0.4 / 8.85 + 0.4 / 3.95 + 0.04 / 6.5 + 0.64 / 4.1)
     mesh = field.Mesh(largest=10.0, margin=30.0)
-    assert calibrate.area_capacitance(stack, "Metal1", mesh=mesh) == pytest.approx(hand, rel=0.01)
+    assert calibrate.area_capacitance(stack, "Metal1", mesh=mesh) == pytest.approx(hand, rel=0.01, abs=0)
 
 
 def test_plate_ratio():

@@ -82,7 +82,7 @@ def test_clock_overlap_against_hand_calculation():
     # of the supply at h - d - 0.1 e, phi2 passes 10% at h + d + 0.1 e, so each half period
     # has -2 d - 0.2 e = 3.8 ns of overlap
     clock = cbcm.Clock(10e6, edge=1e-9, dead=-2e-9)
-    assert clock_overlap(clock) / cbcm.MEASURED_PERIODS == pytest.approx(2 * 3.8e-9, rel=1e-9)
+    assert clock_overlap(clock) / cbcm.MEASURED_PERIODS == pytest.approx(2 * 3.8e-9, rel=1e-9, abs=0)
 
 
 def test_clock_without_on_time_raises():
@@ -94,16 +94,16 @@ def test_clock_without_on_time_raises():
 def test_steps_follow_the_edge_at_low_frequency(frequency):
     # the on time over 40 is 1 ns or more here, so the edge count of 0.4 ns holds the step
     clock = cbcm.Clock(frequency)
-    assert clock.steps() == pytest.approx((0.4e-9, 0.4e-9))
-    assert clock.steps(cbcm.CAPPED_STEP) == pytest.approx((0.4e-9, cbcm.CAPPED_STEP))
+    assert clock.steps() == pytest.approx((0.4e-9, 0.4e-9), rel=1e-6, abs=0)
+    assert clock.steps(cbcm.CAPPED_STEP) == pytest.approx((0.4e-9, cbcm.CAPPED_STEP), rel=1e-6, abs=0)
 
 
 def test_steps_follow_the_on_time_at_high_frequency():
     # 25 MHz leaves 20 - 2 - 8 = 10 ns of on time, and 10 ns over 40 is below the edge count
     clock = cbcm.Clock(25e6)
-    assert clock.on_time == pytest.approx(10e-9)
-    assert clock.steps() == pytest.approx((0.4e-9, 0.25e-9))
-    assert clock.steps(1e-9) == pytest.approx((0.4e-9, 0.25e-9))
+    assert clock.on_time == pytest.approx(10e-9, rel=1e-6, abs=0)
+    assert clock.steps() == pytest.approx((0.4e-9, 0.25e-9), rel=1e-6, abs=0)
+    assert clock.steps(1e-9) == pytest.approx((0.4e-9, 0.25e-9), rel=1e-6, abs=0)
 
 
 def test_run_stops_a_dead_time_past_the_window():
@@ -152,10 +152,10 @@ def test_reduce_against_hand_calculation():
     clock = cbcm.Clock(10e6)
     time = np.linspace(0, clock.stop, 2001)
     point = cbcm.reduce_cbcm(integrator_vectors(clock, time, 27e-15), clock, 1.2)
-    assert point.c == pytest.approx(27.0, rel=1e-9)
-    assert point.c_replica == pytest.approx(1.5, rel=1e-9)
-    assert point.current_meas == pytest.approx(28.5e-15 * 1.2 * 10e6, rel=1e-9)
-    assert point.current == pytest.approx(27e-15 * 1.2 * 10e6, rel=1e-9)
+    assert point.c == pytest.approx(27.0, rel=1e-9, abs=0)
+    assert point.c_replica == pytest.approx(1.5, rel=1e-9, abs=0)
+    assert point.current_meas == pytest.approx(28.5e-15 * 1.2 * 10e6, rel=1e-9, abs=0)
+    assert point.current == pytest.approx(27e-15 * 1.2 * 10e6, rel=1e-9, abs=0)
     assert point.overlap_ps == 0.0
     assert point.residual == pytest.approx(2e-3)
     assert point.charge_margin == pytest.approx(-math.log(2e-3 / 1.2) / 5)
@@ -196,9 +196,9 @@ def test_window_ends_at_the_end_of_each_on_time():
     # 10 MHz: dead 1 ns, edge 4 ns, on time 40 ns; PMOS windows end 45 ns into a period, NMOS 95 ns
     ends = cbcm.window_ends(cbcm.Clock(10e6), 1.2)
     assert len(ends) == 2 * cbcm.MEASURED_PERIODS
-    assert ends[0] == (pytest.approx(245e-9), 1.2)
-    assert ends[1] == (pytest.approx(295e-9), 0.0)
-    assert ends[-1] == (pytest.approx(695e-9), 0.0)
+    assert ends[0] == (pytest.approx(245e-9, rel=1e-6, abs=0), 1.2)
+    assert ends[1] == (pytest.approx(295e-9, rel=1e-6, abs=0), 0.0)
+    assert ends[-1] == (pytest.approx(695e-9, rel=1e-6, abs=0), 0.0)
 
 
 def test_far_residual_refuses_a_short_run():
@@ -229,7 +229,7 @@ def test_reduce_at_1_mhz_on_a_run_that_ends_one_rounding_step_short():
 
     time = np.linspace(0.0, np.nextafter(clock.stop, 0.0), 1401)
     point = cbcm.reduce_cbcm(integrator_vectors(clock, time, 27e-15), clock, 1.2)
-    assert point.c == pytest.approx(27.0, rel=1e-9)
+    assert point.c == pytest.approx(27.0, rel=1e-9, abs=0)
 
 
 def test_reduce_ideal_against_hand_calculation():
@@ -237,7 +237,7 @@ def test_reduce_ideal_against_hand_calculation():
     time = np.linspace(0.0, clock.stop, 2001)
     vectors = integrator_vectors(clock, time, 26e-15, replica=0.0)
     c, residual = cbcm.reduce_ideal(vectors, clock, 1.2)
-    assert c == pytest.approx(26.0, rel=1e-9)
+    assert c == pytest.approx(26.0, rel=1e-9, abs=0)
     assert residual == pytest.approx(2e-3)
 
 
@@ -294,8 +294,8 @@ def sweep(currents, c_ref=26.95, c_ideal=26.9, frequencies=(1e6, 2e6, 4e6), leak
 def test_sweep_figures_against_hand_calculation():
     # 27.1 fF at 1.2 V: 32.52 nA a MHz, with 0.1 nA of leakage
     result = sweep([0.1e-9 + 32.52e-9 * m for m in (1, 2, 4)])
-    assert result.c == pytest.approx(27.1, rel=1e-9)
-    assert result.fit.leakage == pytest.approx(0.1e-9, rel=1e-6)
+    assert result.c == pytest.approx(27.1, rel=1e-9, abs=0)
+    assert result.fit.leakage == pytest.approx(0.1e-9, rel=1e-6, abs=0)
     assert result.point.frequency == 2e6
     assert result.switch_charge == pytest.approx(result.point.c - 26.9)
     assert result.reference_deviation == pytest.approx(0.05 / 26.9)
@@ -306,8 +306,8 @@ def test_sweep_figures_against_hand_calculation():
 
 def test_leaky_intercept_against_v_over_2r():
     result = sweep([6e-9 + 32.52e-9 * m for m in (1, 2, 4)], leak=100e6)
-    assert result.intercept_hand == pytest.approx(6e-9)
-    assert result.intercept_ratio == pytest.approx(1.0, rel=1e-6)
+    assert result.intercept_hand == pytest.approx(6e-9, rel=1e-6, abs=0)
+    assert result.intercept_ratio == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 def test_leak_resistance_against_hand_calculation():
@@ -339,15 +339,15 @@ def test_charge_reference_measures_at_the_end_of_its_run():
     stop = cbcm.charge_stop(time_constant)
     assert f"{stop:.9g}" == "1.30900703e-10"
     assert float(f"{stop:.9g}") == stop
-    assert stop == pytest.approx(cbcm.RAMP_TIME + cbcm.TIME_CONSTANTS * time_constant, rel=1e-8)
+    assert stop == pytest.approx(cbcm.RAMP_TIME + cbcm.TIME_CONSTANTS * time_constant, rel=1e-8, abs=0)
 
 
 def test_run_spans_every_on_time_it_reads():
     # the last NMOS on time ends an edge and a dead time before the window end, so the run stops a dead time past
     # the window end; an on time two edges longer would end past it, and the run then goes on past that
     clock = cbcm.Clock(10e6)
-    assert clock.on_ends()[-1] == ("phi2", pytest.approx(695e-9))
-    assert clock.stop == pytest.approx(701e-9)
+    assert clock.on_ends()[-1] == ("phi2", pytest.approx(695e-9, rel=1e-6, abs=0))
+    assert clock.stop == pytest.approx(701e-9, rel=1e-6, abs=0)
 
     class Longer(cbcm.Clock):
         @property
@@ -355,8 +355,8 @@ def test_run_spans_every_on_time_it_reads():
             return self.half - 2 * self.dead
 
     longer = Longer(10e6)
-    assert longer.on_ends()[-1][1] == pytest.approx(703e-9)
-    assert longer.stop == pytest.approx(704e-9)
+    assert longer.on_ends()[-1][1] == pytest.approx(703e-9, rel=1e-6, abs=0)
+    assert longer.stop == pytest.approx(704e-9, rel=1e-6, abs=0)
 
 
 # the leaky variant's deck

@@ -71,7 +71,7 @@ def test_cbcm_against_lumped_capacitor(runs):
 
 
 def test_replica_against_hand_calculation(runs):
-    assert runs["lumped"].c_replica == pytest.approx(cbcm.replica_hand_ff(cbcm.SwitchPair()), rel=0.15)
+    assert runs["lumped"].c_replica == pytest.approx(cbcm.replica_hand_ff(cbcm.SwitchPair()), rel=0.15, abs=0)
 
 
 def test_phases_do_not_overlap_in_the_run(runs):
@@ -79,16 +79,16 @@ def test_phases_do_not_overlap_in_the_run(runs):
 
 
 def test_charge_reference_equals_netlist_total(runs):
-    assert runs["c_ref"] == pytest.approx(runs["total"], rel=cbcm.REFERENCE_LIMIT)
+    assert runs["c_ref"] == pytest.approx(runs["total"], rel=cbcm.REFERENCE_LIMIT, abs=0)
 
 
 def test_charge_reference_where_the_run_ended_short_of_its_measures(runs):
     c_ref, total = runs["rounding"]
-    assert c_ref == pytest.approx(total, rel=cbcm.REFERENCE_LIMIT)
+    assert c_ref == pytest.approx(total, rel=cbcm.REFERENCE_LIMIT, abs=0)
 
 
 def test_ideal_switches_read_netlist_total(runs):
-    assert runs["c_ideal"] == pytest.approx(runs["total"], rel=cbcm.REFERENCE_LIMIT)
+    assert runs["c_ideal"] == pytest.approx(runs["total"], rel=cbcm.REFERENCE_LIMIT, abs=0)
 
 
 @pytest.mark.parametrize("index", range(len(ROUNDING_FREQUENCIES)))
@@ -113,8 +113,8 @@ def test_ends_of_each_kind_in_either_order(order):
 def test_sweep_point_after_alter_equals_a_fresh_load(runs):
     altered, fresh = runs["sweep"][-1], runs["fresh"]
     assert altered.frequency == fresh.frequency == SWEEP[-1]
-    assert altered.c == pytest.approx(fresh.c, rel=1e-5)
-    assert altered.c_replica == pytest.approx(fresh.c_replica, rel=1e-4)
+    assert altered.c == pytest.approx(fresh.c, rel=1e-5, abs=0)
+    assert altered.c_replica == pytest.approx(fresh.c_replica, rel=1e-4, abs=0)
     assert altered.residual == pytest.approx(fresh.residual, rel=0.01, abs=1e-7)
 
 
@@ -128,7 +128,7 @@ def test_leaky_intercept_against_hand_calculation(runs):
     # the leak conducts while the PMOS holds line A up, so its current is V / (2 R) as f goes to 0
     points = runs["leaky"]
     sweep = fit.fit_frequency([p.frequency for p in points], [p.current for p in points], runs["vdd"])
-    assert sweep.leakage == pytest.approx(runs["vdd"] / (2 * LEAK), rel=0.01)
+    assert sweep.leakage == pytest.approx(runs["vdd"] / (2 * LEAK), rel=0.01, abs=0)
     # the slope keeps C, less the small bias of a conduction time that falls with the period
     expected = runs["total"] + cbcm.leak_slope_bias(LEAK)
     assert sweep.c == pytest.approx(expected, abs=cbcm.error_bound(runs["total"]))
@@ -143,8 +143,8 @@ def test_charge_margin_of_ideal_switches_against_hand_calculation(runs):
     full, partial = math.exp(-6.5e-9 / tau), math.exp(-4.5e-9 / tau)
     start = full / (1 + full)
     expected = (1 - start) * partial * runs["vdd"]
-    assert runs["slow_residual"] == pytest.approx(expected, rel=0.02)
-    assert window.charge_margin(runs["slow_residual"], runs["vdd"]) == pytest.approx(0.4576, rel=0.01)
+    assert runs["slow_residual"] == pytest.approx(expected, rel=0.02, abs=0)
+    assert window.charge_margin(runs["slow_residual"], runs["vdd"]) == pytest.approx(0.4576, rel=0.01, abs=0)
 
 
 # SG13G2 Process Specification, sections 2.1 and 2.2, saturation currents at target (IDSN013, IDSP013)
@@ -156,5 +156,5 @@ def test_switch_resistance_against_saturation_current(runs):
     pair = cbcm.SwitchPair()
     nmos, pmos = runs["switch"]
     half = runs["vdd"] / 2
-    assert nmos == pytest.approx(half / (SATURATION_CURRENT["nmos"] * pair.nmos_width), rel=0.3)
-    assert pmos == pytest.approx(half / (SATURATION_CURRENT["pmos"] * pair.pmos_width), rel=0.3)
+    assert nmos == pytest.approx(half / (SATURATION_CURRENT["nmos"] * pair.nmos_width), rel=0.3, abs=0)
+    assert pmos == pytest.approx(half / (SATURATION_CURRENT["pmos"] * pair.pmos_width), rel=0.3, abs=0)

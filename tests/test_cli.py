@@ -61,7 +61,7 @@ def test_bench_setup_from_options():
     arguments = argparse.Namespace(switch=[0.5, 1.0], edge=8.0)
     bench = cli.bench_setup(arguments)
     assert bench.pair == cbcm.SwitchPair(nmos_width=0.5, pmos_width=1.0)
-    assert bench.edge == pytest.approx(8e-9)
+    assert bench.edge == pytest.approx(8e-9, rel=1e-6, abs=0)
     assert cli.bench_setup(argparse.Namespace(switch=None, edge=None)) == cbcm.Bench()
 
 

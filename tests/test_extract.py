@@ -54,7 +54,7 @@ def test_one_sided_ladder_case_is_refused():
 def test_capacitance_against_c_only(tmp_path, scale, passes):
     path = ladder(tmp_path, capacitance_scale=scale)
     if passes:
-        assert check_rc(path, C_ONLY, LENGTH, WIDTH).capacitance_ratio == pytest.approx(scale, rel=1e-6)
+        assert check_rc(path, C_ONLY, LENGTH, WIDTH).capacitance_ratio == pytest.approx(scale, rel=1e-6, abs=0)
     else:
         with pytest.raises(ExtractionError, match="C-only"):
             check_rc(path, C_ONLY, LENGTH, WIDTH)
@@ -64,7 +64,7 @@ def test_capacitance_against_c_only(tmp_path, scale, passes):
 def test_resistance_against_sheet_target(tmp_path, scale, passes):
     path = ladder(tmp_path, resistance_scale=scale)
     if passes:
-        assert check_rc(path, C_ONLY, LENGTH, WIDTH).resistance_ratio == pytest.approx(scale, rel=1e-6)
+        assert check_rc(path, C_ONLY, LENGTH, WIDTH).resistance_ratio == pytest.approx(scale, rel=1e-6, abs=0)
     else:
         with pytest.raises(ExtractionError, match="end-to-end resistance"):
             check_rc(path, C_ONLY, LENGTH, WIDTH)
@@ -140,12 +140,12 @@ def test_magic_extraction_of_100um(tmp_path, structure_100, gds_100):
     total = result.capacitance_substrate + result.capacitance_coupling
     assert 0.25e-15 <= total / structure_100.length <= 0.30e-15
     assert result.capacitance_coupling > result.capacitance_substrate
-    assert result.resistance_drawn == pytest.approx(0.088 * 500, rel=1e-6)
-    assert result.resistance == pytest.approx(0.088 * 100 / 0.184, rel=1e-6)
+    assert result.resistance_drawn == pytest.approx(0.088 * 500, rel=1e-6, abs=0)
+    assert result.resistance == pytest.approx(0.088 * 100 / 0.184, rel=1e-6, abs=0)
     assert result.resistance / result.resistance_drawn == pytest.approx(1.087, abs=1e-3)
 
     figures = result.figures
-    assert figures.capacitance == pytest.approx(total, rel=1e-9)
+    assert figures.capacitance == pytest.approx(total, rel=1e-9, abs=0)
     assert figures.failures() == []
 
 
@@ -196,10 +196,10 @@ def comb_extraction(tmp_path_factory, comb_10, comb_gds):
 def test_symmetric_comb_passes(tmp_path):
     figures = check_comb(comb(tmp_path), COMB_C_ONLY, FINGER, WIDTH, SPACE)
     assert figures.first_moment_ratio == pytest.approx(1.0, abs=1e-6)
-    assert figures.capacitance == pytest.approx(COMB_SUBSTRATE + COMB_COUPLING, rel=1e-6)
+    assert figures.capacitance == pytest.approx(COMB_SUBSTRATE + COMB_COUPLING, rel=1e-6, abs=0)
     assert figures.coupling_ratio == pytest.approx(1.0, abs=1e-6)
-    assert figures.resistance_target == pytest.approx(COMB_TARGET, rel=1e-9)
-    assert figures.resistance == pytest.approx(COMB_NET_RESISTANCE * PATH / TREE, rel=1e-6)
+    assert figures.resistance_target == pytest.approx(COMB_TARGET, rel=1e-9, abs=0)
+    assert figures.resistance == pytest.approx(COMB_NET_RESISTANCE * PATH / TREE, rel=1e-6, abs=0)
     assert math.isnan(figures.delay_ratio)
 
 
@@ -215,7 +215,8 @@ def test_one_sided_comb_case_is_refused():
 def test_comb_capacitance_against_c_only(tmp_path, scale, passes):
     path = comb(tmp_path, substrate=COMB_SUBSTRATE * scale, coupling=COMB_COUPLING * scale)
     if passes:
-        assert check_comb(path, COMB_C_ONLY, FINGER, WIDTH, SPACE).capacitance_ratio == pytest.approx(scale, rel=1e-6)
+        figures = check_comb(path, COMB_C_ONLY, FINGER, WIDTH, SPACE)
+        assert figures.capacitance_ratio == pytest.approx(scale, rel=1e-6, abs=0)
     else:
         with pytest.raises(ExtractionError, match="capacitance .* C-only"):
             check_comb(path, COMB_C_ONLY, FINGER, WIDTH, SPACE)
@@ -228,7 +229,7 @@ def test_comb_coupling_against_c_only(tmp_path, scale, passes):
     path = comb(tmp_path, substrate=COMB_SUBSTRATE + moved, coupling=COMB_COUPLING - moved)
     figures = measure_comb(path, COMB_C_ONLY, FINGER, WIDTH, SPACE)
     assert figures.capacitance_ratio == pytest.approx(1.0, abs=1e-6)
-    assert figures.coupling_ratio == pytest.approx(scale, rel=1e-6)
+    assert figures.coupling_ratio == pytest.approx(scale, rel=1e-6, abs=0)
     if passes:
         check_comb(path, COMB_C_ONLY, FINGER, WIDTH, SPACE)
     else:
@@ -240,7 +241,8 @@ def test_comb_coupling_against_c_only(tmp_path, scale, passes):
 def test_comb_resistance_against_hand_count(tmp_path, ratio, passes):
     path = comb(tmp_path, net_resistance=ratio * COMB_TARGET * TREE / PATH)
     if passes:
-        assert check_comb(path, COMB_C_ONLY, FINGER, WIDTH, SPACE).resistance_ratio == pytest.approx(ratio, rel=1e-6)
+        figures = check_comb(path, COMB_C_ONLY, FINGER, WIDTH, SPACE)
+        assert figures.resistance_ratio == pytest.approx(ratio, rel=1e-6, abs=0)
     else:
         with pytest.raises(ExtractionError, match="end-to-end resistance"):
             check_comb(path, COMB_C_ONLY, FINGER, WIDTH, SPACE)
@@ -303,15 +305,16 @@ def test_magic_extraction_of_comb(comb_10, comb_extraction):
     # nine facing finger sides of about 9.8 um carry nearly all of A's capacitance
     assert result.capacitance_coupling > 10 * result.capacitance_substrate
     figures = result.figures
-    assert figures.capacitance == pytest.approx(result.capacitance_substrate + result.capacitance_coupling, rel=1e-6)
+    total = result.capacitance_substrate + result.capacitance_coupling
+    assert figures.capacitance == pytest.approx(total, rel=1e-6, abs=0)
     assert figures.failures() == []
 
     # magic's figure for the whole net is its area over the width squared, shared out along the tree
-    assert result.resistance_drawn == pytest.approx(0.088 * (3.48 + 50) / 0.2 * PATH / TREE, rel=1e-4)
-    assert result.resistance == pytest.approx(result.resistance_drawn * 0.2 / 0.184, rel=1e-9)
-    assert figures.resistance_target == pytest.approx(COMB_TARGET, rel=1e-9)
+    assert result.resistance_drawn == pytest.approx(0.088 * (3.48 + 50) / 0.2 * PATH / TREE, rel=1e-4, abs=0)
+    assert result.resistance == pytest.approx(result.resistance_drawn * 0.2 / 0.184, rel=1e-9, abs=0)
+    assert figures.resistance_target == pytest.approx(COMB_TARGET, rel=1e-9, abs=0)
     assert figures.resistance_ratio == pytest.approx(1 - 1.5 * 0.2 / TREE, abs=1e-4)
-    assert result.resistance_neighbour == pytest.approx(result.resistance, rel=1e-9)
+    assert result.resistance_neighbour == pytest.approx(result.resistance, rel=1e-9, abs=0)
     assert figures.first_moment_ratio == pytest.approx(1.0, abs=1e-6)
 
 
@@ -321,8 +324,8 @@ def test_comb_with_neighbour_grounded(tmp_path, comb_extraction):
     assert grounded.ports == ["A", "A_far", "B", "sub"]
     assert grounded.net("B") == {"b"}
     assert len(network.net("B")) == 55
-    assert grounded.net_capacitance("A") == pytest.approx(network.net_capacitance("A"), rel=1e-9)
-    assert grounded.elmore_delay("A", "A_far") == pytest.approx(network.elmore_delay("A", "A_far"), rel=1e-9)
+    assert grounded.net_capacitance("A") == pytest.approx(network.net_capacitance("A"), rel=1e-9, abs=0)
+    assert grounded.elmore_delay("A", "A_far") == pytest.approx(network.elmore_delay("A", "A_far"), rel=1e-9, abs=0)
 
 
 def test_magic_extraction_of_comb_with_wrong_length_is_refused(tmp_path, comb_gds):

@@ -39,11 +39,11 @@ def test_step_run_against_exact_response(tmp_path, ladder, line, network):
         whole, source = wiremodel.driven(network, setup.source_resistance, setup.load)
         exact = whole.step_delay(source, "A_far")
         elmore = wiremodel.line_moments(network, setup.source_resistance, setup.load).elmore
-        assert measured["full_far"] == pytest.approx(exact, rel=1e-4)
-        assert measured["full_lag"] == pytest.approx(elmore, rel=1e-4)
+        assert measured["full_far"] == pytest.approx(exact, rel=1e-4, abs=0)
+        assert measured["full_lag"] == pytest.approx(elmore, rel=1e-4, abs=0)
 
     unloaded = found[0][1]["full_far"]
-    assert unloaded == pytest.approx(0.377 * line.resistance * line.capacitance, rel=0.01)
+    assert unloaded == pytest.approx(0.377 * line.resistance * line.capacitance, rel=0.01, abs=0)
 
 
 def outcomes(line, far):

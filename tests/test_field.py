@@ -71,7 +71,7 @@ def test_plate_against_epsilon_over_h():
     stack = field.uniform_stack(3.9, 5.0)
     mesh = Mesh(largest=5.0, margin=20.0, height=5.0)
     totals = [field.solve(stack, [Conductor("P", -w / 2, w / 2, 1.0, 5.0)], mesh).total("P") for w in (10.0, 20.0)]
-    assert (totals[1] - totals[0]) / 10.0 == pytest.approx(field.EPSILON0 * 3.9 / 1.0, rel=0.005)
+    assert (totals[1] - totals[0]) / 10.0 == pytest.approx(field.EPSILON0 * 3.9 / 1.0, rel=0.005, abs=0)
 
 
 def test_two_tall_close_plates_against_epsilon_t_over_s():
@@ -89,7 +89,7 @@ def test_maxwell_matrix_is_symmetric_for_unequal_conductors():
     lower, upper = stack.layer("Lower"), stack.layer("Upper")
     solution = field.solve(stack, [Conductor("A", 0, 0.3, lower.bottom, lower.top),
                                    Conductor("B", 0.5, 2.0, upper.bottom, upper.top)], COARSE)
-    assert solution.matrix[0, 1] == pytest.approx(solution.matrix[1, 0], rel=1e-9)
+    assert solution.matrix[0, 1] == pytest.approx(solution.matrix[1, 0], rel=1e-9, abs=0)
     assert solution.coupling("A", "B") > 0
     assert solution.total("B") > solution.total("A") > 0
     assert solution.ground("A") == pytest.approx(solution.total("A") - solution.coupling("A", "B"))

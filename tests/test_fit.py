@@ -18,10 +18,11 @@ def test_line_against_hand_calculation():
     intercept = 10.0 - slope * 8 / 3
     residuals = np.array(Y) - (intercept + slope * np.array(X))
     variance = float(np.sum(residuals**2))  # n - 2 = 1
-    assert line.slope == pytest.approx(slope, rel=1e-12)
-    assert line.intercept == pytest.approx(intercept, rel=1e-12)
-    assert line.slope_error == pytest.approx(math.sqrt(variance / (26 / 3)), rel=1e-12)
-    assert line.intercept_error == pytest.approx(math.sqrt(variance * (1 / 3 + (8 / 3) ** 2 / (26 / 3))), rel=1e-12)
+    assert line.slope == pytest.approx(slope, rel=1e-12, abs=0)
+    assert line.intercept == pytest.approx(intercept, rel=1e-12, abs=0)
+    assert line.slope_error == pytest.approx(math.sqrt(variance / (26 / 3)), rel=1e-12, abs=0)
+    assert line.intercept_error == pytest.approx(math.sqrt(variance * (1 / 3 + (8 / 3) ** 2 / (26 / 3))),
+                                                 rel=1e-12, abs=0)
     assert line.residuals == pytest.approx(tuple(residuals), abs=1e-12)
     assert line(4.0) == pytest.approx(intercept + 4 * slope)
 
@@ -29,7 +30,7 @@ def test_line_against_hand_calculation():
 def test_either_order_gives_the_same_line():
     forward, backward = fit_line(X, Y), fit_line(X[::-1], Y[::-1])
     for name in ("slope", "intercept", "slope_error", "intercept_error"):
-        assert getattr(forward, name) == pytest.approx(getattr(backward, name), rel=1e-12)
+        assert getattr(forward, name) == pytest.approx(getattr(backward, name), rel=1e-12, abs=0)
     assert forward.residuals == pytest.approx(backward.residuals[::-1], abs=1e-12)
 
 
@@ -67,18 +68,18 @@ def test_frequency_fit_either_order():
     forward = fit.fit_frequency(FREQUENCIES, currents(1e-9), 1.2)
     backward = fit.fit_frequency(FREQUENCIES[::-1], currents(1e-9)[::-1], 1.2)
     for name in ("c", "c_error", "leakage", "leakage_error"):
-        assert getattr(forward, name) == pytest.approx(getattr(backward, name), rel=1e-9)
-    assert forward.c == pytest.approx(27.0, rel=1e-3)
-    assert forward.leakage == pytest.approx(1e-9, rel=0.05)
-    assert forward.dividing == pytest.approx(backward.dividing[::-1], rel=1e-12)
+        assert getattr(forward, name) == pytest.approx(getattr(backward, name), rel=1e-9, abs=0)
+    assert forward.c == pytest.approx(27.0, rel=1e-3, abs=0)
+    assert forward.leakage == pytest.approx(1e-9, rel=0.05, abs=0)
+    assert forward.dividing == pytest.approx(backward.dividing[::-1], rel=1e-12, abs=0)
 
 
 def test_dividing_method_against_hand_calculation():
     # 33.4 nA at 1 MHz and 1.2 V is 27.8333 fF; leakage biases it high at the low end
     sweep = fit.fit_frequency(FREQUENCIES, currents(1e-9, [0.0] * 4), 1.2)
-    assert sweep.dividing[0] == pytest.approx(27.833333, rel=1e-6)
+    assert sweep.dividing[0] == pytest.approx(27.833333, rel=1e-6, abs=0)
     # 325 nA at 10 MHz: 27.0833 fF
-    assert sweep.dividing[-1] == pytest.approx(27.083333, rel=1e-6)
+    assert sweep.dividing[-1] == pytest.approx(27.083333, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("frequencies, values, message", [
@@ -103,15 +104,15 @@ def line_with_intercept(intercept, error):
 
 
 def test_leak_free_intercept_of_zero_gives_two_errors():
-    assert fit.leakage_bound(line_with_intercept(0.0, 0.03e-9)) == pytest.approx(0.06e-9)
+    assert fit.leakage_bound(line_with_intercept(0.0, 0.03e-9)) == pytest.approx(0.06e-9, rel=1e-6, abs=0)
 
 
 def test_intercept_just_below_zero_within_its_error_passes():
-    assert fit.leakage_bound(line_with_intercept(-0.02e-9, 0.03e-9)) == pytest.approx(0.06e-9)
+    assert fit.leakage_bound(line_with_intercept(-0.02e-9, 0.03e-9)) == pytest.approx(0.06e-9, rel=1e-6, abs=0)
 
 
 def test_positive_intercept_adds_its_errors():
-    assert fit.leakage_bound(line_with_intercept(0.5e-9, 0.03e-9)) == pytest.approx(0.56e-9)
+    assert fit.leakage_bound(line_with_intercept(0.5e-9, 0.03e-9)) == pytest.approx(0.56e-9, rel=1e-6, abs=0)
 
 
 def test_intercept_past_three_errors_below_zero_raises():

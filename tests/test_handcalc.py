@@ -22,10 +22,10 @@ def test_uniform_stack_parts():
     assert (estimate.permittivity_below, estimate.permittivity_beside) == pytest.approx((4.0, 4.0))
 
     # 1.15 w / h; 2.80 (t / h)^0.222 with 0.5^0.222 = 0.857376; (0.006 + 0.415 - 0.060016) 0.2^-1.34
-    assert estimate.plate == pytest.approx(EPSILON * 4.0 * 0.23, rel=1e-9)
-    assert estimate.fringe == pytest.approx(EPSILON * 4.0 * 2.80 * 0.857376, rel=1e-6)
-    assert estimate.coupling == pytest.approx(EPSILON * 4.0 * 0.360984 * 8.642110, rel=1e-5)
-    assert estimate.total == pytest.approx(0.2036574, rel=1e-5)
+    assert estimate.plate == pytest.approx(EPSILON * 4.0 * 0.23, rel=1e-9, abs=0)
+    assert estimate.fringe == pytest.approx(EPSILON * 4.0 * 2.80 * 0.857376, rel=1e-6, abs=0)
+    assert estimate.coupling == pytest.approx(EPSILON * 4.0 * 0.360984 * 8.642110, rel=1e-5, abs=0)
+    assert estimate.total == pytest.approx(0.2036574, rel=1e-5, abs=0)
 
 
 def test_layered_stack_takes_series_below_and_mean_beside():
@@ -34,9 +34,10 @@ def test_layered_stack_takes_series_below_and_mean_beside():
     estimate = handcalc.line_capacitance(field.read_itf(LAYERED), "Metal2", 0.216, 0.184)
     assert estimate.permittivity_below == pytest.approx(4.0)
     assert estimate.permittivity_beside == pytest.approx(4.2)
-    assert estimate.plate == pytest.approx(EPSILON * 4.0 * 1.15 * 0.2 / 1.5, rel=1e-9)
-    assert estimate.fringe == pytest.approx(EPSILON * 4.0 * 2.80 * 0.783572, rel=1e-6)
-    assert estimate.coupling == pytest.approx(EPSILON * 4.2 * (0.004 + 0.276667 - 0.054850) * 14.879286, rel=1e-5)
+    assert estimate.plate == pytest.approx(EPSILON * 4.0 * 1.15 * 0.2 / 1.5, rel=1e-9, abs=0)
+    assert estimate.fringe == pytest.approx(EPSILON * 4.0 * 2.80 * 0.783572, rel=1e-6, abs=0)
+    assert estimate.coupling == pytest.approx(EPSILON * 4.2 * (0.004 + 0.276667 - 0.054850) * 14.879286,
+                                              rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("width, space", [
@@ -100,9 +101,9 @@ def test_metal2_estimate_parts(kit):
     # below: 2.40 / (0.4 / 8.85 + 0.4 / 3.95 + 0.04 / 6.5 + 0.64 / 4.1 + 0.92 / 4.1); beside: ox2
     estimate, _ = kit
     assert (estimate.width, estimate.space) == pytest.approx((0.184, 0.226))
-    assert estimate.permittivity_below == pytest.approx(4.50193, rel=1e-5)
+    assert estimate.permittivity_below == pytest.approx(4.50193, rel=1e-5, abs=0)
     assert estimate.permittivity_beside == pytest.approx(4.1)
-    assert estimate.total == pytest.approx(0.18746, rel=1e-4)
+    assert estimate.total == pytest.approx(0.18746, rel=1e-4, abs=0)
 
 
 def test_metal2_field_total_matches_the_field_run(kit):

@@ -35,4 +35,4 @@ def test_capped_step_takes_the_short_combs_intercept_back_to_zero(sweeps):
     free, capped = sweeps
     assert abs(capped.leakage) < free.leakage / 5
     assert abs(capped.leakage) < 2 * capped.leakage_error
-    assert capped.c == pytest.approx(free.c, rel=1e-4)
+    assert capped.c == pytest.approx(free.c, rel=1e-4, abs=0)

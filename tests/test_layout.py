@@ -8,8 +8,8 @@ from fimra.layout import (LayoutError, at_lengths, below_minimum, draw_structure
 def test_metal2_structure_list():
     structures = read_structures("structures/metal2.toml")
     assert [s.name for s in structures] == [
-        "pl_m2_w200_s210_l50", "pl_m2_w200_s210_l100", "pl_m2_w200_s210_l200", "pl_m2_w200_s210_l500",
-        "pl_m2_w200_s210_l1000", "pl_m2_w200_s210_l2000",
+        "pl_m2_w200_s210_l50", "pl_m2_w200_s210_l100", "pl_m2_w200_s210_l200", "pl_m2_w200_s210_l300",
+        "pl_m2_w200_s210_l500", "pl_m2_w200_s210_l1000", "pl_m2_w200_s210_l2000",
         "cb_m2_w200_s210_l10", "cb_m2_w200_s210_l20", "cb_m2_w200_s210_l50", "cb_m2_w200_s210_l100",
         "cb_m2_w200_s210_l200"]
     assert {(s.kind, s.layer, s.width, s.space) for s in structures} == {

@@ -48,23 +48,23 @@ def test_kit_header(kit_typ):
 
 def test_kit_inv_1(kit_typ):
     cell = kit_typ.cells["sg13g2_inv_1"]
-    assert cell.pin("Y").max_capacitance == pytest.approx(0.3 * PF)
-    assert cell.pin("A").capacitance == pytest.approx(0.00286745 * PF)
-    assert cell.pin("A").fall_capacitance_range == pytest.approx((0.00257013 * PF, 0.00324525 * PF))
+    assert cell.pin("Y").max_capacitance == pytest.approx(0.3 * PF, rel=1e-6, abs=0)
+    assert cell.pin("A").capacitance == pytest.approx(0.00286745 * PF, rel=1e-6, abs=0)
+    assert cell.pin("A").fall_capacitance_range == pytest.approx((0.00257013 * PF, 0.00324525 * PF), rel=1e-6, abs=0)
     arc = cell.arc("Y", "A")
     assert arc.timing_sense == "negative_unate"
-    assert arc.cell_rise.at(0.0186 * NS, 0.001 * PF) == pytest.approx(0.0205647 * NS)
-    assert arc.fall_transition.values[6, 6] == pytest.approx(1.43025 * NS)
+    assert arc.cell_rise.at(0.0186 * NS, 0.001 * PF) == pytest.approx(0.0205647 * NS, rel=1e-6, abs=0)
+    assert arc.fall_transition.values[6, 6] == pytest.approx(1.43025 * NS, rel=1e-6, abs=0)
 
 
 def test_kit_inv_4(kit_typ):
     cell = kit_typ.cells["sg13g2_inv_4"]
     assert [pin.name for pin in cell.input_pins()] == ["A"]
     assert [pin.name for pin in cell.output_pins()] == ["Y"]
-    assert cell.pin("Y").max_capacitance == pytest.approx(1.2 * PF)
-    assert cell.pin("A").capacitance == pytest.approx(0.0112211 * PF)
-    assert cell.pin("A").rise_capacitance == pytest.approx(0.0114223 * PF)
-    assert cell.pin("A").rise_capacitance_range == pytest.approx((0.00987459 * PF, 0.0130548 * PF))
+    assert cell.pin("Y").max_capacitance == pytest.approx(1.2 * PF, rel=1e-6, abs=0)
+    assert cell.pin("A").capacitance == pytest.approx(0.0112211 * PF, rel=1e-6, abs=0)
+    assert cell.pin("A").rise_capacitance == pytest.approx(0.0114223 * PF, rel=1e-6, abs=0)
+    assert cell.pin("A").rise_capacitance_range == pytest.approx((0.00987459 * PF, 0.0130548 * PF), rel=1e-6, abs=0)
 
 
 def test_missing_kit_library_fails(tmp_path, monkeypatch):
@@ -85,22 +85,22 @@ def test_thresholds_keep_their_edges():
 
 def test_slew_derate_divides_the_measured_interval():
     header = liberty.read(SMALL, []).header
-    assert header.liberty_slew(60e-12, "rise") == pytest.approx(100e-12)
-    assert header.threshold_interval(100e-12, "fall") == pytest.approx(60e-12)
+    assert header.liberty_slew(60e-12, "rise") == pytest.approx(100e-12, rel=1e-6, abs=0)
+    assert header.threshold_interval(100e-12, "fall") == pytest.approx(60e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("unit, scale", [("1ns", 1e-9), ("100ps", 1e-10), ("10ps", 1e-11), ("1ps", 1e-12)])
 def test_time_units(tmp_path, unit, scale):
     arc = liberty.read(variant(tmp_path, '"1ns"', f'"{unit}"'), ["small_inv"]).cells["small_inv"].arc("Y", "A")
-    assert arc.cell_rise.index_1[0] == pytest.approx(0.1 * scale)
-    assert arc.cell_rise.values[2, 2] == pytest.approx(9.0 * scale)
+    assert arc.cell_rise.index_1[0] == pytest.approx(0.1 * scale, rel=1e-6, abs=0)
+    assert arc.cell_rise.values[2, 2] == pytest.approx(9.0 * scale, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("unit, scale", [("(1,pf)", 1e-12), ("(1,ff)", 1e-15), ("(1000,ff)", 1e-12)])
 def test_capacitance_units(tmp_path, unit, scale):
     cell = liberty.read(variant(tmp_path, "(1,pf)", unit), ["small_inv"]).cells["small_inv"]
-    assert cell.pin("A").capacitance == pytest.approx(0.002 * scale)
-    assert cell.arc("Y", "A").cell_rise.index_2[2] == pytest.approx(0.05 * scale)
+    assert cell.pin("A").capacitance == pytest.approx(0.002 * scale, rel=1e-6, abs=0)
+    assert cell.arc("Y", "A").cell_rise.index_2[2] == pytest.approx(0.05 * scale, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("old, new, match", [
@@ -128,8 +128,8 @@ def test_pin_values_are_not_invented(small):
 
 def test_template_index_when_the_table_has_none(small):
     table = small.arc("Y", "A").cell_fall
-    assert table.index_1 == pytest.approx([0.05 * NS, 0.5 * NS, 1 * NS])
-    assert table.index_2 == pytest.approx([0.001 * PF, 0.1 * PF, 0.2 * PF])
+    assert table.index_1 == pytest.approx([0.05 * NS, 0.5 * NS, 1 * NS], rel=1e-6, abs=0)
+    assert table.index_2 == pytest.approx([0.001 * PF, 0.1 * PF, 0.2 * PF], rel=1e-6, abs=0)
 
 
 def test_missing_pin_and_arc_fail(small):
@@ -165,20 +165,20 @@ def test_table_shape_must_match_indices():
 
 def test_interpolation_on_a_grid_point(small):
     table = small.arc("Y", "A").cell_rise
-    assert table.at(table.index_1[1], table.index_2[1]) == pytest.approx(3.0 * NS)
-    assert table.at(table.index_1[2], table.index_2[2]) == pytest.approx(9.0 * NS)
+    assert table.at(table.index_1[1], table.index_2[1]) == pytest.approx(3.0 * NS, rel=1e-6, abs=0)
+    assert table.at(table.index_1[2], table.index_2[2]) == pytest.approx(9.0 * NS, rel=1e-6, abs=0)
 
 
 def test_interpolation_off_the_grid(small):
     u, v = (0.125 - 0.1) / 0.1, (0.018 - 0.01) / 0.01
     hand = (1 - u) * (1 - v) * 1.0 + (1 - u) * v * 2.0 + u * (1 - v) * 1.5 + u * v * 3.0
-    assert small.arc("Y", "A").cell_rise.at(0.125 * NS, 0.018 * PF) == pytest.approx(hand * NS)
+    assert small.arc("Y", "A").cell_rise.at(0.125 * NS, 0.018 * PF) == pytest.approx(hand * NS, rel=1e-6, abs=0)
 
 
 def test_interpolation_in_the_last_interval(small):
     u, v = (0.35 - 0.2) / 0.2, (0.041 - 0.02) / 0.03
     hand = (1 - u) * (1 - v) * 3.0 + (1 - u) * v * 6.5 + u * (1 - v) * 5.5 + u * v * 9.0
-    assert small.arc("Y", "A").cell_rise.at(0.35 * NS, 0.041 * PF) == pytest.approx(hand * NS)
+    assert small.arc("Y", "A").cell_rise.at(0.35 * NS, 0.041 * PF) == pytest.approx(hand * NS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("slew, load, match", [

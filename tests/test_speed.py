@@ -194,7 +194,8 @@ def raw_file(path, names, table, points=None):
 def test_raw_file_read_back(tmp_path):
     table = [[0.0, 1.0], [1e-9, 2.0], [2e-9, 3.5]]
     vectors = speed.read_raw(raw_file(tmp_path / "a.raw", ["time", "v(q_meas)"], table))
-    assert vectors["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    # 1 fs bounds the zero sample
+    assert vectors["time"] == pytest.approx([0.0, 1e-9, 2e-9], rel=1e-6, abs=1e-15)
     assert vectors["v(q_meas)"] == pytest.approx([1.0, 2.0, 3.5])
     assert speed.bench_vectors(vectors, ["time", "q_meas"])["q_meas"] == pytest.approx([1.0, 2.0, 3.5])
 

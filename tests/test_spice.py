@@ -60,12 +60,12 @@ def test_alter_reruns_one_circuit(tmp_path):
     assert load_count == 1
     for index, (resistance, measures) in enumerate(results):
         hand = 0.693 * resistance * CAPACITANCE
-        assert measures["tdelay"] == pytest.approx(hand, rel=0.01)
+        assert measures["tdelay"] == pytest.approx(hand, rel=0.01, abs=0)
         start = (2 if index == 2 else 1) * DELAY + RISE / 2
-        assert measures["tcross"] == pytest.approx(start + hand, rel=0.01)
+        assert measures["tcross"] == pytest.approx(start + hand, rel=0.01, abs=0)
     for (first, first_measures), (second, second_measures) in zip(results, results[1:]):
         ratio = second_measures["tdelay"] / first_measures["tdelay"]
-        assert ratio == pytest.approx(second / first, rel=0.005)
+        assert ratio == pytest.approx(second / first, rel=0.005, abs=0)
 
 
 def point_limit_run(folder, text, point_limit):
@@ -116,7 +116,8 @@ def param_after_alter(folder, text):
 def test_param_measure_failing_after_alter_raises(tmp_path):
     first, error = in_process(param_after_alter, tmp_path / "run", deck("spice_param_measure.sp"))
 
-    assert first["tdouble"] == pytest.approx(2 * first["tdelay"], rel=1e-6)
+    # ngspice prints a param measure to six digits
+    assert first["tdouble"] == pytest.approx(float(f"{2 * first['tdelay']:.6g}"), rel=1e-6, abs=0)
     assert error is not None
     assert "measure tdouble failed" in error.message
 
@@ -174,8 +175,8 @@ def test_vectors(tmp_path):
     # the waveform read belongs to the 2 kohm run, not to an older plot
     time, out = outcomes["vectors"]["time"], outcomes["vectors"]["v(out)"]
     crossing = np.interp(0.5, out[time > DELAY], time[time > DELAY])
-    assert crossing == pytest.approx(outcomes["tcross"], rel=1e-3)
-    assert crossing == pytest.approx(DELAY + RISE / 2 + math.log(2) * 2e3 * CAPACITANCE, rel=0.01)
+    assert crossing == pytest.approx(outcomes["tcross"], rel=1e-3, abs=0)
+    assert crossing == pytest.approx(DELAY + RISE / 2 + math.log(2) * 2e3 * CAPACITANCE, rel=0.01, abs=0)
 
 
 # kit models
@@ -228,7 +229,7 @@ def test_pool_runs_in_distinct_workers(tmp_path):
 
     assert len({pid for pid, _, _ in results}) == 2
     assert sorted(Path(cwd) for _, cwd, _ in results) == [tmp_path.resolve() / "w0", tmp_path.resolve() / "w1"]
-    assert results[1][2] / results[0][2] == pytest.approx(3.0, rel=0.005)
+    assert results[1][2] / results[0][2] == pytest.approx(3.0, rel=0.005, abs=0)
 
 
 def counting_pool_job(session, text):
@@ -300,7 +301,7 @@ def test_pool_size_refuses(tmp_path, text):
 # helpers
 
 def test_tran_steps():
-    assert spice.tran_steps(20e-12, 10, 1e-6, 400) == pytest.approx((2e-12, 2.5e-9))
+    assert spice.tran_steps(20e-12, 10, 1e-6, 400) == pytest.approx((2e-12, 2.5e-9), rel=1e-6, abs=0)
     for counts in [(0, 400), (10, 0), (10.0, 400), (10, True)]:
         with pytest.raises(ValueError):
             spice.tran_steps(20e-12, counts[0], 1e-6, counts[1])

@@ -9,7 +9,7 @@ EDGE, DEAD = 4e-9, 1e-9
 
 def test_time_constant_against_hand_calculation():
     # 10 kohm and 100 ohm into 300 fF: 3 ns + 15 ps
-    assert window.time_constant(10e3, 100.0, 300e-15) == pytest.approx(3.015e-9)
+    assert window.time_constant(10e3, 100.0, 300e-15) == pytest.approx(3.015e-9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("values", [(0.0, 100.0, 3e-13), (1e4, -1.0, 3e-13), (1e4, 100.0, math.nan),
@@ -24,8 +24,9 @@ def test_highest_frequency_conducts_exactly_five_time_constants():
     top = window.highest_frequency(tau, EDGE, DEAD)
     # half period 5 tau + 2 dead + 2 edges = 25.075 ns
     assert top == pytest.approx(1 / 50.15e-9)
-    assert window.conduction_time(top, EDGE, DEAD) == pytest.approx(5 * tau)
-    assert window.conduction_time(top, EDGE, DEAD) == pytest.approx(cbcm.Clock(top, EDGE, DEAD).on_time)
+    assert window.conduction_time(top, EDGE, DEAD) == pytest.approx(5 * tau, rel=1e-6, abs=0)
+    on_time = cbcm.Clock(top, EDGE, DEAD).on_time
+    assert window.conduction_time(top, EDGE, DEAD) == pytest.approx(on_time, rel=1e-6, abs=0)
 
 
 def test_lowest_frequency_carries_ten_times_the_leakage():

@@ -35,8 +35,8 @@ def runs(tmp_path_factory):
 
 
 def test_ladder_holds_the_line_total(runs):
-    assert runs["ladder"].net_capacitance("A") == pytest.approx(TOTAL, rel=1e-4)
-    assert runs["ladder"].resistance("A", "A_far") == pytest.approx(RESISTANCE, rel=1e-6)
+    assert runs["ladder"].net_capacitance("A") == pytest.approx(TOTAL, rel=1e-4, abs=0)
+    assert runs["ladder"].resistance("A", "A_far") == pytest.approx(RESISTANCE, rel=1e-6, abs=0)
 
 
 def test_top_frequency_conducts_just_over_five_time_constants(runs):
@@ -69,4 +69,4 @@ def test_charge_margin_of_ideal_switches_against_hand_calculation(runs):
 
     # The bench reads about 0.5% over the hand figure of 1.111, because each switch changes state at
     # the first time point past its threshold on the bench's 0.4 ns step. At a 5 ps step it reads 1.110.
-    assert window.charge_margin(runs["residual"], runs["vdd"]) == pytest.approx(expected, rel=0.01)
+    assert window.charge_margin(runs["residual"], runs["vdd"]) == pytest.approx(expected, rel=0.01, abs=0)

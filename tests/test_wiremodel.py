@@ -39,14 +39,14 @@ def test_one_section_moments_against_hand_values(tmp_path):
     network = wiremodel.read_line(path)
 
     moments = wiremodel.line_moments(network)
-    assert moments.m1 == pytest.approx(-tau, rel=1e-12)
-    assert moments.m2 == pytest.approx(tau**2, rel=1e-12)
-    assert moments.elmore == pytest.approx(tau, rel=1e-12)
+    assert moments.m1 == pytest.approx(-tau, rel=1e-12, abs=0)
+    assert moments.m2 == pytest.approx(tau**2, rel=1e-12, abs=0)
+    assert moments.elmore == pytest.approx(tau, rel=1e-12, abs=0)
 
     y1, y2, y3 = network.admittance_moments("A", order=3)
-    assert y1 == pytest.approx(capacitance, rel=1e-12)
-    assert y2 == pytest.approx(-resistance * capacitance**2, rel=1e-12)
-    assert y3 == pytest.approx(resistance**2 * capacitance**3, rel=1e-12)
+    assert y1 == pytest.approx(capacitance, rel=1e-12, abs=0)
+    assert y2 == pytest.approx(-resistance * capacitance**2, rel=1e-12, abs=0)
+    assert y3 == pytest.approx(resistance**2 * capacitance**3, rel=1e-12, abs=0)
 
 
 def test_elmore_and_d2m_of_a_uniform_line(tmp_path):
@@ -54,11 +54,11 @@ def test_elmore_and_d2m_of_a_uniform_line(tmp_path):
     tau = RESISTANCE * CAPACITANCE
     moments = wiremodel.line_moments(network)
 
-    assert moments.elmore == pytest.approx(tau / 2, rel=0.005)
+    assert moments.elmore == pytest.approx(tau / 2, rel=0.005, abs=0)
     distributed = math.log(2) * 0.25 / math.sqrt(5 / 24)
-    assert distributed == pytest.approx(0.37965, rel=1e-5)
-    assert moments.d2m == pytest.approx(distributed * tau, rel=0.005)
-    assert moments.d2m == pytest.approx(network.step_delay("A", "A_far"), rel=0.01)
+    assert distributed == pytest.approx(0.37965, rel=1e-5, abs=0)
+    assert moments.d2m == pytest.approx(distributed * tau, rel=0.005, abs=0)
+    assert moments.d2m == pytest.approx(network.step_delay("A", "A_far"), rel=0.01, abs=0)
 
 
 def test_moments_along_a_uniform_line(tmp_path):
@@ -67,15 +67,15 @@ def test_moments_along_a_uniform_line(tmp_path):
     tau = RESISTANCE * CAPACITANCE
     assert line.nodes["a"] == [1.0, 0.0, 0.0]
     for node, x in (("a_50", 0.25), ("a_100", 0.5), ("a_far", 1.0)):
-        assert line.nodes[node][1] == pytest.approx(tau * (x**2 / 2 - x), rel=1e-3)
-        assert line.nodes[node][2] == pytest.approx(tau**2 * (x**4 / 24 - x**3 / 6 + x / 3), rel=1e-3)
+        assert line.nodes[node][1] == pytest.approx(tau * (x**2 / 2 - x), rel=1e-3, abs=0)
+        assert line.nodes[node][2] == pytest.approx(tau**2 * (x**4 / 24 - x**3 / 6 + x / 3), rel=1e-3, abs=0)
 
 
 def test_driving_point_pi_of_a_uniform_line(tmp_path):
     pi = wiremodel.driving_point_pi(wiremodel.read_line(uniform_line(tmp_path)))
-    assert pi.c_near == pytest.approx(5 * CAPACITANCE / 6, rel=0.01)
-    assert pi.resistance == pytest.approx(12 * RESISTANCE / 25, rel=0.01)
-    assert pi.c_far == pytest.approx(CAPACITANCE / 6, rel=0.01)
+    assert pi.c_near == pytest.approx(5 * CAPACITANCE / 6, rel=0.01, abs=0)
+    assert pi.resistance == pytest.approx(12 * RESISTANCE / 25, rel=0.01, abs=0)
+    assert pi.c_far == pytest.approx(CAPACITANCE / 6, rel=0.01, abs=0)
     assert pi.c_near > pi.c_far
 
 
@@ -85,10 +85,10 @@ def test_transfer_pi_keeps_the_far_end_first_moment(tmp_path):
     pi = read_netlist(path)
 
     line_m1 = network.node_moments("A")["a_far"][1]
-    assert pi.node_moments("A")["a_far"][1] == pytest.approx(line_m1, rel=1e-9)
+    assert pi.node_moments("A")["a_far"][1] == pytest.approx(line_m1, rel=1e-9, abs=0)
 
     loaded = wiremodel.line_moments(network, RESISTANCE, LOAD)
-    assert wiremodel.line_moments(pi, RESISTANCE, LOAD).m1 == pytest.approx(loaded.m1, rel=1e-9)
+    assert wiremodel.line_moments(pi, RESISTANCE, LOAD).m1 == pytest.approx(loaded.m1, rel=1e-9, abs=0)
     assert loaded.m1 < line_m1
 
 
@@ -100,7 +100,7 @@ def test_transfer_pi_keeps_the_far_end_first_moment(tmp_path):
 def test_bound_ratio_at_the_fraction_and_the_floor(reference, error, over, sign):
     ratio = wiremodel.bound_ratio(reference + sign * error, reference)
     assert (ratio > 1) == over
-    assert ratio == pytest.approx(1, rel=1e-3)
+    assert ratio == pytest.approx(1, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("value, reference", [
@@ -189,4 +189,4 @@ def test_driving_point_pi_near_end_behind_r_w_is_a_third_late(tmp_path):
         driven, source = wiremodel.driven(whole, 956.5217392)
         delays.append(driven.step_delay(source, "A"))
     assert delays[1] / delays[0] - 1 == pytest.approx(0.343, abs=0.002)
-    assert delays[0] == pytest.approx(158.075e-12, rel=1e-3)
+    assert delays[0] == pytest.approx(158.075e-12, rel=1e-3, abs=0)
