@@ -26,8 +26,8 @@ LEAST_LOAD = 10e-15
 # checked for settling and for points on each edge.
 RAMP = 20e-12
 FIRST_HALF_PERIOD_RAMPS = 100
-HALF_PERIOD_STAGES = 10
-STEPS_PER_SLEW = 2 * 8
+HALF_PERIOD_TIMES = 10
+STEPS_PER_SLEW = 16
 EDGE_POINTS = 8
 SETTLED = 0.01
 
@@ -221,7 +221,7 @@ def driver_run(session, job):
             charges = pin_charges(time, vectors["i(vpin)"], voltages["v(pin)"], RAMP + half, job.vdd, job.cell)
         scale = min(min(point.slew, point.input_slew) for point in measured.values())
         if index + 1 < len(loads):
-            half = HALF_PERIOD_STAGES * loads[index + 1] / load * max(
+            half = HALF_PERIOD_TIMES * loads[index + 1] / load * max(
                 point.delay + point.slew + point.input_slew for point in measured.values())
     return DriverRun(job.cell, {edge: tuple(points) for edge, points in found.items()}, check, *charges)
 

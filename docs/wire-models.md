@@ -53,7 +53,7 @@ Five models missed and were left out.
 | driving-point pi | lines of 500, 1000, 2000 µm | near end +34% behind R_w, up to +47% with 20 fF | the three admittance moments fix the near end behind a source much larger than R_w, and not the fast first part of the rise behind R_w |
 | transfer-moment pi | lines of 1000, 2000 µm | far end −8.5% with the step at A | with no source resistance the pi's far end is one pole of R_w C_w / 2, so its 50% delay is 0.347 R_w C_w against the line's 0.377 |
 
-Both misses follow from the models' form. The exact step response of the network and of its pi (fimra/netlist.py) gives the same +34.3% at the near end of the 2000 µm line behind R_w (tests/test_wiremodel.py), and behind 10 R_w the bench read +1.6%. Behind a driver cell the pi is judged again by row pi_playback, which comes with the driver cells.
+Both misses follow from the models' form. The exact step response of the network and of its pi (fimra/netlist.py) gives the same +34.3% at the near end of the 2000 µm line behind R_w (tests/test_wiremodel.py), and behind 10 R_w the bench read +1.6%. Behind the kit's inverters both pis are judged again by row pi_playback (docs/stage.md). There the transfer-moment pi read within 3.9% of the chain at every cell and length, and the driving-point pi's slew at the driver output missed behind sg13g2_inv_4 from 500 µm (run 20261221-031436_af98126c9d_run-workers2).
 
 ## Files
 
