@@ -1,9 +1,9 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from fimra import spice, stage, wiremodel
 from fimra.extract import NEIGHBOUR
+from fimra.factors import worst_of_each
 from fimra.stage import EDGES, StageError, opposite
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "chain.sp"
@@ -144,7 +144,7 @@ class StageModel:
 
 
 @dataclass(frozen=True)
-class StageComparison:
+class StageComparison(wiremodel.Judged):
     """One figure of one compared stage against the chain of full RC netlists."""
     cell: str
     edge: str
@@ -155,18 +155,6 @@ class StageComparison:
     value: float
     reference: float
     judged: bool = True
-
-    @property
-    def error(self):
-        return self.value - self.reference
-
-    @property
-    def error_pct(self):
-        return 100 * self.error / self.reference if self.reference else math.nan
-
-    @property
-    def bound_ratio(self):
-        return wiremodel.bound_ratio(self.value, self.reference)
 
 
 # the judged figures, with the rows that print them
@@ -303,14 +291,6 @@ def measure(library, structures, extractions, condition, runs, workers=None):
         comparisons += compare(model, timings[model.cell, model.length])
     checks = [check for cell, run in zip(cells, drivers) for check in cell_checks(cell, run)]
     return Result(drivers, models, comparisons, checks, timings)
-
-
-def worst_of_each(comparisons, key):
-    groups = {}
-    for comparison in comparisons:
-        if comparison.judged:
-            groups.setdefault(key(comparison), []).append(comparison)
-    return {group: wiremodel.worst(members) for group, members in groups.items()}
 
 
 def misses(comparisons):

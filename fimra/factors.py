@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -87,7 +86,7 @@ def step_run(session, job):
 
 
 @dataclass(frozen=True)
-class Comparison:
+class Comparison(wiremodel.Judged):
     """One figure of a factor or model against ngspice on the full RC netlist."""
     structure: str
     kind: str
@@ -99,18 +98,6 @@ class Comparison:
     value: float
     reference: float
     judged: bool = True
-
-    @property
-    def error(self):
-        return self.value - self.reference
-
-    @property
-    def error_pct(self):
-        return 100 * self.error / self.reference if self.reference else math.nan
-
-    @property
-    def bound_ratio(self):
-        return wiremodel.bound_ratio(self.value, self.reference)
 
 
 FACTOR_FIGURES = ("factor_038", "factor_050", "factor_069")

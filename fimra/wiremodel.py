@@ -40,6 +40,22 @@ def bound_ratio(value, reference):
     return abs(value - reference) / max(ERROR_FRACTION * abs(reference), ERROR_FLOOR)
 
 
+class Judged:
+    """Error figures of a dataclass's value against its reference."""
+
+    @property
+    def error(self):
+        return self.value - self.reference
+
+    @property
+    def error_pct(self):
+        return 100 * self.error / self.reference if self.reference else math.nan
+
+    @property
+    def bound_ratio(self):
+        return bound_ratio(self.value, self.reference)
+
+
 def worst(comparisons):
     """The comparison with the largest bound ratio; the first of equals."""
     comparisons = list(comparisons)
