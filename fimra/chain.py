@@ -1,9 +1,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from fimra import spice, stage, wiremodel
+from fimra import factors, spice, stage, wiremodel
 from fimra.extract import NEIGHBOUR
-from fimra.factors import worst_of_each
 from fimra.stage import EDGES, StageError, opposite
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "chain.sp"
@@ -293,13 +292,16 @@ def measure(library, structures, extractions, condition, runs, workers=None):
     return Result(drivers, models, comparisons, checks, timings)
 
 
+worst_of_each = factors.worst_of_each
+
+
 def misses(comparisons):
     """Each judged figure, cell and length over its bound, with its worst comparison."""
     worst = worst_of_each(comparisons, lambda comparison: (comparison.figure, comparison.cell, comparison.length))
     return {key: comparison for key, comparison in worst.items() if comparison.bound_ratio > 1}
 
 
-MISS_PREFIX = "fimra-miss:"
+MISS_PREFIX = factors.MISS_PREFIX
 
 # pending rows of the stage model and the pi playback: stage/CELL/LENGTH and playback/MODEL/CELL/LENGTH
 MISS_NAMESPACES = ("stage", "playback")
@@ -313,18 +315,10 @@ def miss_key(comparison):
 
 def listed_misses(path):
     """(figure, cell, length) of every stage and playback row of a pending list."""
-    path = Path(path)
-    if not path.is_file():
-        raise StageError(f"{path}: no pending list")
     listed = set()
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or not words[0].startswith(MISS_PREFIX):
-            continue
-        parts = words[0][len(MISS_PREFIX):].split("/")
+    for where, parts, words in factors.miss_rows(path, StageError):
         if parts[0] not in MISS_NAMESPACES:
             continue
-        where = f"{path}:{number}: '{words[0]}'"
         if parts[0] == "stage":
             if len(parts) != 3:
                 raise StageError(f"{where} is not {MISS_PREFIX}stage/CELL/LENGTH")

@@ -182,22 +182,26 @@ MISS_PREFIX = "fimra-miss:"
 CHAIN_NAMESPACES = ("stage", "playback")
 
 
-def listed_misses(path):
-    """(model, structure) of every fimra-miss row of a pending list that names a wire model."""
+def miss_rows(path, error):
+    """(where, key parts, words) of every fimra-miss row of a pending list, the key split at its slashes."""
     path = Path(path)
     if not path.is_file():
-        raise ModelError(f"{path}: no pending list")
-    listed = set()
+        raise error(f"{path}: no pending list")
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if not words or not words[0].startswith(MISS_PREFIX):
+        if words and words[0].startswith(MISS_PREFIX):
+            yield f"{path}:{number}: '{words[0]}'", words[0][len(MISS_PREFIX):].split("/"), words
+
+
+def listed_misses(path):
+    """(model, structure) of every fimra-miss row of a pending list that names a wire model."""
+    listed = set()
+    for where, parts, words in miss_rows(path, ModelError):
+        if parts[0] in CHAIN_NAMESPACES or parts[0] not in wiremodel.MODELS and len(parts) == 1:
             continue
-        model, slash, structure = words[0][len(MISS_PREFIX):].partition("/")
-        if model in CHAIN_NAMESPACES or model not in wiremodel.MODELS and not slash:
-            continue
-        if model not in wiremodel.MODELS:
-            raise ModelError(f"{path}:{number}: '{model}' is no wire model ({', '.join(wiremodel.MODELS)})")
-        if not structure or "/" in structure or len(words) < 2:
-            raise ModelError(f"{path}:{number}: '{words[0]}' is not {MISS_PREFIX}MODEL/STRUCTURE with its error")
-        listed.add((model, structure))
+        if parts[0] not in wiremodel.MODELS:
+            raise ModelError(f"{where}: '{parts[0]}' is no wire model ({', '.join(wiremodel.MODELS)})")
+        if len(parts) != 2 or not parts[1] or len(words) < 2:
+            raise ModelError(f"{where} is not {MISS_PREFIX}MODEL/STRUCTURE with its error")
+        listed.add(tuple(parts))
     return listed
