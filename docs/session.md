@@ -77,11 +77,12 @@ Not measured are the session's start-up (`ngSpice_Init`, which reads `.spiceinit
 
 A bench saves one load for every point that shares a session with another. With the 0.15 to 0.22 s measured above, a condition of the sign-off saves the following against one process a point.
 
-| Bench | Sessions a structure | Points a structure | Loads saved (11 structures) | Predicted saving |
+| Bench | Sessions a structure | Points a structure | Loads saved (12 structures) | Predicted saving |
 | --- | --- | --- | --- | --- |
-| cbcm | 3 (sweep, ideal switches, charge reference) | 7 | 44 | 7 to 10 s |
-| fit | 1 (sweep) | 5 | 44 | 7 to 10 s |
-| cbcm_leaky | 2 (sweep, charge reference) | 6 | 44 | 7 to 10 s |
+| cbcm | 3 (sweep, ideal switches, charge reference) | 7 | 48 | 7 to 11 s |
+| fit | 1 (sweep) | 5 | 48 | 7 to 11 s |
+| cbcm_leaky | 2 (sweep, charge reference) | 6 | 48 | 7 to 11 s |
 | cbcm_step | 1 a checked frequency, 8 in all | 2 (free and capped) | 8 | 1 to 2 s |
+| chain | 1 a driver cell (2 in all) and 1 a cell and length (11 in all) | 8 transients a driver session, 1 a chain | 14 | 2 to 3 s |
 
 Each bench also runs one operating point of the switch pair, and `fimra run` runs the cbcm, leaky and step sessions once each. The prediction was not measured bench by bench.
