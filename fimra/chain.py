@@ -26,11 +26,11 @@ def first_edge(index):
     return "rise" if index % 2 == 0 else "fall"
 
 
-def stage_lines(cell, wires):
+def stage_lines(cell, wires, source_load):
     lines = []
     for variant, wire in wires.items():
         lines += [f"* {variant}", f"x{variant}_source {variant}_in0 in vdd 0 {cell}",
-                  f"c{variant}_source {variant}_in0 0 {{source_load}}"]
+                  f"c{variant}_source {variant}_in0 0 {source_load:.9e}"]
         for index in range(STAGES):
             driven = f"{variant}_in{index}"
             lines.append(f"x{variant}_cell{index} {variant}_out{index} {driven} vdd 0 {cell}")
@@ -80,7 +80,7 @@ def chain_deck(job, folder, half):
         cell=job.cell, structure=name, header=f".include {job.header}", cells=stage.cells_netlist(),
         netlist=grounded.resolve(), transfer=transfer.resolve(), driving=driving.resolve(), vdd=f"{job.vdd:g}",
         pulse=" ".join(f"{value:.6e}" for value in stage.pulse(stage.RAMP, half, job.vdd)),
-        stages=stage_lines(job.cell, wires).format(source_load=f"{job.source_load:.9e}"),
+        stages=stage_lines(job.cell, wires, job.source_load),
         saves=spice.save_lines(["v(in)", *measured_nodes()]))
 
 

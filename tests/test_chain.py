@@ -132,7 +132,7 @@ def instances(lines, prefix):
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_stage_lines(variant):
     wires = {name: f"pl_x_{name}" for name in VARIANTS}
-    lines = chain.stage_lines(CELL, wires).splitlines()
+    lines = chain.stage_lines(CELL, wires, 2.5e-14).splitlines()
     [source] = instances(lines, f"x{variant}_source")
     [source_load] = instances(lines, f"c{variant}_source")
     cells = instances(lines, f"x{variant}_cell")
@@ -143,7 +143,7 @@ def test_stage_lines(variant):
 
     # cell pins Y A VDD VSS, wire ports A A_far B substrate
     assert source[1:5] == [cells[0][2], "in", "vdd", "0"]
-    assert source_load[1:] == [cells[0][2], "0", "{source_load}"]
+    assert source_load[1:3] == [cells[0][2], "0"] and float(source_load[3]) == 2.5e-14
     for index, (cell, wire) in enumerate(zip(cells, wired)):
         assert (cell[1], cell[3:5]) == (f"{variant}_out{index}", ["vdd", "0"])
         assert wire[1:5] == [cell[1], f"{variant}_in{index + 1}", "0", "0"]
