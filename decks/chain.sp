@@ -1,4 +1,4 @@
-* chain: {cell} stages, each driving line A of {structure} as the full RC netlist, the transfer pi and the driving-point pi
+* chain: {cell} stages on line A of {structure}, as its full RC netlist, transfer pi and driving-point pi
 {header}
 .include {cells}
 .include {netlist}
