@@ -883,8 +883,9 @@ def write_stage(folder, command, library, result):
         "",
         "## Cell check",
         "",
-        f"Each cell drives the table's load of index {stage.CHECK_INDEX} from an identical cell on the same load, "
-        f"and the kit's table is read at the input slew that ngspice shows, by linear interpolation in slew.",
+        f"Each cell drives entry {stage.CHECK_INDEX} (counted from 0) of the load index of the kit's delay table "
+        f"from an identical cell on the same load, and the kit's table is read at the input slew that ngspice shows, "
+        f"by linear interpolation in slew.",
         "",
         table(CELL_CHECK_COLUMNS, [(check,) for check in result.checks]),
         "",
