@@ -95,10 +95,6 @@ class Thresholds:
         t_first = crossing(time, voltage, first[edge] * vdd, edge, start)
         return t_first, crossing(time, voltage, second[edge] * vdd, edge, t_first)
 
-    def ramp(self, slew, edge):
-        """The full-swing time of a linear edge whose slew, as the tables state it, is slew."""
-        return slew * self.derate / (self.upper[edge] - self.lower[edge])
-
     def slew(self, time, voltage, edge, vdd, start=0.0):
         """Slew of the first edge after start, as the library's tables state it."""
         t_first, t_second = self.edge_times(time, voltage, edge, vdd, start)

@@ -166,11 +166,6 @@ def test_slew_uses_the_thresholds_of_each_edge(edge, expected):
     assert UNEQUAL.slew(GRID, WAVES[edge][1], edge, VDD) == near(expected * PS)
 
 
-@pytest.mark.parametrize("edge, slew, full_swing", [("rise", 32 / 0.6, 40), ("fall", 20 / 0.6, 50)])
-def test_ramp_of_a_table_slew(edge, slew, full_swing):
-    assert UNEQUAL.ramp(slew * PS, edge) == near(full_swing * PS)
-
-
 def test_input_slew_of_each_edge():
     # input fall of 20 ps between 70% and 30%, input rise of 30 ps between 10% and 90%
     assert UNEQUAL.slew(GRID, WAVES["rise"][0], "fall", VDD) == near(0.4 * 20 / 0.6 * PS)
