@@ -3,6 +3,7 @@ from pathlib import Path
 
 from fimra import factors, spice, stage, wiremodel
 from fimra.extract import NEIGHBOUR
+from fimra.netlist import Network
 from fimra.stage import EDGES, StageError, opposite
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "chain.sp"
@@ -50,7 +51,7 @@ def measured_nodes():
 class ChainJob:
     cell: str
     length: float
-    netlist: Path
+    network: Network
     line: wiremodel.Line
     header: Path
     vdd: float
@@ -70,9 +71,8 @@ class Timing:
 
 
 def chain_deck(job, folder, half):
-    network = wiremodel.read_line(job.netlist)
-    name = network.name
-    grounded = network.write_grounded(Path(folder) / f"{name}.grounded.spice", NEIGHBOUR)
+    name = job.network.name
+    grounded = job.network.write_grounded(Path(folder) / f"{name}.grounded.spice", NEIGHBOUR)
     transfer = job.line.transfer.write(Path(folder) / f"{name}_transfer.spice", f"{name}_transfer", name)
     driving = job.line.driving.write(Path(folder) / f"{name}_driving.spice", f"{name}_driving", name)
     wires = {"full": name, "transfer": f"{name}_transfer", "driving": f"{name}_driving"}
@@ -246,14 +246,13 @@ def cell_checks(cell, run):
 
 
 def lines_by_length(structures, extractions):
-    """Line A of each parallel-lines structure, keyed by length, with its network."""
+    """Line A of each parallel-lines structure and its network, keyed by length."""
     found = {}
     for structure, extraction in zip(structures, extractions):
         if structure.kind != "parallel_lines":
             continue
         network = wiremodel.read_line(Path(extraction.rc_netlist).resolve())
-        found[structure.length] = (Path(extraction.rc_netlist).resolve(),
-                                   wiremodel.line_models(network, structure.name), network)
+        found[structure.length] = (wiremodel.line_models(network, structure.name), network)
     return found
 
 
@@ -275,11 +274,11 @@ def measure(library, structures, extractions, condition, runs, workers=None):
     models, chain_jobs = [], []
     for cell, run in zip(cells, drivers):
         for length in stage.DRIVES[cell.name]:
-            netlist, line, network = lines[length]
+            line, network = lines[length]
             found = {edge: stage_model(cell.name, edge, length, line, network, run.points[edge],
                                        run.pin_capacitance[edge], run.pin_half[edge]) for edge in EDGES}
             models += found.values()
-            chain_jobs.append(ChainJob(cell.name, length, netlist, line, condition.header, condition.vdd,
+            chain_jobs.append(ChainJob(cell.name, length, network, line, condition.header, condition.vdd,
                                        thresholds, {edge: model.delay for edge, model in found.items()},
                                        line.capacitance + max(run.pin_capacitance.values())))
     chains = spice.run_pool(chain_run, chain_jobs, workers, runs)
