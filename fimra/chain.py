@@ -134,12 +134,10 @@ class StageModel:
     structure: str
     resistance: float
     capacitance: float
-    c_out: float
+    c_load: float
     bracket: stage.Bracket
     delay: float
     d2m: float
-    c_half: float
-    half_delay: float
 
 
 @dataclass(frozen=True)
@@ -173,7 +171,6 @@ def compare(model, timings):
         full = timings["full", index, model.edge]
         add(index, "stage_model", "stage delay", model.delay, full.delay)
         add(index, "d2m", "stage delay", model.d2m, full.delay, judged=False)
-        add(index, "stage_model_half", "stage delay", model.half_delay, full.delay, judged=False)
         add(index, "transfer_pi", "stage delay", timings["transfer", index, model.edge].delay, full.delay)
         driving = timings["driving", index, model.edge]
         add(index, "driving_pi", "near-end delay", driving.near_delay, full.near_delay)
@@ -182,14 +179,11 @@ def compare(model, timings):
     return rows
 
 
-def stage_model(cell, edge, length, line, network, points, c_out, c_half):
-    pair = stage.bracket(points, line.capacitance + c_out)
-    delay = stage.stage_delay(pair, line.resistance, line.capacitance, c_out)
-    d2m = wiremodel.line_moments(network, pair.resistance, c_out).d2m
-    half_pair = stage.bracket(points, line.capacitance + c_half)
-    half_delay = stage.stage_delay(half_pair, line.resistance, line.capacitance, c_half)
-    return StageModel(cell, edge, length, line.name, line.resistance, line.capacitance, c_out, pair, delay, d2m,
-                      c_half, half_delay)
+def stage_model(cell, edge, length, line, network, points, loads):
+    pair, c_load = stage.stage_load(points, loads, line.capacitance)
+    delay = stage.stage_delay(pair, line.resistance, line.capacitance, c_load)
+    d2m = wiremodel.line_moments(network, pair.resistance, c_load).d2m
+    return StageModel(cell, edge, length, line.name, line.resistance, line.capacitance, c_load, pair, delay, d2m)
 
 
 @dataclass(frozen=True)
@@ -210,6 +204,8 @@ class CellCheck:
 @dataclass(frozen=True)
 class Result:
     drivers: list
+    loads: dict
+    load_checks: list
     models: list
     comparisons: list
     checks: list
@@ -270,13 +266,17 @@ def measure(library, structures, extractions, condition, runs, workers=None):
     jobs = [stage.DriverJob(cell.name, stage.lumped_loads(pins(cell)[1].max_capacitance), check_load(cell),
                             condition.header, condition.vdd, thresholds) for cell in cells]
     drivers = spice.run_pool(stage.driver_run, jobs, workers, runs)
+    loads = {(run.cell, edge): stage.receiving_loads(run.points[edge], run.received[edge])
+             for run in drivers for edge in EDGES}
+    load_checks = [stage.load_check(run.cell, edge, run.points[edge], loads[run.cell, edge], run.probe[edge])
+                   for run in drivers for edge in EDGES]
 
     models, chain_jobs = [], []
     for cell, run in zip(cells, drivers):
         for length in stage.DRIVES[cell.name]:
             line, network = lines[length]
             found = {edge: stage_model(cell.name, edge, length, line, network, run.points[edge],
-                                       run.pin_capacitance[edge], run.pin_half[edge]) for edge in EDGES}
+                                       loads[cell.name, edge]) for edge in EDGES}
             models += found.values()
             chain_jobs.append(ChainJob(cell.name, length, network, line, condition.header, condition.vdd,
                                        thresholds, {edge: model.delay for edge, model in found.items()},
@@ -288,7 +288,14 @@ def measure(library, structures, extractions, condition, runs, workers=None):
     for model in models:
         comparisons += compare(model, timings[model.cell, model.length])
     checks = [check for cell, run in zip(cells, drivers) for check in cell_checks(cell, run)]
-    return Result(drivers, models, comparisons, checks, timings)
+    return Result(drivers, loads, load_checks, models, comparisons, checks, timings)
+
+
+def load_check_misses(checks):
+    """A line for each load check past its bound, which fails the run and the chain bench."""
+    return [f"load check of {check.cell}, {check.edge}, on {check.load * 1e15:.4g} fF: the stage model reads "
+            f"{check.error_pct:+.3f}% against the driving cell with its receiving cell "
+            f"(limit {100 * stage.LOAD_CHECK_FRACTION:g}%)" for check in checks if not check.passed]
 
 
 worst_of_each = factors.worst_of_each

@@ -138,6 +138,7 @@ def run(arguments):
 
     misses = run_misses(results, leaky, steps, bench, condition, fits, hand, left)
     misses += factor_misses(wire[1])
+    misses += chain.load_check_misses(drivers.load_checks)
     if misses:
         raise SystemExit("\n".join(misses))
 
@@ -343,6 +344,7 @@ def chain_bench(arguments, work):
     structures, extractions = chain_structures(arguments, work)
     result = chain.measure(library, structures, extractions, condition, work / "runs", arguments.workers)
     print(report.table(report.CELL_CHECK_COLUMNS, [(check,) for check in result.checks]), file=sys.stderr)
+    print(report.table(report.LOAD_CHECK_COLUMNS, [(check,) for check in result.load_checks]), file=sys.stderr)
 
     worst = chain.worst_of_each(result.comparisons, lambda c: (c.figure, c.cell, c.length, c.edge))
     for (figure, cell, length, _), comparison in worst.items():
@@ -355,8 +357,11 @@ def chain_bench(arguments, work):
     missed = chain.misses(result.comparisons)
     passing = sorted(f"{figure}/{cell}/{length:g}" for figure, cell, length in listed
                      if (figure, cell, length) not in missed)
+    failures = chain.load_check_misses(result.load_checks)
     if passing:
-        raise SystemExit(f"{PENDING} lists these as misses, and they now meet the bound: {', '.join(passing)}")
+        failures.append(f"{PENDING} lists these as misses, and they now meet the bound: {', '.join(passing)}")
+    if failures:
+        raise SystemExit("\n".join(failures))
 
 
 def solver_misses(plan, changes):

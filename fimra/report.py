@@ -696,12 +696,15 @@ def write_wire_models(folder, command, lines, comparisons):
 
 
 DRIVER_COLUMNS = [
-    ("cell", "{}", lambda run, edge, point: run.cell),
-    ("edge", "{}", lambda run, edge, point: edge),
-    ("load_ff", "{:.5g}", lambda run, edge, point: point.load * 1e15),
-    ("delay_ps", "{:.6g}", lambda run, edge, point: point.delay * 1e12),
-    ("slew_ps", "{:.6g}", lambda run, edge, point: point.slew * 1e12),
-    ("input_slew_ps", "{:.6g}", lambda run, edge, point: point.input_slew * 1e12),
+    ("cell", "{}", lambda run, edge, point, received, c_load: run.cell),
+    ("edge", "{}", lambda run, edge, point, received, c_load: edge),
+    ("load_ff", "{:.5g}", lambda run, edge, point, received, c_load: point.load * 1e15),
+    ("delay_ps", "{:.6g}", lambda run, edge, point, received, c_load: point.delay * 1e12),
+    ("slew_ps", "{:.6g}", lambda run, edge, point, received, c_load: point.slew * 1e12),
+    ("input_slew_ps", "{:.6g}", lambda run, edge, point, received, c_load: point.input_slew * 1e12),
+    ("with_delay_ps", "{:.6g}", lambda run, edge, point, received, c_load: received.delay * 1e12),
+    ("with_input_slew_ps", "{:.6g}", lambda run, edge, point, received, c_load: received.input_slew * 1e12),
+    ("c_l_ff", "{:.4f}", lambda run, edge, point, received, c_load: c_load * 1e15),
 ]
 
 BRACKET_COLUMNS = [
@@ -725,13 +728,28 @@ def capacitance_range(pin, edge):
 
 
 PIN_COLUMNS = [
-    ("cell", "{}", lambda run, pin, edge: run.cell),
-    ("input_edge", "{}", lambda run, pin, edge: edge),
-    ("c_out_ff", "{:.4f}", lambda run, pin, edge: run.pin_capacitance[edge] * 1e15),
-    ("c_half_ff", "{:.4f}", lambda run, pin, edge: run.pin_half[edge] * 1e15),
-    ("liberty_ff", "{:.4f}", lambda run, pin, edge: liberty_capacitance(pin, edge) * 1e15),
-    ("liberty_range_ff", "{}", lambda run, pin, edge: capacitance_range(pin, edge)),
-    ("c_out_over_liberty", "{:.3f}", lambda run, pin, edge: run.pin_capacitance[edge] / liberty_capacitance(pin, edge)),
+    ("cell", "{}", lambda run, pin, edge, loads: run.cell),
+    ("input_edge", "{}", lambda run, pin, edge, loads: edge),
+    ("c_l_least_ff", "{:.4f}", lambda run, pin, edge, loads: min(c for _, c in loads) * 1e15),
+    ("c_l_greatest_ff", "{:.4f}", lambda run, pin, edge, loads: max(c for _, c in loads) * 1e15),
+    ("c_out_ff", "{:.4f}", lambda run, pin, edge, loads: run.pin_capacitance[edge] * 1e15),
+    ("c_half_ff", "{:.4f}", lambda run, pin, edge, loads: run.pin_half[edge] * 1e15),
+    ("liberty_ff", "{:.4f}", lambda run, pin, edge, loads: liberty_capacitance(pin, edge) * 1e15),
+    ("liberty_range_ff", "{}", lambda run, pin, edge, loads: capacitance_range(pin, edge)),
+    ("c_out_over_liberty", "{:.3f}",
+     lambda run, pin, edge, loads: run.pin_capacitance[edge] / liberty_capacitance(pin, edge)),
+]
+
+LOAD_CHECK_COLUMNS = [
+    ("cell", "{}", lambda check: check.cell),
+    ("edge", "{}", lambda check: check.edge),
+    ("load_ff", "{:.5g}", lambda check: check.load * 1e15),
+    ("c_l_ff", "{:.4f}", lambda check: check.c_load * 1e15),
+    ("r_dr_ohm", "{:.5g}", lambda check: check.bracket.resistance),
+    ("c_int_ff", "{:.4f}", lambda check: check.bracket.c_int * 1e15),
+    ("ngspice_ps", "{:.6g}", lambda check: check.delay * 1e12),
+    ("model_ps", "{:.6g}", lambda check: check.model * 1e12),
+    ("error_pct", "{:+.3f}", lambda check: check.error_pct),
 ]
 
 CELL_CHECK_COLUMNS = [
@@ -790,7 +808,7 @@ STAGE_MODEL_COLUMNS = [
     ("structure", "{}", lambda m: m.structure),
     ("r_w_ohm", "{:.4f}", lambda m: m.resistance),
     ("c_w_ff", "{:.4f}", lambda m: m.capacitance * 1e15),
-    ("c_out_ff", "{:.4f}", lambda m: m.c_out * 1e15),
+    ("c_l_ff", "{:.4f}", lambda m: m.c_load * 1e15),
     ("low_ff", "{:.5g}", lambda m: m.bracket.low.load * 1e15),
     ("high_ff", "{:.5g}", lambda m: m.bracket.high.load * 1e15),
     ("r_dr_ohm", "{:.5g}", lambda m: m.bracket.resistance),
@@ -806,7 +824,6 @@ STAGE_FIGURES = [
     ("driving_pi", "near-end delay"),
     ("driving_pi", "near-end slew"),
     ("d2m", "stage delay"),
-    ("stage_model_half", "stage delay"),
 ]
 
 
@@ -852,10 +869,14 @@ def write_stage(folder, command, library, result):
     missed = chain.misses(result.comparisons)
     cells = {run.cell: library.cells[run.cell] for run in result.drivers}
     pins = {name: chain.pins(cell)[0] for name, cell in cells.items()}
-    driver_rows = [(run, edge, point) for run in result.drivers for edge in stage.EDGES for point in run.points[edge]]
+    driver_rows = [(run, edge, point, received, c_load) for run in result.drivers for edge in stage.EDGES
+                   for point, received, (_, c_load) in zip(run.points[edge], run.received[edge],
+                                                           result.loads[run.cell, edge])]
     brackets = [(run.cell, edge, stage.Bracket(low, high)) for run in result.drivers for edge in stage.EDGES
                 for low, high in zip(run.points[edge], run.points[edge][1:])]
-    pin_rows = [(run, pins[run.cell], edge) for run in result.drivers for edge in stage.EDGES]
+    pin_rows = [(run, pins[run.cell], edge, result.loads[run.cell, edge]) for run in result.drivers
+                for edge in stage.EDGES]
+    load_checks = [(check,) for check in result.load_checks]
     written = [model for model in result.models if ("stage_model", model.cell, model.length) not in missed]
     slews = [((cell, length, *key), timing) for (cell, length), found in result.timings.items()
              for key, timing in found.items()]
@@ -863,6 +884,7 @@ def write_stage(folder, command, library, result):
     write_csv(folder / "drivers.csv", DRIVER_COLUMNS, driver_rows)
     write_csv(folder / "brackets.csv", BRACKET_COLUMNS, brackets)
     write_csv(folder / "pins.csv", PIN_COLUMNS, pin_rows)
+    write_csv(folder / "load_check.csv", LOAD_CHECK_COLUMNS, load_checks)
     write_csv(folder / "cell_check.csv", CELL_CHECK_COLUMNS, [(check,) for check in result.checks])
     write_csv(folder / "chain.csv", CHAIN_COLUMNS, [(c,) for c in result.comparisons])
     write_csv(folder / "slews.csv", SLEW_COLUMNS, slews)
@@ -899,10 +921,21 @@ def write_stage(folder, command, library, result):
         "",
         "## Load capacitance",
         "",
-        "C_out is the input charge of a lone cell over a full swing of its A pin over the supply, and is what the "
-        "stage model uses. C_half is the charge up to the pin's midpoint over half the supply, printed beside.",
+        "C_L is the delay that a receiving cell adds to the driving cell on a lumped load over 0.69 R_dr of the "
+        "bracket whose lower load is that load, for the receiving cell's input edge, and is what the stage model "
+        "uses (drivers.csv has it at every load). C_out, the input charge of a lone cell over a full swing of its "
+        "A pin over the supply, and C_half, the charge up to the pin's midpoint over half the supply, are printed "
+        "beside and not used.",
         "",
         table(PIN_COLUMNS, pin_rows),
+        "",
+        "## Load check",
+        "",
+        f"The driving cell with its receiving cell on the geometric mean of the two lightest loads, against "
+        f"0.69 R_dr (C_int + L + C_L) with the bracket and C_L that the stage model takes for that load. The limit "
+        f"is {100 * stage.LOAD_CHECK_FRACTION:g}%, and a run that misses it fails.",
+        "",
+        table(LOAD_CHECK_COLUMNS, load_checks),
         "",
         "## Stage errors",
         "",
@@ -910,8 +943,7 @@ def write_stage(folder, command, library, result):
         f"(full RC netlists), as the signed error, the bound ratio (over the larger of "
         f"{100 * wiremodel.ERROR_FRACTION:g}% and {wiremodel.ERROR_FLOOR * 1e12:g} ps) and the edge. The stage "
         f"model, the transfer pi to the load and the driving-point pi at the driver output are judged. D2M of R_dr "
-        f"through the full RC netlist into C_out, and the stage model with C_half in place of C_out, are printed "
-        f"and not judged.",
+        f"through the full RC netlist into C_L is printed and not judged.",
         "",
         *stage_error_table(result.comparisons),
         "",
@@ -935,6 +967,7 @@ def write_stage(folder, command, library, result):
 
     summary = ["## Driver cells and stage delay", "", "Cell check against the kit's table (stage.md).", "",
                table(CELL_CHECK_COLUMNS, [(check,) for check in result.checks]), "",
+               "Load check of C_L (stage.md, load_check.csv).", "", table(LOAD_CHECK_COLUMNS, load_checks), "",
                "Worst of each judged figure against the ngspice chain (stage.md, chain.csv).", "",
                table(CHAIN_COLUMNS, worst_rows), "", "Models left out:", "", *(misses or ["None."]), ""]
     return summary, figures

@@ -106,7 +106,11 @@ def edge_points(time, first, second):
 
 
 def check_waveform(time, voltages, vdd, ends, edges, thresholds, where):
-    """Raise if a node has not settled to a rail at each end time, or an edge holds too few points."""
+    """Raise if a waveform is not finite, a node has not settled to a rail at each end time, or an edge holds too
+    few points."""
+    for name, values in (("time", time), *voltages.items()):
+        if not np.all(np.isfinite(values)):
+            raise StageError(f"{where}: {name} holds a value that is not finite")
     for end in ends:
         # the simulator's last point can fall a rounding short of the stop time
         if not time[0] <= end <= time[-1] * (1 + 1e-9):
@@ -158,9 +162,16 @@ class DriverJob:
 
 @dataclass(frozen=True)
 class DriverRun:
+    """Bare and receiving delays on each lumped load, the cell check, the load check's point and the input charge.
+
+    The load check's point is the driving cell with its receiving cell at the geometric mean of the two lightest
+    loads, a load that neither the brackets nor C_L are taken on.
+    """
     cell: str
     points: dict
+    received: dict
     check: dict
+    probe: dict
     pin_capacitance: dict
     pin_half: dict
 
@@ -171,21 +182,36 @@ def driver_deck(job, half, load):
         pulse=" ".join(f"{value:.6e}" for value in pulse(RAMP, half, job.vdd)), load=f"{load:.9e}")
 
 
-DRIVER_NODES = ("v(in)", "v(feed_in)", "v(drive_in)", "v(out)", "v(pin)", "v(pin_out)")
+# (input, output) of the bare and the receiving driving cell
+DRIVEN = {"bare": ("v(drive_in)", "v(out)"), "with": ("v(with_drive_in)", "v(with_out)")}
+DRIVER_NODES = ("v(in)", "v(feed_in)", "v(drive_in)", "v(out)", "v(with_feed_in)", "v(with_drive_in)",
+                "v(with_out)", "v(with_next)", "v(pin)", "v(pin_out)")
+LOAD_CAPACITORS = ("cshape", "cfeed", "cdrive", "cwith_shape", "cwith_feed", "cwith_drive", "cwith_receive")
+
+
+def probe_load(loads):
+    """The load of the load check, the geometric mean of the two lightest lumped loads."""
+    lightest = sorted(loads)[:2]
+    if len(lightest) < 2:
+        raise StageError(f"the load check needs two lumped loads, not {len(lightest)}")
+    return float(np.sqrt(lightest[0] * lightest[1]))
 
 
 def driver_run(session, job):
-    """Delay and slew of the driving cell on each load and on the check load, and the lone cell's input charge.
+    """Delay and slew of the driving cell, bare and with its receiving cell, on each load, the check load and the
+    load check's load, and the lone cell's input charge.
 
     The first edge at the driving cell's output is a fall, the second a rise.
     """
-    loads = sorted({*job.loads, job.check_load})
+    probe = probe_load(job.loads)
+    loads = sorted({*job.loads, job.check_load, probe})
     half, scale = FIRST_HALF_PERIOD_RAMPS * RAMP, RAMP
     session.load(driver_deck(job, half, loads[0]))
-    found, check, charges = {edge: [] for edge in EDGES}, {}, None
+    found = {path: {edge: [] for edge in EDGES} for path in DRIVEN}
+    check, probed, charges = {}, {}, None
     for index, load in enumerate(loads):
         if index:
-            for name in ("cshape", "cfeed", "cdrive"):
+            for name in LOAD_CAPACITORS:
                 session.alter(name, load)
             for name in ("vin", "vpin"):
                 session.alter_pulse(name, pulse(RAMP, half, job.vdd))
@@ -197,29 +223,36 @@ def driver_run(session, job):
         voltages = {name: vectors[name] for name in DRIVER_NODES}
         starts = {"fall": 0.0, "rise": RAMP + half}
         where = f"{job.cell} on {load * 1e15:.4g} fF"
-        check_waveform(time, voltages, job.vdd, (RAMP + half, stop), [
-            (node, edge if node == "v(out)" else opposite(edge), starts[edge])
-            for node in ("v(out)", "v(drive_in)") for edge in EDGES], job.thresholds, where)
+        edges = [(node, edge if node in ("v(out)", "v(with_out)") else opposite(edge), starts[edge])
+                 for node in ("v(out)", "v(drive_in)", "v(with_out)", "v(with_drive_in)") for edge in EDGES]
+        edges += [("v(with_next)", opposite(edge), starts[edge]) for edge in EDGES]
+        check_waveform(time, voltages, job.vdd, (RAMP + half, stop), edges, job.thresholds, where)
 
         measured = {}
-        for edge in EDGES:
-            measured[edge] = LoadPoint(
+        for path, (driven, driving) in DRIVEN.items():
+            measured[path] = {edge: LoadPoint(
                 load,
-                job.thresholds.delay(time, voltages["v(drive_in)"], voltages["v(out)"], edge, job.vdd, starts[edge]),
-                job.thresholds.slew(time, voltages["v(out)"], edge, job.vdd, starts[edge]),
-                job.thresholds.slew(time, voltages["v(drive_in)"], opposite(edge), job.vdd, starts[edge]))
+                job.thresholds.delay(time, voltages[driven], voltages[driving], edge, job.vdd, starts[edge]),
+                job.thresholds.slew(time, voltages[driving], edge, job.vdd, starts[edge]),
+                job.thresholds.slew(time, voltages[driven], opposite(edge), job.vdd, starts[edge]))
+                for edge in EDGES}
         if load == job.check_load:
-            check = measured
+            check = measured["bare"]
+        if load == probe:
+            probed = measured["with"]
         if load in job.loads:
-            for edge in EDGES:
-                found[edge].append(measured[edge])
+            for path in DRIVEN:
+                for edge in EDGES:
+                    found[path][edge].append(measured[path][edge])
         if charges is None:
             charges = pin_charges(time, vectors["i(vpin)"], voltages["v(pin)"], RAMP + half, job.vdd, job.cell)
-        scale = min(min(point.slew, point.input_slew) for point in measured.values())
+        scale = min(min(point.slew, point.input_slew) for points in measured.values() for point in points.values())
         if index + 1 < len(loads):
             half = HALF_PERIOD_TIMES * loads[index + 1] / load * max(
-                point.delay + point.slew + point.input_slew for point in measured.values())
-    return DriverRun(job.cell, {edge: tuple(points) for edge, points in found.items()}, check, *charges)
+                point.delay + point.slew + point.input_slew
+                for points in measured.values() for point in points.values())
+    return DriverRun(job.cell, *({edge: tuple(points) for edge, points in found[path].items()} for path in DRIVEN),
+                     check, probed, *charges)
 
 
 def pin_charges(time, current, pin, middle, vdd, cell):
@@ -279,7 +312,65 @@ def bracket(points, total):
     return Bracket(points[index], points[index + 1])
 
 
-def stage_delay(pair, resistance, capacitance, c_out):
-    """0.69 R_dr (C_int + C_w + C_out) + 0.38 R_w C_w + 0.69 R_w C_out."""
-    return (LUMPED_FACTOR * pair.resistance * (pair.c_int + capacitance + c_out)
-            + STEP_FACTOR * resistance * capacitance + LUMPED_FACTOR * resistance * c_out)
+def stage_delay(pair, resistance, capacitance, c_load):
+    """0.69 R_dr (C_int + C_w + C_L) + 0.38 R_w C_w + 0.69 R_w C_L."""
+    return (LUMPED_FACTOR * pair.resistance * (pair.c_int + capacitance + c_load)
+            + STEP_FACTOR * resistance * capacitance + LUMPED_FACTOR * resistance * c_load)
+
+
+def receiving_loads(points, received):
+    """(load, C_L) at each lumped load of one edge, with C_L = (t_with - t_bare) / (0.69 R_dr) and R_dr of the
+    bracket whose lower load is that load, the last load taking the last pair."""
+    points = sorted(points, key=lambda point: point.load)
+    with_cell = {point.load: point for point in received}
+    if sorted(with_cell) != [point.load for point in points]:
+        raise StageError("the runs with a receiving cell are not on the lumped loads of the bare runs")
+    found = []
+    for point in points:
+        c_load = (with_cell[point.load].delay - point.delay) / (LUMPED_FACTOR * bracket(points, point.load).resistance)
+        if not c_load > 0:
+            raise StageError(f"the receiving cell adds {c_load * 1e15:.4g} fF at {point.load * 1e15:.4g} fF, "
+                             f"not a positive load")
+        found.append((point.load, c_load))
+    return tuple(found)
+
+
+def stage_load(points, loads, capacitance):
+    """The bracket of C_w + C_L, chosen with C_L of the lightest load, and C_L read at that bracket's lower load."""
+    loads = dict(sorted(loads))
+    if not loads:
+        raise StageError("no C_L is given")
+    pair = bracket(points, capacitance + next(iter(loads.values())))
+    if pair.low.load not in loads:
+        raise StageError(f"no C_L is given at the bracket's lower load, {pair.low.load * 1e15:.4g} fF")
+    return pair, loads[pair.low.load]
+
+
+# the load check's bound on the model against the driving cell with its receiving cell
+LOAD_CHECK_FRACTION = 0.01
+
+
+@dataclass(frozen=True)
+class LoadCheck:
+    """The driving cell with its receiving cell on a lumped load between two lumped loads, against the model."""
+    cell: str
+    edge: str
+    load: float
+    c_load: float
+    bracket: Bracket
+    delay: float
+    model: float
+
+    @property
+    def error_pct(self):
+        return 100 * (self.model - self.delay) / self.delay
+
+    @property
+    def passed(self):
+        return abs(self.model - self.delay) <= LOAD_CHECK_FRACTION * self.delay
+
+
+def load_check(cell, edge, points, loads, probe):
+    """0.69 R_dr (C_int + L + C_L) against the delay with the receiving cell on the lumped load L of probe."""
+    pair, c_load = stage_load(points, loads, probe.load)
+    return LoadCheck(cell, edge, probe.load, c_load, pair, probe.delay, stage_delay(pair, 0.0, probe.load, c_load))

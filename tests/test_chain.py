@@ -43,8 +43,8 @@ def test_misses_just_past_the_bound():
     assert chain.misses([over, under]) == {("stage_model", CELL, 500.0): over}
 
 
-def model(delay, d2m=100 * PS, half_delay=100 * PS):
-    return StageModel(CELL, "rise", 500.0, "pl_x", 200.0, 80e-15, 3e-15, None, delay, d2m, 3e-15, half_delay)
+def model(delay, d2m=100 * PS):
+    return StageModel(CELL, "rise", 500.0, "pl_x", 200.0, 80e-15, 3e-15, None, delay, d2m)
 
 
 def timings(driving_delay=100 * PS):
@@ -60,14 +60,14 @@ def timings(driving_delay=100 * PS):
 
 def test_compare_rows():
     rows = chain.compare(model(100 * PS), timings())
-    assert len(rows) == 7 * len(COMPARED_STAGES)
+    assert len(rows) == 6 * len(COMPARED_STAGES)
     unjudged = {(comparison.figure, comparison.quantity) for comparison in rows if not comparison.judged}
-    assert unjudged == {("d2m", "stage delay"), ("stage_model_half", "stage delay"), ("driving_pi", "stage delay")}
+    assert unjudged == {("d2m", "stage delay"), ("driving_pi", "stage delay")}
     assert chain.misses(rows) == {}
 
 
 def test_unjudged_figures_never_miss():
-    rows = chain.compare(model(100 * PS, d2m=300 * PS, half_delay=10 * PS), timings(driving_delay=200 * PS))
+    rows = chain.compare(model(100 * PS, d2m=300 * PS), timings(driving_delay=200 * PS))
     assert chain.misses(rows) == {}
     assert chain.worst_of_each(rows, lambda comparison: comparison.figure).keys() == {
         "stage_model", "transfer_pi", "driving_pi"}
@@ -166,7 +166,7 @@ def test_cell_check_on_a_grid_point(inv_1):
     # cell_rise and cell_fall of sg13g2_inv_1 at input slew 0.0966 ns and load 0.0234 pF
     load, slew = 0.0234 * PF, 0.0966 * NS
     check = {"rise": LoadPoint(load, 0.127379 * NS, 0.0, slew), "fall": LoadPoint(load, 0.11785 * NS, 0.0, slew)}
-    checks = chain.cell_checks(inv_1, DriverRun(CELL, {}, check, {}, {}))
+    checks = chain.cell_checks(inv_1, DriverRun(CELL, {}, {}, check, {}, {}, {}))
     assert [(found.edge, found.table) for found in checks] == [
         ("rise", near(0.127379 * NS)), ("fall", near(0.11785 * NS))]
     assert [found.error_pct for found in checks] == [pytest.approx(0.0, abs=1e-9)] * 2

@@ -2,7 +2,7 @@ import csv
 
 import pytest
 
-from fimra import chain, corners, liberty, report
+from fimra import chain, corners, liberty, report, stage
 from fimra.chain import COMPARED_STAGES, VARIANTS, CellCheck, Result, StageModel, Timing
 from fimra.stage import EDGES, Bracket, DriverRun, LoadPoint
 
@@ -14,19 +14,29 @@ def library():
     return liberty.read(liberty.library_path(corners.CORNERS["typ"]), [CELL])
 
 
+# C_L of each input edge, unequal so that a swapped edge shows
+C_LOAD = {"rise": 1.8e-15, "fall": 1.5e-15}
+
+
 def result(stage_errors):
     """A made-up result at 100 and 1000 um whose stage model reads stage_errors[length] over the chain."""
     points = {edge: tuple(LoadPoint(load, 1e-10 + 4e3 * load, 8e-11, 7e-11) for load in (1e-14, 3e-14, 3e-13))
               for edge in EDGES}
+    received = {edge: tuple(LoadPoint(point.load, point.delay + 4e3 * C_LOAD[edge], 8e-11, 7e-11)
+                            for point in points[edge]) for edge in EDGES}
     check = {edge: LoadPoint(2.34e-14, 1.2e-10, 1e-10, 1e-10) for edge in EDGES}
-    run = DriverRun(CELL, points, check, {"rise": 3.7e-15, "fall": 3.8e-15}, {"rise": 2.3e-15, "fall": 2.4e-15})
+    probe = {edge: LoadPoint(1.7e-14, 1e-10 + 4e3 * (1.7e-14 + C_LOAD[edge]), 8e-11, 7e-11) for edge in EDGES}
+    run = DriverRun(CELL, points, received, check, probe, {"rise": 3.7e-15, "fall": 3.8e-15},
+                    {"rise": 2.3e-15, "fall": 2.4e-15})
+    loads = {(CELL, edge): stage.receiving_loads(points[edge], received[edge]) for edge in EDGES}
+    load_checks = [stage.load_check(CELL, edge, points[edge], loads[CELL, edge], probe[edge]) for edge in EDGES]
     models, comparisons, timings = [], [], {}
     for length, error in stage_errors.items():
         found = {}
         for edge in EDGES:
             pair = Bracket(*points[edge][:2])
-            model = StageModel(CELL, edge, length, f"pl_{length}", 47.8, 1.6e-14, 3.7e-15, pair, 1e-10 * (1 + error),
-                               9e-11, 2.3e-15, 1e-10)
+            model = StageModel(CELL, edge, length, f"pl_{length}", 47.8, 1.6e-14, C_LOAD[edge], pair,
+                               1e-10 * (1 + error), 9e-11)
             models.append(model)
             for variant in VARIANTS:
                 for index in COMPARED_STAGES:
@@ -34,7 +44,7 @@ def result(stage_errors):
         timings[CELL, length] = found
         comparisons += [c for model in models if model.length == length for c in chain.compare(model, found)]
     checks = [CellCheck(CELL, edge, 2.34e-14, 1e-10, 1.2e-10, 1.25e-10) for edge in EDGES]
-    return Result([run], models, comparisons, checks, timings)
+    return Result([run], loads, load_checks, models, comparisons, checks, timings)
 
 
 def test_write_stage(tmp_path, library):
@@ -42,7 +52,7 @@ def test_write_stage(tmp_path, library):
 
     text = (tmp_path / "stage.md").read_text()
     for heading in ("## Cell check", "## Driver resistance and internal capacitance", "## Load capacitance",
-                    "## Stage errors", "## Models left out", "## Slews"):
+                    "## Load check", "## Stage errors", "## Models left out", "## Slews"):
         assert heading in text
     assert text.index("## Cell check") < text.index("## Stage errors")
     assert "`fimra-miss:stage/sg13g2_inv_1/100`" in text
@@ -75,3 +85,20 @@ def test_pins_against_the_liberty(tmp_path, library):
     assert float(rows["fall"]["liberty_ff"]) == pytest.approx(2.81571, rel=1e-4, abs=0)
     assert float(rows["rise"]["c_out_over_liberty"]) == pytest.approx(3.7 / 2.9192, rel=1e-3, abs=0)
 
+
+
+def test_load_capacitance_of_each_edge(tmp_path, library):
+    # the receiving cell adds 4e3 C_L to a delay of slope 4e3 s/F, so each edge reads its own C_L
+    report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
+    with open(tmp_path / "pins.csv") as handle:
+        pins = {row["input_edge"]: row for row in csv.DictReader(handle)}
+    with open(tmp_path / "drivers.csv") as handle:
+        drivers = list(csv.DictReader(handle))
+    with open(tmp_path / "load_check.csv") as handle:
+        checks = {row["edge"]: row for row in csv.DictReader(handle)}
+    for edge in EDGES:
+        assert float(pins[edge]["c_l_least_ff"]) == pytest.approx(C_LOAD[edge] * 1e15, rel=1e-4, abs=0)
+        assert float(pins[edge]["c_l_greatest_ff"]) == pytest.approx(C_LOAD[edge] * 1e15, rel=1e-4, abs=0)
+        found = [float(row["c_l_ff"]) for row in drivers if row["edge"] == edge]
+        assert found == pytest.approx([C_LOAD[edge] * 1e15] * 3, rel=1e-4, abs=0)
+        assert float(checks[edge]["error_pct"]) == pytest.approx(0.0, abs=1e-6)
