@@ -268,8 +268,8 @@ def measure(library, structures, extractions, condition, runs, workers=None):
     drivers = spice.run_pool(stage.driver_run, jobs, workers, runs)
     loads = {(run.cell, edge): stage.receiving_loads(run.points[edge], run.received[edge])
              for run in drivers for edge in EDGES}
-    load_checks = [stage.load_check(run.cell, edge, run.points[edge], loads[run.cell, edge], run.probe[edge])
-                   for run in drivers for edge in EDGES]
+    load_checks = [stage.load_check(run.cell, edge, run.points[edge], loads[run.cell, edge], run.probe[edge],
+                                    loads[run.cell, opposite(edge)]) for run in drivers for edge in EDGES]
 
     models, chain_jobs = [], []
     for cell, run in zip(cells, drivers):

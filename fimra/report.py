@@ -750,6 +750,7 @@ LOAD_CHECK_COLUMNS = [
     ("ngspice_ps", "{:.6g}", lambda check: check.delay * 1e12),
     ("model_ps", "{:.6g}", lambda check: check.model * 1e12),
     ("error_pct", "{:+.3f}", lambda check: check.error_pct),
+    ("swapped_error_pct", "{:+.3f}", lambda check: check.swapped_error_pct),
 ]
 
 CELL_CHECK_COLUMNS = [
@@ -933,7 +934,8 @@ def write_stage(folder, command, library, result):
         "",
         f"The driving cell with its receiving cell on the geometric mean of the two lightest loads, against "
         f"0.69 R_dr (C_int + L + C_L) with the bracket and C_L that the stage model takes for that load. The limit "
-        f"is {100 * stage.LOAD_CHECK_FRACTION:g}%, and a run that misses it fails.",
+        f"is {100 * stage.LOAD_CHECK_FRACTION:g}%, and a run that misses it fails. swapped_error_pct is the same "
+        f"model with the other edge's C_L, printed and not judged.",
         "",
         table(LOAD_CHECK_COLUMNS, load_checks),
         "",

@@ -352,7 +352,8 @@ LOAD_CHECK_FRACTION = 0.01
 
 @dataclass(frozen=True)
 class LoadCheck:
-    """The driving cell with its receiving cell on a lumped load between two lumped loads, against the model."""
+    """The driving cell with its receiving cell on a lumped load between two lumped loads, against the model, and
+    the model with the other edge's C_L, printed to show how far a swapped edge would read."""
     cell: str
     edge: str
     load: float
@@ -360,17 +361,25 @@ class LoadCheck:
     bracket: Bracket
     delay: float
     model: float
+    swapped: float
 
     @property
     def error_pct(self):
         return 100 * (self.model - self.delay) / self.delay
 
     @property
+    def swapped_error_pct(self):
+        return 100 * (self.swapped - self.delay) / self.delay
+
+    @property
     def passed(self):
         return abs(self.model - self.delay) <= LOAD_CHECK_FRACTION * self.delay
 
 
-def load_check(cell, edge, points, loads, probe):
-    """0.69 R_dr (C_int + L + C_L) against the delay with the receiving cell on the lumped load L of probe."""
+def load_check(cell, edge, points, loads, probe, other_loads):
+    """0.69 R_dr (C_int + L + C_L) against the delay with the receiving cell on the lumped load L of probe, and
+    the same with other_loads, the other edge's C_L, in place of loads."""
     pair, c_load = stage_load(points, loads, probe.load)
-    return LoadCheck(cell, edge, probe.load, c_load, pair, probe.delay, stage_delay(pair, 0.0, probe.load, c_load))
+    other_pair, other = stage_load(points, other_loads, probe.load)
+    return LoadCheck(cell, edge, probe.load, c_load, pair, probe.delay, stage_delay(pair, 0.0, probe.load, c_load),
+                     stage_delay(other_pair, 0.0, probe.load, other))

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fimra import chain, corners, liberty, spice, stage
+from fimra import FimraError, chain, corners, liberty, spice, stage
 from fimra.stage import EDGE_POINTS, Bracket, LoadPoint, StageError, Thresholds
 
 CASES = Path(__file__).parent / "cases"
@@ -86,15 +86,110 @@ def test_bracket_resistance_and_c_int():
 def test_stage_delay_by_hand():
     # R_dr 2000 ohm and C_int 5 fF: 0.69 * 2000 * (5 + 10) fF = 20.7 ps, 0.69 * 2000 * (5 + 40) fF = 62.1 ps
     pair = Bracket(*points((10, 40), (20.7, 62.1)))
-    r_w, c_w, c_out = 500.0, 80 * FF, 3 * FF
+    r_w, c_w, c_load = 500.0, 80 * FF, 3 * FF
 
-    # 0.69 * 2000 * 88 fF = 121.44 ps, R_w C_w = 40 ps and R_w C_out = 1.5 ps
+    # 0.69 * 2000 * 88 fF = 121.44 ps, R_w C_w = 40 ps and R_w C_L = 1.5 ps
     expected = (121.44 + 0.38 * 40 + 0.69 * 1.5) * PS
-    assert stage.stage_delay(pair, r_w, c_w, c_out) == near(expected)
+    assert stage.stage_delay(pair, r_w, c_w, c_load) == near(expected)
 
     # 0.69 and 0.38 swapped on the wire's own terms
     swapped = (121.44 + 0.69 * 40 + 0.38 * 1.5) * PS
     assert abs(swapped - expected) / expected > 0.05
+
+
+# C_L
+
+# C_L in fF at each of LOADS, different at every load
+C_LOADS = (2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.2)
+
+
+def receiving(points, c_loads):
+    """Delays with the receiving cell that give C_L = c_loads at each load on the bracket of that load."""
+    found = []
+    for point, c_load in zip(points, c_loads):
+        pair = stage.bracket(points, point.load)
+        found.append(LoadPoint(point.load, point.delay + 0.69 * pair.resistance * c_load * FF, 0.0, 0.0))
+    return found
+
+
+def test_receiving_loads_on_each_bracket():
+    found = stage.receiving_loads(points(), receiving(points(), C_LOADS))
+    assert [load for load, _ in found] == [near(load * FF) for load in LOADS]
+    assert [c_load for _, c_load in found] == [near(c_load * FF) for c_load in C_LOADS]
+
+
+def test_receiving_loads_by_hand():
+    # slope (50 - 20) ps / (30 - 10) fF = 1500 ohm, so 3 ps more at 10 fF is C_L = 3 ps / 1500 ohm = 2 fF, and
+    # 4.5 ps more at 30 fF, on the last pair, is 3 fF
+    bare = points((10, 30), (20, 50))
+    found = stage.receiving_loads(bare, points((10, 30), (23, 54.5)))
+    assert [c_load for _, c_load in found] == [near(2 * FF), near(3 * FF)]
+
+
+def test_receiving_loads_refuse_other_loads():
+    with pytest.raises(StageError, match="not on the lumped loads"):
+        stage.receiving_loads(points(), receiving(points(), C_LOADS)[:-1])
+
+
+@pytest.mark.parametrize("extra", [0.0, -1 * PS])
+def test_receiving_loads_refuse_no_load(extra):
+    received = [LoadPoint(point.load, point.delay + extra, 0.0, 0.0) for point in points()]
+    with pytest.raises(StageError, match="not a positive load"):
+        stage.receiving_loads(points(), received)
+
+
+def loads_of(c_loads=C_LOADS):
+    return tuple((load * FF, c_load * FF) for load, c_load in zip(LOADS, c_loads))
+
+
+@pytest.mark.parametrize("wire, expected, c_load", [
+    # the bracket is chosen for C_w + 2 fF, C_L of the lightest load, and C_L is read at its lower load
+    (17 - 2.0 - 1e-6, (10, 17), 2.0),
+    (17 - 2.0, (17, 29), 2.2),
+    (17 - 2.0 + 1e-6, (17, 29), 2.2),
+    (300 - 2.0, (145, 300), 3.0),
+])
+def test_stage_load(wire, expected, c_load):
+    pair, found = stage.stage_load(points(), loads_of(), wire * FF)
+    assert pair_loads(pair) == expected
+    assert found == near(c_load * FF)
+
+
+def test_stage_load_sorts_its_loads():
+    shuffled = tuple(loads_of()[index] for index in (3, 6, 0, 2, 5, 1, 4))
+    assert stage.stage_load(points(), shuffled, 40 * FF) == stage.stage_load(points(), loads_of(), 40 * FF)
+
+
+@pytest.mark.parametrize("wire", [10 - 2.0 - 1e-6, 300 - 2.0 + 1e-6])
+def test_stage_load_outside_the_loads(wire):
+    with pytest.raises(StageError, match="outside the lumped loads"):
+        stage.stage_load(points(), loads_of(), wire * FF)
+
+
+def test_stage_load_needs_c_load_at_the_bracket():
+    with pytest.raises(StageError, match="no C_L"):
+        stage.stage_load(points(), loads_of()[:3], 60 * FF)
+    with pytest.raises(StageError, match="no C_L"):
+        stage.stage_load(points(), (), 40 * FF)
+
+
+# load check
+
+def test_load_check_by_hand():
+    # R_dr 2000 ohm and C_int 5 fF from the first pair, C_L 2 fF at 10 fF: at 15 fF the model reads
+    # 0.69 * 2000 * (5 + 15 + 2) fF = 30.36 ps
+    bare = points((10, 40), (20.7, 62.1))
+    loads = ((10 * FF, 2 * FF), (40 * FF, 2.5 * FF))
+    # the other edge's 1 fF gives 0.69 * 2000 * 21 fF = 28.98 ps
+    other = ((10 * FF, 1 * FF), (40 * FF, 1.5 * FF))
+    probe = LoadPoint(15 * FF, 30.36 * PS * 1.0099, 0.0, 0.0)
+    check = stage.load_check("cell", "rise", bare, loads, probe, other)
+    assert check.model == near(30.36 * PS)
+    assert check.swapped == near(28.98 * PS)
+    assert check.c_load == near(2 * FF)
+    assert check.passed
+    for delay in (30.36 * PS * 0.9899, 30.36 * PS / 0.9899):
+        assert not stage.load_check("cell", "rise", bare, loads, LoadPoint(15 * FF, delay, 0, 0), other).passed
 
 
 # crossings
@@ -290,3 +385,122 @@ def test_driver_run_against_the_kit(tmp_path):
         light, heavy = run.points[edge]
         assert (light.load, heavy.load) == (10 * FF, 30 * FF)
         assert heavy.delay > light.delay
+        # the receiving cell adds less than its input charge up to the midpoint would
+        for _, c_load in stage.receiving_loads(run.points[edge], run.received[edge]):
+            assert 0 < c_load < run.pin_half[edge]
+
+
+# driver runs on made-up waveforms
+
+class Waves:
+    """Stands in for the simulator session on the driver deck, with inverters of made-up delays.
+
+    A stage delays its input by 10 ps plus 1 ps/fF of its load, and the driving cell with its receiving cell by
+    a further 1 ps/fF of the extra load of its output edge, so that C_L is that extra load exactly. Every edge
+    is a 20 ps ramp.
+    """
+    SLOPE = 1e3
+    EDGE = 20 * PS
+
+    def __init__(self, extra, drop=None, stuck=None, garble=None):
+        self.extra, self.drop, self.stuck, self.garble = extra, drop, stuck, garble
+
+    def load(self, deck):
+        self.deck = deck
+        self.half = stage.FIRST_HALF_PERIOD_RAMPS * stage.RAMP
+        self.value = float(next(line.split()[-1] for line in deck.splitlines() if line.startswith("cdrive ")))
+
+    def alter(self, name, value):
+        self.value = value
+
+    def alter_pulse(self, name, values):
+        self.half = values[5] + values[2]
+
+    def run_tran(self, step, stop, max_step=None):
+        self.time = np.linspace(0.0, stop, int(np.ceil(stop / step)) + 1)
+
+    def square(self, first, second, high_first):
+        """Edges centred at first and half a period after second; high between them when high_first."""
+        start = np.interp(self.time, [first - self.EDGE / 2, first + self.EDGE / 2], [0.0, VDD])
+        end = np.interp(self.time, [self.half + second - self.EDGE / 2, self.half + second + self.EDGE / 2],
+                        [0.0, VDD])
+        return start - end if high_first else VDD - start + end
+
+    def vectors(self, names):
+        delay = 10 * PS + self.SLOPE * self.value
+        # the driving cell's output falls first, then rises
+        fall, rise = self.SLOPE * self.extra["fall"], self.SLOPE * self.extra["rise"]
+        middle = stage.RAMP * 1.5
+        waves = {"v(in)": self.square(middle, middle, True), "v(pin)": self.square(middle, middle, True)}
+        for prefix in ("", "with_"):
+            waves[f"v({prefix}feed_in)"] = self.square(middle + delay, middle + delay, False)
+            waves[f"v({prefix}drive_in)"] = self.square(middle + 2 * delay, middle + 2 * delay, True)
+        waves["v(out)"] = self.square(middle + 3 * delay, middle + 3 * delay, False)
+        waves["v(with_out)"] = self.square(middle + 3 * delay + fall, middle + 3 * delay + rise, False)
+        waves["v(with_next)"] = self.square(middle + 4 * delay + fall, middle + 4 * delay + rise, True)
+        waves["v(pin_out)"] = self.square(middle + delay, middle + delay, False)
+        waves["i(vpin)"] = -3 * FF * np.gradient(waves["v(pin)"], self.time)
+        if self.stuck:
+            waves[self.stuck] = np.full(len(self.time), VDD)
+        if self.garble:
+            waves[self.garble] = waves[self.garble].copy()
+            waves[self.garble][len(self.time) // 3] = math.nan
+        found = {"time": self.time}
+        for name in names:
+            if name == self.drop or (name != "time" and name not in waves):
+                raise spice.SimulationError(f"vector {name} is missing from plot tran1")
+            found.setdefault(name, waves.get(name))
+        return found
+
+
+def waves_job():
+    return stage.DriverJob("sg13g2_inv_1", (10 * FF, 20 * FF, 40 * FF), 30 * FF, Path("header.lib"), VDD, MIDPOINT)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.8, 1.5), (1.5, 1.8)])
+def test_driver_run_reads_each_edge(rise, fall):
+    run = stage.driver_run(Waves({"rise": rise * FF, "fall": fall * FF}), waves_job())
+    for edge, expected in (("rise", rise), ("fall", fall)):
+        loads = stage.receiving_loads(run.points[edge], run.received[edge])
+        assert [load for load, _ in loads] == [near(10 * FF), near(20 * FF), near(40 * FF)]
+        assert [c_load for _, c_load in loads] == [near(expected * FF, rel=1e-6)] * 3
+        assert run.probe[edge].load == near(math.sqrt(200) * FF)
+        assert run.check[edge].load == 30 * FF
+        other = stage.receiving_loads(run.points[stage.opposite(edge)], run.received[stage.opposite(edge)])
+        check = stage.load_check("case", edge, run.points[edge], loads, run.probe[edge], other)
+        assert check.error_pct == pytest.approx(0.0, abs=1e-6)
+        assert check.swapped_error_pct != pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("fault, match", [
+    ({"drop": "v(with_next)"}, "missing"),
+    ({"garble": "v(with_out)"}, "not finite"),
+    ({"stuck": "v(with_next)"}, "no (rise|fall)"),
+])
+def test_driver_run_fails(fault, match):
+    with pytest.raises(FimraError, match=match):
+        stage.driver_run(Waves({"rise": 1.8 * FF, "fall": 1.5 * FF}, **fault), waves_job())
+
+
+# the load check on the kit's sg13g2_inv_4
+
+def test_load_check_against_the_kit(tmp_path):
+    library = liberty.read(liberty.library_path(corners.CORNERS["typ"]), ["sg13g2_inv_4"])
+    cell = library.cells["sg13g2_inv_4"]
+    condition = corners.condition(tmp_path, "typ")
+    lightest = stage.lumped_loads(chain.pins(cell)[1].max_capacitance)[:2]
+    job = stage.DriverJob(cell.name, lightest, lightest[1], condition.header, condition.vdd,
+                          Thresholds.of(library.header))
+    [run] = spice.run_pool(stage.driver_run, [job], workers=1, runs=tmp_path / "runs")
+
+    edge = "rise"
+    loads = stage.receiving_loads(run.points[edge], run.received[edge])
+    other = stage.receiving_loads(run.points["fall"], run.received["fall"])
+    check = stage.load_check(cell.name, edge, run.points[edge], loads, run.probe[edge], other)
+    assert check.load == near(math.sqrt(lightest[0] * lightest[1]))
+    assert check.passed, check.error_pct
+
+    # C_L of the other edge in its place
+    swapped = stage.load_check(cell.name, edge, run.points[edge], other, run.probe[edge], loads)
+    assert not swapped.passed, swapped.error_pct
+    assert swapped.error_pct == pytest.approx(check.swapped_error_pct, abs=1e-9)

@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 
 import pytest
 
@@ -29,7 +30,8 @@ def result(stage_errors):
     run = DriverRun(CELL, points, received, check, probe, {"rise": 3.7e-15, "fall": 3.8e-15},
                     {"rise": 2.3e-15, "fall": 2.4e-15})
     loads = {(CELL, edge): stage.receiving_loads(points[edge], received[edge]) for edge in EDGES}
-    load_checks = [stage.load_check(CELL, edge, points[edge], loads[CELL, edge], probe[edge]) for edge in EDGES]
+    load_checks = [stage.load_check(CELL, edge, points[edge], loads[CELL, edge], probe[edge],
+                                    loads[CELL, stage.opposite(edge)]) for edge in EDGES]
     models, comparisons, timings = [], [], {}
     for length, error in stage_errors.items():
         found = {}
@@ -102,3 +104,17 @@ def test_load_capacitance_of_each_edge(tmp_path, library):
         found = [float(row["c_l_ff"]) for row in drivers if row["edge"] == edge]
         assert found == pytest.approx([C_LOAD[edge] * 1e15] * 3, rel=1e-4, abs=0)
         assert float(checks[edge]["error_pct"]) == pytest.approx(0.0, abs=1e-6)
+    # on 17 fF the rise reads 100 + 4 * (17 + 1.8) = 175.2 ps, and with the fall's 1.5 fF the model reads 174.0 ps
+    assert float(checks["rise"]["swapped_error_pct"]) == pytest.approx(100 * (174.0 - 175.2) / 175.2, abs=1e-3)
+    assert float(checks["fall"]["swapped_error_pct"]) == pytest.approx(100 * (175.2 - 174.0) / 174.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_and_greatest_load_capacitance(tmp_path, library, order):
+    found = result({1000.0: 0.0})
+    loads = {key: tuple(zip([load for load, _ in values], [1.5e-15, 1.7e-15, 1.6e-15][::order]))
+             for key, values in found.loads.items()}
+    report.write_stage(tmp_path, "fimra run", library, dataclasses.replace(found, loads=loads))
+    with open(tmp_path / "pins.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert {(row["c_l_least_ff"], row["c_l_greatest_ff"]) for row in rows} == {("1.5000", "1.7000")}
