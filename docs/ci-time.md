@@ -2,7 +2,7 @@
 
 `.ci/run` must end within 60 minutes on 2 cores, and the sign-off within 45 of them. The sign-off runs each bench once for each condition and again for each planted fault at each condition. The limits file has one condition (typ), and the field and factors benches run once with `no_corners`, so the table is 1 condition × 5 benches, plus the field and factors benches once, plus 4 faults × 1 condition on the cbcm bench, 2 faults on the field bench and 1 on the factors bench.
 
-The bench rows are single runs of `fimra bench NAME --workers 2` on 2 cores (`taskset -c 0,1`) at commit a8f4081 with nothing else running, one after another, on the default list of 12 structures. The whole run and the sign-off's parts are the times that `.ci/run` on a clean clone of 2e414c8 printed, on 2 cores with nothing else on them. The benches run the same simulations at both commits. The pytest suite grew from 82 s to 98 s with the Liberty reader, the stage and chain tests and the stage report (tests/test_liberty.py, tests/test_stage.py, tests/test_chain.py and tests/test_stage_report.py, about 25 s, one driver run and one RC step in ngspice among them).
+The bench rows are single runs of `fimra bench NAME --workers 2` on 2 cores (`taskset -c 0,1`) at commit a8f4081 with nothing else running, one after another, on the default list of 12 structures, but for the chain bench, which was run the same way at commit f164fc4 once its driver runs held the receiving cell (69 s before). The whole run and the sign-off's parts are the times that `.ci/run` on a clean clone of 2e414c8 printed, on 2 cores with nothing else on them. The benches run the same simulations at both commits. The pytest suite grew from 82 s to 98 s with the Liberty reader, the stage and chain tests and the stage report (tests/test_liberty.py, tests/test_stage.py, tests/test_chain.py and tests/test_stage_report.py, about 25 s, one driver run and one RC step in ngspice among them).
 
 | Part | Simulations a condition | Runs | Seconds a run | Seconds |
 | --- | --- | --- | --- | --- |
@@ -11,7 +11,7 @@ The bench rows are single runs of `fimra bench NAME --workers 2` on 2 cores (`ta
 | bench cbcm_step | 8 sessions of a free and a capped run, 1 operating point | 1 condition | 81 | 81 |
 | bench fit | 12 sweeps of 5 points, 1 operating point | 1 condition | 73 | 73 |
 | bench cbcm_leaky | 12 leaky sweeps of 5 points, 12 charge-reference runs, 1 operating point | 1 condition | 78 | 78 |
-| bench chain | 2 driver sessions of 8 transients, 11 chain sessions of 1 transient, on the 7 drawn parallel lines | 1 condition | 69 | 69 |
+| bench chain | 2 driver sessions of 9 transients, each of the driving row bare and with its receiving cell, 11 chain sessions of 1 transient, on the 7 drawn parallel lines | 1 condition | 86 | 86 |
 | bench field | 15 Magic extractions and the field solves | 1 (`no_corners`) | 40 | 40 |
 | bench factors | 24 sessions of 2 or 5 transients of the RC netlist and both pi models, one session for the ideal step and one for the source resistor a structure | 1 (`no_corners`) | 59 | 59 |
 | faults on cbcm (no_replica_subtraction, overlapped_phases, overlapped_phases_accuracy, short_half_period) | the cbcm bench on a patched copy | 4 × 1 condition | 95 | 380 |

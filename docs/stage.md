@@ -31,7 +31,7 @@ C_L is the delay that the receiving cell adds to the driving cell, taken on the 
 
 with R_dr of the bracket whose lower load is that load, the last load taking the last pair. The model therefore gives t_with exactly at every lumped load. The stage model chooses its bracket for C_w + C_L with C_L of the lightest load, and then reads C_L at that bracket's lower load. A C_L that is not positive raises.
 
-Because the bracket's slope includes the growth of the input slew with the load, C_L is smaller than the capacitor that would stand in for the receiving cell at a fixed input slew, and a capacitor of C_L in the receiving cell's place would not reproduce t_with. C_L is therefore checked where it is used. The load check runs the driving cell with its receiving cell once more, on the geometric mean of the two lightest loads, a load that no bracket and no C_L is taken on, and compares its delay with 0.69 R_dr (C_int + L + C_L), using the bracket and C_L that the stage model takes for that load. The limit is 1%. `fimra run` and the `chain` bench fail on a miss, and both print the check (stage.md, load_check.csv).
+The bracket's slope includes the growth of the input slew with the load, so a capacitor of C_L in the receiving cell's place, with the feed unchanged, does not reproduce t_with (design review, D23), and C_L is checked where it is used instead. The load check runs the driving cell with its receiving cell once more, on the geometric mean of the two lightest loads, a load that no bracket and no C_L is taken on, and compares its delay with 0.69 R_dr (C_int + L + C_L), using the bracket and C_L that the stage model takes for that load. The limit is 1%. `fimra run` and the `chain` bench fail on a miss, and both print the check (stage.md, load_check.csv).
 
 The same deck drives a lone cell from an ideal ramp and integrates the current of its source. C_out is that charge over a full swing over the supply, and C_half the charge up to the pin's midpoint over half the supply. Both are printed beside C_L and the Liberty's pin capacitance in pins.csv, and the stage model uses neither.
 
@@ -61,7 +61,7 @@ Before any stage figure, each cell drives the second load of the kit's delay tab
 
 ## Results
 
-Run 20261221-061237_48c634dc81_run-workers2 (`fimra run`, typ) gave the figures below, and reports/stage-typ.md has every cell, edge and length.
+Run 20261221-062654_f164fc442f_run-workers2 (`fimra run`, typ) gave the figures below, and reports/stage-typ.md has every cell, edge and length.
 
 | Cell | Edge | Cell check | R_dr, lightest and heaviest bracket (Ω) | C_int (fF) | C_L, lightest load (fF) | C_half (fF) | C_out (fF) | Liberty pin (fF) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -70,9 +70,9 @@ Run 20261221-061237_48c634dc81_run-workers2 (`fimra run`, typ) gave the figures 
 | sg13g2_inv_4 | rise | −5.41% | 1674.5, 1645.2 | 12.09, 12.97 | 6.125 | 8.162 | 12.659 | 11.422 |
 | sg13g2_inv_4 | fall | −2.83% | 1686.4, 1655.5 | 12.80, 13.76 | 5.483 | 8.167 | 12.663 | 11.020 |
 
-C_L, C_half and C_out are entered by the input edge, and the check by the output edge. C_L stays within 0.4% of its lightest-load figure over every load for sg13g2_inv_1 rise and sg13g2_inv_4 rise, and falls by up to 1.7% and 4.5% from 10 fF to max_capacitance on the fall (drivers.csv). The Liberty's column is its `rise_capacitance` or `fall_capacitance`.
+C_L, C_half and C_out are entered by the input edge, and the check by the output edge. C_L stays within 0.5% of its lightest-load figure over every load on the rise, and lies up to 1.7% (sg13g2_inv_1) and 4.5% (sg13g2_inv_4) below it on the fall (drivers.csv). The Liberty's column is its `rise_capacitance` or `fall_capacitance`.
 
-The load check read +0.004% and +0.028% for sg13g2_inv_1 (rise, fall) and +0.049% and +0.176% for sg13g2_inv_4, on 13.28 and 14.90 fF. With the other edge's C_L in place, the same runs read −1.13% and +1.17% for sg13g2_inv_1 and −1.89% and +2.11% for sg13g2_inv_4 (a probe of the driver runs at commit 48c634d, the script not kept), so the check tells a swapped edge from the right one at both cells, with a margin of about 0.15 points at sg13g2_inv_1. tests/test_stage.py holds the swap of sg13g2_inv_4's rise as a miss.
+The load check read +0.004% and +0.028% for sg13g2_inv_1 (rise, fall) and +0.049% and +0.176% for sg13g2_inv_4, on 13.28 and 14.90 fF. With the other edge's C_L in place the same model read −1.13% and +1.17% for sg13g2_inv_1 and −1.89% and +2.11% for sg13g2_inv_4 (load_check.csv, swapped_error_pct), so the check tells a swapped edge from the right one at both cells, by a margin of only about 0.13 points at sg13g2_inv_1. tests/test_stage.py holds the swap on sg13g2_inv_4's rise as a miss.
 
 | Cell | Stage model, worst a length from 100 µm up (rise) |
 | --- | --- |
