@@ -251,8 +251,8 @@ def driver_run(session, job):
             half = HALF_PERIOD_TIMES * loads[index + 1] / load * max(
                 point.delay + point.slew + point.input_slew
                 for points in measured.values() for point in points.values())
-    return DriverRun(job.cell, *({edge: tuple(points) for edge, points in found[path].items()} for path in DRIVEN),
-                     check, probed, *charges)
+    bare, received = ({edge: tuple(points) for edge, points in found[path].items()} for path in ("bare", "with"))
+    return DriverRun(job.cell, bare, received, check, probed, *charges)
 
 
 def pin_charges(time, current, pin, middle, vdd, cell):
