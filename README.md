@@ -14,7 +14,7 @@ Set up and run the tests:
 
 `fimra run` first fits Magic's Metal2 sidewall rule to the project's field solution (docs/field.md) and writes the calibrated tech file into the run's work folder. It then draws every structure of the list (parallel lines and the comb), extracts it with the calibrated tech and once more with the kit's own tech for the report, and plans five clock frequencies for each structure inside its validity window (docs/sweeps.md). It runs the CBCM bench at those frequencies leak-free and with the leaky variant, the same bench with ideal switches at the middle frequency, the charge-integration reference, and the step check at the lowest and highest planned frequency. It then takes the Elmore, D2M and pi models of line A from each RC netlist, plays them back in ngspice against the full netlist, and tests the 0.38, 0.5 and 0.69 RC factors (docs/wire-models.md). Last it runs the kit's inverters sg13g2_inv_1 and sg13g2_inv_4 on lumped loads, bare and with an identical receiving cell, takes R_dr, C_int and the receiving cell's load C_L from those runs, checks C_L on a lumped stage between the two lightest loads, and simulates a chain of each cell on the parallel lines that it drives, on the full RC netlists and on both pi models, at the thresholds of the kit's Liberty of the corner (docs/stage.md). It prints the summary and the name of its run folder.
 
-It exits non-zero, with the report written, when a simulation or an extraction check fails, when the free step misses the capped run, when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), when the lines' C' lies outside 1 ± 0.35 of the hand estimate, when the stage model misses the load check of C_L by more than 1%, when that comparison cannot be made because a line cross-section has fewer than three lengths, or when an RC factor misses its bound on a line. A wire model that misses its bound on a structure, and a stage model or pi playback that misses its bound on a cell and length, is not written for it, and the summary names it under "Models left out" with its error, while the run goes on. A run that stops on an error writes summary.md with the stages that finished, the stage that raised and the whole error (a simulation's deck and the end of its log), and prints one line naming that stage and the report.
+It exits non-zero, with the report written, when a simulation or an extraction check fails, when the free step misses the capped run, when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), when the lines' C' lies outside 1 ± 0.35 of the hand estimate, when that comparison cannot be made because a line cross-section has fewer than three lengths, when the stage model misses the load check of C_L by more than 1%, or when an RC factor misses its bound on a line. A wire model that misses its bound on a structure, and a stage model or pi playback that misses its bound on a cell and length, is not written for it, and the summary names it under "Models left out" with its error, while the run goes on. A run that stops on an error writes summary.md with the stages that finished, the stage that raised and the whole error (a simulation's deck and the end of its log), and prints one line naming that stage and the report.
 
 Only the switches follow the corner. `--corner slow` or `fast` sets the MOS models, the supply and the temperature of the benches, while every wire is the typical extraction, because the wire corners are not built yet (docs/corners.md). The summary says so at every corner. The wire models and factor tests use ideal sources, so they read the same at every corner. The driver runs and the chain follow the corner's MOS models, supply and temperature, and read the kit's Liberty of the corner (typ, slow and fast have one each).
 

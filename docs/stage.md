@@ -72,7 +72,7 @@ Run 20261221-062654_f164fc442f_run-workers2 (`fimra run`, typ) gave the figures 
 
 C_L, C_half and C_out are entered by the input edge, and the check by the output edge. C_L stays within 0.5% of its lightest-load figure over every load on the rise, and lies up to 1.7% (sg13g2_inv_1) and 4.5% (sg13g2_inv_4) below it on the fall (drivers.csv). The Liberty's column is its `rise_capacitance` or `fall_capacitance`.
 
-The load check read +0.004% and +0.028% for sg13g2_inv_1 (rise, fall) and +0.049% and +0.176% for sg13g2_inv_4, on 13.28 and 14.90 fF. With the other edge's C_L in place the same model read −1.13% and +1.17% for sg13g2_inv_1 and −1.89% and +2.11% for sg13g2_inv_4 (load_check.csv, swapped_error_pct), so the check tells a swapped edge from the right one at both cells, by a margin of only about 0.13 points at sg13g2_inv_1. tests/test_stage.py holds the swap on sg13g2_inv_4's rise as a miss.
+The load check read +0.004% and +0.028% for sg13g2_inv_1 (rise, fall) and +0.049% and +0.176% for sg13g2_inv_4, on 13.28 and 14.90 fF. With the other edge's C_L in place the same model read −1.13% and +1.17% for sg13g2_inv_1 and −1.89% and +2.11% for sg13g2_inv_4 (load_check.csv, swapped_error_pct), so the check tells a swapped edge from the right one at both cells, by margins of only 0.13 and 0.17 points at sg13g2_inv_1. tests/test_stage.py holds the swap on sg13g2_inv_4's rise as a miss.
 
 | Cell | Stage model, worst a length from 100 µm up (rise) |
 | --- | --- |
