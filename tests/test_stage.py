@@ -406,7 +406,6 @@ class Waves:
         self.extra, self.drop, self.stuck, self.garble = extra, drop, stuck, garble
 
     def load(self, deck):
-        self.deck = deck
         self.half = stage.FIRST_HALF_PERIOD_RAMPS * stage.RAMP
         self.value = float(next(line.split()[-1] for line in deck.splitlines() if line.startswith("cdrive ")))
 
@@ -445,12 +444,11 @@ class Waves:
         if self.garble:
             waves[self.garble] = waves[self.garble].copy()
             waves[self.garble][len(self.time) // 3] = math.nan
-        found = {"time": self.time}
+        waves["time"] = self.time
         for name in names:
-            if name == self.drop or (name != "time" and name not in waves):
+            if name == self.drop or name not in waves:
                 raise spice.SimulationError(f"vector {name} is missing from plot tran1")
-            found.setdefault(name, waves.get(name))
-        return found
+        return {name: waves[name] for name in names}
 
 
 def waves_job():
