@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -127,7 +128,7 @@ def chain_run(session, job):
 
 @dataclass(frozen=True)
 class StageModel:
-    """The stage model of one cell, edge and wire length, with D2M of R_dr through the full RC netlist."""
+    """The stage model of one cell, edge and wire, with D2M of R_dr through the full RC netlist."""
     cell: str
     edge: str
     length: float
@@ -146,12 +147,19 @@ class StageComparison(wiremodel.Judged):
     cell: str
     edge: str
     length: float
+    structure: str
     stage: int
     figure: str
     quantity: str
     value: float
     reference: float
     judged: bool = True
+
+    def __post_init__(self):
+        if self.judged and not math.isfinite(self.error_pct):
+            raise StageError(f"{self.figure} of {self.cell} on {self.structure}, {self.edge}, stage {self.stage}: "
+                             f"{self.quantity} {self.value!r} s against the chain's {self.reference!r} s gives no "
+                             f"finite error, so it cannot be judged")
 
 
 # the judged figures, with the rows that print them
@@ -160,12 +168,12 @@ PI_FIGURES = ("transfer_pi", "driving_pi")
 
 
 def compare(model, timings):
-    """Every figure of one cell, edge and length against its compared stages."""
+    """Every figure of one cell, edge and structure against its compared stages."""
     rows = []
 
     def add(index, figure, quantity, value, reference, judged=True):
-        rows.append(StageComparison(model.cell, model.edge, model.length, index, figure, quantity, value,
-                                    reference, judged))
+        rows.append(StageComparison(model.cell, model.edge, model.length, model.structure, index, figure,
+                                    quantity, value, reference, judged))
 
     for index in COMPARED_STAGES:
         full = timings["full", index, model.edge]
@@ -210,6 +218,7 @@ class Result:
     comparisons: list
     checks: list
     timings: dict
+    notes: list
 
 
 def pins(cell):
@@ -241,27 +250,105 @@ def cell_checks(cell, run):
     return checks
 
 
-def lines_by_length(structures, extractions):
-    """Line A of each parallel-lines structure and its network, keyed by length."""
+def receiving_capacitance(cell):
+    """The largest input capacitance that the Liberty gives the cell's input pin, the receiving cell's load."""
+    pin, _ = pins(cell)
+    values = [value for value in (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance) if value is not None]
+    if not values:
+        raise StageError(f"{cell.name}: input pin {pin.name} has no capacitance in the Liberty")
+    return max(values)
+
+
+def check_inverter(cell):
+    """Refuse a cell that is not an inverter, because the chain alternates edges from stage to stage."""
+    pin, out = pins(cell)
+    sense = cell.arc(out.name, pin.name).timing_sense
+    if sense != "negative_unate":
+        raise StageError(f"{cell.name} is not an inverter: its arc from {pin.name} to {out.name} is "
+                         f"{sense or 'without a timing_sense'}, not negative_unate")
+
+
+@dataclass(frozen=True)
+class Drive:
+    """A parallel-lines structure that a cell drives, or is kept off because its load passes max_capacitance."""
+    cell: str
+    structure: str
+    length: float
+    wire: float
+    receiving: float
+    limit: float
+
+    @property
+    def load(self):
+        return self.wire + self.receiving
+
+    @property
+    def driven(self):
+        return self.load <= self.limit
+
+
+def drives(library, cells, structures, capacitance):
+    """Each cell against each parallel-lines structure of the list, in list order.
+
+    capacitance(structure) gives line A's whole capacitance in F. A cell drives a wire whose capacitance with
+    the receiving cell's input stays inside the max_capacitance of its output pin.
+    """
+    found = []
+    for name in cells:
+        cell = library.cells[name]
+        limit = pins(cell)[1].max_capacitance
+        if limit is None:
+            raise StageError(f"{name}: output pin has no max_capacitance in the Liberty")
+        receiving = receiving_capacitance(cell)
+        for structure in structures:
+            if structure.kind == "parallel_lines":
+                found.append(Drive(name, structure.name, structure.length, capacitance(structure), receiving, limit))
+    return found
+
+
+def drive_notes(found, cells, source):
+    """A note for each cell with wires kept off, and for each cell left with none, source naming the C_w used."""
+    notes = []
+    for name in cells:
+        mine = [drive for drive in found if drive.cell == name]
+        off = [drive for drive in mine if not drive.driven]
+        if off:
+            loads = ", ".join(f"{drive.structure} ({drive.load * 1e15:.4g} fF)" for drive in off)
+            notes.append(f"{name} has no chain on {loads}, whose load of C_w {source} and the receiving cell's "
+                         f"{off[0].receiving * 1e15:.4g} fF passes its max_capacitance of {off[0].limit * 1e15:.4g} fF")
+        if not any(drive.driven for drive in mine):
+            notes.append(f"{name} drives no parallel lines of the list, so it has no chain")
+    return notes
+
+
+def lines_by_structure(structures, extractions):
+    """Line A of each parallel-lines structure and its network, keyed by structure name."""
     found = {}
     for structure, extraction in zip(structures, extractions):
         if structure.kind != "parallel_lines":
             continue
         network = wiremodel.read_line(Path(extraction.rc_netlist).resolve())
-        found[structure.length] = (wiremodel.line_models(network, structure.name), network)
+        found[structure.name] = (wiremodel.line_models(network, structure.name), network)
     return found
 
 
-def measure(library, structures, extractions, condition, runs, workers=None):
-    """Driver runs of every cell, then one chain a cell and length that it drives."""
+def measure(library, planned, structures, extractions, condition, runs, workers=None):
+    """Driver runs of every cell of the plan, then one chain a cell and wire that it drives.
+
+    planned holds the drives chosen before the run. Each is checked again on the extracted C_w, and one whose
+    load now passes max_capacitance gets no chain and a note.
+    """
     thresholds = stage.Thresholds.of(library.header)
-    cells = [library.cells[name] for name in stage.DRIVES]
-    lines = lines_by_length(structures, extractions)
-    for cell in cells:
-        missing = [length for length in stage.DRIVES[cell.name] if length not in lines]
-        if missing:
-            raise StageError(f"{cell.name} drives {', '.join(f'{length:g}' for length in missing)} um, "
-                             f"and the structure list has no parallel lines of that length")
+    names = list(dict.fromkeys(drive.cell for drive in planned))
+    cells = [library.cells[name] for name in names]
+    lines = lines_by_structure(structures, extractions)
+    wanted = [drive for drive in planned if drive.driven]
+    missing = sorted({drive.structure for drive in wanted if drive.structure not in lines})
+    if missing:
+        raise StageError(f"the chain drives {', '.join(missing)}, which the extracted parallel lines do not hold")
+    extracted = [Drive(drive.cell, drive.structure, drive.length, lines[drive.structure][0].capacitance,
+                       drive.receiving, drive.limit) for drive in wanted]
+    notes = drive_notes(extracted, [name for name in names if any(d.cell == name for d in wanted)], "as extracted")
 
     jobs = [stage.DriverJob(cell.name, stage.lumped_loads(pins(cell)[1].max_capacitance), check_load(cell),
                             condition.header, condition.vdd, thresholds) for cell in cells]
@@ -271,24 +358,27 @@ def measure(library, structures, extractions, condition, runs, workers=None):
     load_checks = [stage.load_check(run.cell, edge, run.points[edge], loads[run.cell, edge], run.probe[edge],
                                     loads[run.cell, opposite(edge)]) for run in drivers for edge in EDGES]
 
+    runs_of = {run.cell: run for run in drivers}
     models, chain_jobs = [], []
-    for cell, run in zip(cells, drivers):
-        for length in stage.DRIVES[cell.name]:
-            line, network = lines[length]
-            found = {edge: stage_model(cell.name, edge, length, line, network, run.points[edge],
-                                       loads[cell.name, edge]) for edge in EDGES}
-            models += found.values()
-            chain_jobs.append(ChainJob(cell.name, length, network, line, condition.header, condition.vdd,
-                                       thresholds, {edge: model.delay for edge, model in found.items()},
-                                       line.capacitance + max(run.pin_capacitance.values())))
+    for drive in extracted:
+        if not drive.driven:
+            continue
+        run = runs_of[drive.cell]
+        line, network = lines[drive.structure]
+        found = {edge: stage_model(drive.cell, edge, drive.length, line, network, run.points[edge],
+                                   loads[drive.cell, edge]) for edge in EDGES}
+        models += found.values()
+        chain_jobs.append(ChainJob(drive.cell, drive.length, network, line, condition.header, condition.vdd,
+                                   thresholds, {edge: model.delay for edge, model in found.items()},
+                                   line.capacitance + max(run.pin_capacitance.values())))
     chains = spice.run_pool(chain_run, chain_jobs, workers, runs)
 
-    timings = {(job.cell, job.length): found for job, found in zip(chain_jobs, chains)}
+    timings = {(job.cell, job.line.name): found for job, found in zip(chain_jobs, chains)}
     comparisons = []
     for model in models:
-        comparisons += compare(model, timings[model.cell, model.length])
+        comparisons += compare(model, timings[model.cell, model.structure])
     checks = [check for cell, run in zip(cells, drivers) for check in cell_checks(cell, run)]
-    return Result(drivers, loads, load_checks, models, comparisons, checks, timings)
+    return Result(drivers, loads, load_checks, models, comparisons, checks, timings, notes)
 
 
 def load_check_misses(checks):
@@ -302,47 +392,44 @@ worst_of_each = factors.worst_of_each
 
 
 def misses(comparisons):
-    """Each judged figure, cell and length over its bound, with its worst comparison."""
-    worst = worst_of_each(comparisons, lambda comparison: (comparison.figure, comparison.cell, comparison.length))
+    """Each judged figure, cell and structure over its bound, with its worst comparison."""
+    worst = worst_of_each(comparisons, lambda comparison: (comparison.figure, comparison.cell, comparison.structure))
     return {key: comparison for key, comparison in worst.items() if comparison.bound_ratio > 1}
 
 
 MISS_PREFIX = factors.MISS_PREFIX
 
-# pending rows of the stage model and the pi playback: stage/CELL/LENGTH and playback/MODEL/CELL/LENGTH
+# pending rows of the stage model and the pi playback: stage/CELL/STRUCTURE and playback/MODEL/CELL/STRUCTURE
 MISS_NAMESPACES = ("stage", "playback")
 
 
 def miss_key(comparison):
     if comparison.figure in MODEL_FIGURES:
-        return f"{MISS_PREFIX}stage/{comparison.cell}/{comparison.length:g}"
-    return f"{MISS_PREFIX}playback/{comparison.figure}/{comparison.cell}/{comparison.length:g}"
+        return f"{MISS_PREFIX}stage/{comparison.cell}/{comparison.structure}"
+    return f"{MISS_PREFIX}playback/{comparison.figure}/{comparison.cell}/{comparison.structure}"
 
 
-def listed_misses(path):
-    """(figure, cell, length) of every stage and playback row of a pending list."""
+def listed_misses(path, driven):
+    """(figure, cell, structure) of every stage and playback row of a pending list.
+
+    driven holds the (cell, structure) pairs of the chain, and a row naming any other pair is refused.
+    """
     listed = set()
     for where, parts, words in factors.miss_rows(path, StageError):
         if parts[0] not in MISS_NAMESPACES:
             continue
         if parts[0] == "stage":
             if len(parts) != 3:
-                raise StageError(f"{where} is not {MISS_PREFIX}stage/CELL/LENGTH")
-            figure, cell, length = "stage_model", parts[1], parts[2]
+                raise StageError(f"{where} is not {MISS_PREFIX}stage/CELL/STRUCTURE")
+            figure, cell, structure = "stage_model", parts[1], parts[2]
         else:
             if len(parts) != 4 or parts[1] not in PI_FIGURES:
-                raise StageError(f"{where} is not {MISS_PREFIX}playback/MODEL/CELL/LENGTH with MODEL one of "
+                raise StageError(f"{where} is not {MISS_PREFIX}playback/MODEL/CELL/STRUCTURE with MODEL one of "
                                  f"{', '.join(PI_FIGURES)}")
-            figure, cell, length = parts[1:]
-        if cell not in stage.DRIVES:
-            raise StageError(f"{where} names no driver cell ({', '.join(stage.DRIVES)})")
-        try:
-            length = float(length)
-        except ValueError:
-            raise StageError(f"{where} has no length in um") from None
-        if length not in stage.DRIVES[cell]:
-            raise StageError(f"{where}: {cell} does not drive {length:g} um")
+            figure, cell, structure = parts[1:]
+        if (cell, structure) not in driven:
+            raise StageError(f"{where}: {cell} drives no {structure} in this chain")
         if len(words) < 2:
             raise StageError(f"{where} gives no measured error")
-        listed.add((figure, cell, length))
+        listed.add((figure, cell, structure))
     return listed

@@ -100,12 +100,12 @@ def sweep_plans(structures, extractions, condition, runs, bench):
 def run(arguments):
     command = arguments.command_line
     bench = bench_setup(arguments)
-    with report.Run(Path("build"), command) as this:
+    structures, warnings = read_list(arguments)
+    library, planned, chain_notes = plan_chain(arguments.corner, arguments.cells, structures)
+    with report.Run(Path("build"), command, progress=sys.stderr) as this:
         work = this.work
         with this.stage("corner header"):
             condition = corners.condition(work / "headers", arguments.corner)
-        with this.stage("structure list"):
-            structures, warnings = read_list(arguments)
         with this.stage("sidewall calibration"):
             stack, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, work)
         with this.stage("drawing and extraction"):
@@ -123,20 +123,28 @@ def run(arguments):
         with this.stage("step check"):
             steps = cbcm.check_steps(structures, extractions, condition, work / "runs", plans, arguments.workers,
                                      bench)
+        hand = hand_estimates(structures, stack)
+        with this.stage("sweep report"):
+            sweeps = report.write_sweep_files(this.folder, command, structures, extractions, results, leaky, steps,
+                                              condition, bench, kit, points, hand)
         with this.stage("wire models and factor tests"):
             wire = factors.measure(structures, extractions, work / "runs", arguments.workers)
+        with this.stage("wire-model report"):
+            wire_part = report.Part(*report.write_wire_models(this.folder, command, *wire, this.folder.name,
+                                                              condition.corner, structures))
         with this.stage("driver cells and chain"):
-            library = library_of(condition)
-            drivers = chain.measure(library, structures, extractions, condition, work / "runs", arguments.workers)
-        hand = hand_estimates(structures, stack)
-        notes = warnings + outside_calibration(structures, calibrated)
-        with this.stage("report"):
-            fits, left = report.write_run(this, structures, extractions, results, leaky, steps, condition, bench,
-                                          kit, points, list(calibrated.values()), r_switch, hand, notes, wire,
-                                          (library, drivers))
+            drivers = chain.measure(library, planned, structures, extractions, condition, work / "runs",
+                                    arguments.workers)
+        with this.stage("stage report"):
+            stage_part = report.Part(*report.write_stage(this.folder, command, library, drivers,
+                                                         chain_notes + drivers.notes))
+        notes = warnings + outside_calibration(structures, calibrated) + chain_notes + drivers.notes
+        with this.stage("summary"):
+            report.write_summary(this, condition, bench, r_switch, list(calibrated.values()), hand, notes,
+                                 [sweeps, wire_part, stage_part])
     this.show()
 
-    misses = run_misses(results, leaky, steps, bench, condition, fits, hand, left)
+    misses = run_misses(results, leaky, steps, bench, condition, sweeps.fits, hand, sweeps.left)
     misses += factor_misses(wire[1])
     misses += chain.load_check_misses(drivers.load_checks)
     if misses:
@@ -204,6 +212,7 @@ def bench(arguments):
     A failure's whole text (a simulation's deck and log) goes to error.txt in the bench's folder.
     """
     work = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+    (work / "error.txt").unlink(missing_ok=True)
     try:
         run_bench(arguments, work)
     except FimraError as error:
@@ -315,49 +324,83 @@ def factors_bench(arguments, work):
         raise SystemExit(f"{PENDING} lists these as misses, and they now meet the bound: {', '.join(passing)}")
 
 
-def library_of(condition):
-    """The kit's Liberty of a condition's corner, with the driver cells."""
-    if condition.corner not in corners.CORNERS:
-        raise liberty.LibertyError(f"no Liberty is known for corner {condition.corner!r}; "
-                                   f"known: {', '.join(corners.CORNERS)}")
-    return liberty.read(liberty.library_path(corners.CORNERS[condition.corner]), stage.DRIVES)
+def library_of(corner, cells):
+    """The kit's Liberty of a corner, with the named cells."""
+    if corner not in corners.CORNERS:
+        raise liberty.LibertyError(f"no Liberty is known for corner {corner!r}; known: {', '.join(corners.CORNERS)}")
+    return liberty.read(liberty.library_path(corners.CORNERS[corner]), cells)
 
 
-def chain_structures(arguments, work):
-    """The parallel lines of the list at the lengths that the driver cells drive, drawn and extracted."""
-    structures, _ = read_list(arguments)
-    driven = {length for lengths in stage.DRIVES.values() for length in lengths}
-    structures = [s for s in structures if s.kind == "parallel_lines" and s.length in driven]
-    _, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, work)
-    return structures, extract_all(structures, calibrated, work)
+def driver_cells(corner, cells):
+    """The Liberty of the corner with the driver cells, each found in it and in the kit's cell netlist as an
+    inverter."""
+    try:
+        library = library_of(corner, cells)
+        netlist = stage.netlist_cells()
+        missing = [name for name in cells if name.lower() not in netlist]
+        if missing:
+            raise stage.StageError(f"{stage.cells_netlist()} has no subcircuit {', '.join(missing)}")
+        for name in cells:
+            chain.check_inverter(library.cells[name])
+    except FimraError as error:
+        raise stage.StageError(f"argument --cells: {report.first_line(error)}") from error
+    return library
+
+
+def hand_capacitance(stack):
+    """Line A's capacitance in F by the hand estimate of its cross-section, which the run checks against C'."""
+    def capacitance(structure):
+        estimate = handcalc.line_capacitance(stack, structure.layer, structure.width, structure.space)
+        return estimate.total * structure.length * 1e-15
+    return capacitance
+
+
+def plan_chain(corner, cells, structures):
+    """The driver cells and the wires that each drives by the hand estimate, with a note for what is kept off."""
+    library = driver_cells(corner, cells)
+    planned = chain.drives(library, cells, structures, hand_capacitance(field.read_itf(field.default_itf())))
+    notes = chain.drive_notes(planned, cells, "by hand estimate")
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
+    return library, planned, notes
 
 
 def chain_bench(arguments, work):
-    """Stage model and pi playback against the ngspice chain of each driver cell and length.
+    """Stage model and pi playback against the ngspice chain of each driver cell and wire.
 
-    A cell and length that the pending list names for a figure is left out of that figure's lines, and must
-    still miss there.
+    Every cell must drive a wire of the list. A cell and wire that the pending list names for a figure is left
+    out of that figure's lines, and must still miss there.
     """
-    listed = chain.listed_misses(PENDING)
+    structures, _ = read_list(arguments)
+    library, planned, _ = plan_chain("typ", arguments.cells, structures)
+    driven = [drive for drive in planned if drive.driven]
+    idle = [cell for cell in arguments.cells if not any(drive.cell == cell for drive in driven)]
+    if idle:
+        raise stage.StageError(f"{arguments.structures} gives {', '.join(idle)} no parallel lines inside "
+                               f"max_capacitance, so the chain bench has nothing to judge")
+    listed = chain.listed_misses(PENDING, {(drive.cell, drive.structure) for drive in driven})
+    names = {drive.structure for drive in driven}
+    structures = [structure for structure in structures if structure.name in names]
     condition = corners.condition(work / "headers", "typ")
-    library = library_of(condition)
-    structures, extractions = chain_structures(arguments, work)
-    result = chain.measure(library, structures, extractions, condition, work / "runs", arguments.workers)
+    _, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, work)
+    extractions = extract_all(structures, calibrated, work)
+    result = chain.measure(library, planned, structures, extractions, condition, work / "runs", arguments.workers)
     print(report.table(report.CELL_CHECK_COLUMNS, [(check,) for check in result.checks]), file=sys.stderr)
     print(report.table(report.LOAD_CHECK_COLUMNS, [(check,) for check in result.load_checks]), file=sys.stderr)
 
-    worst = chain.worst_of_each(result.comparisons, lambda c: (c.figure, c.cell, c.length, c.edge))
-    for (figure, cell, length, _), comparison in worst.items():
-        if (figure, cell, length) in listed:
+    worst = chain.worst_of_each(result.comparisons, lambda c: (c.figure, c.cell, c.structure, c.edge))
+    for (figure, cell, structure, _), comparison in worst.items():
+        if (figure, cell, structure) in listed:
             continue
         name = "stage_bound_ratio" if figure in chain.MODEL_FIGURES else "pi_bound_ratio"
         print(f"{name} = {comparison.bound_ratio:.6g}")
     print(report.table(report.CHAIN_COLUMNS, [(c,) for c in result.comparisons]), file=sys.stderr)
 
     missed = chain.misses(result.comparisons)
-    passing = sorted(f"{figure}/{cell}/{length:g}" for figure, cell, length in listed
-                     if (figure, cell, length) not in missed)
-    failures = chain.load_check_misses(result.load_checks)
+    passing = sorted(f"{figure}/{cell}/{structure}" for figure, cell, structure in listed
+                     if (figure, cell, structure) not in missed)
+    failures = [f"no chain: {note}" for note in result.notes]
+    failures += chain.load_check_misses(result.load_checks)
     if passing:
         failures.append(f"{PENDING} lists these as misses, and they now meet the bound: {', '.join(passing)}")
     if failures:
@@ -372,7 +415,7 @@ def solver_misses(plan, changes):
 
 def field_run(arguments):
     """Field reference, calibration and every comparison into a run folder."""
-    with report.Run(Path("build"), arguments.command_line) as this:
+    with report.Run(Path("build"), arguments.command_line, progress=sys.stderr) as this:
         with this.stage("ITF and plate check"):
             stack = field.read_itf(field.default_itf())
             plate = calibrate.plate_ratio()
@@ -487,6 +530,8 @@ def parser():
         sub.add_argument("--lengths", type=lengths, nargs="+", help="run each kind of the list at these lengths in um")
         sub.add_argument("--workers", type=workers,
                          help="worker processes (default: one a core, at most one for every 2 GB)")
+        sub.add_argument("--cells", nargs="+", default=list(stage.DRIVER_CELLS), metavar="CELL",
+                         help="driver cells of the kit (default: " + " ".join(stage.DRIVER_CELLS) + ")")
     return top
 
 
@@ -499,8 +544,18 @@ def main(argv=None):
         repeated = sorted({length for length in given if given.count(length) > 1})
         if repeated:
             options.error(f"argument --lengths: {', '.join(f'{length:g}' for length in repeated)} um given twice")
+        named = getattr(arguments, "cells", None) or []
+        twice = sorted({name for name in named if named.count(name) > 1})
+        if twice:
+            options.error(f"argument --cells: {', '.join(twice)} given twice")
         arguments.command_line = shlex.join(["fimra", *words])
         arguments.function(arguments)
+    except report.Stopped as stopped:
+        print(f"fimra: {stopped}", file=sys.stderr)
+        raise SystemExit(130) from None
+    except KeyboardInterrupt:
+        print("fimra: stopped by Ctrl-C", file=sys.stderr)
+        raise SystemExit(130) from None
     except FimraError as error:
         raise SystemExit(f"fimra: {report.first_line(error)}") from None
     except OSError as error:

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -87,7 +88,8 @@ def step_run(session, job):
 
 @dataclass(frozen=True)
 class Comparison(wiremodel.Judged):
-    """One figure of a factor or model against ngspice on the full RC netlist."""
+    """One figure of a factor or model against ngspice on the full RC netlist, judged unless it gives the reason
+    why not."""
     structure: str
     kind: str
     length: float
@@ -97,10 +99,25 @@ class Comparison(wiremodel.Judged):
     load: float
     value: float
     reference: float
-    judged: bool = True
+    reason: str = ""
+
+    def __post_init__(self):
+        if self.judged and not math.isfinite(self.error_pct):
+            raise ModelError(f"{self.figure} of {self.structure}, {self.quantity} at R_s "
+                             f"{self.source_resistance:.4g} ohm and {self.load * 1e15:g} fF: model {self.value!r} s "
+                             f"against ngspice {self.reference!r} s gives no finite error, so it cannot be judged")
+
+    @property
+    def judged(self):
+        return not self.reason
 
 
 FACTOR_FIGURES = ("factor_038", "factor_050", "factor_069")
+
+# reasons of the comparisons that are printed and not judged
+NOT_UNIFORM = "a comb's line A is a tree, and the factors hold for a uniform line"
+FAR_END = "the driving-point pi keeps the admittance at A, not the far end"
+IDEAL_STEP_AT_A = "the ideal step drives A itself, so both near-end delays are zero"
 
 
 def compare(structure, line, network, outcomes):
@@ -108,31 +125,31 @@ def compare(structure, line, network, outcomes):
     rows = []
     resistance, capacitance = line.resistance, line.capacitance
 
-    def add(figure, quantity, setup, value, reference, judged=True):
+    def add(figure, quantity, setup, value, reference, reason=""):
         rows.append(Comparison(structure.name, structure.kind, structure.length, figure, quantity,
-                               setup.source_resistance, setup.load, value, reference, judged))
+                               setup.source_resistance, setup.load, value, reference, reason))
 
-    # the factors hold for a uniform line, and a comb's line A is a tree
-    uniform = structure.kind == "parallel_lines"
+    factor_reason = "" if structure.kind == "parallel_lines" else NOT_UNIFORM
 
     for setup, measured in outcomes:
         if setup.source_resistance == 0 and setup.load == 0:
             add("factor_038", "far-end 50% delay", setup, wiremodel.STEP_FACTOR * resistance * capacitance,
-                measured["full_far"], uniform)
+                measured["full_far"], factor_reason)
             add("factor_050", "far-end first moment", setup, wiremodel.MOMENT_FACTOR * resistance * capacitance,
-                measured["full_lag"], uniform)
+                measured["full_lag"], factor_reason)
         if setup.lumped:
             add("factor_069", "far-end 50% delay", setup,
                 wiremodel.LUMPED_FACTOR * (setup.source_resistance + resistance / 2) * capacitance,
-                measured["full_far"], uniform)
+                measured["full_far"], factor_reason)
             continue
 
         moments = wiremodel.line_moments(network, setup.source_resistance, setup.load)
         add("elmore", "far-end first moment", setup, moments.elmore, measured["full_lag"])
         add("d2m", "far-end 50% delay", setup, moments.d2m, measured["full_far"])
         add("transfer_pi", "far-end 50% delay", setup, measured["transfer_far"], measured["full_far"])
-        add("driving_pi", "near-end 50% delay", setup, measured["driving_near"], measured["full_near"])
-        add("driving_pi", "far-end 50% delay", setup, measured["driving_far"], measured["full_far"], judged=False)
+        add("driving_pi", "near-end 50% delay", setup, measured["driving_near"], measured["full_near"],
+            "" if setup.source_resistance > 0 else IDEAL_STEP_AT_A)
+        add("driving_pi", "far-end 50% delay", setup, measured["driving_far"], measured["full_far"], FAR_END)
     return rows
 
 

@@ -119,12 +119,12 @@ STAGE_PANELS = (("stage_model", "stage delay"), ("transfer_pi", "stage delay"), 
 
 
 def stage_error_histograms(folder, comparisons):
-    """Error of each judged figure of the chain against ngspice, one PNG a length and figure, cells stacked."""
+    """Error of each judged figure of the chain against ngspice, one PNG a wire and figure, cells stacked."""
     paths = []
-    for length in sorted({c.length for c in comparisons}):
+    for structure in dict.fromkeys(c.structure for c in sorted(comparisons, key=lambda c: c.length)):
         for figure, quantity in STAGE_PANELS:
             members = [c for c in comparisons
-                       if c.length == length and c.figure == figure and c.quantity == quantity and c.judged]
+                       if c.structure == structure and c.figure == figure and c.quantity == quantity and c.judged]
             if not members:
                 continue
             cells = list(dict.fromkeys(c.cell for c in members))
@@ -135,8 +135,8 @@ def stage_error_histograms(folder, comparisons):
             axes.set_xlabel("error against the ngspice chain (%)")
             axes.set_ylabel("count")
             axes.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
-            axes.set_title(f"{figure}, {quantity}, {length:g} um")
+            axes.set_title(f"{figure}, {quantity}, {structure}")
             axes.legend(fontsize=7)
-            name = f"stage_error_{length:g}um_{figure}_{quantity.replace(' ', '_').replace('-', '_')}.png"
+            name = f"stage_error_{structure}_{figure}_{quantity.replace(' ', '_').replace('-', '_')}.png"
             paths.append(_save(plot, Path(folder) / name))
     return paths

@@ -21,6 +21,10 @@ class RunError(FimraError):
     pass
 
 
+class Stopped(RunError):
+    """A run stopped by Ctrl-C, after its summary was written."""
+
+
 def _git(root, *words):
     try:
         result = subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True)
@@ -66,21 +70,34 @@ class Run:
     A run that raises writes summary.md with the stages that finished, the one that raised and the error.
     """
 
-    def __init__(self, build, command):
+    def __init__(self, build, command, progress=None):
         build = Path(build)
         self.command = command
         self.folder = run_folder(build / "report", command)
         self.work = build / "work" / self.folder.name
-        self.work.mkdir(parents=True)
+        try:
+            self.work.mkdir(parents=True)
+        except OSError as error:
+            # a report folder without its work folder would read as a run that wrote nothing
+            self.folder.rmdir()
+            raise RunError(f"cannot make the work folder {self.work}: {error.strerror}") from None
+        self.progress = progress
         self.finished = []
         self.current = None
         self.started = None
 
+    def say(self, text):
+        if self.progress is not None:
+            print(f"{datetime.datetime.now():%H:%M:%S} {text}", file=self.progress, flush=True)
+
     @contextlib.contextmanager
     def stage(self, name):
         self.current, self.started = name, time.perf_counter()
+        self.say(f"start {name}")
         yield
-        self.finished.append((name, time.perf_counter() - self.started))
+        seconds = time.perf_counter() - self.started
+        self.finished.append((name, seconds))
+        self.say(f"end   {name} ({seconds:.1f} s)")
         self.current = None
 
     def __enter__(self):
@@ -90,6 +107,9 @@ class Run:
         if error is None:
             return False
         self.write_failure(error)
+        if isinstance(error, KeyboardInterrupt):
+            where = f"in stage '{self.current}'" if self.current else "before its first stage"
+            raise Stopped(f"stopped by Ctrl-C {where} (report: {self.folder / 'summary.md'})") from None
         if isinstance(error, FimraError):
             where = f"stage '{self.current}'" if self.current else "the run"
             raise RunError(f"{where} failed: {first_line(error)} (report: {self.folder / 'summary.md'})") from error
@@ -99,35 +119,42 @@ class Run:
         print((self.folder / "summary.md").read_text())
         print(f"report: {self.folder}")
 
-    def stage_table(self, failed=False):
+    def stage_table(self, failed=None):
         rows = [(name, f"{seconds:.1f}", "finished") for name, seconds in self.finished]
-        if failed and self.current is not None:
-            rows.append((self.current, f"{time.perf_counter() - self.started:.1f}", "failed"))
+        if failed is not None and self.current is not None:
+            rows.append((self.current, f"{time.perf_counter() - self.started:.1f}", failed))
         return table(STAGE_COLUMNS, [(row,) for row in rows])
 
     def write_failure(self, error):
-        if isinstance(error, FimraError):
-            detail = str(error)
-        else:
-            detail = "".join(traceback.format_exception(error)).rstrip()
         where = f"in stage '{self.current}'" if self.current else "before its first stage"
+        if isinstance(error, KeyboardInterrupt):
+            state, opening, detail = "stopped", f"The run was stopped by Ctrl-C {where}.", None
+        else:
+            state = "failed"
+            opening = f"The run failed {where} with {type(error).__name__}: {first_line(error)}"
+            if isinstance(error, FimraError):
+                detail = str(error)
+            else:
+                detail = "".join(traceback.format_exception(error)).rstrip()
+        kept = sorted(path.name for path in self.folder.iterdir() if path.name != "summary.md")
         lines = [
             f"# Run {self.folder.name}",
             "",
-            f"Written by `{self.command}` (fimra/report.py). The run failed {where} with "
-            f"{type(error).__name__}: {first_line(error)}",
+            f"Written by `{self.command}` (fimra/report.py). {opening}",
             "",
             "## Stages",
             "",
-            self.stage_table(failed=True),
+            self.stage_table(failed=state),
             "",
-            "## Error",
+            "## Files",
             "",
-            "```",
-            detail,
-            "```",
+            "The files of the stages that finished:" if kept else "No stage wrote its files before the run ended.",
+            "",
+            *[f"- {name}" for name in kept],
             "",
         ]
+        if detail is not None:
+            lines += ["## Error", "", "```", detail, "```", ""]
         (self.folder / "summary.md").write_text("\n".join(lines))
 
 
@@ -319,7 +346,7 @@ def table(columns, items):
 
 def write_csv(path, columns, items):
     with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
+        writer = csv.writer(handle, lineterminator="\n")
         writer.writerow([name for name, _, _ in columns])
         for item in items:
             writer.writerow([form.format(value(*item)) for _, form, value in columns])
@@ -397,13 +424,27 @@ class InterceptRow:
     capped_low: fit.FrequencyFit | None
 
 
-def write_run(run, structures, extractions, results, leaky, steps, condition, bench, kit, points, calibrations,
-              r_switch, hand, notes=(), wire=None, drivers=None):
-    """Every figure of one run into its folder: CSV tables, plots and a Markdown summary.
+@dataclass(frozen=True)
+class Part:
+    """What one stage's writer gives the run's summary: its sections and the plots it drew."""
+    lines: list
+    figures: list
 
-    Returns the length fits and the cross-sections left without one, with their length counts.
+
+@dataclass(frozen=True)
+class SweepPart(Part):
+    fits: list
+    left: list
+
+
+def write_sweep_files(folder, command, structures, extractions, results, leaky, steps, condition, bench, kit, points,
+                      hand):
+    """The extraction and every sweep figure into a run folder: CSV tables, sweeps.md and plots.
+
+    Returns the summary's sections, the plots, the length fits and the cross-sections left without one, with
+    their length counts.
     """
-    folder, command = run.folder, run.command
+    folder = Path(folder)
     fits, left = length_fits(structures, results)
     leaky_fits, _ = length_fits(structures, leaky, LENGTH_FIT_SOURCES[:1])
     fits += [(*row[:4], f"{row[4]}, leaky", row[5]) for row in leaky_fits]
@@ -421,6 +462,25 @@ def write_run(run, structures, extractions, results, leaky, steps, condition, be
         ("Length fit", "length_fit.csv", LENGTH_FIT_COLUMNS, fit_rows),
     ]
 
+    lines = []
+    for title, name, columns, items in sections:
+        write_csv(folder / name, columns, items)
+        lines += [f"## {title}", "", table(columns, items), ""]
+    for (kind, layer, width, space), count in left:
+        lines += [f"No length fit for {kind} {layer} {width:g} / {space:g} um: {count} length(s), "
+                  f"and a fit needs {fit.LEAST_POINTS}.", ""]
+    for shape, estimate in hand.items():
+        lines += [f"Hand estimate for {shape[0]} {shape[1]:g} / {shape[2]:g} um: plate {estimate.plate:.5f}, "
+                  f"fringe {estimate.fringe:.5f} and coupling {estimate.coupling:.5f}, "
+                  f"in all {estimate.total:.5f} fF/um.", ""]
+    write_sweeps(folder, command, condition, results, leaky, fit_rows, hand)
+    figures = plots.write_plots(folder, results, leaky, fits)
+    return SweepPart(lines, figures, fits, left)
+
+
+def write_summary(run, condition, bench, r_switch, calibrations, hand, notes, parts):
+    """summary.md of a finished run: the set-up, the notes and the sections of each stage's writer."""
+    folder, command = run.folder, run.command
     pair = bench.pair
     summary = [
         f"# Run {folder.name}",
@@ -435,35 +495,18 @@ def write_run(run, structures, extractions, results, leaky, steps, condition, be
     ]
     for calibration in calibrations:
         summary += [sidewall_sentence(calibration), ""]
-    unmade = unmade_hand_checks(left)
+    unmade = [line for part in parts if isinstance(part, SweepPart) for line in unmade_hand_checks(part.left)]
     if not hand:
         unmade.append("C' was compared with no hand estimate, because the list holds no parallel lines")
     if notes or unmade:
         summary += ["## Notes", ""] + [f"- {note}" for note in notes] + [f"- {line}." for line in unmade] + [""]
-    for title, name, columns, items in sections:
-        write_csv(folder / name, columns, items)
-        summary += [f"## {title}", "", table(columns, items), ""]
-    for (kind, layer, width, space), count in left:
-        summary += [f"No length fit for {kind} {layer} {width:g} / {space:g} um: {count} length(s), "
-                    f"and a fit needs {fit.LEAST_POINTS}.", ""]
-    for shape, estimate in hand.items():
-        summary += [f"Hand estimate for {shape[0]} {shape[1]:g} / {shape[2]:g} um: plate {estimate.plate:.5f}, "
-                    f"fringe {estimate.fringe:.5f} and coupling {estimate.coupling:.5f}, "
-                    f"in all {estimate.total:.5f} fF/um.", ""]
-    write_sweeps(folder, command, condition, results, leaky, fit_rows, hand)
-    figures = plots.write_plots(folder, results, leaky, fits)
-    if wire is not None:
-        wire_summary, wire_figures = write_wire_models(folder, command, *wire)
-        summary += wire_summary
-        figures += wire_figures
-    if drivers is not None:
-        stage_summary, stage_figures = write_stage(folder, command, *drivers)
-        summary += stage_summary
-        figures += stage_figures
+    figures = []
+    for part in parts:
+        summary += part.lines
+        figures += part.figures
     summary += ["## Plots", "", *[f"- {path.name}" for path in figures], ""]
-    summary += ["## Stages", "", "Wall time of each stage before the report.", "", run.stage_table(), ""]
+    summary += ["## Stages", "", "Wall time of each stage before the summary.", "", run.stage_table(), ""]
     (folder / "summary.md").write_text("\n".join(summary))
-    return fits, left
 
 
 # one row a structure, leak-free and leaky side by side, for the short sweeps summary
@@ -584,6 +627,7 @@ FACTOR_COLUMNS = [
     ("error_pct", "{:+.3f}", lambda c: c.error_pct),
     ("bound_ratio", "{:.3f}", lambda c: c.bound_ratio),
     ("judged", "{}", lambda c: "yes" if c.judged else "no"),
+    ("reason", "{}", lambda c: c.reason),
 ]
 
 MOMENT_COLUMNS = [
@@ -616,22 +660,40 @@ WIRE_MODEL_COLUMNS = [
 WIRE_FIGURES = factors.FACTOR_FIGURES + wiremodel.MODELS
 
 
-def write_wire_models(folder, command, lines, comparisons):
+def model_notes(run, corner, structure, worst):
+    """The comment lines of a written pi: its run, corner and structure, and its worst judged comparison."""
+    return [f"run {run}, corner {corner}, with the typical extraction of the wire",
+            f"structure {structure.name}: {structure.kind} on {structure.layer}, width {structure.width:g} um, "
+            f"space {structure.space:g} um, length {structure.length:g} um",
+            f"worst bound ratio {worst.bound_ratio:.3f} against ngspice on the full RC netlist: {worst.quantity} "
+            f"{worst.error_pct:+.2f}% at R_s {worst.source_resistance:.4g} ohm and {worst.load * 1e15:g} fF"]
+
+
+def write_wire_models(folder, command, lines, comparisons, run, corner, structures):
     """Models, moments, comparisons, histograms and the short summary of the wire models into a run folder.
 
-    A model that misses its bound at any playback point of a structure is not written for that structure.
+    A model that misses its bound at any playback point of a structure is not written for that structure. Each
+    written pi names the run, the corner, its structure and its worst judged comparison.
     Returns the lines for the run's summary and the plots drawn.
     """
     folder = Path(folder)
     missed = factors.misses(comparisons)
     left = {line.name: [model for model in wiremodel.MODELS if (model, line.name) in missed] for line in lines}
+    worst = factors.worst_of_each(comparisons, lambda comparison: (comparison.structure, comparison.figure))
+    shapes = {structure.name: structure for structure in structures}
 
     models = folder / "models"
     models.mkdir(exist_ok=True)
     for line in lines:
+        if line.name not in shapes:
+            raise RunError(f"wire models of {line.name}, which the structure list does not hold")
         for model, pi in (("driving_pi", line.driving), ("transfer_pi", line.transfer)):
-            if model not in left[line.name]:
-                pi.write(models / f"{line.name}_{model}.spice", f"{line.name}_{model}", line.name)
+            if model in left[line.name]:
+                continue
+            if (line.name, model) not in worst:
+                raise RunError(f"{model} of {line.name} has no judged comparison, so its error is not known")
+            notes = model_notes(run, corner, shapes[line.name], worst[line.name, model])
+            pi.write(models / f"{line.name}_{model}.spice", f"{line.name}_{model}", line.name, notes)
     written = [(line, left[line.name]) for line in lines]
     write_csv(folder / "wire_models.csv", WIRE_MODEL_COLUMNS, written)
     write_csv(folder / "moments.csv", MOMENT_COLUMNS,
@@ -639,7 +701,6 @@ def write_wire_models(folder, command, lines, comparisons):
     write_csv(folder / "factors.csv", FACTOR_COLUMNS, [(comparison,) for comparison in comparisons])
     figures = plots.wire_error_histograms(folder, comparisons)
 
-    worst = factors.worst_of_each(comparisons, lambda comparison: (comparison.structure, comparison.figure))
     header = ["structure", "length_um", *WIRE_FIGURES]
     table_lines = ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header)]
     for line in lines:
@@ -662,7 +723,8 @@ def write_wire_models(folder, command, lines, comparisons):
         f"is a tree. Each figure is compared with ngspice on the full RC netlist and bounded by the larger of "
         f"{100 * wiremodel.ERROR_FRACTION:g}% and {wiremodel.ERROR_FLOOR * 1e12:g} ps. Elmore is judged as the "
         f"far end's first moment, D2M and the transfer-moment pi by the far-end 50% delay, and the driving-point "
-        f"pi by the near-end 50% delay. Each model is played back behind source resistances of "
+        f"pi by the near-end 50% delay behind a source resistor, because behind the ideal step both near-end "
+        f"delays are zero. Each model is played back behind source resistances of "
         f"{', '.join(f'{k:g}' for k in wiremodel.SOURCE_RESISTANCES)} R_w "
         f"and loads of {' and '.join(f'{load * 1e15:g}' for load in wiremodel.LOADS)} fF.",
         "",
@@ -681,7 +743,7 @@ def write_wire_models(folder, command, lines, comparisons):
         *(misses or ["None."]),
         "",
     ]
-    far = [c for c in comparisons if c.figure == "driving_pi" and not c.judged]
+    far = [c for c in comparisons if c.figure == "driving_pi" and c.quantity.startswith("far") and not c.judged]
     if far:
         earliest = min(far, key=lambda comparison: comparison.error_pct)
         text += [f"The driving-point pi is not judged at the far end. There it reads up to "
@@ -767,6 +829,7 @@ CHAIN_COLUMNS = [
     ("cell", "{}", lambda c: c.cell),
     ("edge", "{}", lambda c: c.edge),
     ("length_um", "{:g}", lambda c: c.length),
+    ("structure", "{}", lambda c: c.structure),
     ("stage", "{}", lambda c: c.stage),
     ("figure", "{}", lambda c: c.figure),
     ("quantity", "{}", lambda c: c.quantity),
@@ -779,7 +842,7 @@ CHAIN_COLUMNS = [
 
 SLEW_COLUMNS = [
     ("cell", "{}", lambda key, timing: key[0]),
-    ("length_um", "{:g}", lambda key, timing: key[1]),
+    ("structure", "{}", lambda key, timing: key[1]),
     ("variant", "{}", lambda key, timing: key[2]),
     ("stage", "{}", lambda key, timing: key[3]),
     ("edge", "{}", lambda key, timing: key[4]),
@@ -792,30 +855,37 @@ SLEW_COLUMNS = [
 
 
 def slew_lines(timings):
-    """Input slew of every compared stage of the chain of full RC netlists, one row a cell, length and edge."""
-    header = ["cell", "length_um", "edge", *[f"stage {index} (ps)" for index in chain.COMPARED_STAGES]]
+    """Input slew of every compared stage of the chain of full RC netlists, one row a cell, wire and edge."""
+    header = ["cell", "structure", "edge", *[f"stage {index} (ps)" for index in chain.COMPARED_STAGES]]
     lines = ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header)]
-    for (cell, length), found in timings.items():
+    for (cell, structure), found in timings.items():
         for edge in stage.EDGES:
             slews = [f"{found['full', index, edge].input_slew * 1e12:.2f}" for index in chain.COMPARED_STAGES]
-            lines.append("| " + " | ".join([cell, f"{length:g}", edge, *slews]) + " |")
+            lines.append("| " + " | ".join([cell, structure, edge, *slews]) + " |")
     return lines
 
 
 STAGE_MODEL_COLUMNS = [
-    ("cell", "{}", lambda m: m.cell),
-    ("edge", "{}", lambda m: m.edge),
-    ("length_um", "{:g}", lambda m: m.length),
-    ("structure", "{}", lambda m: m.structure),
-    ("r_w_ohm", "{:.4f}", lambda m: m.resistance),
-    ("c_w_ff", "{:.4f}", lambda m: m.capacitance * 1e15),
-    ("c_l_ff", "{:.4f}", lambda m: m.c_load * 1e15),
-    ("low_ff", "{:.5g}", lambda m: m.bracket.low.load * 1e15),
-    ("high_ff", "{:.5g}", lambda m: m.bracket.high.load * 1e15),
-    ("r_dr_ohm", "{:.5g}", lambda m: m.bracket.resistance),
-    ("c_int_ff", "{:.4f}", lambda m: m.bracket.c_int * 1e15),
-    ("delay_ps", "{:.6g}", lambda m: m.delay * 1e12),
-    ("d2m_ps", "{:.6g}", lambda m: m.d2m * 1e12),
+    ("cell", "{}", lambda m, t: m.cell),
+    ("edge", "{}", lambda m, t: m.edge),
+    ("length_um", "{:g}", lambda m, t: m.length),
+    ("structure", "{}", lambda m, t: m.structure),
+    ("r_w_ohm", "{:.4f}", lambda m, t: m.resistance),
+    ("c_w_ff", "{:.4f}", lambda m, t: m.capacitance * 1e15),
+    ("c_l_ff", "{:.4f}", lambda m, t: m.c_load * 1e15),
+    ("low_ff", "{:.5g}", lambda m, t: m.bracket.low.load * 1e15),
+    ("high_ff", "{:.5g}", lambda m, t: m.bracket.high.load * 1e15),
+    ("r_dr_ohm", "{:.5g}", lambda m, t: m.bracket.resistance),
+    ("c_int_ff", "{:.4f}", lambda m, t: m.bracket.c_int * 1e15),
+    ("delay_ps", "{:.6g}", lambda m, t: m.delay * 1e12),
+    ("d2m_ps", "{:.6g}", lambda m, t: m.d2m * 1e12),
+    ("low_input_slew_ps", "{:.6g}", lambda m, t: m.bracket.low.input_slew * 1e12),
+    ("high_input_slew_ps", "{:.6g}", lambda m, t: m.bracket.high.input_slew * 1e12),
+    ("input_threshold_pct", "{:g}", lambda m, t: 100 * t.input[stage.opposite(m.edge)]),
+    ("output_threshold_pct", "{:g}", lambda m, t: 100 * t.output[m.edge]),
+    ("slew_lower_pct", "{:g}", lambda m, t: 100 * t.lower[stage.opposite(m.edge)]),
+    ("slew_upper_pct", "{:g}", lambda m, t: 100 * t.upper[stage.opposite(m.edge)]),
+    ("slew_derate", "{:g}", lambda m, t: t.derate),
 ]
 
 # the figures of the summary's error table, each with the quantity it is judged or printed on
@@ -841,16 +911,16 @@ def header_facts(library):
 
 
 def stage_error_table(comparisons):
-    """The worst comparison a cell, length and figure over both edges and every compared stage."""
+    """The worst comparison a cell, wire and figure over both edges and every compared stage."""
     groups = {}
     for c in comparisons:
-        groups.setdefault((c.cell, c.length, c.figure, c.quantity), []).append(c)
-    header = ["cell", "length_um", *[f"{figure} {quantity}" for figure, quantity in STAGE_FIGURES]]
+        groups.setdefault((c.cell, c.structure, c.figure, c.quantity), []).append(c)
+    header = ["cell", "structure", *[f"{figure} {quantity}" for figure, quantity in STAGE_FIGURES]]
     lines = ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header)]
-    for cell, length in dict.fromkeys((c.cell, c.length) for c in comparisons):
-        cells = [cell, f"{length:g}"]
+    for cell, structure in dict.fromkeys((c.cell, c.structure) for c in comparisons):
+        cells = [cell, structure]
         for figure, quantity in STAGE_FIGURES:
-            members = groups.get((cell, length, figure, quantity))
+            members = groups.get((cell, structure, figure, quantity))
             if not members:
                 cells.append("none")
                 continue
@@ -860,10 +930,10 @@ def stage_error_table(comparisons):
     return lines
 
 
-def write_stage(folder, command, library, result):
+def write_stage(folder, command, library, result, notes=()):
     """Driver runs, cell check, stage model, chain comparisons, histograms and the stage summary into a run folder.
 
-    A cell and length whose stage model misses its bound on either edge is left out of stage_models.csv.
+    A cell and wire whose stage model misses its bound on either edge is left out of stage_models.csv.
     Returns the lines for the run's summary and the plots drawn.
     """
     folder = Path(folder)
@@ -878,8 +948,9 @@ def write_stage(folder, command, library, result):
     pin_rows = [(run, pins[run.cell], edge, result.loads[run.cell, edge]) for run in result.drivers
                 for edge in stage.EDGES]
     load_checks = [(check,) for check in result.load_checks]
-    written = [model for model in result.models if ("stage_model", model.cell, model.length) not in missed]
-    slews = [((cell, length, *key), timing) for (cell, length), found in result.timings.items()
+    written = [model for model in result.models if ("stage_model", model.cell, model.structure) not in missed]
+    thresholds = stage.Thresholds.of(library.header)
+    slews = [((cell, structure, *key), timing) for (cell, structure), found in result.timings.items()
              for key, timing in found.items()]
 
     write_csv(folder / "drivers.csv", DRIVER_COLUMNS, driver_rows)
@@ -889,7 +960,7 @@ def write_stage(folder, command, library, result):
     write_csv(folder / "cell_check.csv", CELL_CHECK_COLUMNS, [(check,) for check in result.checks])
     write_csv(folder / "chain.csv", CHAIN_COLUMNS, [(c,) for c in result.comparisons])
     write_csv(folder / "slews.csv", SLEW_COLUMNS, slews)
-    write_csv(folder / "stage_models.csv", STAGE_MODEL_COLUMNS, [(model,) for model in written])
+    write_csv(folder / "stage_models.csv", STAGE_MODEL_COLUMNS, [(model, thresholds) for model in written])
     figures = plots.stage_error_histograms(folder, result.comparisons)
 
     overall = chain.worst_of_each(result.comparisons, lambda c: c.figure)
@@ -956,6 +1027,14 @@ def write_stage(folder, command, library, result):
         "## Models left out",
         "",
         *(misses or ["None."]),
+        "",
+        "## Wires without a chain",
+        "",
+        "A cell drives each parallel-lines structure of the list whose C_w, with the receiving cell's largest input "
+        "capacitance in the Liberty, stays inside the max_capacitance of its output pin, by the hand estimate before "
+        "the run and as extracted.",
+        "",
+        *([f"- {note}" for note in notes] or ["None."]),
         "",
         "## Slews",
         "",

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -409,7 +410,7 @@ def add_arguments(parser):
 def run(arguments):
     command = arguments.command_line
     bench = cbcm.Bench()
-    with report.Run(Path("build"), command) as this:
+    with report.Run(Path("build"), command, progress=sys.stderr) as this:
         start_load = os.getloadavg()[0]
         with this.stage("corner header and window plan"):
             condition = corners.condition(this.work / "headers", arguments.corner)

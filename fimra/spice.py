@@ -6,6 +6,7 @@ import multiprocessing
 import os
 import re
 import shutil
+import signal
 import sys
 from pathlib import Path
 
@@ -369,6 +370,8 @@ def pool_size(meminfo="/proc/meminfo"):
 def _start_worker(indices, runs):
     global _slots, _runs
     _slots, _runs = indices, Path(runs)
+    # Ctrl-C reaches every process of the terminal's group, and the parent stops the workers itself
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
 
 
 def _run_job(function, job):
@@ -401,6 +404,12 @@ def run_pool(function, jobs, workers=None, runs=RUNS):
         futures = [executor.submit(_run_job, function, job) for job in jobs]
         try:
             return [future.result() for future in futures]
+        except KeyboardInterrupt:
+            # the workers ignore Ctrl-C, so a running job would hold shutdown until it ends
+            for process in list(executor._processes.values()):
+                process.terminate()
+            executor.shutdown(wait=False, cancel_futures=True)
+            raise
         except BaseException:
             executor.shutdown(cancel_futures=True)
             raise

@@ -9,11 +9,7 @@ from fimra.wiremodel import LUMPED_FACTOR, STEP_FACTOR
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 CELLS_FILE = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
-# the wire lengths in um that each driver cell drives, none of them over its max_capacitance
-DRIVES = {
-    "sg13g2_inv_1": (100, 200, 300, 500, 1000),
-    "sg13g2_inv_4": (100, 200, 300, 500, 1000, 2000),
-}
+DRIVER_CELLS = ("sg13g2_inv_1", "sg13g2_inv_4")
 EDGES = ("rise", "fall")
 
 # lumped loads of the driver runs, log-spaced from LEAST_LOAD to the cell's max_capacitance
@@ -44,6 +40,17 @@ def cells_netlist():
     if not found.is_file():
         raise kit.KitError(f"the kit has no {found}")
     return found
+
+
+def netlist_cells(path=None):
+    """Names of the subcircuits of the kit's cell netlist, in lower case as SPICE reads them."""
+    path = Path(path) if path is not None else cells_netlist()
+    try:
+        text = path.read_text(encoding="latin-1")
+    except OSError as error:
+        raise kit.KitError(f"{path}: {error.strerror}") from None
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
 
 
 def opposite(edge):

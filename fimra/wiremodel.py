@@ -149,8 +149,12 @@ class Pi:
     resistance: float
     c_far: float
 
-    def write(self, path, name, source=""):
+    def write(self, path, name, source="", notes=()):
+        """The pi as a subcircuit with the ports of the RC netlist, notes as comment lines under its title."""
+        if any("\n" in note or "\r" in note for note in notes):
+            raise ModelError(f"{name}: a note of the subcircuit holds a line break")
         lines = [f"* {name}: {self.kind}" + (f" of {source}" if source else ""),
+                 *[f"* {note}" for note in notes],
                  f"* port {NEIGHBOUR} is held at ground by the bench, so the coupling to it is in the capacitors",
                  f".subckt {name} {' '.join(PORTS)}",
                  f"C1 {NEAR} {SUBSTRATE} {self.c_near:.9e}",

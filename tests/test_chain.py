@@ -4,6 +4,7 @@ import pytest
 
 from fimra import chain, corners, factors, liberty
 from fimra.chain import COMPARED_STAGES, STAGES, VARIANTS, StageComparison, StageModel, Timing
+from fimra.layout import make_structure
 from fimra.stage import DriverRun, LoadPoint, StageError
 
 PS = 1e-12
@@ -25,14 +26,14 @@ def inv_1():
 # judging
 
 def row(value, length=500.0):
-    return StageComparison(CELL, "rise", length, 1, "stage_model", "stage delay", value, 100 * PS)
+    return StageComparison(CELL, "rise", length, f"pl_{length:g}", 1, "stage_model", "stage delay", value, 100 * PS)
 
 
 def test_worst_in_both_orders():
     small, large = row(107 * PS), row(90 * PS)
     for order in ([small, large], [large, small]):
         assert chain.worst_of_each(order, lambda comparison: comparison.figure) == {"stage_model": large}
-        assert chain.misses(order) == {("stage_model", CELL, 500.0): large}
+        assert chain.misses(order) == {("stage_model", CELL, "pl_500"): large}
 
 
 def test_misses_just_past_the_bound():
@@ -40,7 +41,7 @@ def test_misses_just_past_the_bound():
     over = row((100 + 5 * (1 + 1e-6)) * PS)
     under = row((100 - 5 * (1 - 1e-6)) * PS, length=1000.0)
     assert over.bound_ratio > 1 > under.bound_ratio
-    assert chain.misses([over, under]) == {("stage_model", CELL, 500.0): over}
+    assert chain.misses([over, under]) == {("stage_model", CELL, "pl_500"): over}
 
 
 def model(delay, d2m=100 * PS):
@@ -75,7 +76,7 @@ def test_unjudged_figures_never_miss():
 
 def test_judged_figure_misses():
     found = chain.misses(chain.compare(model(106 * PS), timings()))
-    assert list(found) == [("stage_model", CELL, 500.0)]
+    assert list(found) == [("stage_model", CELL, "pl_x")]
 
 
 # pending list
@@ -87,17 +88,18 @@ def pending(tmp_path, text):
 
 
 ROWS = "\n".join([
-    "fimra-miss:stage/sg13g2_inv_4/2000                  stage delay 6% slow",
-    "fimra-todo:ring                                     the ring is not built",
-    "fimra-miss:playback/transfer_pi/sg13g2_inv_1/500    stage delay 7% fast",
-    "fimra-miss:d2m/pl_x                                 far end 6% late",
+    "fimra-miss:stage/sg13g2_inv_4/pl_2000                  stage delay 6% slow",
+    "fimra-todo:ring                                        the ring is not built",
+    "fimra-miss:playback/transfer_pi/sg13g2_inv_1/pl_500    stage delay 7% fast",
+    "fimra-miss:d2m/pl_x                                    far end 6% late",
     "",
 ])
+DRIVEN = {("sg13g2_inv_1", "pl_100"), ("sg13g2_inv_1", "pl_500"), ("sg13g2_inv_4", "pl_2000")}
 
 
 def test_listed_misses(tmp_path):
-    assert chain.listed_misses(pending(tmp_path, ROWS)) == {
-        ("stage_model", "sg13g2_inv_4", 2000.0), ("transfer_pi", "sg13g2_inv_1", 500.0)}
+    assert chain.listed_misses(pending(tmp_path, ROWS), DRIVEN) == {
+        ("stage_model", "sg13g2_inv_4", "pl_2000"), ("transfer_pi", "sg13g2_inv_1", "pl_500")}
 
 
 def test_wire_model_list_skips_chain_rows(tmp_path):
@@ -105,22 +107,22 @@ def test_wire_model_list_skips_chain_rows(tmp_path):
 
 
 @pytest.mark.parametrize("line", [
-    "fimra-miss:stage/sg13g2_inv_2/100  a cell that drives no chain",
-    "fimra-miss:stage/sg13g2_inv_1/2000  a length the cell does not drive",
-    "fimra-miss:playback/d2m/sg13g2_inv_1/100  not a pi",
-    "fimra-miss:stage/sg13g2_inv_1/100",
-    "fimra-miss:stage/sg13g2_inv_1/1oo  a garbled length",
-    "fimra-miss:stage/sg13g2_inv_1  no length",
+    "fimra-miss:stage/sg13g2_inv_2/pl_100  a cell that drives no chain",
+    "fimra-miss:stage/sg13g2_inv_1/pl_2000  a wire the cell does not drive",
+    "fimra-miss:playback/d2m/sg13g2_inv_1/pl_100  not a pi",
+    "fimra-miss:stage/sg13g2_inv_1/pl_100",
+    "fimra-miss:stage/sg13g2_inv_1/100  a length in place of the wire",
+    "fimra-miss:stage/sg13g2_inv_1  no wire",
 ])
 def test_listed_misses_refuses_a_malformed_row(tmp_path, line):
     path = pending(tmp_path, f"fimra-todo:ring  the ring is not built\n{line}\n")
     with pytest.raises(StageError, match=":2:"):
-        chain.listed_misses(path)
+        chain.listed_misses(path, DRIVEN)
 
 
 def test_listed_misses_refuses_a_missing_file(tmp_path):
     with pytest.raises(StageError, match="no pending list"):
-        chain.listed_misses(tmp_path / "pending")
+        chain.listed_misses(tmp_path / "pending", DRIVEN)
 
 
 # deck
@@ -178,3 +180,85 @@ def test_check_load_refuses_different_grids(inv_1):
     other = dataclasses.replace(inv_1, arcs=[dataclasses.replace(arc, cell_fall=fall)])
     with pytest.raises(StageError, match="different loads"):
         chain.check_load(other)
+
+
+# driven wires
+
+@pytest.fixture(scope="module")
+def drivers():
+    return liberty.read(liberty.library_path(corners.CORNERS["typ"]), ["sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_buf_1"])
+
+
+def lines(*lengths):
+    return [make_structure("parallel_lines", "Metal2", 0.2, 0.21, length) for length in lengths]
+
+
+def test_receiving_capacitance_is_the_largest_of_the_pin(inv_1):
+    pin = inv_1.pin("A")
+    for rise, fall in ((3e-15, 2e-15), (2e-15, 3e-15)):
+        found = dataclasses.replace(inv_1, pins={**inv_1.pins, "A": dataclasses.replace(
+            pin, capacitance=1e-15, rise_capacitance=rise, fall_capacitance=fall)})
+        assert chain.receiving_capacitance(found) == 3e-15
+
+
+def test_pin_without_capacitance_is_refused(inv_1):
+    pin = dataclasses.replace(inv_1.pin("A"), capacitance=None, rise_capacitance=None, fall_capacitance=None)
+    with pytest.raises(StageError, match="no capacitance"):
+        chain.receiving_capacitance(dataclasses.replace(inv_1, pins={**inv_1.pins, "A": pin}))
+
+
+def test_drive_just_inside_and_just_past_max_capacitance(drivers):
+    cell = drivers.cells[CELL]
+    limit, receiving = chain.pins(cell)[1].max_capacitance, chain.receiving_capacitance(cell)
+    inside, past = lines(100, 200)
+    wires = {inside.name: (limit - receiving) * (1 - 1e-6), past.name: (limit - receiving) * (1 + 1e-6)}
+    found = chain.drives(drivers, [CELL], [inside, past], lambda structure: wires[structure.name])
+    assert [(drive.structure, drive.driven) for drive in found] == [(inside.name, True), (past.name, False)]
+    [note] = chain.drive_notes(found, [CELL], "by hand estimate")
+    assert past.name in note and inside.name not in note and "300 fF" in note
+
+
+def test_each_cell_drives_what_its_max_capacitance_allows(drivers):
+    # C' of about 0.19 fF/um by hand: 2000 um passes the 300 fF of sg13g2_inv_1 and not the 1200 fF of sg13g2_inv_4
+    structures = lines(50, 2000) + [make_structure("comb", "Metal2", 0.2, 0.21, 50)]
+    found = chain.drives(drivers, ["sg13g2_inv_1", "sg13g2_inv_4"], structures,
+                         lambda structure: 0.19e-15 * structure.length)
+    driven = [(drive.cell, drive.length) for drive in found if drive.driven]
+    assert driven == [("sg13g2_inv_1", 50), ("sg13g2_inv_4", 50), ("sg13g2_inv_4", 2000)]
+
+
+def test_cell_without_a_wire_is_noted(drivers):
+    found = chain.drives(drivers, ["sg13g2_inv_1", "sg13g2_inv_4"], lines(2000),
+                         lambda structure: 0.19e-15 * structure.length)
+    notes = chain.drive_notes(found, ["sg13g2_inv_1", "sg13g2_inv_4"], "by hand estimate")
+    assert len(notes) == 2 and all(note.startswith("sg13g2_inv_1") for note in notes)
+    assert "drives no parallel lines" in notes[1]
+
+
+def test_list_without_parallel_lines_drives_nothing(drivers):
+    comb = make_structure("comb", "Metal2", 0.2, 0.21, 50)
+    assert chain.drives(drivers, [CELL], [comb], lambda structure: 1e-15) == []
+    assert chain.drive_notes([], [CELL], "by hand estimate") == [
+        f"{CELL} drives no parallel lines of the list, so it has no chain"]
+
+
+def test_output_without_max_capacitance_is_refused(drivers):
+    cell = drivers.cells[CELL]
+    pin = dataclasses.replace(cell.pin("Y"), max_capacitance=None)
+    other = dataclasses.replace(drivers, cells={CELL: dataclasses.replace(cell, pins={**cell.pins, "Y": pin})})
+    with pytest.raises(StageError, match="no max_capacitance"):
+        chain.drives(other, [CELL], lines(100), lambda structure: 1e-15)
+
+
+def test_buffer_is_not_an_inverter(drivers):
+    chain.check_inverter(drivers.cells["sg13g2_inv_4"])
+    with pytest.raises(StageError, match="sg13g2_buf_1 is not an inverter"):
+        chain.check_inverter(drivers.cells["sg13g2_buf_1"])
+
+
+@pytest.mark.parametrize("value, reference", [(1e-10, 0.0), (float("nan"), 1e-10), (1e-10, float("inf"))])
+def test_judged_row_without_a_finite_error_raises(value, reference):
+    with pytest.raises(StageError, match="no finite error"):
+        StageComparison(CELL, "rise", 500.0, "pl_500", 1, "stage_model", "stage delay", value, reference)
+    unjudged = StageComparison(CELL, "rise", 500.0, "pl_500", 1, "d2m", "stage delay", value, reference, False)
+    assert not unjudged.judged

@@ -1,6 +1,10 @@
+import csv
+import dataclasses
+import math
+
 import pytest
 
-from fimra import extract, factors, spice, wiremodel
+from fimra import extract, factors, report, spice, wiremodel
 from fimra.factors import Comparison, Setup
 from fimra.layout import Structure
 from fimra.wiremodel import LOADS, ModelError
@@ -77,7 +81,7 @@ def test_comb_factors_are_not_judged(line, network):
     comparisons = factors.compare(structure("comb"), line, network, outcomes(line, far))
     for figure in factors.FACTOR_FIGURES:
         [row] = rows(comparisons, figure)
-        assert not row.judged
+        assert not row.judged and row.reason == factors.NOT_UNIFORM
     assert all(row.judged for row in rows(comparisons, "elmore") + rows(comparisons, "d2m"))
 
 
@@ -88,13 +92,62 @@ def test_driving_pi_far_end_is_never_judged(line, network, kind):
     far_rows = [row for row in driving if row.quantity.startswith("far")]
     near_rows = [row for row in driving if row.quantity.startswith("near")]
     assert len(far_rows) == len(near_rows) == 6
-    assert not any(row.judged for row in far_rows)
-    assert all(row.judged for row in near_rows)
+    assert all(row.reason == factors.FAR_END for row in far_rows)
+    assert all(row.judged == (row.source_resistance > 0) for row in near_rows)
 
 
-def comparison(value, figure="d2m", structure="pl_x", judged=True, reference=100e-12):
+def ideal_step_outcomes(line, far, tiny=0.0):
+    """Outcomes whose near-end delays are zero behind the ideal step, as ngspice reads them at A itself."""
+    found = outcomes(line, far)
+    for setup, measured in found:
+        if setup.source_resistance == 0:
+            measured["driving_near"] = measured["full_near"] = tiny
+    return found
+
+
+def test_near_end_behind_the_ideal_step_is_not_judged(line, network):
+    far = wiremodel.STEP_FACTOR * line.resistance * line.capacitance
+    comparisons = factors.compare(structure(), line, network, ideal_step_outcomes(line, far))
+    near = [row for row in rows(comparisons, "driving_pi") if row.quantity.startswith("near")]
+    direct = [row for row in near if row.source_resistance == 0]
+    assert len(direct) == 2
+    for row in direct:
+        assert not row.judged and row.reason == factors.IDEAL_STEP_AT_A
+        assert row.value == row.reference == 0
+    assert all(row.judged and not row.reason for row in near if row.source_resistance > 0)
+
+
+def test_near_end_just_past_the_ideal_step_stays_judged(line, network):
+    # a source of a milliohm and near-end delays of a zeptosecond: the comparison can fail, so it is judged
+    far = wiremodel.STEP_FACTOR * line.resistance * line.capacitance
+    measured = {name: far for name in factors.MEASURES}
+    measured.update(full_lag=line.moments.elmore, driving_near=1.1e-21, full_near=1e-21)
+    comparisons = factors.compare(structure(), line, network, [(Setup(1e-3, 0.0), measured)])
+    [row] = [row for row in rows(comparisons, "driving_pi") if row.quantity.startswith("near")]
+    assert row.judged and row.reason == ""
+    assert row.error_pct == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("value, reference", [(0.0, 0.0), (1e-12, 0.0), (math.nan, 100e-12), (100e-12, math.inf)])
+def test_a_judged_comparison_without_a_finite_error_raises(value, reference):
+    with pytest.raises(ModelError, match="driving_pi of pl_x, near-end 50% delay"):
+        Comparison("pl_x", "parallel_lines", 2000.0, "driving_pi", "near-end 50% delay", 0.0, 0.0, value,
+                   reference)
+    unjudged = Comparison("pl_x", "parallel_lines", 2000.0, "driving_pi", "near-end 50% delay", 0.0, 0.0, value,
+                          reference, factors.IDEAL_STEP_AT_A)
+    assert not unjudged.judged
+
+
+def test_a_tiny_reference_stays_judged():
+    found = comparison(0.0, reference=1e-21)
+    assert found.judged
+    assert found.error_pct == pytest.approx(-100.0)
+    assert found.bound_ratio == pytest.approx(1e-21 / wiremodel.ERROR_FLOOR)
+
+
+def comparison(value, figure="d2m", structure="pl_x", reason="", reference=100e-12):
     return Comparison(structure, "parallel_lines", 2000.0, figure, "far-end 50% delay", 0.0, 0.0, value, reference,
-                      judged)
+                      reason)
 
 
 def test_misses_keeps_the_worst_in_both_orders():
@@ -110,7 +163,7 @@ def test_misses_just_past_the_bound():
 
 def test_misses_ignores_unjudged_and_factor_figures():
     found = factors.misses([
-        comparison(200e-12, judged=False),
+        comparison(200e-12, reason=factors.FAR_END),
         comparison(200e-12, figure="factor_038"),
         comparison(101e-12, figure="elmore"),
     ])
@@ -168,3 +221,51 @@ def test_setups_of_each_group():
 def test_step_run_refuses_a_mixed_group(ladder, line, group):
     with pytest.raises(ModelError):
         factors.step_run(None, (ladder, group, line))
+
+
+def test_written_models_name_their_run_corner_structure_and_error(tmp_path, line, network):
+    named = dataclasses.replace(line, name="pl_x")
+    far = 0.377 * line.resistance * line.capacitance
+    found = ideal_step_outcomes(line, far)
+    # the transfer pi reads 2% late behind R_w with 20 fF, and 1% late behind 10 R_w: the first is its worst
+    for setup, measured in found:
+        if setup.source_resistance == line.resistance and setup.load > 0:
+            measured["transfer_far"] = 1.02 * far
+        if setup.source_resistance == 10 * line.resistance and setup.load > 0:
+            measured["transfer_far"] = 1.01 * far
+    comparisons = factors.compare(structure(), named, network, found)
+    report.write_wire_models(tmp_path, "fimra run", [named], comparisons, "RUN", "typ", [structure()])
+
+    text = (tmp_path / "models" / "pl_x_transfer_pi.spice").read_text()
+    header = text[:text.index(".subckt")].splitlines()
+    assert all(row.startswith("* ") for row in header)
+    assert header[:4] == [
+        "* pl_x_transfer_pi: transfer-moment pi of pl_x",
+        "* run RUN, corner typ, with the typical extraction of the wire",
+        "* structure pl_x: parallel_lines on Metal2, width 0.2 um, space 0.21 um, length 2000 um",
+        f"* worst bound ratio 0.400 against ngspice on the full RC netlist: far-end 50% delay +2.00% at R_s "
+        f"{line.resistance:.4g} ohm and 20 fF",
+    ]
+    driving = (tmp_path / "models" / "pl_x_driving_pi.spice").read_text()
+    assert "* run RUN, corner typ" in driving and "near-end 50% delay +0.00%" in driving
+    assert wiremodel.read_line(tmp_path / "models" / "pl_x_transfer_pi.spice").name == "pl_x_transfer_pi"
+
+    raw = (tmp_path / "factors.csv").read_bytes()
+    assert b"\r" not in raw
+    with open(tmp_path / "factors.csv", newline="") as handle:
+        reader = csv.DictReader(handle)
+        assert reader.fieldnames[-2:] == ["judged", "reason"]
+        written = list(reader)
+    assert len(written) == len(comparisons)
+    for row in written:
+        assert (row["judged"] == "yes") == (row["reason"] == "")
+    direct = [row for row in written if row["figure"] == "driving_pi" and row["quantity"].startswith("near")
+              and row["source_ohm"] == "0"]
+    assert [row["reason"] for row in direct] == [factors.IDEAL_STEP_AT_A] * 2
+
+
+def test_a_model_without_its_structure_is_not_written(tmp_path, line, network):
+    far = 0.377 * line.resistance * line.capacitance
+    comparisons = factors.compare(structure(), line, network, ideal_step_outcomes(line, far))
+    with pytest.raises(report.RunError, match=line.name):
+        report.write_wire_models(tmp_path, "fimra run", [line], comparisons, "RUN", "typ", [structure()])

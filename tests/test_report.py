@@ -52,6 +52,12 @@ def test_table_formats_each_column():
     assert values["middle_hz"] == "2e+06"
 
 
+def test_csv_rows_end_in_a_line_feed(tmp_path):
+    columns = [("name", "{}", lambda row: row[0]), ("value", "{:g}", lambda row: row[1])]
+    report.write_csv(tmp_path / "rows.csv", columns, [(("plain", 1.5),), (("with, comma", 2.0),)])
+    assert (tmp_path / "rows.csv").read_bytes() == b'name,value\nplain,1.5\n"with, comma",2\n'
+
+
 def test_sweep_rows_pair_each_point_with_its_fit_residual():
     line = make_structure("parallel_lines", "Metal2", 0.2, 0.21, 100)
     sweep = result(line, 26.9, 26.8, 26.8, c_middle=27.0)

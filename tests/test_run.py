@@ -1,12 +1,18 @@
 import dataclasses
 import importlib.metadata
+import io
+import os
+import re
+import signal
 import subprocess
+import sys
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from fimra import calibrate, cbcm, cli, fit, report, spice, window
+from fimra import FimraError, calibrate, cbcm, cli, corners, factors, fit, layout, report, spice, stage, window
 from fimra.layout import make_structure
 
 
@@ -105,7 +111,7 @@ def test_failed_run_through_the_command_line(tmp_path, monkeypatch, capsys):
     assert "\n" not in message
     (summary,) = list((tmp_path / "build" / "report").glob("*/summary.md"))
     text = summary.read_text()
-    assert text.count("| finished |") == 2 and "| sidewall calibration |" in text
+    assert text.count("| finished |") == 1 and "| sidewall calibration |" in text
 
 
 # errors a user sees
@@ -124,7 +130,8 @@ def test_garbled_structure_list_is_one_line(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "list.toml").write_text("[[structure]\n")
     message = one_line(capsys, ["run", "--structures", "list.toml"])
-    assert "list.toml" in message and "stage 'structure list' failed" in message
+    assert message.startswith("fimra: list.toml: ")
+    assert not (tmp_path / "build").exists()
 
 
 def test_unknown_layer_is_one_line(tmp_path, monkeypatch, capsys):
@@ -209,11 +216,12 @@ def test_summary_says_what_follows_the_corner_and_what_was_not_checked(tmp_path)
     with this.stage("leak-free sweeps"):
         pass
     notes = ["pl_m2_w200_s190_l100: space 0.19 um is below the kit's minimum Metal2 space of 0.21 um"]
-    fits, left = report.write_run(this, lines, extractions, results, leaky, [], condition, cbcm.Bench(), kit,
-                                  [None, None], [], 11077.0, hand, notes)
+    sweeps = report.write_sweep_files(this.folder, this.command, lines, extractions, results, leaky, [], condition,
+                                      cbcm.Bench(), kit, [None, None], hand)
+    report.write_summary(this, condition, cbcm.Bench(), 11077.0, [], hand, notes, [sweeps])
     text = (this.folder / "summary.md").read_text()
 
-    assert fits == [] and left == [(("parallel_lines", "Metal2", 0.2, 0.21), 2)]
+    assert sweeps.fits == [] and sweeps.left == [(("parallel_lines", "Metal2", 0.2, 0.21), 2)]
     assert ("Only the switches follow the corner: the MOS models, the supply and the temperature are those of slow, "
             "while every wire is the typical extraction") in text
     assert ("C' of parallel_lines Metal2 0.2 / 0.21 um was not compared with its hand estimate, because the run "
@@ -269,3 +277,174 @@ def test_commands_without_lengths_reach_their_function(monkeypatch):
     monkeypatch.setattr(cli, "field_run", lambda arguments: called.append(arguments.command_line))
     cli.main(["field"])
     assert called == ["fimra field"]
+
+
+def test_unwritable_work_folder_leaves_no_report_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "work").write_text("a file where the work folders belong\n")
+    message = one_line(capsys, ["run"])
+    assert message.startswith("fimra: cannot make the work folder build/work/")
+    assert list((tmp_path / "build" / "report").iterdir()) == []
+
+
+# driver cells and the wires they drive
+
+def test_unknown_cell_is_refused_before_the_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    message = one_line(capsys, ["run", "--cells", "nokit"])
+    assert message.startswith("fimra: argument --cells: ") and message.endswith("no cell nokit")
+    assert not (tmp_path / "build").exists()
+
+
+def test_cell_missing_from_the_cell_netlist_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(stage, "netlist_cells", lambda: {"sg13g2_inv_4"})
+    message = one_line(capsys, ["run", "--cells", "sg13g2_inv_1", "sg13g2_inv_4"])
+    assert message.startswith("fimra: argument --cells: ") and message.endswith("has no subcircuit sg13g2_inv_1")
+
+
+def test_cell_that_is_no_inverter_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert "sg13g2_buf_1 is not an inverter" in one_line(capsys, ["run", "--cells", "sg13g2_buf_1"])
+
+
+def test_cell_given_twice_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    message = one_line(capsys, ["run", "--cells", "sg13g2_inv_1", "sg13g2_inv_1"])
+    assert "argument --cells: sg13g2_inv_1 given twice" in message
+
+
+def test_netlist_cells_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(FimraError, match="No such file"):
+        stage.netlist_cells(tmp_path / "cells.spice")
+
+
+def test_netlist_cells_of_the_kit():
+    found = stage.netlist_cells()
+    assert {"sg13g2_inv_1", "sg13g2_inv_4"} <= found and "nokit" not in found
+
+
+def test_list_of_three_cross_sections_drives_each(capsys):
+    structures = layout.read_structures(report.PACKAGE_ROOT / "structures" / "metal2_width_delta.toml")
+    _, planned, notes = cli.plan_chain("typ", list(stage.DRIVER_CELLS), structures)
+    assert notes == []
+    assert [(drive.cell, drive.structure) for drive in planned if drive.driven] == [
+        (cell, structure.name) for cell in stage.DRIVER_CELLS for structure in structures]
+
+
+def test_list_without_a_driven_length_is_noted_before_the_first_stage(tmp_path, monkeypatch, capsys):
+    def stopped(*arguments):
+        raise FimraError("stopped after the plan")
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(corners, "condition", stopped)
+    with pytest.raises(SystemExit):
+        cli.main(["run", "--lengths", "2000"])
+    lines = capsys.readouterr().err.splitlines()
+    notes = [index for index, line in enumerate(lines) if line.startswith("note: sg13g2_inv_1 ")]
+    start = next(index for index, line in enumerate(lines) if line.endswith("start corner header"))
+    assert len(notes) == 2 and max(notes) < start
+    assert "drives no parallel lines of the list" in lines[notes[1]]
+    assert not any(line.startswith("note: sg13g2_inv_4") for line in lines)
+
+
+def test_chain_bench_refuses_a_list_that_gives_a_cell_no_wire(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["bench", "chain", "--lengths", "2000"])
+    message = str(raised.value.code)
+    assert "gives sg13g2_inv_1 no parallel lines inside max_capacitance" in message
+    assert not (tmp_path / "bench" / "work").exists() and not (tmp_path / "bench" / "runs").exists()
+
+
+def test_bench_clears_its_stale_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "error.txt").write_text("an earlier bench's failure\n")
+    monkeypatch.setattr(cli, "run_bench", lambda arguments, work: None)
+    cli.main(["bench", "cbcm"])
+    assert not (tmp_path / "bench" / "error.txt").exists()
+
+
+# progress
+
+def test_each_stage_prints_its_start_and_end(tmp_path):
+    lines = io.StringIO()
+    this = report.Run(tmp_path, "fimra run", progress=lines)
+    with this:
+        with this.stage("corner header"):
+            pass
+    start, end = lines.getvalue().splitlines()
+    assert re.fullmatch(r"\d\d:\d\d:\d\d start corner header", start)
+    assert re.fullmatch(r"\d\d:\d\d:\d\d end   corner header \(\d+\.\d s\)", end)
+
+
+def test_run_without_progress_prints_nothing(tmp_path, capsys):
+    this = report.Run(tmp_path, "fimra run")
+    with this:
+        with this.stage("corner header"):
+            pass
+    assert capsys.readouterr() == ("", "")
+
+
+# Ctrl-C
+
+def test_ctrl_c_stops_the_workers_and_prints_one_line(tmp_path):
+    # the group is sent SIGINT as a terminal sends it, so the workers see it too
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    script = Path(__file__).parent / "cases" / "stalled_run.py"
+    process = subprocess.Popen([sys.executable, str(script), str(marks)], cwd=tmp_path, start_new_session=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        for _ in range(3000):
+            if len(list(marks.iterdir())) == 2 or process.poll() is not None:
+                break
+            time.sleep(0.01)
+        assert len(list(marks.iterdir())) == 2, process.communicate()
+        os.killpg(process.pid, signal.SIGINT)
+        _, err = process.communicate(timeout=60)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+    lines = [line for line in err.splitlines() if not line.startswith("note: ")]
+    assert process.returncode == 130
+    for _ in range(500):
+        try:
+            os.killpg(process.pid, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.01)
+    else:
+        pytest.fail("a worker of the stopped run is still running")
+    assert "Traceback" not in err
+    assert lines[0].endswith("start corner header") and len(lines) == 2
+    assert lines[1].startswith("fimra: stopped by Ctrl-C in stage 'corner header' (report: build/report/")
+    (summary,) = (tmp_path / "build" / "report").glob("*/summary.md")
+    text = summary.read_text()
+    assert "The run was stopped by Ctrl-C in stage 'corner header'." in text and "| stopped |" in text
+
+
+# a late failure keeps the files of the stages that finished
+
+def test_failure_after_the_sweeps_keeps_their_files(tmp_path, monkeypatch):
+    def broken(*arguments):
+        raise spice.SimulationError("'tran' did not complete", "* wire model deck\n.end", "timestep too small")
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(factors, "measure", broken)
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["run", "--lengths", "50", "--workers", "2"])
+    assert str(raised.value.code).startswith("fimra: stage 'wire models and factor tests' failed: 'tran' did not")
+    (folder,) = (tmp_path / "build" / "report").iterdir()
+    kept = {path.name for path in folder.iterdir()}
+    sweep_files = {"extraction.csv", "plan.csv", "cbcm.csv", "fit.csv", "intercept.csv", "leaky.csv", "sweep.csv",
+                   "cbcm_step.csv", "length_fit.csv", "sweeps.md"}
+    assert sweep_files <= kept
+    assert not kept & {"wire-models.md", "factors.csv", "stage.md", "chain.csv"}
+    text = (folder / "summary.md").read_text()
+    assert "| sweep report | " in text and "| wire models and factor tests | " in text and "| failed |" in text
+    assert "- cbcm.csv" in text and "timestep too small" in text
+    assert (folder / "cbcm.csv").read_text().count("\n") == 3

@@ -18,11 +18,14 @@ def library():
 # C_L of each input edge, unequal so that a swapped edge shows
 C_LOAD = {"rise": 1.8e-15, "fall": 1.5e-15}
 
+# input slew of the driving cell on each lumped load, growing with the load as the feeding cell's output does
+INPUT_SLEWS = (6e-11, 7e-11, 9e-11)
+
 
 def result(stage_errors):
     """A made-up result at 100 and 1000 um whose stage model reads stage_errors[length] over the chain."""
-    points = {edge: tuple(LoadPoint(load, 1e-10 + 4e3 * load, 8e-11, 7e-11) for load in (1e-14, 3e-14, 3e-13))
-              for edge in EDGES}
+    points = {edge: tuple(LoadPoint(load, 1e-10 + 4e3 * load, 8e-11, slew)
+                          for load, slew in zip((1e-14, 3e-14, 3e-13), INPUT_SLEWS)) for edge in EDGES}
     received = {edge: tuple(LoadPoint(point.load, point.delay + 4e3 * C_LOAD[edge], 8e-11, 7e-11)
                             for point in points[edge]) for edge in EDGES}
     check = {edge: LoadPoint(2.34e-14, 1.2e-10, 1e-10, 1e-10) for edge in EDGES}
@@ -37,16 +40,16 @@ def result(stage_errors):
         found = {}
         for edge in EDGES:
             pair = Bracket(*points[edge][:2])
-            model = StageModel(CELL, edge, length, f"pl_{length}", 47.8, 1.6e-14, C_LOAD[edge], pair,
+            model = StageModel(CELL, edge, length, f"pl_{length:g}", 47.8, 1.6e-14, C_LOAD[edge], pair,
                                1e-10 * (1 + error), 9e-11)
             models.append(model)
             for variant in VARIANTS:
                 for index in COMPARED_STAGES:
                     found[variant, index, edge] = Timing(1e-10, 8e-11, 8e-11, 9e-11, 7e-11)
-        timings[CELL, length] = found
+        timings[CELL, f"pl_{length:g}"] = found
         comparisons += [c for model in models if model.length == length for c in chain.compare(model, found)]
     checks = [CellCheck(CELL, edge, 2.34e-14, 1e-10, 1.2e-10, 1.25e-10) for edge in EDGES]
-    return Result([run], loads, load_checks, models, comparisons, checks, timings)
+    return Result([run], loads, load_checks, models, comparisons, checks, timings, [])
 
 
 def test_write_stage(tmp_path, library):
@@ -57,7 +60,7 @@ def test_write_stage(tmp_path, library):
                     "## Load check", "## Stage errors", "## Models left out", "## Slews"):
         assert heading in text
     assert text.index("## Cell check") < text.index("## Stage errors")
-    assert "`fimra-miss:stage/sg13g2_inv_1/100`" in text
+    assert "`fimra-miss:stage/sg13g2_inv_1/pl_100`" in text
     # the cell check: 120 ps against the table's 125 ps
     assert "| 120 | 125 | -4.00 |" in text
 
@@ -118,3 +121,27 @@ def test_least_and_greatest_load_capacitance(tmp_path, library, order):
     with open(tmp_path / "pins.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert {(row["c_l_least_ff"], row["c_l_greatest_ff"]) for row in rows} == {("1.5000", "1.7000")}
+
+
+def test_stage_models_carry_input_slew_and_thresholds(tmp_path, library):
+    # thresholds unequal between the edges, so that a row that took its output's edge for its input shows
+    header = dataclasses.replace(library.header, input_threshold={"rise": 0.45, "fall": 0.55},
+                                 output_threshold={"rise": 0.4, "fall": 0.6}, slew_lower={"rise": 0.1, "fall": 0.3},
+                                 slew_upper={"rise": 0.9, "fall": 0.7}, slew_derate=0.5)
+    found = result({1000.0: 0.0})
+    report.write_stage(tmp_path, "fimra run", dataclasses.replace(library, header=header), found)
+
+    raw = (tmp_path / "stage_models.csv").read_bytes()
+    assert b"\r" not in raw
+    with open(tmp_path / "stage_models.csv", newline="") as handle:
+        rows = {row["edge"]: row for row in csv.DictReader(handle)}
+    # the rise row is the driving cell's output rising, so its input falls
+    expected = {"rise": ("55", "40", "30", "70"), "fall": ("45", "60", "10", "90")}
+    for model in found.models:
+        row = rows[model.edge]
+        assert float(row["low_input_slew_ps"]) == pytest.approx(model.bracket.low.input_slew * 1e12, rel=1e-6)
+        assert float(row["high_input_slew_ps"]) == pytest.approx(model.bracket.high.input_slew * 1e12, rel=1e-6)
+        assert (row["low_input_slew_ps"], row["high_input_slew_ps"]) == ("60", "70")
+        assert (row["input_threshold_pct"], row["output_threshold_pct"], row["slew_lower_pct"],
+                row["slew_upper_pct"]) == expected[model.edge]
+        assert row["slew_derate"] == "0.5"

@@ -79,6 +79,22 @@ def test_driving_point_pi_of_a_uniform_line(tmp_path):
     assert pi.c_near > pi.c_far
 
 
+def test_pi_notes_stand_between_its_title_and_its_subckt(tmp_path):
+    pi = wiremodel.Pi("transfer-moment pi", 1e-15, 10.0, 1e-15)
+    path = pi.write(tmp_path / "pi.spice", "pi", "line", ["run RUN, corner typ", "structure line"])
+    lines = path.read_text().splitlines()
+    assert lines[:3] == ["* pi: transfer-moment pi of line", "* run RUN, corner typ", "* structure line"]
+    assert lines[4] == ".subckt pi A A_far B sub"
+    assert read_netlist(path).name == "pi"
+
+
+def test_pi_refuses_a_note_with_a_line_break(tmp_path):
+    pi = wiremodel.Pi("transfer-moment pi", 1e-15, 10.0, 1e-15)
+    with pytest.raises(ModelError, match="line break"):
+        pi.write(tmp_path / "pi.spice", "pi", "line", ["run RUN\nR9 A 0 1"])
+    assert not (tmp_path / "pi.spice").exists()
+
+
 def test_transfer_pi_keeps_the_far_end_first_moment(tmp_path):
     network = wiremodel.read_line(uniform_line(tmp_path))
     path = wiremodel.transfer_pi(network).write(tmp_path / "uniform_transfer.spice", "uniform_transfer")

@@ -12,9 +12,9 @@ Set up and run the tests:
 
     python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/python -m pytest -q
 
-`fimra run` first fits Magic's Metal2 sidewall rule to the project's field solution (docs/field.md) and writes the calibrated tech file into the run's work folder. It then draws every structure of the list (parallel lines and the comb), extracts it with the calibrated tech and once more with the kit's own tech for the report, and plans five clock frequencies for each structure inside its validity window (docs/sweeps.md). It runs the CBCM bench at those frequencies leak-free and with the leaky variant, the same bench with ideal switches at the middle frequency, the charge-integration reference, and the step check at the lowest and highest planned frequency. It then takes the Elmore, D2M and pi models of line A from each RC netlist, plays them back in ngspice against the full netlist, and tests the 0.38, 0.5 and 0.69 RC factors (docs/wire-models.md). Last it runs the kit's inverters sg13g2_inv_1 and sg13g2_inv_4 on lumped loads, bare and with an identical receiving cell, takes R_dr, C_int and the receiving cell's load C_L from those runs, checks C_L on a lumped stage between the two lightest loads, and simulates a chain of each cell on the parallel lines that it drives, on the full RC netlists and on both pi models, at the thresholds of the kit's Liberty of the corner (docs/stage.md). It prints the summary and the name of its run folder.
+`fimra run` first fits Magic's Metal2 sidewall rule to the project's field solution (docs/field.md) and writes the calibrated tech file into the run's work folder. It then draws every structure of the list (parallel lines and the comb), extracts it with the calibrated tech and once more with the kit's own tech for the report, and plans five clock frequencies for each structure inside its validity window (docs/sweeps.md). It runs the CBCM bench at those frequencies leak-free and with the leaky variant, the same bench with ideal switches at the middle frequency, the charge-integration reference, and the step check at the lowest and highest planned frequency. It then takes the Elmore, D2M and pi models of line A from each RC netlist, plays them back in ngspice against the full netlist, and tests the 0.38, 0.5 and 0.69 RC factors (docs/wire-models.md). Last it runs the driver cells (the kit's inverters sg13g2_inv_1 and sg13g2_inv_4 by default) on lumped loads, bare and with an identical receiving cell, takes R_dr, C_int and the receiving cell's load C_L from those runs, checks C_L on a lumped stage between the two lightest loads, and simulates a chain of each cell on every parallel-lines structure of the list whose load stays inside the cell's `max_capacitance`, on the full RC netlists and on both pi models, at the thresholds of the kit's Liberty of the corner (docs/stage.md). It prints a line with the time as each stage starts and ends, and at the end the summary and the name of its run folder.
 
-It exits non-zero, with the report written, when a simulation or an extraction check fails, when the free step misses the capped run, when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), when the lines' C' lies outside 1 ± 0.35 of the hand estimate, when that comparison cannot be made because a line cross-section has fewer than three lengths, when the stage model misses the load check of C_L by more than 1%, or when an RC factor misses its bound on a line. A wire model that misses its bound on a structure, and a stage model or pi playback that misses its bound on a cell and length, is not written for it, and the summary names it under "Models left out" with its error, while the run goes on. A run that stops on an error writes summary.md with the stages that finished, the stage that raised and the whole error (a simulation's deck and the end of its log), and prints one line naming that stage and the report.
+It exits non-zero, with the report written, when a simulation or an extraction check fails, when the free step misses the capped run, when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), when the lines' C' lies outside 1 ± 0.35 of the hand estimate, when that comparison cannot be made because a line cross-section has fewer than three lengths, when the stage model misses the load check of C_L by more than 1%, or when an RC factor misses its bound on a line. A wire model that misses its bound on a structure, and a stage model or pi playback that misses its bound on a cell and structure, is not written for it, and the summary names it under "Models left out" with its error, while the run goes on. Each part of the report is written as soon as its stages finish: the extraction and sweep files after the step check, the wire-model files after the factor tests, and the stage files after the chain. A run that stops on an error keeps those files and writes summary.md with the stages that finished, the stage that raised, the files kept and the whole error (a simulation's deck and the end of its log), and prints one line naming that stage and the report. Ctrl-C stops the simulator processes, writes the same summary without an error and prints one line. A list that leaves a driver cell without a structure to drive is named in a note before the first stage, and that cell then has driver runs and no chain.
 
 Only the switches follow the corner. `--corner slow` or `fast` sets the MOS models, the supply and the temperature of the benches, while every wire is the typical extraction, because the wire corners are not built yet (docs/corners.md). The summary says so at every corner. The wire models and factor tests use ideal sources, so they read the same at every corner. The driver runs and the chain follow the corner's MOS models, supply and temperature, and read the kit's Liberty of the corner (typ, slow and fast have one each).
 
@@ -29,6 +29,7 @@ A structure drawn narrower or closer than the kit's minimum width or space of it
 | `--edge NS` | clock edge in ns (4 by default) | 0.1 to 100 |
 | `--switch WN,WP` | NMOS and PMOS switch widths in µm (0.15,0.3 by default) | each at least the kit's least width of its lv model (`wmin`, 0.15 µm) |
 | `--workers N` | simulator processes; by default one a core, at most one for every 2 GB of memory | 1 up to that default |
+| `--cells CELL ...` | driver cells (sg13g2_inv_1 sg13g2_inv_4 by default) | inverters of the kit's Liberty of the corner and of its cell netlist, none twice |
 
 Every option is checked when it is read, and a value outside its range is refused with a message that names the option. A plan whose sweep or step check would pass the simulator session's limit of 1,000,000 points a transient is refused before it is simulated, with the structure, the frequency and the clock edge. Errors of the project's own (a garbled or missing list, an unknown layer, an unset `PDK_ROOT`, a folder that cannot be written, a failed simulation) print one line and exit non-zero.
 
@@ -42,10 +43,12 @@ Scripts can make a structure in one call, for example `fimra.layout.make_structu
 
 Each run writes build/report/RUN/, where RUN is the date and time, the commit of fimra's own checkout (with `-dirty` for uncommitted changes, or the package version, such as v0.1.0, where fimra is not a git checkout) and the command. Every run works in a folder of its own, build/work/RUN/, so two runs can share a checkout. It holds the corner headers (headers/), the calibration (field/, with the calibrated tech under field/tech/ and the kit-rule extractions under field/extract/kit/), the drawn structures (structures/), the extractions (extract/NAME) and the simulator folders (runs/wN). A second run started in the same second gets the suffix -2.
 
+reports/ holds the short summaries of the runs that the documents cite, each named in its first line: the summary.md of a `fimra run` (cbcm-typ.md) and of a `fimra field` (extraction-typ.md), and the sweeps.md, wire-models.md and stage.md of a `fimra run` (sweeps-typ.md, wire-models-typ.md, stage-typ.md). No run writes into reports/. A summary is taken into it with cp from the run folder, for example `cp build/report/RUN/stage.md reports/stage-typ.md`, when the documents take up that run's figures.
+
 | File | Contents |
 | --- | --- |
 | summary.md | every table below, with the corner, the switch pair and the clock, the notes (warnings, structures outside the calibrated range, checks not made) and the wall time of each stage |
-| sweeps.md | the short summary of the sweeps: C, leakage and errors a structure, C' and C0 a cross-section (copied to reports/sweeps-typ.md) |
+| sweeps.md | the short summary of the sweeps: C, leakage and errors a structure, C' and C0 a cross-section (reports/sweeps-typ.md is this file of the run that the documents cite) |
 | extraction.csv | one row a structure |
 | plan.csv | one row a structure: the window plan |
 | cbcm.csv | one row a structure: the leak-free sweep |
@@ -57,16 +60,16 @@ Each run writes build/report/RUN/, where RUN is the date and time, the commit of
 | length_fit.csv | one row a drawn cross-section (kind, layer, width, space) and capacitance, for cross-sections with three lengths or more |
 | error_NAME_slope.png, error_NAME_dividing.png | histograms of the error against the charge reference a structure and method, leak-free and leaky |
 | current_frequency_KIND.png, capacitance_length_KIND.png | current against frequency with the fitted lines, and C against length with the fit |
-| wire-models.md | the short summary of the wire models and factor tests (copied to reports/wire-models-typ.md) |
-| wire_models.csv, moments.csv, factors.csv | the models a structure, m1 and m2 at every node of line A, and every factor and model comparison with ngspice (docs/wire-models.md) |
-| models/NAME_driving_pi.spice, models/NAME_transfer_pi.spice | the pi models that met their bound, as subcircuits with the ports of the RC netlist |
+| wire-models.md | the short summary of the wire models and factor tests (reports/wire-models-typ.md likewise) |
+| wire_models.csv, moments.csv, factors.csv | the models a structure, m1 and m2 at every node of line A, and every factor and model comparison with ngspice, with the reason of each one that is not judged (docs/wire-models.md) |
+| models/NAME_driving_pi.spice, models/NAME_transfer_pi.spice | the pi models that met their bound, as subcircuits with the ports of the RC netlist, headed by comment lines naming the run, the corner, the structure and the model's worst bound ratio and error on it |
 | wire_error_NAME.png | histogram of the error of each judged factor and model a structure |
-| stage.md | the short summary of the driver cells and the stage delay (copied to reports/stage-typ.md) |
+| stage.md | the short summary of the driver cells and the stage delay (reports/stage-typ.md likewise) |
 | drivers.csv, brackets.csv, pins.csv, load_check.csv, cell_check.csv | the driver runs with C_L at each load, R_dr and C_int a pair of neighbouring loads, C_L, C_out and C_half against the Liberty, the load check of C_L, and the cell check (docs/stage.md) |
-| chain.csv, slews.csv, stage_models.csv | every figure of every compared stage, the delays and slews of every chain, and the stage models that met their bound |
+| chain.csv, slews.csv, stage_models.csv | every figure of every compared stage, the delays and slews of every chain, and the stage models that met their bound with the input slews and Liberty thresholds they were measured at |
 | stage_error_LENGTH_FIGURE.png | histogram of the error of each judged figure of the chain a length |
 
-Capacitances are in fF, resistances in Ω and times in ps unless the column says otherwise.
+Capacitances are in fF, resistances in Ω and times in ps unless the column says otherwise. Every CSV file has LF line ends.
 
 | Column of extraction.csv | Meaning |
 | --- | --- |

@@ -12,16 +12,26 @@ A stage is one inverter of the kit driving line A of a parallel-lines structure 
 
 An edge names the driving cell's output, which is the receiving cell's input edge. Every delay and slew is measured at the thresholds in the header of the kit's Liberty of the corner (fimra/liberty.py), which for typ are 50% for delay and 20% to 80% for slew with `slew_derate_from_library` 1. A slew is the time between its thresholds divided by that derate.
 
-| Cell | Lengths driven (µm) | Lumped loads (fF) |
-| --- | --- | --- |
-| sg13g2_inv_1 | 100, 200, 300, 500, 1000 | 10 to 300, its `max_capacitance` |
-| sg13g2_inv_4 | 100, 200, 300, 500, 1000, 2000 | 10 to 1200, its `max_capacitance` |
+## Driver cells and their wires
+
+The driver cells are sg13g2_inv_1 and sg13g2_inv_4 unless `fimra run --cells` names others. Each name must be a cell of the kit's Liberty of the corner and a subcircuit of its cell netlist, with one input, one output and a negative_unate arc, because the chain alternates edges. A name that fails is refused in one line before the run folder is made.
+
+A cell drives every parallel-lines structure of the list whose load stays inside the `max_capacitance` of its output pin. The load is C_w with the largest input capacitance that the Liberty gives the receiving cell's pin. Before the first stage C_w is the hand estimate of the cross-section (fimra/handcalc.py) times the length, and in the chain stage it is the extracted C_w, which must agree. A structure that passes the limit gets no chain for that cell, and a cell left with no structure has no chain at all, but still has its driver runs. Each case is printed as a note before the first stage and stands in the summary and in stage.md. The `chain` bench refuses a list that leaves a cell without a structure, and fails when the extracted C_w takes a planned structure over the limit.
+
+On the default list (structures/metal2.toml) this gives the wires below.
+
+| Cell | `max_capacitance` (fF) | Lengths driven (µm) | Lumped loads (fF) |
+| --- | --- | --- | --- |
+| sg13g2_inv_1 | 300 | 50, 100, 200, 300, 500, 1000 | 10 to 300 |
+| sg13g2_inv_4 | 1200 | 50, 100, 200, 300, 500, 1000, 2000 | 10 to 1200 |
+
+A list with several cross-sections at one length (structures/metal2_width_delta.toml) gives a chain on each of them, so the chain's rows name the structure as well as the length.
 
 ## Driver runs
 
 decks/driver.sp holds the cell three times in a row, each on the same lumped load, with the kit's SPICE netlists (libs.ref/sg13g2_stdcell/spice). A 20 ps ramp drives the first cell, the second feeds the third, and the third, the driving cell, is measured, so its input slew grows with the load as a stage's does in the chain. The deck holds that row twice from the same source. In the second copy an identical receiving cell also hangs on the driving cell's output, and the receiving cell's own output carries the same load. One session serves a cell, and the load capacitors and the pulse are changed with `alter` from the lightest load up. The pulse's half period and the largest step come from the ramp on the first load, and from the delays and slews of both copies on the load before on every later one. Every run is checked for finite values, for settling to 1% of a rail at the end of each half period and for at least 8 points between the slew thresholds of each measured edge, the receiving cell's output included, and a run that fails a check raises.
 
-A pair of neighbouring loads of the bare copy gives the line delay = 0.69 R_dr (C_int + C) through both points. The model takes the pair whose lower load is the greatest at or under the total load, and a total outside the lumped loads raises.
+A pair of neighbouring loads of the bare copy gives the line delay = 0.69 R_dr (C_int + C) through both points. The model takes the pair whose lower load is the greatest at or under the total load, and a total outside the lumped loads raises. The two runs of a pair see different input slews, because the feeding cell carries the same load, so stage_models.csv gives the input slew of each with the header's thresholds of the row's edges.
 
 ## Load of the receiving cell
 
@@ -37,13 +47,13 @@ The same deck drives a lone cell from an ideal ramp and integrates the current o
 
 ## Chain
 
-decks/chain.sp is the ngspice chain of the architecture (SPEF and static timing). A chain has one shaping stage, five compared stages and two tail stages of one cell, each driving the full RC netlist of one structure into the next cell. A source cell on a lumped load of C_w + C_out drives the shaping stage, because a shaping stage driven by an ideal ramp left the first compared stage's input slew and delay short of those of the stages after it. This lumped load only shapes the shaping stage's input, and is the one place where C_out is used. The deck holds three such chains: one on the full RC netlist, one on the transfer pi and one on the driving-point pi of the same line. One transient serves a cell and length. Its half period is four times the stage model's larger edge delay for each of the nine cells of a chain, and its largest step a fortieth of the smaller edge delay, with the same settling and edge checks as the driver runs.
+decks/chain.sp is the ngspice chain of the architecture (SPEF and static timing). A chain has one shaping stage, five compared stages and two tail stages of one cell, each driving the full RC netlist of one structure into the next cell. A source cell on a lumped load of C_w + C_out drives the shaping stage, because a shaping stage driven by an ideal ramp left the first compared stage's input slew and delay short of those of the stages after it. This lumped load only shapes the shaping stage's input, and is the one place where C_out is used. The deck holds three such chains: one on the full RC netlist, one on the transfer pi and one on the driving-point pi of the same line. One transient serves a cell and structure. Its half period is four times the stage model's larger edge delay for each of the nine cells of a chain, and its largest step a fortieth of the smaller edge delay, with the same settling and edge checks as the driver runs.
 
 Each compared stage is measured for both edges, from its input to the next stage's input, together with the slew at each input and the delay and slew at the driver output.
 
 ## Judged figures
 
-The `chain` bench (`fimra bench chain`) prints one figure a cell, edge and length for each row. A bound ratio is the error over the larger of 5% and 2 ps, and the worst of the five compared stages is printed.
+The `chain` bench (`fimra bench chain`) prints one figure a cell, edge and structure for each row. A bound ratio is the error over the larger of 5% and 2 ps, and the worst of the five compared stages is printed.
 
 | Row | Figure | Model | Against the chain on full RC netlists |
 | --- | --- | --- | --- |
@@ -53,7 +63,7 @@ The `chain` bench (`fimra bench chain`) prints one figure a cell, edge and lengt
 
 The D2M delay of R_dr through the full RC netlist into C_L and the driving-point pi's stage delay are printed in chain.csv and not judged. No wire length enters the fit, so every judged length is unseen by it.
 
-A cell and length whose model misses on either edge is left out of stage_models.csv and stands in signoff/pending as `fimra-miss:stage/CELL/LENGTH`, or `fimra-miss:playback/MODEL/CELL/LENGTH` for a pi, with its error. The bench prints no figure for a listed miss, and fails if a listed miss meets its bound.
+A cell and structure whose model misses on either edge is left out of stage_models.csv and stands in signoff/pending as `fimra-miss:stage/CELL/STRUCTURE`, or `fimra-miss:playback/MODEL/CELL/STRUCTURE` for a pi, with its error. The bench prints no figure for a listed miss, and fails if a listed miss meets its bound.
 
 ## Cell check
 
@@ -106,5 +116,5 @@ The driving-point pi's slew at the driver output reads −6.2%, −10.7% and −
 | cell_check.csv | the cell check |
 | chain.csv | every figure of every compared stage, judged or not |
 | slews.csv | delay and slews of every stage, edge and variant of each chain |
-| stage_models.csv | the stage model of each cell, edge and length that met its bound |
-| stage_error_*.png | a histogram a length and judged figure, cells stacked |
+| stage_models.csv | the stage model of each cell, edge and length that met its bound, with the input slew of the driver runs at the bracket's two loads, the delay thresholds of the input and output edges, the slew thresholds of the input edge and the slew derate |
+| stage_error_*.png | a histogram a structure and judged figure, cells stacked |

@@ -11,9 +11,9 @@ The wire models describe line A of each structure as a driver sees it and as its
 
 Moments are signed as Taylor coefficients of the transfer function, so m1 is negative and m2 positive. On a uniform line the driving-point pi is 5 C_w / 6 at A, 12 R_w / 25 and C_w / 6 at A_far, and the transfer-moment pi is C_w / 2, R_w, C_w / 2. The transfer-moment pi keeps the far end's first moment at any source resistance and load only where R equals R_w, which holds for the lines. A comb's line A is a tree whose R is 2 · Elmore / C_w (7.0 Ω against an end-to-end 25.5 Ω for 50 µm fingers), so behind a load its far end reads early (−17.5% on those fingers behind R_w with 20 fF, inside the 2 ps floor).
 
-The driving-point pi is judged at A only, because it keeps what the driver sees and not the far end. Its far-end delay is printed in factors.csv and not judged. It read 85% early with the ideal step at A, 29% early behind R_w and 4.4% early behind 10 R_w on the 2000 µm line (run 20261221-012553_12aa965471_run-workers2), which agrees with the second review's case 1 (docs/review.md).
+The driving-point pi is judged at A only, because it keeps what the driver sees and not the far end. Its far-end delay is printed in factors.csv and not judged. Behind the ideal step the source drives A itself, so both near-end delays are zero and that comparison cannot fail. It is printed with its reason and not judged, and the near end is judged behind R_w and 10 R_w. It read 85% early with the ideal step at A, 29% early behind R_w and 4.4% early behind 10 R_w on the 2000 µm line (run 20261221-012553_12aa965471_run-workers2), which agrees with the second review's case 1 (docs/review.md).
 
-Both pi models are written as subcircuits with the ports of the RC netlist (A, A_far, B, sub). Each capacitor goes to sub, and B is left open inside, because the bench holds B at ground and its coupling is already in the capacitors. Elmore and D2M are figures and are written into wire_models.csv.
+Both pi models are written as subcircuits with the ports of the RC netlist (A, A_far, B, sub). Each capacitor goes to sub, and B is left open inside, because the bench holds B at ground and its coupling is already in the capacitors. Comment lines above `.subckt` name the run folder, the corner, the structure (kind, layer, width, space and length) and the model's worst judged comparison on that structure, with its bound ratio, error and set-up. Elmore and D2M are figures and are written into wire_models.csv.
 
 ## Factor tests
 
@@ -25,7 +25,7 @@ Each factor of "RC delay of on-chip wires" (Distributed RC delay and the square 
 | factor_050 | bound_ratio_050 | 0.5 R_w C_w | far-end first moment | step at A |
 | factor_069 | bound_ratio_069 | 0.69 (R_s + R_w / 2) C_w | far-end 50% delay | step through R_s = 100 R_w |
 
-R_w is the end-to-end resistance of line A and C_w its whole capacitance. Each bound ratio is the error over the larger of 5% of the ngspice figure and 2 ps, and must be at most 1. A comb's line A is a tree, for which the factors do not hold (0.38 R_w C_w read 327% over ngspice on 200 µm fingers), so its factor figures are printed in factors.csv and not judged.
+R_w is the end-to-end resistance of line A and C_w its whole capacitance. Each bound ratio is the error over the larger of 5% of the ngspice figure and 2 ps, and must be at most 1. A judged comparison whose error is not a finite number stops the run. A comb's line A is a tree, for which the factors do not hold (0.38 R_w C_w read 327% over ngspice on 200 µm fingers), so its factor figures are printed in factors.csv and not judged.
 
 ## Playback
 
@@ -62,6 +62,6 @@ Both misses follow from the models' form. The exact step response of the network
 | wire-models.md | worst error a structure and figure, worst of each figure, models left out (copied to reports/wire-models-typ.md) |
 | wire_models.csv | one row a structure: R_w, C_w, Elmore, m2, D2M and both pi models, or "left out" |
 | moments.csv | m1 and m2 at every node of line A, from A to A_far |
-| factors.csv | one row a comparison: figure, quantity, R_s, load, model and ngspice figures, error, bound ratio, and whether it is judged |
-| models/NAME_driving_pi.spice, models/NAME_transfer_pi.spice | the written pi subcircuits |
+| factors.csv | one row a comparison: figure, quantity, R_s, load, model and ngspice figures, error, bound ratio, whether it is judged, and the reason where it is not |
+| models/NAME_driving_pi.spice, models/NAME_transfer_pi.spice | the written pi subcircuits, each headed by its run, corner, structure and worst bound ratio |
 | wire_error_NAME.png | histogram of the error of each judged factor and model of one structure |
