@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -270,55 +271,84 @@ def check_inverter(cell):
 
 @dataclass(frozen=True)
 class Drive:
-    """A parallel-lines structure that a cell drives, or is kept off because its load passes max_capacitance."""
+    """A parallel-lines structure that a cell drives, or that is kept off because its load leaves the lumped loads
+    of the driver runs, from the least of them to the max_capacitance of the output pin."""
     cell: str
     structure: str
     length: float
-    wire: float
-    receiving: float
+    light: float
+    heavy: float
+    least: float
     limit: float
 
     @property
-    def load(self):
-        return self.wire + self.receiving
+    def under(self):
+        return self.light < self.least
+
+    @property
+    def over(self):
+        return self.heavy > self.limit
 
     @property
     def driven(self):
-        return self.load <= self.limit
+        return not self.under and not self.over
+
+
+def output_limit(cell):
+    limit = pins(cell)[1].max_capacitance
+    if limit is None:
+        raise StageError(f"{cell.name}: output pin has no max_capacitance in the Liberty")
+    return limit
 
 
 def drives(library, cells, structures, capacitance):
-    """Each cell against each parallel-lines structure of the list, in list order.
+    """Each cell against each parallel-lines structure of the list, in list order, before the run.
 
-    capacitance(structure) gives line A's whole capacitance in F. A cell drives a wire whose capacitance with
-    the receiving cell's input stays inside the max_capacitance of its output pin.
+    capacitance(structure) gives line A's whole capacitance C_w in F. The lightest load is taken as C_w alone and
+    the heaviest as C_w with the largest input capacitance of the receiving cell's pin in the Liberty, which C_L
+    stays under.
     """
     found = []
     for name in cells:
         cell = library.cells[name]
-        limit = pins(cell)[1].max_capacitance
-        if limit is None:
-            raise StageError(f"{name}: output pin has no max_capacitance in the Liberty")
-        receiving = receiving_capacitance(cell)
+        limit, receiving = output_limit(cell), receiving_capacitance(cell)
         for structure in structures:
             if structure.kind == "parallel_lines":
-                found.append(Drive(name, structure.name, structure.length, capacitance(structure), receiving, limit))
+                wire = capacitance(structure)
+                found.append(Drive(name, structure.name, structure.length, wire, wire + receiving,
+                                   stage.LEAST_LOAD, limit))
     return found
 
 
 def drive_notes(found, cells, source):
-    """A note for each cell with wires kept off, and for each cell left with none, source naming the C_w used."""
+    """A note for each cell with wires kept off, and for each cell left with none, source naming the loads used."""
     notes = []
     for name in cells:
         mine = [drive for drive in found if drive.cell == name]
-        off = [drive for drive in mine if not drive.driven]
-        if off:
-            loads = ", ".join(f"{drive.structure} ({drive.load * 1e15:.4g} fF)" for drive in off)
-            notes.append(f"{name} has no chain on {loads}, whose load of C_w {source} and the receiving cell's "
-                         f"{off[0].receiving * 1e15:.4g} fF passes its max_capacitance of {off[0].limit * 1e15:.4g} fF")
+        under = [drive for drive in mine if drive.under]
+        over = [drive for drive in mine if drive.over]
+        if under:
+            loads = ", ".join(f"{drive.structure} ({drive.light * 1e15:.4g} fF)" for drive in under)
+            notes.append(f"{name} has no chain on {loads}, whose load {source} is under the least lumped load of "
+                         f"the driver runs, {under[0].least * 1e15:.4g} fF, where the stage model has no bracket")
+        if over:
+            loads = ", ".join(f"{drive.structure} ({drive.heavy * 1e15:.4g} fF)" for drive in over)
+            notes.append(f"{name} has no chain on {loads}, whose load {source} passes its max_capacitance of "
+                         f"{over[0].limit * 1e15:.4g} fF")
         if not any(drive.driven for drive in mine):
             notes.append(f"{name} drives no parallel lines of the list, so it has no chain")
     return notes
+
+
+def with_extraction(found, wires, loads):
+    """Each drive again with the stage model's own loads: the extracted C_w with C_L of the lightest lumped load
+    for each edge, as stage.stage_load takes them."""
+    checked = []
+    for drive in found:
+        first = [min(loads[drive.cell, edge])[1] for edge in EDGES]
+        wire = wires[drive.structure]
+        checked.append(dataclasses.replace(drive, light=wire + min(first), heavy=wire + max(first)))
+    return checked
 
 
 def lines_by_structure(structures, extractions):
@@ -335,8 +365,8 @@ def lines_by_structure(structures, extractions):
 def measure(library, planned, structures, extractions, condition, runs, workers=None):
     """Driver runs of every cell of the plan, then one chain a cell and wire that it drives.
 
-    planned holds the drives chosen before the run. Each is checked again on the extracted C_w, and one whose
-    load now passes max_capacitance gets no chain and a note.
+    planned holds the drives chosen before the run. Each is checked again with the extracted C_w and the measured
+    C_L, and one whose load now leaves the lumped loads gets no chain and a note.
     """
     thresholds = stage.Thresholds.of(library.header)
     names = list(dict.fromkeys(drive.cell for drive in planned))
@@ -346,17 +376,18 @@ def measure(library, planned, structures, extractions, condition, runs, workers=
     missing = sorted({drive.structure for drive in wanted if drive.structure not in lines})
     if missing:
         raise StageError(f"the chain drives {', '.join(missing)}, which the extracted parallel lines do not hold")
-    extracted = [Drive(drive.cell, drive.structure, drive.length, lines[drive.structure][0].capacitance,
-                       drive.receiving, drive.limit) for drive in wanted]
-    notes = drive_notes(extracted, [name for name in names if any(d.cell == name for d in wanted)], "as extracted")
 
-    jobs = [stage.DriverJob(cell.name, stage.lumped_loads(pins(cell)[1].max_capacitance), check_load(cell),
+    jobs = [stage.DriverJob(cell.name, stage.lumped_loads(output_limit(cell)), check_load(cell),
                             condition.header, condition.vdd, thresholds) for cell in cells]
     drivers = spice.run_pool(stage.driver_run, jobs, workers, runs)
     loads = {(run.cell, edge): stage.receiving_loads(run.points[edge], run.received[edge])
              for run in drivers for edge in EDGES}
     load_checks = [stage.load_check(run.cell, edge, run.points[edge], loads[run.cell, edge], run.probe[edge],
                                     loads[run.cell, opposite(edge)]) for run in drivers for edge in EDGES]
+
+    extracted = with_extraction(wanted, {name: line.capacitance for name, (line, _) in lines.items()}, loads)
+    notes = drive_notes(extracted, [name for name in names if any(d.cell == name for d in wanted)],
+                        "with C_w as extracted and C_L")
 
     runs_of = {run.cell: run for run in drivers}
     models, chain_jobs = [], []

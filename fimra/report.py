@@ -1030,9 +1030,10 @@ def write_stage(folder, command, library, result, notes=()):
         "",
         "## Wires without a chain",
         "",
-        "A cell drives each parallel-lines structure of the list whose C_w, with the receiving cell's largest input "
-        "capacitance in the Liberty, stays inside the max_capacitance of its output pin, by the hand estimate before "
-        "the run and as extracted.",
+        f"A cell drives each parallel-lines structure of the list whose load stays inside the lumped loads of its "
+        f"driver runs, from {stage.LEAST_LOAD * 1e15:g} fF to the max_capacitance of its output pin: before the run "
+        f"by the hand estimate of C_w, alone and with the receiving cell's largest input capacitance in the Liberty, "
+        f"and in the chain stage by the extracted C_w with C_L of the lightest load.",
         "",
         *([f"- {note}" for note in notes] or ["None."]),
         "",

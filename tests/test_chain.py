@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from fimra import chain, corners, factors, liberty
+from fimra import chain, corners, factors, liberty, stage
 from fimra.chain import COMPARED_STAGES, STAGES, VARIANTS, StageComparison, StageModel, Timing
 from fimra.layout import make_structure
 from fimra.stage import DriverRun, LoadPoint, StageError
@@ -215,16 +215,26 @@ def test_drive_just_inside_and_just_past_max_capacitance(drivers):
     found = chain.drives(drivers, [CELL], [inside, past], lambda structure: wires[structure.name])
     assert [(drive.structure, drive.driven) for drive in found] == [(inside.name, True), (past.name, False)]
     [note] = chain.drive_notes(found, [CELL], "by hand estimate")
-    assert past.name in note and inside.name not in note and "300 fF" in note
+    assert past.name in note and inside.name not in note and "max_capacitance of 300 fF" in note
 
 
-def test_each_cell_drives_what_its_max_capacitance_allows(drivers):
-    # C' of about 0.19 fF/um by hand: 2000 um passes the 300 fF of sg13g2_inv_1 and not the 1200 fF of sg13g2_inv_4
-    structures = lines(50, 2000) + [make_structure("comb", "Metal2", 0.2, 0.21, 50)]
+def test_drive_just_over_and_just_under_the_least_load(drivers):
+    over, under = lines(100, 200)
+    wires = {over.name: stage.LEAST_LOAD * (1 + 1e-6), under.name: stage.LEAST_LOAD * (1 - 1e-6)}
+    found = chain.drives(drivers, [CELL], [over, under], lambda structure: wires[structure.name])
+    assert [(drive.structure, drive.driven) for drive in found] == [(over.name, True), (under.name, False)]
+    [note] = chain.drive_notes(found, [CELL], "by hand estimate")
+    assert under.name in note and over.name not in note and "least lumped load of the driver runs, 10 fF" in note
+
+
+def test_each_cell_drives_what_its_loads_allow(drivers):
+    # C' of about 0.19 fF/um by hand: 50 um is under the 10 fF least load, and 2000 um passes the 300 fF of
+    # sg13g2_inv_1 and not the 1200 fF of sg13g2_inv_4
+    structures = lines(50, 100, 2000) + [make_structure("comb", "Metal2", 0.2, 0.21, 100)]
     found = chain.drives(drivers, ["sg13g2_inv_1", "sg13g2_inv_4"], structures,
                          lambda structure: 0.19e-15 * structure.length)
     driven = [(drive.cell, drive.length) for drive in found if drive.driven]
-    assert driven == [("sg13g2_inv_1", 50), ("sg13g2_inv_4", 50), ("sg13g2_inv_4", 2000)]
+    assert driven == [("sg13g2_inv_1", 100), ("sg13g2_inv_4", 100), ("sg13g2_inv_4", 2000)]
 
 
 def test_cell_without_a_wire_is_noted(drivers):
@@ -262,3 +272,14 @@ def test_judged_row_without_a_finite_error_raises(value, reference):
         StageComparison(CELL, "rise", 500.0, "pl_500", 1, "stage_model", "stage delay", value, reference)
     unjudged = StageComparison(CELL, "rise", 500.0, "pl_500", 1, "d2m", "stage delay", value, reference, False)
     assert not unjudged.judged
+
+
+def test_extracted_load_just_past_each_end_is_kept_off():
+    # C_L of the lightest load differs by edge, so each end is set by the other edge
+    planned = [chain.Drive(CELL, name, 100.0, 1e-14, 1.3e-14, 1e-14, 3e-13) for name in ("low", "inside", "high")]
+    loads = {(CELL, "rise"): ((1e-14, 1.8e-15), (3e-14, 1.7e-15)), (CELL, "fall"): ((3e-14, 1.4e-15), (1e-14, 1.5e-15))}
+    wires = {"low": (1e-14 - 1.5e-15) * (1 - 1e-6), "inside": 1e-13, "high": (3e-13 - 1.8e-15) * (1 + 1e-6)}
+    found = chain.with_extraction(planned, wires, loads)
+    assert [(drive.structure, drive.under, drive.over) for drive in found] == [
+        ("low", True, False), ("inside", False, False), ("high", False, True)]
+    assert found[1].light == pytest.approx(1.015e-13, rel=1e-12) and found[1].heavy == pytest.approx(1.018e-13)

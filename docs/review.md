@@ -43,7 +43,7 @@ The cases below came from a second reading of the plan and the specification. Ea
 | D16 | a shaping stage with no wire and an unloaded last cell put two stages off their steady slew | the shaping stage drives the same wire as the compared stages, and two tail stages follow them (chain.stage_lines, tests/test_chain.py); a source cell on a lumped load drives the shaping stage, because an ideal ramp there left the first compared stage's input slew short; the slew at each compared input is printed (stage.md, slews.csv): in run 20261221-062654_f164fc442f_run-workers2 the first compared stage's input slew was within 9.4% of the fifth's (sg13g2_inv_4 at 2000 µm, 389 against 429 ps) and its delay within 1.8%; the Verilog side comes with the OpenSTA chain (signoff/pending: sta_chain) |
 | D17 | arnoldi reads 11 to 15% slow on long wires, and prima silently returns the dmp result | the OpenSTA chain, not built (signoff/pending: sta_chain) |
 | D18 | one straight line through all lumped loads misses the short wires | seven loads log-spaced from 10 fF to `max_capacitance`, and R_dr and C_int from the bracketing pair (stage.bracket, tests/test_stage.py on a total just inside each end, exactly on an inner load and just outside); row stage_model at every length, none of which the fit sees (`chain` bench); with C_L (D22) the short lengths meet the bound (run 20261221-062654_f164fc442f_run-workers2) |
-| D19 | a quadratic on three lengths has no residual, and sg13g2_inv_1 had no three lengths | the 300 µm line is drawn and sg13g2_inv_1 drives 100 to 1000 µm (stage.DRIVES, 165 fF at 1000 µm inside its 300 fF); the fit with rotation is the ring's (signoff/pending: ring_prediction) |
+| D19 | a quadratic on three lengths has no residual, and sg13g2_inv_1 had no three lengths | the 300 µm line is drawn, and sg13g2_inv_1 drives every line of the default list from 50 to 1000 µm, whose load stays inside its 300 fF max_capacitance (165 fF of C_w at 1000 µm); the fit with rotation is the ring's (signoff/pending: ring_prediction) |
 | D20 | the driving-point pi puts the load about 7% early behind a strong driver | the chain is played back with the transfer pi to the load and with the driving-point pi judged at the driver output only (row pi_playback); in run 20261221-062654_f164fc442f_run-workers2 the transfer pi read within 3.9% at every cell and length, and the driving-point pi's slew at the driver output missed behind sg13g2_inv_4 from 500 µm (−16.4% at 2000 µm, signoff/pending) |
 | D21 | c cannot match 0.38 r c, because the input slew also grows with length | the ring, not built (signoff/pending: ring_prediction) |
 
@@ -53,4 +53,4 @@ The cases below came from a second reading of the plan and the specification. Ea
 | --- | --- | --- | --- | --- | --- |
 | D22 | the full-swing input charge makes the stage model read up to +19.8% slow on short wires | sg13g2_inv_4 at 100 µm, +19.8% with C_out = 12.66 fF (run 20261221-031436_af98126c9d_run-workers2) | gate failure on a correct wire: six cells and lengths were left out | C_L = (t_with − t_bare) / (0.69 R_dr) from driver runs that hold the driving cell bare and with a receiving cell (decks/driver.sp, stage.receiving_loads) | row stage_model at every length in the `chain` bench; run 20261221-062654_f164fc442f_run-workers2: C_L 1.777 and 1.560 fF for sg13g2_inv_1 and 6.125 and 5.483 fF for sg13g2_inv_4 (rise, fall, lightest load), and the model within −0.40 to −1.13% for sg13g2_inv_1 and −2.13 to −3.72% for sg13g2_inv_4 up to 1000 µm; tests/test_stage.py holds C_L by hand, on each bracket, on made-up runs of unequal rise and fall C_L in both orders, and the bracket it picks just under, on and just past a load |
 | D23 | a capacitor of C_L in place of the receiving cell cannot match it, because C_L is taken on the bracket's slope | the capacitor read −6.8% (rise) and −6.9% (fall) for sg13g2_inv_4 at 10 fF in the design review's probe | a check that fails a correct C_L | the load check runs the driving cell with its receiving cell on the geometric mean of the two lightest loads and holds it to 0.69 R_dr (C_int + L + C_L) within 1% (stage.load_check); `fimra run` and the `chain` bench fail on a miss | run 20261221-062654_f164fc442f_run-workers2 (load_check.csv): +0.004% and +0.028% for sg13g2_inv_1, +0.049% and +0.176% for sg13g2_inv_4; tests/test_stage.py runs it on sg13g2_inv_4 rise, where it passes and the fall's C_L in its place misses |
-| D24 | sg13g2_inv_4 at 2000 µm misses the general bound with every load definition | −5.96% on the rise, bound ratio 1.19, −4.10% on the fall (run 20261221-062654_f164fc442f_run-workers2) | one length of one cell left out of the written models | none to the bound, which is not widened; the length stays a listed miss with its measured error and cause | signoff/pending, `fimra-miss:stage/sg13g2_inv_4/2000`; the `chain` bench prints no stage figure for it and fails if it meets the bound |
+| D24 | sg13g2_inv_4 at 2000 µm misses the general bound with every load definition | −5.96% on the rise, bound ratio 1.19, −4.10% on the fall (run 20261221-062654_f164fc442f_run-workers2) | one length of one cell left out of the written models | none to the bound, which is not widened; the length stays a listed miss with its measured error and cause | signoff/pending, `fimra-miss:stage/sg13g2_inv_4/pl_m2_w200_s210_l2000`; the `chain` bench prints no stage figure for it and fails if it meets the bound |

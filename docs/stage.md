@@ -16,14 +16,14 @@ An edge names the driving cell's output, which is the receiving cell's input edg
 
 The driver cells are sg13g2_inv_1 and sg13g2_inv_4 unless `fimra run --cells` names others. Each name must be a cell of the kit's Liberty of the corner and a subcircuit of its cell netlist, with one input, one output and a negative_unate arc, because the chain alternates edges. A name that fails is refused in one line before the run folder is made.
 
-A cell drives every parallel-lines structure of the list whose load stays inside the `max_capacitance` of its output pin. The load is C_w with the largest input capacitance that the Liberty gives the receiving cell's pin. Before the first stage C_w is the hand estimate of the cross-section (fimra/handcalc.py) times the length, and in the chain stage it is the extracted C_w, which must agree. A structure that passes the limit gets no chain for that cell, and a cell left with no structure has no chain at all, but still has its driver runs. Each case is printed as a note before the first stage and stands in the summary and in stage.md. The `chain` bench refuses a list that leaves a cell without a structure, and fails when the extracted C_w takes a planned structure over the limit.
+A cell drives every parallel-lines structure of the list whose load stays inside the lumped loads of its driver runs, from 10 fF to the `max_capacitance` of its output pin, because the stage model has no bracket outside them. Before the first stage the load is judged from the hand estimate of C_w (fimra/handcalc.py, C' of the cross-section times the length), taken alone against 10 fF and with the largest input capacitance that the Liberty gives the receiving cell's pin against `max_capacitance`. In the chain stage it is judged again from the extracted C_w with C_L of the lightest load of each edge, the load that the stage model takes. A structure outside the loads gets no chain for that cell, and a cell left with no structure has no chain at all, though it still has its driver runs. Each case is printed as a note before the first stage or at the chain stage, and stands in the summary and in stage.md. The `chain` bench refuses a list that leaves a cell without a structure, and fails when the extracted C_w takes a planned structure outside the loads.
 
-On the default list (structures/metal2.toml) this gives the wires below.
+On the default list (structures/metal2.toml) this gives the wires below. The 50 µm line, 9.4 fF by hand and 8.08 fF as extracted (run 20261221-080358_5b280f6c59_run-workers2), lies under the least load for both cells.
 
 | Cell | `max_capacitance` (fF) | Lengths driven (µm) | Lumped loads (fF) |
 | --- | --- | --- | --- |
-| sg13g2_inv_1 | 300 | 50, 100, 200, 300, 500, 1000 | 10 to 300 |
-| sg13g2_inv_4 | 1200 | 50, 100, 200, 300, 500, 1000, 2000 | 10 to 1200 |
+| sg13g2_inv_1 | 300 | 100, 200, 300, 500, 1000 | 10 to 300 |
+| sg13g2_inv_4 | 1200 | 100, 200, 300, 500, 1000, 2000 | 10 to 1200 |
 
 A list with several cross-sections at one length (structures/metal2_width_delta.toml) gives a chain on each of them, so the chain's rows name the structure as well as the length.
 
