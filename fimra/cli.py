@@ -359,7 +359,7 @@ def plan_chain(corner, cells, structures):
     """The driver cells and the wires that each drives by the hand estimate, with a note for what is kept off."""
     library = driver_cells(corner, cells)
     planned = chain.drives(library, cells, structures, hand_capacitance(field.read_itf(field.default_itf())))
-    notes = chain.drive_notes(planned, cells, "by hand estimate")
+    notes = chain.drive_notes(planned, cells, "from the hand estimate")
     for note in notes:
         print(f"note: {note}", file=sys.stderr)
     return library, planned, notes

@@ -965,8 +965,9 @@ def write_stage(folder, command, library, result, notes=()):
 
     overall = chain.worst_of_each(result.comparisons, lambda c: c.figure)
     worst_rows = [(overall[figure],) for figure in chain.MODEL_FIGURES + chain.PI_FIGURES if figure in overall]
+    order = sorted(missed.values(), key=lambda c: (c.figure, c.cell, c.length, c.structure))
     misses = [f"- `{chain.miss_key(c)}`: {c.figure} {c.quantity} {c.error_pct:+.2f}% ({c.edge}, stage {c.stage}, "
-              f"bound ratio {c.bound_ratio:.2f})" for _, c in sorted(missed.items())]
+              f"bound ratio {c.bound_ratio:.2f})" for c in order]
     text = [
         f"# Driver cells and stage delay of run {folder.name}",
         "",

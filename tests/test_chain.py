@@ -214,7 +214,7 @@ def test_drive_just_inside_and_just_past_max_capacitance(drivers):
     wires = {inside.name: (limit - receiving) * (1 - 1e-6), past.name: (limit - receiving) * (1 + 1e-6)}
     found = chain.drives(drivers, [CELL], [inside, past], lambda structure: wires[structure.name])
     assert [(drive.structure, drive.driven) for drive in found] == [(inside.name, True), (past.name, False)]
-    [note] = chain.drive_notes(found, [CELL], "by hand estimate")
+    [note] = chain.drive_notes(found, [CELL], "from the hand estimate")
     assert past.name in note and inside.name not in note and "max_capacitance of 300 fF" in note
 
 
@@ -223,13 +223,13 @@ def test_drive_just_over_and_just_under_the_least_load(drivers):
     wires = {over.name: stage.LEAST_LOAD * (1 + 1e-6), under.name: stage.LEAST_LOAD * (1 - 1e-6)}
     found = chain.drives(drivers, [CELL], [over, under], lambda structure: wires[structure.name])
     assert [(drive.structure, drive.driven) for drive in found] == [(over.name, True), (under.name, False)]
-    [note] = chain.drive_notes(found, [CELL], "by hand estimate")
+    [note] = chain.drive_notes(found, [CELL], "from the hand estimate")
     assert under.name in note and over.name not in note and "least lumped load of the driver runs, 10 fF" in note
 
 
 def test_each_cell_drives_what_its_loads_allow(drivers):
-    # C' of about 0.19 fF/um by hand: 50 um is under the 10 fF least load, and 2000 um passes the 300 fF of
-    # sg13g2_inv_1 and not the 1200 fF of sg13g2_inv_4
+    # C' of about 0.19 fF/um, near the hand estimate: 50 um is under the 10 fF least load, and 2000 um passes the
+    # 300 fF of sg13g2_inv_1 and not the 1200 fF of sg13g2_inv_4
     structures = lines(50, 100, 2000) + [make_structure("comb", "Metal2", 0.2, 0.21, 100)]
     found = chain.drives(drivers, ["sg13g2_inv_1", "sg13g2_inv_4"], structures,
                          lambda structure: 0.19e-15 * structure.length)
@@ -240,7 +240,7 @@ def test_each_cell_drives_what_its_loads_allow(drivers):
 def test_cell_without_a_wire_is_noted(drivers):
     found = chain.drives(drivers, ["sg13g2_inv_1", "sg13g2_inv_4"], lines(2000),
                          lambda structure: 0.19e-15 * structure.length)
-    notes = chain.drive_notes(found, ["sg13g2_inv_1", "sg13g2_inv_4"], "by hand estimate")
+    notes = chain.drive_notes(found, ["sg13g2_inv_1", "sg13g2_inv_4"], "from the hand estimate")
     assert len(notes) == 2 and all(note.startswith("sg13g2_inv_1") for note in notes)
     assert "drives no parallel lines" in notes[1]
 
@@ -248,7 +248,7 @@ def test_cell_without_a_wire_is_noted(drivers):
 def test_list_without_parallel_lines_drives_nothing(drivers):
     comb = make_structure("comb", "Metal2", 0.2, 0.21, 50)
     assert chain.drives(drivers, [CELL], [comb], lambda structure: 1e-15) == []
-    assert chain.drive_notes([], [CELL], "by hand estimate") == [
+    assert chain.drive_notes([], [CELL], "from the hand estimate") == [
         f"{CELL} drives no parallel lines of the list, so it has no chain"]
 
 

@@ -18,7 +18,7 @@ The driver cells are sg13g2_inv_1 and sg13g2_inv_4 unless `fimra run --cells` na
 
 A cell drives every parallel-lines structure of the list whose load stays inside the lumped loads of its driver runs, from 10 fF to the `max_capacitance` of its output pin, because the stage model has no bracket outside them. Before the first stage the load is judged from the hand estimate of C_w (fimra/handcalc.py, C' of the cross-section times the length), taken alone against 10 fF and with the largest input capacitance that the Liberty gives the receiving cell's pin against `max_capacitance`. In the chain stage it is judged again from the extracted C_w with C_L of the lightest load of each edge, the load that the stage model takes. A structure outside the loads gets no chain for that cell, and a cell left with no structure has no chain at all, though it still has its driver runs. Each case is printed as a note before the first stage or at the chain stage, and stands in the summary and in stage.md. The `chain` bench refuses a list that leaves a cell without a structure, and fails when the extracted C_w takes a planned structure outside the loads.
 
-On the default list (structures/metal2.toml) this gives the wires below. The 50 µm line, 9.4 fF by hand and 8.08 fF as extracted (run 20261221-080358_5b280f6c59_run-workers2), lies under the least load for both cells.
+On the default list (structures/metal2.toml) this gives the wires below. The 50 µm line, 9.4 fF from the hand estimate and 8.08 fF as extracted (run 20261221-080358_5b280f6c59_run-workers2), lies under the least load for both cells.
 
 | Cell | `max_capacitance` (fF) | Lengths driven (µm) | Lumped loads (fF) |
 | --- | --- | --- | --- |
@@ -71,7 +71,7 @@ Before any stage figure, each cell drives the second load of the kit's delay tab
 
 ## Results
 
-Run 20261221-062654_f164fc442f_run-workers2 (`fimra run`, typ) gave the figures below, and reports/stage-typ.md has every cell, edge and length.
+Run 20261221-062654_f164fc442f_run-workers2 (`fimra run`, typ) gave the figures below. Run 20261221-082117_058577b54c_run-workers2, whose stage.md is reports/stage-typ.md with every cell, edge and structure, gave the same figures to the printed digits after the driven wires were taken from the list.
 
 | Cell | Edge | Cell check | R_dr, lightest and heaviest bracket (Ω) | C_int (fF) | C_L, lightest load (fF) | C_half (fF) | C_out (fF) | Liberty pin (fF) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -1,4 +1,4 @@
-# Driver cells and stage delay of run 20261221-062654_f164fc442f_run-workers2
+# Driver cells and stage delay of run 20261221-082117_058577b54c_run-workers2
 
 Written by `fimra run --workers 2` (fimra/report.py). The cells are the kit's SPICE netlists, and every delay and slew is measured at the thresholds of sg13g2_stdcell_typ_1p20V_25C.lib, read from its header:
 
@@ -84,60 +84,68 @@ The driving cell with its receiving cell on the geometric mean of the two lighte
 
 Each entry is the worst of both edges and the 5 compared stages of the ngspice chain (full RC netlists), as the signed error, the bound ratio (over the larger of 5% and 2 ps) and the edge. The stage model, the transfer pi to the load and the driving-point pi at the driver output are judged. D2M of R_dr through the full RC netlist into C_L is printed and not judged.
 
-| cell | length_um | stage_model stage delay | transfer_pi stage delay | driving_pi near-end delay | driving_pi near-end slew | d2m stage delay |
+| cell | structure | stage_model stage delay | transfer_pi stage delay | driving_pi near-end delay | driving_pi near-end slew | d2m stage delay |
 | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_1 | 100 | -1.13% (0.23, rise) | +0.02% (0.00, fall) | +0.10% (0.02, fall) | -0.36% (0.07, rise) | -19.31% (3.86, fall) |
-| sg13g2_inv_1 | 200 | -0.69% (0.14, rise) | +0.05% (0.01, fall) | +0.22% (0.04, fall) | -0.71% (0.14, rise) | -10.93% (2.19, fall) |
-| sg13g2_inv_1 | 300 | -0.53% (0.11, rise) | +0.08% (0.02, fall) | +0.35% (0.07, fall) | -1.05% (0.21, rise) | -7.54% (1.51, fall) |
-| sg13g2_inv_1 | 500 | -0.40% (0.08, rise) | +0.15% (0.03, rise) | +0.60% (0.12, fall) | -1.72% (0.34, rise) | -4.62% (0.92, fall) |
-| sg13g2_inv_1 | 1000 | -0.65% (0.13, rise) | +0.35% (0.07, rise) | +1.23% (0.25, fall) | -3.32% (0.66, rise) | -2.32% (0.46, rise) |
-| sg13g2_inv_4 | 100 | -2.51% (0.50, rise) | +0.03% (0.01, rise) | +0.27% (0.05, rise) | -1.44% (0.25, rise) | -37.08% (7.42, fall) |
-| sg13g2_inv_4 | 200 | -2.26% (0.45, rise) | +0.12% (0.02, rise) | +0.69% (0.14, fall) | -2.76% (0.55, rise) | -25.96% (5.19, fall) |
-| sg13g2_inv_4 | 300 | -2.13% (0.43, rise) | +0.25% (0.05, rise) | +1.13% (0.23, fall) | -3.97% (0.79, rise) | -20.15% (4.03, fall) |
-| sg13g2_inv_4 | 500 | -2.49% (0.50, rise) | +0.58% (0.12, rise) | +2.00% (0.40, fall) | -6.19% (1.24, rise) | -13.70% (2.74, fall) |
-| sg13g2_inv_4 | 1000 | -3.72% (0.74, rise) | +1.61% (0.32, rise) | +3.87% (0.77, fall) | -10.69% (2.14, rise) | -8.48% (1.70, rise) |
-| sg13g2_inv_4 | 2000 | -5.96% (1.19, rise) | +3.84% (0.77, rise) | +6.10% (1.22, fall) | -16.44% (3.29, rise) | -7.07% (1.41, rise) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | -1.13% (0.23, rise) | +0.02% (0.00, fall) | +0.10% (0.02, fall) | -0.36% (0.07, rise) | -19.31% (3.86, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | -0.69% (0.14, rise) | +0.05% (0.01, fall) | +0.22% (0.04, fall) | -0.71% (0.14, rise) | -10.93% (2.19, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | -0.53% (0.11, rise) | +0.08% (0.02, fall) | +0.35% (0.07, fall) | -1.05% (0.21, rise) | -7.54% (1.51, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l500 | -0.40% (0.08, rise) | +0.15% (0.03, rise) | +0.60% (0.12, fall) | -1.72% (0.34, rise) | -4.62% (0.92, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l1000 | -0.65% (0.13, rise) | +0.35% (0.07, rise) | +1.23% (0.25, fall) | -3.32% (0.66, rise) | -2.32% (0.46, rise) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | -2.51% (0.50, rise) | +0.03% (0.01, rise) | +0.27% (0.05, rise) | -1.44% (0.25, rise) | -37.08% (7.42, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | -2.26% (0.45, rise) | +0.12% (0.02, rise) | +0.69% (0.14, fall) | -2.76% (0.55, rise) | -25.96% (5.19, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | -2.13% (0.43, rise) | +0.25% (0.05, rise) | +1.13% (0.23, fall) | -3.97% (0.79, rise) | -20.15% (4.03, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l500 | -2.49% (0.50, rise) | +0.58% (0.12, rise) | +2.00% (0.40, fall) | -6.19% (1.24, rise) | -13.70% (2.74, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l1000 | -3.72% (0.74, rise) | +1.61% (0.32, rise) | +3.87% (0.77, fall) | -10.69% (2.14, rise) | -8.48% (1.70, rise) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l2000 | -5.96% (1.19, rise) | +3.84% (0.77, rise) | +6.10% (1.22, fall) | -16.44% (3.29, rise) | -7.07% (1.41, rise) |
 
 ## Worst of each judged figure
 
-| cell | edge | length_um | stage | figure | quantity | model_ps | ngspice_ps | error_pct | bound_ratio | judged |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_4 | rise | 2000 | 4 | stage_model | stage delay | 509.406 | 541.699 | -5.961 | 1.192 | yes |
-| sg13g2_inv_4 | rise | 2000 | 1 | transfer_pi | stage delay | 552.451 | 532.044 | +3.836 | 0.767 | yes |
-| sg13g2_inv_4 | rise | 2000 | 3 | driving_pi | near-end slew | 368.158 | 440.595 | -16.441 | 3.288 | yes |
+| cell | edge | length_um | structure | stage | figure | quantity | model_ps | ngspice_ps | error_pct | bound_ratio | judged |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_4 | rise | 2000 | pl_m2_w200_s210_l2000 | 4 | stage_model | stage delay | 509.406 | 541.699 | -5.961 | 1.192 | yes |
+| sg13g2_inv_4 | rise | 2000 | pl_m2_w200_s210_l2000 | 1 | transfer_pi | stage delay | 552.451 | 532.044 | +3.836 | 0.767 | yes |
+| sg13g2_inv_4 | rise | 2000 | pl_m2_w200_s210_l2000 | 3 | driving_pi | near-end slew | 368.158 | 440.595 | -16.441 | 3.288 | yes |
 
 ## Models left out
 
-- `fimra-miss:playback/driving_pi/sg13g2_inv_4/500`: driving_pi near-end slew -6.19% (rise, stage 3, bound ratio 1.24)
-- `fimra-miss:playback/driving_pi/sg13g2_inv_4/1000`: driving_pi near-end slew -10.69% (rise, stage 4, bound ratio 2.14)
-- `fimra-miss:playback/driving_pi/sg13g2_inv_4/2000`: driving_pi near-end slew -16.44% (rise, stage 3, bound ratio 3.29)
-- `fimra-miss:stage/sg13g2_inv_4/2000`: stage_model stage delay -5.96% (rise, stage 4, bound ratio 1.19)
+- `fimra-miss:playback/driving_pi/sg13g2_inv_4/pl_m2_w200_s210_l1000`: driving_pi near-end slew -10.69% (rise, stage 4, bound ratio 2.14)
+- `fimra-miss:playback/driving_pi/sg13g2_inv_4/pl_m2_w200_s210_l2000`: driving_pi near-end slew -16.44% (rise, stage 3, bound ratio 3.29)
+- `fimra-miss:playback/driving_pi/sg13g2_inv_4/pl_m2_w200_s210_l500`: driving_pi near-end slew -6.19% (rise, stage 3, bound ratio 1.24)
+- `fimra-miss:stage/sg13g2_inv_4/pl_m2_w200_s210_l2000`: stage_model stage delay -5.96% (rise, stage 4, bound ratio 1.19)
+
+## Wires without a chain
+
+A cell drives each parallel-lines structure of the list whose load stays inside the lumped loads of its driver runs, from 10 fF to the max_capacitance of its output pin: before the run by the hand estimate of C_w, alone and with the receiving cell's largest input capacitance in the Liberty, and in the chain stage by the extracted C_w with C_L of the lightest load.
+
+- sg13g2_inv_1 has no chain on pl_m2_w200_s210_l50 (9.373 fF), whose load by hand estimate is under the least lumped load of the driver runs, 10 fF, where the stage model has no bracket
+- sg13g2_inv_1 has no chain on pl_m2_w200_s210_l2000 (377.8 fF), whose load by hand estimate passes its max_capacitance of 300 fF
+- sg13g2_inv_4 has no chain on pl_m2_w200_s210_l50 (9.373 fF), whose load by hand estimate is under the least lumped load of the driver runs, 10 fF, where the stage model has no bracket
 
 ## Slews
 
 Input slew of each compared stage of the chain of full RC netlists, an edge naming the stage's output (slews.csv has every variant and the delays).
 
-| cell | length_um | edge | stage 1 (ps) | stage 2 (ps) | stage 3 (ps) | stage 4 (ps) | stage 5 (ps) |
+| cell | structure | edge | stage 1 (ps) | stage 2 (ps) | stage 3 (ps) | stage 4 (ps) | stage 5 (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_1 | 100 | rise | 79.77 | 76.75 | 76.69 | 76.67 | 76.67 |
-| sg13g2_inv_1 | 100 | fall | 91.23 | 90.49 | 90.24 | 90.23 | 90.25 |
-| sg13g2_inv_1 | 200 | rise | 138.91 | 136.18 | 136.15 | 136.13 | 136.14 |
-| sg13g2_inv_1 | 200 | fall | 160.20 | 160.12 | 159.95 | 159.95 | 159.94 |
-| sg13g2_inv_1 | 300 | rise | 198.20 | 196.04 | 196.06 | 196.04 | 196.05 |
-| sg13g2_inv_1 | 300 | fall | 229.50 | 230.26 | 230.18 | 230.19 | 230.14 |
-| sg13g2_inv_1 | 500 | rise | 317.42 | 316.99 | 317.13 | 317.14 | 317.15 |
-| sg13g2_inv_1 | 500 | fall | 369.14 | 372.20 | 372.22 | 372.23 | 372.22 |
-| sg13g2_inv_1 | 1000 | rise | 619.65 | 627.09 | 627.71 | 627.72 | 627.69 |
-| sg13g2_inv_1 | 1000 | fall | 724.38 | 736.43 | 737.02 | 737.02 | 737.03 |
-| sg13g2_inv_4 | 100 | rise | 31.74 | 29.52 | 29.50 | 29.49 | 29.49 |
-| sg13g2_inv_4 | 100 | fall | 35.80 | 35.16 | 34.99 | 35.00 | 34.99 |
-| sg13g2_inv_4 | 200 | rise | 46.99 | 45.21 | 45.24 | 45.23 | 45.24 |
-| sg13g2_inv_4 | 200 | fall | 53.74 | 53.68 | 53.56 | 53.58 | 53.57 |
-| sg13g2_inv_4 | 300 | rise | 62.49 | 61.38 | 61.46 | 61.46 | 61.45 |
-| sg13g2_inv_4 | 300 | fall | 72.06 | 72.79 | 72.73 | 72.74 | 72.73 |
-| sg13g2_inv_4 | 500 | rise | 94.35 | 95.23 | 95.45 | 95.44 | 95.45 |
-| sg13g2_inv_4 | 500 | fall | 109.93 | 112.74 | 112.88 | 112.88 | 112.88 |
-| sg13g2_inv_4 | 1000 | rise | 180.19 | 189.47 | 190.19 | 190.22 | 190.22 |
-| sg13g2_inv_4 | 1000 | fall | 212.70 | 224.01 | 224.80 | 224.84 | 224.82 |
-| sg13g2_inv_4 | 2000 | rise | 389.20 | 426.97 | 429.34 | 429.44 | 429.48 |
-| sg13g2_inv_4 | 2000 | fall | 460.86 | 501.28 | 503.82 | 503.94 | 504.02 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | rise | 79.77 | 76.75 | 76.69 | 76.67 | 76.67 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | fall | 91.23 | 90.49 | 90.24 | 90.23 | 90.25 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | rise | 138.91 | 136.18 | 136.15 | 136.13 | 136.14 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | fall | 160.20 | 160.12 | 159.95 | 159.95 | 159.94 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | rise | 198.20 | 196.04 | 196.06 | 196.04 | 196.05 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | fall | 229.50 | 230.26 | 230.18 | 230.19 | 230.14 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l500 | rise | 317.42 | 316.99 | 317.13 | 317.14 | 317.15 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l500 | fall | 369.14 | 372.20 | 372.22 | 372.23 | 372.22 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l1000 | rise | 619.65 | 627.09 | 627.71 | 627.72 | 627.69 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l1000 | fall | 724.38 | 736.43 | 737.02 | 737.02 | 737.03 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | rise | 31.74 | 29.52 | 29.50 | 29.49 | 29.49 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | fall | 35.80 | 35.16 | 34.99 | 35.00 | 34.99 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | rise | 46.99 | 45.21 | 45.24 | 45.23 | 45.24 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | fall | 53.74 | 53.68 | 53.56 | 53.58 | 53.57 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | rise | 62.49 | 61.38 | 61.46 | 61.46 | 61.45 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | fall | 72.06 | 72.79 | 72.73 | 72.74 | 72.73 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l500 | rise | 94.35 | 95.23 | 95.45 | 95.44 | 95.45 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l500 | fall | 109.93 | 112.74 | 112.88 | 112.88 | 112.88 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l1000 | rise | 180.19 | 189.47 | 190.19 | 190.22 | 190.22 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l1000 | fall | 212.70 | 224.01 | 224.80 | 224.84 | 224.82 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l2000 | rise | 389.20 | 426.97 | 429.34 | 429.44 | 429.48 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l2000 | fall | 460.86 | 501.28 | 503.82 | 503.94 | 504.02 |
