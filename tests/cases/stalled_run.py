@@ -1,4 +1,5 @@
 """fimra run with its first stage held in two simulator workers, for the Ctrl-C test."""
+import signal
 import sys
 import time
 from pathlib import Path
@@ -18,5 +19,7 @@ def stalled(folder, corner):
 
 
 if __name__ == "__main__":
+    # a shell started in the background ignores SIGINT for its children, and a terminal's Ctrl-C does not
+    signal.signal(signal.SIGINT, signal.default_int_handler)
     corners.condition = stalled
     cli.main(["run", "--lengths", "100"])
