@@ -537,6 +537,11 @@ def parser():
 
 def main(argv=None):
     words = sys.argv[1:] if argv is None else list(argv)
+    # A bench's figures go to standard output and its tables to standard error, and signoff reads both from one
+    # file. A block-buffered standard output would be cut mid-line by a table written between two of its blocks.
+    for stream in (sys.stdout, sys.stderr):
+        if hasattr(stream, "reconfigure"):
+            stream.reconfigure(line_buffering=True)
     try:
         options = parser()
         arguments = options.parse_args(words)

@@ -448,3 +448,18 @@ def test_failure_after_the_sweeps_keeps_their_files(tmp_path, monkeypatch):
     assert "| sweep report | " in text and "| wire models and factor tests | " in text and "| failed |" in text
     assert "- cbcm.csv" in text and "timestep too small" in text
     assert (folder / "cbcm.csv").read_text().count("\n") == 3
+
+
+def test_bench_figures_stay_whole_lines_beside_its_tables(tmp_path):
+    # standard output and standard error go to one file, as under signoff, with Python's own buffering
+    script = Path(__file__).parent / "cases" / "bench_lines.py"
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONUNBUFFERED"}
+    with open(tmp_path / "bench.log", "w") as log:
+        subprocess.run([sys.executable, str(script)], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT, check=True,
+                       env={**environment, "SIGNOFF_DIR": str(tmp_path / "bench")})
+    lines = (tmp_path / "bench.log").read_text().splitlines()
+    figures = [line for line in lines if line.startswith("playback_bound_ratio = ")]
+    tables = [line for line in lines if line.startswith("| pl_")]
+    assert all(re.fullmatch(r"playback_bound_ratio = [0-9.e+]+", line) for line in figures)
+    assert all(re.fullmatch(r"\| pl_\d+ \| playback \|", line) for line in tables)
+    assert (len(figures), len(tables), len(lines)) == (3000, 429, 3429)
