@@ -8,11 +8,17 @@ import time
 from pathlib import Path
 
 from fimra import (FimraError, calibrate, cbcm, chain, corners, extract, factors, field, fit, handcalc, kit, layout,
-                   liberty, report, speed, spice, stage, window)
+                   liberty, speed, spice, stage, window)
+from fimra.reports import field as field_report
+from fimra.reports import stage as stage_report
+from fimra.reports import sweeps as sweep_report
+from fimra.reports import wire_models as wire_report
+from fimra.run import PACKAGE_ROOT, Part, Run, RunError, Stopped, first_line, write_summary
+from fimra.tables import table
 
 # the lists shipped beside the package, so a run from any folder finds them
-DEFAULT_STRUCTURES = str(report.PACKAGE_ROOT / "structures" / "metal2.toml")
-DEFAULT_PLAN = str(report.PACKAGE_ROOT / "structures" / "field.toml")
+DEFAULT_STRUCTURES = str(PACKAGE_ROOT / "structures" / "metal2.toml")
+DEFAULT_PLAN = str(PACKAGE_ROOT / "structures" / "field.toml")
 
 # the project's pending list, which names each wire model left out
 PENDING = Path("signoff") / "pending"
@@ -102,7 +108,7 @@ def run(arguments):
     bench = bench_setup(arguments)
     structures, warnings = read_list(arguments)
     library, planned, chain_notes = plan_chain(arguments.corner, arguments.cells, structures)
-    with report.Run(Path("build"), command, progress=sys.stderr) as this:
+    with Run(Path("build"), command, progress=sys.stderr) as this:
         work = this.work
         with this.stage("corner header"):
             condition = corners.condition(work / "headers", arguments.corner)
@@ -125,23 +131,23 @@ def run(arguments):
                                      bench)
         hand = hand_estimates(structures, stack)
         with this.stage("sweep report"):
-            sweeps = report.write_sweep_files(this.folder, command, structures, extractions, results, leaky, steps,
+            sweeps = sweep_report.write_sweep_files(this.folder, command, structures, extractions, results, leaky, steps,
                                               condition, bench, kit, points, hand)
         with this.stage("wire models and factor tests"):
             wire = factors.measure(structures, extractions, work / "runs", arguments.workers)
         with this.stage("wire-model report"):
-            wire_part = report.Part(*report.write_wire_models(this.folder, command, *wire, this.folder.name,
+            wire_part = Part(*wire_report.write_wire_models(this.folder, command, *wire, this.folder.name,
                                                               condition.corner, structures))
         with this.stage("driver cells and chain"):
             drivers = chain.measure(library, planned, structures, extractions, condition, work / "runs",
                                     arguments.workers)
         with this.stage("stage report"):
-            stage_part = report.Part(*report.write_stage(this.folder, command, library, drivers,
+            stage_part = Part(*stage_report.write_stage(this.folder, command, library, drivers,
                                                          chain_notes + drivers.notes))
         notes = warnings + outside_calibration(structures, calibrated) + chain_notes + drivers.notes
         with this.stage("summary"):
-            report.write_summary(this, condition, bench, r_switch, list(calibrated.values()), hand, notes,
-                                 [sweeps, wire_part, stage_part])
+            write_run_summary(this, condition, bench, r_switch, list(calibrated.values()), hand, notes,
+                              [sweeps, wire_part, stage_part])
     this.show()
 
     misses = run_misses(results, leaky, steps, bench, condition, sweeps.fits, hand, sweeps.left)
@@ -149,6 +155,13 @@ def run(arguments):
     misses += chain.load_check_misses(drivers.load_checks)
     if misses:
         raise SystemExit("\n".join(misses))
+
+
+def write_run_summary(this, condition, bench, r_switch, calibrations, hand, notes, parts):
+    """summary.md of a finished run, opened with the bench set-up and the notes of every stage."""
+    sweeps = next(part for part in parts if isinstance(part, sweep_report.SweepPart))
+    setup, paragraphs, unmade = sweep_report.run_opening(condition, bench, r_switch, calibrations, hand, sweeps)
+    write_summary(this, setup, paragraphs, notes + unmade, parts)
 
 
 def outside_calibration(structures, calibrated):
@@ -195,7 +208,7 @@ def run_misses(results, leaky, steps, bench, condition, fits, hand, left=()):
             if abs(ratio - 1) > handcalc.LIMIT:
                 misses.append(f"C' {line.slope:.5f} fF/um of {layer} {width:g}/{space:g} um is {ratio:.3f} of the "
                               f"hand estimate (limit 1 +/- {handcalc.LIMIT})")
-    misses += report.unmade_hand_checks(left)
+    misses += sweep_report.unmade_hand_checks(left)
     return misses
 
 
@@ -218,7 +231,7 @@ def bench(arguments):
     except FimraError as error:
         work.mkdir(parents=True, exist_ok=True)
         (work / "error.txt").write_text(f"{error}\n")
-        raise report.RunError(f"bench {arguments.name} failed: {report.first_line(error)} "
+        raise RunError(f"bench {arguments.name} failed: {first_line(error)} "
                               f"(details: {work / 'error.txt'})") from error
 
 
@@ -242,7 +255,7 @@ def run_bench(arguments, work):
         steps = cbcm.check_steps(structures, extractions, condition, runs, plans, arguments.workers)
         for step in steps:
             print(f"step_ratio = {step.step_ratio:.6g}")
-        print(report.table(report.STEP_COLUMNS, [(step,) for step in steps]), file=sys.stderr)
+        print(table(sweep_report.STEP_COLUMNS, [(step,) for step in steps]), file=sys.stderr)
         return
 
     options, figures, tables = SWEEP_BENCHES[arguments.name]
@@ -251,7 +264,7 @@ def run_bench(arguments, work):
         for name, value in figures(result):
             print(f"{name} = {value:.6g}")
     for columns, rows in tables:
-        print(report.table(columns, rows(results)), file=sys.stderr)
+        print(table(columns, rows(results)), file=sys.stderr)
 
 
 def cbcm_figures(result):
@@ -270,11 +283,11 @@ def each(results):
 
 # the sweep benches: what cbcm.measure runs, the figures printed a structure, and the tables on standard error
 SWEEP_BENCHES = {
-    "cbcm": ({}, cbcm_figures, [(report.CBCM_COLUMNS, each), (report.SWEEP_COLUMNS, report.sweep_rows)]),
+    "cbcm": ({}, cbcm_figures, [(sweep_report.CBCM_COLUMNS, each), (sweep_report.SWEEP_COLUMNS, sweep_report.sweep_rows)]),
     "fit": ({"ideal": False, "reference": False}, lambda result: [("signal_margin", result.signal_margin())],
-            [(report.FIT_COLUMNS, each)]),
+            [(sweep_report.FIT_COLUMNS, each)]),
     "cbcm_leaky": ({"leaky": True, "ideal": False}, lambda result: [("bound_ratio", result.bound_ratio)],
-                   [(report.LEAKY_COLUMNS, each)]),
+                   [(sweep_report.LEAKY_COLUMNS, each)]),
 }
 
 
@@ -294,7 +307,7 @@ def field_bench(arguments, work):
     error, structure, figure = calibrate.field_error(rows)
     print(f"field_error_pct = {error:.4g}")
     print(f"worst: {structure} ({figure})", file=sys.stderr)
-    print(report.table(report.FIELD_COLUMNS, [(row,) for row in rows]), file=sys.stderr)
+    print(table(field_report.FIELD_COLUMNS, [(row,) for row in rows]), file=sys.stderr)
     if over:
         raise SystemExit("\n".join(over))
 
@@ -315,7 +328,7 @@ def factors_bench(arguments, work):
             print(f"bound_ratio_{comparison.figure.removeprefix('factor_')} = {comparison.bound_ratio:.6g}")
         elif (comparison.figure, comparison.structure) not in listed:
             print(f"playback_bound_ratio = {comparison.bound_ratio:.6g}")
-    print(report.table(report.FACTOR_COLUMNS, [(comparison,) for comparison in comparisons]), file=sys.stderr)
+    print(table(wire_report.FACTOR_COLUMNS, [(comparison,) for comparison in comparisons]), file=sys.stderr)
 
     missed = factors.misses(comparisons)
     names = {structure.name for structure in structures}
@@ -343,7 +356,7 @@ def driver_cells(corner, cells):
         for name in cells:
             chain.check_inverter(library.cells[name])
     except FimraError as error:
-        raise stage.StageError(f"argument --cells: {report.first_line(error)}") from error
+        raise stage.StageError(f"argument --cells: {first_line(error)}") from error
     return library
 
 
@@ -385,8 +398,8 @@ def chain_bench(arguments, work):
     _, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, work)
     extractions = extract_all(structures, calibrated, work)
     result = chain.measure(library, planned, structures, extractions, condition, work / "runs", arguments.workers)
-    print(report.table(report.CELL_CHECK_COLUMNS, [(check,) for check in result.checks]), file=sys.stderr)
-    print(report.table(report.LOAD_CHECK_COLUMNS, [(check,) for check in result.load_checks]), file=sys.stderr)
+    print(table(stage_report.CELL_CHECK_COLUMNS, [(check,) for check in result.checks]), file=sys.stderr)
+    print(table(stage_report.LOAD_CHECK_COLUMNS, [(check,) for check in result.load_checks]), file=sys.stderr)
 
     worst = chain.worst_of_each(result.comparisons, lambda c: (c.figure, c.cell, c.structure, c.edge))
     for (figure, cell, structure, _), comparison in worst.items():
@@ -394,7 +407,7 @@ def chain_bench(arguments, work):
             continue
         name = "stage_bound_ratio" if figure in chain.MODEL_FIGURES else "pi_bound_ratio"
         print(f"{name} = {comparison.bound_ratio:.6g}")
-    print(report.table(report.CHAIN_COLUMNS, [(c,) for c in result.comparisons]), file=sys.stderr)
+    print(table(stage_report.CHAIN_COLUMNS, [(c,) for c in result.comparisons]), file=sys.stderr)
 
     missed = chain.misses(result.comparisons)
     passing = sorted(f"{figure}/{cell}/{structure}" for figure, cell, structure in listed
@@ -415,7 +428,7 @@ def solver_misses(plan, changes):
 
 def field_run(arguments):
     """Field reference, calibration and every comparison into a run folder."""
-    with report.Run(Path("build"), arguments.command_line, progress=sys.stderr) as this:
+    with Run(Path("build"), arguments.command_line, progress=sys.stderr) as this:
         with this.stage("ITF and plate check"):
             stack = field.read_itf(field.default_itf())
             plate = calibrate.plate_ratio()
@@ -433,7 +446,7 @@ def field_run(arguments):
                 rows = calibrate.with_kit(rows, this.work / "field", extract.default_magicrc())
                 sections.append((calibration, changes, rows, seconds))
         with this.stage("report"):
-            report.write_field(this, plate, areas, sections)
+            field_report.write_field(this, plate, areas, sections)
     this.show()
     over = [miss for calibration, changes, _, _ in sections for miss in solver_misses(calibration.plan, changes)]
     if over:
@@ -555,14 +568,14 @@ def main(argv=None):
             options.error(f"argument --cells: {', '.join(twice)} given twice")
         arguments.command_line = shlex.join(["fimra", *words])
         arguments.function(arguments)
-    except report.Stopped as stopped:
+    except Stopped as stopped:
         print(f"fimra: {stopped}", file=sys.stderr)
         raise SystemExit(130) from None
     except KeyboardInterrupt:
         print("fimra: stopped by Ctrl-C", file=sys.stderr)
         raise SystemExit(130) from None
     except FimraError as error:
-        raise SystemExit(f"fimra: {report.first_line(error)}") from None
+        raise SystemExit(f"fimra: {first_line(error)}") from None
     except OSError as error:
         if error.filename is None:
             raise

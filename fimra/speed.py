@@ -10,10 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from fimra import FimraError, cbcm, corners, kit, report, spice, window
+from fimra import FimraError, cbcm, corners, kit, spice, window
+from fimra.run import PACKAGE_ROOT, Run
+from fimra.tables import table, write_csv
 from fimra.netlist import read_netlist
 
-LADDER = str(report.PACKAGE_ROOT / "tests" / "cases" / "ladder_symmetric_20.spice")
+LADDER = str(PACKAGE_ROOT / "tests" / "cases" / "ladder_symmetric_20.spice")
 
 # the process's capacitance against the session's, as a share
 AGREEMENT = 1e-4
@@ -363,7 +365,7 @@ def rows(comparison):
 
 def write(folder, command, comparison, condition, netlist, cell, plan, machine):
     folder = Path(folder)
-    report.write_csv(folder / "speed.csv", COLUMNS, rows(comparison))
+    write_csv(folder / "speed.csv", COLUMNS, rows(comparison))
     budget = "within" if within_budget(comparison.session_ratio) else "over"
     summary = [
         f"# Run {folder.name}",
@@ -382,14 +384,14 @@ def write(folder, command, comparison, condition, netlist, cell, plan, machine):
         "",
         "## Figures",
         "",
-        report.table(FIGURE_COLUMNS, comparison.figures()),
+        table(FIGURE_COLUMNS, comparison.figures()),
         "",
         f"The session sweep's wall time over its summed analysis time is {budget} the budget of "
         f"{WALL_OVER_ANALYSIS:g}.",
         "",
         "## Points",
         "",
-        report.table(COLUMNS, rows(comparison)),
+        table(COLUMNS, rows(comparison)),
         "",
     ]
     (folder / "summary.md").write_text("\n".join(summary))
@@ -410,7 +412,7 @@ def add_arguments(parser):
 def run(arguments):
     command = arguments.command_line
     bench = cbcm.Bench()
-    with report.Run(Path("build"), command, progress=sys.stderr) as this:
+    with Run(Path("build"), command, progress=sys.stderr) as this:
         start_load = os.getloadavg()[0]
         with this.stage("corner header and window plan"):
             condition = corners.condition(this.work / "headers", arguments.corner)

@@ -4,9 +4,11 @@ import math
 
 import pytest
 
-from fimra import extract, factors, report, spice, wiremodel
+from fimra import extract, factors, spice, wiremodel
+from fimra import run as fimra_run
 from fimra.factors import Comparison, Setup
 from fimra.layout import Structure
+from fimra.reports import wire_models as wire_report
 from fimra.wiremodel import LOADS, ModelError
 
 # line A and B of the 2000 um pair, in 20 sections
@@ -234,7 +236,7 @@ def test_written_models_name_their_run_corner_structure_and_error(tmp_path, line
         if setup.source_resistance == 10 * line.resistance and setup.load > 0:
             measured["transfer_far"] = 1.01 * far
     comparisons = factors.compare(structure(), named, network, found)
-    report.write_wire_models(tmp_path, "fimra run", [named], comparisons, "RUN", "typ", [structure()])
+    wire_report.write_wire_models(tmp_path, "fimra run", [named], comparisons, "RUN", "typ", [structure()])
 
     text = (tmp_path / "models" / "pl_x_transfer_pi.spice").read_text()
     header = text[:text.index(".subckt")].splitlines()
@@ -267,5 +269,5 @@ def test_written_models_name_their_run_corner_structure_and_error(tmp_path, line
 def test_a_model_without_its_structure_is_not_written(tmp_path, line, network):
     far = 0.377 * line.resistance * line.capacitance
     comparisons = factors.compare(structure(), line, network, ideal_step_outcomes(line, far))
-    with pytest.raises(report.RunError, match=line.name):
-        report.write_wire_models(tmp_path, "fimra run", [line], comparisons, "RUN", "typ", [structure()])
+    with pytest.raises(fimra_run.RunError, match=line.name):
+        wire_report.write_wire_models(tmp_path, "fimra run", [line], comparisons, "RUN", "typ", [structure()])

@@ -12,8 +12,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from fimra import FimraError, calibrate, cbcm, cli, corners, factors, fit, layout, report, spice, stage, window
+from fimra import FimraError, calibrate, cbcm, cli, corners, factors, fit, layout, spice, stage, window
+from fimra import run as fimra_run
 from fimra.layout import make_structure
+from fimra.reports import sweeps as sweep_report
 
 
 def git(folder, *words):
@@ -30,21 +32,21 @@ def test_run_is_named_after_fimra_in_another_checkout(tmp_path, monkeypatch):
     git(other, "add", "file")
     git(other, "-c", "user.name=fimra", "-c", "user.email=fimra@localhost", "commit", "-q", "-m", "other")
     monkeypatch.chdir(other)
-    name = report.version()
-    assert name.split("-")[0] == git(report.PACKAGE_ROOT, "rev-parse", "--short=10", "HEAD")
+    name = fimra_run.version()
+    assert name.split("-")[0] == git(fimra_run.PACKAGE_ROOT, "rev-parse", "--short=10", "HEAD")
     assert git(other, "rev-parse", "--short=10", "HEAD") not in name
 
 
 def test_run_outside_git_is_named_after_the_package_version(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    assert report.version(tmp_path) == "v" + importlib.metadata.version("fimra")
+    assert fimra_run.version(tmp_path) == "v" + importlib.metadata.version("fimra")
 
 
 def test_package_inside_another_checkout_is_named_after_its_version(tmp_path):
     git(tmp_path, "init", "-q")
     inner = tmp_path / "site"
     inner.mkdir()
-    assert report.version(inner) == "v" + importlib.metadata.version("fimra")
+    assert fimra_run.version(inner) == "v" + importlib.metadata.version("fimra")
 
 
 def test_run_without_checkout_or_package_fails(tmp_path, monkeypatch):
@@ -52,13 +54,13 @@ def test_run_without_checkout_or_package_fails(tmp_path, monkeypatch):
         raise importlib.metadata.PackageNotFoundError(name)
 
     monkeypatch.setattr(importlib.metadata, "version", missing)
-    with pytest.raises(report.RunError, match="cannot name the run"):
-        report.version(tmp_path)
+    with pytest.raises(fimra_run.RunError, match="cannot name the run"):
+        fimra_run.version(tmp_path)
 
 
 def test_runs_started_together_have_folders_of_their_own(tmp_path):
-    first = report.Run(tmp_path, "fimra run")
-    second = report.Run(tmp_path, "fimra run")
+    first = fimra_run.Run(tmp_path, "fimra run")
+    second = fimra_run.Run(tmp_path, "fimra run")
     assert first.folder != second.folder and first.work != second.work
     assert first.work.is_dir() and second.work.is_dir()
     assert first.work.parent == tmp_path / "work"
@@ -67,7 +69,7 @@ def test_runs_started_together_have_folders_of_their_own(tmp_path):
 # a failed run
 
 def failing_run(tmp_path, error):
-    this = report.Run(tmp_path, "fimra run --lengths 50")
+    this = fimra_run.Run(tmp_path, "fimra run --lengths 50")
     with pytest.raises(Exception) as raised:
         with this:
             with this.stage("corner header"):
@@ -83,7 +85,7 @@ def test_failed_run_writes_what_finished_and_where_it_stopped(tmp_path):
     error = spice.SimulationError("'op' did not complete", "* switch resistance deck\n.end",
                                   "Parameter W is out of bounds!")
     this, raised, text = failing_run(tmp_path, error)
-    assert isinstance(raised, report.RunError) and raised.__cause__ is error
+    assert isinstance(raised, fimra_run.RunError) and raised.__cause__ is error
     assert str(raised).startswith("stage 'switch resistance and window plans' failed: 'op' did not complete")
     assert str(this.folder / "summary.md") in str(raised) and "\n" not in str(raised)
     assert "failed in stage 'switch resistance and window plans' with SimulationError: 'op' did not complete" in text
@@ -212,13 +214,14 @@ def test_summary_says_what_follows_the_corner_and_what_was_not_checked(tmp_path)
     kit = [Capacitances(1e-15, 2e-15, 1e-15, 3e-15)] * 2
     condition = SimpleNamespace(corner="slow", vdd=1.08, temp=125)
     hand = {("Metal2", 0.2, 0.21): HandEstimate("Metal2", 0.184, 0.226, 2.4, 0.49, 4.5, 4.1, 0.0, 0.0, 0.16)}
-    this = report.Run(tmp_path, "fimra run --corner slow --lengths 300 700")
+    this = fimra_run.Run(tmp_path, "fimra run --corner slow --lengths 300 700")
     with this.stage("leak-free sweeps"):
         pass
     notes = ["pl_m2_w200_s190_l100: space 0.19 um is below the kit's minimum Metal2 space of 0.21 um"]
-    sweeps = report.write_sweep_files(this.folder, this.command, lines, extractions, results, leaky, [], condition,
+    sweeps = sweep_report.write_sweep_files(this.folder, this.command, lines, extractions, results, leaky, [], condition,
                                       cbcm.Bench(), kit, [None, None], hand)
-    report.write_summary(this, condition, cbcm.Bench(), 11077.0, [], hand, notes, [sweeps])
+    setup, paragraphs, unmade = sweep_report.run_opening(condition, cbcm.Bench(), 11077.0, [], hand, sweeps)
+    fimra_run.write_summary(this, setup, paragraphs, notes + unmade, [sweeps])
     text = (this.folder / "summary.md").read_text()
 
     assert sweeps.fits == [] and sweeps.left == [(("parallel_lines", "Metal2", 0.2, 0.21), 2)]
@@ -326,7 +329,7 @@ def test_netlist_cells_of_the_kit():
 
 
 def test_list_of_three_cross_sections_drives_each(capsys):
-    structures = layout.read_structures(report.PACKAGE_ROOT / "structures" / "metal2_width_delta.toml")
+    structures = layout.read_structures(fimra_run.PACKAGE_ROOT / "structures" / "metal2_width_delta.toml")
     _, planned, notes = cli.plan_chain("typ", list(stage.DRIVER_CELLS), structures)
     assert notes == []
     assert [(drive.cell, drive.structure) for drive in planned if drive.driven] == [
@@ -372,7 +375,7 @@ def test_bench_clears_its_stale_error(tmp_path, monkeypatch):
 
 def test_each_stage_prints_its_start_and_end(tmp_path):
     lines = io.StringIO()
-    this = report.Run(tmp_path, "fimra run", progress=lines)
+    this = fimra_run.Run(tmp_path, "fimra run", progress=lines)
     with this:
         with this.stage("corner header"):
             pass
@@ -382,7 +385,7 @@ def test_each_stage_prints_its_start_and_end(tmp_path):
 
 
 def test_run_without_progress_prints_nothing(tmp_path, capsys):
-    this = report.Run(tmp_path, "fimra run")
+    this = fimra_run.Run(tmp_path, "fimra run")
     with this:
         with this.stage("corner header"):
             pass
@@ -463,3 +466,13 @@ def test_bench_figures_stay_whole_lines_beside_its_tables(tmp_path):
     assert all(re.fullmatch(r"playback_bound_ratio = [0-9.e+]+", line) for line in figures)
     assert all(re.fullmatch(r"\| pl_\d+ \| playback \|", line) for line in tables)
     assert (len(figures), len(tables), len(lines)) == (3000, 429, 3429)
+
+
+def test_stop_between_stages_names_the_stage_before(tmp_path):
+    this = fimra_run.Run(tmp_path, "fimra run")
+    with pytest.raises(fimra_run.Stopped, match="stopped by Ctrl-C after stage 'corner header'"):
+        with this:
+            with this.stage("corner header"):
+                pass
+            raise KeyboardInterrupt
+    assert "The run was stopped by Ctrl-C after stage 'corner header'." in (this.folder / "summary.md").read_text()

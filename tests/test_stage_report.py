@@ -3,8 +3,9 @@ import dataclasses
 
 import pytest
 
-from fimra import chain, corners, liberty, report, stage
+from fimra import chain, corners, liberty, stage
 from fimra.chain import COMPARED_STAGES, VARIANTS, CellCheck, Result, StageModel, Timing
+from fimra.reports import stage as stage_report
 from fimra.stage import EDGES, Bracket, DriverRun, LoadPoint
 
 CELL = "sg13g2_inv_1"
@@ -53,7 +54,7 @@ def result(stage_errors):
 
 
 def test_write_stage(tmp_path, library):
-    summary, figures = report.write_stage(tmp_path, "fimra run", library, result({100.0: 0.08, 1000.0: 0.01}))
+    summary, figures = stage_report.write_stage(tmp_path, "fimra run", library, result({100.0: 0.08, 1000.0: 0.01}))
 
     text = (tmp_path / "stage.md").read_text()
     for heading in ("## Cell check", "## Driver resistance and internal capacitance", "## Load capacitance",
@@ -73,7 +74,7 @@ def test_write_stage(tmp_path, library):
 
 
 def test_bracket_table_against_hand_calculation(tmp_path, library):
-    report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
+    stage_report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
     with open(tmp_path / "brackets.csv") as handle:
         first = next(csv.DictReader(handle))
     # delays 1e-10 + 4e3 C: slope 4e3 s/F, so R_dr = 4e3 / 0.69 and C_int = 1e-10 / 4e3 = 25 fF
@@ -83,7 +84,7 @@ def test_bracket_table_against_hand_calculation(tmp_path, library):
 
 
 def test_pins_against_the_liberty(tmp_path, library):
-    report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
+    stage_report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
     with open(tmp_path / "pins.csv") as handle:
         rows = {row["input_edge"]: row for row in csv.DictReader(handle)}
     assert float(rows["rise"]["liberty_ff"]) == pytest.approx(2.9192, rel=1e-4, abs=0)
@@ -94,7 +95,7 @@ def test_pins_against_the_liberty(tmp_path, library):
 
 def test_load_capacitance_of_each_edge(tmp_path, library):
     # the receiving cell adds 4e3 C_L to a delay of slope 4e3 s/F, so each edge reads its own C_L
-    report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
+    stage_report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
     with open(tmp_path / "pins.csv") as handle:
         pins = {row["input_edge"]: row for row in csv.DictReader(handle)}
     with open(tmp_path / "drivers.csv") as handle:
@@ -117,7 +118,7 @@ def test_least_and_greatest_load_capacitance(tmp_path, library, order):
     found = result({1000.0: 0.0})
     loads = {key: tuple(zip([load for load, _ in values], [1.5e-15, 1.7e-15, 1.6e-15][::order]))
              for key, values in found.loads.items()}
-    report.write_stage(tmp_path, "fimra run", library, dataclasses.replace(found, loads=loads))
+    stage_report.write_stage(tmp_path, "fimra run", library, dataclasses.replace(found, loads=loads))
     with open(tmp_path / "pins.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert {(row["c_l_least_ff"], row["c_l_greatest_ff"]) for row in rows} == {("1.5000", "1.7000")}
@@ -129,7 +130,7 @@ def test_stage_models_carry_input_slew_and_thresholds(tmp_path, library):
                                  output_threshold={"rise": 0.4, "fall": 0.6}, slew_lower={"rise": 0.1, "fall": 0.3},
                                  slew_upper={"rise": 0.9, "fall": 0.7}, slew_derate=0.5)
     found = result({1000.0: 0.0})
-    report.write_stage(tmp_path, "fimra run", dataclasses.replace(library, header=header), found)
+    stage_report.write_stage(tmp_path, "fimra run", dataclasses.replace(library, header=header), found)
 
     raw = (tmp_path / "stage_models.csv").read_bytes()
     assert b"\r" not in raw

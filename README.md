@@ -12,17 +12,17 @@ Set up and run the tests:
 
     python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/python -m pytest -q
 
-`fimra run` first fits Magic's Metal2 sidewall rule to the project's field solution (docs/field.md) and writes the calibrated tech file into the run's work folder. It then draws every structure of the list (parallel lines and the comb), extracts it with the calibrated tech and once more with the kit's own tech for the report, and plans five clock frequencies for each structure inside its validity window (docs/sweeps.md). It runs the CBCM bench at those frequencies leak-free and with the leaky variant, the same bench with ideal switches at the middle frequency, the charge-integration reference, and the step check at the lowest and highest planned frequency. It then takes the Elmore, D2M and pi models of line A from each RC netlist, plays them back in ngspice against the full netlist, and tests the 0.38, 0.5 and 0.69 RC factors (docs/wire-models.md). Last it runs the driver cells (the kit's inverters sg13g2_inv_1 and sg13g2_inv_4 by default) on lumped loads, bare and with an identical receiving cell, takes R_dr, C_int and the receiving cell's load C_L from those runs, checks C_L on a lumped stage between the two lightest loads, and simulates a chain of each cell on every parallel-lines structure of the list whose load stays inside the cell's `max_capacitance`, on the full RC netlists and on both pi models, at the thresholds of the kit's Liberty of the corner (docs/stage.md). It prints a line with the time as each stage starts and ends, and at the end the summary and the name of its run folder.
+`fimra run` first fits Magic's Metal2 sidewall rule to the project's field solution (doc/field.md) and writes the calibrated tech file into the run's work folder. It then draws every structure of the list (parallel lines and the comb), extracts it with the calibrated tech and once more with the kit's own tech for the report, and plans five clock frequencies for each structure inside its validity window (doc/sweeps.md). It runs the CBCM bench at those frequencies leak-free and with the leaky variant, the same bench with ideal switches at the middle frequency, the charge-integration reference, and the step check at the lowest and highest planned frequency. It then takes the Elmore, D2M and pi models of line A from each RC netlist, plays them back in ngspice against the full netlist, and tests the 0.38, 0.5 and 0.69 RC factors (doc/wire-models.md). Last it runs the driver cells (the kit's inverters sg13g2_inv_1 and sg13g2_inv_4 by default) on lumped loads, bare and with an identical receiving cell, takes R_dr, C_int and the receiving cell's load C_L from those runs, checks C_L on a lumped stage between the two lightest loads, and simulates a chain of each cell on every parallel-lines structure of the list whose load stays inside the cell's `max_capacitance`, on the full RC netlists and on both pi models, at the thresholds of the kit's Liberty of the corner (doc/stage.md). It prints a line with the time as each stage starts and ends, and at the end the summary and the name of its run folder.
 
 It exits non-zero, with the report written, when a simulation or an extraction check fails, when the free step misses the capped run, when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), when the lines' C' lies outside 1 ± 0.35 of the hand estimate, when that comparison cannot be made because a line cross-section has fewer than three lengths, when the stage model misses the load check of C_L by more than 1%, or when an RC factor misses its bound on a line. A wire model that misses its bound on a structure, and a stage model or pi playback that misses its bound on a cell and structure, is not written for it, and the summary names it under "Models left out" with its error, while the run goes on. Each part of the report is written as soon as its stages finish: the extraction and sweep files after the step check, the wire-model files after the factor tests, and the stage files after the chain. A run that stops on an error keeps those files and writes summary.md with the stages that finished, the stage that raised, the files kept and the whole error (a simulation's deck and the end of its log), and prints one line naming that stage and the report. Ctrl-C stops the simulator processes, writes the same summary without an error and prints one line. A list that leaves a driver cell without a structure to drive is named in a note before the first stage, and that cell then has driver runs and no chain.
 
-Only the switches follow the corner. `--corner slow` or `fast` sets the MOS models, the supply and the temperature of the benches, while every wire is the typical extraction, because the wire corners are not built yet (docs/corners.md). The summary says so at every corner. The wire models and factor tests use ideal sources, so they read the same at every corner. The driver runs and the chain follow the corner's MOS models, supply and temperature, and read the kit's Liberty of the corner (typ, slow and fast have one each).
+Only the switches follow the corner. `--corner slow` or `fast` sets the MOS models, the supply and the temperature of the benches, while every wire is the typical extraction, because the wire corners are not built yet (doc/corners.md). The summary says so at every corner. The wire models and factor tests use ideal sources, so they read the same at every corner. The driver runs and the chain follow the corner's MOS models, supply and temperature, and read the kit's Liberty of the corner (typ, slow and fast have one each).
 
 A structure drawn narrower or closer than the kit's minimum width or space of its layer (0.20 and 0.21 µm for Metal2, rules Mn.a and Mn.b of the kit's rule values) is drawn as asked with a warning that names it, and the warning is repeated in the summary. structures/metal2_width_delta.toml draws such lines on purpose. The summary also names every structure whose width or space lies outside the range that the sidewall rule was fitted on (0.20 µm lines at spaces from 0.21 to 2.5 µm), because row extraction_field does not cover its capacitance or its total_field_ratio.
 
 | Option | Meaning | Accepted |
 | --- | --- | --- |
-| `--corner typ` | corner of docs/corners.md | typ, slow, fast |
+| `--corner typ` | corner of doc/corners.md | typ, slow, fast |
 | `--structures FILE` | structure list in TOML (structures/metal2.toml beside the package by default) | an existing file |
 | `--plan FILE` | calibration plan in TOML (structures/field.toml by default) | an existing file |
 | `--lengths L ...` | every kind of the list at these lengths in µm, in place of the list's own | positive, on the 0.001 µm drawing grid, none twice |
@@ -37,7 +37,7 @@ Every option is checked when it is read, and a value outside its range is refuse
 
 Scripts can make a structure in one call, for example `fimra.layout.make_structure("parallel_lines", "Metal2", 0.2, 0.21, 300)`.
 
-`fimra speed` measures the load time that the simulator session saves a point against one `ngspice -b` process a point, on one CBCM sweep of the committed 100 µm ladder case by default (docs/session.md). It writes speed.csv and summary.md into its run folder.
+`fimra speed` measures the load time that the simulator session saves a point against one `ngspice -b` process a point, on one CBCM sweep of the committed 100 µm ladder case by default (doc/session.md). It writes speed.csv and summary.md into its run folder.
 
 ## Run folder
 
@@ -61,11 +61,11 @@ reports/ holds the short summaries of the runs that the documents cite, each nam
 | error_NAME_slope.png, error_NAME_dividing.png | histograms of the error against the charge reference a structure and method, leak-free and leaky |
 | current_frequency_KIND.png, capacitance_length_KIND.png | current against frequency with the fitted lines, and C against length with the fit |
 | wire-models.md | the short summary of the wire models and factor tests (reports/wire-models-typ.md likewise) |
-| wire_models.csv, moments.csv, factors.csv | the models a structure, m1 and m2 at every node of line A, and every factor and model comparison with ngspice, with the reason of each one that is not judged (docs/wire-models.md) |
+| wire_models.csv, moments.csv, factors.csv | the models a structure, m1 and m2 at every node of line A, and every factor and model comparison with ngspice, with the reason of each one that is not judged (doc/wire-models.md) |
 | models/NAME_driving_pi.spice, models/NAME_transfer_pi.spice | the pi models that met their bound, as subcircuits with the ports of the RC netlist, headed by comment lines naming the run, the corner, the structure and the model's worst bound ratio and error on it |
 | wire_error_NAME.png | histogram of the error of each judged factor and model a structure |
 | stage.md | the short summary of the driver cells and the stage delay (reports/stage-typ.md likewise) |
-| drivers.csv, brackets.csv, pins.csv, load_check.csv, cell_check.csv | the driver runs with C_L at each load, R_dr and C_int a pair of neighbouring loads, C_L, C_out and C_half against the Liberty, the load check of C_L, and the cell check (docs/stage.md) |
+| drivers.csv, brackets.csv, pins.csv, load_check.csv, cell_check.csv | the driver runs with C_L at each load, R_dr and C_int a pair of neighbouring loads, C_L, C_out and C_half against the Liberty, the load check of C_L, and the cell check (doc/stage.md) |
 | chain.csv, slews.csv, stage_models.csv | every figure of every compared stage, the delays and slews of every chain, and the stage models that met their bound with the input slews and Liberty thresholds they were measured at |
 | stage_error_LENGTH_FIGURE.png | histogram of the error of each judged figure of the chain a length |
 
@@ -172,4 +172,4 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, standard-cell SPICE netlists and Liberty, Magic's extraction rules and the typical ITF stack |
 | `signoff` | the project's sign-off |
 
-The method and its figures are described in docs/.
+The method and its figures are described in doc/, the project's reference manual, and doc/design_review.rst is its design review table: each finding with its failing case, its severity, its fix and the test or run that covers it.

@@ -1,6 +1,6 @@
 # Extraction
 
-Each structure's GDS is extracted by Magic 8.3 in batch mode with the calibrated copy of the kit's Magic files, whose Metal2 sidewall rule is fitted to the project's field solution (docs/field.md), through its `ihp-sg13g2.magicrc`. One Magic run writes the `.ext` file, with `extract do resistance` enabled, and the C-only netlist (`ext2spice`, `cthresh 0`, `extresist off`). The RC netlist that the testbenches simulate is then built from Magic's own figures: the capacitances of nets A and B from the C-only netlist, and the lumped resistance of each net from the `.ext` file scaled from the drawn to the printed width. Both parallel lines are written as ladders of uniform symmetric pi sections, and each comb as a tree of such ladders, one a finger, joined by spine sections. The RC netlist is checked before it is returned, and a netlist that fails a check is refused with an error.
+Each structure's GDS is extracted by Magic 8.3 in batch mode with the calibrated copy of the kit's Magic files, whose Metal2 sidewall rule is fitted to the project's field solution (doc/field.md), through its `ihp-sg13g2.magicrc`. One Magic run writes the `.ext` file, with `extract do resistance` enabled, and the C-only netlist (`ext2spice`, `cthresh 0`, `extresist off`). The RC netlist that the testbenches simulate is then built from Magic's own figures: the capacitances of nets A and B from the C-only netlist, and the lumped resistance of each net from the `.ext` file scaled from the drawn to the printed width. Both parallel lines are written as ladders of uniform symmetric pi sections, and each comb as a tree of such ladders, one a finger, joined by spine sections. The RC netlist is checked before it is returned, and a netlist that fails a check is refused with an error.
 
 The RC netlist is built because no `extresist` recipe on this kit gave a distributed network, for a straight line or for a comb (see Magic recipes tried below).
 
@@ -89,7 +89,7 @@ Every RC netlist must pass three checks on line A. R_w is the end-to-end resista
 
 RSMET2 is the Metal2 target sheet resistance of the SG13G2 Process Specification, section 2.13 (88 mΩ/sq, minimum 73, maximum 103), and the printed width is the drawn width plus the DWMET2 target of the same section (−16 nm). Magic counts squares on the drawn width, so its resistance is multiplied by the drawn over the printed width, 1.087 for a 0.20 µm line. The exact 50% delay of an open-ended distributed line is 0.3788 R C, so a correct line reads 1.0046 against 0.377. A ladder whose capacitors sit at one end of each resistor is refused, because at 20 sections its first moment is 0.525 R C and its 50% delay 0.3976 R C (tests/cases/ladder_one_sided_20.spice).
 
-On the built ladder the capacitance check holds by construction, since the capacitances are copied from the C-only netlist. The resistance check is not independent of the kit either, because Magic's extraction style uses the same 88 mΩ/sq as the specification's target. It catches a wrong length, width or square count and a faulty ladder, not a wrong sheet resistance. The capacitance is judged against charge integration in the CBCM testbench, which proves the method on the same netlist but not the wire, and against the field solution of the printed cross-section (docs/field.md, row extraction_field), which judges the wire.
+On the built ladder the capacitance check holds by construction, since the capacitances are copied from the C-only netlist. The resistance check is not independent of the kit either, because Magic's extraction style uses the same 88 mΩ/sq as the specification's target. It catches a wrong length, width or square count and a faulty ladder, not a wrong sheet resistance. The capacitance is judged against charge integration in the CBCM testbench, which proves the method on the same netlist but not the wire, and against the field solution of the printed cross-section (doc/field.md, row extraction_field), which judges the wire.
 
 Note that the delay check grounds every node of line B. A testbench that grounds only port B leaves B's own resistance in place, and line B then follows line A at the far end, so the far end crosses 50% early. A bench that needs B at ground along its length simulates a copy of the RC netlist in which every node of B is joined to port B (`Network.write_grounded` in fimra/netlist.py), as the CBCM charge reference does.
 

@@ -31,7 +31,7 @@ The fit bench runs the leak-free sweeps that the cbcm bench also runs, because s
 
 ## Session
 
-The simulator session saves one circuit load for every point that shares a session with another. docs/session.md measures 0.15 to 0.22 s a point on one sweep and predicts 7 to 10 s a condition for each of the cbcm, fit and leaky benches.
+The simulator session saves one circuit load for every point that shares a session with another. doc/session.md measures 0.15 to 0.22 s a point on one sweep and predicts 7 to 10 s a condition for each of the cbcm, fit and leaky benches.
 
 ## Field solves
 

@@ -105,4 +105,4 @@ The Metal1 plate falls below the specification's minimum. The ITF places 1.48 µ
 
 ## Time
 
-The `field` bench runs once, with `no_corners`, because the ITF and the tech file are typical only. In run 20261220-194954_feb1a6de06_field the solves and fits of Metal2 took 47.9 s of CPU in `fimra field`, which also solves the drawn cross-sections and the report's cross-sections (docs/ci-time.md).
+The `field` bench runs once, with `no_corners`, because the ITF and the tech file are typical only. In run 20261220-194954_feb1a6de06_field the solves and fits of Metal2 took 47.9 s of CPU in `fimra field`, which also solves the drawn cross-sections and the report's cross-sections (doc/ci-time.md).

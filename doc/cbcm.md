@@ -24,13 +24,13 @@ The NMOS is as narrow as the kit's lv models allow (`wmin` = 0.15 µm), and the 
 
 Each phase owns one half period. Its gate starts to move one dead time after the half period begins and is back at its off level one dead time before it ends, so 2 ns separate the end of one conduction window from the start of the other.
 
-The bench runs at each of the five frequencies that the window planner sets for the structure (docs/sweeps.md), for two start-up periods and five measured periods at each. The five points share one circuit load, and the clocks are changed with `alter` between them. The measured periods start and end in a dead time, when no current flows. The transient runs one dead time past the end of the last measured period, so that both window edges lie inside the simulated span. With the stop at the window end, the end computed as start plus five periods fell one rounding step past the last sample at 1, 1.5, 16.5 and 17.5 MHz, and the bench raised. The tests run the bench at those four frequencies.
+The bench runs at each of the five frequencies that the window planner sets for the structure (doc/sweeps.md), for two start-up periods and five measured periods at each. The five points share one circuit load, and the clocks are changed with `alter` between them. The measured periods start and end in a dead time, when no current flows. The transient runs one dead time past the end of the last measured period, so that both window edges lie inside the simulated span. With the stop at the window end, the end computed as start plus five periods fell one rounding step past the last sample at 1, 1.5, 16.5 and 17.5 MHz, and the bench raised. The tests run the bench at those four frequencies.
 
 ## Switch charge
 
 At each turn-off edge a switch leaves part of its channel charge on the midpoint, and the share depends on the midpoint's load. The replica pair has a different load, so it cannot cancel that charge, and the CBCM reads line A high by a switch charge that grows with length. This is a bias of the method, not noise. It is measured as a second simulation of the same netlist: decks/cbcm_ideal.sp drives line A through voltage-controlled switches (1 kΩ on, 10¹⁵ Ω off) that close while phi1 is below half the supply and while phi2 is above it, and `switch_charge` is the MOS bench's C less the ideal bench's. The ideal bench reads the netlist's own total within 0.01% (tests/test_cbcm_runs.py), and in run 20261220-195553_5444af4b1a_run it read the same as the netlist's total to the four decimals of cbcm.csv at every length.
 
-The switch charge grows with the switch's width and falls with slower edges. Each row below is one `fimra run` on structures/metal2.toml at typ, on the netlists of the calibrated sidewall rule (docs/field.md), made while the bench still ran every structure at 10 MHz alone.
+The switch charge grows with the switch's width and falls with slower edges. Each row below is one `fimra run` on structures/metal2.toml at typ, on the netlists of the calibrated sidewall rule (doc/field.md), made while the bench still ran every structure at 10 MHz alone.
 
 | Switch NMOS / PMOS (µm) | Edge (ns) | 50 µm (fF) | 100 µm (fF) | 500 µm (fF) | 2000 µm (fF) | C0 from CBCM (fF) | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -40,7 +40,7 @@ The switch charge grows with the switch's width and falls with slower edges. Eac
 | 0.15 / 0.30 | 8 | 0.0469 | 0.0569 | 0.1027 | 0.1679 | 0.0646 | 20261220-195857_5444af4b1a_run-edge8 |
 | 0.15 / 0.30 | 1 | 0.0746 | 0.1042 | 0.1836 | 0.2139 | 0.1178 | 20261220-195946_5444af4b1a_run-edge1 |
 
-The charge reference gives C0 = 0.0139 fF in every run, and the ideal switches give the same in every run but the one with 8 ns edges (0.0099 ± 0.0015 fF). The bench uses the narrowest switches with 4 ns edges, which cut the switch charge to 40% to 49% of the former 0.5 / 1.0 µm pair's. Slower edges lower it further, but they take twice the edge time from each conduction window. On the netlists of the kit's sidewall rule, with 8 ns edges the 2000 µm line (535.6 fF) read 0.042 fF less at 10 MHz than at 1 MHz in run 20261220-190626_e1cd331155_run-edge8, a sign that the line no longer charged fully at 10 MHz. On the calibrated netlists (322.8 fF) it reads the same at both frequencies to 0.0001 fF in run 20261220-195857_5444af4b1a_run-edge8 (cbcm_step.csv). The bench now judges that bound by measurement at every planned frequency (`charge_margin`, docs/sweeps.md), and the edges stay at 4 ns. C0 is never quoted without the split: `fimra run` fits C against length for the CBCM capacitance, for the ideal switches and for the charge reference, and writes all three (length_fit.csv).
+The charge reference gives C0 = 0.0139 fF in every run, and the ideal switches give the same in every run but the one with 8 ns edges (0.0099 ± 0.0015 fF). The bench uses the narrowest switches with 4 ns edges, which cut the switch charge to 40% to 49% of the former 0.5 / 1.0 µm pair's. Slower edges lower it further, but they take twice the edge time from each conduction window. On the netlists of the kit's sidewall rule, with 8 ns edges the 2000 µm line (535.6 fF) read 0.042 fF less at 10 MHz than at 1 MHz in run 20261220-190626_e1cd331155_run-edge8, a sign that the line no longer charged fully at 10 MHz. On the calibrated netlists (322.8 fF) it reads the same at both frequencies to 0.0001 fF in run 20261220-195857_5444af4b1a_run-edge8 (cbcm_step.csv). The bench now judges that bound by measurement at every planned frequency (`charge_margin`, doc/sweeps.md), and the edges stay at 4 ns. C0 is never quoted without the split: `fimra run` fits C against length for the CBCM capacitance, for the ideal switches and for the charge reference, and writes all three (length_fit.csv).
 
 ## Measurement
 
@@ -73,7 +73,7 @@ C_replica = CJUNCTIONN · AD_n + CJUNCTIONP · AD_p + 2 (CMILLERN · W_n + CMILL
 
 with CJUNCTIONN = 0.95 fF/µm², CJUNCTIONP = 0.85 fF/µm², CMILLERN = 0.36 fF/µm and CMILLERP = 0.35 fF/µm. Each gate-drain overlap counts twice, because the gate and the drain swing in opposite senses between the two conduction windows. Perimeter junction capacitance is not given in the specification and is left out. For the pair above the hand calculation gives 0.4532 fF.
 
-The replica reads more at low frequency (0.4679 fF at 1 MHz against 0.4606 fF at 10 MHz in run 20261220-195553_5444af4b1a_run). The excess grows as 1/f, which makes it a constant current: the off-state leakage of the pair, through the PMOS while the NMOS conducts and the other way round. Taken over both frequencies it is ΔC V / (1/f₁ − 1/f₂) = 9.7 pA. The measurement pair leaks the same current, so it cancels in `c`, which reads the same at 1 and 10 MHz to within 0.01 fF (cbcm_step.csv). In a frequency sweep it is part of the intercept, not of the slope. What remains of the leak-free intercepts after that cancellation comes from the bench itself, a top point that has not quite settled on long lines and a lowest point read high by the free step on short structures (docs/sweeps.md, Frequency fit). The leakage bound of the window contains both. Up to commit 2b52343 the largest step was the on time over 40, so at low frequency the 4 ns edges were crossed in two or three steps and the replica's charge was not resolved. That, and not the leakage, was most of the drift of `replica_ratio` with frequency seen then.
+The replica reads more at low frequency (0.4679 fF at 1 MHz against 0.4606 fF at 10 MHz in run 20261220-195553_5444af4b1a_run). The excess grows as 1/f, which makes it a constant current: the off-state leakage of the pair, through the PMOS while the NMOS conducts and the other way round. Taken over both frequencies it is ΔC V / (1/f₁ − 1/f₂) = 9.7 pA. The measurement pair leaks the same current, so it cancels in `c`, which reads the same at 1 and 10 MHz to within 0.01 fF (cbcm_step.csv). In a frequency sweep it is part of the intercept, not of the slope. What remains of the leak-free intercepts after that cancellation comes from the bench itself, a top point that has not quite settled on long lines and a lowest point read high by the free step on short structures (doc/sweeps.md, Frequency fit). The leakage bound of the window contains both. Up to commit 2b52343 the largest step was the on time over 40, so at low frequency the 4 ns edges were crossed in two or three steps and the replica's charge was not resolved. That, and not the leakage, was most of the drift of `replica_ratio` with frequency seen then.
 
 ## Transient step
 
@@ -99,6 +99,6 @@ The `cbcm_step` bench is the second simulation of the step. It runs the shortest
 | --- | --- | --- |
 | tests/faults/no_replica_subtraction.patch | the replica current is not subtracted | spec:cbcm_accuracy |
 | tests/faults/overlapped_phases.patch | the on time keeps the edges inside the half period, so each gate stays on two edge times longer | spec:cbcm_overlap, spec:cbcm_accuracy |
-| tests/faults/short_half_period.patch | the window planner's τ leaves out R_sw (docs/sweeps.md) | spec:window_charge |
+| tests/faults/short_half_period.patch | the window planner's τ leaves out R_sw (doc/sweeps.md) | spec:window_charge |
 
 The replica of the narrow pair reads 0.4603 fF at the middle point, 5.7% of the 50 µm line (8.0833 fF) and 2.85% of the 100 µm line (16.1526 fF) on the calibrated netlists in run 20261221-012553_12aa965471_run-workers2, so the missing subtraction fails the 2% bound on both lines and on the comb with 10 µm fingers (3.9% of 11.79 fF). On the netlists of the kit's sidewall rule the 100 µm line was 26.8 fF, and the replica was 1.7% of it.

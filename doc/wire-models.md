@@ -11,7 +11,7 @@ The wire models describe line A of each structure as a driver sees it and as its
 
 Moments are signed as Taylor coefficients of the transfer function, so m1 is negative and m2 positive. On a uniform line the driving-point pi is 5 C_w / 6 at A, 12 R_w / 25 and C_w / 6 at A_far, and the transfer-moment pi is C_w / 2, R_w, C_w / 2. The transfer-moment pi keeps the far end's first moment at any source resistance and load only where R equals R_w, which holds for the lines. A comb's line A is a tree whose R is 2 · Elmore / C_w (7.0 Ω against an end-to-end 25.5 Ω for 50 µm fingers), so behind a load its far end reads early (−17.5% on those fingers behind R_w with 20 fF, inside the 2 ps floor). Both figures are from wire_models.csv and factors.csv of run 20261221-082117_058577b54c_run-workers2.
 
-The driving-point pi is judged at A only, because it keeps what the driver sees and not the far end. Its far-end delay is printed in factors.csv and not judged. Behind the ideal step the source drives A itself, so both near-end delays are zero and that comparison cannot fail. It is printed with its reason and not judged, and the near end is judged behind R_w and 10 R_w. It read 85% early with the ideal step at A, 29% early behind R_w and 4.4% early behind 10 R_w on the 2000 µm line (run 20261221-012553_12aa965471_run-workers2), which agrees with the second review's case 1 (docs/review.md).
+The driving-point pi is judged at A only, because it keeps what the driver sees and not the far end. Its far-end delay is printed in factors.csv and not judged. Behind the ideal step the source drives A itself, so both near-end delays are zero and that comparison cannot fail. It is printed with its reason and not judged, and the near end is judged behind R_w and 10 R_w. It read 85% early with the ideal step at A, 29% early behind R_w and 4.4% early behind 10 R_w on the 2000 µm line (run 20261221-012553_12aa965471_run-workers2), which agrees with the second review's case 1 (doc/design_review.rst).
 
 Both pi models are written as subcircuits with the ports of the RC netlist (A, A_far, B, sub). Each capacitor goes to sub, and B is left open inside, because the bench holds B at ground and its coupling is already in the capacitors. Comment lines above `.subckt` name the run folder, the corner, the structure (kind, layer, width, space and length) and the model's worst judged comparison on that structure, with its bound ratio, error and set-up. Elmore and D2M are figures and are written into wire_models.csv.
 
@@ -53,7 +53,7 @@ Six models missed and were left out in run 20261221-082117_058577b54c_run-worker
 | driving-point pi | lines of 300, 500, 1000, 2000 µm | near end +34% behind R_w, up to +56% with 20 fF | the three admittance moments fix the near end behind a source much larger than R_w, and not the fast first part of the rise behind R_w |
 | transfer-moment pi | lines of 1000, 2000 µm | far end −8.5% with the step at A | with no source resistance the pi's far end is one pole of R_w C_w / 2, so its 50% delay is 0.347 R_w C_w against the line's 0.377 |
 
-Both misses follow from the models' form. The exact step response of the network and of its pi (fimra/netlist.py) gives the same +34.3% at the near end of the 2000 µm line behind R_w (tests/test_wiremodel.py), and behind 10 R_w the bench read +1.6% (run 20261221-082117_058577b54c_run-workers2, factors.csv). Behind the kit's inverters both pis are judged again by row pi_playback (docs/stage.md). There the transfer-moment pi read within 3.9% of the chain at every cell and length, and the driving-point pi's slew at the driver output missed behind sg13g2_inv_4 from 500 µm (run 20261221-031436_af98126c9d_run-workers2).
+Both misses follow from the models' form. The exact step response of the network and of its pi (fimra/netlist.py) gives the same +34.3% at the near end of the 2000 µm line behind R_w (tests/test_wiremodel.py), and behind 10 R_w the bench read +1.6% (run 20261221-082117_058577b54c_run-workers2, factors.csv). Behind the kit's inverters both pis are judged again by row pi_playback (doc/stage.md). There the transfer-moment pi read within 3.9% of the chain at every cell and length, and the driving-point pi's slew at the driver output missed behind sg13g2_inv_4 from 500 µm (run 20261221-031436_af98126c9d_run-workers2).
 
 ## Files
 

@@ -1,6 +1,6 @@
 # Sweeps, fits and the validity window
 
-Each structure is measured by the CBCM bench (docs/cbcm.md) at five clock frequencies that the window planner chooses for it. The five points run in one simulator session from one circuit load, and the clocks are changed between points with `alter` on the PULSE vectors of vphi1 and vphi2 (`cbcm.sweep_run`). The average current difference I = I_meas − I_replica is then fitted against frequency, and the capacitance of line A is taken from the slope. The dividing method is printed beside the fit at every point.
+Each structure is measured by the CBCM bench (doc/cbcm.md) at five clock frequencies that the window planner chooses for it. The five points run in one simulator session from one circuit load, and the clocks are changed between points with `alter` on the PULSE vectors of vphi1 and vphi2 (`cbcm.sweep_run`). The average current difference I = I_meas − I_replica is then fitted against frequency, and the capacitance of line A is taken from the slope. The dividing method is printed beside the fit at every point.
 
 ## Frequency fit
 
@@ -16,7 +16,7 @@ The fit is an ordinary least-squares line through (f, I) (fimra/fit.py, `fit_fre
 
 A fit needs three points or more, and raises on fewer points, on a repeated frequency, on a non-finite value and on a frequency or supply that is not positive. In the leak-free variant the intercept is small and its sign cannot be relied on, so the leakage that the window uses is the bound above. An intercept more than three standard errors below zero is a current of the wrong sign, and `leakage_bound` raises `SignFault`.
 
-The replica pair leaks about 10 pA through its off devices (docs/cbcm.md, Replica hand calculation). The measurement pair leaks about the same, so most of it cancels in I. In run 20261221-012553_12aa965471_run-workers2 every leak-free intercept is positive, from 1.2 pA on the 50 µm lines to 0.23 nA on the 2000 µm lines, and 1.3 to 4.0 standard errors above zero (4.0 on the comb with 10 µm fingers, 2.6 pA). Two causes were found, and neither is leakage. Each run refits its intercepts in intercept.csv.
+The replica pair leaks about 10 pA through its off devices (doc/cbcm.md, Replica hand calculation). The measurement pair leaks about the same, so most of it cancels in I. In run 20261221-012553_12aa965471_run-workers2 every leak-free intercept is positive, from 1.2 pA on the 50 µm lines to 0.23 nA on the 2000 µm lines, and 1.3 to 4.0 standard errors above zero (4.0 on the comb with 10 µm fingers, 2.6 pA). Two causes were found, and neither is leakage. Each run refits its intercepts in intercept.csv.
 
 | Cause | Where | Shown by |
 | --- | --- | --- |
@@ -27,7 +27,7 @@ The 100 and 200 µm lines and the combs with 20 and 50 µm fingers have no cappe
 
 ## Length fit
 
-C is fitted against length for each drawn cross-section of a kind with three lengths or more (fimra/report.py, `length_fits`). The slope is C' in fF/µm and the intercept C0 in fF. Both are fitted for the CBCM slope, the dividing method at the middle point, the ideal switches, the charge reference and the leaky variant's slope, so that C0 is never quoted without the switch charge split out. For the comb, the length is the finger length.
+C is fitted against length for each drawn cross-section of a kind with three lengths or more (fimra/reports/sweeps.py, `length_fits`). The slope is C' in fF/µm and the intercept C0 in fF. Both are fitted for the CBCM slope, the dividing method at the middle point, the ideal switches, the charge reference and the leaky variant's slope, so that C0 is never quoted without the switch charge split out. For the comb, the length is the finger length.
 
 C' of the parallel lines is compared once with a hand estimate from the kit's typical ITF stack (fimra/handcalc.py), by the formulas of Sakurai and Tamaru, "Simple formulas for two- and three-dimensional capacitances". The printed width and space are used as in the field reference. The plate and fringe parts take the series permittivity of the dielectrics under the line, and the coupling the mean permittivity beside it. `fimra run` refuses a C' outside 1 ± 0.35 of the estimate. That is loose enough for formulas fitted to other geometries and tight enough to catch a factor of two. The plate and fringe formulas of "3. Parasitic capacitance basics", sections 3.2 and 3.3, give 0.0063 fF/µm to the substrate for this cross-section, against 0.0416 fF/µm in the field solution (run 20261220-194954_feb1a6de06_field), because they have no term for the field from the top and sides of a line 2.4 µm above the substrate, so they are not used.
 
@@ -91,7 +91,7 @@ The hand estimate of C' for the lines is 0.18746 fF/µm (plate 0.00351, fringe 0
 
 ## Comb
 
-The comb (docs/extraction.md) is swept and fitted as the lines are. Its RC netlist is a tree, and its R_w is the resistance from port A to the tip of A's last finger (6.4 to 97 Ω), so the plan of the comb with 200 µm fingers (232 fF) tops out at 21.8 MHz, against 17.4 MHz for the 2000 µm lines (323 fF, 957 Ω), in plan.csv of run 20261221-012553_12aa965471_run-workers2.
+The comb (doc/extraction.md) is swept and fitted as the lines are. Its RC netlist is a tree, and its R_w is the resistance from port A to the tip of A's last finger (6.4 to 97 Ω), so the plan of the comb with 200 µm fingers (232 fF) tops out at 21.8 MHz, against 17.4 MHz for the 2000 µm lines (323 fF, 957 Ω), in plan.csv of run 20261221-012553_12aa965471_run-workers2.
 
 ## Planted fault
 

@@ -1,0 +1,131 @@
+# Driver cells and stage delay of run 20260101-000000_0000000000_run
+
+Written by `fimra run --structures tests/cases/reports/structures.toml --workers 2` (fimra/reports/stage.py). The cells are the kit's SPICE netlists, and every delay and slew is measured at the thresholds of sg13g2_stdcell_typ_1p20V_25C.lib, read from its header:
+
+| attribute | value |
+| --- | --- |
+| time unit | 1e-09 s |
+| capacitive load unit | 1e-12 F |
+| input_threshold_pct_rise | 50 |
+| input_threshold_pct_fall | 50 |
+| output_threshold_pct_rise | 50 |
+| output_threshold_pct_fall | 50 |
+| slew_lower_threshold_pct_rise | 20 |
+| slew_lower_threshold_pct_fall | 20 |
+| slew_upper_threshold_pct_rise | 80 |
+| slew_upper_threshold_pct_fall | 80 |
+| slew_derate_from_library | 1 |
+
+## Cell check
+
+Each cell drives entry 1 (counted from 0) of the load index of the kit's delay table from an identical cell on the same load, and the kit's table is read at the input slew that ngspice shows, by linear interpolation in slew.
+
+| cell | edge | load_ff | input_slew_ps | ngspice_ps | table_ps | error_pct |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_1 | rise | 23.4 | 102.42 | 124.81 | 129.91 | -3.92 |
+| sg13g2_inv_1 | fall | 23.4 | 119.83 | 126.58 | 128.07 | -1.16 |
+| sg13g2_inv_4 | rise | 93.6 | 98.907 | 120.9 | 127.82 | -5.41 |
+| sg13g2_inv_4 | fall | 93.6 | 115.77 | 122.52 | 126.08 | -2.83 |
+
+## Driver resistance and internal capacitance
+
+Each pair of neighbouring lumped loads of the driver runs (7 loads from 10 fF to the cell's max_capacitance) gives R_dr and C_int. An edge names the driving cell's output.
+
+| cell | edge | low_ff | high_ff | r_dr_ohm | c_int_ff |
+| --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_1 | rise | 10 | 17.627 | 6591.9 | 4.0405 |
+| sg13g2_inv_1 | rise | 17.627 | 31.072 | 6588.2 | 4.0528 |
+| sg13g2_inv_1 | rise | 31.072 | 54.772 | 6583.3 | 4.0789 |
+| sg13g2_inv_1 | rise | 54.772 | 96.549 | 6580.6 | 4.1027 |
+| sg13g2_inv_1 | rise | 96.549 | 170.19 | 6580.9 | 4.0991 |
+| sg13g2_inv_1 | rise | 170.19 | 300 | 6579.7 | 4.1300 |
+| sg13g2_inv_1 | fall | 10 | 17.627 | 6642.7 | 4.2288 |
+| sg13g2_inv_1 | fall | 17.627 | 31.072 | 6628.9 | 4.2745 |
+| sg13g2_inv_1 | fall | 31.072 | 54.772 | 6629.2 | 4.2728 |
+| sg13g2_inv_1 | fall | 54.772 | 96.549 | 6623.9 | 4.3202 |
+| sg13g2_inv_1 | fall | 96.549 | 170.19 | 6622.9 | 4.3345 |
+| sg13g2_inv_1 | fall | 170.19 | 300 | 6622.7 | 4.3419 |
+| sg13g2_inv_4 | rise | 10 | 22.209 | 1674.5 | 12.0938 |
+| sg13g2_inv_4 | rise | 22.209 | 49.324 | 1654.5 | 12.5089 |
+| sg13g2_inv_4 | rise | 49.324 | 109.54 | 1646.1 | 12.8239 |
+| sg13g2_inv_4 | rise | 109.54 | 243.29 | 1645.9 | 12.8419 |
+| sg13g2_inv_4 | rise | 243.29 | 540.32 | 1645.3 | 12.9264 |
+| sg13g2_inv_4 | rise | 540.32 | 1200 | 1645.2 | 12.9720 |
+| sg13g2_inv_4 | fall | 10 | 22.209 | 1686.4 | 12.8027 |
+| sg13g2_inv_4 | fall | 22.209 | 49.324 | 1664.2 | 13.2687 |
+| sg13g2_inv_4 | fall | 49.324 | 109.54 | 1657.3 | 13.5281 |
+| sg13g2_inv_4 | fall | 109.54 | 243.29 | 1656.5 | 13.5878 |
+| sg13g2_inv_4 | fall | 243.29 | 540.32 | 1655.6 | 13.7316 |
+| sg13g2_inv_4 | fall | 540.32 | 1200 | 1655.5 | 13.7616 |
+
+## Load capacitance
+
+C_L is the delay that a receiving cell adds to the driving cell on a lumped load over 0.69 R_dr of the bracket whose lower load is that load, for the receiving cell's input edge, and is what the stage model uses (drivers.csv has it at every load). C_out, the input charge of a lone cell over a full swing of its A pin over the supply, and C_half, the charge up to the pin's midpoint over half the supply, are printed beside and not used.
+
+| cell | input_edge | c_l_least_ff | c_l_greatest_ff | c_out_ff | c_half_ff | liberty_ff | liberty_range_ff | c_out_over_liberty |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_1 | rise | 1.7711 | 1.7777 | 3.7482 | 2.3417 | 2.9192 | 2.576 to 3.266 | 1.284 |
+| sg13g2_inv_1 | fall | 1.5335 | 1.5603 | 3.7497 | 2.3580 | 2.8157 | 2.57 to 3.245 | 1.332 |
+| sg13g2_inv_4 | rise | 6.0983 | 6.1252 | 12.6589 | 8.1615 | 11.4223 | 9.875 to 13.05 | 1.108 |
+| sg13g2_inv_4 | fall | 5.2343 | 5.4833 | 12.6632 | 8.1665 | 11.0198 | 9.89 to 13.17 | 1.149 |
+
+## Load check
+
+The driving cell with its receiving cell on the geometric mean of the two lightest loads, against 0.69 R_dr (C_int + L + C_L) with the bracket and C_L that the stage model takes for that load. The limit is 1%, and a run that misses it fails. swapped_error_pct is the same model with the other edge's C_L, printed and not judged.
+
+| cell | edge | load_ff | c_l_ff | r_dr_ohm | c_int_ff | ngspice_ps | model_ps | error_pct | swapped_error_pct |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_1 | rise | 13.277 | 1.7772 | 6591.9 | 4.0405 | 86.8461 | 86.8497 | +0.004 | -1.132 |
+| sg13g2_inv_1 | fall | 13.277 | 1.5603 | 6642.7 | 4.2288 | 87.3634 | 87.3882 | +0.028 | +1.167 |
+| sg13g2_inv_4 | rise | 14.903 | 6.1252 | 1674.5 | 12.0938 | 38.2504 | 38.269 | +0.049 | -1.890 |
+| sg13g2_inv_4 | fall | 14.903 | 5.4833 | 1686.4 | 12.8027 | 38.5502 | 38.6179 | +0.176 | +2.113 |
+
+## Stage errors
+
+Each entry is the worst of both edges and the 5 compared stages of the ngspice chain (full RC netlists), as the signed error, the bound ratio (over the larger of 5% and 2 ps) and the edge. The stage model, the transfer pi to the load and the driving-point pi at the driver output are judged. D2M of R_dr through the full RC netlist into C_L is printed and not judged.
+
+| cell | structure | stage_model stage delay | transfer_pi stage delay | driving_pi near-end delay | driving_pi near-end slew | d2m stage delay |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | -1.13% (0.23, rise) | +0.02% (0.00, fall) | +0.10% (0.02, fall) | -0.36% (0.07, rise) | -19.31% (3.86, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | -0.69% (0.14, rise) | +0.05% (0.01, fall) | +0.22% (0.04, fall) | -0.71% (0.14, rise) | -10.93% (2.19, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | -0.53% (0.11, rise) | +0.08% (0.02, fall) | +0.35% (0.07, fall) | -1.05% (0.21, rise) | -7.54% (1.51, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | -2.51% (0.50, rise) | +0.03% (0.01, rise) | +0.27% (0.05, rise) | -1.44% (0.25, rise) | -37.08% (7.42, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | -2.26% (0.45, rise) | +0.12% (0.02, rise) | +0.69% (0.14, fall) | -2.76% (0.55, rise) | -25.96% (5.19, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | -2.13% (0.43, rise) | +0.25% (0.05, rise) | +1.13% (0.23, fall) | -3.97% (0.79, rise) | -20.15% (4.03, fall) |
+
+## Worst of each judged figure
+
+| cell | edge | length_um | structure | stage | figure | quantity | model_ps | ngspice_ps | error_pct | bound_ratio | judged |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_4 | rise | 100 | pl_m2_w200_s210_l100 | 1 | stage_model | stage delay | 40.2049 | 41.2382 | -2.506 | 0.501 | yes |
+| sg13g2_inv_4 | rise | 300 | pl_m2_w200_s210_l300 | 1 | transfer_pi | stage delay | 81.7015 | 81.4998 | +0.248 | 0.050 | yes |
+| sg13g2_inv_4 | rise | 300 | pl_m2_w200_s210_l300 | 5 | driving_pi | near-end slew | 69.0614 | 71.9135 | -3.966 | 0.793 | yes |
+
+## Models left out
+
+None.
+
+## Wires without a chain
+
+A cell drives each parallel-lines structure of the list whose load stays inside the lumped loads of its driver runs, from 10 fF to the max_capacitance of its output pin: before the run by the hand estimate of C_w, alone and with the receiving cell's largest input capacitance in the Liberty, and in the chain stage by the extracted C_w with C_L of the lightest load.
+
+None.
+
+## Slews
+
+Input slew of each compared stage of the chain of full RC netlists, an edge naming the stage's output (slews.csv has every variant and the delays).
+
+| cell | structure | edge | stage 1 (ps) | stage 2 (ps) | stage 3 (ps) | stage 4 (ps) | stage 5 (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | rise | 79.77 | 76.75 | 76.69 | 76.67 | 76.67 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | fall | 91.23 | 90.49 | 90.24 | 90.23 | 90.25 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | rise | 138.91 | 136.18 | 136.15 | 136.13 | 136.14 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | fall | 160.20 | 160.12 | 159.95 | 159.95 | 159.94 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | rise | 198.20 | 196.04 | 196.06 | 196.04 | 196.05 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | fall | 229.50 | 230.26 | 230.18 | 230.19 | 230.14 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | rise | 31.74 | 29.52 | 29.50 | 29.49 | 29.49 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | fall | 35.80 | 35.16 | 34.99 | 35.00 | 34.99 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | rise | 46.99 | 45.21 | 45.24 | 45.23 | 45.24 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | fall | 53.74 | 53.68 | 53.56 | 53.58 | 53.57 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | rise | 62.49 | 61.38 | 61.46 | 61.46 | 61.45 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | fall | 72.06 | 72.79 | 72.73 | 72.74 | 72.73 |
