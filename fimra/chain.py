@@ -60,6 +60,8 @@ class ChainJob:
     thresholds: stage.Thresholds
     delays: dict
     source_load: float
+    # the cell netlist the deck includes, the kit's unless given
+    cells: Path | None = None
 
 
 @dataclass(frozen=True)
@@ -79,7 +81,8 @@ def chain_deck(job, folder, half):
     driving = job.line.driving.write(Path(folder) / f"{name}_driving.spice", f"{name}_driving", name)
     wires = {"full": name, "transfer": f"{name}_transfer", "driving": f"{name}_driving"}
     return DECK.read_text().format(
-        cell=job.cell, structure=name, header=f".include {job.header}", cells=stage.cells_netlist(),
+        cell=job.cell, structure=name, header=f".include {job.header}",
+        cells=job.cells if job.cells is not None else stage.cells_netlist(),
         netlist=grounded.resolve(), transfer=transfer.resolve(), driving=driving.resolve(), vdd=f"{job.vdd:g}",
         pulse=" ".join(f"{value:.6e}" for value in stage.pulse(stage.RAMP, half, job.vdd)),
         stages=stage_lines(job.cell, wires, job.source_load),
@@ -220,6 +223,7 @@ class Result:
     checks: list
     timings: dict
     notes: list
+    jobs: list = ()
 
 
 def pins(cell):
@@ -409,7 +413,7 @@ def measure(library, planned, structures, extractions, condition, runs, workers=
     for model in models:
         comparisons += compare(model, timings[model.cell, model.structure])
     checks = [check for cell, run in zip(cells, drivers) for check in cell_checks(cell, run)]
-    return Result(drivers, loads, load_checks, models, comparisons, checks, timings, notes)
+    return Result(drivers, loads, load_checks, models, comparisons, checks, timings, notes, chain_jobs)
 
 
 def load_check_misses(checks):

@@ -7,8 +7,9 @@ import sys
 import time
 from pathlib import Path
 
-from fimra import (FimraError, calibrate, cbcm, chain, corners, extract, factors, field, fit, handcalc, kit, layout,
-                   liberty, speed, spice, stage, window)
+from fimra import (FimraError, calibrate, cbcm, cells, chain, corners, extract, factors, field, fit, handcalc, kit,
+                   layout, liberty, speed, spice, sta, stage, window)
+from fimra.reports import chain as chain_report
 from fimra.reports import field as field_report
 from fimra.reports import stage as stage_report
 from fimra.reports import sweeps as sweep_report
@@ -131,8 +132,8 @@ def run(arguments):
                                      bench)
         hand = hand_estimates(structures, stack)
         with this.stage("sweep report"):
-            sweeps = sweep_report.write_sweep_files(this.folder, command, structures, extractions, results, leaky, steps,
-                                              condition, bench, kit, points, hand)
+            sweeps = sweep_report.write_sweep_files(this.folder, command, structures, extractions, results, leaky,
+                                                    steps, condition, bench, kit, points, hand)
         with this.stage("wire models and factor tests"):
             wire = factors.measure(structures, extractions, work / "runs", arguments.workers)
         with this.stage("wire-model report"):
@@ -144,10 +145,19 @@ def run(arguments):
         with this.stage("stage report"):
             stage_part = Part(*stage_report.write_stage(this.folder, command, library, drivers,
                                                          chain_notes + drivers.notes))
+        with this.stage("OpenSTA chain"):
+            timed = sta.measure(library.path, drivers, structures, extractions, work / "sta")
+        with this.stage("extracted cells"):
+            charges, differences = extracted_cells(drivers, condition, work, arguments.workers)
+        with this.stage("chain report"):
+            timing_missed = sta.misses(timed.comparisons)
+            written = chain_report.write_spef_set(this.folder, timed, timing_missed)
+            chain_part = Part(*chain_report.write_chain(this.folder, command, library, timed.comparisons,
+                                                        timing_missed, written, charges, differences))
         notes = warnings + outside_calibration(structures, calibrated) + chain_notes + drivers.notes
         with this.stage("summary"):
             write_run_summary(this, condition, bench, r_switch, list(calibrated.values()), hand, notes,
-                              [sweeps, wire_part, stage_part])
+                              [sweeps, wire_part, stage_part, chain_part])
     this.show()
 
     misses = run_misses(results, leaky, steps, bench, condition, sweeps.fits, hand, sweeps.left)
@@ -155,6 +165,21 @@ def run(arguments):
     misses += chain.load_check_misses(drivers.load_checks)
     if misses:
         raise SystemExit("\n".join(misses))
+
+
+def extracted_cells(drivers, condition, work, workers):
+    """The input charge of each driver cell extracted from the kit's layout, and its chain on every wire, against
+    the kit's netlists."""
+    names = list(dict.fromkeys(run.cell for run in drivers.drivers))
+    found = {name: cells.extract_cell(name, work / "cells") for name in names}
+    charges = cells.input_charges(list(found.values()), condition, work / "runs", workers)
+    jobs = [cells.CellChainJob(job, found[job.cell].path) for job in drivers.jobs]
+    timings = spice.run_pool(cells.cell_chain_run, jobs, workers, work / "runs")
+    differences = []
+    for job, extracted in zip(drivers.jobs, timings):
+        differences += cells.chain_differences(job.cell, job.line.name, drivers.timings[job.cell, job.line.name],
+                                               extracted)
+    return charges, differences
 
 
 def write_run_summary(this, condition, bench, r_switch, calibrations, hand, notes, parts):
@@ -283,7 +308,8 @@ def each(results):
 
 # the sweep benches: what cbcm.measure runs, the figures printed a structure, and the tables on standard error
 SWEEP_BENCHES = {
-    "cbcm": ({}, cbcm_figures, [(sweep_report.CBCM_COLUMNS, each), (sweep_report.SWEEP_COLUMNS, sweep_report.sweep_rows)]),
+    "cbcm": ({}, cbcm_figures, [(sweep_report.CBCM_COLUMNS, each),
+                                (sweep_report.SWEEP_COLUMNS, sweep_report.sweep_rows)]),
     "fit": ({"ideal": False, "reference": False}, lambda result: [("signal_margin", result.signal_margin())],
             [(sweep_report.FIT_COLUMNS, each)]),
     "cbcm_leaky": ({"leaky": True, "ideal": False}, lambda result: [("bound_ratio", result.bound_ratio)],
@@ -379,7 +405,7 @@ def plan_chain(corner, cells, structures):
 
 
 def chain_bench(arguments, work):
-    """Stage model and pi playback against the ngspice chain of each driver cell and wire.
+    """Stage model, pi playback and OpenSTA against the ngspice chain of each driver cell and wire.
 
     Every cell must drive a wire of the list. A cell and wire that the pending list names for a figure is left
     out of that figure's lines, and must still miss there.
@@ -391,7 +417,9 @@ def chain_bench(arguments, work):
     if idle:
         raise stage.StageError(f"{arguments.structures} gives {', '.join(idle)} no parallel lines inside "
                                f"max_capacitance, so the chain bench has nothing to judge")
-    listed = chain.listed_misses(PENDING, {(drive.cell, drive.structure) for drive in driven})
+    pairs = {(drive.cell, drive.structure) for drive in driven}
+    listed = chain.listed_misses(PENDING, pairs)
+    timing_listed = sta.listed_misses(PENDING, pairs)
     names = {drive.structure for drive in driven}
     structures = [structure for structure in structures if structure.name in names]
     condition = corners.condition(work / "headers", "typ")
@@ -409,9 +437,20 @@ def chain_bench(arguments, work):
         print(f"{name} = {comparison.bound_ratio:.6g}")
     print(table(stage_report.CHAIN_COLUMNS, [(c,) for c in result.comparisons]), file=sys.stderr)
 
+    timed = sta.measure(library.path, result, structures, extractions, work / "sta")
+    print(table(chain_report.STA_COLUMNS, [(c,) for c in timed.comparisons]), file=sys.stderr)
+    judged = [c for c in timed.comparisons if c.judged and (c.cell, c.structure) not in timing_listed]
+    for name, rows in (("stage_error_pct", [c for c in judged if c.stage != "chain"]),
+                       ("chain_error_pct", [c for c in judged if c.stage == "chain"])):
+        if rows:
+            print(f"{name} = {sta.worst(rows).error_pct:.6g}")
+
     missed = chain.misses(result.comparisons)
     passing = sorted(f"{figure}/{cell}/{structure}" for figure, cell, structure in listed
                      if (figure, cell, structure) not in missed)
+    timing_missed = sta.misses(timed.comparisons)
+    passing += sorted(f"chain/{cell}/{structure}" for cell, structure in timing_listed
+                      if (cell, structure) not in timing_missed)
     failures = [f"no chain: {note}" for note in result.notes]
     failures += chain.load_check_misses(result.load_checks)
     if passing:

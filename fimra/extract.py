@@ -364,7 +364,8 @@ def write_comb(path, name, width, space, length, resistance, resistance_neighbou
     return path
 
 
-MAGIC_SCRIPT = """\
+# loads one cell of a GDS file, and quits with a message where the file has none of that name
+LOAD_SCRIPT = """\
 gds read {gds}
 if {{[lsearch -exact [cellname list allcells] {name}] < 0}} {{
     puts "fimra: no cell {name} in {gds}"
@@ -372,6 +373,9 @@ if {{[lsearch -exact [cellname list allcells] {name}] < 0}} {{
 }}
 load {name}
 select top cell
+"""
+
+MAGIC_SCRIPT = LOAD_SCRIPT + """\
 extract path .
 extract do resistance
 extract all
@@ -400,29 +404,40 @@ def run_magic(gds_path, run_folder, magicrc=None, magic="magic"):
     run_folder.mkdir(parents=True, exist_ok=True)
     for stale in (f"{name}.ext", f"{name}.res.ext", f"{name}.c.spice", f"{name}.rc.spice", "magic.log"):
         (run_folder / stale).unlink(missing_ok=True)
-    script = run_folder / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds=_tcl_word(gds_path), name=_tcl_word(name)))
-
-    command = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name]
-    log_path = run_folder / "magic.log"
-    try:
-        with log_path.open("w") as log:
-            result = subprocess.run(command, cwd=run_folder, stdin=subprocess.DEVNULL,
-                                    stdout=log, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise ExtractionError(f"cannot run {shlex.join(command)}: {error}") from error
-
-    log = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ExtractionError(
-            f"magic exited with {result.returncode} on {gds_path} "
-            f"(negative is a signal; see {log_path})\n{_tail(log)}")
-    if DONE_MARKER not in log:
-        raise ExtractionError(f"magic stopped before the end of {script} (see {log_path})\n{_tail(log)}")
+    log_path = run_batch(magic, magicrc, run_folder, MAGIC_SCRIPT.format(gds=_tcl_word(gds_path), name=_tcl_word(name)),
+                         str(gds_path))
     for output in (f"{name}.ext", f"{name}.c.spice"):
         if not (run_folder / output).is_file():
             raise ExtractionError(f"magic wrote no {output} in {run_folder} (see {log_path})")
     return run_folder / f"{name}.ext", run_folder / f"{name}.c.spice"
+
+
+def run_batch(magic, magicrc, folder, text, what, refuse=None):
+    """Run Magic in batch mode on the script text in folder, and return its log's path.
+
+    refuse(log) may raise on the log first, and then a non-zero exit or a script that did not reach its end
+    raises.
+    """
+    script = Path(folder) / "extract.tcl"
+    script.write_text(text)
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name]
+    log_path = Path(folder) / "magic.log"
+    try:
+        with log_path.open("w") as log:
+            result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
+                                    stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise ExtractionError(f"cannot run {shlex.join(command)}: {error}") from error
+
+    log = log_path.read_text(errors="replace")
+    if refuse is not None:
+        refuse(log)
+    if result.returncode != 0:
+        raise ExtractionError(f"magic exited with {result.returncode} on {what} "
+                              f"(negative is a signal; see {log_path})\n{_tail(log)}")
+    if DONE_MARKER not in log:
+        raise ExtractionError(f"magic stopped before the end of {script} (see {log_path})\n{_tail(log)}")
+    return log_path
 
 
 def read_ext_resistance(ext_path):

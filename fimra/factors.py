@@ -196,7 +196,7 @@ def check_setups(group):
 MISS_PREFIX = "fimra-miss:"
 
 # pending rows of the driver cells' chain, which fimra/chain.py reads
-CHAIN_NAMESPACES = ("stage", "playback")
+CHAIN_NAMESPACES = ("stage", "playback", "chain")
 
 
 def miss_rows(path, error):

@@ -17,6 +17,13 @@ def _save(figure, path):
     return path
 
 
+def _label(axes, x, y, title, legend_size):
+    axes.set_xlabel(x)
+    axes.set_ylabel(y)
+    axes.set_title(title)
+    axes.legend(fontsize=legend_size)
+
+
 def error_histograms(folder, results, leaky):
     """Error of C against the charge reference, one PNG a structure and method (slope, dividing)."""
     paths = []
@@ -31,10 +38,7 @@ def error_histograms(folder, results, leaky):
             edges = np.histogram_bin_edges(everything, bins=12)
             for label, colour, errors in values:
                 axes.hist(errors, bins=edges, color=colour, alpha=0.6, label=f"{label} ({len(errors)})")
-            axes.set_xlabel("error against the charge reference (%)")
-            axes.set_ylabel("count")
-            axes.set_title(f"{free.structure}, {method}")
-            axes.legend(fontsize=8)
+            _label(axes, "error against the charge reference (%)", "count", f"{free.structure}, {method}", 8)
             paths.append(_save(figure, Path(folder) / f"error_{free.structure}_{method}.png"))
     return paths
 
@@ -139,4 +143,24 @@ def stage_error_histograms(folder, comparisons):
             axes.legend(fontsize=7)
             name = f"stage_error_{structure}_{figure}_{quantity.replace(' ', '_').replace('-', '_')}.png"
             paths.append(_save(plot, Path(folder) / name))
+    return paths
+
+
+def chain_delay_against_length(folder, comparisons):
+    """Mean compared-stage delay against wire length a cell, ngspice and each OpenSTA calculator and analysis."""
+    paths = []
+    stages = [c for c in comparisons if c.stage != "chain"]
+    for cell in dict.fromkeys(c.cell for c in stages):
+        mine = [c for c in stages if c.cell == cell]
+        lengths = sorted({c.length for c in mine})
+        plot, axes = plt.subplots(figsize=(5, 3.2))
+        first = [c for c in mine if (c.calculator, c.analysis) == (mine[0].calculator, mine[0].analysis)]
+        axes.plot(lengths, [np.mean([c.reference for c in first if c.length == length]) * 1e12 for length in lengths],
+                  "o-", color="black", label="ngspice")
+        for calculator, analysis in dict.fromkeys((c.calculator, c.analysis) for c in mine):
+            rows = [c for c in mine if (c.calculator, c.analysis) == (calculator, analysis)]
+            axes.plot(lengths, [np.mean([c.value for c in rows if c.length == length]) * 1e12 for length in lengths],
+                      "s--", label=f"OpenSTA {calculator} {analysis}")
+        _label(axes, "wire length (um)", "stage delay (ps)", f"{cell}, mean of the compared stages and edges", 7)
+        paths.append(_save(plot, Path(folder) / f"chain_delay_{cell}.png"))
     return paths

@@ -10,6 +10,7 @@ import pytest
 import results_codec
 from fimra import cli, corners, extract, liberty, spice
 from fimra import run as fimra_run
+from fimra.reports import chain as chain_report
 from fimra.reports import field as field_report
 from fimra.reports import stage as stage_report
 from fimra.reports import sweeps as sweep_report
@@ -46,6 +47,11 @@ def write_stage(root, folder, library, **arguments):
     return stage_report.write_stage(root / folder, library=read, **arguments)
 
 
+def write_chain(root, folder, library, **arguments):
+    read = liberty.read(liberty.library_path(corners.CORNERS[library["corner"]]), library["cells"])
+    return chain_report.write_chain(root / folder, library=read, **arguments)
+
+
 def write_summary(root, run, **arguments):
     return cli.write_run_summary(run_of(run, root), **arguments)
 
@@ -64,8 +70,8 @@ def write_failure(root, run, kept, error):
 
 
 WRITERS = {"write_sweep_files": write_sweep_files, "write_wire_models": write_wire_models,
-           "write_stage": write_stage, "write_summary": write_summary, "write_field": write_field,
-           "write_failure": write_failure}
+           "write_stage": write_stage, "write_chain": write_chain, "write_summary": write_summary,
+           "write_field": write_field, "write_failure": write_failure}
 
 # a failed stage, Ctrl-C before the first stage, and an error from outside fimra
 FAILURES = ("failed", "stopped", "crashed")

@@ -7,6 +7,7 @@ It runs `fimra run` on structures.toml with two workers and `fimra field` on the
 in process and in a temporary folder, and takes each writer's arguments as the run calls it (ngspice and Magic, a
 few minutes). A PNG is kept as an empty file of its name, because its bytes depend on the matplotlib release.
 """
+import dataclasses
 import inspect
 import json
 import os
@@ -73,9 +74,12 @@ class Recorder:
                 self.named(Path(arguments["folder"]), kind)
             if "run" in arguments and isinstance(arguments["run"], Run):
                 arguments["run"] = self.run_state(arguments["run"], kind)
-            if name == "write_stage":
+            if name in ("write_stage", "write_chain"):
                 # the test reads the Liberty from the kit, as the run does
                 arguments["library"] = {"corner": self.corner, "cells": list(self.cells)}
+            if name == "write_stage":
+                # the writer reads no chain job, each of which holds a whole RC netlist
+                arguments["result"] = dataclasses.replace(arguments["result"], jobs=())
                 self.kept = sorted(path.name for path in Path(arguments["folder"]).iterdir())
             saved = results_codec.encode(arguments, self.rename)
             returned = writer(*args, **kwargs)
@@ -135,6 +139,7 @@ def main():
     recorder.wrap(cli.sweep_report, "write_sweep_files", "run")
     recorder.wrap(cli.wire_report, "write_wire_models", "run")
     recorder.wrap(cli.stage_report, "write_stage", "run")
+    recorder.wrap(cli.chain_report, "write_chain", "run")
     recorder.wrap(cli, "write_run_summary", "run")
     recorder.wrap(cli.field_report, "write_field", "field")
 

@@ -184,6 +184,19 @@ Models left out:
 
 None.
 
+## OpenSTA chain
+
+Worst judged stage and chain error (chain.md, sta.csv).
+
+| cell | length_um | structure | calculator | analysis | stage | edge | sta_ps | ngspice_ps | error_pct | judged |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_4 | 200 | pl_m2_w200_s210_l200 | dmp_ceff_elmore | max | 1 | fall | 57.738 | 60.8428 | -5.103 | yes |
+| sg13g2_inv_1 | 200 | pl_m2_w200_s210_l200 | dmp_ceff_elmore | max | chain | rise | 913.976 | 877.918 | +4.107 | yes |
+
+Chains left out:
+
+None.
+
 ## Plots
 
 - error_pl_m2_w200_s210_l100_slope.png
@@ -214,6 +227,8 @@ None.
 - stage_error_pl_m2_w200_s210_l300_transfer_pi_stage_delay.png
 - stage_error_pl_m2_w200_s210_l300_driving_pi_near_end_delay.png
 - stage_error_pl_m2_w200_s210_l300_driving_pi_near_end_slew.png
+- chain_delay_sg13g2_inv_1.png
+- chain_delay_sg13g2_inv_4.png
 
 ## Stages
 
@@ -222,15 +237,18 @@ Wall time of each stage before the summary.
 | stage | seconds | state |
 | --- | --- | --- |
 | corner header | 0.0 | finished |
-| sidewall calibration | 10.3 | finished |
+| sidewall calibration | 12.2 | finished |
 | drawing and extraction | 1.8 | finished |
 | kit-rule extraction and field solutions | 1.6 | finished |
-| switch resistance and window plans | 4.8 | finished |
-| leak-free sweeps, ideal switches and charge reference | 22.1 | finished |
-| leaky sweeps | 13.0 | finished |
-| step check | 18.4 | finished |
-| sweep report | 2.5 | finished |
-| wire models and factor tests | 12.4 | finished |
-| wire-model report | 1.6 | finished |
-| driver cells and chain | 25.2 | finished |
-| stage report | 1.8 | finished |
+| switch resistance and window plans | 4.5 | finished |
+| leak-free sweeps, ideal switches and charge reference | 18.1 | finished |
+| leaky sweeps | 11.9 | finished |
+| step check | 16.0 | finished |
+| sweep report | 2.2 | finished |
+| wire models and factor tests | 12.0 | finished |
+| wire-model report | 1.3 | finished |
+| driver cells and chain | 27.6 | finished |
+| stage report | 2.2 | finished |
+| OpenSTA chain | 1.8 | finished |
+| extracted cells | 47.4 | finished |
+| chain report | 0.5 | finished |

@@ -7,16 +7,16 @@ Written by `fimra run --structures tests/cases/reports/structures.toml --workers
 | stage | seconds | state |
 | --- | --- | --- |
 | corner header | 0.0 | finished |
-| sidewall calibration | 10.3 | finished |
+| sidewall calibration | 12.2 | finished |
 | drawing and extraction | 1.8 | finished |
 | kit-rule extraction and field solutions | 1.6 | finished |
-| switch resistance and window plans | 4.8 | finished |
-| leak-free sweeps, ideal switches and charge reference | 22.1 | finished |
-| leaky sweeps | 13.0 | finished |
-| step check | 18.4 | finished |
-| sweep report | 2.5 | finished |
-| wire models and factor tests | 12.4 | finished |
-| wire-model report | 1.6 | finished |
+| switch resistance and window plans | 4.5 | finished |
+| leak-free sweeps, ideal switches and charge reference | 18.1 | finished |
+| leaky sweeps | 11.9 | finished |
+| step check | 16.0 | finished |
+| sweep report | 2.2 | finished |
+| wire models and factor tests | 12.0 | finished |
+| wire-model report | 1.3 | finished |
 | driver cells and chain | 1.5 | failed |
 
 ## Files
