@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding of the design review of the Fimra architecture (D1 to D27) and every case of the project's own second review. Each row gives the case that fails without its fix, its severity, the fix or the reason for none, and the test, sign-off row or run that covers it. The longer explanation of a fix is in the page of its stage, which the fix names. A finding whose stage is not built yet says so and names its row of signoff/pending.
+The table holds every finding of the design review of the Fimra architecture (D1 to D27), every case of the project's own second review (cases 1 to 4) and the project's later cases. Each row gives the case that fails without its fix, its severity, the fix or the reason for none, and the test, sign-off row or run that covers it. The longer explanation of a fix is in the page of its stage, which the fix names. A finding whose stage is not built yet says so and names its row of signoff/pending.
 
 The failing cases of D1 to D27 and their figures are those of the design review, each under the finding's own section, from the short simulations and hand calculations made during that review. The figures of the project's own cases and of the coverage come from the project's tests and runs, and each run is named where its figure is given.
 
@@ -20,7 +20,7 @@ Severity is one of three words. High marks a wrong figure that no row or check w
      - sg13g2_inv_1 at typ, driven by a 96.6 ps ramp into 23.4 fF, read 116.0 ps (rise) and 103.6 ps (fall) from the kit's schematic netlist against 127.4 and 117.9 ps in the kit's table, so the chain and ring rows would sit at or past their 10% bound on a correct design.
      - medium
      - Every measured cell is driven by an identical cell and every compared stage by the stage before it, and each cell is compared once with the kit's table at its second load before any stage figure (doc/stage.md). The check is printed and not bounded.
-     - Run 20261221-082117_058577b54c_run-workers2 read −3.92% and −1.16% for sg13g2_inv_1 and −5.41% and −2.83% for sg13g2_inv_4 (rise, fall), so three of the four lie outside the 2% that the Fimra architecture (SPEF and static timing) expects, which signoff/pending holds as cell_check, and tests/test_chain.py::test_cell_check_on_a_grid_point reads the table. The chain and ring rows stand in signoff/pending (sta_chain, ring_oscillator).
+     - Run 20261221-082117_058577b54c_run-workers2 read −3.92% and −1.16% for sg13g2_inv_1 and −5.41% and −2.83% for sg13g2_inv_4 (rise, fall), so three of the four lie outside the 2% that the Fimra architecture (SPEF and static timing) expects, which signoff/pending holds as cell_check, and tests/test_chain.py::test_cell_check_on_a_grid_point reads the table. Rows chain_stage and chain_total judge OpenSTA on the kit's Liberty against the chain of netlists (+5.50% and +4.11% in run 20261221-093920_59477aae4c_run-workers2), and the ring stands in signoff/pending (ring_oscillator).
    * - D2 The 5τ fault and the charge margin
      - The first short_half_period patch planned a point above the window on the 2000 µm line, so the window stage refused it, the bench crashed and signoff counted no catch, and a patch that dropped the switch term from τ passed, because the planner and the margin shared the wrong τ.
      - high
@@ -89,18 +89,18 @@ Severity is one of three words. High marks a wrong figure that no row or check w
    * - D15 Extracted cells in the chain
      - sg13g2_inv_4 extracted by Magic took 16.6 fF of input charge against 12.7 fF for the kit's netlist, and its chain ran 19.6% slower at 100 µm, so OpenSTA would read 14 to 22% fast and chain_stage would fail a correct design.
      - medium
-     - The driver runs and the ngspice chain use the kit's SPICE netlists (decks/driver.sp, decks/chain.sp, doc/stage.md). The chain of extracted cells is a report beside the OpenSTA chain, which is not built.
-     - tests/test_stage.py::test_driver_run_against_the_kit and row stage_model, both on the kit's netlists. The extracted cells stand in signoff/pending (sta_chain).
+     - The driver runs and the ngspice chain use the kit's SPICE netlists, and the chain of cells that Magic extracts from the kit's layouts is run beside as a report, with their input charge and the share that the extracted capacitors carry (doc/chain.md).
+     - Rows chain_stage and chain_total on the kit's netlists, and tests/test_cells.py. Run 20261221-093920_59477aae4c_run-workers2 read the extracted sg13g2_inv_4 chain 18.85% slower at 100 µm and 2.16% at 2000 µm, with 40% of the input-charge difference on the extracted capacitors.
    * - D16 Ends of the chain
      - A shaping stage that drove the first compared stage directly gave it a 12.5 ps input slew, under the table's least index of 18.6 ps, where OpenSTA's extrapolation read 12% slow, and an unloaded last cell gave 41.5 ps against 35 ps elsewhere.
      - medium
-     - A source cell drives a shaping stage on the same wire, two tail stages follow the compared ones, and the slew at every compared input is printed (doc/stage.md). The Verilog side comes with the OpenSTA chain, which is not built.
-     - tests/test_chain.py::test_stage_lines. In run 20261221-082117_058577b54c_run-workers2 the first compared input's slew lay within 9.4% of the fifth's at worst (sg13g2_inv_4 at 2000 µm, 389.20 against 429.48 ps), and the Verilog side stands in signoff/pending (sta_chain).
+     - A source cell drives a shaping stage on the same wire, two tail stages follow the compared ones, and the slew at every compared input is printed (doc/stage.md). The Verilog netlist starts at the first compared stage's input and ends each compared wire on a cell (doc/chain.md).
+     - tests/test_chain.py::test_stage_lines. In run 20261221-082117_058577b54c_run-workers2 the first compared input's slew lay within 9.4% of the fifth's at worst (sg13g2_inv_4 at 2000 µm, 389.20 against 429.48 ps); tests/test_sta.py::test_netlist_ends_on_the_output_port holds the Verilog's ends.
    * - D17 Delay calculator and analysis
      - With arnoldi the sg13g2_inv_4 chain read +11.6, +11.4 and +15.4% at 500, 1000 and 2000 µm, prima returned the dmp_ceff_elmore figures without a warning, and the max and min analyses differed by about 8 points at 100 and 200 µm.
      - medium
-     - Not built. The Fimra architecture (SPEF and static timing) judges dmp_ceff_elmore with the max analysis, prints arnoldi and the min analysis beside, and does not use prima.
-     - signoff/pending row sta_chain.
+     - dmp_ceff_elmore with the max analysis is judged, and arnoldi and the min analysis are printed beside, and prima is not used (doc/chain.md).
+     - Rows chain_stage and chain_total, with the faults spef_cap_unit and long_nmos, and tests/test_sta.py::test_wire_delay_against_elmore. Run 20261221-093920_59477aae4c_run-workers2 read arnoldi up to +18.83% and the min analysis down to −10.50% beside the judged +5.50%.
    * - D18 Stage-delay fit on lumped loads
      - One straight line through five loads from 10 fF to 1.2 pF gave 0.69 R_dr = 1.214 ps/fF and C_int = 6.8 fF for sg13g2_inv_4's rise, and the model read 44.0 ps at 100 µm against 40.7 ps from the table, a bound ratio of 1.6.
      - medium
@@ -171,3 +171,8 @@ Severity is one of three words. High marks a wrong figure that no row or check w
      - medium
      - Closed by D22 to D24. The model takes C_L, the receiving cell's chain-equivalent load, and prints C_out and C_half beside and unused (doc/stage.md).
      - Row stage_model. In run 20261221-082117_058577b54c_run-workers2 sg13g2_inv_4 took 12.66 fF over a full swing and 8.16 fF up to its input's midpoint (rising input), and the model read −1.13% at sg13g2_inv_1's 100 µm and −2.51% at sg13g2_inv_4's.
+   * - Case 5 The planted long NMOS against chain_stage
+     - With stage 3's NMOS twice as long in the ngspice chain, the worst judged stage read −8.76% (sg13g2_inv_4, 100 µm, stage 2 fall), inside the 10% of chain_stage, so the row passes a chain one of whose cells is far from the kit's.
+     - medium
+     - None to the limit, which is the specification's, and none to the fault, which stays as specified. The miss stands open in signoff/pending (doc/chain.md).
+     - The fault long_nmos of signoff/fimra.toml, open as fimra:faults:long_nmos; the correct chain reads +5.50% at worst in run 20261221-093920_59477aae4c_run-workers2.

@@ -38,7 +38,7 @@ def read_back(path):
     return nets
 
 
-# the ladder's SPEF, against a file written out by hand from its netlist
+# the ladder's SPEF against a file written from its netlist element by element, not by fimra/spef.py
 
 def test_ladder_matches_the_hand_written_file(tmp_path, ladder):
     wires = [Wire("mid", "u1:Y", "u2:A", ladder), Wire("out", "u2:Y", "out", ladder)]

@@ -31,6 +31,15 @@ A stage delay runs from a stage's input to the next stage's input, and compares 
 
 A cell and wire whose judged stage or chain error passes 10% stands in signoff/pending as `fimra-miss:chain/CELL/STRUCTURE` with its error, and its SPEF is left out of the run folder's spef/. The bench prints no figure for a listed chain, and fails when a listed one meets the limit.
 
+## Planted faults
+
+| Patch | Fault | Must fail |
+| --- | --- | --- |
+| tests/faults/spef_cap_unit.patch | the SPEF's `*C_UNIT` reads PF while the capacitances are written in fF | spec:chain_total |
+| tests/faults/long_nmos.patch | the full chain's stage 3 in ngspice is the cell with its NMOS twice as long | spec:chain_stage |
+
+The long NMOS is not caught. In the `.ci/run` of 59477aa its chain read −8.76% at worst (sg13g2_inv_4, 100 µm, stage 2 fall), inside the limit, because the doubled length slows the cell's fall by only about a tenth. It stands open in signoff/pending, so the sign-off reads OPEN and not PASS, and neither the fault nor the limit was changed to make it fail.
+
 ## Extracted cells
 
 `fimra run` extracts sg13g2_inv_1 and sg13g2_inv_4 from the kit's layouts with Magic and the kit's own tech (fimra/cells.py), checks their devices against the kit's netlists, and reports, beside the judged chain, the input charge of each cell over a full swing of A and the chain of extracted cells on every wire against the chain of the kit's netlists. The share of the input-charge difference that the extracted capacitors on A carry is taken from a second run of the cell without them, and compared with their sum, each weighted by the swing across it (the capacitor from Y to A counts twice). This is a report and not a gate (design review, D15).
@@ -45,3 +54,18 @@ A cell and wire whose judged stage or chain error passes 10% stands in signoff/p
 | cell_charge.csv | input charge of the kit's and the extracted cells, and the share that the extracted capacitors carry |
 | extracted_chain.csv | the chain of extracted cells against the chain of netlists, a cell, wire and input edge |
 | chain_delay_CELL.png | mean compared-stage delay against wire length, ngspice and each calculator and analysis |
+
+## Results
+
+Run 20261221-093920_59477aae4c_run-workers2 (`fimra run`, typ), whose chain.md is reports/chain-typ.md, gave these worst errors over every compared stage, edge, cell and wire of the default list.
+
+| Calculator and analysis | Worst stage | Worst chain |
+| --- | --- | --- |
+| dmp_ceff_elmore, max (judged) | +5.50%, sg13g2_inv_1, 1000 µm, stage 5, rise | +4.11%, sg13g2_inv_1, 200 µm, rise |
+| dmp_ceff_elmore, min | −10.50%, sg13g2_inv_4, 100 µm, stage 5, fall | −8.59%, sg13g2_inv_4, 100 µm, fall |
+| arnoldi, max | +18.83%, sg13g2_inv_4, 2000 µm, stage 5, rise | +16.22%, sg13g2_inv_4, 2000 µm, fall |
+| arnoldi, min | +17.30%, sg13g2_inv_4, 2000 µm, stage 5, rise | +14.85%, sg13g2_inv_4, 2000 µm, fall |
+
+No chain was left out. The judged calculator reads slow on every sg13g2_inv_1 wire, by 4.4 to 5.5% at the worst stage, and within 5.1% either way on sg13g2_inv_4. arnoldi reads 12 to 16% slow over the sg13g2_inv_4 chain from 500 µm up, as the architecture's probe did, and the min analysis reads up to 10.5% fast at 100 and 200 µm, where the receiving pin is a large part of the load.
+
+The extracted sg13g2_inv_4 took 16.56 fF of input charge over a full swing against 12.66 fF for the kit's netlist. Its capacitors on A carry 1.57 fF of the 3.90 fF difference (40%), counted with the capacitor from Y to A twice because Y swings the other way, where the architecture's plain sum read about 1.1 fF. The rest was not traced in this run. For sg13g2_inv_1 (4.18 against 3.75 fF) the capacitors carry all of it. The chain of extracted sg13g2_inv_4 cells ran 18.85% slower at 100 µm and 2.16% slower at 2000 µm, and that of sg13g2_inv_1 4.17% slower at 100 µm and 0.55% at 1000 µm.
