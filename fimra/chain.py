@@ -50,7 +50,9 @@ def measured_nodes():
 
 
 @dataclass(frozen=True)
-class ChainJob:
+class StageJob:
+    """One cell on one wire at a corner, with the stage model's delay of each output edge, which sets the stop
+    time and the step of a run."""
     cell: str
     length: float
     network: Network
@@ -59,6 +61,10 @@ class ChainJob:
     vdd: float
     thresholds: stage.Thresholds
     delays: dict
+
+
+@dataclass(frozen=True)
+class ChainJob(StageJob):
     source_load: float
     # the cell netlist the deck includes, the kit's unless given
     cells: Path | None = None
@@ -366,8 +372,20 @@ def lines_by_structure(structures, extractions):
     return found
 
 
-def measure(library, planned, structures, extractions, condition, runs, workers=None):
-    """Driver runs of every cell of the plan, then one chain a cell and wire that it drives.
+@dataclass(frozen=True)
+class Prepared:
+    """The driver runs of every cell, and the stage models and chain jobs of every wire that a cell drives."""
+    cells: list
+    drivers: list
+    loads: dict
+    load_checks: list
+    models: list
+    jobs: list
+    notes: list
+
+
+def prepare(library, planned, structures, extractions, condition, runs, workers=None):
+    """Driver runs of every cell of the plan, and the stage model and chain job of each wire that it drives.
 
     planned holds the drives chosen before the run. Each is checked again with the extracted C_w and the measured
     C_L, and one whose load now leaves the lumped loads gets no chain and a note.
@@ -406,14 +424,21 @@ def measure(library, planned, structures, extractions, condition, runs, workers=
         chain_jobs.append(ChainJob(drive.cell, drive.length, network, line, condition.header, condition.vdd,
                                    thresholds, {edge: model.delay for edge, model in found.items()},
                                    line.capacitance + max(run.pin_capacitance.values())))
-    chains = spice.run_pool(chain_run, chain_jobs, workers, runs)
+    return Prepared(cells, drivers, loads, load_checks, models, chain_jobs, notes)
 
-    timings = {(job.cell, job.line.name): found for job, found in zip(chain_jobs, chains)}
+
+def measure(library, planned, structures, extractions, condition, runs, workers=None):
+    """Driver runs of every cell of the plan, then one chain a cell and wire that it drives."""
+    ready = prepare(library, planned, structures, extractions, condition, runs, workers)
+    chains = spice.run_pool(chain_run, ready.jobs, workers, runs)
+
+    timings = {(job.cell, job.line.name): found for job, found in zip(ready.jobs, chains)}
     comparisons = []
-    for model in models:
+    for model in ready.models:
         comparisons += compare(model, timings[model.cell, model.structure])
-    checks = [check for cell, run in zip(cells, drivers) for check in cell_checks(cell, run)]
-    return Result(drivers, loads, load_checks, models, comparisons, checks, timings, notes, chain_jobs)
+    checks = [check for cell, run in zip(ready.cells, ready.drivers) for check in cell_checks(cell, run)]
+    return Result(ready.drivers, ready.loads, ready.load_checks, ready.models, comparisons, checks, timings,
+                  ready.notes, ready.jobs)
 
 
 def load_check_misses(checks):

@@ -8,8 +8,9 @@ import time
 from pathlib import Path
 
 from fimra import (FimraError, calibrate, cbcm, cells, chain, corners, extract, factors, field, fit, handcalc, kit,
-                   layout, liberty, speed, spice, sta, stage, window)
+                   layout, liberty, predict, ring, speed, spice, sta, stage, window)
 from fimra.reports import chain as chain_report
+from fimra.reports import ring as ring_report
 from fimra.reports import field as field_report
 from fimra.reports import stage as stage_report
 from fimra.reports import sweeps as sweep_report
@@ -148,16 +149,23 @@ def run(arguments):
         with this.stage("OpenSTA chain"):
             timed = sta.measure(library.path, drivers, structures, extractions, work / "sta")
         with this.stage("extracted cells"):
-            charges, differences = extracted_cells(drivers, condition, work, arguments.workers)
+            extracted, charges, differences = extracted_cells(drivers, condition, work, arguments.workers)
         with this.stage("chain report"):
             timing_missed = sta.misses(timed.comparisons)
             written = chain_report.write_spef_set(this.folder, timed, timing_missed)
             chain_part = Part(*chain_report.write_chain(this.folder, command, library, timed.comparisons,
                                                         timing_missed, written, charges, differences))
-        notes = warnings + outside_calibration(structures, calibrated) + chain_notes + drivers.notes
+        with this.stage("rings"):
+            rings, periods, kit_rings, cell_rings = rings_of(library, drivers, structures, extractions, extracted,
+                                                             work, arguments.workers)
+        with this.stage("ring report"):
+            predictions, wires, ring_notes = predictions_of(rings, drivers.jobs)
+            ring_part = Part(*ring_report.write_ring(this.folder, command, rings, periods, predictions, wires,
+                                                     ring_notes, kit_rings, cell_rings))
+        notes = warnings + outside_calibration(structures, calibrated) + chain_notes + drivers.notes + ring_notes
         with this.stage("summary"):
             write_run_summary(this, condition, bench, r_switch, list(calibrated.values()), hand, notes,
-                              [sweeps, wire_part, stage_part, chain_part])
+                              [sweeps, wire_part, stage_part, chain_part, ring_part])
     this.show()
 
     misses = run_misses(results, leaky, steps, bench, condition, sweeps.fits, hand, sweeps.left)
@@ -179,7 +187,45 @@ def extracted_cells(drivers, condition, work, workers):
     for job, extracted in zip(drivers.jobs, timings):
         differences += cells.chain_differences(job.cell, job.line.name, drivers.timings[job.cell, job.line.name],
                                                extracted)
-    return charges, differences
+    return found, charges, differences
+
+
+def rings_of(library, drivers, structures, extractions, extracted, work, workers):
+    """The ring of each cell and wire, its period against OpenSTA, and the same ring on the kit's Magic rule and
+    with the extracted cells."""
+    jobs = ring.jobs_of(drivers.jobs)
+    driven = {job.line.name for job in jobs}
+    lines = chain.lines_by_structure(structures, extractions)
+    kit_structures = [structure for structure in structures if structure.name in driven]
+    kit_extractions = [extract.extract_structure(structure, work / "structures", work / "extract_kit",
+                                                 magicrc=extract.default_magicrc()) for structure in kit_structures]
+    kit_lines = chain.lines_by_structure(kit_structures, kit_extractions)
+    kit_jobs = [dataclasses.replace(job, line=kit_lines[job.line.name][0], network=kit_lines[job.line.name][1])
+                for job in jobs]
+    cell_jobs = [dataclasses.replace(job, cells=extracted[job.cell].path) for job in jobs]
+    found = spice.run_pool(ring.ring_run, jobs + kit_jobs + cell_jobs, workers, work / "runs")
+    rings, kit_rings, cell_rings = found[:len(jobs)], found[len(jobs):2 * len(jobs)], found[2 * len(jobs):]
+    periods = ring.against_sta(rings, {name: network for name, (_, network) in lines.items()}, library.path,
+                               work / "sta_ring")
+    return rings, periods, kit_rings, cell_rings
+
+
+def predictions_of(rings, jobs):
+    """The prediction of each cell that drives enough lengths, c against its line's 0.38 r c, and a note for each
+    cell that does not."""
+    predictions, wires, notes = [], {}, []
+    for cell, pairs in ring.stage_delays(rings).items():
+        try:
+            found = predict.predict(cell, pairs)
+        except predict.PredictionError as error:
+            notes.append(f"no prediction for {cell}: {error}")
+            continue
+        predictions.append(found)
+        mine = [job for job in jobs if job.cell == cell]
+        per_micron = predict.line_per_micron([job.length for job in mine], [job.line.resistance for job in mine],
+                                             [job.line.capacitance for job in mine])
+        wires[cell] = predict.against_wire(found, *per_micron)
+    return predictions, wires, notes
 
 
 def write_run_summary(this, condition, bench, r_switch, calibrations, hand, notes, parts):
@@ -269,6 +315,9 @@ def run_bench(arguments, work):
         return
     if arguments.name == "chain":
         chain_bench(arguments, work)
+        return
+    if arguments.name == "ring":
+        ring_bench(arguments, work)
         return
     condition = corners.condition(work / "headers", "typ")
     structures, extractions, _, _ = build_structures(arguments, work)
@@ -404,11 +453,10 @@ def plan_chain(corner, cells, structures):
     return library, planned, notes
 
 
-def chain_bench(arguments, work):
-    """Stage model, pi playback and OpenSTA against the ngspice chain of each driver cell and wire.
+def driven_pairs(arguments, bench_name):
+    """The Liberty with the driver cells, the plan of the list's wires, and the (cell, structure) pairs driven.
 
-    Every cell must drive a wire of the list. A cell and wire that the pending list names for a figure is left
-    out of that figure's lines, and must still miss there.
+    A bench refuses a list that leaves a cell without a wire, because it would have nothing to judge for it.
     """
     structures, _ = read_list(arguments)
     library, planned, _ = plan_chain("typ", arguments.cells, structures)
@@ -416,15 +464,29 @@ def chain_bench(arguments, work):
     idle = [cell for cell in arguments.cells if not any(drive.cell == cell for drive in driven)]
     if idle:
         raise stage.StageError(f"{arguments.structures} gives {', '.join(idle)} no parallel lines inside "
-                               f"max_capacitance, so the chain bench has nothing to judge")
-    pairs = {(drive.cell, drive.structure) for drive in driven}
-    listed = chain.listed_misses(PENDING, pairs)
-    timing_listed = sta.listed_misses(PENDING, pairs)
-    names = {drive.structure for drive in driven}
+                               f"max_capacitance, so the {bench_name} bench has nothing to judge")
+    return structures, library, planned, {(drive.cell, drive.structure) for drive in driven}
+
+
+def driven_lines(arguments, structures, planned, work):
+    """The driven parallel lines of the list, drawn and extracted with the calibrated rule, and the typ corner."""
+    names = {drive.structure for drive in planned if drive.driven}
     structures = [structure for structure in structures if structure.name in names]
     condition = corners.condition(work / "headers", "typ")
     _, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, work)
-    extractions = extract_all(structures, calibrated, work)
+    return structures, extract_all(structures, calibrated, work), condition
+
+
+def chain_bench(arguments, work):
+    """Stage model, pi playback and OpenSTA against the ngspice chain of each driver cell and wire.
+
+    Every cell must drive a wire of the list. A cell and wire that the pending list names for a figure is left
+    out of that figure's lines, and must still miss there.
+    """
+    structures, library, planned, pairs = driven_pairs(arguments, "chain")
+    listed = chain.listed_misses(PENDING, pairs)
+    timing_listed = sta.listed_misses(PENDING, pairs)
+    structures, extractions, condition = driven_lines(arguments, structures, planned, work)
     result = chain.measure(library, planned, structures, extractions, condition, work / "runs", arguments.workers)
     print(table(stage_report.CELL_CHECK_COLUMNS, [(check,) for check in result.checks]), file=sys.stderr)
     print(table(stage_report.LOAD_CHECK_COLUMNS, [(check,) for check in result.load_checks]), file=sys.stderr)
@@ -455,6 +517,27 @@ def chain_bench(arguments, work):
     failures += chain.load_check_misses(result.load_checks)
     if passing:
         failures.append(f"{PENDING} lists these as misses, and they now meet the bound: {', '.join(passing)}")
+    if failures:
+        raise SystemExit("\n".join(failures))
+
+
+def ring_bench(arguments, work):
+    """Ring period against OpenSTA, and the stage delay against length predicted at each unseen inner length."""
+    structures, library, planned, _ = driven_pairs(arguments, "ring")
+    structures, extractions, condition = driven_lines(arguments, structures, planned, work)
+    ready = chain.prepare(library, planned, structures, extractions, condition, work / "runs", arguments.workers)
+    rings = spice.run_pool(ring.ring_run, ring.jobs_of(ready.jobs), arguments.workers, work / "runs")
+    networks = {name: network for name, (_, network) in chain.lines_by_structure(structures, extractions).items()}
+    periods = ring.against_sta(rings, networks, library.path, work / "sta")
+    print(table(ring_report.PERIOD_COLUMNS, [(c,) for c in periods]), file=sys.stderr)
+    print(f"period_error_pct = {ring.worst(periods).error_pct:.6g}")
+
+    predictions = [predict.predict(cell, pairs) for cell, pairs in ring.stage_delays(rings).items()]
+    print(table(ring_report.HELD_OUT_COLUMNS, [(held,) for found in predictions for held in found.held_out]),
+          file=sys.stderr)
+    print(f"prediction_bound_ratio = {predict.worst_prediction(predictions).bound_ratio:.6g}")
+    failures = [f"no chain: {note}" for note in ready.notes]
+    failures += chain.load_check_misses(ready.load_checks)
     if failures:
         raise SystemExit("\n".join(failures))
 
@@ -565,7 +648,8 @@ def parser():
     run_parser.set_defaults(function=run)
 
     bench_parser = commands.add_parser("bench", help="a sign-off bench, printing its figures")
-    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step", "cbcm_leaky", "fit", "field", "factors", "chain"])
+    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step", "cbcm_leaky", "fit", "field", "factors", "chain",
+                                               "ring"])
     bench_parser.set_defaults(function=bench)
 
     field_parser = commands.add_parser("field", help="field reference and sidewall calibration with every comparison")

@@ -164,3 +164,22 @@ def chain_delay_against_length(folder, comparisons):
         _label(axes, "wire length (um)", "stage delay (ps)", f"{cell}, mean of the compared stages and edges", 7)
         paths.append(_save(plot, Path(folder) / f"chain_delay_{cell}.png"))
     return paths
+
+
+def ring_frequency_against_length(folder, rows):
+    """Ring frequency against wire length a cell, with the bands of the kit's rule and of the extracted cells."""
+    paths = []
+    for cell in dict.fromkeys(r.cell for r, *_ in rows):
+        mine = sorted([row for row in rows if row[0].cell == cell], key=lambda row: row[0].length)
+        lengths = [r.length for r, *_ in mine]
+        plot, axes = plt.subplots(figsize=(5, 3.2))
+        axes.plot(lengths, [r.frequency * 1e-6 for r, *_ in mine], "o-", color="black", label="calibrated rule")
+        for index, label, style in ((2, "kit's Magic rule", "s--"), (3, "extracted cells", "^:")):
+            points = [(row[0].length, row[index].frequency * 1e-6) for row in mine if row[index] is not None]
+            if points:
+                axes.plot(*zip(*points), style, label=label)
+        axes.set_xscale("log")
+        axes.set_yscale("log")
+        _label(axes, "wire length (um)", "ring frequency (MHz)", f"{cell}, 11 stages", 7)
+        paths.append(_save(plot, Path(folder) / f"ring_frequency_{cell}.png"))
+    return paths

@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from fimra import FimraError, chain, liberty, spef
+from fimra import FimraError, chain, liberty, spef, wiremodel
 from fimra.stage import EDGES, opposite
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "chain.tcl"
@@ -380,12 +380,7 @@ def compare(cell, structure, length, found, reference):
     return rows
 
 
-def worst(rows):
-    """The row with the largest error by size; the first of equals."""
-    rows = list(rows)
-    if not rows:
-        raise StaError("no OpenSTA comparison to pick the worst of")
-    return max(rows, key=lambda row: abs(row.error_pct))
+worst = wiremodel.worst_error
 
 
 def misses(rows):

@@ -64,6 +64,14 @@ def worst(comparisons):
     return max(comparisons, key=lambda comparison: comparison.bound_ratio)
 
 
+def worst_error(rows):
+    """The row with the largest error_pct by size; the first of equals."""
+    rows = list(rows)
+    if not rows:
+        raise ModelError("no comparison to pick the worst of")
+    return max(rows, key=lambda row: abs(row.error_pct))
+
+
 def read_line(path):
     """The RC netlist of a structure, checked for what the wire models need."""
     try:

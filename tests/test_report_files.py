@@ -12,6 +12,7 @@ from fimra import cli, corners, extract, liberty, spice
 from fimra import run as fimra_run
 from fimra.reports import chain as chain_report
 from fimra.reports import field as field_report
+from fimra.reports import ring as ring_report
 from fimra.reports import stage as stage_report
 from fimra.reports import sweeps as sweep_report
 from fimra.reports import wire_models as wire_report
@@ -52,6 +53,10 @@ def write_chain(root, folder, library, **arguments):
     return chain_report.write_chain(root / folder, library=read, **arguments)
 
 
+def write_ring(root, folder, **arguments):
+    return ring_report.write_ring(root / folder, **arguments)
+
+
 def write_summary(root, run, **arguments):
     return cli.write_run_summary(run_of(run, root), **arguments)
 
@@ -70,7 +75,8 @@ def write_failure(root, run, kept, error):
 
 
 WRITERS = {"write_sweep_files": write_sweep_files, "write_wire_models": write_wire_models,
-           "write_stage": write_stage, "write_chain": write_chain, "write_summary": write_summary,
+           "write_stage": write_stage, "write_chain": write_chain, "write_ring": write_ring,
+           "write_summary": write_summary,
            "write_field": write_field, "write_failure": write_failure}
 
 # a failed stage, Ctrl-C before the first stage, and an error from outside fimra

@@ -140,6 +140,7 @@ def main():
     recorder.wrap(cli.wire_report, "write_wire_models", "run")
     recorder.wrap(cli.stage_report, "write_stage", "run")
     recorder.wrap(cli.chain_report, "write_chain", "run")
+    recorder.wrap(cli.ring_report, "write_ring", "run")
     recorder.wrap(cli, "write_run_summary", "run")
     recorder.wrap(cli.field_report, "write_field", "field")
 

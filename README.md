@@ -174,7 +174,8 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 | NumPy and SciPy | the field solver (sparse LU) and the fits |
 | Matplotlib | the histograms and plots of a run |
 | ngspice 45 and libngspice | every simulation |
-| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, standard-cell SPICE netlists and Liberty, Magic's extraction rules and the typical ITF stack |
+| OpenSTA 3.1 (`sta`) | the static timing of each chain on the kit's Liberty and the project's SPEF |
+| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, standard-cell SPICE netlists, layouts and Liberty, Magic's extraction rules and the typical ITF stack |
 | `signoff` | the project's sign-off |
 
 The method and its figures are described in doc/, the project's reference manual, and doc/design_review.rst is its design review table: each finding with its failing case, its severity, its fix and the test or run that covers it.

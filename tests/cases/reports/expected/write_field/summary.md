@@ -12,7 +12,7 @@ Written by `fimra field` (fimra/reports/field.py) on the typical ITF stack. The 
 ## Metal2
 
 Metal2 extracted with the calibrated sidewall rule a = 44.868 aF/um, b = 0.160 um (the kit's is a = 40.981 aF/um, b = -0.033 um).
-The grid change is 0.199% and the boundary change 0.221%. The solves and fits of this layer took 26.7 s of CPU (Magic's runs not counted).
+The grid change is 0.199% and the boundary change 0.221%. The solves and fits of this layer took 29.2 s of CPU (Magic's runs not counted).
 
 | structure | role | width_um | space_um | c_sub_kit_ff | c_ab_kit_ff | c_sub_ff | c_ab_ff | c_sub_field_ff | c_ab_field_ff | kit_sub_ratio | kit_ab_ratio | sub_ratio | ab_error_pct | total_error_pct | total_drawn_field_ff |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -55,5 +55,5 @@ Wall time of each stage before the report.
 | stage | seconds | state |
 | --- | --- | --- |
 | ITF and plate check | 0.1 | finished |
-| area capacitance | 4.2 | finished |
-| Metal2 field solutions, calibration and comparisons | 50.1 | finished |
+| area capacitance | 4.4 | finished |
+| Metal2 field solutions, calibration and comparisons | 53.5 | finished |

@@ -6,6 +6,11 @@ Only the switches follow the corner: the MOS models, the supply and the temperat
 
 Metal2 extracted with the calibrated sidewall rule a = 44.868 aF/um, b = 0.160 um (the kit's is a = 40.981 aF/um, b = -0.033 um).
 
+## Notes
+
+- no prediction for sg13g2_inv_1: sg13g2_inv_1 has 3 lengths; holding one out and keeping a residual needs 5
+- no prediction for sg13g2_inv_4: sg13g2_inv_4 has 3 lengths; holding one out and keeping a residual needs 5
+
 ## Extraction
 
 | structure | length_um | c_sub_ff | c_ab_ff | c_b_sub_ff | c_total_ff | c_per_um_ff | c_sub_kit_ff | c_ab_kit_ff | c_sub_field_ff | c_ab_field_ff | total_field_ratio | r_w_ohm | r_drawn_ohm | r_target_ohm | c_ratio | r_ratio | m1_ps | m1_ratio | t50_ps | t50_ratio |
@@ -197,6 +202,17 @@ Chains left out:
 
 None.
 
+## Ring oscillators
+
+Period against OpenSTA and the worst unseen length (ring.md).
+
+| cell | length_um | structure | period_ps | sta_period_ps | error_pct |
+| --- | --- | --- | --- | --- | --- |
+| sg13g2_inv_1 | 200 | pl_m2_w200_s210_l200 | 3861.67 | 4008.21 | +3.795 |
+
+| cell | length_um | predicted_ps | ring_ps | error_pct | bound_ratio |
+| --- | --- | --- | --- | --- | --- |
+
 ## Plots
 
 - error_pl_m2_w200_s210_l100_slope.png
@@ -229,6 +245,8 @@ None.
 - stage_error_pl_m2_w200_s210_l300_driving_pi_near_end_slew.png
 - chain_delay_sg13g2_inv_1.png
 - chain_delay_sg13g2_inv_4.png
+- ring_frequency_sg13g2_inv_1.png
+- ring_frequency_sg13g2_inv_4.png
 
 ## Stages
 
@@ -240,15 +258,17 @@ Wall time of each stage before the summary.
 | sidewall calibration | 12.2 | finished |
 | drawing and extraction | 1.8 | finished |
 | kit-rule extraction and field solutions | 1.6 | finished |
-| switch resistance and window plans | 4.5 | finished |
-| leak-free sweeps, ideal switches and charge reference | 18.1 | finished |
-| leaky sweeps | 11.9 | finished |
-| step check | 16.0 | finished |
-| sweep report | 2.2 | finished |
-| wire models and factor tests | 12.0 | finished |
-| wire-model report | 1.3 | finished |
-| driver cells and chain | 27.6 | finished |
+| switch resistance and window plans | 4.1 | finished |
+| leak-free sweeps, ideal switches and charge reference | 22.4 | finished |
+| leaky sweeps | 11.2 | finished |
+| step check | 18.5 | finished |
+| sweep report | 2.8 | finished |
+| wire models and factor tests | 12.7 | finished |
+| wire-model report | 1.7 | finished |
+| driver cells and chain | 28.5 | finished |
 | stage report | 2.2 | finished |
 | OpenSTA chain | 1.8 | finished |
-| extracted cells | 47.4 | finished |
-| chain report | 0.5 | finished |
+| extracted cells | 39.6 | finished |
+| chain report | 0.3 | finished |
+| rings | 93.5 | finished |
+| ring report | 0.6 | finished |

@@ -10,13 +10,13 @@ Written by `fimra run --structures tests/cases/reports/structures.toml --workers
 | sidewall calibration | 12.2 | finished |
 | drawing and extraction | 1.8 | finished |
 | kit-rule extraction and field solutions | 1.6 | finished |
-| switch resistance and window plans | 4.5 | finished |
-| leak-free sweeps, ideal switches and charge reference | 18.1 | finished |
-| leaky sweeps | 11.9 | finished |
-| step check | 16.0 | finished |
-| sweep report | 2.2 | finished |
-| wire models and factor tests | 12.0 | finished |
-| wire-model report | 1.3 | finished |
+| switch resistance and window plans | 4.1 | finished |
+| leak-free sweeps, ideal switches and charge reference | 22.4 | finished |
+| leaky sweeps | 11.2 | finished |
+| step check | 18.5 | finished |
+| sweep report | 2.8 | finished |
+| wire models and factor tests | 12.7 | finished |
+| wire-model report | 1.7 | finished |
 | driver cells and chain | 1.5 | failed |
 
 ## Files

@@ -1,0 +1,21 @@
+# Ring oscillators and the prediction against length
+
+A ring closes eleven stages of one driver cell, each driving line A of one wire's full RC netlist into the next cell, with line B at ground and the kit's SPICE netlists of the cells (decks/ring.sp, fimra/ring.py). It is the structure a shuttle team draws, and its frequency against wire length is the project's prediction for silicon. The ring runs on every wire that the cell drives in the chain (doc/stage.md), in `fimra run` and in the `ring` bench.
+
+## Simulation
+
+One node of the ring starts from an initial condition and the others are left free, because an odd ring has no rail values that hold. The stop time is a count of cycles, twelve, of the period that 2N times the stage model's delay estimates, and the largest step is a fortieth of the model's smaller edge delay. The period is the mean of five cycles after the first two, read at the node that was started. A ring that does not oscillate, gives fewer cycles than that, or whose measured cycles spread by more than 1% raises, and each measured edge must reach both rails and hold at least 8 points between its slew thresholds. The stage delay is half the period over eleven.
+
+## Against OpenSTA
+
+The chain of the same cell and wire is timed by OpenSTA as in doc/chain.md, with the input transition set to the slews that ngspice shows at a stage input of the ring, and 2N times the mean of its compared stages' rise and fall delays (dmp_ceff_elmore, max analysis) stands against the ring's period. Row ring_period takes the worst error over every cell and wire, to ±10%.
+
+## Prediction
+
+For each cell, the stage delay is fitted as a + bL + cL² by least squares on every length it drives but one, with the standard errors from the residual. The held-out length rotates over the inner lengths, so each fit keeps a residual and each inner length is judged once unseen, to the larger of 5% and 2 ps (fimra/predict.py). Row ring_prediction takes the worst bound ratio over both cells. A cell needs five lengths, so that four remain for three coefficients, and a list that gives it fewer is named in a note of the run and has no prediction. The fit on every length gives the curve and its local slope b + 2cL at each drawn length.
+
+The fitted c is printed against 0.38 r c, with r and c per µm of line A fitted over the drawn lengths. The stage delay grows with the square of length through the wire's own step response and through the input slew, which also grows with length, so c stands above 0.38 r c by that slew term, and no bound is set on it.
+
+## Bands
+
+Two rings are run beside each judged one and not judged. The kit-rule band is the same ring on RC netlists that Magic extracts with the kit's own tech, whose Metal2 sidewall rule reads about 1.7 times the field solution at minimum space (doc/field.md), so it is the figure a team would get from the kit's rule. The extracted-cells band is the ring of the cells that Magic extracts from the kit's layouts (doc/chain.md), on the project's netlists.
