@@ -44,8 +44,8 @@ Severity is one of three words. High marks a wrong figure that no row or check w
    * - D6 Ring prediction against length
      - An sg13g2_inv_4 stage with 0.44 Ω/µm and 0.27 fF/µm has a 0.38 r c L² term of about 180 ps at 2000 µm, so a straight line through 100 to 2000 µm left residuals of up to 27% at 100 µm, and it was fitted and judged on the same points.
      - high
-     - Not built. The Fimra architecture (Ring oscillator) fits a + bL + cL² on all lengths of a driver but one, judges the held-out length to the general bound and reports the local slope at each drawn length (D19, D21).
-     - signoff/pending rows ring_oscillator and ring_prediction.
+     - The stage delay of the ring is fitted as a + bL + cL² on all lengths of a cell but one, each inner length is judged unseen to the larger of 5% and 2 ps, and the local slope is reported at each drawn length (doc/ring.md).
+     - Row ring_prediction and tests/test_predict.py. Run 20261221-102121_f799865cdc_run-workers2 read a worst bound ratio of 0.031 (sg13g2_inv_4, 1000 µm).
    * - D7 Session alterations and the speed claim
      - alterparam took effect only after reset, which reloads the circuit, so the session saved well under a tenth of a 1.6 to 2.6 s CBCM point and the planned 5× gain could not hold, and a ``.meas ... param`` printed failed on the third run after an alter.
      - medium
@@ -109,8 +109,8 @@ Severity is one of three words. High marks a wrong figure that no row or check w
    * - D19 Ring fit points
      - A quadratic on 100, 500 and 2000 µm has no residual, so its standard errors are 0/0 and the fit raises, and sg13g2_inv_1, which drove only 100, 200 and 500 µm, had no three fitted lengths and one unseen.
      - medium
-     - The 300 µm line is drawn and sg13g2_inv_1 drives every line from 100 to 1000 µm, inside its 300 fF max_capacitance (doc/stage.md). The fit on all lengths but one, with rotation, belongs to the ring, which is not built.
-     - tests/test_chain.py::test_each_cell_drives_what_its_loads_allow, and run 20261221-082117_058577b54c_run-workers2, which judged sg13g2_inv_1 at five lengths. The fit stands in signoff/pending (ring_prediction).
+     - The 300 µm line is drawn, sg13g2_inv_1 drives every line from 100 to 1000 µm, and the held-out length rotates over the inner lengths of five or more, so each fit keeps a residual (doc/ring.md).
+     - Row ring_prediction, tests/test_predict.py and tests/test_chain.py::test_each_cell_drives_what_its_loads_allow. Run 20261221-102121_f799865cdc_run-workers2 judged sg13g2_inv_1 at three unseen lengths and sg13g2_inv_4 at four.
    * - D20 Pi playback at the load
      - Behind sg13g2_inv_4 at 2000 µm the driving-point pi put the first-moment lag to the load at 129.3 ps against 166.4 ps on the line, and D2M at the load at 506.3 ps against 544.1 ps, about 7% early against a 5% bound.
      - medium
@@ -119,8 +119,8 @@ Severity is one of three words. High marks a wrong figure that no row or check w
    * - D21 The quadratic coefficient
      - The exact quadratic through the probe's ring stages gave c = 3.45e-5 ps/µm², 18% above 0.38 r c = 2.93e-5, while the curve met the chain within 0.1% at 200 and 1000 µm, because the input slew also grows with length.
      - low
-     - Not built. The Fimra architecture (Ring oscillator) reports c against 0.38 r c with the slew term named, sets no bound on it, and gives the 0.38 R_w C_w term as about 22% of the stage at 2000 µm.
-     - signoff/pending row ring_prediction.
+     - c is reported against 0.38 r c with the input-slew term named, and no bound is set on it (doc/ring.md).
+     - Run 20261221-102121_f799865cdc_run-workers2 read c at 1.09 and 1.19 times 0.38 r c for sg13g2_inv_1 and sg13g2_inv_4, and tests/test_predict.py checks the comparison against a hand calculation.
    * - D22 Load of the next cell
      - sg13g2_inv_4 at 100 µm read 49.0 ps with the full-swing C_out of 12.66 fF against 40.94 ps in the chain (+19.8%), and 43.7 ps (+6.8%) with the charge up to the input's midpoint.
      - medium
@@ -164,8 +164,8 @@ Severity is one of three words. High marks a wrong figure that no row or check w
    * - Case 3 Ring prediction curve
      - No row judged the ring prediction curve, and a quadratic through sg13g2_inv_1's three lengths has no residual and leaves no unseen length.
      - high
-     - The 300 µm line is drawn (structures/metal2.toml), so sg13g2_inv_1 drives five lengths. The row for the curve's worst error at unseen lengths comes with the ring, which is not built.
-     - signoff/pending row ring_prediction.
+     - The 300 µm line is drawn (structures/metal2.toml), so sg13g2_inv_1 drives five lengths, and row ring_prediction judges the curve's worst error at the unseen lengths (doc/ring.md).
+     - Row ring_prediction. Run 20261221-102121_f799865cdc_run-workers2 read +0.156% at worst (sg13g2_inv_4, 1000 µm).
    * - Case 4 Input charge of the next cell
      - The full-swing input charge of the next cell overstates the load that it presents before its input's midpoint, so the stage model read +19.8% at sg13g2_inv_4's 100 µm and +9.8% at sg13g2_inv_1's in the earlier run that doc/stage.md names.
      - medium
