@@ -200,14 +200,26 @@ def rings_of(library, drivers, structures, extractions, extracted, work, workers
     kit_extractions = [extract.extract_structure(structure, work / "structures", work / "extract_kit",
                                                  magicrc=extract.default_magicrc()) for structure in kit_structures]
     kit_lines = chain.lines_by_structure(kit_structures, kit_extractions)
-    kit_jobs = [dataclasses.replace(job, line=kit_lines[job.line.name][0], network=kit_lines[job.line.name][1])
-                for job in jobs]
+    kit_jobs = [on_line(job, *kit_lines[job.line.name]) for job in jobs]
     cell_jobs = [dataclasses.replace(job, cells=extracted[job.cell].path) for job in jobs]
     found = spice.run_pool(ring.ring_run, jobs + kit_jobs + cell_jobs, workers, work / "runs")
     rings, kit_rings, cell_rings = found[:len(jobs)], found[len(jobs):2 * len(jobs)], found[2 * len(jobs):]
     periods = ring.against_sta(rings, {name: network for name, (_, network) in lines.items()}, library.path,
                                work / "sta_ring")
     return rings, periods, kit_rings, cell_rings
+
+
+def on_line(job, line, network):
+    """A ring job moved onto another extraction of its wire.
+
+    The stage model's delays, which set the ring's stop time, belong to the first line, so they are scaled by the
+    ratio of the wire capacitances where the new line is heavier: the kit's rule reads C_w up to about 1.5 times the
+    calibrated one, and a ring that slow would run short of its cycles. The cell's own delay does not grow with
+    C_w, so the scaled delays overstate the new ones and the ring runs a little longer than it needs.
+    """
+    scale = max(1.0, line.capacitance / job.line.capacitance)
+    return dataclasses.replace(job, line=line, network=network,
+                               delays={edge: delay * scale for edge, delay in job.delays.items()})
 
 
 def predictions_of(rings, jobs):

@@ -402,3 +402,13 @@ def test_period_error_worst_in_both_orders():
 def test_period_comparison_without_a_finite_error_raises(period, timed):
     with pytest.raises(RingError, match="against OpenSTA"):
         ring.PeriodComparison("sg13g2_inv_4", "pl_x", 100.0, period, timed)
+
+
+def test_ring_on_a_heavier_extraction_scales_its_stop_time():
+    job = ring.RingJob("sg13g2_inv_1", 1000.0, "network", SimpleNamespace(capacitance=165e-15), "header", 1.2,
+                       None, {"rise": 700e-12, "fall": 720e-12})
+    heavier = cli.on_line(job, SimpleNamespace(capacitance=264e-15), "kit network")
+    assert heavier.network == "kit network" and heavier.line.capacitance == 264e-15
+    assert heavier.delays == {"rise": pytest.approx(1120e-12), "fall": pytest.approx(1152e-12)}
+    lighter = cli.on_line(job, SimpleNamespace(capacitance=100e-15), "network")
+    assert lighter.delays == job.delays
