@@ -29,7 +29,7 @@ The fit bench runs the leak-free sweeps that the cbcm bench also runs, because s
 
 ## Main job
 
-`fimra run` at one corner must end within 10 minutes on 2 cores. On the default list (12 structures) its stages added up to 515 s on cores 2 and 3 in run 20261221-102121_f799865cdc_run-workers2, while `.ci/run` held cores 0 and 1. The rings took 195 s of it (33 rings, with the kit-rule extraction of the six driven lines and 11 OpenSTA runs), the extracted cells 69 s, and the leak-free sweeps 61 s, so the rings leave about 85 s of the ten minutes. Run 20261221-093920_59477aae4c_run-workers2, before the rings, added up to 291 s the same way, with 71 s for the extracted cells (their extraction, input charge and 11 chains) and 3 s for OpenSTA. Before those two stages they added up to 221 s on cores 2 and 3 (`taskset -c 2,3`) in run 20261221-083155_2e8176f7b0_run-workers2, while `.ci/run` held cores 0 and 1. The driver cells and chain took 50 s, the leak-free sweeps 44 s, the wire models with the factor tests 33 s, the step check 29 s and the leaky sweeps 24 s, and the three report stages 16 s in all (the stage table of its summary). Earlier its stages before the report added up to 358 s on 2 cores (`taskset -c 0,1`) in run 20261221-062654_f164fc442f_run-workers2, while a short pytest run of the stage tests, not pinned to cores, shared the machine at its start. The leak-free sweeps with the ideal switches and the charge reference took 90 s, the driver cells and chain 74 s, the step check 53 s, the wire models with the factor tests 48 s and the leaky sweeps 48 s (the stage table of its summary). Run 20261221-031436_af98126c9d_run-workers2, before the receiving cell, added up to 256 s on two other cores while other work held the rest, with 49 s for the driver cells and chain, and the stages that did not change took 284 s in the later run against 207 s, a difference that was not traced.
+`fimra run` at one corner must end within 10 minutes on 2 cores. On the default list (12 structures) its stages added up to 515 s on cores 2 and 3 in run 20261221-102121_f799865cdc_run-workers2, while `.ci/run` held cores 0 and 1. The rings took 195 s of it (33 rings, with the kit-rule extraction of the six driven lines and 11 OpenSTA runs), the extracted cells 69 s, and the leak-free sweeps 61 s, so the rings leave about 85 s of the ten minutes. Run 20261221-111443_d30ee267d4_run-workers2, with the kit-rule rings' stop time scaled by their wire capacitance, added up to 369 s the same way, with 142 s for the rings, so the machine's load, not the scaling, set most of the difference. Run 20261221-093920_59477aae4c_run-workers2, before the rings, added up to 291 s the same way, with 71 s for the extracted cells (their extraction, input charge and 11 chains) and 3 s for OpenSTA. Before those two stages they added up to 221 s on cores 2 and 3 (`taskset -c 2,3`) in run 20261221-083155_2e8176f7b0_run-workers2, while `.ci/run` held cores 0 and 1. The driver cells and chain took 50 s, the leak-free sweeps 44 s, the wire models with the factor tests 33 s, the step check 29 s and the leaky sweeps 24 s, and the three report stages 16 s in all (the stage table of its summary). Earlier its stages before the report added up to 358 s on 2 cores (`taskset -c 0,1`) in run 20261221-062654_f164fc442f_run-workers2, while a short pytest run of the stage tests, not pinned to cores, shared the machine at its start. The leak-free sweeps with the ideal switches and the charge reference took 90 s, the driver cells and chain 74 s, the step check 53 s, the wire models with the factor tests 48 s and the leaky sweeps 48 s (the stage table of its summary). Run 20261221-031436_af98126c9d_run-workers2, before the receiving cell, added up to 256 s on two other cores while other work held the rest, with 49 s for the driver cells and chain, and the stages that did not change took 284 s in the later run against 207 s, a difference that was not traced.
 
 ## Session
 

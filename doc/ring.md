@@ -18,7 +18,7 @@ The fitted c is printed against 0.38 r c, with r and c per µm of line A fitted 
 
 ## Bands
 
-Two rings are run beside each judged one and not judged. The kit-rule band is the same ring on RC netlists that Magic extracts with the kit's own tech, whose Metal2 sidewall rule reads about 1.7 times the field solution at minimum space (doc/field.md), so it is the figure a team would get from the kit's rule. The extracted-cells band is the ring of the cells that Magic extracts from the kit's layouts (doc/chain.md), on the project's netlists. A kit-rule ring takes the stage model's delays of the calibrated line, which set its stop time, scaled up by the ratio of the two lines' C_w, because the kit's rule reads C_w up to about 1.5 times the calibrated one. In run 20261221-102121_f799865cdc_run-workers2, before that scaling, the slowest kit-rule ring (sg13g2_inv_1 at 1000 µm, 1.64 times the period of its calibrated ring) ran about 7.3 of its cycles against the 7 that the measure needs.
+Two rings are run beside each judged one and not judged. The kit-rule band is the same ring on RC netlists that Magic extracts with the kit's own tech, whose Metal2 sidewall rule reads about 1.7 times the field solution at minimum space (doc/field.md), so it is the figure a team would get from the kit's rule. The extracted-cells band is the ring of the cells that Magic extracts from the kit's layouts (doc/chain.md), on the project's netlists. A kit-rule ring takes the stage model's delays of the calibrated line, which set its stop time, scaled up by the ratio of the two lines' C_w, because the kit's rule reads C_w up to about 1.5 times the calibrated one. In run 20261221-102121_f799865cdc_run-workers2, before that scaling, the slowest kit-rule ring (sg13g2_inv_1 at 1000 µm) had 1.64 times the period of its calibrated ring, so its stop time of twelve estimated periods held about 7.3 of its own (12 / 1.64), against the 7 that the measure needs.
 
 ## Results
 
