@@ -147,7 +147,7 @@ def run(arguments):
             stage_part = Part(*stage_report.write_stage(this.folder, command, library, drivers,
                                                          chain_notes + drivers.notes))
         with this.stage("OpenSTA chain"):
-            timed = sta.measure(library.path, drivers, structures, extractions, work / "sta")
+            timed = sta.measure(library.path, drivers, work / "sta")
         with this.stage("extracted cells"):
             extracted, charges, differences = extracted_cells(drivers, condition, work, arguments.workers)
         with this.stage("chain report"):
@@ -156,8 +156,8 @@ def run(arguments):
             chain_part = Part(*chain_report.write_chain(this.folder, command, library, timed.comparisons,
                                                         timing_missed, written, charges, differences))
         with this.stage("rings"):
-            rings, periods, kit_rings, cell_rings = rings_of(library, drivers, structures, extractions, extracted,
-                                                             work, arguments.workers)
+            rings, periods, kit_rings, cell_rings = rings_of(library, drivers, structures, extracted, work,
+                                                             arguments.workers)
         with this.stage("ring report"):
             predictions, wires, ring_notes = predictions_of(rings, drivers.jobs)
             ring_part = Part(*ring_report.write_ring(this.folder, command, rings, periods, predictions, wires,
@@ -190,12 +190,11 @@ def extracted_cells(drivers, condition, work, workers):
     return found, charges, differences
 
 
-def rings_of(library, drivers, structures, extractions, extracted, work, workers):
+def rings_of(library, drivers, structures, extracted, work, workers):
     """The ring of each cell and wire, its period against OpenSTA, and the same ring on the kit's Magic rule and
     with the extracted cells."""
     jobs = ring.jobs_of(drivers.jobs)
     driven = {job.line.name for job in jobs}
-    lines = chain.lines_by_structure(structures, extractions)
     kit_structures = [structure for structure in structures if structure.name in driven]
     kit_extractions = [extract.extract_structure(structure, work / "structures", work / "extract_kit",
                                                  magicrc=extract.default_magicrc()) for structure in kit_structures]
@@ -204,7 +203,7 @@ def rings_of(library, drivers, structures, extractions, extracted, work, workers
     cell_jobs = [dataclasses.replace(job, cells=extracted[job.cell].path) for job in jobs]
     found = spice.run_pool(ring.ring_run, jobs + kit_jobs + cell_jobs, workers, work / "runs")
     rings, kit_rings, cell_rings = found[:len(jobs)], found[len(jobs):2 * len(jobs)], found[2 * len(jobs):]
-    periods = ring.against_sta(rings, {name: network for name, (_, network) in lines.items()}, library.path,
+    periods = ring.against_sta(rings, {job.line.name: job.network for job in jobs}, library.path,
                                work / "sta_ring")
     return rings, periods, kit_rings, cell_rings
 
@@ -315,7 +314,7 @@ def bench(arguments):
         work.mkdir(parents=True, exist_ok=True)
         (work / "error.txt").write_text(f"{error}\n")
         raise RunError(f"bench {arguments.name} failed: {first_line(error)} "
-                              f"(details: {work / 'error.txt'})") from error
+                       f"(details: {work / 'error.txt'})") from error
 
 
 def run_bench(arguments, work):
@@ -511,7 +510,7 @@ def chain_bench(arguments, work):
         print(f"{name} = {comparison.bound_ratio:.6g}")
     print(table(stage_report.CHAIN_COLUMNS, [(c,) for c in result.comparisons]), file=sys.stderr)
 
-    timed = sta.measure(library.path, result, structures, extractions, work / "sta")
+    timed = sta.measure(library.path, result, work / "sta")
     print(table(chain_report.STA_COLUMNS, [(c,) for c in timed.comparisons]), file=sys.stderr)
     judged = [c for c in timed.comparisons if c.judged and (c.cell, c.structure) not in timing_listed]
     for name, rows in (("stage_error_pct", [c for c in judged if c.stage != "chain"]),
@@ -539,8 +538,8 @@ def ring_bench(arguments, work):
     structures, extractions, condition = driven_lines(arguments, structures, planned, work)
     ready = chain.prepare(library, planned, structures, extractions, condition, work / "runs", arguments.workers)
     rings = spice.run_pool(ring.ring_run, ring.jobs_of(ready.jobs), arguments.workers, work / "runs")
-    networks = {name: network for name, (_, network) in chain.lines_by_structure(structures, extractions).items()}
-    periods = ring.against_sta(rings, networks, library.path, work / "sta")
+    periods = ring.against_sta(rings, {job.line.name: job.network for job in ready.jobs}, library.path,
+                               work / "sta")
     print(table(ring_report.PERIOD_COLUMNS, [(c,) for c in periods]), file=sys.stderr)
     print(f"period_error_pct = {ring.worst(periods).error_pct:.6g}")
 

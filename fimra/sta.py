@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from fimra import FimraError, chain, liberty, spef, wiremodel
+from fimra import FimraError, chain, factors, liberty, spef, wiremodel
 from fimra.stage import EDGES, opposite
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "chain.tcl"
@@ -401,7 +401,7 @@ def miss_key(cell, structure):
 def listed_misses(path, driven):
     """(cell, structure) of every chain row of a pending list; a row naming a chain that is not run is refused."""
     listed = set()
-    for where, parts, words in chain.factors.miss_rows(path, StaError):
+    for where, parts, words in factors.miss_rows(path, StaError):
         if parts[0] != "chain":
             continue
         if len(parts) != 3:
@@ -420,15 +420,14 @@ class Result:
     comparisons: list
 
 
-def measure(liberty_path, result, structures, extractions, folder):
-    """OpenSTA on every chain of a chain.Result, each in a folder of its own under folder, against its ngspice
-    timings."""
-    lines = chain.lines_by_structure(structures, extractions)
-    length = {structure.name: structure.length for structure in structures}
+def measure(liberty_path, result, folder):
+    """OpenSTA on every chain of a chain.Result, on the RC netlists its chain jobs simulated, each in a folder of
+    its own under folder, against its ngspice timings."""
     chains, comparisons = {}, []
-    for (cell, structure), reference in result.timings.items():
-        found = time_chain(cell, lines[structure][1], liberty_path, port_slews(reference),
-                           Path(folder) / f"{cell}_{structure}")
+    for job in result.jobs:
+        cell, structure = job.cell, job.line.name
+        reference = result.timings[cell, structure]
+        found = time_chain(cell, job.network, liberty_path, port_slews(reference), Path(folder) / f"{cell}_{structure}")
         chains[cell, structure] = found
-        comparisons += compare(cell, structure, length[structure], found, reference)
+        comparisons += compare(cell, structure, job.length, found, reference)
     return Result(chains, comparisons)
