@@ -139,13 +139,13 @@ Severity is one of three words. High marks a wrong figure that no row or check w
    * - D25 Resistance check at the wire corners
      - At slow the netlist carries 0.715 Ω/µm against the typical target of 0.478 Ω/µm (+49.6%) and at fast 0.326 Ω/µm (−31.9%), so the 10% check would refuse every netlist at two of the three corners.
      - medium
-     - Not built. The wire corners of the Fimra architecture (Corners, Wire corners) check each netlist at the corner's own sheet resistance, printed width and temperature, and until then every wire is the typical extraction at every corner (doc/corners.md).
-     - signoff/pending row res_cap_corners.
+     - R_w is RSMET2 of the RES corner over the width printed with that corner's DWMET2, at the corner's temperature by TC1, and the extraction's resistance check takes the same figures (doc/corners.md).
+     - tests/test_wires.py::test_extracted_resistance_at_a_res_corner_by_hand, tests/test_wirecorners.py::test_wire_corner_resistance_at_the_temperature_ends_by_hand and tests/test_wirecorners.py::test_wire_corners_put_wcs_above_typ_above_bcs_in_any_order. Every bench extracts at the corner that signoff gives it, at all three corners of signoff/fimra.toml.
    * - D26 What the cache is keyed on
      - At three corners signoff would build the structures about 48 times, a key over the whole package's source misses on all 21 fault reruns, and a key over the GDS and the calibrated tech file needs drawing and calibration before its look-up, so building would still take about 11.6 of the 45 CI minutes.
      - medium
-     - Not built. The cache of the Fimra architecture (Corners, Cache) is keyed on inputs only and on the source of the modules that calibration and extraction import, and it comes with the wire corners.
-     - signoff/pending, extraction_cache, beside the wire corners' row res_cap_corners.
+     - The calibration is kept under a key of its plan entry, the kit's Magic files, the ITF, the stack, the CAP corner, Magic's version and the source of every module that fimra.calibrate imports, and each extraction under its structure's entry, the calibration's key, the wire corner and the source of what fimra.extract and fimra.layout import. An entry is sealed by a manifest of sizes and hashes, and a damaged one is refused and built again. Every bench command takes ``--cache``, and signoff/fimra.toml points the clean runs and the fault copies at build/cache of the project (doc/corners.md).
+     - tests/test_cache.py::test_patch_to_an_imported_module_misses, tests/test_cache.py::test_patch_to_a_module_not_imported_hits, tests/test_cache.py::test_damaged_entry_is_refused_and_rebuilt, tests/test_wires.py::test_cached_extraction_hit_gives_the_netlists_of_its_miss, tests/test_wires.py::test_truncated_file_in_an_extraction_entry_is_refused_and_rebuilt, tests/test_wires.py::test_a_corner_named_nokit_is_refused_before_anything_is_built, and the hits and misses of the CI time table (doc/ci-time.md).
    * - D27 The interlayer part
      - The measured interlayer part comes from the floating-node separation on the same extracted netlist, so separation_accuracy passes a doubled Metal2-over-Metal1 rule or a plate mapped to ground.
      - high
@@ -159,8 +159,8 @@ Severity is one of three words. High marks a wrong figure that no row or check w
    * - Case 2 Wire corners by area scaling
      - Scaling the typical extraction by the area capacitance leaves the coupling as it is, though it follows the drawn width, and redrawing the 0.20 / 0.21 µm pair at 0.22 / 0.19 µm moved Magic's coupling by +5.7% and its substrate part by +0.5% in an earlier run of the project.
      - high
-     - Not built. Each wire corner will redraw both lines with the width delta at fixed pitch, extract them again and scale only the substrate part by the area limits, and until then only the switches and driver cells follow the corner (doc/corners.md).
-     - signoff/pending row res_cap_corners, and tests/test_run.py::test_summary_says_what_follows_the_corner_and_what_was_not_checked, which holds the summary's statement that every wire is the typical extraction.
+     - Each CAP corner's field reference solves the printed cross-section of that corner at the drawn pitch, in the stack with the corner's Metal2 thickness and heights, and the sidewall rule and the ground factor are fitted again on it, so the drawn structures extracted with that tech carry the corner's coupling and substrate parts (doc/corners.md).
+     - Row extraction_field at typ, slow and fast, tests/test_wires.py::test_cap_wcs_calibration_through_the_cache and tests/test_wirecorners.py::test_corner_stack_moves_every_height_by_hand.
    * - Case 3 Ring prediction curve
      - No row judged the ring prediction curve, and a quadratic through sg13g2_inv_1's three lengths has no residual and leaves no unseen length.
      - high
@@ -176,3 +176,13 @@ Severity is one of three words. High marks a wrong figure that no row or check w
      - medium
      - None to the limit, which is the specification's, and none to the fault, which stays as specified. The miss stands open in signoff/pending (doc/chain.md).
      - The fault long_nmos of signoff/fimra.toml, open as fimra:faults:long_nmos; the correct chain reads +5.50% at worst in run 20261221-093920_59477aae4c_run-workers2.
+   * - Case 6 Ground part at the CAP corners
+     - With only the sidewall rule fitted, and Magic's capacitances to the substrate scaled by the field's ground part at the corner over the typical one, the fast corner's total read 5.47% under the field at the unseen 2.2 µm space in a first bench run, past the 5% of extraction_field, because Magic's ground part already sits 3 to 6% under the field at typ and the scaled error grew with the space.
+     - high
+     - At every CAP corner, typ included, the factor on Magic's six Metal2 capacitances to the substrate is fitted by least squares on the relative error of its ground part against the field's at the fitted spaces, and fitted again on each written tech's own output until it moves by no more than 0.1% (doc/field.md).
+     - Row extraction_field at all three corners, tests/test_calibrate.py::test_ground_confirmation_limit and tests/test_calibrate.py::test_ground_fit_against_a_hand_calculation.
+   * - Case 7 Pending misses at one corner
+     - The stage model of sg13g2_inv_4 on the 2000 µm line misses at typ and slow and meets its bound at fast, so a pending row without a corner would make the chain bench fail at fast as a listed miss that passes.
+     - medium
+     - The stage, playback and chain rows of signoff/pending end in the corner they were measured at, and each bench honours the rows of its own corner (doc/chain.md).
+     - tests/test_chain.py::test_listed_misses_of_each_corner and tests/test_sta.py::test_listed_misses.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fimra import FimraError, extract, field, layout, tech
+from fimra import FimraError, extract, field, layout, tech, wirecorners
 
 
 class CalibrationError(FimraError):
@@ -17,8 +17,11 @@ LEAST_SPACES = 3
 LEAST_FIT_SPACES = 8
 LEAST_UNSEEN_SPACES = 3
 
-# magic's coupling at a fitted space against the written rule, relative
+# magic's coupling at a fitted space against the written rule, and its ground part's refitted factor, relative
 CONFIRM_LIMIT = 1e-3
+
+# tech files written, each with the ground factor fitted again, before the ground part must be confirmed
+GROUND_STEPS = 5
 
 # solver checks: figure change when the edge cell is halved or the far boundary moves, in percent
 GRID_LIMIT_PCT = 0.5
@@ -116,8 +119,10 @@ class FieldPoint:
     drawn_total: float
 
 
-def field_point(stack, layer, width, space, mesh=field.Mesh(), drawn=True):
-    delta = extract.printed_width(width, layer) - width
+def field_point(stack, layer, width, space, mesh=field.Mesh(), drawn=True, delta=None):
+    """delta is the printed width over the drawn one, the typical CAP corner's by default."""
+    if delta is None:
+        delta = wirecorners.TYPICAL.cap_delta()
     printed = field.solve(stack, field.parallel_lines(stack, layer, width, space, delta), mesh)
     as_drawn = field.solve(stack, field.parallel_lines(stack, layer, width, space), mesh) if drawn else None
     return FieldPoint(layer, width, space,
@@ -229,6 +234,18 @@ def field_error(rows):
 
 
 @dataclass(frozen=True)
+class CornerStack:
+    """The stack of a CAP corner, the factor on the heights under the layer, and the area capacitance of the layer
+    over the one below it that the changed stack gives, in aF/um^2 (not solved at typ, where nothing is scaled)."""
+    cap: str
+    stack: field.Stack
+    height_scale: float
+    area: float
+    area_target: float | None
+    delta: float
+
+
+@dataclass(frozen=True)
 class Calibration:
     plan: Plan
     rule: tech.SidewallRule
@@ -236,6 +253,16 @@ class Calibration:
     magicrc: Path
     points: dict
     fitted: list
+    corner: CornerStack | None = None
+    ground_factor: float = 1.0
+
+    @property
+    def stack(self):
+        return self.corner.stack
+
+    @property
+    def delta(self):
+        return self.corner.delta
 
     @property
     def confirmation(self):
@@ -248,35 +275,112 @@ class Calibration:
                 worst = (deviation, row.structure)
         return abs(worst[0]), worst[1]
 
+    @property
+    def ground_confirmation(self):
+        """The ground factor fitted again on the written tech's own output, less one."""
+        refit = fit_ground([row.calibrated.substrate * 1e18 / row.length for row in self.fitted],
+                           [row.point.ground for row in self.fitted])
+        return abs(refit - 1)
+
     def check(self):
         deviation, structure = self.confirmation
         if deviation > CONFIRM_LIMIT:
             raise CalibrationError(
                 f"magic's coupling on {structure} departs from the written rule a = {self.rule.a} aF/um, "
                 f"b = {self.rule.b} um by {deviation:.2%} (limit {CONFIRM_LIMIT:.1%})")
+        if self.ground_confirmation > CONFIRM_LIMIT:
+            raise CalibrationError(
+                f"magic's ground part on the fitted structures calls for a factor {self.ground_confirmation:.2%} "
+                f"away from one after the written factor {self.ground_factor:.4f} (limit {CONFIRM_LIMIT:.1%})")
         return self
 
 
-def solve_points(stack, plan, pairs, mesh=field.Mesh(), drawn=True):
-    return {(plan.layer, width, space): field_point(stack, plan.layer, width, space, mesh, drawn)
+def solve_points(stack, plan, pairs, mesh=field.Mesh(), drawn=True, delta=None):
+    return {(plan.layer, width, space): field_point(stack, plan.layer, width, space, mesh, drawn, delta)
             for width, space in pairs}
 
 
-def calibrate(plan, stack, folder, mesh=field.Mesh(), drawn=True):
-    """Fit the sidewall rule, write the calibrated tech and extract the fitted structures with it.
+# the lower layer of the area capacitance that sets a CAP corner's heights, and the relative miss of that
+# capacitance that a changed stack may keep, and the count of height scales tried to reach it
+AREA_BELOW = {"Metal2": "Metal1"}
+AREA_TOLERANCE = 1e-3
+AREA_STEPS = 4
 
-    Callers that go on to use the tech call check() on the result, which refuses a tech
-    whose extraction departs from the written rule.
+
+def corner_stack(stack, layer, cap="typ", mesh=field.Mesh()):
+    """The stack of a CAP corner: the layer's thickness changed by the corner's factor and the heights under it
+    scaled until the layer's area capacitance over the one below reaches the corner's target.
+
+    The area term between two plates is one over the sum of each dielectric's height over its permittivity, so it
+    goes as one over the scale, and each step divides the scale by the target over the value reached.
+    """
+    corner = wirecorners.cap_corner(cap)
+    if layer != wirecorners.LAYER:
+        raise CalibrationError(f"no CAP corners are known for layer '{layer}'")
+    below = AREA_BELOW[layer]
+    scale = 1.0
+    moved = wirecorners.corner_stack(stack, layer, corner, scale)
+    area = math.nan
+    if corner.area_target is not None:
+        area = area_capacitance(moved, layer, below, mesh)
+        for _ in range(AREA_STEPS):
+            if abs(area / corner.area_target - 1) <= AREA_TOLERANCE:
+                break
+            scale *= area / corner.area_target
+            moved = wirecorners.corner_stack(stack, layer, corner, scale)
+            area = area_capacitance(moved, layer, below, mesh)
+        if not abs(area / corner.area_target - 1) <= AREA_TOLERANCE:
+            raise CalibrationError(f"CAP corner {cap}: {layer} over {below} reads {area:.3f} aF/um^2 after "
+                                   f"{AREA_STEPS} height scales, not {corner.area_target:g} within "
+                                   f"{AREA_TOLERANCE:.1%}")
+    return CornerStack(cap, moved, scale, area, corner.area_target, corner.width_delta)
+
+
+def fit_ground(extracted, solved):
+    """The factor on Magic's capacitances to the substrate that brings its ground part nearest the field's, by
+    least squares on relative error over the fitted spaces."""
+    extracted = np.asarray(extracted, dtype=float)
+    solved = np.asarray(solved, dtype=float)
+    if extracted.shape != solved.shape or extracted.ndim != 1 or extracted.size < LEAST_SPACES:
+        raise CalibrationError(f"a ground fit needs {LEAST_SPACES} or more pairs, not {extracted.size} and "
+                               f"{solved.size} values")
+    if not (np.all(np.isfinite(extracted)) and np.all(np.isfinite(solved))) or np.any(extracted <= 0) \
+            or np.any(solved <= 0):
+        raise CalibrationError("a ground part is not a positive number")
+    ratio = extracted / solved
+    return float(ratio.sum() / (ratio * ratio).sum())
+
+
+def calibrate(plan, stack, folder, mesh=field.Mesh(), drawn=True, cap="typ"):
+    """Fit the sidewall rule on the CAP corner's cross-section, write the calibrated tech and extract the fitted
+    structures with it.
+
+    stack is the kit's typical ITF stack, from which the corner's is made. The tech's capacitances of the layer to
+    the substrate are multiplied by the factor that brings Magic's ground part nearest the field's. Callers that go on to use the tech call check() on the result, which refuses a tech whose
+    extraction departs from the written rule.
     """
     folder = Path(folder)
-    points = solve_points(stack, plan, [(plan.width, space) for space in plan.fit_spaces], mesh, drawn)
+    corner = corner_stack(stack, plan.layer, cap, mesh)
+    points = solve_points(corner.stack, plan, [(plan.width, space) for space in plan.fit_spaces], mesh, drawn,
+                          corner.delta)
     spaces = list(plan.fit_spaces)
     rule = fit_sidewall(plan.layer, spaces, [points[(plan.layer, plan.width, space)].coupling for space in spaces])
-    magicrc = tech.write_tech(folder / "tech" / plan.layer.lower(), [rule])
-
     structures = [plan.structure(plan.width, space) for space in spaces]
-    fitted = comparisons(structures, measure(structures, folder, magicrc, "calibrated"), points, "fit")
-    return Calibration(plan, rule, tech.kit_sidewall(plan.layer), magicrc, points, fitted)
+    solved = [points[(plan.layer, plan.width, space)].ground for space in spaces]
+
+    # Magic's ground part is not quite proportional to its substrate capacitances, because it takes off the
+    # fringe that the neighbour shields, so the factor is fitted again on each written tech's own output
+    factor = 1.0
+    for _ in range(GROUND_STEPS):
+        magicrc = tech.write_tech(folder / "tech" / plan.layer.lower(), [rule], ground={plan.layer: factor})
+        found = measure(structures, folder, magicrc, "calibrated")
+        step = fit_ground([value.substrate * 1e18 / structure.length for value, structure in zip(found, structures)],
+                          solved)
+        if abs(step - 1) <= CONFIRM_LIMIT:
+            break
+        factor *= step
+    fitted = comparisons(structures, found, points, "fit")
+    return Calibration(plan, rule, tech.kit_sidewall(plan.layer), magicrc, points, fitted, corner, factor)
 
 
 def measure(structures, folder, magicrc, tag):
@@ -290,23 +394,23 @@ def measure(structures, folder, magicrc, tag):
     return found
 
 
-def unseen(calibration, stack, folder, mesh=field.Mesh(), drawn=True):
+def unseen(calibration, folder, mesh=field.Mesh(), drawn=True):
     plan = calibration.plan
     pairs = [(plan.width, space) for space in plan.unseen_spaces]
-    return _judged(calibration, stack, folder, pairs, "unseen", mesh, drawn)
+    return _judged(calibration, folder, pairs, "unseen", mesh, drawn)
 
 
-def judge(plan, stack, folder, full=False, mesh=field.Mesh()):
-    """Solver checks, the calibration and the unseen structures of one layer.
+def judge(plan, stack, folder, full=False, mesh=field.Mesh(), cap="typ"):
+    """Solver checks, the calibration and the unseen structures of one layer at a CAP corner.
 
     With full, the fitted and the report's structures are added to the rows, and every
     minimum-width cross-section is also solved as drawn.
     """
-    changes = solver_changes(stack, plan, mesh)
-    calibration = calibrate(plan, stack, folder, mesh, drawn=full)
-    rows = unseen(calibration, stack, folder, mesh, drawn=full)
+    calibration = calibrate(plan, stack, folder, mesh, drawn=full, cap=cap)
+    changes = solver_changes(calibration.stack, plan, mesh, calibration.delta)
+    rows = unseen(calibration, folder, mesh, drawn=full)
     if full:
-        rows = calibration.fitted + rows + reported(calibration, stack, folder, mesh)
+        rows = calibration.fitted + rows + reported(calibration, folder, mesh)
     return changes, calibration, rows
 
 
@@ -317,8 +421,8 @@ def report_pairs(plan):
     return pairs
 
 
-def reported(calibration, stack, folder, mesh=field.Mesh()):
-    return _judged(calibration, stack, folder, report_pairs(calibration.plan), "report", mesh, drawn=False)
+def reported(calibration, folder, mesh=field.Mesh()):
+    return _judged(calibration, folder, report_pairs(calibration.plan), "report", mesh, drawn=False)
 
 
 def with_kit(rows, folder, magicrc):
@@ -329,10 +433,10 @@ def with_kit(rows, folder, magicrc):
     return [replace(row, kit=capacitances) for row, capacitances in zip(rows, kit)]
 
 
-def _judged(calibration, stack, folder, pairs, role, mesh, drawn=True):
+def _judged(calibration, folder, pairs, role, mesh, drawn=True):
     plan = calibration.plan
     structures = [plan.structure(width, space) for width, space in pairs]
-    points = solve_points(stack, plan, pairs, mesh, drawn)
+    points = solve_points(calibration.stack, plan, pairs, mesh, drawn, calibration.delta)
     return comparisons(structures, measure(structures, folder, calibration.magicrc, "calibrated"), points, role)
 
 
@@ -369,7 +473,7 @@ def area_capacitance(stack, layer, below=None, mesh=field.Mesh()):
     return (figures[1] - figures[0]) / (widths[1] - widths[0])
 
 
-def solver_changes(stack, plan, mesh=field.Mesh()):
+def solver_changes(stack, plan, mesh=field.Mesh(), delta=None):
     """Largest change in percent of coupling, ground and total of the narrowest and widest fitted spaces
     when the edge cell or every cell is halved, and when the far boundary is grounded or moved out
     by a factor of two."""
@@ -379,13 +483,14 @@ def solver_changes(stack, plan, mesh=field.Mesh()):
         "boundary": [replace(mesh, boundary="grounded"),
                      replace(mesh, margin=2 * mesh.margin, height=2 * max(mesh.height, stack.height))],
     }
-    bases = {space: field_point(stack, plan.layer, plan.width, space, mesh, drawn=False) for space in spaces}
+    bases = {space: field_point(stack, plan.layer, plan.width, space, mesh, drawn=False, delta=delta)
+             for space in spaces}
     changes = {}
     for name, meshes in variants.items():
         worst = 0.0
         for space, base in bases.items():
             for other in meshes:
-                moved = field_point(stack, plan.layer, plan.width, space, other, drawn=False)
+                moved = field_point(stack, plan.layer, plan.width, space, other, drawn=False, delta=delta)
                 for attribute in ("coupling", "ground", "total"):
                     change = 100 * abs(getattr(moved, attribute) / getattr(base, attribute) - 1)
                     worst = max(worst, change)

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from fimra import factors, spice, stage, wiremodel
+from fimra import corners, factors, spice, stage, wiremodel
 from fimra.extract import NEIGHBOUR
 from fimra.netlist import Network
 from fimra.stage import EDGES, StageError, opposite
@@ -459,18 +459,26 @@ def misses(comparisons):
 
 MISS_PREFIX = factors.MISS_PREFIX
 
-# pending rows of the stage model and the pi playback: stage/CELL/STRUCTURE and playback/MODEL/CELL/STRUCTURE
+# pending rows of the stage model and the pi playback: stage/CELL/STRUCTURE/CORNER and
+# playback/MODEL/CELL/STRUCTURE/CORNER
 MISS_NAMESPACES = ("stage", "playback")
 
 
-def miss_key(comparison):
+def miss_key(comparison, corner):
     if comparison.figure in MODEL_FIGURES:
-        return f"{MISS_PREFIX}stage/{comparison.cell}/{comparison.structure}"
-    return f"{MISS_PREFIX}playback/{comparison.figure}/{comparison.cell}/{comparison.structure}"
+        return f"{MISS_PREFIX}stage/{comparison.cell}/{comparison.structure}/{corner}"
+    return f"{MISS_PREFIX}playback/{comparison.figure}/{comparison.cell}/{comparison.structure}/{corner}"
 
 
-def listed_misses(path, driven):
-    """(figure, cell, structure) of every stage and playback row of a pending list.
+def row_corner(where, corner, error):
+    """The corner a pending row names, which must be one of the corner table's."""
+    if corner not in corners.CORNERS:
+        raise error(f"{where} names no corner of the table ({', '.join(corners.CORNERS)}) at its end")
+    return corner
+
+
+def listed_misses(path, driven, corner):
+    """(figure, cell, structure) of every stage and playback row of a pending list at the corner.
 
     driven holds the (cell, structure) pairs of the chain, and a row naming any other pair is refused.
     """
@@ -479,14 +487,16 @@ def listed_misses(path, driven):
         if parts[0] not in MISS_NAMESPACES:
             continue
         if parts[0] == "stage":
-            if len(parts) != 3:
-                raise StageError(f"{where} is not {MISS_PREFIX}stage/CELL/STRUCTURE")
+            if len(parts) != 4:
+                raise StageError(f"{where} is not {MISS_PREFIX}stage/CELL/STRUCTURE/CORNER")
             figure, cell, structure = "stage_model", parts[1], parts[2]
         else:
-            if len(parts) != 4 or parts[1] not in PI_FIGURES:
-                raise StageError(f"{where} is not {MISS_PREFIX}playback/MODEL/CELL/STRUCTURE with MODEL one of "
-                                 f"{', '.join(PI_FIGURES)}")
-            figure, cell, structure = parts[1:]
+            if len(parts) != 5 or parts[1] not in PI_FIGURES:
+                raise StageError(f"{where} is not {MISS_PREFIX}playback/MODEL/CELL/STRUCTURE/CORNER with MODEL one "
+                                 f"of {', '.join(PI_FIGURES)}")
+            figure, cell, structure = parts[1:4]
+        if row_corner(where, parts[-1], StageError) != corner:
+            continue
         if (cell, structure) not in driven:
             raise StageError(f"{where}: {cell} drives no {structure} in this chain")
         if len(words) < 2:

@@ -7,9 +7,10 @@ import sys
 import time
 from pathlib import Path
 
-from fimra import (FimraError, calibrate, cbcm, cells, chain, corners, extract, factors, field, fit, handcalc, kit,
-                   layout, liberty, predict, ring, speed, spice, sta, stage, window)
+from fimra import (FimraError, cache, calibrate, cbcm, cells, chain, corners, extract, factors, field, fit, handcalc,
+                   kit, layout, liberty, predict, ring, speed, spice, sta, stage, window, wirecorners, wires)
 from fimra.reports import chain as chain_report
+from fimra.reports import corners as corners_report
 from fimra.reports import ring as ring_report
 from fimra.reports import field as field_report
 from fimra.reports import stage as stage_report
@@ -31,16 +32,10 @@ PENDING = Path("signoff") / "pending"
 EDGE_LIMITS = (0.1, 100.0)
 
 
-def calibrations(plan_path, layers, folder):
-    """The checked sidewall calibration of each layer, keyed by layer."""
-    plans = {plan.layer: plan for plan in calibrate.read_plan(plan_path)}
-    stack = field.read_itf(field.default_itf())
-    found = {}
-    for layer in sorted(layers):
-        if layer not in plans:
-            raise calibrate.CalibrationError(f"{plan_path}: no calibration for {layer}")
-        found[layer] = calibrate.calibrate(plans[layer], stack, Path(folder) / "field").check()
-    return stack, found
+def calibrations(plan_path, layers, folder, cap="typ", cache_folder=None):
+    """The checked sidewall calibration of each layer at the CAP corner, keyed by layer, the kit's typical stack and
+    the calibrations' cache keys."""
+    return wires.calibrations(calibrate.read_plan(plan_path), layers, folder, cap, cache_folder)
 
 
 def read_list(arguments):
@@ -54,20 +49,13 @@ def read_list(arguments):
     return structures, warnings
 
 
-def extract_all(structures, calibrated, folder):
-    """Draw every structure and extract it with its layer's calibrated tech."""
-    extractions = []
-    for structure in structures:
-        layout.draw_structure(structure, Path(folder) / "structures")
-        extractions.append(extract.extract_structure(structure, Path(folder) / "structures", Path(folder) / "extract",
-                                                     magicrc=calibrated[structure.layer].magicrc))
-    return extractions
-
-
-def build_structures(arguments, folder):
+def build_structures(arguments, folder, corner):
+    """The list's structures, each drawn and extracted at the wire corner with its layer's calibrated tech."""
     structures, _ = read_list(arguments)
-    stack, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, folder)
-    return structures, extract_all(structures, calibrated, folder), stack, calibrated
+    stack, calibrated, keys = calibrations(arguments.plan, {structure.layer for structure in structures}, folder,
+                                           corner.cap, arguments.cache)
+    extractions = wires.extract_all(structures, calibrated, folder, corner, arguments.cache, keys)
+    return structures, extractions, stack, calibrated
 
 
 def beside(structures, stack, calibrated, folder):
@@ -85,8 +73,9 @@ def beside(structures, stack, calibrated, folder):
         plan = calibrated[structure.layer].plan
         key = (structure.layer, structure.width, structure.space)
         if key not in calibrated[structure.layer].points:
-            calibrated[structure.layer].points.update(
-                calibrate.solve_points(stack, plan, [(structure.width, structure.space)]))
+            calibration = calibrated[structure.layer]
+            calibration.points.update(calibrate.solve_points(calibration.stack, plan, [(structure.width, structure.space)],
+                                                             delta=calibration.delta))
         points.append(calibrated[structure.layer].points[key])
     return kit, points
 
@@ -114,10 +103,12 @@ def run(arguments):
         work = this.work
         with this.stage("corner header"):
             condition = corners.condition(work / "headers", arguments.corner)
+        wire_corner = condition.wire
         with this.stage("sidewall calibration"):
-            stack, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, work)
+            stack, calibrated, keys = calibrations(arguments.plan, {structure.layer for structure in structures}, work,
+                                                   wire_corner.cap, arguments.cache)
         with this.stage("drawing and extraction"):
-            extractions = extract_all(structures, calibrated, work)
+            extractions = wires.extract_all(structures, calibrated, work, wire_corner, arguments.cache, keys)
         with this.stage("kit-rule extraction and field solutions"):
             kit, points = beside(structures, stack, calibrated, work)
         with this.stage("switch resistance and window plans"):
@@ -131,10 +122,13 @@ def run(arguments):
         with this.stage("step check"):
             steps = cbcm.check_steps(structures, extractions, condition, work / "runs", plans, arguments.workers,
                                      bench)
-        hand = hand_estimates(structures, stack)
+        hand = hand_estimates(structures, calibrated)
         with this.stage("sweep report"):
             sweeps = sweep_report.write_sweep_files(this.folder, command, structures, extractions, results, leaky,
                                                     steps, condition, bench, kit, points, hand)
+        with this.stage("wire corners"):
+            corner_part = wire_corners(this.folder, structures, extractions, results, calibrated, keys, wire_corner,
+                                       work, arguments.cache)
         with this.stage("wire models and factor tests"):
             wire = factors.measure(structures, extractions, work / "runs", arguments.workers)
         with this.stage("wire-model report"):
@@ -144,7 +138,7 @@ def run(arguments):
             drivers = chain.measure(library, planned, structures, extractions, condition, work / "runs",
                                     arguments.workers)
         with this.stage("stage report"):
-            stage_part = Part(*stage_report.write_stage(this.folder, command, library, drivers,
+            stage_part = Part(*stage_report.write_stage(this.folder, command, library, drivers, condition.corner,
                                                          chain_notes + drivers.notes))
         with this.stage("OpenSTA chain"):
             timed = sta.measure(library.path, drivers, work / "sta")
@@ -154,18 +148,19 @@ def run(arguments):
             timing_missed = sta.misses(timed.comparisons)
             written = chain_report.write_spef_set(this.folder, timed, timing_missed)
             chain_part = Part(*chain_report.write_chain(this.folder, command, library, timed.comparisons,
-                                                        timing_missed, written, charges, differences))
+                                                        timing_missed, written, condition.corner, charges,
+                                                        differences))
         with this.stage("rings"):
             rings, periods, kit_rings, cell_rings = rings_of(library, drivers, structures, extracted, work,
-                                                             arguments.workers)
+                                                             arguments.workers, wire_corner)
         with this.stage("ring report"):
-            predictions, wires, ring_notes = predictions_of(rings, drivers.jobs)
-            ring_part = Part(*ring_report.write_ring(this.folder, command, rings, periods, predictions, wires,
+            predictions, against_wire, ring_notes = predictions_of(rings, drivers.jobs)
+            ring_part = Part(*ring_report.write_ring(this.folder, command, rings, periods, predictions, against_wire,
                                                      ring_notes, kit_rings, cell_rings))
         notes = warnings + outside_calibration(structures, calibrated) + chain_notes + drivers.notes + ring_notes
         with this.stage("summary"):
             write_run_summary(this, condition, bench, r_switch, list(calibrated.values()), hand, notes,
-                              [sweeps, wire_part, stage_part, chain_part, ring_part])
+                              [sweeps, corner_part, wire_part, stage_part, chain_part, ring_part])
     this.show()
 
     misses = run_misses(results, leaky, steps, bench, condition, sweeps.fits, hand, sweeps.left)
@@ -173,6 +168,25 @@ def run(arguments):
     misses += chain.load_check_misses(drivers.load_checks)
     if misses:
         raise SystemExit("\n".join(misses))
+
+
+def wire_corners(folder, structures, extractions, results, calibrated, keys, wire, work, cache_folder):
+    """C', C0 and R' of the lines at the run's wire corner, and of the consistent cross-section that shares its CAP
+    corner, extracted again with the other RES corner."""
+    rows = corners_report.corner_lines("paired", wire, structures, extractions, results)
+    consistent = corners_report.consistent_corner(wire)
+    lines = [structure for structure in structures if structure.kind == "parallel_lines"]
+    text = ("The lines at the run's wire corner, from the RC netlists and the CBCM sweeps (corners.csv). "
+            "The wire corner is the corner table's pairing, and no consistent cross-section shares it.")
+    if consistent is not None:
+        again = wires.extract_all(lines, calibrated, work / "consistent", consistent, cache_folder, keys)
+        rows += corners_report.corner_lines("consistent", consistent, lines, again)
+        text = ("The lines at the run's wire corner, from the RC netlists and the CBCM sweeps, and the consistent "
+                f"cross-section with the same CAP corner, extracted again at RES corner {consistent.res} "
+                f"(corners.csv). The CBCM was not run on the consistent cross-section.")
+    if not rows:
+        text += f" No line cross-section of the list has the {fit.LEAST_POINTS} lengths that a fit needs."
+    return Part(["## Wire corners", "", text, "", corners_report.write_corners(folder, rows), ""], [])
 
 
 def extracted_cells(drivers, condition, work, workers):
@@ -190,14 +204,15 @@ def extracted_cells(drivers, condition, work, workers):
     return found, charges, differences
 
 
-def rings_of(library, drivers, structures, extracted, work, workers):
+def rings_of(library, drivers, structures, extracted, work, workers, wire):
     """The ring of each cell and wire, its period against OpenSTA, and the same ring on the kit's Magic rule and
     with the extracted cells."""
     jobs = ring.jobs_of(drivers.jobs)
     driven = {job.line.name for job in jobs}
     kit_structures = [structure for structure in structures if structure.name in driven]
     kit_extractions = [extract.extract_structure(structure, work / "structures", work / "extract_kit",
-                                                 magicrc=extract.default_magicrc()) for structure in kit_structures]
+                                                 magicrc=extract.default_magicrc(), corner=wire)
+                       for structure in kit_structures]
     kit_lines = chain.lines_by_structure(kit_structures, kit_extractions)
     kit_jobs = [on_line(job, *kit_lines[job.line.name]) for job in jobs]
     cell_jobs = [dataclasses.replace(job, cells=extracted[job.cell].path) for job in jobs]
@@ -261,10 +276,12 @@ def outside_calibration(structures, calibrated):
     return notes
 
 
-def hand_estimates(structures, stack):
-    """The hand estimate of C' for each parallel-lines cross-section of the list."""
+def hand_estimates(structures, calibrated):
+    """The hand estimate of C' for each parallel-lines cross-section of the list, in its layer's stack and printed
+    width at the CAP corner of the calibration."""
     shapes = {(s.layer, s.width, s.space) for s in structures if s.kind == "parallel_lines"}
-    return {shape: handcalc.line_capacitance(stack, *shape) for shape in sorted(shapes)}
+    return {shape: handcalc.line_capacitance(calibrated[shape[0]].stack, *shape, delta=calibrated[shape[0]].delta)
+            for shape in sorted(shapes)}
 
 
 def run_misses(results, leaky, steps, bench, condition, fits, hand, left=()):
@@ -310,6 +327,7 @@ def bench(arguments):
     (work / "error.txt").unlink(missing_ok=True)
     try:
         run_bench(arguments, work)
+        print(cache.TALLY.line(), file=sys.stderr)
     except FimraError as error:
         work.mkdir(parents=True, exist_ok=True)
         (work / "error.txt").write_text(f"{error}\n")
@@ -331,7 +349,7 @@ def run_bench(arguments, work):
         ring_bench(arguments, work)
         return
     condition = corners.condition(work / "headers", "typ")
-    structures, extractions, _, _ = build_structures(arguments, work)
+    structures, extractions, _, _ = build_structures(arguments, work, condition.wire)
     bench_setting = cbcm.Bench()
     _, plans = sweep_plans(structures, extractions, condition, work / "runs", bench_setting)
     runs = work / "runs"
@@ -378,12 +396,16 @@ SWEEP_BENCHES = {
 
 
 def field_bench(arguments, work):
-    """Solver plate and grid checks, then the calibrated rule at unseen spaces against the field solution."""
+    """Solver plate and grid checks, then the calibrated rule at unseen spaces against the field solution, on the
+    cross-section of the CAP corner."""
+    cap = corners.condition(work / "headers", "typ").wire.cap
     stack = field.read_itf(field.default_itf())
     print(f"plate_ratio = {calibrate.plate_ratio():.6g}")
     rows, over = [], []
     for plan in calibrate.read_plan(arguments.plan):
-        changes, calibration, unseen = calibrate.judge(plan, stack, work / "field")
+        calibration, _ = wires.calibration_for(plan, stack, work / "field", cap, arguments.cache)
+        changes = calibrate.solver_changes(calibration.stack, plan, delta=calibration.delta)
+        unseen = calibrate.unseen(calibration, work / "field")
         print(f"grid_change_pct = {changes['grid']:.4g}")
         print(f"boundary_change_pct = {changes['boundary']:.4g}")
         over += solver_misses(plan, changes)
@@ -405,7 +427,7 @@ def factors_bench(arguments, work):
     miss there.
     """
     listed = factors.listed_misses(PENDING)
-    structures, extractions, _, _ = build_structures(arguments, work)
+    structures, extractions, _, _ = build_structures(arguments, work, wirecorners.TYPICAL)
     _, comparisons = factors.measure(structures, extractions, work / "runs", arguments.workers)
     for comparison in comparisons:
         if not comparison.judged:
@@ -464,13 +486,13 @@ def plan_chain(corner, cells, structures):
     return library, planned, notes
 
 
-def driven_pairs(arguments, bench_name):
+def driven_pairs(arguments, bench_name, corner):
     """The Liberty with the driver cells, the plan of the list's wires, and the (cell, structure) pairs driven.
 
     A bench refuses a list that leaves a cell without a wire, because it would have nothing to judge for it.
     """
     structures, _ = read_list(arguments)
-    library, planned, _ = plan_chain("typ", arguments.cells, structures)
+    library, planned, _ = plan_chain(corner, arguments.cells, structures)
     driven = [drive for drive in planned if drive.driven]
     idle = [cell for cell in arguments.cells if not any(drive.cell == cell for drive in driven)]
     if idle:
@@ -479,13 +501,14 @@ def driven_pairs(arguments, bench_name):
     return structures, library, planned, {(drive.cell, drive.structure) for drive in driven}
 
 
-def driven_lines(arguments, structures, planned, work):
-    """The driven parallel lines of the list, drawn and extracted with the calibrated rule, and the typ corner."""
+def driven_lines(arguments, structures, planned, work, condition):
+    """The driven parallel lines of the list, drawn and extracted with the calibrated rule at the condition's wire
+    corner."""
     names = {drive.structure for drive in planned if drive.driven}
     structures = [structure for structure in structures if structure.name in names]
-    condition = corners.condition(work / "headers", "typ")
-    _, calibrated = calibrations(arguments.plan, {structure.layer for structure in structures}, work)
-    return structures, extract_all(structures, calibrated, work), condition
+    _, calibrated, keys = calibrations(arguments.plan, {structure.layer for structure in structures}, work,
+                                       condition.wire.cap, arguments.cache)
+    return structures, wires.extract_all(structures, calibrated, work, condition.wire, arguments.cache, keys)
 
 
 def chain_bench(arguments, work):
@@ -494,10 +517,11 @@ def chain_bench(arguments, work):
     Every cell must drive a wire of the list. A cell and wire that the pending list names for a figure is left
     out of that figure's lines, and must still miss there.
     """
-    structures, library, planned, pairs = driven_pairs(arguments, "chain")
-    listed = chain.listed_misses(PENDING, pairs)
-    timing_listed = sta.listed_misses(PENDING, pairs)
-    structures, extractions, condition = driven_lines(arguments, structures, planned, work)
+    condition = corners.condition(work / "headers", "typ")
+    structures, library, planned, pairs = driven_pairs(arguments, "chain", condition.corner)
+    listed = chain.listed_misses(PENDING, pairs, condition.corner)
+    timing_listed = sta.listed_misses(PENDING, pairs, condition.corner)
+    structures, extractions = driven_lines(arguments, structures, planned, work, condition)
     result = chain.measure(library, planned, structures, extractions, condition, work / "runs", arguments.workers)
     print(table(stage_report.CELL_CHECK_COLUMNS, [(check,) for check in result.checks]), file=sys.stderr)
     print(table(stage_report.LOAD_CHECK_COLUMNS, [(check,) for check in result.load_checks]), file=sys.stderr)
@@ -519,10 +543,10 @@ def chain_bench(arguments, work):
             print(f"{name} = {sta.worst(rows).error_pct:.6g}")
 
     missed = chain.misses(result.comparisons)
-    passing = sorted(f"{figure}/{cell}/{structure}" for figure, cell, structure in listed
+    passing = sorted(f"{figure}/{cell}/{structure}/{condition.corner}" for figure, cell, structure in listed
                      if (figure, cell, structure) not in missed)
     timing_missed = sta.misses(timed.comparisons)
-    passing += sorted(f"chain/{cell}/{structure}" for cell, structure in timing_listed
+    passing += sorted(f"chain/{cell}/{structure}/{condition.corner}" for cell, structure in timing_listed
                       if (cell, structure) not in timing_missed)
     failures = [f"no chain: {note}" for note in result.notes]
     failures += chain.load_check_misses(result.load_checks)
@@ -534,8 +558,9 @@ def chain_bench(arguments, work):
 
 def ring_bench(arguments, work):
     """Ring period against OpenSTA, and the stage delay against length predicted at each unseen inner length."""
-    structures, library, planned, _ = driven_pairs(arguments, "ring")
-    structures, extractions, condition = driven_lines(arguments, structures, planned, work)
+    condition = corners.condition(work / "headers", "typ")
+    structures, library, planned, _ = driven_pairs(arguments, "ring", condition.corner)
+    structures, extractions = driven_lines(arguments, structures, planned, work, condition)
     ready = chain.prepare(library, planned, structures, extractions, condition, work / "runs", arguments.workers)
     rings = spice.run_pool(ring.ring_run, ring.jobs_of(ready.jobs), arguments.workers, work / "runs")
     periods = ring.against_sta(rings, {job.line.name: job.network for job in ready.jobs}, library.path,
@@ -560,26 +585,29 @@ def solver_misses(plan, changes):
 
 
 def field_run(arguments):
-    """Field reference, calibration and every comparison into a run folder."""
+    """Field reference, calibration and every comparison into a run folder, at the CAP corner of a corner."""
+    cap = corners.corner_named(arguments.corner).wire.cap
     with Run(Path("build"), arguments.command_line, progress=sys.stderr) as this:
         with this.stage("ITF and plate check"):
             stack = field.read_itf(field.default_itf())
             plate = calibrate.plate_ratio()
-        with this.stage("area capacitance"):
-            areas = [(name, layer, below, spec, calibrate.area_capacitance(stack, layer, below))
-                     for name, layer, below, spec in calibrate.AREA_CAPACITANCE]
         sections = []
         for plan in calibrate.read_plan(arguments.plan):
             with this.stage(f"{plan.layer} field solutions, calibration and comparisons"):
                 # magic runs in child processes, so this counts the solves and fits of the layer
                 start = time.process_time()
-                changes, calibration, rows = calibrate.judge(plan, stack, this.work / "field", full=True)
+                changes, calibration, rows = calibrate.judge(plan, stack, this.work / "field", full=True, cap=cap)
                 calibration.check()
                 seconds = time.process_time() - start
                 rows = calibrate.with_kit(rows, this.work / "field", extract.default_magicrc())
                 sections.append((calibration, changes, rows, seconds))
+        with this.stage("area capacitance"):
+            # in the stack of the corner, which the calibration of Metal2 made
+            moved = next((c.stack for c, _, _, _ in sections if c.plan.layer == wirecorners.LAYER), stack)
+            areas = [(name, layer, below, spec, calibrate.area_capacitance(moved, layer, below))
+                     for name, layer, below, spec in calibrate.AREA_CAPACITANCE]
         with this.stage("report"):
-            field_report.write_field(this, plate, areas, sections)
+            field_report.write_field(this, plate, areas, sections, cap)
     this.show()
     over = [miss for calibration, changes, _, _ in sections for miss in solver_misses(calibration.plan, changes)]
     if over:
@@ -665,6 +693,8 @@ def parser():
 
     field_parser = commands.add_parser("field", help="field reference and sidewall calibration with every comparison")
     field_parser.add_argument("--plan", type=existing, default=DEFAULT_PLAN, help="calibration plan in TOML")
+    field_parser.add_argument("--corner", default="typ", choices=sorted(corners.CORNERS),
+                              help="corner whose CAP corner the stack and the calibration take (default typ)")
     field_parser.set_defaults(function=field_run)
 
     speed_parser = commands.add_parser("speed", help="session load time against one ngspice process a point")
@@ -679,6 +709,9 @@ def parser():
                          help="worker processes (default: one a core, at most one for every 2 GB)")
         sub.add_argument("--cells", nargs="+", default=list(stage.DRIVER_CELLS), metavar="CELL",
                          help="driver cells of the kit (default: " + " ".join(stage.DRIVER_CELLS) + ")")
+        sub.add_argument("--cache", metavar="FOLDER",
+                         help="keep the calibrations and extractions in FOLDER, keyed by their inputs, and take them "
+                              "from it (default: none, every run builds its own)")
     return top
 
 

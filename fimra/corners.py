@@ -2,7 +2,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from fimra import kit
+from fimra import FimraError, kit, wirecorners
 
 
 @dataclass(frozen=True)
@@ -15,6 +15,11 @@ class Corner:
     temp: float
     liberty: str
 
+    @property
+    def wire(self):
+        """The wire's RES and CAP corners at this corner's temperature."""
+        return wirecorners.WireCorner(self.res.removeprefix("res_"), self.cap.removeprefix("cap_"), self.temp)
+
 
 CORNERS = {
     corner.name: corner
@@ -26,12 +31,18 @@ CORNERS = {
 }
 
 
+class CornerError(FimraError, KeyError):
+    def __str__(self):
+        return str(self.args[0]) if self.args else ""
+
+
 @dataclass(frozen=True)
 class Condition:
     corner: str
     vdd: float
     temp: float
     header: Path
+    wire: wirecorners.WireCorner = wirecorners.TYPICAL
 
 
 def models_folder():
@@ -61,18 +72,28 @@ def condition(folder, name="typ"):
         path = Path(header)
         if not path.is_file():
             raise FileNotFoundError(f"SIGNOFF_HEADER names a missing file: {path}")
-        return Condition(
-            os.environ["SIGNOFF_CORNER"],
-            float(os.environ["SIGNOFF_VDD"]),
-            float(os.environ["SIGNOFF_TEMP"]),
-            path.resolve(),
-        )
+        values = {}
+        for key in ("CORNER", "VDD", "TEMP", "RES", "CAP"):
+            value = os.environ.get(f"SIGNOFF_{key}")
+            if not value:
+                raise CornerError(f"SIGNOFF_HEADER is set and SIGNOFF_{key} is not")
+            values[key] = value
+        try:
+            vdd, temp = float(values["VDD"]), float(values["TEMP"])
+            wire = wirecorners.WireCorner(values["RES"], values["CAP"], temp)
+        except (ValueError, wirecorners.WireCornerError) as error:
+            raise CornerError(f"signoff's corner {values['CORNER']}: {error}") from None
+        return Condition(values["CORNER"], vdd, temp, path.resolve(), wire)
 
-    if name not in CORNERS:
-        raise KeyError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}")
-    corner = CORNERS[name]
+    corner = corner_named(name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"header_{corner.name}.spice"
     path.write_text(header_text(corner))
-    return Condition(corner.name, corner.vdd, corner.temp, path.resolve())
+    return Condition(corner.name, corner.vdd, corner.temp, path.resolve(), corner.wire)
+
+
+def corner_named(name):
+    if name not in CORNERS:
+        raise CornerError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}")
+    return CORNERS[name]

@@ -4,7 +4,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from fimra import FimraError, kit
+from fimra import FimraError, kit, wirecorners
 from fimra.layout import COMB_FINGERS
 from fimra.netlist import GROUND, NetlistError, read_netlist
 
@@ -16,11 +16,6 @@ class ExtractionError(FimraError):
 def default_magicrc():
     return kit.path("libs.tech", "magic", "ihp-sg13g2.magicrc")
 
-
-# target sheet resistance and line width delta, SG13G2 Process Specification, section 2.13
-# (RSMET2, DWMET2)
-SHEET_RESISTANCE = {"Metal2": 0.088}
-WIDTH_DELTA = {"Metal2": -0.016}
 
 CAPACITANCE_LIMIT = 0.01
 RESISTANCE_LIMIT = 0.10
@@ -151,16 +146,30 @@ class Extraction:
     figures: RCFigures
 
 
-def printed_width(width, layer="Metal2"):
-    if layer not in WIDTH_DELTA:
-        raise ExtractionError(f"no width delta is known for layer '{layer}'")
-    printed = width + WIDTH_DELTA[layer]
-    if printed <= 0:
-        raise ExtractionError(f"{layer} drawn {width:g} um wide prints at {printed:g} um")
-    return printed
+def printed_width(width, layer="Metal2", corner=wirecorners.TYPICAL):
+    """The printed width that sets a line's resistance at the corner (its RES corner's DWMET2)."""
+    _check_layer(layer)
+    try:
+        return corner.res_width(width)
+    except wirecorners.WireCornerError as error:
+        raise ExtractionError(str(error)) from None
 
 
-def measure_rc(rc_path, c_path, length, width, layer="Metal2"):
+def resistance_target(length, width, layer="Metal2", corner=wirecorners.TYPICAL):
+    """RSMET2 of the corner over the printed width, at the corner's temperature, for a path length um long."""
+    _check_layer(layer)
+    try:
+        return corner.resistance_per_square(width) * length / width
+    except wirecorners.WireCornerError as error:
+        raise ExtractionError(str(error)) from None
+
+
+def _check_layer(layer):
+    if layer != wirecorners.LAYER:
+        raise ExtractionError(f"no sheet resistance or width delta is known for layer '{layer}'")
+
+
+def measure_rc(rc_path, c_path, length, width, layer="Metal2", corner=wirecorners.TYPICAL):
     try:
         rc = read_netlist(rc_path)
         reference = read_netlist(c_path)
@@ -177,14 +186,14 @@ def measure_rc(rc_path, c_path, length, width, layer="Metal2"):
         capacitance=capacitance,
         capacitance_reference=capacitance_reference,
         resistance=resistance,
-        resistance_target=SHEET_RESISTANCE[layer] * length / printed_width(width, layer),
+        resistance_target=resistance_target(length, width, layer, corner),
         first_moment=first_moment,
         delay=delay,
     )
 
 
-def check_rc(rc_path, c_path, length, width, layer="Metal2"):
-    return _refuse_failed(rc_path, measure_rc(rc_path, c_path, length, width, layer))
+def check_rc(rc_path, c_path, length, width, layer="Metal2", corner=wirecorners.TYPICAL):
+    return _refuse_failed(rc_path, measure_rc(rc_path, c_path, length, width, layer, corner))
 
 
 def _refuse_failed(rc_path, figures):
@@ -220,7 +229,7 @@ def comb_first_moment(resistance, substrate, coupling, width, space, length):
     return moment
 
 
-def measure_comb(rc_path, c_path, length, width, space, layer="Metal2"):
+def measure_comb(rc_path, c_path, length, width, space, layer="Metal2", corner=wirecorners.TYPICAL):
     try:
         rc = read_netlist(rc_path)
         reference = read_netlist(c_path)
@@ -240,8 +249,7 @@ def measure_comb(rc_path, c_path, length, width, space, layer="Metal2"):
         capacitance=capacitance,
         capacitance_reference=capacitance_reference,
         resistance=resistance,
-        resistance_target=SHEET_RESISTANCE[layer] * comb_path_length(width, space, length)
-        / printed_width(width, layer),
+        resistance_target=resistance_target(comb_path_length(width, space, length), width, layer, corner),
         first_moment=first_moment,
         delay=delay,
         coupling=coupling,
@@ -250,8 +258,8 @@ def measure_comb(rc_path, c_path, length, width, space, layer="Metal2"):
     )
 
 
-def check_comb(rc_path, c_path, length, width, space, layer="Metal2"):
-    return _refuse_failed(rc_path, measure_comb(rc_path, c_path, length, width, space, layer))
+def check_comb(rc_path, c_path, length, width, space, layer="Metal2", corner=wirecorners.TYPICAL):
+    return _refuse_failed(rc_path, measure_comb(rc_path, c_path, length, width, space, layer, corner))
 
 
 def write_ladder(path, name, resistance, capacitance_substrate, capacitance_coupling,
@@ -509,19 +517,27 @@ def magic_figures(gds_path, run_folder, magicrc=None, magic="magic"):
     return c_path, found, resistances
 
 
+def resistance_scale(width, layer="Metal2", corner=wirecorners.TYPICAL):
+    """The corner's resistance over Magic's: Magic counts squares on the drawn width at the typical sheet
+    resistance, and the line prints at the corner's width, sheet resistance and temperature."""
+    _check_layer(layer)
+    try:
+        return corner.resistance_scale(width)
+    except wirecorners.WireCornerError as error:
+        raise ExtractionError(str(error)) from None
+
+
 def extract(gds_path, run_folder, length, width, layer="Metal2", magicrc=None,
-            sections=SECTIONS, magic="magic"):
+            sections=SECTIONS, magic="magic", corner=wirecorners.TYPICAL):
     run_folder = Path(run_folder)
+    scale = resistance_scale(width, layer, corner)
     c_path, found, resistances = magic_figures(gds_path, run_folder, magicrc, magic)
     name = Path(gds_path).stem
-
-    # magic counts squares on the drawn width; the line prints narrower
-    scale = width / printed_width(width, layer)
     rc_path = write_ladder(
         run_folder / f"{name}.rc.spice", name,
         resistances[NEAR] * scale, found.substrate, found.coupling,
         resistances[NEIGHBOUR] * scale, found.neighbour_substrate, sections)
-    figures = check_rc(rc_path, c_path, length, width, layer)
+    figures = check_rc(rc_path, c_path, length, width, layer, corner)
     return _extraction(name, rc_path, c_path, found, resistances[NEAR] * scale, resistances[NEIGHBOUR] * scale,
                        resistances[NEAR], sections, figures)
 
@@ -543,17 +559,17 @@ def _extraction(name, rc_path, c_path, found, resistance, resistance_neighbour, 
 
 
 def extract_comb(gds_path, run_folder, length, width, space, layer="Metal2", magicrc=None,
-                 sections=COMB_SECTIONS, magic="magic"):
+                 sections=COMB_SECTIONS, magic="magic", corner=wirecorners.TYPICAL):
     run_folder = Path(run_folder)
+    scale = resistance_scale(width, layer, corner)
     c_path, found, resistances = magic_figures(gds_path, run_folder, magicrc, magic)
     name = Path(gds_path).stem
 
     # magic's lumped resistance of a comb net is its area over the width squared, so every
     # finger and the spine in series; the tree shares it out by length
-    scale = width / printed_width(width, layer)
     rc_path = write_comb(run_folder / f"{name}.rc.spice", name, width, space, length,
                          resistances[NEAR] * scale, resistances[NEIGHBOUR] * scale, found, sections)
-    figures = check_comb(rc_path, c_path, length, width, space, layer)
+    figures = check_comb(rc_path, c_path, length, width, space, layer, corner)
     try:
         resistance_neighbour = read_netlist(rc_path).resistance(NEIGHBOUR, f"{NEIGHBOUR}_far")
     except NetlistError as error:
@@ -562,14 +578,16 @@ def extract_comb(gds_path, run_folder, length, width, space, layer="Metal2", mag
                        figures.resistance / scale, sections, figures)
 
 
-def extract_structure(structure, gds_folder, extract_folder="build/extract", magicrc=None):
+def extract_structure(structure, gds_folder, extract_folder="build/extract", magicrc=None,
+                      corner=wirecorners.TYPICAL):
     gds_path = Path(gds_folder) / f"{structure.name}.gds"
     run_folder = Path(extract_folder) / structure.name
     if structure.kind == "parallel_lines":
-        return extract(gds_path, run_folder, structure.length, structure.width, structure.layer, magicrc)
+        return extract(gds_path, run_folder, structure.length, structure.width, structure.layer, magicrc,
+                       corner=corner)
     if structure.kind == "comb":
         return extract_comb(gds_path, run_folder, structure.length, structure.width, structure.space,
-                            structure.layer, magicrc)
+                            structure.layer, magicrc, corner=corner)
     raise ExtractionError(f"{structure.name}: no extraction for kind '{structure.kind}'")
 
 

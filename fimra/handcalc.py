@@ -2,7 +2,7 @@ import math
 import numbers
 from dataclasses import dataclass
 
-from fimra import extract, field
+from fimra import field, wirecorners
 
 # a fitted C' against the estimate: loose enough for the formulas, tight enough to catch a factor of two
 LIMIT = 0.35
@@ -43,12 +43,12 @@ def _covered(stack, bottom, top):
     return pieces
 
 
-def line_capacitance(stack, layer, width, space):
+def line_capacitance(stack, layer, width, space, delta=None):
     """Plate, fringe and coupling of line A for a drawn width and space in um, by the formulas of
     Sakurai and Tamaru, "Simple formulas for two- and three-dimensional capacitances".
 
     The lines are printed as in the field reference, with each edge moved by half the width
-    delta of the layer and the pitch kept as drawn. h is the height of the layer bottom above
+    delta and the pitch kept as drawn; delta is the CAP corner's, the typical one by default. h is the height of the layer bottom above
     the substrate and t the layer thickness.
 
     The field under the line crosses the layers below it in series, so plate and fringe take
@@ -67,9 +67,13 @@ def line_capacitance(stack, layer, width, space):
             raise ValueError(f"{layer} {name} must be a positive number of um, not {value!r}")
     try:
         level = stack.layer(layer)
-        printed = extract.printed_width(width, layer)
-    except (field.FieldError, extract.ExtractionError) as error:
+        if layer != wirecorners.LAYER:
+            raise ValueError(f"no width delta is known for layer '{layer}'")
+    except field.FieldError as error:
         raise ValueError(str(error)) from None
+    printed = width + (wirecorners.TYPICAL.cap_delta() if delta is None else delta)
+    if printed <= 0:
+        raise ValueError(f"{layer} drawn {width:g} um wide prints at {printed:g} um")
     printed_space = space - (printed - width)
     # the delta is added and taken away in floating point, so a space it closes exactly
     # can come out a few 1e-18 um above zero

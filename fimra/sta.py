@@ -394,18 +394,21 @@ def misses(rows):
     return found
 
 
-def miss_key(cell, structure):
-    return f"{chain.MISS_PREFIX}chain/{cell}/{structure}"
+def miss_key(cell, structure, corner):
+    return f"{chain.MISS_PREFIX}chain/{cell}/{structure}/{corner}"
 
 
-def listed_misses(path, driven):
-    """(cell, structure) of every chain row of a pending list; a row naming a chain that is not run is refused."""
+def listed_misses(path, driven, corner):
+    """(cell, structure) of every chain row of a pending list at the corner; a row naming a chain that is not run is
+    refused."""
     listed = set()
     for where, parts, words in factors.miss_rows(path, StaError):
         if parts[0] != "chain":
             continue
-        if len(parts) != 3:
-            raise StaError(f"{where} is not {chain.MISS_PREFIX}chain/CELL/STRUCTURE")
+        if len(parts) != 4:
+            raise StaError(f"{where} is not {chain.MISS_PREFIX}chain/CELL/STRUCTURE/CORNER")
+        if chain.row_corner(where, parts[3], StaError) != corner:
+            continue
         if (parts[1], parts[2]) not in driven:
             raise StaError(f"{where}: {parts[1]} drives no {parts[2]} in this chain")
         if len(words) < 2:

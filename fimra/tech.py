@@ -49,22 +49,77 @@ def kit_sidewall(layer, kit_folder=None):
     return found
 
 
-def write_tech(folder, rules, kit_folder=None):
+def write_tech(folder, rules, kit_folder=None, ground=None):
     """Copy the kit's Magic files into folder with the typical sidewall rule of each layer replaced.
 
-    Returns the magicrc of the copy, which loads the copied tech file.
+    ground maps a layer to the factor that its typical capacitances to the substrate are multiplied by (a CAP
+    corner's); without it they stay the kit's. Returns the magicrc of the copy, which loads the copied tech file.
     """
     kit_folder = Path(kit_folder or kit_magic_folder())
     folder = Path(folder)
     text = (kit_folder / EXTRACT_FILE).read_text()
     for rule in rules:
         text, _ = _replace_sidewall(text, rule.layer, rule)
+    for layer, factor in (ground or {}).items():
+        text, _ = scale_ground(text, layer, factor)
 
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(kit_folder, folder)
     (folder / EXTRACT_FILE).write_text(text)
     return folder / MAGICRC
+
+
+# the lines of a layer's capacitance to the substrate: area and perimeter to the substrate, and overlap and side
+# overlap to each well, which Magic takes where a well is drawn or where the substrate stands for one
+GROUND_LINES = ("defaultareacap", "defaultperimeter", "defaultoverlap", "defaultsideoverlap")
+GROUND_TARGETS = ("", "pwell well", "nwell well")
+
+
+def scale_ground(text, layer, factor):
+    """The tech text with the layer's typical capacitances to the substrate times factor, and the values found.
+
+    Each of the six lines (area and perimeter to the substrate, overlap and side overlap to pwell and to nwell) must
+    stand once under the typical variant.
+    """
+    if layer not in SIDEWALL_TYPES:
+        raise TechError(f"no ground rules are known for layer '{layer}'")
+    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 0):
+        raise TechError(f"{layer}: ground factor {factor!r} is not a positive number")
+    types, plane = SIDEWALL_TYPES[layer]
+    wanted = {("defaultareacap", ""), ("defaultperimeter", ""), ("defaultoverlap", "pwell well"),
+              ("defaultsideoverlap", "pwell well"), ("defaultoverlap", "nwell well"),
+              ("defaultsideoverlap", "nwell well")}
+    pattern = re.compile(rf"^(\s*(\S+)\s+{types}\s+{plane}\s+(?:(\S+\s+\S+)\s+)?)(\S+)\s*$")
+
+    lines = text.splitlines(keepends=True)
+    variants, found = None, {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == "variants":
+            variants = [name.strip() for name in "".join(words[1:]).split(",")]
+            continue
+        match = pattern.match(line)
+        if not match or variants is None or TYPICAL_VARIANT not in variants:
+            continue
+        kind, target = match.group(2), " ".join((match.group(3) or "").split())
+        if (kind, target) not in wanted:
+            continue
+        if (kind, target) in found:
+            raise TechError(f"{EXTRACT_FILE}:{index + 1}: {kind} {types} {plane} {target} stands twice")
+        try:
+            value = float(match.group(4))
+        except ValueError:
+            value = math.nan
+        if not (math.isfinite(value) and value > 0):
+            raise TechError(f"{EXTRACT_FILE}:{index + 1}: unreadable capacitance: {line.strip()}")
+        found[kind, target] = value
+        lines[index] = f"{match.group(1)}{value * factor:.3f}\n"
+
+    missing = sorted(" ".join(part for part in pair if part) for pair in wanted - set(found))
+    if missing:
+        raise TechError(f"{EXTRACT_FILE}: no typical {', '.join(missing)} for {types} {plane}")
+    return "".join(lines), found
 
 
 def written_offset(b):

@@ -86,14 +86,19 @@ def test_structure_missing_from_the_field_table_raises():
         calibrate.comparisons([structure], [row("a", 0, 0).calibrated], points, "unseen")
 
 
-def calibration_with(deviation):
+def calibration_with(deviation, ground=0.0):
+    """Three fitted rows, the first with its coupling off the rule by deviation, every ground part off the field's
+    by the factor 1 + ground."""
     rule = tech.SidewallRule("Metal2", 40.0, 0.1)
-    expected = rule.coupling(0.3) * 100 * 1e-18
-    fitted = row("a", 0, 0)
-    fitted = Comparison("a", "fit", 0.2, 0.3, 100.0,
-                        Capacitances(1e-15, expected * (1 + deviation), 0.0, 1e-15 + expected * (1 + deviation)),
-                        None, fitted.point)
-    return calibrate.Calibration(None, rule, rule, None, {}, [fitted])
+    rows = []
+    for index, space in enumerate((0.3, 0.5, 1.0)):
+        expected = rule.coupling(space) * 100 * 1e-18 * (1 + (deviation if index == 0 else 0.0))
+        point = FieldPoint("Metal2", 0.2, space, coupling=100.0, ground=50.0, total=150.0,
+                           drawn_coupling=math.nan, drawn_total=math.nan)
+        substrate = 50.0 * 100 * 1e-18 * (1 + ground)
+        rows.append(Comparison(f"s{space}", "fit", 0.2, space, 100.0,
+                               Capacitances(substrate, expected, 0.0, substrate + expected), None, point))
+    return calibrate.Calibration(None, rule, rule, None, {}, rows)
 
 
 @pytest.mark.parametrize("deviation, passes", [(0.00099, True), (-0.00099, True), (0.00101, False), (-0.00101, False)])
@@ -105,6 +110,38 @@ def test_confirmation_limit(deviation, passes):
     else:
         with pytest.raises(CalibrationError, match="departs from the written rule"):
             calibration.check()
+
+
+# a ground part 1 + g of the field's calls for a factor 1 / (1 + g)
+@pytest.mark.parametrize("ground, passes", [(0.00098, True), (-0.00098, True), (0.00102, False), (-0.00102, False)])
+def test_ground_confirmation_limit(ground, passes):
+    calibration = calibration_with(0.0, ground)
+    assert calibration.ground_confirmation == pytest.approx(abs(1 / (1 + ground) - 1), rel=1e-6)
+    if passes:
+        calibration.check()
+    else:
+        with pytest.raises(CalibrationError, match="ground part"):
+            calibration.check()
+
+
+def test_ground_fit_against_a_hand_calculation():
+    # Magic at 0.9, 1.0 and 1.1 of the field: sum(u) / sum(u^2) = 3.0 / 3.02
+    assert calibrate.fit_ground([0.9, 1.0, 1.1], [1.0, 1.0, 1.0]) == pytest.approx(3.0 / 3.02)
+    # the same pairs in the other order
+    assert calibrate.fit_ground([1.1, 1.0, 0.9], [1.0, 1.0, 1.0]) == pytest.approx(3.0 / 3.02)
+    assert calibrate.fit_ground([4.0, 5.0, 6.0], [5.0, 5.0, 5.0]) == pytest.approx(15.0 / 15.4)
+
+
+@pytest.mark.parametrize("extracted, solved", [
+    ([1.0, 1.0], [1.0, 1.0]),
+    ([1.0, 1.0, 1.0], [1.0, 1.0]),
+    ([1.0, math.nan, 1.0], [1.0, 1.0, 1.0]),
+    ([1.0, 1.0, 1.0], [1.0, 0.0, 1.0]),
+    ([1.0, -1.0, 1.0], [1.0, 1.0, 1.0]),
+])
+def test_ground_fit_refuses_too_few_or_garbled_values(extracted, solved):
+    with pytest.raises(CalibrationError):
+        calibrate.fit_ground(extracted, solved)
 
 
 @pytest.mark.parametrize("change, misses", [(0.499, 0), (0.501, 1)])

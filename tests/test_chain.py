@@ -88,18 +88,25 @@ def pending(tmp_path, text):
 
 
 ROWS = "\n".join([
-    "fimra-miss:stage/sg13g2_inv_4/pl_2000                  stage delay 6% slow",
-    "fimra-todo:ring                                        the ring is not built",
-    "fimra-miss:playback/transfer_pi/sg13g2_inv_1/pl_500    stage delay 7% fast",
-    "fimra-miss:d2m/pl_x                                    far end 6% late",
+    "fimra-miss:stage/sg13g2_inv_4/pl_2000/typ                  stage delay 6% slow",
+    "fimra-todo:ring                                            the ring is not built",
+    "fimra-miss:playback/transfer_pi/sg13g2_inv_1/pl_500/typ    stage delay 7% fast",
+    "fimra-miss:playback/driving_pi/sg13g2_inv_1/pl_100/slow    slew 9% fast",
+    "fimra-miss:d2m/pl_x                                        far end 6% late",
     "",
 ])
 DRIVEN = {("sg13g2_inv_1", "pl_100"), ("sg13g2_inv_1", "pl_500"), ("sg13g2_inv_4", "pl_2000")}
 
 
 def test_listed_misses(tmp_path):
-    assert chain.listed_misses(pending(tmp_path, ROWS), DRIVEN) == {
+    assert chain.listed_misses(pending(tmp_path, ROWS), DRIVEN, "typ") == {
         ("stage_model", "sg13g2_inv_4", "pl_2000"), ("transfer_pi", "sg13g2_inv_1", "pl_500")}
+
+
+def test_listed_misses_of_each_corner(tmp_path):
+    path = pending(tmp_path, ROWS)
+    assert chain.listed_misses(path, DRIVEN, "slow") == {("driving_pi", "sg13g2_inv_1", "pl_100")}
+    assert chain.listed_misses(path, DRIVEN, "fast") == set()
 
 
 def test_wire_model_list_skips_chain_rows(tmp_path):
@@ -107,22 +114,25 @@ def test_wire_model_list_skips_chain_rows(tmp_path):
 
 
 @pytest.mark.parametrize("line", [
-    "fimra-miss:stage/sg13g2_inv_2/pl_100  a cell that drives no chain",
-    "fimra-miss:stage/sg13g2_inv_1/pl_2000  a wire the cell does not drive",
-    "fimra-miss:playback/d2m/sg13g2_inv_1/pl_100  not a pi",
-    "fimra-miss:stage/sg13g2_inv_1/pl_100",
-    "fimra-miss:stage/sg13g2_inv_1/100  a length in place of the wire",
-    "fimra-miss:stage/sg13g2_inv_1  no wire",
+    "fimra-miss:stage/sg13g2_inv_2/pl_100/typ  a cell that drives no chain",
+    "fimra-miss:stage/sg13g2_inv_1/pl_2000/typ  a wire the cell does not drive",
+    "fimra-miss:playback/d2m/sg13g2_inv_1/pl_100/typ  not a pi",
+    "fimra-miss:stage/sg13g2_inv_1/pl_100/typ",
+    "fimra-miss:stage/sg13g2_inv_1/100/typ  a length in place of the wire",
+    "fimra-miss:stage/sg13g2_inv_1/typ  no wire",
+    "fimra-miss:stage/sg13g2_inv_1/pl_100  no corner",
+    "fimra-miss:stage/sg13g2_inv_1/pl_100/nokit  a corner of no table",
+    "fimra-miss:playback/transfer_pi/sg13g2_inv_1/pl_100  no corner",
 ])
 def test_listed_misses_refuses_a_malformed_row(tmp_path, line):
     path = pending(tmp_path, f"fimra-todo:ring  the ring is not built\n{line}\n")
     with pytest.raises(StageError, match=":2:"):
-        chain.listed_misses(path, DRIVEN)
+        chain.listed_misses(path, DRIVEN, "typ")
 
 
 def test_listed_misses_refuses_a_missing_file(tmp_path):
     with pytest.raises(StageError, match="no pending list"):
-        chain.listed_misses(tmp_path / "pending", DRIVEN)
+        chain.listed_misses(tmp_path / "pending", DRIVEN, "typ")
 
 
 # deck

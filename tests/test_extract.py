@@ -150,7 +150,7 @@ def test_magic_extraction_of_100um(tmp_path, structure_100, gds_100):
 
 
 def test_printed_width_of_an_unknown_layer_or_a_line_too_narrow_fails():
-    with pytest.raises(ExtractionError, match="no width delta"):
+    with pytest.raises(ExtractionError, match="no sheet resistance or width delta"):
         printed_width(0.2, "Metal9")
     with pytest.raises(ExtractionError, match="prints at"):
         printed_width(0.016)

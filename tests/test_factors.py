@@ -243,7 +243,7 @@ def test_written_models_name_their_run_corner_structure_and_error(tmp_path, line
     assert all(row.startswith("* ") for row in header)
     assert header[:4] == [
         "* pl_x_transfer_pi: transfer-moment pi of pl_x",
-        "* run RUN, corner typ, with the typical extraction of the wire",
+        "* run RUN, corner typ, from the extraction of the wire at that corner",
         "* structure pl_x: parallel_lines on Metal2, width 0.2 um, space 0.21 um, length 2000 um",
         f"* worst bound ratio 0.400 against ngspice on the full RC netlist: far-end 50% delay +2.00% at R_s "
         f"{line.resistance:.4g} ohm and 20 fF",

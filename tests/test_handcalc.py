@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from fimra import calibrate, extract, field, handcalc
+from fimra import calibrate, field, handcalc
 
 UNIFORM = "tests/cases/itf_uniform.itf"
 LAYERED = "tests/cases/itf_layered.itf"
@@ -56,13 +56,12 @@ def test_width_at_the_print_limit():
     assert handcalc.line_capacitance(stack, "Metal2", 0.017, 0.21).width == pytest.approx(0.001)
 
 
-def test_space_at_the_print_limit(monkeypatch):
+def test_space_at_the_print_limit():
     # the widest corner delta closes a drawn space of 0.024 um
-    monkeypatch.setitem(extract.WIDTH_DELTA, "Metal2", 0.024)
     stack = field.read_itf(UNIFORM)
     with pytest.raises(ValueError, match="no space between them"):
-        handcalc.line_capacitance(stack, "Metal2", 0.2, 0.024)
-    assert handcalc.line_capacitance(stack, "Metal2", 0.2, 0.025).space == pytest.approx(0.001)
+        handcalc.line_capacitance(stack, "Metal2", 0.2, 0.024, delta=0.024)
+    assert handcalc.line_capacitance(stack, "Metal2", 0.2, 0.025, delta=0.024).space == pytest.approx(0.001)
 
 
 def test_unknown_layer_raises():

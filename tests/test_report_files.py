@@ -11,6 +11,7 @@ import results_codec
 from fimra import cli, corners, extract, liberty, spice
 from fimra import run as fimra_run
 from fimra.reports import chain as chain_report
+from fimra.reports import corners as corners_report
 from fimra.reports import field as field_report
 from fimra.reports import ring as ring_report
 from fimra.reports import stage as stage_report
@@ -37,6 +38,10 @@ def run_of(saved, root):
 
 def write_sweep_files(root, folder, **arguments):
     return sweep_report.write_sweep_files(root / folder, **arguments)
+
+
+def write_corners(root, folder, **arguments):
+    return corners_report.write_corners(root / folder, **arguments)
 
 
 def write_wire_models(root, folder, **arguments):
@@ -74,7 +79,8 @@ def write_failure(root, run, kept, error):
         (this.folder / name).unlink()
 
 
-WRITERS = {"write_sweep_files": write_sweep_files, "write_wire_models": write_wire_models,
+WRITERS = {"write_sweep_files": write_sweep_files, "write_corners": write_corners,
+           "write_wire_models": write_wire_models,
            "write_stage": write_stage, "write_chain": write_chain, "write_ring": write_ring,
            "write_summary": write_summary,
            "write_field": write_field, "write_failure": write_failure}

@@ -201,7 +201,7 @@ def figures(c):
                            resistance_ratio=1, first_moment=1e-12, first_moment_ratio=1, delay=1e-12, delay_ratio=1)
 
 
-def test_summary_says_what_follows_the_corner_and_what_was_not_checked(tmp_path):
+def test_summary_says_how_the_wires_follow_the_corner_and_what_was_not_checked(tmp_path):
     from fimra.extract import Capacitances
     from fimra.handcalc import HandEstimate
 
@@ -212,7 +212,7 @@ def test_summary_says_what_follows_the_corner_and_what_was_not_checked(tmp_path)
                                    capacitance_neighbour_substrate=1e-15, resistance_drawn=44.0,
                                    figures=figures(result.c)) for result in results]
     kit = [Capacitances(1e-15, 2e-15, 1e-15, 3e-15)] * 2
-    condition = SimpleNamespace(corner="slow", vdd=1.08, temp=125)
+    condition = SimpleNamespace(corner="slow", vdd=1.08, temp=125, wire=corners.CORNERS["slow"].wire)
     hand = {("Metal2", 0.2, 0.21): HandEstimate("Metal2", 0.184, 0.226, 2.4, 0.49, 4.5, 4.1, 0.0, 0.0, 0.16)}
     this = fimra_run.Run(tmp_path, "fimra run --corner slow --lengths 300 700")
     with this.stage("leak-free sweeps"):
@@ -225,8 +225,11 @@ def test_summary_says_what_follows_the_corner_and_what_was_not_checked(tmp_path)
     text = (this.folder / "summary.md").read_text()
 
     assert sweeps.fits == [] and sweeps.left == [(("parallel_lines", "Metal2", 0.2, 0.21), 2)]
-    assert ("Only the switches follow the corner: the MOS models, the supply and the temperature are those of slow, "
-            "while every wire is the typical extraction") in text
+    # 1 + 3500e-6 x (125 - 25)
+    assert ("The switches and the wires follow the corner. The MOS models, the supply and the temperature are those "
+            "of slow. R_w is RSMET2 of RES corner wcs (103 mohm/sq) over the width printed -56 nm from the drawn one, "
+            "at 125 C (1.3500 of its value at 25 C). C is extracted with the calibration of CAP corner wcs, whose "
+            "cross-section prints +24 nm wide with 1.2055 of the typical Metal2 thickness.") in text
     assert ("C' of parallel_lines Metal2 0.2 / 0.21 um was not compared with its hand estimate, because the run "
             "has 2 length(s) of it and a length fit needs 3.") in text
     assert f"- {notes[0]}" in text
@@ -465,7 +468,9 @@ def test_bench_figures_stay_whole_lines_beside_its_tables(tmp_path):
     tables = [line for line in lines if line.startswith("| pl_")]
     assert all(re.fullmatch(r"playback_bound_ratio = [0-9.e+]+", line) for line in figures)
     assert all(re.fullmatch(r"\| pl_\d+ \| playback \|", line) for line in tables)
-    assert (len(figures), len(tables), len(lines)) == (3000, 429, 3429)
+    # and the cache's tally after the figures
+    assert (len(figures), len(tables), len(lines)) == (3000, 429, 3430)
+    assert lines[-1] == "cache: not used"
 
 
 def test_stop_between_stages_names_the_stage_before(tmp_path):

@@ -291,17 +291,22 @@ def test_comparison_without_a_finite_error_raises(value, reference):
 
 def test_listed_misses(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("fimra-miss:chain/sg13g2_inv_1/pl_a  stage 3 +11%\nfimra-todo:ring  not built\n")
-    assert sta.listed_misses(path, {(CELL, "pl_a")}) == {(CELL, "pl_a")}
+    path.write_text("fimra-miss:chain/sg13g2_inv_1/pl_a/typ  stage 3 +11%\nfimra-todo:ring  not built\n"
+                    "fimra-miss:chain/sg13g2_inv_1/pl_b/fast  stage 1 -12%\n")
+    assert sta.listed_misses(path, {(CELL, "pl_a"), (CELL, "pl_b")}, "typ") == {(CELL, "pl_a")}
+    assert sta.listed_misses(path, {(CELL, "pl_a"), (CELL, "pl_b")}, "fast") == {(CELL, "pl_b")}
+    assert sta.listed_misses(path, {(CELL, "pl_a"), (CELL, "pl_b")}, "slow") == set()
 
 
 @pytest.mark.parametrize("line", [
-    "fimra-miss:chain/sg13g2_inv_1/pl_b  a chain that is not run",
-    "fimra-miss:chain/sg13g2_inv_1  no wire",
-    "fimra-miss:chain/sg13g2_inv_1/pl_a",
+    "fimra-miss:chain/sg13g2_inv_1/pl_b/typ  a chain that is not run",
+    "fimra-miss:chain/sg13g2_inv_1/typ  no wire",
+    "fimra-miss:chain/sg13g2_inv_1/pl_a/typ",
+    "fimra-miss:chain/sg13g2_inv_1/pl_a  no corner",
+    "fimra-miss:chain/sg13g2_inv_1/pl_a/nokit  a corner of no table",
 ])
 def test_listed_misses_refuses_a_malformed_row(tmp_path, line):
     path = tmp_path / "pending"
     path.write_text(f"fimra-todo:ring  not built\n{line}\n")
     with pytest.raises(StaError, match=":2:"):
-        sta.listed_misses(path, {(CELL, "pl_a")})
+        sta.listed_misses(path, {(CELL, "pl_a")}, "typ")

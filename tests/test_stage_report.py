@@ -54,14 +54,15 @@ def result(stage_errors):
 
 
 def test_write_stage(tmp_path, library):
-    summary, figures = stage_report.write_stage(tmp_path, "fimra run", library, result({100.0: 0.08, 1000.0: 0.01}))
+    summary, figures = stage_report.write_stage(tmp_path, "fimra run", library, result({100.0: 0.08, 1000.0: 0.01}),
+                                                "typ")
 
     text = (tmp_path / "stage.md").read_text()
     for heading in ("## Cell check", "## Driver resistance and internal capacitance", "## Load capacitance",
                     "## Load check", "## Stage errors", "## Models left out", "## Slews"):
         assert heading in text
     assert text.index("## Cell check") < text.index("## Stage errors")
-    assert "`fimra-miss:stage/sg13g2_inv_1/pl_100`" in text
+    assert "`fimra-miss:stage/sg13g2_inv_1/pl_100/typ`" in text
     # the cell check: 120 ps against the table's 125 ps
     assert "| 120 | 125 | -4.00 |" in text
 
@@ -74,7 +75,7 @@ def test_write_stage(tmp_path, library):
 
 
 def test_bracket_table_against_hand_calculation(tmp_path, library):
-    stage_report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
+    stage_report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}), "typ")
     with open(tmp_path / "brackets.csv") as handle:
         first = next(csv.DictReader(handle))
     # delays 1e-10 + 4e3 C: slope 4e3 s/F, so R_dr = 4e3 / 0.69 and C_int = 1e-10 / 4e3 = 25 fF
@@ -84,7 +85,7 @@ def test_bracket_table_against_hand_calculation(tmp_path, library):
 
 
 def test_pins_against_the_liberty(tmp_path, library):
-    stage_report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
+    stage_report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}), "typ")
     with open(tmp_path / "pins.csv") as handle:
         rows = {row["input_edge"]: row for row in csv.DictReader(handle)}
     assert float(rows["rise"]["liberty_ff"]) == pytest.approx(2.9192, rel=1e-4, abs=0)
@@ -95,7 +96,7 @@ def test_pins_against_the_liberty(tmp_path, library):
 
 def test_load_capacitance_of_each_edge(tmp_path, library):
     # the receiving cell adds 4e3 C_L to a delay of slope 4e3 s/F, so each edge reads its own C_L
-    stage_report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}))
+    stage_report.write_stage(tmp_path, "fimra run", library, result({1000.0: 0.0}), "typ")
     with open(tmp_path / "pins.csv") as handle:
         pins = {row["input_edge"]: row for row in csv.DictReader(handle)}
     with open(tmp_path / "drivers.csv") as handle:
@@ -118,7 +119,7 @@ def test_least_and_greatest_load_capacitance(tmp_path, library, order):
     found = result({1000.0: 0.0})
     loads = {key: tuple(zip([load for load, _ in values], [1.5e-15, 1.7e-15, 1.6e-15][::order]))
              for key, values in found.loads.items()}
-    stage_report.write_stage(tmp_path, "fimra run", library, dataclasses.replace(found, loads=loads))
+    stage_report.write_stage(tmp_path, "fimra run", library, dataclasses.replace(found, loads=loads), "typ")
     with open(tmp_path / "pins.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert {(row["c_l_least_ff"], row["c_l_greatest_ff"]) for row in rows} == {("1.5000", "1.7000")}
@@ -130,7 +131,7 @@ def test_stage_models_carry_input_slew_and_thresholds(tmp_path, library):
                                  output_threshold={"rise": 0.4, "fall": 0.6}, slew_lower={"rise": 0.1, "fall": 0.3},
                                  slew_upper={"rise": 0.9, "fall": 0.7}, slew_derate=0.5)
     found = result({1000.0: 0.0})
-    stage_report.write_stage(tmp_path, "fimra run", dataclasses.replace(library, header=header), found)
+    stage_report.write_stage(tmp_path, "fimra run", dataclasses.replace(library, header=header), found, "typ")
 
     raw = (tmp_path / "stage_models.csv").read_bytes()
     assert b"\r" not in raw

@@ -68,7 +68,7 @@ def write_spef_set(folder, timed, missed):
     return written
 
 
-def write_chain(folder, command, library, comparisons, missed, written, charges=(), differences=()):
+def write_chain(folder, command, library, comparisons, missed, written, corner, charges=(), differences=()):
     """OpenSTA against the ngspice chain and the extracted cells into a run folder, written naming the SPEF files
     of the chains that met the limit. Returns the summary's lines and the plots drawn."""
     folder = Path(folder)
@@ -82,7 +82,7 @@ def write_chain(folder, command, library, comparisons, missed, written, charges=
     judged = [c for c in comparisons if c.judged]
     worst = [(sta.worst([c for c in judged if (c.stage == "chain") == chain_kind]),) for chain_kind in (False, True)
              if any((c.stage == "chain") == chain_kind for c in judged)]
-    misses = [f"- `{sta.miss_key(cell, structure)}`: {row.stage} {row.edge} {row.error_pct:+.2f}%"
+    misses = [f"- `{sta.miss_key(cell, structure, corner)}`: {row.stage} {row.edge} {row.error_pct:+.2f}%"
               for (cell, structure), row in sorted(missed.items())]
     text = [
         f"# OpenSTA chain of run {folder.name}",

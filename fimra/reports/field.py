@@ -25,8 +25,15 @@ FIELD_COLUMNS = [
 
 def sidewall_sentence(calibration):
     rule, kit = calibration.rule, calibration.kit_rule
-    return (f"{rule.layer} extracted with the calibrated sidewall rule a = {rule.a:.3f} aF/um, b = {rule.b:.3f} um "
-            f"(the kit's is a = {kit.a:.3f} aF/um, b = {kit.b:.3f} um).")
+    text = (f"{rule.layer} extracted with the calibrated sidewall rule a = {rule.a:.3f} aF/um, b = {rule.b:.3f} um "
+            f"(the kit's is a = {kit.a:.3f} aF/um, b = {kit.b:.3f} um) and its capacitances to the substrate "
+            f"{calibration.ground_factor:.4f} times the kit's.")
+    corner = calibration.corner
+    if corner.area_target is not None:
+        text += (f" At CAP corner {corner.cap} the heights under {rule.layer} are {corner.height_scale:.4f} of the "
+                 f"ITF's, where the field gives {corner.area:.2f} aF/um^2 over the layer below against the "
+                 f"specification's {corner.area_target:g}.")
+    return text
 
 
 AREA_COLUMNS = [
@@ -40,13 +47,14 @@ AREA_COLUMNS = [
 ]
 
 
-def write_field(run, plate, areas, sections):
-    """The field reference run: solver checks, fitted rules and every structure against the field."""
+def write_field(run, plate, areas, sections, cap):
+    """The field reference run at a CAP corner: solver checks, fitted rules and every structure against the
+    field."""
     folder, command = run.folder, run.command
     summary = [
         f"# Run {folder.name}",
         "",
-        f"Written by `{command}` (fimra/reports/field.py) on the typical ITF stack. "
+        f"Written by `{command}` (fimra/reports/field.py) on the kit's ITF stack as CAP corner {cap} changes it. "
         f"The plate in a uniform dielectric reads {plate:.6f} of epsilon / h.",
         "",
         "## Area capacitance",

@@ -167,7 +167,7 @@ def stage_error_table(comparisons):
     return lines
 
 
-def write_stage(folder, command, library, result, notes=()):
+def write_stage(folder, command, library, result, corner, notes=()):
     """Driver runs, cell check, stage model, chain comparisons, histograms and the stage summary into a run folder.
 
     A cell and wire whose stage model misses its bound on either edge is left out of stage_models.csv.
@@ -203,7 +203,7 @@ def write_stage(folder, command, library, result, notes=()):
     overall = chain.worst_of_each(result.comparisons, lambda c: c.figure)
     worst_rows = [(overall[figure],) for figure in chain.MODEL_FIGURES + chain.PI_FIGURES if figure in overall]
     order = sorted(missed.values(), key=lambda c: (c.figure, c.cell, c.length, c.structure))
-    misses = [f"- `{chain.miss_key(c)}`: {c.figure} {c.quantity} {c.error_pct:+.2f}% ({c.edge}, stage {c.stage}, "
+    misses = [f"- `{chain.miss_key(c, corner)}`: {c.figure} {c.quantity} {c.error_pct:+.2f}% ({c.edge}, stage {c.stage}, "
               f"bound ratio {c.bound_ratio:.2f})" for c in order]
     text = [
         f"# Driver cells and stage delay of run {folder.name}",

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from fimra import cbcm, fit, plots, window
+from fimra import cbcm, fit, plots, window, wirecorners
 from fimra.reports.field import sidewall_sentence
 from fimra.run import Part
 from fimra.tables import LENGTH_COLUMN, NAN, named, table, write_csv
@@ -181,9 +181,15 @@ def unmade_hand_checks(left):
 
 
 def corner_sentence(condition):
-    return (f"Only the switches follow the corner: the MOS models, the supply and the temperature are those of "
-            f"{condition.corner}, while every wire is the typical extraction, because the wire corners are not "
-            f"built yet.")
+    wire = condition.wire
+    res, cap = wirecorners.res_corner(wire.res), wirecorners.cap_corner(wire.cap)
+    return (f"The switches and the wires follow the corner. The MOS models, the supply and the temperature are those "
+            f"of {condition.corner}. R_w is RSMET2 of RES corner {wire.res} ({res.sheet_resistance * 1000:g} "
+            f"mohm/sq) over the width printed {res.width_delta * 1000:+g} nm from the drawn one, at "
+            f"{wire.temp:g} C ({wirecorners.temperature_factor(wire.temp):.4f} of its value at "
+            f"{wirecorners.REFERENCE_TEMPERATURE:g} C). C is extracted with the calibration of CAP corner "
+            f"{wire.cap}, whose cross-section prints {cap.width_delta * 1000:+g} nm wide with "
+            f"{cap.thickness_factor:.4f} of the typical Metal2 thickness.")
 
 
 # a leak-free intercept read again without the top point, and with the lowest point at its capped-step value

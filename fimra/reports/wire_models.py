@@ -51,7 +51,7 @@ WIRE_FIGURES = factors.FACTOR_FIGURES + wiremodel.MODELS
 
 def model_notes(run, corner, structure, worst):
     """The comment lines of a written pi: its run, corner and structure, and its worst judged comparison."""
-    return [f"run {run}, corner {corner}, with the typical extraction of the wire",
+    return [f"run {run}, corner {corner}, from the extraction of the wire at that corner",
             f"structure {structure.name}: {structure.kind} on {structure.layer}, width {structure.width:g} um, "
             f"space {structure.space:g} um, length {structure.length:g} um",
             f"worst bound ratio {worst.bound_ratio:.3f} against ngspice on the full RC netlist: {worst.quantity} "

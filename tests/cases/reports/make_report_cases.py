@@ -137,6 +137,7 @@ def main():
     build = Path(tempfile.mkdtemp(prefix="report-cases-"))
     recorder = Recorder(build, "typ", list(stage.DRIVER_CELLS))
     recorder.wrap(cli.sweep_report, "write_sweep_files", "run")
+    recorder.wrap(cli.corners_report, "write_corners", "run")
     recorder.wrap(cli.wire_report, "write_wire_models", "run")
     recorder.wrap(cli.stage_report, "write_stage", "run")
     recorder.wrap(cli.chain_report, "write_chain", "run")

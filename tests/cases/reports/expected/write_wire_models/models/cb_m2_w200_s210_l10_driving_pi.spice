@@ -1,10 +1,10 @@
 * cb_m2_w200_s210_l10_driving_pi: driving-point pi of cb_m2_w200_s210_l10
-* run 20260101-000000_0000000000_run, corner typ, with the typical extraction of the wire
+* run 20260101-000000_0000000000_run, corner typ, from the extraction of the wire at that corner
 * structure cb_m2_w200_s210_l10: comb on Metal2, width 0.2 um, space 0.21 um, length 10 um
-* worst bound ratio 0.029 against ngspice on the full RC netlist: near-end 50% delay +75.45% at R_s 6.363 ohm and 20 fF
+* worst bound ratio 0.029 against ngspice on the full RC netlist: near-end 50% delay +75.14% at R_s 6.363 ohm and 20 fF
 * port B is held at ground by the bench, so the coupling to it is in the capacitors
 .subckt cb_m2_w200_s210_l10_driving_pi A A_far B sub
-C1 A sub 1.020167233e-14
-R1 A A_far 1.200359564e+00
-C2 A_far sub 1.586907664e-15
+C1 A sub 1.024279875e-14
+R1 A A_far 1.199816815e+00
+C2 A_far sub 1.595191247e-15
 .ends

@@ -16,7 +16,9 @@ Set up and run the tests:
 
 It exits non-zero, with the report written, when a simulation or an extraction check fails, when the free step misses the capped run, when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), when the lines' C' lies outside 1 ± 0.35 of the hand estimate, when that comparison cannot be made because a line cross-section has fewer than three lengths, when the stage model misses the load check of C_L by more than 1%, or when an RC factor misses its bound on a line. A wire model that misses its bound on a structure, and a stage model or pi playback that misses its bound on a cell and structure, is not written for it, and the summary names it under "Models left out" with its error, while the run goes on. Each part of the report is written as soon as its stages finish: the extraction and sweep files after the step check, the wire-model files after the factor tests, and the stage files after the chain. A run that stops on an error keeps those files and writes summary.md with the stages that finished, the stage that raised, the files kept and the whole error (a simulation's deck and the end of its log), and prints one line naming that stage and the report. Ctrl-C stops the simulator processes, writes the same summary without an error and prints one line. A list that leaves a driver cell without a structure to drive is named in a note before the first stage, and that cell then has driver runs and no chain.
 
-Only the switches follow the corner. `--corner slow` or `fast` sets the MOS models, the supply and the temperature of the benches, while every wire is the typical extraction, because the wire corners are not built yet (doc/corners.md). The summary says so at every corner. The wire models and factor tests use ideal sources, so they read the same at every corner. The driver runs and the chain follow the corner's MOS models, supply and temperature, and read the kit's Liberty of the corner (typ, slow and fast have one each).
+The switches, the driver cells and the wires follow the corner. `--corner slow` or `fast` sets the MOS models, the supply and the temperature of the benches, and the wire corner of the corner table (doc/corners.md): R_w takes the RES corner's sheet resistance and printed width at the corner's temperature, and C is extracted with the sidewall rule calibrated on the CAP corner's printed cross-section in the changed layer stack. The summary says which corners the wires took. The driver runs and the chain read the kit's Liberty of the corner (typ, slow and fast have one each).
+
+`--cache FOLDER` keeps each calibration and extraction in FOLDER, keyed by its inputs and by the source of the fimra modules that build it, and takes it from there on a later run with the same inputs (doc/corners.md). Without it every run builds its own. The benches take the same option, and signoff/fimra.toml points them at build/cache.
 
 A structure drawn narrower or closer than the kit's minimum width or space of its layer (0.20 and 0.21 µm for Metal2, rules Mn.a and Mn.b of the kit's rule values) is drawn as asked with a warning that names it, and the warning is repeated in the summary. structures/metal2_width_delta.toml draws such lines on purpose. The summary also names every structure whose width or space lies outside the range that the sidewall rule was fitted on (0.20 µm lines at spaces from 0.21 to 2.5 µm), because row extraction_field does not cover its capacitance or its total_field_ratio.
 
@@ -30,10 +32,11 @@ A structure drawn narrower or closer than the kit's minimum width or space of it
 | `--switch WN,WP` | NMOS and PMOS switch widths in µm (0.15,0.3 by default) | each at least the kit's least width of its lv model (`wmin`, 0.15 µm) |
 | `--workers N` | simulator processes; by default one a core, at most one for every 2 GB of memory | 1 up to that default |
 | `--cells CELL ...` | driver cells (sg13g2_inv_1 sg13g2_inv_4 by default) | inverters of the kit's Liberty of the corner and of its cell netlist, none twice |
+| `--cache FOLDER` | cache of calibrations and extractions (none by default) | a folder that can be made or written |
 
 Every option is checked when it is read, and a value outside its range is refused with a message that names the option. A plan whose sweep or step check would pass the simulator session's limit of 1,000,000 points a transient is refused before it is simulated, with the structure, the frequency and the clock edge. Errors of the project's own (a garbled or missing list, an unknown layer, an unset `PDK_ROOT`, a folder that cannot be written, a failed simulation) print one line and exit non-zero.
 
-`fimra field` solves the field reference, fits and checks the sidewall rule, and compares every structure of the calibration plan, extracted with the calibrated and with the kit's tech, against the field solution. It writes summary.md, area.csv and field_metal2.csv into its run folder.
+`fimra field` solves the field reference, fits and checks the sidewall rule and the ground factor, and compares every structure of the calibration plan, extracted with the calibrated and with the kit's tech, against the field solution. `--corner slow` or `fast` does the same on the cross-section and layer stack of that corner's CAP corner (doc/corners.md). It writes summary.md, area.csv and field_metal2.csv into its run folder.
 
 Scripts can make a structure in one call, for example `fimra.layout.make_structure("parallel_lines", "Metal2", 0.2, 0.21, 300)`.
 
@@ -58,6 +61,7 @@ reports/ holds the short summaries of the runs that the documents cite, each nam
 | sweep.csv | one row a sweep point of either variant |
 | cbcm_step.csv | one row a checked structure and frequency |
 | length_fit.csv | one row a drawn cross-section (kind, layer, width, space) and capacitance, for cross-sections with three lengths or more |
+| corners.csv | one row a line cross-section with three lengths or more at the run's wire corner, and at the consistent cross-section that shares its CAP corner: C' and C0 of the RC netlists and of the CBCM, and R' (doc/corners.md) |
 | error_NAME_slope.png, error_NAME_dividing.png | histograms of the error against the charge reference a structure and method, leak-free and leaky |
 | current_frequency_KIND.png, capacitance_length_KIND.png | current against frequency with the fitted lines, and C against length with the fit |
 | wire-models.md | the short summary of the wire models and factor tests (reports/wire-models-typ.md likewise) |

@@ -86,20 +86,20 @@ Each entry is the worst of both edges and the 5 compared stages of the ngspice c
 
 | cell | structure | stage_model stage delay | transfer_pi stage delay | driving_pi near-end delay | driving_pi near-end slew | d2m stage delay |
 | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_1 | pl_m2_w200_s210_l100 | -1.13% (0.23, rise) | +0.02% (0.00, fall) | +0.10% (0.02, fall) | -0.36% (0.07, rise) | -19.31% (3.86, fall) |
-| sg13g2_inv_1 | pl_m2_w200_s210_l200 | -0.69% (0.14, rise) | +0.05% (0.01, fall) | +0.22% (0.04, fall) | -0.71% (0.14, rise) | -10.93% (2.19, fall) |
-| sg13g2_inv_1 | pl_m2_w200_s210_l300 | -0.53% (0.11, rise) | +0.08% (0.02, fall) | +0.35% (0.07, fall) | -1.05% (0.21, rise) | -7.54% (1.51, fall) |
-| sg13g2_inv_4 | pl_m2_w200_s210_l100 | -2.51% (0.50, rise) | +0.03% (0.01, rise) | +0.27% (0.05, rise) | -1.44% (0.25, rise) | -37.08% (7.42, fall) |
-| sg13g2_inv_4 | pl_m2_w200_s210_l200 | -2.26% (0.45, rise) | +0.12% (0.02, rise) | +0.69% (0.14, fall) | -2.76% (0.55, rise) | -25.96% (5.19, fall) |
-| sg13g2_inv_4 | pl_m2_w200_s210_l300 | -2.13% (0.43, rise) | +0.25% (0.05, rise) | +1.13% (0.23, fall) | -3.97% (0.79, rise) | -20.15% (4.03, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | -1.12% (0.22, rise) | +0.02% (0.00, fall) | +0.10% (0.02, fall) | -0.36% (0.07, rise) | -19.13% (3.83, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | -0.68% (0.14, rise) | +0.05% (0.01, fall) | +0.23% (0.05, fall) | -0.70% (0.14, rise) | -10.82% (2.16, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | -0.52% (0.10, rise) | +0.08% (0.02, fall) | +0.35% (0.07, fall) | -1.05% (0.21, rise) | -7.45% (1.49, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | -2.50% (0.50, rise) | +0.03% (0.01, rise) | +0.27% (0.05, rise) | -1.44% (0.25, rise) | -36.87% (7.37, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | -2.25% (0.45, rise) | +0.12% (0.02, rise) | +0.69% (0.14, fall) | -2.76% (0.55, rise) | -25.76% (5.15, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | -2.11% (0.42, rise) | +0.25% (0.05, rise) | +1.13% (0.23, fall) | -3.96% (0.79, rise) | -19.97% (3.99, fall) |
 
 ## Worst of each judged figure
 
 | cell | edge | length_um | structure | stage | figure | quantity | model_ps | ngspice_ps | error_pct | bound_ratio | judged |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_4 | rise | 100 | pl_m2_w200_s210_l100 | 1 | stage_model | stage delay | 40.2049 | 41.2382 | -2.506 | 0.501 | yes |
-| sg13g2_inv_4 | rise | 300 | pl_m2_w200_s210_l300 | 1 | transfer_pi | stage delay | 81.7015 | 81.4998 | +0.248 | 0.050 | yes |
-| sg13g2_inv_4 | rise | 300 | pl_m2_w200_s210_l300 | 5 | driving_pi | near-end slew | 69.0614 | 71.9135 | -3.966 | 0.793 | yes |
+| sg13g2_inv_4 | rise | 100 | pl_m2_w200_s210_l100 | 1 | stage_model | stage delay | 40.4287 | 41.4638 | -2.496 | 0.499 | yes |
+| sg13g2_inv_4 | rise | 300 | pl_m2_w200_s210_l300 | 1 | transfer_pi | stage delay | 82.3951 | 82.1901 | +0.249 | 0.050 | yes |
+| sg13g2_inv_4 | rise | 300 | pl_m2_w200_s210_l300 | 5 | driving_pi | near-end slew | 69.6795 | 72.5546 | -3.963 | 0.793 | yes |
 
 ## Models left out
 
@@ -117,15 +117,15 @@ Input slew of each compared stage of the chain of full RC netlists, an edge nami
 
 | cell | structure | edge | stage 1 (ps) | stage 2 (ps) | stage 3 (ps) | stage 4 (ps) | stage 5 (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_1 | pl_m2_w200_s210_l100 | rise | 79.77 | 76.75 | 76.69 | 76.67 | 76.67 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l100 | fall | 91.23 | 90.49 | 90.24 | 90.23 | 90.25 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l200 | rise | 138.91 | 136.18 | 136.15 | 136.13 | 136.14 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l200 | fall | 160.20 | 160.12 | 159.95 | 159.95 | 159.94 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l300 | rise | 198.20 | 196.04 | 196.06 | 196.04 | 196.05 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l300 | fall | 229.50 | 230.26 | 230.18 | 230.19 | 230.14 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l100 | rise | 31.74 | 29.52 | 29.50 | 29.49 | 29.49 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l100 | fall | 35.80 | 35.16 | 34.99 | 35.00 | 34.99 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l200 | rise | 46.99 | 45.21 | 45.24 | 45.23 | 45.24 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l200 | fall | 53.74 | 53.68 | 53.56 | 53.58 | 53.57 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l300 | rise | 62.49 | 61.38 | 61.46 | 61.46 | 61.45 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l300 | fall | 72.06 | 72.79 | 72.73 | 72.74 | 72.73 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | rise | 80.48 | 77.46 | 77.39 | 77.37 | 77.38 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | fall | 92.05 | 91.32 | 91.06 | 91.06 | 91.07 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | rise | 140.27 | 137.57 | 137.55 | 137.56 | 137.56 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | fall | 161.86 | 161.78 | 161.59 | 161.59 | 161.60 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | rise | 200.31 | 198.16 | 198.19 | 198.17 | 198.17 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | fall | 231.97 | 232.75 | 232.67 | 232.67 | 232.63 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | rise | 31.91 | 29.70 | 29.68 | 29.66 | 29.67 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | fall | 36.01 | 35.37 | 35.20 | 35.20 | 35.20 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | rise | 47.35 | 45.57 | 45.60 | 45.59 | 45.60 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | fall | 54.15 | 54.10 | 53.98 | 54.00 | 53.99 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | rise | 63.03 | 61.93 | 62.00 | 62.01 | 62.00 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | fall | 72.69 | 73.44 | 73.38 | 73.38 | 73.38 |

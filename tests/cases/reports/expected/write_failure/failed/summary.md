@@ -7,16 +7,17 @@ Written by `fimra run --structures tests/cases/reports/structures.toml --workers
 | stage | seconds | state |
 | --- | --- | --- |
 | corner header | 0.0 | finished |
-| sidewall calibration | 12.2 | finished |
-| drawing and extraction | 1.8 | finished |
-| kit-rule extraction and field solutions | 1.6 | finished |
-| switch resistance and window plans | 4.1 | finished |
-| leak-free sweeps, ideal switches and charge reference | 22.4 | finished |
-| leaky sweeps | 11.2 | finished |
-| step check | 18.5 | finished |
-| sweep report | 2.8 | finished |
-| wire models and factor tests | 12.7 | finished |
-| wire-model report | 1.7 | finished |
+| sidewall calibration | 35.2 | finished |
+| drawing and extraction | 2.9 | finished |
+| kit-rule extraction and field solutions | 2.7 | finished |
+| switch resistance and window plans | 6.5 | finished |
+| leak-free sweeps, ideal switches and charge reference | 32.5 | finished |
+| leaky sweeps | 24.0 | finished |
+| step check | 27.8 | finished |
+| sweep report | 4.7 | finished |
+| wire corners | 0.0 | finished |
+| wire models and factor tests | 16.4 | finished |
+| wire-model report | 2.5 | finished |
 | driver cells and chain | 1.5 | failed |
 
 ## Files
@@ -27,6 +28,7 @@ The files of the stages that finished:
 - capacitance_length_parallel_lines.png
 - cbcm.csv
 - cbcm_step.csv
+- corners.csv
 - current_frequency_comb.png
 - current_frequency_parallel_lines.png
 - error_cb_m2_w200_s210_l10_dividing.png
