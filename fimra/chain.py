@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from fimra import corners, factors, spice, stage, wiremodel
+from fimra import factors, spice, stage, wiremodel
 from fimra.extract import NEIGHBOUR
 from fimra.netlist import Network
 from fimra.stage import EDGES, StageError, opposite
@@ -470,13 +470,6 @@ def miss_key(comparison, corner):
     return f"{MISS_PREFIX}playback/{comparison.figure}/{comparison.cell}/{comparison.structure}/{corner}"
 
 
-def row_corner(where, corner, error):
-    """The corner a pending row names, which must be one of the corner table's."""
-    if corner not in corners.CORNERS:
-        raise error(f"{where} names no corner of the table ({', '.join(corners.CORNERS)}) at its end")
-    return corner
-
-
 def listed_misses(path, driven, corner):
     """(figure, cell, structure) of every stage and playback row of a pending list at the corner.
 
@@ -495,7 +488,7 @@ def listed_misses(path, driven, corner):
                 raise StageError(f"{where} is not {MISS_PREFIX}playback/MODEL/CELL/STRUCTURE/CORNER with MODEL one "
                                  f"of {', '.join(PI_FIGURES)}")
             figure, cell, structure = parts[1:4]
-        if row_corner(where, parts[-1], StageError) != corner:
+        if factors.row_corner(where, parts[-1], StageError) != corner:
             continue
         if (cell, structure) not in driven:
             raise StageError(f"{where}: {cell} drives no {structure} in this chain")

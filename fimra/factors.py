@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from fimra import spice, wiremodel
+from fimra import corners, spice, wiremodel
 from fimra.extract import FAR, NEAR, NEIGHBOUR
 from fimra.wiremodel import LOADS, LUMPED_SOURCE, SOURCE_RESISTANCES, ModelError
 
@@ -210,15 +210,23 @@ def miss_rows(path, error):
             yield f"{path}:{number}: '{words[0]}'", words[0][len(MISS_PREFIX):].split("/"), words
 
 
-def listed_misses(path):
-    """(model, structure) of every fimra-miss row of a pending list that names a wire model."""
+def row_corner(where, corner, error):
+    """The corner a pending row names at its end, which must be one of the corner table's."""
+    if corner not in corners.CORNERS:
+        raise error(f"{where} names no corner of the table ({', '.join(corners.CORNERS)}) at its end")
+    return corner
+
+
+def listed_misses(path, corner="typ"):
+    """(model, structure) of every fimra-miss row of a pending list that names a wire model at the corner."""
     listed = set()
     for where, parts, words in miss_rows(path, ModelError):
         if parts[0] in CHAIN_NAMESPACES or parts[0] not in wiremodel.MODELS and len(parts) == 1:
             continue
         if parts[0] not in wiremodel.MODELS:
             raise ModelError(f"{where}: '{parts[0]}' is no wire model ({', '.join(wiremodel.MODELS)})")
-        if len(parts) != 2 or not parts[1] or len(words) < 2:
-            raise ModelError(f"{where} is not {MISS_PREFIX}MODEL/STRUCTURE with its error")
-        listed.add(tuple(parts))
+        if len(parts) != 3 or not parts[1] or len(words) < 2:
+            raise ModelError(f"{where} is not {MISS_PREFIX}MODEL/STRUCTURE/CORNER with its error")
+        if row_corner(where, parts[2], ModelError) == corner:
+            listed.add(tuple(parts[:2]))
     return listed

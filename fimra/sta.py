@@ -407,7 +407,7 @@ def listed_misses(path, driven, corner):
             continue
         if len(parts) != 4:
             raise StaError(f"{where} is not {chain.MISS_PREFIX}chain/CELL/STRUCTURE/CORNER")
-        if chain.row_corner(where, parts[3], StaError) != corner:
+        if factors.row_corner(where, parts[3], StaError) != corner:
             continue
         if (parts[1], parts[2]) not in driven:
             raise StaError(f"{where}: {parts[1]} drives no {parts[2]} in this chain")

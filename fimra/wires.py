@@ -1,12 +1,5 @@
 """The calibrated tech of a CAP corner and the structures extracted with it at a wire corner, built in the run's
-folder or taken from the cache (architecture, Corners: Cache; design review, D26).
-
-A cache entry is keyed by its inputs only: the calibration by the plan's entry, the kit's Magic files, the ITF and the
-CAP corner, and an extraction by the structure's entry, the calibration's key and the wire corner. Both keys also
-hold the source of every fimra module that the stage imports. An entry is copied into the run's folder, so that the
-run's files stand where they stand without the cache, and the copied netlists are checked again as an extraction
-is.
-"""
+folder or taken from the cache and copied there (doc/corners.md)."""
 import functools
 import hashlib
 import json

@@ -92,7 +92,7 @@ ROWS = "\n".join([
     "fimra-todo:ring                                            the ring is not built",
     "fimra-miss:playback/transfer_pi/sg13g2_inv_1/pl_500/typ    stage delay 7% fast",
     "fimra-miss:playback/driving_pi/sg13g2_inv_1/pl_100/slow    slew 9% fast",
-    "fimra-miss:d2m/pl_x                                        far end 6% late",
+    "fimra-miss:d2m/pl_x/typ                                    far end 6% late",
     "",
 ])
 DRIVEN = {("sg13g2_inv_1", "pl_100"), ("sg13g2_inv_1", "pl_500"), ("sg13g2_inv_4", "pl_2000")}

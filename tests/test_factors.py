@@ -182,18 +182,23 @@ def test_listed_misses_reads_wire_model_rows(tmp_path):
     path = pending(tmp_path, "\n".join([
         "fimra-miss:sweep_wall_over_analysis  wall time over analysis time read 1.257",
         "fimra-todo:elmore                    the Elmore model is not built",
-        "fimra-miss:transfer_pi/pl_x          far end 6% late behind 10 R_w",
+        "fimra-miss:transfer_pi/pl_x/typ      far end 6% late behind 10 R_w",
+        "fimra-miss:driving_pi/pl_y/slow      near end 40% late behind R_w",
         "",
     ]))
     assert factors.listed_misses(path) == {("transfer_pi", "pl_x")}
+    assert factors.listed_misses(path, "slow") == {("driving_pi", "pl_y")}
+    assert factors.listed_misses(path, "fast") == set()
 
 
 @pytest.mark.parametrize("row", [
     "fimra-miss:d2m  no structure named",
-    "fimra-miss:d2m/  empty structure",
-    "fimra-miss:d2m/pl_x/more  two structures",
-    "fimra-miss:d2m/pl_x",
-    "fimra-miss:transfer-pi/pl_x  a misspelt model",
+    "fimra-miss:d2m//typ  empty structure",
+    "fimra-miss:d2m/pl_x/more/typ  two structures",
+    "fimra-miss:d2m/pl_x/typ",
+    "fimra-miss:d2m/pl_x  no corner",
+    "fimra-miss:d2m/pl_x/nokit  a corner of no table",
+    "fimra-miss:transfer-pi/pl_x/typ  a misspelt model",
 ])
 def test_listed_misses_refuses_a_malformed_row(tmp_path, row):
     path = pending(tmp_path, f"fimra-todo:elmore  the Elmore model is not built\n{row}\n")

@@ -46,7 +46,7 @@ Scripts can make a structure in one call, for example `fimra.layout.make_structu
 
 Each run writes build/report/RUN/, where RUN is the date and time, the commit of fimra's own checkout (with `-dirty` for uncommitted changes, or the package version, such as v0.1.0, where fimra is not a git checkout) and the command. Every run works in a folder of its own, build/work/RUN/, so two runs can share a checkout. It holds the corner headers (headers/), the calibration (field/, with the calibrated tech under field/tech/ and the kit-rule extractions under field/extract/kit/), the drawn structures (structures/), the extractions (extract/NAME) and the simulator folders (runs/wN). A second run started in the same second gets the suffix -2.
 
-reports/ holds the short summaries of the runs that the documents cite, each named in its first line: the summary.md of a `fimra run` (cbcm-typ.md) and of a `fimra field` (extraction-typ.md), and the sweeps.md, wire-models.md and stage.md of a `fimra run` (sweeps-typ.md, wire-models-typ.md, stage-typ.md). No run writes into reports/. A summary is taken into it with cp from the run folder, for example `cp build/report/RUN/stage.md reports/stage-typ.md`, when the documents take up that run's figures.
+reports/ holds the short summaries of the runs that the documents cite, each named in its first line: the summary.md of a `fimra run` (cbcm-typ.md) and of a `fimra field` at each corner (extraction-typ.md, extraction-slow.md, extraction-fast.md), and the sweeps.md, wire-models.md and stage.md of a `fimra run` (sweeps-typ.md, wire-models-typ.md, stage-typ.md). corners.md is written by `python -m fimra.reports.corners RUN_FOLDER ...` from the corners.csv of the main job's runs at the three corners, and names the run of each row. No run writes into reports/. A summary is taken into it with cp from the run folder, for example `cp build/report/RUN/stage.md reports/stage-typ.md`, when the documents take up that run's figures.
 
 | File | Contents |
 | --- | --- |

@@ -29,7 +29,7 @@ A stage delay runs from a stage's input to the next stage's input, and compares 
 | chain_stage | chain.stage_error_pct, the worst compared stage over every edge, cell and wire | ±10% |
 | chain_total | chain.chain_error_pct, the worst chain delay | ±10% |
 
-A cell and wire whose judged stage or chain error passes 10% stands in signoff/pending as `fimra-miss:chain/CELL/STRUCTURE` with its error, and its SPEF is left out of the run folder's spef/. The bench prints no figure for a listed chain, and fails when a listed one meets the limit.
+A cell and wire whose judged stage or chain error passes 10% stands in signoff/pending as `fimra-miss:chain/CELL/STRUCTURE/CORNER` with its error at that corner, and its SPEF is left out of the run folder's spef/. The bench honours only the rows of the corner it runs at, prints no figure for a listed chain, and fails when a listed one meets the limit.
 
 ## Planted faults
 

@@ -87,7 +87,7 @@ Every RC netlist must pass three checks on line A. R_w is the end-to-end resista
 | first moment | far-end first moment over R_w C / 2 | 1 ± 0.01 |
 | 50% delay | far-end 50% step delay over 0.377 R_w C | 1 ± 0.01 |
 
-RSMET2 is the Metal2 target sheet resistance of the SG13G2 Process Specification, section 2.13 (88 mΩ/sq, minimum 73, maximum 103), and the printed width is the drawn width plus the DWMET2 target of the same section (−16 nm). Magic counts squares on the drawn width, so its resistance is multiplied by the drawn over the printed width, 1.087 for a 0.20 µm line. The exact 50% delay of an open-ended distributed line is 0.3788 R C, so a correct line reads 1.0046 against 0.377. A ladder whose capacitors sit at one end of each resistor is refused, because at 20 sections its first moment is 0.525 R C and its 50% delay 0.3976 R C (tests/cases/ladder_one_sided_20.spice).
+RSMET2 is the Metal2 sheet resistance of the SG13G2 Process Specification, section 2.13, at the RES corner (88 mΩ/sq at typ, 103 at wcs, 73 at bcs), the printed width is the drawn width plus that corner's DWMET2 of the same section (−16, −56 and +24 nm), and the whole is taken at the corner's temperature by TC1 (doc/corners.md). Magic counts squares on the drawn width at 88 mΩ/sq, so its resistance is multiplied by the corner's sheet resistance over 88 mΩ/sq, the drawn over the printed width and the temperature factor, 1.087 for a 0.20 µm line at typ. The exact 50% delay of an open-ended distributed line is 0.3788 R C, so a correct line reads 1.0046 against 0.377. A ladder whose capacitors sit at one end of each resistor is refused, because at 20 sections its first moment is 0.525 R C and its 50% delay 0.3976 R C (tests/cases/ladder_one_sided_20.spice).
 
 On the built ladder the capacitance check holds by construction, since the capacitances are copied from the C-only netlist. The resistance check is not independent of the kit either, because Magic's extraction style uses the same 88 mΩ/sq as the specification's target. It catches a wrong length, width or square count and a faulty ladder, not a wrong sheet resistance. The capacitance is judged against charge integration in the CBCM testbench, which proves the method on the same netlist but not the wire, and against the field solution of the printed cross-section (doc/field.md, row extraction_field), which judges the wire.
 

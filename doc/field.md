@@ -71,7 +71,7 @@ The plan (structures/field.toml) lists the drawn spaces of the fit, the unseen s
 
 The field coupling of the printed cross-section is solved at each fitted space, and a and b are fitted by least squares on the relative error. Magic holds the offset b on a 10 nm grid, so b is searched on that grid from −0.15 to 1 µm and a is solved in closed form for each b. Magic truncates the written offset toward zero and reads a negative offset that lies exactly on the grid one step toward zero (−0.030 µm is held as −0.020 µm), so the offset is written half a grid step further from zero (0.160 µm is written as 0.165).
 
-The calibrated tech is a copy of the kit's Magic folder under field/tech/metal2/ in the run's work folder (build/work/RUN/) with one line changed, the Metal2 `defaultsidewall` line of the typical variant `()`. The corner variants keep the kit's lines. The kit's files are never edited. The fitted structures are then extracted with the copy, and Magic's coupling must equal the written rule within 0.1% at every fitted space (row sidewall_confirm), which proves that the line was replaced and the offset held as intended.
+The calibrated tech is a copy of the kit's Magic folder under field/tech/metal2/ in the run's work folder (build/work/RUN/) with seven lines changed in the typical variant `()`: the Metal2 `defaultsidewall` line, and Metal2's six capacitances to the substrate (`defaultareacap`, `defaultperimeter`, and `defaultoverlap` and `defaultsideoverlap` to pwell and to nwell), each multiplied by the ground factor. The corner variants keep the kit's lines. The kit's files are never edited. The fitted structures are then extracted with the copy, and Magic's coupling must equal the written rule within 0.1% at every fitted space (row sidewall_confirm), which proves that the line was replaced and the offset held as intended.
 
 | Rule, run 20261220-194954_feb1a6de06_field | a (aF/µm) | b (µm) | Coupling at 0.21 µm (fF/µm) |
 | --- | --- | --- | --- |
@@ -79,11 +79,11 @@ The calibrated tech is a copy of the kit's Magic folder under field/tech/metal2/
 | calibrated | 44.868 | 0.160 (written as 0.165) | 0.1213 |
 | field solution, printed | | | 0.1248 |
 
-The gate is row extraction_field: the worst relative error of line A's coupling and of its total, extracted with the calibrated tech, against the field solution, over the unseen spaces. It read 4.32% in run 20261220-194954_feb1a6de06_field, set by the total of pl_m2_w200_s1200_l100 (1.20 µm). Every figure of the fit, the gate and the report is in reports/extraction-typ.md.
+The gate is row extraction_field: the worst relative error of line A's coupling and of its total, extracted with the calibrated tech, against the field solution, over the unseen spaces. It read 4.32% in run 20261220-194954_feb1a6de06_field, set by the total of pl_m2_w200_s1200_l100 (1.20 µm), before the ground factor was fitted, and 2.27% in run 20261221-134547_1240496177_field-cornertyp, set by the coupling of pl_m2_w200_s350_l100. Every figure of the fit, the gate and the report is in reports/extraction-typ.md.
 
 A rule of the form a / (s + b) has no width term and cannot hold 5% from 0.21 to 5 µm, so the fit and the gate cover minimum-width lines at spaces up to 2.5 µm, which is what the project draws. Wider lines and wider spaces are reported against the field solution with the rule's error, and no model is written for them. In run 20261220-194954_feb1a6de06_field the coupling of 0.8 µm lines reads up to 22% low, and that of 0.2 µm lines at 5 µm 21% high.
 
-Magic's ground part (area and fringe to the substrate) reads 3 to 6% below the field solution over the fitted spaces, and the rule cannot change it, so the total's error is negative at every space past 0.4 µm and sets the gate.
+Magic's ground part (area and fringe to the substrate) read 3 to 6% below the field solution over the fitted spaces with the kit's capacitances (run 20261220-194954_feb1a6de06_field), and the sidewall rule cannot change it, so the total's error was negative at every space past 0.4 µm and set the gate. The ground factor is therefore fitted as well: the least-squares factor on the relative error of Magic's ground part against the field's over the fitted spaces. Magic takes off the part of the fringe that the neighbour shields, so its ground part is not quite proportional to the six capacitances, and the factor is fitted again on each written tech's own extraction, up to five times, until it moves by no more than 0.1%. The calibration refuses a tech whose extraction still calls for more (design review, case 6). In run 20261221-134547_1240496177_field-cornertyp the factor is 1.0459, Magic's ground part then lies within 1.4% of the field's at every fitted and unseen space, and the worst error at the unseen spaces is 2.27% (coupling at 0.35 µm), where it read 4.32% (total at 1.2 µm) with the kit's capacitances. The CAP corners are calibrated the same way (doc/corners.md).
 
 ## Area capacitance
 
@@ -99,10 +99,10 @@ The Metal1 plate falls below the specification's minimum. The ITF places 1.48 µ
 ## Caveats
 
 - The solution is 2D, so line ends are outside it. By the kit's perimeter rule (34.8 aF/µm) the two end faces of a 100 µm line add about 14 aF to Magic's substrate part, 0.35% of it and under 0.1% of the total, which the gate counts as error.
-- Only the typical ITF is solved, and only the typical variant of the tech file is calibrated. The corners of release 2 solve the minimum and maximum width deltas the same way.
+- The CAP corners change the ITF's stack (doc/corners.md) and are calibrated the same way. Only the typical variant of the tech file is rewritten, with the corner's rule and ground factor.
 - Magic's offset grid is 10 nm for structures drawn on a 10 nm grid, which every structure of the project is. The sidewall_confirm row would fail if it were not.
 - The calibration runs in every `fimra run` and every bench that extracts, so the fitted rule always follows the solver and the plan.
 
 ## Time
 
-The `field` bench runs once, with `no_corners`, because the ITF and the tech file are typical only. In run 20261220-194954_feb1a6de06_field the solves and fits of Metal2 took 47.9 s of CPU in `fimra field`, which also solves the drawn cross-sections and the report's cross-sections (doc/ci-time.md).
+The `field` bench runs at every corner, on the stack and cross-section of the corner's CAP corner. In run 20261220-194954_feb1a6de06_field the solves and fits of Metal2 took 47.9 s of CPU in `fimra field`, which also solves the drawn cross-sections and the report's cross-sections (doc/ci-time.md). With the ground factor they took 33.1 s at typ, 42.1 s at slow and 43.1 s at fast in runs 20261221-134547_1240496177_field-cornertyp, -cornerslow and -cornerfast, run side by side on 2 cores each, where the CAP corners add the area solves that set the stack's heights. reports/extraction-typ-kit-ground.md keeps the summary of the earlier run, in which the tech kept the kit's capacitances to the substrate.

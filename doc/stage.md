@@ -63,7 +63,7 @@ The `chain` bench (`fimra bench chain`) prints one figure a cell, edge and struc
 
 The D2M delay of R_dr through the full RC netlist into C_L and the driving-point pi's stage delay are printed in chain.csv and not judged. No wire length enters the fit, so every judged length is unseen by it.
 
-A cell and structure whose model misses on either edge is left out of stage_models.csv and stands in signoff/pending as `fimra-miss:stage/CELL/STRUCTURE`, or `fimra-miss:playback/MODEL/CELL/STRUCTURE` for a pi, with its error. The bench prints no figure for a listed miss, and fails if a listed miss meets its bound.
+A cell and structure whose model misses on either edge is left out of stage_models.csv and stands in signoff/pending as `fimra-miss:stage/CELL/STRUCTURE/CORNER`, or `fimra-miss:playback/MODEL/CELL/STRUCTURE/CORNER` for a pi, with its error at that corner. A model can miss at one corner and meet its bound at another, so the bench honours only the rows of the corner it runs at (design review, case 7). It prints no figure for a listed miss, and fails if a listed miss meets its bound.
 
 ## Cell check
 

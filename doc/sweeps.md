@@ -29,7 +29,7 @@ The 100 and 200 µm lines and the combs with 20 and 50 µm fingers have no cappe
 
 C is fitted against length for each drawn cross-section of a kind with three lengths or more (fimra/reports/sweeps.py, `length_fits`). The slope is C' in fF/µm and the intercept C0 in fF. Both are fitted for the CBCM slope, the dividing method at the middle point, the ideal switches, the charge reference and the leaky variant's slope, so that C0 is never quoted without the switch charge split out. For the comb, the length is the finger length.
 
-C' of the parallel lines is compared once with a hand estimate from the kit's typical ITF stack (fimra/handcalc.py), by the formulas of Sakurai and Tamaru, "Simple formulas for two- and three-dimensional capacitances". The printed width and space are used as in the field reference. The plate and fringe parts take the series permittivity of the dielectrics under the line, and the coupling the mean permittivity beside it. `fimra run` refuses a C' outside 1 ± 0.35 of the estimate. That is loose enough for formulas fitted to other geometries and tight enough to catch a factor of two. The plate and fringe formulas of "3. Parasitic capacitance basics", sections 3.2 and 3.3, give 0.0063 fF/µm to the substrate for this cross-section, against 0.0416 fF/µm in the field solution (run 20261220-194954_feb1a6de06_field), because they have no term for the field from the top and sides of a line 2.4 µm above the substrate, so they are not used.
+C' of the parallel lines is compared once with a hand estimate from the kit's ITF stack as the run's CAP corner changes it (fimra/handcalc.py, doc/corners.md), by the formulas of Sakurai and Tamaru, "Simple formulas for two- and three-dimensional capacitances". The printed width and space are used as in the field reference. The plate and fringe parts take the series permittivity of the dielectrics under the line, and the coupling the mean permittivity beside it. `fimra run` refuses a C' outside 1 ± 0.35 of the estimate. That is loose enough for formulas fitted to other geometries and tight enough to catch a factor of two. The plate and fringe formulas of "3. Parasitic capacitance basics", sections 3.2 and 3.3, give 0.0063 fF/µm to the substrate for this cross-section, against 0.0416 fF/µm in the field solution (run 20261220-194954_feb1a6de06_field), because they have no term for the field from the top and sides of a line 2.4 µm above the substrate, so they are not used.
 
 ## Validity window
 
