@@ -174,13 +174,13 @@ Severity is one of three words. High marks a wrong figure that no row or check w
    * - Case 5 The planted long NMOS against chain_stage
      - With stage 3's NMOS twice as long in the ngspice chain, the worst judged stage read −8.76% (sg13g2_inv_4, 100 µm, stage 2 fall), inside the 10% of chain_stage, so the row passes a chain one of whose cells is far from the kit's.
      - medium
-     - None to the limit, which is the specification's, and none to the fault, which stays as specified. The miss stands open in signoff/pending (doc/chain.md).
-     - The fault long_nmos of signoff/fimra.toml, open as fimra:faults:long_nmos; the correct chain reads +5.50% at worst in run 20261221-093920_59477aae4c_run-workers2.
+     - None to the limit, which is the specification's, and none to the fault, which stays as specified. At typ the miss stands, and since the slow and fast corners entered the sign-off the fault is caught at slow by 0.02% (doc/chain.md).
+     - The fault long_nmos of signoff/fimra.toml, caught at slow with −10.02% in the ``.ci/run`` of 1240496; the correct chain reads +5.50% at worst at typ in run 20261221-093920_59477aae4c_run-workers2.
    * - Case 6 Ground part at the CAP corners
      - With only the sidewall rule fitted, and Magic's capacitances to the substrate scaled by the field's ground part at the corner over the typical one, the fast corner's total read 5.47% under the field at the unseen 2.2 µm space in a first bench run, past the 5% of extraction_field, because Magic's ground part already sits 3 to 6% under the field at typ and the scaled error grew with the space.
      - high
      - At every CAP corner, typ included, the factor on Magic's six Metal2 capacitances to the substrate is fitted by least squares on the relative error of its ground part against the field's at the fitted spaces, and fitted again on each written tech's own output until it moves by no more than 0.1% (doc/field.md).
-     - Row extraction_field at all three corners, tests/test_calibrate.py::test_ground_confirmation_limit and tests/test_calibrate.py::test_ground_fit_against_a_hand_calculation.
+     - Rows extraction_field and ground_confirm at all three corners, tests/test_calibrate.py::test_ground_confirmation_limit and tests/test_calibrate.py::test_ground_fit_against_a_hand_calculation.
    * - Case 7 Pending misses at one corner
      - The stage model of sg13g2_inv_4 on the 2000 µm line misses at typ and slow and meets its bound at fast, so a pending row without a corner would make the chain bench fail at fast as a listed miss that passes.
      - medium

@@ -403,7 +403,7 @@ def field_bench(arguments, work):
     print(f"plate_ratio = {calibrate.plate_ratio():.6g}")
     rows, over = [], []
     for plan in calibrate.read_plan(arguments.plan):
-        calibration, _ = wires.calibration_for(plan, stack, work / "field", cap, arguments.cache)
+        calibration, _ = wires.calibration_for(plan, stack, work / "field", cap, arguments.cache, checked=False)
         changes = calibrate.solver_changes(calibration.stack, plan, delta=calibration.delta)
         unseen = calibrate.unseen(calibration, work / "field")
         print(f"grid_change_pct = {changes['grid']:.4g}")
@@ -411,6 +411,7 @@ def field_bench(arguments, work):
         over += solver_misses(plan, changes)
         deviation, _ = calibration.confirmation
         print(f"rule_confirm_pct = {100 * deviation:.4g}")
+        print(f"ground_confirm_pct = {100 * calibration.ground_confirmation:.4g}")
         rows += unseen
     error, structure, figure = calibrate.field_error(rows)
     print(f"field_error_pct = {error:.4g}")

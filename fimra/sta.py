@@ -141,6 +141,7 @@ UNIT = re.compile(r"^ (\w+) (\S+)$")
 PIN = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\((.+)\)$")
 EXTERNAL = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+input external delay$")
 ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time$")
+NO_PATHS = "No paths found."
 FIXED = re.compile(r"^(Startpoint|Endpoint): (\S+) \((input|output) port\)$|^Path Group: unconstrained$"
                    r"|^Path Type: (max|min)$|^\s*Slew\s+Delay\s+Time\s+Description$|^-+$"
                    r"|^\(Path is unconstrained\)$")
@@ -192,6 +193,13 @@ def parse_report(text, where="OpenSTA report"):
             units[unit.group(1)] = unit.group(2)
             continue
 
+        if line.strip() == NO_PATHS:
+            if points:
+                fail(number, line, "a section with a path and no path")
+            paths[key] = points = None
+            continue
+        if points is None:
+            fail(number, line, "a line after a section's report of no path")
         pin = PIN.match(line)
         if pin:
             slew, delay, time, mark, name, _ = pin.groups()
@@ -218,6 +226,11 @@ def parse_report(text, where="OpenSTA report"):
                for edge in EDGES if (calculator, analysis, edge) not in paths]
     if missing:
         raise StaError(f"{where}: no path for {', '.join(missing)}")
+
+    # a printed calculator may find no path where the judged one finds it, as on a far heavier wire
+    unfound = [edge for edge in EDGES if paths[(*JUDGED, edge)] is None]
+    if unfound:
+        raise StaError(f"{where}: OpenSTA found no path for the judged {' '.join(JUDGED)} {', '.join(unfound)}")
     return paths
 
 
@@ -226,7 +239,8 @@ class ChainTiming:
     """OpenSTA's timing of one chain.
 
     arrivals[calculator, analysis, index, edge] is the time at which stage index's output edge reaches the next
-    stage's input, counted from the input port's own transition. Index 0 is the shaping stage, whose output is
+    stage's input, counted from the input port's own transition. A calculator and analysis for which OpenSTA found
+    no path has no entries. Index 0 is the shaping stage, whose output is
     the input port. timings[calculator, analysis, index, edge] is a chain.Timing that compares one to one with
     the ngspice chain's timing of stage index and edge.
     """
@@ -241,6 +255,8 @@ def timings_of(paths, input_pin, output_pin, where="OpenSTA report"):
     first, last = ports()
     for calculator in CALCULATORS:
         for analysis in ANALYSES:
+            if any(paths[calculator, analysis, edge] is None for edge in EDGES):
+                continue
             seen = {}
             for edge in EDGES:
                 for point in paths[calculator, analysis, edge]:
@@ -364,6 +380,9 @@ def compare(cell, structure, length, found, reference):
     rows = []
     for calculator in CALCULATORS:
         for analysis in ANALYSES:
+            if (calculator, analysis, chain.COMPARED_STAGES[0], EDGES[0]) not in found.timings:
+                continue
+
             def add(stage, edge, value, measured):
                 rows.append(StaComparison(cell, structure, length, calculator, analysis, stage, edge, value, measured))
 

@@ -135,22 +135,30 @@ def load_calibration(folder, plan, stack):
     return calibrate.Calibration(plan, rule, kit_rule, magicrc, points, fitted, stacked, factor)
 
 
-def calibration_for(plan, stack, folder, cap="typ", cache_folder=None):
-    """The checked calibration of a plan at a CAP corner in folder, and the key of its cache entry (None without a
-    cache)."""
+def calibration_for(plan, stack, folder, cap="typ", cache_folder=None, checked=True):
+    """The calibration of a plan at a CAP corner in folder, checked unless asked not to, and the key of its cache
+    entry (None without a cache).
+
+    The field bench takes it unchecked, because it prints the figures that the check reads. An entry is kept
+    unchecked, so every caller that uses the tech checks it after the look-up.
+    """
     folder = Path(folder)
+
+    def checking(calibration):
+        return calibration.check() if checked else calibration
+
     if cache_folder is None:
-        return calibrate.calibrate(plan, stack, folder, cap=cap).check(), None
+        return checking(calibrate.calibrate(plan, stack, folder, cap=cap)), None
 
     def build(place):
-        save_calibration(calibrate.calibrate(plan, stack, place, cap=cap).check(), place)
+        save_calibration(calibrate.calibrate(plan, stack, place, cap=cap), place)
 
     # the stack given, and not only the ITF it was read from, so that another stack gets another entry
     inputs = {"plan": plan_text(plan), "cap": repr(wirecorners.cap_corner(cap)), "stack": repr(stack), **kit_inputs()}
     entry = cache.cached(cache_folder, "calibration", inputs, CALIBRATION_MODULES, build, corner=cap,
                          corners=list(wirecorners.CAP_CORNERS))
     _copy(entry.folder, folder)
-    return load_calibration(folder, plan, stack).check(), entry.key
+    return checking(load_calibration(folder, plan, stack)), entry.key
 
 
 def calibrations(plans, layers, folder, cap="typ", cache_folder=None):

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from fimra import chain, corners, liberty, sta, wiremodel
+from fimra.reports import chain as chain_report
 from fimra.chain import Timing
 from fimra.netlist import Network
 from fimra.sta import StaError, StaReadError
@@ -110,6 +111,46 @@ def test_report_missing_a_section_fails():
     start = text.index("== arnoldi min fall")
     with pytest.raises(StaError, match="no path for arnoldi min fall"):
         sta.parse_report(text[:start] + text[text.index("== end"):])
+
+
+def no_path(text, section):
+    """The report with one section's path replaced by OpenSTA's line for no path."""
+    start = text.index(section)
+    end = text.index("\n== ", start + len(section))
+    return text[:start] + section + "\nNo paths found." + text[end:]
+
+
+def test_printed_calculator_without_a_path_is_left_out():
+    text = no_path(no_path(saved_report(), "== arnoldi min rise"), "== arnoldi min fall")
+    paths = sta.parse_report(text)
+    assert paths["arnoldi", "min", "rise"] is None and paths["arnoldi", "max", "rise"]
+    arrivals, timings = sta.timings_of(paths, "A", "Y")
+    assert {key[:2] for key in timings} == {("dmp_ceff_elmore", "max"), ("dmp_ceff_elmore", "min"),
+                                           ("arnoldi", "max")}
+    reference = {("full", index, edge): Timing(1e-10, 1e-10, 1e-10, 1e-10, 1e-10)
+                 for index in chain.COMPARED_STAGES for edge in sta.EDGES}
+    found = sta.ChainTiming(arrivals, timings, None)
+    rows = sta.compare(CELL, "pl_a", 100.0, found, reference)
+    assert {(row.calculator, row.analysis) for row in rows} == {("dmp_ceff_elmore", "max"), ("dmp_ceff_elmore", "min"),
+                                                               ("arnoldi", "max")}
+    assert any("| no path | no path |" in line for line in chain_report.error_lines(rows + [
+        dataclasses.replace(rows[0], calculator="arnoldi", analysis="min", structure="pl_b")]))
+
+
+@pytest.mark.parametrize("section", ["== dmp_ceff_elmore max rise", "== dmp_ceff_elmore max fall"])
+def test_judged_calculator_without_a_path_fails(section):
+    with pytest.raises(StaError, match="no path for the judged dmp_ceff_elmore max"):
+        sta.parse_report(no_path(saved_report(), section))
+
+
+def test_no_path_beside_a_path_fails():
+    text = saved_report()
+    start = text.index("== arnoldi min rise")
+    end = text.index("\n== ", start + 5)
+    with pytest.raises(StaError, match="a section with a path and no path"):
+        sta.parse_report(text[:end] + "\nNo paths found." + text[end:])
+    with pytest.raises(StaError, match="a line after a section's report of no path"):
+        sta.parse_report(text[:start] + "== arnoldi min rise\nNo paths found." + text[start + len("== arnoldi min rise"):])
 
 
 # the read check on files that OpenSTA reads with a warning or an error

@@ -49,6 +49,9 @@ def error_lines(comparisons):
                     (cell, structure, calculator, analysis)]
             for kind in ("stage", "chain"):
                 rows = [c for c in mine if (c.stage == "chain") == (kind == "chain")]
+                if not rows:
+                    cells.append("no path")
+                    continue
                 worst = max(rows, key=lambda c: abs(c.error_pct))
                 cells.append(f"{worst.error_pct:+.2f}% ({worst.edge}, {worst.stage})")
         lines.append("| " + " | ".join(cells) + " |")

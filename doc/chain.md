@@ -38,7 +38,7 @@ A cell and wire whose judged stage or chain error passes 10% stands in signoff/p
 | tests/faults/spef_cap_unit.patch | the SPEF's `*C_UNIT` reads PF while the capacitances are written in fF | spec:chain_total |
 | tests/faults/long_nmos.patch | the full chain's stage 3 in ngspice is the cell with its NMOS twice as long | spec:chain_stage |
 
-The long NMOS is not caught. In the `.ci/run` of 59477aa its chain read −8.76% at worst (sg13g2_inv_4, 100 µm, stage 2 fall), inside the limit, because the doubled length slows the cell's fall by only about a tenth. It stands open in signoff/pending, so the sign-off reads OPEN and not PASS, and neither the fault nor the limit was changed to make it fail.
+At typ the long NMOS is not caught. In the `.ci/run` of 59477aa its chain read −8.76% at worst (sg13g2_inv_4, 100 µm, stage 2 fall), inside the limit, because the doubled length slows the cell's fall by only about a tenth. With the slow and fast corners in the sign-off, the `.ci/run` of 1240496 caught it at slow, where chain_stage read −10.02% against the limit of 10%, while the other two corners stayed inside. The margin is 0.02%, so the fault is caught by the slow corner alone and only just. Neither the fault nor the limit was changed.
 
 ## Extracted cells
 

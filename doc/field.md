@@ -83,7 +83,7 @@ The gate is row extraction_field: the worst relative error of line A's coupling 
 
 A rule of the form a / (s + b) has no width term and cannot hold 5% from 0.21 to 5 µm, so the fit and the gate cover minimum-width lines at spaces up to 2.5 µm, which is what the project draws. Wider lines and wider spaces are reported against the field solution with the rule's error, and no model is written for them. In run 20261220-194954_feb1a6de06_field the coupling of 0.8 µm lines reads up to 22% low, and that of 0.2 µm lines at 5 µm 21% high.
 
-Magic's ground part (area and fringe to the substrate) read 3 to 6% below the field solution over the fitted spaces with the kit's capacitances (run 20261220-194954_feb1a6de06_field), and the sidewall rule cannot change it, so the total's error was negative at every space past 0.4 µm and set the gate. The ground factor is therefore fitted as well: the least-squares factor on the relative error of Magic's ground part against the field's over the fitted spaces. Magic takes off the part of the fringe that the neighbour shields, so its ground part is not quite proportional to the six capacitances, and the factor is fitted again on each written tech's own extraction, up to five times, until it moves by no more than 0.1%. The calibration refuses a tech whose extraction still calls for more (design review, case 6). In run 20261221-134547_1240496177_field-cornertyp the factor is 1.0459, Magic's ground part then lies within 1.4% of the field's at every fitted and unseen space, and the worst error at the unseen spaces is 2.27% (coupling at 0.35 µm), where it read 4.32% (total at 1.2 µm) with the kit's capacitances. The CAP corners are calibrated the same way (doc/corners.md).
+Magic's ground part (area and fringe to the substrate) read 3 to 6% below the field solution over the fitted spaces with the kit's capacitances (run 20261220-194954_feb1a6de06_field), and the sidewall rule cannot change it, so the total's error was negative at every space past 0.4 µm and set the gate. The ground factor is therefore fitted as well: the least-squares factor on the relative error of Magic's ground part against the field's over the fitted spaces. Magic takes off the part of the fringe that the neighbour shields, so its ground part is not quite proportional to the six capacitances, and the factor is fitted again on each written tech's own extraction, up to five times, until it moves by no more than 0.1%. The calibration refuses a tech whose extraction still calls for more, and the `field` bench prints that last factor less one for row ground_confirm, which holds it to 0.1% at every corner (design review, case 6). In run 20261221-134547_1240496177_field-cornertyp the factor is 1.0459, Magic's ground part then lies within 1.4% of the field's at every fitted and unseen space, and the worst error at the unseen spaces is 2.27% (coupling at 0.35 µm), where it read 4.32% (total at 1.2 µm) with the kit's capacitances. The CAP corners are calibrated the same way (doc/corners.md).
 
 ## Area capacitance
 
