@@ -79,7 +79,7 @@ Severity is one of three words. High marks a wrong figure that no row or check w
    * - D13 CI time of the new checks
      - With the step check inside the cbcm bench every run added four capped runs at the lowest frequency (about 12.5 s each at 1 MHz) and four at the highest, about 800 core-seconds over three corners and four fault entries, and the field and extraction benches reran at every corner though nothing in them depends on it.
      - medium
-     - The step check is the ``cbcm_step`` bench, which no planted fault reruns, and the ``field`` and ``factors`` benches run once with no_corners and their reasons (doc/cbcm.md, doc/ci-time.md).
+     - The step check is the ``cbcm_step`` bench, which no planted fault reruns (doc/cbcm.md). The ``field`` bench follows the CAP corner since the wire corners, and the ``factors`` bench says no_corners with its reason, although signoff runs it at every corner all the same, which the CI time table counts (doc/ci-time.md).
      - The benches and faults of signoff/fimra.toml and the table of doc/ci-time.md.
    * - D14 The charge reference's stop time
      - A stop 40 τ from the start of the ramp ended inside the 4 ns ramp on lines up to 1000 µm, where Q / V_far reads about 0.85% high, 85 times the reference's own 0.01% check, so the bench would raise.

@@ -12,7 +12,7 @@ Set up and run the tests:
 
     python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/python -m pytest -q
 
-`fimra run` first fits Magic's Metal2 sidewall rule to the project's field solution (doc/field.md) and writes the calibrated tech file into the run's work folder. It then draws every structure of the list (parallel lines and the comb), extracts it with the calibrated tech and once more with the kit's own tech for the report, and plans five clock frequencies for each structure inside its validity window (doc/sweeps.md). It runs the CBCM bench at those frequencies leak-free and with the leaky variant, the same bench with ideal switches at the middle frequency, the charge-integration reference, and the step check at the lowest and highest planned frequency. It then takes the Elmore, D2M and pi models of line A from each RC netlist, plays them back in ngspice against the full netlist, and tests the 0.38, 0.5 and 0.69 RC factors (doc/wire-models.md). Last it runs the driver cells (the kit's inverters sg13g2_inv_1 and sg13g2_inv_4 by default) on lumped loads, bare and with an identical receiving cell, takes R_dr, C_int and the receiving cell's load C_L from those runs, checks C_L on a lumped stage between the two lightest loads, and simulates a chain of each cell on every parallel-lines structure of the list whose load stays inside the cell's `max_capacitance`, on the full RC netlists and on both pi models, at the thresholds of the kit's Liberty of the corner (doc/stage.md). It writes the SPEF of each chain's wires, times the chain with OpenSTA (the machine's `sta`) on the kit's Liberty, and compares every stage and the whole chain with the ngspice chain, and it runs the same chain with the cells that Magic extracts from the kit's layouts as a report (doc/chain.md). Last it closes eleven stages of each cell on each of those wires into a ring, compares the period with OpenSTA, fits the stage delay against length and judges it at each unseen length, and runs the same rings on the kit's Magic rule and with the extracted cells as bands for the silicon comparison (doc/ring.md). It prints a line with the time as each stage starts and ends, and at the end the summary and the name of its run folder.
+`fimra run` first fits Magic's Metal2 sidewall rule and the factor on its capacitances to the substrate to the project's field solution of the corner's printed cross-section (doc/field.md, doc/corners.md) and writes the calibrated tech file into the run's work folder. It then draws every structure of the list (parallel lines and the comb), extracts it with the calibrated tech and once more with the kit's own tech for the report, and plans five clock frequencies for each structure inside its validity window (doc/sweeps.md). It runs the CBCM bench at those frequencies leak-free and with the leaky variant, the same bench with ideal switches at the middle frequency, the charge-integration reference, and the step check at the lowest and highest planned frequency. It fits C', C0 and R' of the lines at the run's wire corner and, at slow and fast, extracts the lines again as the consistent cross-section that shares the run's CAP corner (corners.csv, doc/corners.md). It then takes the Elmore, D2M and pi models of line A from each RC netlist, plays them back in ngspice against the full netlist, and tests the 0.38, 0.5 and 0.69 RC factors (doc/wire-models.md). Last it runs the driver cells (the kit's inverters sg13g2_inv_1 and sg13g2_inv_4 by default) on lumped loads, bare and with an identical receiving cell, takes R_dr, C_int and the receiving cell's load C_L from those runs, checks C_L on a lumped stage between the two lightest loads, and simulates a chain of each cell on every parallel-lines structure of the list whose load stays inside the cell's `max_capacitance`, on the full RC netlists and on both pi models, at the thresholds of the kit's Liberty of the corner (doc/stage.md). It writes the SPEF of each chain's wires, times the chain with OpenSTA (the machine's `sta`) on the kit's Liberty, and compares every stage and the whole chain with the ngspice chain, and it runs the same chain with the cells that Magic extracts from the kit's layouts as a report (doc/chain.md). Last it closes eleven stages of each cell on each of those wires into a ring, compares the period with OpenSTA, fits the stage delay against length and judges it at each unseen length, and runs the same rings on the kit's Magic rule and with the extracted cells as bands for the silicon comparison (doc/ring.md). It prints a line with the time as each stage starts and ends, and at the end the summary and the name of its run folder.
 
 It exits non-zero, with the report written, when a simulation or an extraction check fails, when the free step misses the capped run, when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), when the lines' C' lies outside 1 ± 0.35 of the hand estimate, when that comparison cannot be made because a line cross-section has fewer than three lengths, when the stage model misses the load check of C_L by more than 1%, or when an RC factor misses its bound on a line. A wire model that misses its bound on a structure, and a stage model or pi playback that misses its bound on a cell and structure, is not written for it, and the summary names it under "Models left out" with its error, while the run goes on. Each part of the report is written as soon as its stages finish: the extraction and sweep files after the step check, the wire-model files after the factor tests, and the stage files after the chain. A run that stops on an error keeps those files and writes summary.md with the stages that finished, the stage that raised, the files kept and the whole error (a simulation's deck and the end of its log), and prints one line naming that stage and the report. Ctrl-C stops the simulator processes, writes the same summary without an error and prints one line. A list that leaves a driver cell without a structure to drive is named in a note before the first stage, and that cell then has driver runs and no chain.
 

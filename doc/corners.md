@@ -8,7 +8,7 @@ A corner sets the MOS models, the supply and the temperature of every bench, and
 | slow | mos_ss | res_wcs | cap_wcs | 1.08 | 125 | sg13g2_stdcell_slow_1p08V_125C |
 | fast | mos_ff | res_bcs | cap_bcs | 1.32 | −40 | sg13g2_stdcell_fast_1p32V_m40C |
 
-signoff/fimra.toml signs off every row at all three. The driver runs, the chain and the ring read the kit's Liberty of signoff's corner name, and a name that the table does not hold is refused. The factors bench runs once (`no_corners`), because its figures are ratios of one netlist's own R and C.
+signoff/fimra.toml signs off every row at all three. The driver runs, the chain and the ring read the kit's Liberty of signoff's corner name, and a name that the table does not hold is refused. The factors bench says `no_corners`, because its figures are ratios of one netlist's own R and C. signoff still runs it at each corner and notes it as simulating none, and since it takes the typical extraction every time, its figures read the same at all three (the three logs of the `.ci/run` of 1240496 printed the same figures).
 
 ## Wire corners
 
