@@ -356,8 +356,9 @@ def calibrate(plan, stack, folder, mesh=field.Mesh(), drawn=True, cap="typ"):
     structures with it.
 
     stack is the kit's typical ITF stack, from which the corner's is made. The tech's capacitances of the layer to
-    the substrate are multiplied by the factor that brings Magic's ground part nearest the field's. Callers that go on to use the tech call check() on the result, which refuses a tech whose
-    extraction departs from the written rule.
+    the substrate are multiplied by the factor that brings Magic's ground part nearest the field's. Callers that go
+    on to use the tech call check() on the result, which refuses a tech whose extraction departs from the written
+    rule or ground factor.
     """
     folder = Path(folder)
     corner = corner_stack(stack, plan.layer, cap, mesh)
@@ -369,16 +370,17 @@ def calibrate(plan, stack, folder, mesh=field.Mesh(), drawn=True, cap="typ"):
     solved = [points[(plan.layer, plan.width, space)].ground for space in spaces]
 
     # Magic's ground part is not quite proportional to its substrate capacitances, because it takes off the
-    # fringe that the neighbour shields, so the factor is fitted again on each written tech's own output
-    factor = 1.0
+    # fringe that the neighbour shields, so the factor is fitted again on each written tech's own output. The
+    # factor kept is the last one written, which check() refuses where its own refit still moves.
+    factor, step = 1.0, 1.0
     for _ in range(GROUND_STEPS):
+        factor *= step
         magicrc = tech.write_tech(folder / "tech" / plan.layer.lower(), [rule], ground={plan.layer: factor})
         found = measure(structures, folder, magicrc, "calibrated")
         step = fit_ground([value.substrate * 1e18 / structure.length for value, structure in zip(found, structures)],
                           solved)
         if abs(step - 1) <= CONFIRM_LIMIT:
             break
-        factor *= step
     fitted = comparisons(structures, found, points, "fit")
     return Calibration(plan, rule, tech.kit_sidewall(plan.layer), magicrc, points, fitted, corner, factor)
 

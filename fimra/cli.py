@@ -70,13 +70,13 @@ def beside(structures, stack, calibrated, folder):
         if structure.kind != "parallel_lines":
             points.append(None)
             continue
-        plan = calibrated[structure.layer].plan
+        calibration = calibrated[structure.layer]
         key = (structure.layer, structure.width, structure.space)
-        if key not in calibrated[structure.layer].points:
-            calibration = calibrated[structure.layer]
-            calibration.points.update(calibrate.solve_points(calibration.stack, plan, [(structure.width, structure.space)],
+        if key not in calibration.points:
+            calibration.points.update(calibrate.solve_points(calibration.stack, calibration.plan,
+                                                             [(structure.width, structure.space)],
                                                              delta=calibration.delta))
-        points.append(calibrated[structure.layer].points[key])
+        points.append(calibration.points[key])
     return kit, points
 
 

@@ -146,27 +146,19 @@ class Extraction:
     figures: RCFigures
 
 
-def printed_width(width, layer="Metal2", corner=wirecorners.TYPICAL):
-    """The printed width that sets a line's resistance at the corner (its RES corner's DWMET2)."""
-    _check_layer(layer)
-    try:
-        return corner.res_width(width)
-    except wirecorners.WireCornerError as error:
-        raise ExtractionError(str(error)) from None
-
-
 def resistance_target(length, width, layer="Metal2", corner=wirecorners.TYPICAL):
     """RSMET2 of the corner over the printed width, at the corner's temperature, for a path length um long."""
-    _check_layer(layer)
-    try:
-        return corner.resistance_per_square(width) * length / width
-    except wirecorners.WireCornerError as error:
-        raise ExtractionError(str(error)) from None
+    return _ohm_a_square(width, layer, corner) * length / width
 
 
-def _check_layer(layer):
+def _ohm_a_square(width, layer, corner):
+    """Ohm a drawn square of the layer at the wire corner."""
     if layer != wirecorners.LAYER:
         raise ExtractionError(f"no sheet resistance or width delta is known for layer '{layer}'")
+    try:
+        return corner.resistance_per_square(width)
+    except wirecorners.WireCornerError as error:
+        raise ExtractionError(str(error)) from None
 
 
 def measure_rc(rc_path, c_path, length, width, layer="Metal2", corner=wirecorners.TYPICAL):
@@ -520,11 +512,7 @@ def magic_figures(gds_path, run_folder, magicrc=None, magic="magic"):
 def resistance_scale(width, layer="Metal2", corner=wirecorners.TYPICAL):
     """The corner's resistance over Magic's: Magic counts squares on the drawn width at the typical sheet
     resistance, and the line prints at the corner's width, sheet resistance and temperature."""
-    _check_layer(layer)
-    try:
-        return corner.resistance_scale(width)
-    except wirecorners.WireCornerError as error:
-        raise ExtractionError(str(error)) from None
+    return _ohm_a_square(width, layer, corner) / wirecorners.MAGIC_SHEET_RESISTANCE
 
 
 def extract(gds_path, run_folder, length, width, layer="Metal2", magicrc=None,

@@ -72,8 +72,20 @@ def write_tech(folder, rules, kit_folder=None, ground=None):
 
 # the lines of a layer's capacitance to the substrate: area and perimeter to the substrate, and overlap and side
 # overlap to each well, which Magic takes where a well is drawn or where the substrate stands for one
-GROUND_LINES = ("defaultareacap", "defaultperimeter", "defaultoverlap", "defaultsideoverlap")
-GROUND_TARGETS = ("", "pwell well", "nwell well")
+GROUND_LINES = {("defaultareacap", ""), ("defaultperimeter", ""), ("defaultoverlap", "pwell well"),
+                ("defaultsideoverlap", "pwell well"), ("defaultoverlap", "nwell well"),
+                ("defaultsideoverlap", "nwell well")}
+
+
+def _typical(lines):
+    """(index, line) of every line that stands under a variants line naming the typical variant."""
+    variants = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == "variants":
+            variants = [name.strip() for name in "".join(words[1:]).split(",")]
+        elif variants is not None and TYPICAL_VARIANT in variants:
+            yield index, line
 
 
 def scale_ground(text, layer, factor):
@@ -87,23 +99,16 @@ def scale_ground(text, layer, factor):
     if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 0):
         raise TechError(f"{layer}: ground factor {factor!r} is not a positive number")
     types, plane = SIDEWALL_TYPES[layer]
-    wanted = {("defaultareacap", ""), ("defaultperimeter", ""), ("defaultoverlap", "pwell well"),
-              ("defaultsideoverlap", "pwell well"), ("defaultoverlap", "nwell well"),
-              ("defaultsideoverlap", "nwell well")}
     pattern = re.compile(rf"^(\s*(\S+)\s+{types}\s+{plane}\s+(?:(\S+\s+\S+)\s+)?)(\S+)\s*$")
 
     lines = text.splitlines(keepends=True)
-    variants, found = None, {}
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0] == "variants":
-            variants = [name.strip() for name in "".join(words[1:]).split(",")]
-            continue
+    found = {}
+    for index, line in _typical(lines):
         match = pattern.match(line)
-        if not match or variants is None or TYPICAL_VARIANT not in variants:
+        if not match:
             continue
         kind, target = match.group(2), " ".join((match.group(3) or "").split())
-        if (kind, target) not in wanted:
+        if (kind, target) not in GROUND_LINES:
             continue
         if (kind, target) in found:
             raise TechError(f"{EXTRACT_FILE}:{index + 1}: {kind} {types} {plane} {target} stands twice")
@@ -116,7 +121,7 @@ def scale_ground(text, layer, factor):
         found[kind, target] = value
         lines[index] = f"{match.group(1)}{value * factor:.3f}\n"
 
-    missing = sorted(" ".join(part for part in pair if part) for pair in wanted - set(found))
+    missing = sorted(" ".join(part for part in pair if part) for pair in GROUND_LINES - set(found))
     if missing:
         raise TechError(f"{EXTRACT_FILE}: no typical {', '.join(missing)} for {types} {plane}")
     return "".join(lines), found
@@ -139,14 +144,10 @@ def _replace_sidewall(text, layer, rule):
     pattern = re.compile(rf"^(\s*defaultsidewall\s+{types}\s+{plane}\s+)(\S+)(\s+)(\S+)\s*$")
 
     lines = text.splitlines(keepends=True)
-    variants, found = None, []
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0] == "variants":
-            variants = [name.strip() for name in "".join(words[1:]).split(",")]
-            continue
+    found = []
+    for index, line in _typical(lines):
         match = pattern.match(line)
-        if not match or variants is None or TYPICAL_VARIANT not in variants:
+        if not match:
             continue
         try:
             a, b = float(match.group(2)), float(match.group(4))

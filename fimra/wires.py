@@ -24,9 +24,8 @@ class WireError(cache.CacheError):
 @functools.cache
 def magic_version(magic="magic"):
     try:
-        found = subprocess.run([magic, "--version"], capture_output=True, text=True, timeout=60,
-                               stdin=subprocess.DEVNULL)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        found = subprocess.run([magic, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except OSError as error:
         raise WireError(f"cannot ask {magic} for its version: {error}") from None
     version = found.stdout.strip()
     if found.returncode != 0 or not version:
@@ -34,26 +33,27 @@ def magic_version(magic="magic"):
     return version
 
 
-def kit_inputs():
-    """The kit's Magic files, each by name and hash, the ITF's bytes and Magic's version."""
-    folder = tech.kit_magic_folder()
+@functools.cache
+def _magic_files(folder):
+    """Each file of a Magic folder by name and hash, read once a process, as every extraction's key holds it."""
+    folder = Path(folder)
     lines = []
     for path in sorted(folder.rglob("*")):
         if path.is_file():
             lines.append(f"{path.relative_to(folder).as_posix()} {hashlib.sha256(path.read_bytes()).hexdigest()}")
-    return {"kit_magic": "\n".join(lines), "itf": field.default_itf().read_bytes(), "magic": magic_version()}
+    return "\n".join(lines)
 
 
-def _entry_text(value):
-    return json.dumps(value, sort_keys=True, default=str)
+def kit_inputs():
+    """The kit's Magic files, each by name and hash, the ITF's bytes and Magic's version."""
+    return {"kit_magic": _magic_files(str(tech.kit_magic_folder())), "itf": field.default_itf().read_bytes(),
+            "magic": magic_version()}
 
 
-def plan_text(plan):
-    return _entry_text({name: getattr(plan, name) for name in plan.__dataclass_fields__})
-
-
-def structure_text(structure):
-    return _entry_text({name: getattr(structure, name) for name in structure.__dataclass_fields__})
+def entry_text(record):
+    """A plan's or a structure's entry as key text: every field by name."""
+    return json.dumps({name: getattr(record, name) for name in record.__dataclass_fields__}, sort_keys=True,
+                      default=str)
 
 
 def _copy(entry, target):
@@ -154,7 +154,8 @@ def calibration_for(plan, stack, folder, cap="typ", cache_folder=None, checked=T
         save_calibration(calibrate.calibrate(plan, stack, place, cap=cap), place)
 
     # the stack given, and not only the ITF it was read from, so that another stack gets another entry
-    inputs = {"plan": plan_text(plan), "cap": repr(wirecorners.cap_corner(cap)), "stack": repr(stack), **kit_inputs()}
+    inputs = {"plan": entry_text(plan), "cap": repr(wirecorners.cap_corner(cap)), "stack": repr(stack),
+              **kit_inputs()}
     entry = cache.cached(cache_folder, "calibration", inputs, CALIBRATION_MODULES, build, corner=cap,
                          corners=list(wirecorners.CAP_CORNERS))
     _copy(entry.folder, folder)
@@ -226,7 +227,7 @@ def extract_one(structure, calibration, folder, corner, cache_folder=None, calib
         save_extraction(found, place / "extract" / structure.name)
 
     kit = kit_inputs()
-    inputs = {"structure": structure_text(structure), "calibration": calibration_key, "wire": corner.description(),
+    inputs = {"structure": entry_text(structure), "calibration": calibration_key, "wire": corner.description(),
               "kit_magic": kit["kit_magic"], "magic": kit["magic"]}
     pair = f"{corner.res}/{corner.cap}"
     pairs = [f"{res}/{cap}" for res in wirecorners.RES_CORNERS for cap in wirecorners.CAP_CORNERS]

@@ -5,7 +5,7 @@ import pytest
 
 from fimra.extract import (
     Capacitances, CombFigures, ExtractionError, RCFigures, check_comb, check_rc, extract, extract_comb,
-    extract_structure, measure_comb, measure_rc, printed_width, write_comb, write_ladder,
+    extract_structure, measure_comb, measure_rc, resistance_scale, write_comb, write_ladder,
 )
 from fimra import kit
 from fimra.layout import Structure, draw_structure, make_structure, read_structures
@@ -149,11 +149,11 @@ def test_magic_extraction_of_100um(tmp_path, structure_100, gds_100):
     assert figures.failures() == []
 
 
-def test_printed_width_of_an_unknown_layer_or_a_line_too_narrow_fails():
+def test_resistance_of_an_unknown_layer_or_a_line_too_narrow_fails():
     with pytest.raises(ExtractionError, match="no sheet resistance or width delta"):
-        printed_width(0.2, "Metal9")
+        resistance_scale(0.2, "Metal9")
     with pytest.raises(ExtractionError, match="prints at"):
-        printed_width(0.016)
+        resistance_scale(0.016)
 
 
 def test_magic_extraction_with_wrong_length_is_refused(tmp_path, gds_100):

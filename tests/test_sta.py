@@ -150,7 +150,8 @@ def test_no_path_beside_a_path_fails():
     with pytest.raises(StaError, match="a section with a path and no path"):
         sta.parse_report(text[:end] + "\nNo paths found." + text[end:])
     with pytest.raises(StaError, match="a line after a section's report of no path"):
-        sta.parse_report(text[:start] + "== arnoldi min rise\nNo paths found." + text[start + len("== arnoldi min rise"):])
+        section = "== arnoldi min rise"
+        sta.parse_report(text[:start] + section + "\nNo paths found." + text[start + len(section):])
 
 
 # the read check on files that OpenSTA reads with a warning or an error
