@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from fimra import (FimraError, cache, calibrate, cbcm, cells, chain, corners, extract, factors, field, fit, handcalc,
-                   kit, layout, liberty, predict, ring, speed, spice, sta, stage, window, wirecorners, wires)
+                   kit, layout, liberty, predict, ring, sample, speed, spice, sta, stage, window, wirecorners, wires)
 from fimra.reports import chain as chain_report
 from fimra.reports import corners as corners_report
 from fimra.reports import ring as ring_report
@@ -99,6 +99,7 @@ def run(arguments):
     bench = bench_setup(arguments)
     structures, warnings = read_list(arguments)
     library, planned, chain_notes = plan_chain(arguments.corner, arguments.cells, structures)
+    rows = sample.rows()
     with Run(Path("build"), command, progress=sys.stderr) as this:
         work = this.work
         with this.stage("corner header"):
@@ -126,6 +127,8 @@ def run(arguments):
         with this.stage("sweep report"):
             sweeps = sweep_report.write_sweep_files(this.folder, command, structures, extractions, results, leaky,
                                                     steps, condition, bench, kit, points, hand)
+            worsts, sampled_misses = sample.judge(rows, sampled_figures(results, leaky, steps))
+            sampled = sweep_report.write_sampled(this.folder, worsts, sampled_misses)
         with this.stage("wire corners"):
             corner_part = wire_corners(this.folder, structures, extractions, results, calibrated, keys, wire_corner,
                                        work, arguments.cache)
@@ -160,10 +163,10 @@ def run(arguments):
         notes = warnings + outside_calibration(structures, calibrated) + chain_notes + drivers.notes + ring_notes
         with this.stage("summary"):
             write_run_summary(this, condition, bench, r_switch, list(calibrated.values()), hand, notes,
-                              [sweeps, corner_part, wire_part, stage_part, chain_part, ring_part])
+                              [sweeps, sampled, corner_part, wire_part, stage_part, chain_part, ring_part])
     this.show()
 
-    misses = run_misses(results, leaky, steps, bench, condition, sweeps.fits, hand, sweeps.left)
+    misses = sampled_misses + run_misses(results, leaky, bench, condition, sweeps.fits, hand, sweeps.left)
     misses += factor_misses(wire[1])
     misses += chain.load_check_misses(drivers.load_checks)
     if misses:
@@ -284,10 +287,9 @@ def hand_estimates(structures, calibrated):
             for shape in sorted(shapes)}
 
 
-def run_misses(results, leaky, steps, bench, condition, fits, hand, left=()):
-    """What fimra run refuses once its report is written."""
-    misses = [f"free step misses the capped run: {step.structure} at {step.frequency:g} Hz ({step.step_ratio:.2f})"
-              for step in steps if step.step_ratio > 1]
+def run_misses(results, leaky, bench, condition, fits, hand, left=()):
+    """What fimra run refuses once its report is written, besides the rows of the sampled benches."""
+    misses = []
     for sweep in results + leaky:
         where = f"{sweep.structure}, {'leaky' if sweep.leak else 'leak-free'}"
         try:
@@ -357,7 +359,8 @@ def run_bench(arguments, work):
     if arguments.name == "cbcm_step":
         steps = cbcm.check_steps(structures, extractions, condition, runs, plans, arguments.workers)
         for step in steps:
-            print(f"step_ratio = {step.step_ratio:.6g}")
+            for name, value in step_figures(step):
+                print(f"{name} = {value:.6g}")
         print(table(sweep_report.STEP_COLUMNS, [(step,) for step in steps]), file=sys.stderr)
         return
 
@@ -370,14 +373,27 @@ def run_bench(arguments, work):
         print(table(columns, rows(results)), file=sys.stderr)
 
 
-def cbcm_figures(result):
+def call(figure):
+    return figure()
+
+
+def cbcm_figures(result, attempt=call):
     yield "bound_ratio", result.bound_ratio
     for point, ratio in zip(result.points, result.point_bound_ratios):
         yield "bound_ratio", ratio
         yield "overlap_ps", point.overlap_ps
         yield "replica_ratio", point.c_replica / result.replica_hand
-        yield "charge_margin", point.charge_margin
+        yield "charge_margin", attempt(lambda: point.charge_margin)
+    yield "signal_margin", attempt(result.signal_margin)
     yield "switch_charge", result.switch_charge
+
+
+def leaky_figures(result, attempt=call):
+    yield "bound_ratio", result.bound_ratio
+
+
+def step_figures(step):
+    yield "step_ratio", step.step_ratio
 
 
 def each(results):
@@ -386,13 +402,31 @@ def each(results):
 
 # the sweep benches: what cbcm.measure runs, the figures printed a structure, and the tables on standard error
 SWEEP_BENCHES = {
-    "cbcm": ({}, cbcm_figures, [(sweep_report.CBCM_COLUMNS, each),
+    "cbcm": ({}, cbcm_figures, [(sweep_report.CBCM_COLUMNS, each), (sweep_report.FIT_COLUMNS, each),
                                 (sweep_report.SWEEP_COLUMNS, sweep_report.sweep_rows)]),
-    "fit": ({"ideal": False, "reference": False}, lambda result: [("signal_margin", result.signal_margin())],
-            [(sweep_report.FIT_COLUMNS, each)]),
-    "cbcm_leaky": ({"leaky": True, "ideal": False}, lambda result: [("bound_ratio", result.bound_ratio)],
-                   [(sweep_report.LEAKY_COLUMNS, each)]),
+    "cbcm_leaky": ({"leaky": True, "ideal": False}, leaky_figures, [(sweep_report.LEAKY_COLUMNS, each)]),
 }
+
+
+def kept(error):
+    """A figure that could not be computed, kept as its error's text for the judging to name."""
+    def attempt(figure):
+        try:
+            return figure()
+        except error as found:
+            return first_line(found)
+    return attempt
+
+
+def sampled_figures(results, leaky, steps):
+    """The figures that the cbcm, cbcm_leaky and cbcm_step benches print, for each structure of the run."""
+    attempt = kept(FimraError)
+    figures = {name: {result.structure: list(SWEEP_BENCHES[name][1](result, attempt)) for result in sweeps}
+               for name, sweeps in (("cbcm", results), ("cbcm_leaky", leaky))}
+    figures["cbcm_step"] = {}
+    for step in steps:
+        figures["cbcm_step"].setdefault(step.structure, []).extend(step_figures(step))
+    return figures
 
 
 def field_bench(arguments, work):
@@ -422,13 +456,15 @@ def field_bench(arguments, work):
 
 
 def factors_bench(arguments, work):
-    """RC factors and model playback against ngspice on line A of every structure.
+    """RC factors and model playback against ngspice on line A of every structure, extracted at the wire corner of
+    the condition.
 
-    A model that the pending list names for a structure is left out of the playback figures, and must still
-    miss there.
+    A model that the pending list names for a structure at the condition's corner is left out of the playback
+    figures, and must still miss there.
     """
-    listed = factors.listed_misses(PENDING)
-    structures, extractions, _, _ = build_structures(arguments, work, wirecorners.TYPICAL)
+    condition = corners.condition(work / "headers", "typ")
+    listed = factors.listed_misses(PENDING, condition.corner)
+    structures, extractions, _, _ = build_structures(arguments, work, condition.wire)
     _, comparisons = factors.measure(structures, extractions, work / "runs", arguments.workers)
     for comparison in comparisons:
         if not comparison.judged:
@@ -441,7 +477,8 @@ def factors_bench(arguments, work):
 
     missed = factors.misses(comparisons)
     names = {structure.name for structure in structures}
-    passing = sorted(f"{model}/{name}" for model, name in listed if name in names and (model, name) not in missed)
+    passing = sorted(f"{model}/{name}/{condition.corner}" for model, name in listed
+                     if name in names and (model, name) not in missed)
     if passing:
         raise SystemExit(f"{PENDING} lists these as misses, and they now meet the bound: {', '.join(passing)}")
 
@@ -688,8 +725,7 @@ def parser():
     run_parser.set_defaults(function=run)
 
     bench_parser = commands.add_parser("bench", help="a sign-off bench, printing its figures")
-    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step", "cbcm_leaky", "fit", "field", "factors", "chain",
-                                               "ring"])
+    bench_parser.add_argument("name", choices=["cbcm", "cbcm_step", "cbcm_leaky", "field", "factors", "chain", "ring"])
     bench_parser.set_defaults(function=bench)
 
     field_parser = commands.add_parser("field", help="field reference and sidewall calibration with every comparison")

@@ -88,7 +88,7 @@ HAND = {("Metal2", 0.2, 0.21): handcalc.HandEstimate("Metal2", 0.184, 0.226, 2.4
 
 
 def misses(results=(), leaky=(), fits=()):
-    return cli.run_misses(list(results), list(leaky), [], cbcm.Bench(), argparse.Namespace(vdd=1.2), list(fits), HAND)
+    return cli.run_misses(list(results), list(leaky), cbcm.Bench(), argparse.Namespace(vdd=1.2), list(fits), HAND)
 
 
 def test_clean_run_has_no_miss():

@@ -239,7 +239,7 @@ def test_summary_says_how_the_wires_follow_the_corner_and_what_was_not_checked(t
 
 def test_a_cross_section_without_a_length_fit_fails_the_run():
     left = [(("parallel_lines", "Metal2", 0.2, 0.21), 2), (("comb", "Metal2", 0.2, 0.21), 1)]
-    misses = cli.run_misses([], [], [], cbcm.Bench(), SimpleNamespace(vdd=1.2), [], {}, left)
+    misses = cli.run_misses([], [], cbcm.Bench(), SimpleNamespace(vdd=1.2), [], {}, left)
     assert len(misses) == 1 and "not compared with its hand estimate" in misses[0]
 
 

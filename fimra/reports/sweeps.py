@@ -346,3 +346,30 @@ def run_opening(condition, bench, r_switch, calibrations, hand, part):
     if not hand:
         unmade.append("C' was compared with no hand estimate, because the list holds no parallel lines")
     return setup, paragraphs, [f"{line}." for line in unmade]
+
+
+# one row a specification row of the sampled benches and side of its bound
+SAMPLED_COLUMNS = [
+    ("row", "{}", lambda w: w.row.name),
+    ("figure", "{}", lambda w: w.row.key),
+    ("bound", "{}", lambda w: w.row.bound_text()),
+    ("side", "{}", lambda w: w.side),
+    ("value", "{:.6g}", lambda w: w.value),
+    ("structure", "{}", lambda w: w.structure),
+    ("structures", "{}", lambda w: w.judged),
+    ("verdict", "{}", lambda w: w.verdict),
+]
+
+
+def write_sampled(folder, worsts, misses):
+    """sampled_rows.csv and the summary's section on the rows that signoff judges on the fixed sample."""
+    write_csv(Path(folder) / "sampled_rows.csv", SAMPLED_COLUMNS, [(worst,) for worst in worsts])
+    lines = ["## Rows of the sampled benches", "",
+             "signoff runs the cbcm, cbcm_step and cbcm_leaky benches on the fixed sample structures/signoff.toml at "
+             "typ, slow and fast. This run judges every structure of its list with the bounds of those rows, and the "
+             "least or greatest value of each row over the list is below (sampled_rows.csv). A release needs a run "
+             "with no miss here on the whole list at typ, slow and fast.", "",
+             table(SAMPLED_COLUMNS, [(worst,) for worst in worsts]), ""]
+    if misses:
+        lines += ["Misses, which fail the run:", ""] + [f"- {miss}" for miss in misses] + [""]
+    return Part(lines, [])
