@@ -1,9 +1,10 @@
+import importlib.util
 import math
 from pathlib import Path
 
 import pytest
 
-from fimra import cbcm, corners, fit, netlist, spice, window
+from fimra import cbcm, cli, corners, fit, netlist, spice, window
 from fimra.layout import Structure
 
 CASES = Path(__file__).parent / "cases"
@@ -158,3 +159,17 @@ def test_switch_resistance_against_saturation_current(runs):
     half = runs["vdd"] / 2
     assert nmos == pytest.approx(half / (SATURATION_CURRENT["nmos"] * pair.nmos_width), rel=0.3, abs=0)
     assert pmos == pytest.approx(half / (SATURATION_CURRENT["pmos"] * pair.pmos_width), rel=0.3, abs=0)
+
+
+# signal margin of the fit bench of 9a03203 on the ladder case at typ, printed by tests/cases/signal_margin_case.py
+# run in a checkout of that commit
+FIT_BENCH_SIGNAL_MARGIN = 1979.22
+
+
+def test_cbcm_bench_signal_margin_against_the_fit_bench_of_9a03203(tmp_path):
+    spec = importlib.util.spec_from_file_location("signal_margin_case", CASES / "signal_margin_case.py")
+    case = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(case)
+    [result] = case.sweep(tmp_path, "cbcm")
+    printed = dict(cli.cbcm_figures(result))
+    assert printed["signal_margin"] == pytest.approx(FIT_BENCH_SIGNAL_MARGIN, rel=1e-3, abs=0)

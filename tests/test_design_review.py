@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "doc" / "design_review.rst"
 COLUMNS = ["Finding", "Failing case", "Severity", "Fix", "Covered by"]
 SEVERITIES = {"high", "medium", "low"}
-FINDINGS = [f"D{number}" for number in range(1, 28)]
+FINDINGS = [f"D{number}" for number in range(1, 28)] + [f"S{number}" for number in range(1, 6)]
 
-FINDING = re.compile(r"(D\d+|Case \d+)(?=\s)")
+FINDING = re.compile(r"(D\d+|S\d+|Case \d+)(?=\s)")
 PATH = re.compile(r"(?<![\w./-])(?:tests|fimra|doc)/[\w./-]*\w")
 TEST = re.compile(r"(?<![\w./-])(tests/[\w./-]+\.py)::(\w+)")
 RUN = re.compile(r"\d{8}-\d{6}_[0-9a-f]{7,40}_[\w.,+-]*\w")
@@ -115,7 +115,7 @@ def finding_problems(rows):
     found += [f"{finding} appears {count} times" for finding, count in counts.items()
               if finding not in FINDINGS and count != 1]
     found += [f"{finding} is no finding of the design review" for finding in counts
-              if finding.startswith("D") and finding not in FINDINGS]
+              if finding[0] in "DS" and finding not in FINDINGS]
     return found
 
 
@@ -200,9 +200,10 @@ def test_finding_twice_or_missing_fails():
     assert "D1 appears 2 times" in found and "D2 appears 0 times" in found
 
 
-def test_finding_past_the_review_fails():
-    rows = [COLUMNS] + [[f"{finding} A finding"] for finding in FINDINGS + ["D28"]]
-    assert finding_problems(rows) == ["D28 is no finding of the design review"]
+@pytest.mark.parametrize("extra", ["D28", "S6"])
+def test_finding_past_the_review_fails(extra):
+    rows = [COLUMNS] + [[f"{finding} A finding"] for finding in FINDINGS + [extra]]
+    assert finding_problems(rows) == [f"{extra} is no finding of the design review"]
 
 
 def test_missing_table_file_fails(tmp_path):

@@ -1,10 +1,11 @@
 import csv
 import dataclasses
 import math
+from types import SimpleNamespace
 
 import pytest
 
-from fimra import extract, factors, spice, wiremodel
+from fimra import calibrate, cli, corners, extract, factors, field, layout, spice, wiremodel, wires
 from fimra import run as fimra_run
 from fimra.factors import Comparison, Setup
 from fimra.layout import Structure
@@ -276,3 +277,103 @@ def test_a_model_without_its_structure_is_not_written(tmp_path, line, network):
     comparisons = factors.compare(structure(), line, network, ideal_step_outcomes(line, far))
     with pytest.raises(fimra_run.RunError, match=line.name):
         wire_report.write_wire_models(tmp_path, "fimra run", [line], comparisons, "RUN", "typ", [structure()])
+
+
+# the factors bench at signoff's corner
+
+SMALL_PLAN = calibrate.Plan("Metal2", 0.2, 20, (0.21, 0.5, 1.5), (), (), ())
+LINE = layout.make_structure("parallel_lines", "Metal2", 0.2, 0.21, 50)
+
+# Magic's 50 / 0.2 = 250 squares at 0.088 ohm/sq on the drawn width, at RSMET2's maximum of 0.103 ohm/sq over the
+# printed width 0.200 - 0.056 um and at 125 C by TC1 of 3500 ppm/K (SG13G2 Process Specification, section 2.13)
+SLOW_OHMS = 22.0 * 0.103 / 0.088 * 0.200 / 0.144 * (1 + 3500e-6 * 100)
+
+
+@pytest.fixture(scope="module")
+def bench_cache(tmp_path_factory):
+    return tmp_path_factory.mktemp("factors_cache")
+
+
+def at_signoff_corner(monkeypatch, folder, name):
+    corner = corners.CORNERS[name]
+    header = folder / f"header_{name}.spice"
+    header.write_text(corners.header_text(corner))
+    values = {"HEADER": header, "CORNER": name, "VDD": corner.vdd, "TEMP": corner.temp,
+              "RES": corner.wire.res, "CAP": corner.wire.cap, "DIR": folder / "bench"}
+    for key, value in values.items():
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+
+
+def run_factors_bench(monkeypatch, folder, corner, rows, cache_folder):
+    """The factors bench on the 50 um line at a signoff corner, with these pending rows, and the comparisons it
+    judged."""
+    (folder / "signoff").mkdir()
+    (folder / "signoff" / "pending").write_text("".join(f"{row}\n" for row in rows))
+    listing = folder / "line.toml"
+    listing.write_text('[[structure]]\nkind = "parallel_lines"\nlayer = "Metal2"\nwidth = 0.2\nspace = 0.21\n'
+                       'lengths = [50]\n')
+    at_signoff_corner(monkeypatch, folder, corner)
+    monkeypatch.chdir(folder)
+    # three fitted spaces in place of the plan's ten, which the calibration tests show enough for Metal2
+    monkeypatch.setattr(calibrate, "read_plan", lambda path: [SMALL_PLAN])
+    found = {}
+    measure = factors.measure
+
+    def kept(structures, extractions, *arguments):
+        found["lines"], found["comparisons"] = measure(structures, extractions, *arguments)
+        return found["lines"], found["comparisons"]
+    monkeypatch.setattr(factors, "measure", kept)
+    cli.main(["bench", "factors", "--structures", str(listing), "--cache", str(cache_folder), "--workers", "1"])
+    return found
+
+
+def test_factor_at_slow_against_its_hand_calculation(tmp_path, monkeypatch, capsys, bench_cache):
+    found = run_factors_bench(monkeypatch, tmp_path, "slow", [], bench_cache)
+    [line] = found["lines"]
+    assert line.resistance == pytest.approx(SLOW_OHMS, rel=1e-3)
+
+    # C_w of the same line extracted with the calibration of cap wcs, which typ's is about a tenth under
+    stack = field.read_itf(field.default_itf())
+    calibration, key = wires.calibration_for(SMALL_PLAN, stack, tmp_path / "field", "wcs", bench_cache)
+    extraction = wires.extract_one(LINE, calibration, tmp_path / "again", corners.CORNERS["slow"].wire,
+                                   bench_cache, key)
+    c_w = extraction.figures.capacitance
+    [factor] = rows(found["comparisons"], "factor_038")
+    assert factor.value == pytest.approx(0.38 * SLOW_OHMS * c_w, rel=1e-3)
+    assert f"bound_ratio_038 = {factor.bound_ratio:.6g}" in capsys.readouterr().out.splitlines()
+
+
+def test_factors_bench_at_slow_reads_the_slow_list(tmp_path, monkeypatch, capsys, bench_cache):
+    # a typ row for a model that passes at slow is not the slow list's, so the bench neither skips nor stops on it
+    found = run_factors_bench(monkeypatch, tmp_path, "slow", ["fimra-miss:transfer_pi/pl_m2_w200_s210_l50/typ  x"],
+                              bench_cache)
+    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("playback_bound_ratio")]
+    playback = [c for c in found["comparisons"] if c.judged and c.figure in wiremodel.MODELS]
+    assert len(printed) == len(playback) and any(c.figure == "transfer_pi" for c in playback)
+
+
+def test_factors_bench_at_slow_stops_on_a_slow_row_that_passes(tmp_path, monkeypatch, capsys, bench_cache):
+    with pytest.raises(SystemExit, match="now meet the bound: transfer_pi/pl_m2_w200_s210_l50/slow$"):
+        run_factors_bench(monkeypatch, tmp_path, "slow", ["fimra-miss:transfer_pi/pl_m2_w200_s210_l50/slow  x"],
+                          bench_cache)
+    printed = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("bound_ratio_038 = ") for line in printed)
+
+
+def test_factors_bench_at_fast_stops_on_a_listed_miss_that_passes(tmp_path, monkeypatch):
+    # a ladder of about the 50 um pair's figures stands in for the extraction at fast
+    short = tmp_path / "ladder" / f"{LINE.name}.spice"
+    short.parent.mkdir()
+    extract.write_ladder(short, LINE.name, 15.0, 1.5e-15, 6.0e-15, 15.0, 1.5e-15)
+    built = {}
+
+    def build(arguments, folder, corner):
+        built["corner"] = corner
+        return [LINE], [SimpleNamespace(rc_netlist=short)], None, None
+    monkeypatch.setattr(cli, "build_structures", build)
+    rows_ = ["fimra-miss:driving_pi/pl_m2_w200_s210_l50/fast  x", "fimra-miss:transfer_pi/pl_m2_w200_s210_l50/slow  x"]
+    with pytest.raises(SystemExit) as stop:
+        run_factors_bench(monkeypatch, tmp_path, "fast", rows_, None)
+    assert str(stop.value) == ("signoff/pending lists these as misses, and they now meet the bound: "
+                               "driving_pi/pl_m2_w200_s210_l50/fast")
+    assert built["corner"] == corners.CORNERS["fast"].wire

@@ -14,7 +14,9 @@ Set up and run the tests:
 
 `fimra run` first fits Magic's Metal2 sidewall rule and the factor on its capacitances to the substrate to the project's field solution of the corner's printed cross-section (doc/field.md, doc/corners.md) and writes the calibrated tech file into the run's work folder. It then draws every structure of the list (parallel lines and the comb), extracts it with the calibrated tech and once more with the kit's own tech for the report, and plans five clock frequencies for each structure inside its validity window (doc/sweeps.md). It runs the CBCM bench at those frequencies leak-free and with the leaky variant, the same bench with ideal switches at the middle frequency, the charge-integration reference, and the step check at the lowest and highest planned frequency. It fits C', C0 and R' of the lines at the run's wire corner and, at slow and fast, extracts the lines again as the consistent cross-section that shares the run's CAP corner (corners.csv, doc/corners.md). It then takes the Elmore, D2M and pi models of line A from each RC netlist, plays them back in ngspice against the full netlist, and tests the 0.38, 0.5 and 0.69 RC factors (doc/wire-models.md). Last it runs the driver cells (the kit's inverters sg13g2_inv_1 and sg13g2_inv_4 by default) on lumped loads, bare and with an identical receiving cell, takes R_dr, C_int and the receiving cell's load C_L from those runs, checks C_L on a lumped stage between the two lightest loads, and simulates a chain of each cell on every parallel-lines structure of the list whose load stays inside the cell's `max_capacitance`, on the full RC netlists and on both pi models, at the thresholds of the kit's Liberty of the corner (doc/stage.md). It writes the SPEF of each chain's wires, times the chain with OpenSTA (the machine's `sta`) on the kit's Liberty, and compares every stage and the whole chain with the ngspice chain, and it runs the same chain with the cells that Magic extracts from the kit's layouts as a report (doc/chain.md). Last it closes eleven stages of each cell on each of those wires into a ring, compares the period with OpenSTA, fits the stage delay against length and judges it at each unseen length, and runs the same rings on the kit's Magic rule and with the extracted cells as bands for the silicon comparison (doc/ring.md). It prints a line with the time as each stage starts and ends, and at the end the summary and the name of its run folder.
 
-It exits non-zero, with the report written, when a simulation or an extraction check fails, when the free step misses the capped run, when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), when the lines' C' lies outside 1 ± 0.35 of the hand estimate, when that comparison cannot be made because a line cross-section has fewer than three lengths, when the stage model misses the load check of C_L by more than 1%, or when an RC factor misses its bound on a line. A wire model that misses its bound on a structure, and a stage model or pi playback that misses its bound on a cell and structure, is not written for it, and the summary names it under "Models left out" with its error, while the run goes on. Each part of the report is written as soon as its stages finish: the extraction and sweep files after the step check, the wire-model files after the factor tests, and the stage files after the chain. A run that stops on an error keeps those files and writes summary.md with the stages that finished, the stage that raised, the files kept and the whole error (a simulation's deck and the end of its log), and prints one line naming that stage and the report. Ctrl-C stops the simulator processes, writes the same summary without an error and prints one line. A list that leaves a driver cell without a structure to drive is named in a note before the first stage, and that cell then has driver runs and no chain.
+It exits non-zero, with the report written, when a simulation or an extraction check fails, when a structure misses a row of the sampled benches (see below), when a planned point lies outside the window once the leakage is known, when a fitted intercept is more than three standard errors below zero, when a leaky intercept lies outside 1 ± 0.1 of V / (2 R_leak), when the lines' C' lies outside 1 ± 0.35 of the hand estimate, when that comparison cannot be made because a line cross-section has fewer than three lengths, when the stage model misses the load check of C_L by more than 1%, or when an RC factor misses its bound on a line. A wire model that misses its bound on a structure, and a stage model or pi playback that misses its bound on a cell and structure, is not written for it, and the summary names it under "Models left out" with its error, while the run goes on. Each part of the report is written as soon as its stages finish: the extraction and sweep files after the step check, the wire-model files after the factor tests, and the stage files after the chain. A run that stops on an error keeps those files and writes summary.md with the stages that finished, the stage that raised, the files kept and the whole error (a simulation's deck and the end of its log), and prints one line naming that stage and the report. Ctrl-C stops the simulator processes, writes the same summary without an error and prints one line. A list that leaves a driver cell without a structure to drive is named in a note before the first stage, and that cell then has driver runs and no chain.
+
+Under signoff the `cbcm`, `cbcm_step` and `cbcm_leaky` benches run the fixed sample structures/signoff.toml (parallel lines of 50, 500 and 2000 µm and combs of 10, 50 and 200 µm) at typ, slow and fast, so CI judges their rows on those six structures only. `fimra run` judges every structure of its list with the bounds of the same rows, which it reads from signoff/fimra.toml and the locked limits it includes: CBCM and leaky CBCM accuracy, overlap, replica ratio, charge margin, signal margin and step ratio. The summary and sampled_rows.csv give the least or greatest value of each row over the list with its structure, and a miss fails the run after the report is written, naming the row, the structure, the figure and its value. A release needs a main job with no miss on the whole list (structures/metal2.toml) at typ, slow and fast.
 
 The switches, the driver cells and the wires follow the corner. `--corner slow` or `fast` sets the MOS models, the supply and the temperature of the benches, and the wire corner of the corner table (doc/corners.md): R_w takes the RES corner's sheet resistance and printed width at the corner's temperature, and C is extracted with the sidewall rule calibrated on the CAP corner's printed cross-section in the changed layer stack. The summary says which corners the wires took. The driver runs and the chain read the kit's Liberty of the corner (typ, slow and fast have one each).
 
@@ -61,6 +63,7 @@ reports/ holds the short summaries of the runs that the documents cite, each nam
 | sweep.csv | one row a sweep point of either variant |
 | cbcm_step.csv | one row a checked structure and frequency |
 | length_fit.csv | one row a drawn cross-section (kind, layer, width, space) and capacitance, for cross-sections with three lengths or more |
+| sampled_rows.csv | one row a side of each row of the sampled benches: the least or greatest value over the list, its structure, the count of structures judged and the verdict |
 | corners.csv | one row a line cross-section with three lengths or more at the run's wire corner, and at the consistent cross-section that shares its CAP corner: C' and C0 of the RC netlists and of the CBCM, and R' (doc/corners.md) |
 | error_NAME_slope.png, error_NAME_dividing.png | histograms of the error against the charge reference a structure and method, leak-free and leaky |
 | current_frequency_KIND.png, capacitance_length_KIND.png | current against frequency with the fitted lines, and C against length with the fit |
@@ -169,7 +172,7 @@ Capacitances are in fF, resistances in Ω and times in ps unless the column says
 
 ## Sign-off
 
-`signoff run signoff/fimra.toml` runs the benches (`fimra bench cbcm`, `cbcm_step`, `fit`, `cbcm_leaky`, `field`, `factors`, `chain` and `ring`) and the planted faults, and judges the figures against the specification. It is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off. Items that are not met yet stand in signoff/pending with their reasons. The `factors` and `chain` benches read that list from the working folder, so they are run from the project's root, as signoff runs them. `.ci/run` installs the package, runs the tests and the whole sign-off, and prints that list.
+`signoff run signoff/fimra.toml` runs the benches (`fimra bench cbcm`, `cbcm_step`, `cbcm_leaky`, `field`, `factors`, `chain` and `ring`) and the planted faults, and judges the figures against the specification. It is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off. Items that are not met yet stand in signoff/pending with their reasons. The `factors` and `chain` benches read that list from the working folder, so they are run from the project's root, as signoff runs them, and each reads the rows of signoff's corner. Every bench builds its wires at the wire corner of signoff's corner (doc/corners.md). The CBCM family judges the fixed sample at three corners, so a release also needs a clean main job on the whole list at typ, slow and fast (see `fimra run` above). `.ci/run` installs the package, runs the tests and the whole sign-off, and prints that list.
 
 ## Tools
 
