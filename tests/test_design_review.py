@@ -142,7 +142,7 @@ def test_every_finding_appears_once(table):
 
 
 def test_reports_name_their_runs():
-    assert "20261221-082117_058577b54c_run-workers2" in report_runs(ROOT)
+    assert "20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache" in report_runs(ROOT)
 
 
 # made-up tables
@@ -165,7 +165,7 @@ def made_up(*cells, severity="high", covered="tests/test_fit.py::test_line_again
 
 
 def test_made_up_row_passes():
-    run = "run 20261221-082117_058577b54c_run-workers2"
+    run = "run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache"
     assert problems(made_up(covered=f"tests/test_fit.py::test_line_against_hand_calculation and {run}.")) == []
 
 

@@ -85,13 +85,16 @@ The `cbcm_step` bench is the second simulation of the step. It runs the shortest
 
 | Row | Figure | Bound |
 | --- | --- | --- |
-| cbcm_accuracy | cbcm.bound_ratio | at most 1, every length |
+| cbcm_accuracy | cbcm.bound_ratio | at most 1, every structure of the bench's list |
 | cbcm_overlap | cbcm.overlap_ps | at most 0 |
 | cbcm_replica | cbcm.replica_ratio | 0.5 to 2 |
 | cbcm_step | cbcm_step.step_ratio | at most 1 |
 | window_charge | cbcm.charge_margin | at least 1, every planned frequency |
+| window_signal | cbcm.signal_margin | at least 1, every structure of the bench's list |
 
-`fimra bench cbcm` prints, for each structure, `bound_ratio` of the fitted slope, then `bound_ratio` of the dividing method, `overlap_ps`, `replica_ratio` and `charge_margin` at each planned frequency, and `switch_charge` at the middle one. `fimra bench cbcm_step` prints `step_ratio` once a structure and frequency. Both print the table of all figures on standard error and exit non-zero when a simulation fails. `switch_charge` is printed for the record, and no row judges it.
+`fimra bench cbcm` prints, for each structure, `bound_ratio` of the fitted slope, then `bound_ratio` of the dividing method, `overlap_ps`, `replica_ratio` and `charge_margin` at each planned frequency, `signal_margin` from the fit of its own leak-free sweep, and `switch_charge` at the middle frequency. `fimra bench cbcm_step` prints `step_ratio` once a structure and frequency. Both print the table of all figures on standard error and exit non-zero when a simulation fails. `switch_charge` is printed for the record, and no row judges it.
+
+Under signoff the `cbcm`, `cbcm_step` and `cbcm_leaky` benches run the fixed sample structures/signoff.toml, which holds parallel lines of 50, 500 and 2000 µm and combs with 10, 50 and 200 µm fingers. `fimra run` judges every structure of its own list with the bounds of the same rows and fails on a miss, and its summary gives the least or greatest value of each row over the list with its structure (sampled_rows.csv). A release needs a main job without a miss at typ, slow and fast.
 
 ## Planted faults
 
@@ -101,4 +104,4 @@ The `cbcm_step` bench is the second simulation of the step. It runs the shortest
 | tests/faults/overlapped_phases.patch | the on time keeps the edges inside the half period, so each gate stays on two edge times longer | spec:cbcm_overlap, spec:cbcm_accuracy |
 | tests/faults/short_half_period.patch | the window planner's τ leaves out R_sw (doc/sweeps.md) | spec:window_charge |
 
-The replica of the narrow pair reads 0.4603 fF at the middle point, 5.7% of the 50 µm line (8.0833 fF) and 2.85% of the 100 µm line (16.1526 fF) on the calibrated netlists in run 20261221-012553_12aa965471_run-workers2, so the missing subtraction fails the 2% bound on both lines and on the comb with 10 µm fingers (3.9% of 11.79 fF). On the netlists of the kit's sidewall rule the 100 µm line was 26.8 fF, and the replica was 1.7% of it.
+The replica of the narrow pair reads 0.4603 fF at the middle point, 5.6% of the 50 µm line (8.1801 fF) and 2.82% of the 100 µm line (16.3456 fF) on the calibrated netlists in run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache, so the missing subtraction fails the 2% bound on both lines and on the comb with 10 µm fingers (3.9% of 11.84 fF). On the netlists of the kit's sidewall rule the 100 µm line was 26.8 fF, and the replica was 1.7% of it.

@@ -36,9 +36,9 @@ A cell and wire whose judged stage or chain error passes 10% stands in signoff/p
 | Patch | Fault | Must fail |
 | --- | --- | --- |
 | tests/faults/spef_cap_unit.patch | the SPEF's `*C_UNIT` reads PF while the capacitances are written in fF | spec:chain_total |
-| tests/faults/long_nmos.patch | the full chain's stage 3 in ngspice is the cell with its NMOS twice as long | spec:chain_stage |
+| tests/faults/long_nmos.patch | the full chain's stage 3 in ngspice is the cell with its NMOS twice as long | spec:stage_model |
 
-At typ the long NMOS is not caught. In the `.ci/run` of 59477aa its chain read −8.76% at worst (sg13g2_inv_4, 100 µm, stage 2 fall), inside the limit, because the doubled length slows the cell's fall by only about a tenth. With the slow and fast corners in the sign-off, the `.ci/run` of 1240496 caught it at slow, where chain_stage read −10.02% against the limit of 10%, while the other two corners stayed inside. The margin is 0.02%, so the fault is caught by the slow corner alone and only just. Neither the fault nor the limit was changed.
+Row chain_stage does not catch the long NMOS at typ. In the `.ci/run` of 59477aa its chain read −8.76% at worst (sg13g2_inv_4, 100 µm, stage 2 fall), inside the limit, because the doubled length slows the cell's fall by only about a tenth. With the slow and fast corners in the sign-off, the `.ci/run` of 1240496 caught it at slow, where chain_stage read −10.02% against the limit of 10%, while the other two corners stayed inside. The margin is 0.02%, so the fault was caught by the slow corner alone and only just. Neither the patch nor the limit was changed. The fault now names row stage_model, which judges the same ngspice chain to the larger of 5% and 2 ps (design review, S1).
 
 ## Extracted cells
 
@@ -57,15 +57,15 @@ At typ the long NMOS is not caught. In the `.ci/run` of 59477aa its chain read �
 
 ## Results
 
-Run 20261221-093920_59477aae4c_run-workers2 (`fimra run`, typ), whose chain.md is reports/chain-typ.md, gave these worst errors over every compared stage, edge, cell and wire of the default list.
+Run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache (`fimra run --corner typ`), whose chain.md is reports/chain-typ.md, gave these worst errors over every compared stage, edge, cell and wire of the default list.
 
 | Calculator and analysis | Worst stage | Worst chain |
 | --- | --- | --- |
-| dmp_ceff_elmore, max (judged) | +5.50%, sg13g2_inv_1, 1000 µm, stage 5, rise | +4.11%, sg13g2_inv_1, 200 µm, rise |
-| dmp_ceff_elmore, min | −10.50%, sg13g2_inv_4, 100 µm, stage 5, fall | −8.59%, sg13g2_inv_4, 100 µm, fall |
-| arnoldi, max | +18.83%, sg13g2_inv_4, 2000 µm, stage 5, rise | +16.22%, sg13g2_inv_4, 2000 µm, fall |
-| arnoldi, min | +17.30%, sg13g2_inv_4, 2000 µm, stage 5, rise | +14.85%, sg13g2_inv_4, 2000 µm, fall |
+| dmp_ceff_elmore, max (judged) | +5.51%, sg13g2_inv_1, 1000 µm, stage 5, rise | +4.16%, sg13g2_inv_1, 200 µm, rise |
+| dmp_ceff_elmore, min | −10.51%, sg13g2_inv_4, 100 µm, stage 5, fall | −8.60%, sg13g2_inv_4, 100 µm, fall |
+| arnoldi, max | +18.86%, sg13g2_inv_4, 2000 µm, stage 5, rise | +16.25%, sg13g2_inv_4, 2000 µm, fall |
+| arnoldi, min | +17.34%, sg13g2_inv_4, 2000 µm, stage 5, rise | +14.88%, sg13g2_inv_4, 2000 µm, fall |
 
-No chain was left out. The judged calculator reads slow on every sg13g2_inv_1 wire, by 4.4 to 5.5% at the worst stage, and within 5.1% either way on sg13g2_inv_4. arnoldi reads 12 to 16% slow over the sg13g2_inv_4 chain from 500 µm up, as the architecture's probe did, and the min analysis reads up to 10.5% fast at 100 and 200 µm, where the receiving pin is a large part of the load.
+No chain was left out. The judged calculator reads slow on every sg13g2_inv_1 wire, by 4.5 to 5.5% at the worst stage, and within 5.2% either way on sg13g2_inv_4. arnoldi reads 12 to 16% slow over the sg13g2_inv_4 chain from 500 µm up, as the architecture's probe did, and the min analysis reads up to 10.5% fast at 100 and 200 µm, where the receiving pin is a large part of the load.
 
-The extracted sg13g2_inv_4 took 16.56 fF of input charge over a full swing against 12.66 fF for the kit's netlist. Its capacitors on A carry 1.57 fF of the 3.90 fF difference (40%), counted with the capacitor from Y to A twice because Y swings the other way, where the architecture's plain sum read about 1.1 fF. The rest was not traced in this run. For sg13g2_inv_1 (4.18 against 3.75 fF) the capacitors carry all of it. The chain of extracted sg13g2_inv_4 cells ran 18.85% slower at 100 µm and 2.16% slower at 2000 µm, and that of sg13g2_inv_1 4.17% slower at 100 µm and 0.55% at 1000 µm.
+The extracted sg13g2_inv_4 took 16.56 fF of input charge over a full swing against 12.66 fF for the kit's netlist. Its capacitors on A carry 1.57 fF of the 3.90 fF difference (40%), counted with the capacitor from Y to A twice because Y swings the other way, where the architecture's plain sum read about 1.1 fF. The rest was not traced in this run. For sg13g2_inv_1 (4.18 against 3.75 fF) the capacitors carry all of it. The chain of extracted sg13g2_inv_4 cells ran 18.74% slower at 100 µm and 2.13% slower at 2000 µm, and that of sg13g2_inv_1 4.13% slower at 100 µm and 0.55% at 1000 µm.

@@ -8,7 +8,7 @@ A corner sets the MOS models, the supply and the temperature of every bench, and
 | slow | mos_ss | res_wcs | cap_wcs | 1.08 | 125 | sg13g2_stdcell_slow_1p08V_125C |
 | fast | mos_ff | res_bcs | cap_bcs | 1.32 | −40 | sg13g2_stdcell_fast_1p32V_m40C |
 
-signoff/fimra.toml signs off every row at all three. The driver runs, the chain and the ring read the kit's Liberty of signoff's corner name, and a name that the table does not hold is refused. The factors bench says `no_corners`, because its figures are ratios of one netlist's own R and C. signoff still runs it at each corner and notes it as simulating none, and since it takes the typical extraction every time, its figures read the same at all three (the three logs of the `.ci/run` of 1240496 printed the same figures).
+signoff/fimra.toml signs off every row at all three. The driver runs, the chain and the ring read the kit's Liberty of signoff's corner name, and a name that the table does not hold is refused. The factors bench builds its wires at the wire corner of signoff's corner and reads the rows of signoff/pending of that corner, so the wire models that the main job writes at slow and fast are judged there too (doc/wire-models.md).
 
 ## Wire corners
 
@@ -32,7 +32,7 @@ slow pairs the resistance of the narrowest line with the capacitance of the wide
 
 ## Figures
 
-reports/corners.md gives C', C0 and R' of the Metal2 lines at every corner, each row naming its run, from runs 20261221-133230_1240496177_run-cornertyp-workers2-cachebuild-cache, 20261221-133230_1240496177_run-cornerslow-workers2-cachebuild-cache and 20261221-133230_1240496177_run-cornerfast-workers2-cachebuild-cache of `fimra run --corner CORNER --workers 2 --cache build/cache` on the default list. R' is the hand calculation of the Wire corners section to the five digits printed (0.088 / 0.184 = 0.47826 Ω/µm at typ, 0.103 / 0.144 × 1.35 = 0.96563 at slow and 0.073 / 0.224 × 0.7725 = 0.25175 at fast), and the CBCM's C' lies within 0.05% of the extracted one at every corner. The calibration of each CAP corner is in reports/extraction-typ.md, reports/extraction-slow.md and reports/extraction-fast.md.
+reports/corners.md gives C', C0 and R' of the Metal2 lines at every corner, each row naming its run, from runs 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache, 20261221-190238_3f25f55e42_run-cornerslow-workers2-cachebuild-cache and 20261221-190239_3f25f55e42_run-cornerfast-workers2-cachebuild-cache of `fimra run --corner CORNER --workers 2 --cache build/cache` on the default list. R' is the hand calculation of the Wire corners section to the five digits printed (0.088 / 0.184 = 0.47826 Ω/µm at typ, 0.103 / 0.144 × 1.35 = 0.96563 at slow and 0.073 / 0.224 × 0.7725 = 0.25175 at fast), and the CBCM's C' lies within 0.05% of the extracted one at every corner. The calibration of each CAP corner is in reports/extraction-typ.md, reports/extraction-slow.md and reports/extraction-fast.md.
 
 | Corner, from `fimra field --corner CORNER` (runs 20261221-134547_1240496177_field-cornerCORNER) | typ | slow (cap wcs) | fast (cap bcs) |
 | --- | --- | --- | --- |

@@ -143,26 +143,26 @@ In these runs only device terminals split line A, a straight line came out as at
 
 ## Extracted figures
 
-Extraction of structures/metal2.toml by `fimra run`, run 20261220-195553_5444af4b1a_run (extraction.csv), Magic 8.3.629 with the calibrated tech (a = 44.868 aF/µm, b = 0.160 µm), 20 sections. The kit's rule and the field solution of the printed cross-section are given beside for A to B.
+Extraction of structures/metal2.toml by `fimra run --corner typ`, run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache (extraction.csv), Magic 8.3.629 with the calibrated tech (a = 44.868 aF/µm, b = 0.160 µm, capacitances to the substrate 1.0459 times the kit's), 20 sections. The kit's rule and the field solution of the printed cross-section are given beside for A to B.
 
 | Length (µm) | C A–sub (fF) | C A–B (fF) | C A–B, kit (fF) | C A–B, field (fF) | C total (fF/µm) | Total over field | R_w (Ω) | R drawn (Ω) | m1 ratio | t50 ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 50 | 2.0200 | 6.0632 | 11.3836 | 6.2390 | 0.1617 | 0.9715 | 23.913 | 22.000 | 1.0000 | 1.0046 |
-| 100 | 4.0261 | 12.1265 | 22.7672 | 12.4779 | 0.1615 | 0.9707 | 47.826 | 44.000 | 1.0000 | 1.0046 |
-| 500 | 20.0750 | 60.6324 | 113.8400 | 62.3895 | 0.1614 | 0.9700 | 239.130 | 220.000 | 1.0000 | 1.0046 |
-| 2000 | 80.2583 | 242.5300 | 455.3400 | 249.5581 | 0.1614 | 0.9699 | 956.522 | 880.000 | 1.0000 | 1.0046 |
+| 50 | 2.1168 | 6.0632 | 11.3836 | 6.2390 | 0.1636 | 0.9831 | 23.913 | 22.000 | 1.0000 | 1.0046 |
+| 100 | 4.2191 | 12.1265 | 22.7672 | 12.4779 | 0.1635 | 0.9823 | 47.826 | 44.000 | 1.0000 | 1.0046 |
+| 500 | 21.0373 | 60.6324 | 113.8400 | 62.3895 | 0.1633 | 0.9816 | 239.130 | 220.000 | 1.0000 | 1.0046 |
+| 2000 | 84.1055 | 242.5300 | 455.3400 | 249.5581 | 0.1633 | 0.9814 | 956.522 | 880.000 | 1.0000 | 1.0046 |
 
 The C ratio and R ratio read 1.0000 at every length. Magic's drawn-width resistance is exactly RSMET2 times the drawn squares, and the RC netlist carries 1.087 times that. The kit's own extraction goes to field/extract/kit/NAME in the run's work folder (build/work/RUN/) and is reported only.
 
-Extraction of the comb structures of structures/metal2.toml with `extract_structure`, Magic 8.3.629 with the calibrated tech written by `fimra field` under field/tech/metal2 of its work folder (a = 44.868 aF/µm, b = 0.160 µm, written as 0.165), 10 sections a finger. The kit's coupling is given beside, and the field column is the field coupling per µm of the printed line pair (0.124779 fF/µm, from the 100 µm line above) times the facing length of nine sides of length − space, for comparison only.
+Extraction of the comb structures of structures/metal2.toml in the same run, Magic 8.3.629 with the same calibrated tech (b written as 0.165), 10 sections a finger. The kit's coupling is given beside, and the field column is the field coupling per µm of the printed line pair (0.124779 fF/µm, from the 100 µm line above) times the facing length of nine sides of length − space, for comparison only.
 
 | Finger (µm) | C A–sub (fF) | C A–B (fF) | C A–B, kit (fF) | C A–B over field | C total (fF) | R_w (Ω) | R drawn (Ω) | R ratio | m1 (ps) | m1 ratio | t50 (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 10 | 0.9099 | 10.8787 | 20.4245 | 0.9895 | 11.7886 | 6.363 | 5.854 | 0.9944 | 0.016354 | 1.0000 | 0.012552 |
-| 20 | 1.5916 | 21.7925 | 40.9150 | 0.9806 | 23.3841 | 11.149 | 10.257 | 0.9971 | 0.044869 | 1.0000 | 0.034182 |
-| 50 | 3.6368 | 54.5340 | 102.3900 | 0.9753 | 58.1707 | 25.499 | 23.459 | 0.9988 | 0.20393 | 1.0000 | 0.15465 |
-| 100 | 7.0453 | 109.1000 | 204.8400 | 0.9735 | 116.1453 | 49.413 | 45.460 | 0.9994 | 0.71403 | 1.0000 | 0.54100 |
-| 200 | 13.8625 | 218.2400 | 409.7400 | 0.9727 | 232.1025 | 97.240 | 89.460 | 0.9997 | 2.6531 | 1.0000 | 2.0096 |
+| 10 | 0.9593 | 10.8787 | 20.4245 | 0.9895 | 11.8380 | 6.363 | 5.854 | 0.9944 | 0.016415 | 1.0000 | 0.012599 |
+| 20 | 1.6796 | 21.7925 | 40.9150 | 0.9806 | 23.4721 | 11.149 | 10.257 | 0.9971 | 0.045019 | 1.0000 | 0.034297 |
+| 50 | 3.8405 | 54.5340 | 102.3900 | 0.9753 | 58.3745 | 25.499 | 23.459 | 0.9988 | 0.20457 | 1.0000 | 0.15514 |
+| 100 | 7.4419 | 109.1000 | 204.8400 | 0.9735 | 116.5419 | 49.413 | 45.460 | 0.9994 | 0.71622 | 1.0000 | 0.54266 |
+| 200 | 14.6449 | 218.2400 | 409.7400 | 0.9727 | 232.8849 | 97.240 | 89.460 | 0.9997 | 2.6612 | 1.0000 | 2.0157 |
 
 The capacitance and coupling ratios read 1.0000 at every length. Comb B's figures equal comb A's, because the two combs are the same shape turned half a turn.
 

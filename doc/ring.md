@@ -18,26 +18,26 @@ The fitted c is printed against 0.38 r c, with r and c per µm of line A fitted 
 
 ## Bands
 
-Two rings are run beside each judged one and not judged. The kit-rule band is the same ring on RC netlists that Magic extracts with the kit's own tech, whose Metal2 sidewall rule reads about 1.7 times the field solution at minimum space (doc/field.md), so it is the figure a team would get from the kit's rule. The extracted-cells band is the ring of the cells that Magic extracts from the kit's layouts (doc/chain.md), on the project's netlists. A kit-rule ring takes the stage model's delays of the calibrated line, which set its stop time, scaled up by the ratio of the two lines' C_w, because the kit's rule reads C_w up to about 1.5 times the calibrated one. In run 20261221-102121_f799865cdc_run-workers2, before that scaling, the slowest kit-rule ring (sg13g2_inv_1 at 1000 µm) had 1.64 times the period of its calibrated ring, so its stop time of twelve estimated periods held about 7.3 of its own (12 / 1.64), against the 7 that the measure needs.
+Two rings are run beside each judged one and not judged. The kit-rule band is the same ring on RC netlists that Magic extracts with the kit's own tech, whose Metal2 sidewall rule reads about 1.8 times the field solution at minimum space (doc/field.md), so it is the figure a team would get from the kit's rule. The extracted-cells band is the ring of the cells that Magic extracts from the kit's layouts (doc/chain.md), on the project's netlists. A kit-rule ring takes the stage model's delays of the calibrated line, which set its stop time, scaled up by the ratio of the two lines' C_w, because the kit's rule reads C_w about 1.64 times the calibrated one on every line of the run below (extraction.csv). In run 20261221-102121_f799865cdc_run-workers2, made before that scaling, the slowest kit-rule ring (sg13g2_inv_1 at 1000 µm) had 1.64 times the period of its calibrated ring, so its stop time of twelve estimated periods held about 7.3 of its own (12 / 1.64), against the 7 that the measure needs.
 
 ## Results
 
-Run 20261221-102121_f799865cdc_run-workers2 (`fimra run`, typ), whose ring.md is reports/ring-typ.md, gave these figures on the default list.
+Run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache (`fimra run --corner typ`), whose ring.md is reports/ring-typ.md, gave these figures on the default list.
 
 | Cell | Lengths (µm) | Worst ring_period | Worst unseen length | a (ps) | b (ps/µm) | c (ps/µm²) | c over 0.38 r c |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_1 | 100 to 1000 | +3.79% at 200 µm | +0.014%, bound ratio 0.003, at 500 µm | 26.80 | 0.7371 | 3.20e-5 | 1.09 |
-| sg13g2_inv_4 | 100 to 2000 | +3.64% at 500 µm | +0.156%, bound ratio 0.031, at 1000 µm | 21.76 | 0.1882 | 3.48e-5 | 1.19 |
+| sg13g2_inv_1 | 100 to 1000 | +3.86% at 200 µm | −0.015%, bound ratio 0.003, at 200 µm | 26.81 | 0.7459 | 3.24e-5 | 1.09 |
+| sg13g2_inv_4 | 100 to 2000 | +3.84% at 500 µm | +0.156%, bound ratio 0.031, at 1000 µm | 21.76 | 0.1904 | 3.52e-5 | 1.19 |
 
-OpenSTA reads the ring slow at every length but two of sg13g2_inv_4's (−0.43% at 100 µm, −1.62% at 200 µm). The local slope of the stage delay runs from 0.744 to 0.801 ps/µm for sg13g2_inv_1 and from 0.195 to 0.327 ps/µm for sg13g2_inv_4.
+OpenSTA reads the ring slow at every length but two of sg13g2_inv_4's (−0.47% at 100 µm, −1.58% at 200 µm). The local slope of the stage delay runs from 0.752 to 0.811 ps/µm for sg13g2_inv_1 and from 0.197 to 0.331 ps/µm for sg13g2_inv_4.
 
 | Cell, length | Ring frequency (MHz) | Kit's Magic rule (MHz) | Extracted cells (MHz) |
 | --- | --- | --- | --- |
-| sg13g2_inv_1, 100 µm | 450.9 | 303.9 | 432.8 |
-| sg13g2_inv_1, 500 µm | 112.7 | 69.8 | 111.5 |
-| sg13g2_inv_1, 1000 µm | 57.1 | 34.9 | 56.8 |
-| sg13g2_inv_4, 100 µm | 1114.0 | 854.3 | 937.0 |
-| sg13g2_inv_4, 500 µm | 364.6 | 238.5 | 341.3 |
-| sg13g2_inv_4, 2000 µm | 84.6 | 52.3 | 82.8 |
+| sg13g2_inv_1, 100 µm | 446.93 | 303.94 | 429.17 |
+| sg13g2_inv_1, 500 µm | 111.45 | 69.819 | 110.29 |
+| sg13g2_inv_1, 1000 µm | 56.457 | 34.916 | 56.15 |
+| sg13g2_inv_4, 100 µm | 1107.9 | 854.81 | 932.63 |
+| sg13g2_inv_4, 500 µm | 361.17 | 238.44 | 338.23 |
+| sg13g2_inv_4, 2000 µm | 83.667 | 52.303 | 81.915 |
 
-The kit's rule puts every ring 23 to 39% slower in frequency than the calibrated rule, from its Metal2 coupling. The extracted cells put sg13g2_inv_4's ring 16% slower at 100 µm and 2% at 2000 µm, and sg13g2_inv_1's 4% and under 1%, as their chains did (doc/chain.md).
+The kit's rule puts every ring 23 to 38% slower in frequency than the calibrated rule, from its Metal2 coupling. The extracted cells put sg13g2_inv_4's ring 16% slower at 100 µm and 2% at 2000 µm, and sg13g2_inv_1's 4% and under 1%, as their chains did (doc/chain.md).

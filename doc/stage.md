@@ -18,7 +18,7 @@ The driver cells are sg13g2_inv_1 and sg13g2_inv_4 unless `fimra run --cells` na
 
 A cell drives every parallel-lines structure of the list whose load stays inside the lumped loads of its driver runs, from 10 fF to the `max_capacitance` of its output pin, because the stage model has no bracket outside them. Before the first stage the load is judged from the hand estimate of C_w (fimra/handcalc.py, C' of the cross-section times the length), taken alone against 10 fF and with the largest input capacitance that the Liberty gives the receiving cell's pin against `max_capacitance`. In the chain stage it is judged again from the extracted C_w with C_L of the lightest load of each edge, the load that the stage model takes. A structure outside the loads gets no chain for that cell, and a cell left with no structure has no chain at all, though it still has its driver runs. Each case is printed as a note before the first stage or at the chain stage, and stands in the summary and in stage.md. The `chain` bench refuses a list that leaves a cell without a structure, and fails when the extracted C_w takes a planned structure outside the loads.
 
-On the default list (structures/metal2.toml) this gives the wires below. The 50 µm line, 9.4 fF from the hand estimate and 8.08 fF as extracted (run 20261221-080358_5b280f6c59_run-workers2), lies under the least load for both cells.
+On the default list (structures/metal2.toml) this gives the wires below. The 50 µm line, 9.4 fF from the hand estimate and 8.18 fF as extracted (run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache), lies under the least load for both cells.
 
 | Cell | `max_capacitance` (fF) | Lengths driven (µm) | Lumped loads (fF) |
 | --- | --- | --- | --- |
@@ -71,7 +71,7 @@ Before any stage figure, each cell drives the second load of the kit's delay tab
 
 ## Results
 
-Run 20261221-062654_f164fc442f_run-workers2 (`fimra run`, typ) gave the figures below. Run 20261221-082117_058577b54c_run-workers2, whose stage.md is reports/stage-typ.md with every cell, edge and structure, gave the same figures to the printed digits after the driven wires were taken from the list.
+Run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache (`fimra run --corner typ`), whose stage.md is reports/stage-typ.md with every cell, edge and structure, gave the figures below.
 
 | Cell | Edge | Cell check | R_dr, lightest and heaviest bracket (Ω) | C_int (fF) | C_L, lightest load (fF) | C_half (fF) | C_out (fF) | Liberty pin (fF) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -86,21 +86,21 @@ The load check read +0.004% and +0.028% for sg13g2_inv_1 (rise, fall) and +0.049
 
 | Cell | Stage model, worst a length from 100 µm up (rise) |
 | --- | --- |
-| sg13g2_inv_1 | −1.13%, −0.69%, −0.53%, −0.40%, −0.65% |
-| sg13g2_inv_4 | −2.51%, −2.26%, −2.13%, −2.49%, −3.72%, −5.96% |
+| sg13g2_inv_1 | −1.12%, −0.68%, −0.52%, −0.40%, −0.65% |
+| sg13g2_inv_4 | −2.50%, −2.25%, −2.11%, −2.47%, −3.71%, −5.95% |
 
-The model reads slightly early at every cell and length, and its worst was the rising edge everywhere. Against the full-swing C_out of the run before (20261221-031436_af98126c9d_run-workers2) it read up to +19.8% at sg13g2_inv_4's 100 µm and +9.8% at sg13g2_inv_1's.
+The model reads slightly early at every cell and length, and its worst was the rising edge everywhere. In the earlier run 20261221-031436_af98126c9d_run-workers2, which still took the full-swing C_out in place of C_L, it read up to +19.8% at sg13g2_inv_4's 100 µm and +9.8% at sg13g2_inv_1's.
 
 | Row | Worst bound ratio written | Set by |
 | --- | --- | --- |
-| stage_model | 0.74 | sg13g2_inv_4, 1000 µm, rise, −3.72% |
-| pi_playback | 0.79 | driving-point pi, sg13g2_inv_4, 300 µm, rise, slew at the driver output −3.97% |
+| stage_model | 0.74 | sg13g2_inv_4, 1000 µm, rise, −3.71% |
+| pi_playback | 0.79 | driving-point pi, sg13g2_inv_4, 300 µm, rise, slew at the driver output −3.96% |
 
 The transfer pi read within 3.9% at every cell and length (+3.84% for sg13g2_inv_4 at 2000 µm), so the stage delay to the load is played back with it.
 
 ## Misses
 
-The stage model misses at sg13g2_inv_4's 2000 µm, −5.96% on the rise (bound ratio 1.19) and −4.10% on the fall. The design review (D24) puts about −1.4% of this on the lumped sum itself, which reads that far from the exact step response of a linear driver at R_dr / R_w = 1.7, and the rest on the driver's PMOS, which works in its linear region while the far end crosses its midpoint, as no lumped load shows. The length stands in signoff/pending with its error and is left out of stage_models.csv, and the bound is not changed.
+The stage model misses at sg13g2_inv_4's 2000 µm, −5.95% on the rise (bound ratio 1.19) and −4.08% on the fall. The design review (D24) puts about −1.4% of this on the lumped sum itself, which reads that far from the exact step response of a linear driver at R_dr / R_w = 1.7, and the rest on the driver's PMOS, which works in its linear region while the far end crosses its midpoint, as no lumped load shows. The length stands in signoff/pending with its error and is left out of stage_models.csv, and the bound is not changed.
 
 The driving-point pi's slew at the driver output reads −6.2%, −10.7% and −16.4% behind sg13g2_inv_4 at 500, 1000 and 2000 µm, and its delay there +6.1% at 2000 µm. These three stand in signoff/pending. Behind sg13g2_inv_1, whose R_dr is four times larger, the same slew is within 3.4%.
 

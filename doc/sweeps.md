@@ -16,14 +16,14 @@ The fit is an ordinary least-squares line through (f, I) (fimra/fit.py, `fit_fre
 
 A fit needs three points or more, and raises on fewer points, on a repeated frequency, on a non-finite value and on a frequency or supply that is not positive. In the leak-free variant the intercept is small and its sign cannot be relied on, so the leakage that the window uses is the bound above. An intercept more than three standard errors below zero is a current of the wrong sign, and `leakage_bound` raises `SignFault`.
 
-The replica pair leaks about 10 pA through its off devices (doc/cbcm.md, Replica hand calculation). The measurement pair leaks about the same, so most of it cancels in I. In run 20261221-012553_12aa965471_run-workers2 every leak-free intercept is positive, from 1.2 pA on the 50 µm lines to 0.23 nA on the 2000 µm lines, and 1.3 to 4.0 standard errors above zero (4.0 on the comb with 10 µm fingers, 2.6 pA). Two causes were found, and neither is leakage. Each run refits its intercepts in intercept.csv.
+The replica pair leaks about 10 pA through its off devices (doc/cbcm.md, Replica hand calculation). The measurement pair leaks about the same, so most of it cancels in I. In run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache every leak-free intercept is positive, from 1.2 pA on the 50 µm lines to 0.24 nA on the 2000 µm lines, and 1.3 to 4.0 standard errors above zero (4.0 on the comb with 10 µm fingers, 2.6 pA). Two causes were found, and neither is leakage. Each run refits its intercepts in intercept.csv.
 
 | Cause | Where | Shown by |
 | --- | --- | --- |
-| the top planned point has not quite settled, so it reads low | long lines and combs | the fit without the top point: +0.235 nA (1.43 standard errors) on the 2000 µm line falls to −0.03 pA, +57.6 pA on the 1000 µm line to −0.0002 pA, and +0.106 nA on the comb with 200 µm fingers to −0.08 pA |
-| the free step reads the lowest point high | short structures | the fit with the lowest point at the step check's capped reading: +1.17 pA on the 50 µm line falls to +0.33 pA; a sweep of the comb with 10 µm fingers with every point capped at 0.05 ns takes +2.62 pA (4.0 standard errors) to +0.11 pA (tests/test_intercepts.py) |
+| the top planned point has not quite settled, so it reads low | long lines and combs | the fit without the top point: +0.245 nA (1.43 standard errors) on the 2000 µm line falls to +0.03 pA, +57.4 pA on the 1000 µm line to −0.12 pA, and +0.102 nA on the comb with 200 µm fingers to −0.07 pA |
+| the free step reads the lowest point high | short structures | the fit with the lowest point at the step check's capped reading: +1.2 pA on the 50 µm line falls to +0.36 pA; on the netlist of the comb with 10 µm fingers from before the ground factor (11.79 fF), a sweep with every point capped at 0.05 ns takes +2.62 pA (4.0 standard errors) to +0.11 pA (tests/test_intercepts.py) |
 
-The 100 and 200 µm lines and the combs with 20 and 50 µm fingers have no capped run, and dropping the top point leaves their intercepts between 1.4 and 1.7 standard errors above zero (1.6 to 2.6 with it), so their cause was not shown. A deficit at the top point alone gives an intercept 1.43 standard errors above zero on five points a decade wide on a log scale, whatever its size, and a surplus at the lowest point alone gives a positive intercept as well (tests/test_report.py). The leakage bound, max(intercept, 0) plus two standard errors, contains both, so they move the window's lower end up and never down, and every leak-free signal margin stays above 119.
+The 100, 200 and 300 µm lines and the combs with 20 and 50 µm fingers have no capped run, and dropping the top point leaves their intercepts between 1.4 and 1.6 standard errors above zero (1.6 to 2.6 with it), so their cause was not shown. A deficit at the top point alone gives an intercept 1.43 standard errors above zero on five points a decade wide on a log scale, whatever its size, and a surplus at the lowest point alone gives a positive intercept as well (tests/test_report.py). The leakage bound, max(intercept, 0) plus two standard errors, contains both, so they move the window's lower end up and never down, and every leak-free signal margin stays above 115.
 
 ## Length fit
 
@@ -44,16 +44,16 @@ The conduction time is the time a gate rests at its on level in each half period
 
 The planner puts the top point at the frequency where the conduction time is exactly 5τ, rounded down to three digits, and four more points evenly on a log scale down to a tenth of it. The lower bound cannot be known before the sweep has been fitted, so `fimra run` checks every planned point against both bounds after the sweeps, with the leakage bound of each sweep, and exits non-zero with the report written when a point lies outside. It also refuses an intercept that is a sign fault.
 
-The window is judged by measurement in the benches, at the corner being run.
+The window is judged by measurement in the cbcm bench, at the corner being run.
 
 | Figure | Bench | Definition | Row |
 | --- | --- | --- | --- |
 | `charge_margin` | cbcm | −ln(residual / V) / 5, with the residual the largest distance of line A's far end from its rail at the end of each PMOS and each NMOS on time of the five measured periods, at every planned frequency | window_charge, at least 1 |
-| `signal_margin` | fit | C V f at the lowest planned frequency over ten times the leakage bound, every structure | window_signal, at least 1 |
+| `signal_margin` | cbcm | C V f at the lowest planned frequency over ten times the leakage bound of the fit of the bench's own leak-free sweep, every structure of the bench's list | window_signal, at least 1 |
 
-A residual under 1 µV (ngspice's default vntol) is taken as 1 µV, so a charge margin of 2.800 at 1.2 V means that the far end reached its rail to within 1 µV. Both benches print their margins and exit normally, because a refusal inside a bench would be a crash, which signoff does not count as a caught fault. The charge margin is compared with a hand calculation on ideal 100 kΩ switches into the 20 fF case at 40 MHz, where the far end starts each window from the other rail's residual (tests/test_cbcm_runs.py).
+A residual under 1 µV (ngspice's default vntol) is taken as 1 µV, so a charge margin of 2.800 at 1.2 V means that the far end reached its rail to within 1 µV. The bench prints both margins and exits normally, because a refusal inside a bench would be a crash, which signoff does not count as a caught fault. The charge margin is compared with a hand calculation on ideal 100 kΩ switches into the 20 fF case at 40 MHz, where the far end starts each window from the other rail's residual (tests/test_cbcm_runs.py).
 
-The upper bound is conservative. At the top of the 2000 µm line's plan at typ (17.4 MHz) the conduction time is 1.0046 times 5τ, yet ideal switches of resistance R_sw read a charge margin of 1.116 on a 20-section ladder of that line, against 1.111 from a hand calculation on the line's slowest mode (tests/test_window_margin.py). Most of the difference is the half edge in which each switch conducts before its gate reaches the on level, which the conduction time leaves out. The MOS bench reads 1.657 at the same point in run 20261221-012553_12aa965471_run-workers2, because the PMOS conducts more freely near the rail than at the half supply that R_sw is taken at. The planner's bound is therefore about 11% conservative in time constants with ideal switches and about 65% with the bench's own.
+The upper bound is conservative. The case of tests/test_window_margin.py is a 20-section ladder of the 2000 µm line as extracted before the ground factor (322.8 fF), whose plan at typ tops out at 17.4 MHz with a conduction time of 1.0046 times 5τ. There ideal switches of resistance R_sw read a charge margin of 1.116, against 1.111 from a hand calculation on the line's slowest mode. Most of the difference is the half edge in which each switch conducts before its gate reaches the on level, which the conduction time leaves out. The MOS bench reads 1.651 at the top of the present line's plan (326.6 fF, 17.3 MHz, 1.0016 times 5τ) in run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache, because the PMOS conducts more freely near the rail than at the half supply that R_sw is taken at. The planner's bound is therefore about 11% conservative in time constants with ideal switches and about 65% with the bench's own.
 
 ## Leaky variant
 
@@ -61,37 +61,37 @@ The leaky variant adds a resistor from line A's far end to ground (`rleak` in de
 
 R_leak = t_c / (0.02 C), with t_c = T/2 − 2 t_dead − t_edge at f_c
 
-where t_c is the time in a period during which the PMOS holds line A at the supply, counted from the middle of one gate edge to the middle of the next. The leaky sweep uses the leak-free plan. Its C is the slope, which must meet row cbcm_leaky_accuracy (`cbcm_leaky.bound_ratio` at most 1, every structure).
+where t_c is the time in a period during which the PMOS holds line A at the supply, counted from the middle of one gate edge to the middle of the next. The leaky sweep uses the leak-free plan. Its C is the slope, which must meet row cbcm_leaky_accuracy (`cbcm_leaky.bound_ratio` at most 1, every structure of the bench's list).
 
-The leak draws V / R_leak from the supply while the PMOS conducts, so its average is (V / R_leak)(1/2 − (2 t_dead + t_edge) f). The intercept of that line is V / (2 R_leak), whatever the edges do, and `fimra run` refuses an intercept outside 1 ± 0.1 of it. Its slope over V is a bias of −(2 t_dead + t_edge) / R_leak in C, which the estimate gives as −0.036 fF on the 50 µm line and −0.456 fF on the 2000 µm line. The dividing method carries the whole leakage and reads high at the low end. Its error is reported and not judged.
+The leak draws V / R_leak from the supply while the PMOS conducts, so its average is (V / R_leak)(1/2 − (2 t_dead + t_edge) f). The intercept of that line is V / (2 R_leak), whatever the edges do, and `fimra run` refuses an intercept outside 1 ± 0.1 of it. Its slope over V is a bias of −(2 t_dead + t_edge) / R_leak in C, which the estimate gives as −0.036 fF on the 50 µm line and −0.459 fF on the 2000 µm line. The dividing method carries the whole leakage and reads high at the low end. Its error is reported and not judged.
 
 ## Figures
 
-The figures below are from run 20261221-012553_12aa965471_run-workers2 (`fimra run` at typ, 11 structures, reports/sweeps-typ.md), whose sweeps summary is the same figure for figure as that of run 20261220-210516_eeae3dbc0c_run before it.
+The figures below are from run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache (`fimra run --corner typ`, 12 structures), whose sweeps summary is reports/sweeps-typ.md.
 
 | Figure | Worst | Where |
 | --- | --- | --- |
-| leak-free slope, bound ratio | 0.298 | 50 µm lines (+0.595%), the switch charge of 0.048 fF |
-| leak-free dividing method, bound ratio | 0.300 | 50 µm lines |
-| leaky slope, bound ratio | 0.143 | 100 µm comb (−0.286%) |
-| leaky dividing method, error | +7.86% | 50 µm lines at 4.78 MHz |
-| leaky intercept over V / (2 R_leak) | 1.0046 | 2000 µm lines |
-| charge margin | 1.657 | 2000 µm lines at 17.4 MHz (far end 0.30 mV from the rail) |
-| signal margin, leak-free | 119.6 | 2000 µm lines |
+| leak-free slope, bound ratio | 0.296 | 50 µm lines (+0.591%), the switch charge of 0.049 fF |
+| leak-free dividing method, bound ratio | 0.298 | 50 µm lines |
+| leaky slope, bound ratio | 0.142 | 100 µm comb (−0.285%) |
+| leaky dividing method, error | +7.85% | 50 µm lines at 4.78 MHz |
+| leaky intercept over V / (2 R_leak) | 1.0048 | 2000 µm lines |
+| charge margin | 1.651 | 2000 µm lines at 17.3 MHz (far end 0.31 mV from the rail) |
+| signal margin, leak-free | 115.3 | 2000 µm lines |
 | signal margin, leaky (not a row) | 1.294 | 50 µm lines |
 
-Against the leak-free slope of the same structure, the leaky slope reads 0.038 fF lower on the 50 µm line and 1.019 fF lower on the 2000 µm line. The estimate above gives −0.036 fF and −0.456 fF, so it accounts for 95% of the shift on the 50 µm line and 45% on the 2000 µm line, and the rest was not traced. Against the charge reference the leaky slope lies between −0.29% and +0.12%. At the top point of the 2000 µm line the leak-free C reads 0.043 fF under its other points, where the far end is still 0.30 mV from its rail. That sweep's intercept is +0.235 ± 0.165 nA, 1.4 standard errors above zero.
+Against the leak-free slope of the same structure, the leaky slope reads 0.039 fF lower on the 50 µm line and 1.030 fF lower on the 2000 µm line. The estimate above gives −0.036 fF and −0.459 fF, so it accounts for 94% of the shift on the 50 µm line and 45% on the 2000 µm line, and the rest was not traced. Against the charge reference the leaky slope lies between −0.29% and +0.12%. At the top point of the 2000 µm line the leak-free C reads 0.044 fF under its other points, where the far end is still 0.31 mV from its rail. That sweep's intercept is +0.245 ± 0.172 nA, 1.4 standard errors above zero.
 
 | Kind | C' (fF/µm), CBCM slope | C0 (fF), CBCM slope | C0 (fF), ideal switches | C0 (fF), charge reference |
 | --- | --- | --- | --- | --- |
-| parallel lines, 0.20 / 0.21 µm | 0.16144 ± 0.00002 | 0.089 ± 0.018 | 0.014 ± 0.001 | 0.014 ± 0.001 |
-| comb, 10 fingers, a µm of finger | 1.16010 ± 0.00012 | 0.262 ± 0.013 | 0.193 ± 0.001 | 0.193 ± 0.001 |
+| parallel lines, 0.20 / 0.21 µm | 0.16336 ± 0.00002 | 0.093 ± 0.015 | 0.015 ± 0.001 | 0.015 ± 0.001 |
+| comb, 10 fingers, a µm of finger | 1.16396 ± 0.00012 | 0.273 ± 0.013 | 0.204 ± 0.001 | 0.204 ± 0.001 |
 
-The hand estimate of C' for the lines is 0.18746 fF/µm (plate 0.00351, fringe 0.07844, coupling 0.10551), and the CBCM slope is 0.861 of it. The comb has no hand estimate.
+The hand estimate of C' for the lines is 0.18746 fF/µm (plate 0.00351, fringe 0.07844, coupling 0.10551), and the CBCM slope is 0.871 of it. The comb has no hand estimate.
 
 ## Comb
 
-The comb (doc/extraction.md) is swept and fitted as the lines are. Its RC netlist is a tree, and its R_w is the resistance from port A to the tip of A's last finger (6.4 to 97 Ω), so the plan of the comb with 200 µm fingers (232 fF) tops out at 21.8 MHz, against 17.4 MHz for the 2000 µm lines (323 fF, 957 Ω), in plan.csv of run 20261221-012553_12aa965471_run-workers2.
+The comb (doc/extraction.md) is swept and fitted as the lines are. Its RC netlist is a tree, and its R_w is the resistance from port A to the tip of A's last finger (6.4 to 97 Ω), so the plan of the comb with 200 µm fingers (233 fF) tops out at 21.7 MHz, against 17.3 MHz for the 2000 µm lines (327 fF, 957 Ω), in plan.csv of run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache.
 
 ## Planted fault
 

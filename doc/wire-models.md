@@ -9,9 +9,9 @@ The wire models describe line A of each structure as a driver sees it and as its
 | driving-point pi | C_near = y2² / y3, R = −y3² / y2³, C_far = y1 − C_near, from y1, y2, y3 of the admittance at A (O'Brien and Savarino) | the near-end 50% delay |
 | transfer-moment pi | C_w / 2 at each end and R = 2 · Elmore / C_w | the far-end 50% delay |
 
-Moments are signed as Taylor coefficients of the transfer function, so m1 is negative and m2 positive. On a uniform line the driving-point pi is 5 C_w / 6 at A, 12 R_w / 25 and C_w / 6 at A_far, and the transfer-moment pi is C_w / 2, R_w, C_w / 2. The transfer-moment pi keeps the far end's first moment at any source resistance and load only where R equals R_w, which holds for the lines. A comb's line A is a tree whose R is 2 · Elmore / C_w (7.0 Ω against an end-to-end 25.5 Ω for 50 µm fingers), so behind a load its far end reads early (−17.5% on those fingers behind R_w with 20 fF, inside the 2 ps floor). Both figures are from wire_models.csv and factors.csv of run 20261221-082117_058577b54c_run-workers2.
+Moments are signed as Taylor coefficients of the transfer function, so m1 is negative and m2 positive. On a uniform line the driving-point pi is 5 C_w / 6 at A, 12 R_w / 25 and C_w / 6 at A_far, and the transfer-moment pi is C_w / 2, R_w, C_w / 2. The transfer-moment pi keeps the far end's first moment at any source resistance and load only where R equals R_w, which holds for the lines. A comb's line A is a tree whose R is 2 · Elmore / C_w (7.0 Ω against an end-to-end 25.5 Ω for 50 µm fingers), so behind a load its far end reads early (−17.5% on those fingers behind R_w with 20 fF, inside the 2 ps floor). Both figures are from wire_models.csv and factors.csv of run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache.
 
-The driving-point pi is judged at A only, because it keeps what the driver sees and not the far end. Its far-end delay is printed in factors.csv and not judged. Behind the ideal step the source drives A itself, so both near-end delays are zero and that comparison cannot fail. It is printed with its reason and not judged, and the near end is judged behind R_w and 10 R_w. It read 85% early with the ideal step at A, 29% early behind R_w and 4.4% early behind 10 R_w on the 2000 µm line (run 20261221-012553_12aa965471_run-workers2), which agrees with the second review's case 1 (doc/design_review.rst).
+The driving-point pi is judged at A only, because it keeps what the driver sees and not the far end. Its far-end delay is printed in factors.csv and not judged. Behind the ideal step the source drives A itself, so both near-end delays are zero and that comparison cannot fail. It is printed with its reason and not judged, and the near end is judged behind R_w and 10 R_w. It read 85% early with the ideal step at A, 29% early behind R_w and 4.4% early behind 10 R_w on the 2000 µm line (run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache), which agrees with the second review's case 1 (doc/design_review.rst).
 
 Both pi models are written as subcircuits with the ports of the RC netlist (A, A_far, B, sub). Each capacitor goes to sub, and B is left open inside, because the bench holds B at ground and its coupling is already in the capacitors. Comment lines above `.subckt` name the run folder, the corner, the structure (kind, layer, width, space and length) and the model's worst judged comparison on that structure, with its bound ratio, error and set-up. Elmore and D2M are figures and are written into wire_models.csv.
 
@@ -25,7 +25,7 @@ Each factor of "RC delay of on-chip wires" (Distributed RC delay and the square 
 | factor_050 | bound_ratio_050 | 0.5 R_w C_w | far-end first moment | step at A |
 | factor_069 | bound_ratio_069 | 0.69 (R_s + R_w / 2) C_w | far-end 50% delay | step through R_s = 100 R_w |
 
-R_w is the end-to-end resistance of line A and C_w its whole capacitance. Each bound ratio is the error over the larger of 5% of the ngspice figure and 2 ps, and must be at most 1. A judged comparison whose error is not a finite number stops the run. A comb's line A is a tree, for which the factors do not hold (0.38 R_w C_w read 327% over ngspice on 200 µm fingers in run 20261221-082117_058577b54c_run-workers2), so its factor figures are printed in factors.csv and not judged.
+R_w is the end-to-end resistance of line A and C_w its whole capacitance. Each bound ratio is the error over the larger of 5% of the ngspice figure and 2 ps, and must be at most 1. A judged comparison whose error is not a finite number stops the run. A comb's line A is a tree, for which the factors do not hold (0.38 R_w C_w read 327% over ngspice on 200 µm fingers in run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache), so its factor figures are printed in factors.csv and not judged.
 
 ## Playback
 
@@ -33,11 +33,11 @@ fimra/wiremodel.py holds the models and fimra/factors.py the runs and comparison
 
 Each transient is set from the exact step response of the full network at that point. The source ramps in a thousandth of the fastest 50% delay, the largest step is a fiftieth of it, and the run stops after 40 of the slowest time constants. The first moment is the integral of a controlled source that carries v_source − v_far, so it does not depend on the ramp. On the 20-section ladder of the 2000 µm line the simulated far-end delay agreed with the exact response within 2e-5 and the integral with Elmore within 3e-6 (tests/test_factors.py).
 
-A model that misses its bound at any point of a structure is not written for that structure, and `fimra run` names it under "Models left out" in its summary. Such a model stands in signoff/pending as `fimra-miss:MODEL/STRUCTURE` with its error. The bench prints no playback figure for a listed model and structure, and it fails when a listed one meets its bound, so that its row is removed.
+A model that misses its bound at any point of a structure is not written for that structure, and `fimra run` names it under "Models left out" in its summary. Such a model stands in signoff/pending as `fimra-miss:MODEL/STRUCTURE/CORNER` with its error at that corner. The bench builds its wires at the wire corner of signoff's corner and reads the rows of that corner only. It prints no playback figure for a listed model and structure, and it fails when a listed one meets its bound, so that its row is removed.
 
 ## Results
 
-Run 20261221-012553_12aa965471_run-workers2 (`fimra run`, typ, 11 structures) gave these worst bound ratios. Run 20261221-082117_058577b54c_run-workers2, whose wire-models.md is reports/wire-models-typ.md with every structure, gave the same on 12 structures, the 300 µm line added.
+Run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache (`fimra run --corner typ`, 12 structures), whose wire-models.md is reports/wire-models-typ.md with every structure, gave these worst bound ratios.
 
 | Row | Worst bound ratio | Set by |
 | --- | --- | --- |
@@ -46,14 +46,14 @@ Run 20261221-012553_12aa965471_run-workers2 (`fimra run`, typ, 11 structures) ga
 | factor_069 | 0.106 | −0.53% at every length from 100 µm up |
 | wire_playback | 0.74 | transfer-moment pi of the comb with 200 µm fingers behind R_w with 20 fF, −7.0% |
 
-Six models missed and were left out in run 20261221-082117_058577b54c_run-workers2. Run 20261221-012553_12aa965471_run-workers2 had no 300 µm line and left out five.
+Six models missed and were left out, and each stands in signoff/pending at typ.
 
 | Model | Structure | Worst error | Cause |
 | --- | --- | --- | --- |
 | driving-point pi | lines of 300, 500, 1000, 2000 µm | near end +34% behind R_w, up to +56% with 20 fF | the three admittance moments fix the near end behind a source much larger than R_w, and not the fast first part of the rise behind R_w |
 | transfer-moment pi | lines of 1000, 2000 µm | far end −8.5% with the step at A | with no source resistance the pi's far end is one pole of R_w C_w / 2, so its 50% delay is 0.347 R_w C_w against the line's 0.377 |
 
-Both misses follow from the models' form. The exact step response of the network and of its pi (fimra/netlist.py) gives the same +34.3% at the near end of the 2000 µm line behind R_w (tests/test_wiremodel.py), and behind 10 R_w the bench read +1.6% (run 20261221-082117_058577b54c_run-workers2, factors.csv). Behind the kit's inverters both pis are judged again by row pi_playback (doc/stage.md). There the transfer-moment pi read within 3.9% of the chain at every cell and length, and the driving-point pi's slew at the driver output missed behind sg13g2_inv_4 from 500 µm (run 20261221-031436_af98126c9d_run-workers2).
+Both misses follow from the models' form. The exact step response of the network and of its pi (fimra/netlist.py) gives the same +34.3% at the near end of the 2000 µm line behind R_w (tests/test_wiremodel.py), and behind 10 R_w the run read +1.6% (factors.csv). Behind the kit's inverters both pis are judged again by row pi_playback (doc/stage.md). There the transfer-moment pi read within 3.9% of the chain at every cell and length, and the driving-point pi's slew at the driver output missed behind sg13g2_inv_4 from 500 µm (stage.md of the same run).
 
 ## Files
 

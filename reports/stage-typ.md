@@ -1,6 +1,6 @@
-# Driver cells and stage delay of run 20261221-082117_058577b54c_run-workers2
+# Driver cells and stage delay of run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache
 
-Written by `fimra run --workers 2` (fimra/report.py). The cells are the kit's SPICE netlists, and every delay and slew is measured at the thresholds of sg13g2_stdcell_typ_1p20V_25C.lib, read from its header:
+Written by `fimra run --corner typ --workers 2 --cache build/cache` (fimra/reports/stage.py). The cells are the kit's SPICE netlists, and every delay and slew is measured at the thresholds of sg13g2_stdcell_typ_1p20V_25C.lib, read from its header:
 
 | attribute | value |
 | --- | --- |
@@ -86,40 +86,40 @@ Each entry is the worst of both edges and the 5 compared stages of the ngspice c
 
 | cell | structure | stage_model stage delay | transfer_pi stage delay | driving_pi near-end delay | driving_pi near-end slew | d2m stage delay |
 | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_1 | pl_m2_w200_s210_l100 | -1.13% (0.23, rise) | +0.02% (0.00, fall) | +0.10% (0.02, fall) | -0.36% (0.07, rise) | -19.31% (3.86, fall) |
-| sg13g2_inv_1 | pl_m2_w200_s210_l200 | -0.69% (0.14, rise) | +0.05% (0.01, fall) | +0.22% (0.04, fall) | -0.71% (0.14, rise) | -10.93% (2.19, fall) |
-| sg13g2_inv_1 | pl_m2_w200_s210_l300 | -0.53% (0.11, rise) | +0.08% (0.02, fall) | +0.35% (0.07, fall) | -1.05% (0.21, rise) | -7.54% (1.51, fall) |
-| sg13g2_inv_1 | pl_m2_w200_s210_l500 | -0.40% (0.08, rise) | +0.15% (0.03, rise) | +0.60% (0.12, fall) | -1.72% (0.34, rise) | -4.62% (0.92, fall) |
-| sg13g2_inv_1 | pl_m2_w200_s210_l1000 | -0.65% (0.13, rise) | +0.35% (0.07, rise) | +1.23% (0.25, fall) | -3.32% (0.66, rise) | -2.32% (0.46, rise) |
-| sg13g2_inv_4 | pl_m2_w200_s210_l100 | -2.51% (0.50, rise) | +0.03% (0.01, rise) | +0.27% (0.05, rise) | -1.44% (0.25, rise) | -37.08% (7.42, fall) |
-| sg13g2_inv_4 | pl_m2_w200_s210_l200 | -2.26% (0.45, rise) | +0.12% (0.02, rise) | +0.69% (0.14, fall) | -2.76% (0.55, rise) | -25.96% (5.19, fall) |
-| sg13g2_inv_4 | pl_m2_w200_s210_l300 | -2.13% (0.43, rise) | +0.25% (0.05, rise) | +1.13% (0.23, fall) | -3.97% (0.79, rise) | -20.15% (4.03, fall) |
-| sg13g2_inv_4 | pl_m2_w200_s210_l500 | -2.49% (0.50, rise) | +0.58% (0.12, rise) | +2.00% (0.40, fall) | -6.19% (1.24, rise) | -13.70% (2.74, fall) |
-| sg13g2_inv_4 | pl_m2_w200_s210_l1000 | -3.72% (0.74, rise) | +1.61% (0.32, rise) | +3.87% (0.77, fall) | -10.69% (2.14, rise) | -8.48% (1.70, rise) |
-| sg13g2_inv_4 | pl_m2_w200_s210_l2000 | -5.96% (1.19, rise) | +3.84% (0.77, rise) | +6.10% (1.22, fall) | -16.44% (3.29, rise) | -7.07% (1.41, rise) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | -1.12% (0.22, rise) | +0.02% (0.00, fall) | +0.10% (0.02, fall) | -0.36% (0.07, rise) | -19.13% (3.83, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | -0.68% (0.14, rise) | +0.05% (0.01, fall) | +0.23% (0.05, fall) | -0.70% (0.14, rise) | -10.82% (2.16, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | -0.52% (0.10, rise) | +0.08% (0.02, fall) | +0.35% (0.07, fall) | -1.05% (0.21, rise) | -7.45% (1.49, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l500 | -0.40% (0.08, rise) | +0.15% (0.03, rise) | +0.60% (0.12, fall) | -1.72% (0.34, rise) | -4.56% (0.91, fall) |
+| sg13g2_inv_1 | pl_m2_w200_s210_l1000 | -0.65% (0.13, rise) | +0.35% (0.07, rise) | +1.23% (0.25, fall) | -3.32% (0.66, rise) | -2.29% (0.46, rise) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | -2.50% (0.50, rise) | +0.03% (0.01, rise) | +0.27% (0.05, rise) | -1.44% (0.25, rise) | -36.87% (7.37, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | -2.25% (0.45, rise) | +0.12% (0.02, rise) | +0.69% (0.14, fall) | -2.76% (0.55, rise) | -25.76% (5.15, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | -2.11% (0.42, rise) | +0.25% (0.05, rise) | +1.13% (0.23, fall) | -3.96% (0.79, rise) | -19.97% (3.99, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l500 | -2.47% (0.49, rise) | +0.58% (0.12, rise) | +1.99% (0.40, fall) | -6.20% (1.24, rise) | -13.56% (2.71, fall) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l1000 | -3.71% (0.74, rise) | +1.61% (0.32, rise) | +3.88% (0.78, fall) | -10.69% (2.14, rise) | -8.41% (1.68, rise) |
+| sg13g2_inv_4 | pl_m2_w200_s210_l2000 | -5.95% (1.19, rise) | +3.84% (0.77, rise) | +6.12% (1.22, fall) | -16.45% (3.29, rise) | -7.03% (1.41, rise) |
 
 ## Worst of each judged figure
 
 | cell | edge | length_um | structure | stage | figure | quantity | model_ps | ngspice_ps | error_pct | bound_ratio | judged |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_4 | rise | 2000 | pl_m2_w200_s210_l2000 | 4 | stage_model | stage delay | 509.406 | 541.699 | -5.961 | 1.192 | yes |
-| sg13g2_inv_4 | rise | 2000 | pl_m2_w200_s210_l2000 | 1 | transfer_pi | stage delay | 552.451 | 532.044 | +3.836 | 0.767 | yes |
-| sg13g2_inv_4 | rise | 2000 | pl_m2_w200_s210_l2000 | 3 | driving_pi | near-end slew | 368.158 | 440.595 | -16.441 | 3.288 | yes |
+| sg13g2_inv_4 | rise | 2000 | pl_m2_w200_s210_l2000 | 4 | stage_model | stage delay | 515.172 | 547.758 | -5.949 | 1.190 | yes |
+| sg13g2_inv_4 | rise | 2000 | pl_m2_w200_s210_l2000 | 1 | transfer_pi | stage delay | 558.643 | 537.986 | +3.840 | 0.768 | yes |
+| sg13g2_inv_4 | rise | 2000 | pl_m2_w200_s210_l2000 | 3 | driving_pi | near-end slew | 372.297 | 445.574 | -16.446 | 3.289 | yes |
 
 ## Models left out
 
-- `fimra-miss:playback/driving_pi/sg13g2_inv_4/pl_m2_w200_s210_l1000`: driving_pi near-end slew -10.69% (rise, stage 4, bound ratio 2.14)
-- `fimra-miss:playback/driving_pi/sg13g2_inv_4/pl_m2_w200_s210_l2000`: driving_pi near-end slew -16.44% (rise, stage 3, bound ratio 3.29)
-- `fimra-miss:playback/driving_pi/sg13g2_inv_4/pl_m2_w200_s210_l500`: driving_pi near-end slew -6.19% (rise, stage 3, bound ratio 1.24)
-- `fimra-miss:stage/sg13g2_inv_4/pl_m2_w200_s210_l2000`: stage_model stage delay -5.96% (rise, stage 4, bound ratio 1.19)
+- `fimra-miss:playback/driving_pi/sg13g2_inv_4/pl_m2_w200_s210_l500/typ`: driving_pi near-end slew -6.20% (rise, stage 3, bound ratio 1.24)
+- `fimra-miss:playback/driving_pi/sg13g2_inv_4/pl_m2_w200_s210_l1000/typ`: driving_pi near-end slew -10.69% (rise, stage 2, bound ratio 2.14)
+- `fimra-miss:playback/driving_pi/sg13g2_inv_4/pl_m2_w200_s210_l2000/typ`: driving_pi near-end slew -16.45% (rise, stage 3, bound ratio 3.29)
+- `fimra-miss:stage/sg13g2_inv_4/pl_m2_w200_s210_l2000/typ`: stage_model stage delay -5.95% (rise, stage 4, bound ratio 1.19)
 
 ## Wires without a chain
 
 A cell drives each parallel-lines structure of the list whose load stays inside the lumped loads of its driver runs, from 10 fF to the max_capacitance of its output pin: before the run by the hand estimate of C_w, alone and with the receiving cell's largest input capacitance in the Liberty, and in the chain stage by the extracted C_w with C_L of the lightest load.
 
-- sg13g2_inv_1 has no chain on pl_m2_w200_s210_l50 (9.373 fF), whose load by hand estimate is under the least lumped load of the driver runs, 10 fF, where the stage model has no bracket
-- sg13g2_inv_1 has no chain on pl_m2_w200_s210_l2000 (377.8 fF), whose load by hand estimate passes its max_capacitance of 300 fF
-- sg13g2_inv_4 has no chain on pl_m2_w200_s210_l50 (9.373 fF), whose load by hand estimate is under the least lumped load of the driver runs, 10 fF, where the stage model has no bracket
+- sg13g2_inv_1 has no chain on pl_m2_w200_s210_l50 (9.373 fF), whose load from the hand estimate is under the least lumped load of the driver runs, 10 fF, where the stage model has no bracket
+- sg13g2_inv_1 has no chain on pl_m2_w200_s210_l2000 (377.8 fF), whose load from the hand estimate passes its max_capacitance of 300 fF
+- sg13g2_inv_4 has no chain on pl_m2_w200_s210_l50 (9.373 fF), whose load from the hand estimate is under the least lumped load of the driver runs, 10 fF, where the stage model has no bracket
 
 ## Slews
 
@@ -127,25 +127,25 @@ Input slew of each compared stage of the chain of full RC netlists, an edge nami
 
 | cell | structure | edge | stage 1 (ps) | stage 2 (ps) | stage 3 (ps) | stage 4 (ps) | stage 5 (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_1 | pl_m2_w200_s210_l100 | rise | 79.77 | 76.75 | 76.69 | 76.67 | 76.67 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l100 | fall | 91.23 | 90.49 | 90.24 | 90.23 | 90.25 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l200 | rise | 138.91 | 136.18 | 136.15 | 136.13 | 136.14 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l200 | fall | 160.20 | 160.12 | 159.95 | 159.95 | 159.94 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l300 | rise | 198.20 | 196.04 | 196.06 | 196.04 | 196.05 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l300 | fall | 229.50 | 230.26 | 230.18 | 230.19 | 230.14 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l500 | rise | 317.42 | 316.99 | 317.13 | 317.14 | 317.15 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l500 | fall | 369.14 | 372.20 | 372.22 | 372.23 | 372.22 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l1000 | rise | 619.65 | 627.09 | 627.71 | 627.72 | 627.69 |
-| sg13g2_inv_1 | pl_m2_w200_s210_l1000 | fall | 724.38 | 736.43 | 737.02 | 737.02 | 737.03 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l100 | rise | 31.74 | 29.52 | 29.50 | 29.49 | 29.49 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l100 | fall | 35.80 | 35.16 | 34.99 | 35.00 | 34.99 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l200 | rise | 46.99 | 45.21 | 45.24 | 45.23 | 45.24 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l200 | fall | 53.74 | 53.68 | 53.56 | 53.58 | 53.57 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l300 | rise | 62.49 | 61.38 | 61.46 | 61.46 | 61.45 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l300 | fall | 72.06 | 72.79 | 72.73 | 72.74 | 72.73 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l500 | rise | 94.35 | 95.23 | 95.45 | 95.44 | 95.45 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l500 | fall | 109.93 | 112.74 | 112.88 | 112.88 | 112.88 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l1000 | rise | 180.19 | 189.47 | 190.19 | 190.22 | 190.22 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l1000 | fall | 212.70 | 224.01 | 224.80 | 224.84 | 224.82 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l2000 | rise | 389.20 | 426.97 | 429.34 | 429.44 | 429.48 |
-| sg13g2_inv_4 | pl_m2_w200_s210_l2000 | fall | 460.86 | 501.28 | 503.82 | 503.94 | 504.02 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | rise | 80.48 | 77.46 | 77.39 | 77.37 | 77.38 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l100 | fall | 92.05 | 91.32 | 91.06 | 91.06 | 91.07 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | rise | 140.27 | 137.57 | 137.55 | 137.56 | 137.56 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l200 | fall | 161.86 | 161.78 | 161.59 | 161.59 | 161.60 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | rise | 200.31 | 198.16 | 198.19 | 198.17 | 198.17 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l300 | fall | 231.97 | 232.75 | 232.67 | 232.67 | 232.63 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l500 | rise | 320.95 | 320.55 | 320.70 | 320.71 | 320.72 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l500 | fall | 373.27 | 376.38 | 376.40 | 376.40 | 376.39 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l1000 | rise | 626.78 | 634.40 | 634.97 | 634.88 | 634.95 |
+| sg13g2_inv_1 | pl_m2_w200_s210_l1000 | fall | 732.78 | 744.93 | 745.47 | 745.53 | 745.56 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | rise | 31.91 | 29.70 | 29.68 | 29.66 | 29.67 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l100 | fall | 36.01 | 35.37 | 35.20 | 35.20 | 35.20 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | rise | 47.35 | 45.57 | 45.60 | 45.59 | 45.60 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l200 | fall | 54.15 | 54.10 | 53.98 | 54.00 | 53.99 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | rise | 63.03 | 61.93 | 62.00 | 62.01 | 62.00 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l300 | fall | 72.69 | 73.44 | 73.38 | 73.38 | 73.38 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l500 | rise | 95.24 | 96.16 | 96.39 | 96.39 | 96.39 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l500 | fall | 111.00 | 113.85 | 113.97 | 114.00 | 113.98 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l1000 | rise | 182.11 | 191.50 | 192.23 | 192.29 | 192.26 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l1000 | fall | 214.92 | 226.41 | 227.16 | 227.24 | 227.21 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l2000 | rise | 393.55 | 431.74 | 434.14 | 434.25 | 434.30 |
+| sg13g2_inv_4 | pl_m2_w200_s210_l2000 | fall | 466.00 | 506.88 | 509.44 | 509.56 | 509.64 |
