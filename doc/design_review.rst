@@ -1,9 +1,9 @@
 Design review
 =============
 
-The table holds every finding of the design review of the Fimra architecture (D1 to D27), every case of the project's own second review (cases 1 to 4) and the project's later cases. Each row gives the case that fails without its fix, its severity, the fix or the reason for none, and the test, sign-off row or run that covers it. The longer explanation of a fix is in the page of its stage, which the fix names. A finding whose stage is not built yet says so and names its row of signoff/pending.
+The table holds every finding of the design review of the Fimra architecture (D1 to D27 and, from its section on sign-off time and the long-NMOS fault, S1 to S5), every case of the project's own second review (cases 1 to 4) and the project's later cases. Each row gives the case that fails without its fix, its severity, the fix or the reason for none, and the test, sign-off row or run that covers it. The longer explanation of a fix is in the page of its stage, which the fix names. A finding whose stage is not built yet says so and names its row of signoff/pending.
 
-The failing cases of D1 to D27 and their figures are those of the design review, each under the finding's own section, from the short simulations and hand calculations made during that review. The figures of the project's own cases and of the coverage come from the project's tests and runs, and each run is named where its figure is given.
+The failing cases of D1 to D27 and S1 to S5 and their figures are those of the design review, each under the finding's own section, from the short simulations and hand calculations made during that review. The figures of the project's own cases and of the coverage come from the project's tests and runs, and each run is named where its figure is given.
 
 Severity is one of three words. High marks a wrong figure that no row or check would catch, or a row or check that cannot fail. Medium marks a figure or check that is wrong but fails or raises where it runs or is caught by another row or test, and a cost that threatens a time or memory limit. Low marks a fault in a report or its wording that changes no judged figure.
 
@@ -20,7 +20,7 @@ Severity is one of three words. High marks a wrong figure that no row or check w
      - sg13g2_inv_1 at typ, driven by a 96.6 ps ramp into 23.4 fF, read 116.0 ps (rise) and 103.6 ps (fall) from the kit's schematic netlist against 127.4 and 117.9 ps in the kit's table, so the chain and ring rows would sit at or past their 10% bound on a correct design.
      - medium
      - Every measured cell is driven by an identical cell and every compared stage by the stage before it, and each cell is compared once with the kit's table at its second load before any stage figure (doc/stage.md). The check is printed and not bounded.
-     - Run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache read −3.92% and −1.16% for sg13g2_inv_1 and −5.41% and −2.83% for sg13g2_inv_4 (rise, fall), so three of the four lie outside the 2% that the Fimra architecture (SPEF and static timing) expects, which signoff/pending holds as cell_check, and tests/test_chain.py::test_cell_check_on_a_grid_point reads the table. Rows chain_stage and chain_total judge OpenSTA on the kit's Liberty against the chain of netlists (+5.51% and +4.16% in the same run), and the ring stands in signoff/pending (ring_oscillator).
+     - Run 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache read −3.92% and −1.16% for sg13g2_inv_1 and −5.41% and −2.83% for sg13g2_inv_4 (rise, fall), so three of the four lie outside the 2% that the Fimra architecture (SPEF and static timing) expects, which signoff/pending holds as cell_check, and tests/test_chain.py::test_cell_check_on_a_grid_point reads the table. Rows chain_stage and chain_total judge OpenSTA on the kit's Liberty against the chain of netlists (+5.51% and +4.16% in the same run), and row ring_period judges the ring against OpenSTA (+3.86% at worst in the same run).
    * - D2 The 5τ fault and the charge margin
      - The first short_half_period patch planned a point above the window on the 2000 µm line, so the window stage refused it, the bench crashed and signoff counted no catch, and a patch that dropped the switch term from τ passed, because the planner and the margin shared the wrong τ.
      - high

@@ -124,7 +124,7 @@ def worst(row, values):
     return found
 
 
-def judge(rows_, figures):
+def judge(table_rows, figures):
     """The worst of every row over the structures, and a line for each row and structure that misses it.
 
     figures maps each bench to {structure: [(figure, value) ...]} as the bench prints them. Every structure that a
@@ -132,7 +132,7 @@ def judge(rows_, figures):
     given as its error's text in place of a value.
     """
     worsts, misses = [], []
-    for row in rows_:
+    for row in table_rows:
         covered = figures.get(row.bench)
         if not covered:
             raise SampleError(f"row {row.name}: the run has no figures of the {row.bench} bench")

@@ -371,9 +371,9 @@ def test_factors_bench_at_fast_stops_on_a_listed_miss_that_passes(tmp_path, monk
         built["corner"] = corner
         return [LINE], [SimpleNamespace(rc_netlist=short)], None, None
     monkeypatch.setattr(cli, "build_structures", build)
-    rows_ = ["fimra-miss:driving_pi/pl_m2_w200_s210_l50/fast  x", "fimra-miss:transfer_pi/pl_m2_w200_s210_l50/slow  x"]
+    listed = ["fimra-miss:driving_pi/pl_m2_w200_s210_l50/fast  x", "fimra-miss:transfer_pi/pl_m2_w200_s210_l50/slow  x"]
     with pytest.raises(SystemExit) as stop:
-        run_factors_bench(monkeypatch, tmp_path, "fast", rows_, None)
+        run_factors_bench(monkeypatch, tmp_path, "fast", listed, None)
     assert str(stop.value) == ("signoff/pending lists these as misses, and they now meet the bound: "
                                "driving_pi/pl_m2_w200_s210_l50/fast")
     assert built["corner"] == corners.CORNERS["fast"].wire
