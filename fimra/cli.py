@@ -408,20 +408,17 @@ SWEEP_BENCHES = {
 }
 
 
-def kept(error):
-    """A figure that could not be computed, kept as its error's text for the judging to name."""
-    def attempt(figure):
-        try:
-            return figure()
-        except error as found:
-            return first_line(found)
-    return attempt
+def kept(figure):
+    """The figure, or where it cannot be computed its error's text, for the judging to name."""
+    try:
+        return figure()
+    except FimraError as error:
+        return first_line(error)
 
 
 def sampled_figures(results, leaky, steps):
     """The figures that the cbcm, cbcm_leaky and cbcm_step benches print, for each structure of the run."""
-    attempt = kept(FimraError)
-    figures = {name: {result.structure: list(SWEEP_BENCHES[name][1](result, attempt)) for result in sweeps}
+    figures = {name: {result.structure: list(SWEEP_BENCHES[name][1](result, kept)) for result in sweeps}
                for name, sweeps in (("cbcm", results), ("cbcm_leaky", leaky))}
     figures["cbcm_step"] = {}
     for step in steps:

@@ -4,6 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from fimra import cli, sample
+from fimra.reports import sweeps as sweep_report
 from fimra.fit import SignFault
 from fimra.sample import Row, SampleError
 
@@ -192,3 +193,24 @@ def test_a_sign_fault_in_the_run_is_a_miss_and_in_the_bench_an_error():
     assert misses == ["window_signal: short cbcm.signal_margin could not be computed: a current of the wrong sign"]
     with pytest.raises(SignFault):
         list(cli.cbcm_figures(result("short", None)))
+
+
+# the run's report of the rows
+
+def test_sampled_rows_file_and_section(tmp_path):
+    worsts, misses = sample.judge([REPLICA, SIGNAL], {"cbcm": {
+        "pl_a": [("replica_ratio", 0.9), ("signal_margin", 0.5)],
+        "pl_b": [("replica_ratio", 1.2), ("signal_margin", 40.0)],
+    }})
+    part = sweep_report.write_sampled(tmp_path, worsts, misses)
+    assert (tmp_path / "sampled_rows.csv").read_text() == (
+        "row,figure,bound,side,value,structure,structures,verdict\n"
+        "cbcm_replica,cbcm.replica_ratio,0.5 to 2,least,0.9,pl_a,2,holds\n"
+        "cbcm_replica,cbcm.replica_ratio,0.5 to 2,greatest,1.2,pl_b,2,holds\n"
+        "window_signal,cbcm.signal_margin,at least 1,least,0.5,pl_a,2,miss\n"
+    )
+    text = "\n".join(part.lines)
+    assert text.startswith("## Rows of the sampled benches")
+    assert "| window_signal | cbcm.signal_margin | at least 1 | least | 0.5 | pl_a | 2 | miss |" in text
+    assert "- window_signal: pl_a cbcm.signal_margin 0.5 is under its least 1 (at least 1)" in text
+    assert part.figures == []
