@@ -190,7 +190,7 @@ Severity is one of three words. High marks a wrong figure that no row or check w
      - Under tests/faults/long_nmos.patch the chain bench read chain_stage −8.77%, −10.02% and −8.04% at typ, slow and fast against its limit of 10%, so the fault was caught at slow alone and by 0.02 points, while the same runs printed stage_bound_ratio up to 1.42, 2.30 and 1.50.
      - high
      - The fault names spec:stage_model, which judges the same ngspice chain to the larger of 5% and 2 ps, and doc/chain.md gives chain_stage under the patch at each corner beside it.
-     - The fault long_nmos of signoff/fimra.toml, with row stage_model at typ, slow and fast.
+     - The fault long_nmos of signoff/fimra.toml. In the sign-off of f738cfe row stage_model read 1.795, 2.299 and 1.504 under the patch at typ, slow and fast against 0.742, 0.940 and 0.816 on the clean project, and chain_stage −8.77%, −10.02% and −8.04% (doc/chain.md).
    * - S2 Structures outside the sample
      - With the CBCM family on a fixed sample, a change that made the 1000 µm line read 3% high (bound ratio 1.5) would pass CI, because no sampled bench simulates that line, and ``fimra run`` judged none of the CBCM bound ratio, overlap, replica ratio or measured margins.
      - high
@@ -205,9 +205,9 @@ Severity is one of three words. High marks a wrong figure that no row or check w
      - The fault short_half_period took 285, 466 and 507 s against 87, 100 and 118 s for the clean cbcm bench, because without the switch in τ every structure whose 5τ falls under about 20 ps gets a 49.9 MHz top point with a 20 ps conduction time, and the step cap of a fortieth of it gives about 282,000 points a transient.
      - medium
      - The CBCM family runs the fixed sample structures/signoff.toml under signoff, which holds three of the eight such structures of the whole list. The step cap stays as it is, because the cost is what the patch plants (doc/ci-time.md).
-     - The table of doc/ci-time.md, which gives the fault's seconds at each corner.
+     - The table of doc/ci-time.md. In the sign-off of f738cfe the fault took 224, 111 and 210 s at typ, slow and fast (545 s) against 1036 s at 9a03203, run back to back on the same two cores.
    * - S5 The factors bench at slow and fast
      - The factors bench built at the typical wire corner and read the typical misses at every corner, so the wire models that the main job writes at slow and fast were judged by no bench, and made to follow the corner alone it would stop at fast on a typical row that passes there and fail wire_playback at slow on the unlisted driving pi at 200 µm (1.42).
      - high
      - The bench builds at the wire corner of signoff's corner and reads the listed misses of that corner, and it no longer says no_corners (doc/wire-models.md).
-     - tests/test_factors.py::test_factor_at_slow_against_its_hand_calculation, tests/test_factors.py::test_factors_bench_at_slow_reads_the_slow_list, tests/test_factors.py::test_factors_bench_at_slow_stops_on_a_slow_row_that_passes and tests/test_factors.py::test_factors_bench_at_fast_stops_on_a_listed_miss_that_passes, with rows factor_038, factor_050, factor_069 and wire_playback at typ, slow and fast.
+     - tests/test_factors.py::test_factor_at_slow_against_its_hand_calculation, tests/test_factors.py::test_factors_bench_at_slow_reads_the_slow_list, tests/test_factors.py::test_factors_bench_at_slow_stops_on_a_slow_row_that_passes and tests/test_factors.py::test_factors_bench_at_fast_stops_on_a_listed_miss_that_passes, with rows factor_038, factor_050, factor_069 and wire_playback at typ, slow and fast, which the sign-off of f738cfe passed with the listed misses of each corner, and the fault lumped_factor, caught there at each corner.

@@ -38,7 +38,17 @@ A cell and wire whose judged stage or chain error passes 10% stands in signoff/p
 | tests/faults/spef_cap_unit.patch | the SPEF's `*C_UNIT` reads PF while the capacitances are written in fF | spec:chain_total |
 | tests/faults/long_nmos.patch | the full chain's stage 3 in ngspice is the cell with its NMOS twice as long | spec:stage_model |
 
-Row chain_stage does not catch the long NMOS at typ. In the `.ci/run` of 59477aa its chain read −8.76% at worst (sg13g2_inv_4, 100 µm, stage 2 fall), inside the limit, because the doubled length slows the cell's fall by only about a tenth. With the slow and fast corners in the sign-off, the `.ci/run` of 1240496 caught it at slow, where chain_stage read −10.02% against the limit of 10%, while the other two corners stayed inside. The margin is 0.02%, so the fault was caught by the slow corner alone and only just. Neither the patch nor the limit was changed. The fault now names row stage_model, which judges the same ngspice chain to the larger of 5% and 2 ps (design review, S1).
+The long NMOS names row stage_model, which judges the same ngspice chain to the larger of 5% and 2 ps (doc/stage.md), because chain_stage cannot catch it reliably (design review, S1). In this kit's PSP models a doubled NMOS length slows the cell's fall by only about a tenth, and the wire dilutes that further. chain_stage under the patch read −8.76% in the `.ci/run` of 59477aa at typ and −10.02% at slow in that of 1240496, which caught it at slow alone by 0.02%. Neither the patch nor either limit was changed.
+
+The sign-off of f738cfe, run back to back with that of 9a03203 (doc/ci-time.md), read these figures of the chain bench under the patch (build/signoff/fimra/faults/long_nmos) and on the clean project. The stage model's worst stage leaves out the rows that signoff/pending lists at that corner (sg13g2_inv_4 at 2000 µm at typ and slow).
+
+| Corner | stage_bound_ratio, patched | Worst stage, patched | chain_stage, patched | stage_bound_ratio, clean | chain_stage, clean |
+| --- | --- | --- | --- | --- | --- |
+| typ | 1.795 | sg13g2_inv_4, 1000 µm, stage 4 rise, −8.97% | −8.77% | 0.742 | +5.51% |
+| slow | 2.299 | sg13g2_inv_4, 1000 µm, stage 4 rise, −11.50% | −10.02% | 0.940 | +5.63% |
+| fast | 1.504 | sg13g2_inv_4, 2000 µm, stage 4 rise, −7.52% | −8.04% | 0.816 | +6.36% |
+
+The slowed stage is the one after the long NMOS, whose input falls slowly, so it is judged as a rise. The fault is caught at every corner, where 13 of 20, 16 of 20 and 14 of 22 printed stage_bound_ratio values lie past 1 at typ, slow and fast.
 
 ## Extracted cells
 
