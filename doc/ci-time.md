@@ -49,9 +49,13 @@ The specification rows build one calibration and 12 extractions for each CAP cor
 
 The cbcm and leaky benches both run the charge reference of every structure of the sample, because signoff gives a bench none of another's figures.
 
+## .ci/run
+
+`.ci/run` on a clean clone of b65c496, pinned to cores 0 and 1 with CI set and an empty HOME, took 1450 s (24 min 10 s) and ended in SIGNOFF PASS: the install, then 1241 tests in 201 s, then the sign-off with 473 s for the rows and 745 s for the faults. For its first five and a half minutes a main job ran on cores 2 and 3. The pytest suite is inside its budget of 5 minutes, and the whole run inside 45 minutes.
+
 ## Main job
 
-`fimra run` at one corner must end within 10 minutes on 2 cores. Runs 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache, -cornerslow- and -cornerfast- took 378, 409 and 409 s of wall time, run side by side on cores 2 and 3, 4 and 5, and 6 and 7 while a sign-off held cores 0 and 1, with an empty cache at the start.
+`fimra run` at one corner must end within 10 minutes on 2 cores. Runs 20261221-190237_3f25f55e42_run-cornertyp-workers2-cachebuild-cache, -cornerslow- and -cornerfast- took 378, 409 and 409 s of wall time, run side by side on cores 2 and 3, 4 and 5, and 6 and 7 while the `.ci/run` of 9a03203 held cores 0 and 1, with an empty cache at the start. Run 20261221-202605_2d5c5ce25b_run-cornertyp-workers2-cachebuild-cache-lone at typ, with a cache folder of its own and so with an empty cache, took 384 s on cores 2 and 3, with nothing else running for its first 52 s and `.ci/run` on cores 0 and 1 for the rest. Every one of these is inside the budget of 10 minutes.
 
 ## Session
 
