@@ -314,7 +314,8 @@ def run_factors_bench(monkeypatch, folder, corner, rows, cache_folder):
                        'lengths = [50]\n')
     at_signoff_corner(monkeypatch, folder, corner)
     monkeypatch.chdir(folder)
-    # three fitted spaces in place of the plan's ten, which the calibration tests show enough for Metal2
+    # three fitted spaces in place of the plan's ten keep the calibration short; these tests read the corner's R and
+    # C, not the rule's accuracy
     monkeypatch.setattr(calibrate, "read_plan", lambda path: [SMALL_PLAN])
     found = {}
     measure = factors.measure
@@ -332,7 +333,7 @@ def test_factor_at_slow_against_its_hand_calculation(tmp_path, monkeypatch, caps
     [line] = found["lines"]
     assert line.resistance == pytest.approx(SLOW_OHMS, rel=1e-3)
 
-    # C_w of the same line extracted with the calibration of cap wcs, which typ's is about a tenth under
+    # C_w of the same line extracted with the calibration of cap wcs, whose C' typ's is about a fifth under
     stack = field.read_itf(field.default_itf())
     calibration, key = wires.calibration_for(SMALL_PLAN, stack, tmp_path / "field", "wcs", bench_cache)
     extraction = wires.extract_one(LINE, calibration, tmp_path / "again", corners.CORNERS["slow"].wire,
