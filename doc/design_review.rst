@@ -186,6 +186,11 @@ Severity is one of three words. High marks a wrong figure that no row or check w
      - medium
      - The stage, playback and chain rows of signoff/pending end in the corner they were measured at, and each bench honours the rows of its own corner (doc/chain.md).
      - tests/test_chain.py::test_listed_misses_of_each_corner and tests/test_sta.py::test_listed_misses.
+   * - Case 8 Silicon conditions of the prediction
+     - doc/ring.md offered the prediction for a drawn ring without saying that line B is grounded along its length and no fill lies near.
+     - low
+     - doc/ring.md and doc/extraction.md state both.
+     - Documents only, no test.
    * - S1 The long-NMOS fault on OpenSTA's row
      - Under tests/faults/long_nmos.patch the chain bench read chain_stage −8.77%, −10.02% and −8.04% at typ, slow and fast against its limit of 10%, so the fault was caught at slow alone and by 0.02 points, while the same runs printed stage_bound_ratio up to 1.42, 2.30 and 1.50.
      - high

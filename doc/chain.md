@@ -4,7 +4,7 @@ The ngspice chain of each driver cell and wire (doc/stage.md) is timed again by 
 
 ## SPEF
 
-fimra/spef.py writes one SPEF file a chain, following IEEE 1481, with `*T_UNIT 1 NS`, `*C_UNIT 1 FF` and `*R_UNIT 1 OHM`. Each wire is a `*D_NET` holding line A's total capacitance, with `*CONN` entries for the driving cell's Y pin (`*I stageN:Y O`) and the next cell's A pin (`*I stageN+1:A I`), a `*CAP` for every capacitor of the RC netlist and a `*RES` for every resistor. The bench holds line B at ground, so each coupling capacitor to B is written as a capacitance to ground, and the header's comment lines say so. Line A's far end is the load pin and its other nodes are NET:N. The capacitances add up to the netlist's own total within 0.01% (tests/test_spef.py).
+fimra/spef.py writes one SPEF file a chain, following IEEE 1481, with `*T_UNIT 1 NS`, `*C_UNIT 1 FF` and `*R_UNIT 1 OHM`. Each wire is a `*D_NET` holding line A's total capacitance, with `*CONN` entries for the driving cell's Y pin (`*I stageN:Y O`) and the next cell's A pin (`*I stageN+1:A I`), a `*CAP` for every capacitor of the RC netlist and a `*RES` for every resistor. The bench holds every node of line B at ground, so each coupling capacitor to B is written as a capacitance to ground, and the header's comment lines say so. OpenSTA's figures therefore hold for a line B held at ground along its length, as the ring's prediction does (doc/ring.md). Line A's far end is the load pin and its other nodes are NET:N. The capacitances add up to the netlist's own total within 0.01% (tests/test_spef.py).
 
 ## Netlist and script
 

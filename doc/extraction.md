@@ -173,3 +173,5 @@ The capacitance and coupling ratios read 1.0000 at every length. Comb B's figure
 ## Limitations
 
 The `.ext` resistance is Magic's rectangle formula, which holds for a straight line. For a comb it gives the squares of the whole net in series, so the comb's R_w rests on that figure shared out by the tree's geometry, with no solution of the current flow at the bends (see Comb checks). The GDS path must not contain spaces or Tcl special characters, because it is written into the Magic script unquoted, and such a path is refused.
+
+The field reference, the calibrated extraction and so C', the SPEF, the wire models and the ring's prediction hold for lines with no metal fill on the layers below and above them. The drawn structures carry no shape that blocks fill (the kit's nofill layers), so a shuttle that fills open areas to the kit's global density rules (M1.j to M5.j) can place metal near the lines that none of these figures holds.

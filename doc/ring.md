@@ -1,6 +1,6 @@
 # Ring oscillators and the prediction against length
 
-A ring closes eleven stages of one driver cell, each driving line A of one wire's full RC netlist into the next cell, with line B at ground and the kit's SPICE netlists of the cells (decks/ring.sp, fimra/ring.py). It is the structure a shuttle team draws, and its frequency against wire length is the project's prediction for silicon. The ring runs on every wire that the cell drives in the chain (doc/stage.md), in `fimra run` and in the `ring` bench.
+A ring closes eleven stages of one driver cell, each driving line A of one wire's full RC netlist into the next cell, with every node of line B held at ground and the kit's SPICE netlists of the cells (decks/ring.sp, fimra/ring.py). Its frequency against wire length is the project's prediction for silicon, for a drawn ring whose line B is held at ground along its length and whose lines have no metal fill below or above them (doc/extraction.md, Limitations). A drawn ring whose line B is tied only at its near-end port runs faster than the prediction, and more so on longer lines, because line B then follows line A at the far end. The ring runs on every wire that the cell drives in the chain (doc/stage.md), in `fimra run` and in the `ring` bench.
 
 ## Simulation
 
